@@ -1,0 +1,36 @@
+PYTHON ?= python3
+BLOCK ?= biquad
+STAMP := build/.installed
+
+export OMP_NUM_THREADS := 1
+
+.PHONY: all install netlist layout extract check test signoff clean
+
+all: netlist layout extract
+
+$(STAMP): pyproject.toml
+	$(PYTHON) -m pip install --quiet --no-cache-dir -e ".[test]"
+	mkdir -p build && touch $@
+
+install: $(STAMP)
+
+netlist: $(STAMP)
+	$(PYTHON) -m tenon_sizer.cli netlist $(BLOCK)
+
+layout: $(STAMP)
+	$(PYTHON) -m tenon_sizer.cli layout $(BLOCK)
+
+extract: netlist layout
+	signoff extract signoff/$(BLOCK).toml transconductor
+
+test: netlist layout
+	$(PYTHON) -m pytest -q; status=$$?; \
+	if [ $$status -eq 5 ]; then echo "pytest collected no tests"; exit 1; fi; exit $$status
+
+signoff: netlist layout
+	signoff run signoff/$(BLOCK).toml
+
+check: test signoff
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,51 @@
+* {{ header }}
+{%- macro mos(name, d, g, s, b, group, w=None, l=None) -%}
+{%- set model = "sky130_fd_pr__" ~ group.type ~ "_g5v0d10v5" -%}
+X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} {{ model }} w={{ w if w is not none else group.w }} l={{ l if l is not none else group.l }}{% if group.fingers is defined and group.fingers > 1 %} m={{ group.fingers }}{% endif %}
+{%- endmacro %}
+.subckt transconductor vdd vss inp inn outp outn vcp vcn vbn vbp cmfb
+* INPUT PAIR
+{{ mos("M1A", "d1", "inp", "x1", "vss", t.input_pair) }}
+{{ mos("M1B", "x1", "inp", "srcp", "vss", t.input_pair) }}
+{{ mos("M2A", "d2", "inn", "x2", "vss", t.input_pair) }}
+{{ mos("M2B", "x2", "inn", "srcn", "vss", t.input_pair) }}
+* DEGENERATION
+{%- set lengths = t.degeneration.lengths %}
+{%- set left = ["srcp"] + stack_nodes("p", lengths|length) + ["mid"] %}
+{%- set right = ["mid"] + stack_nodes("n", lengths|length) + ["srcn"] %}
+{%- for i in range(lengths|length) %}
+{{ mos("M3" ~ "ABCDEFGH"[i], left[i], "vdd", left[i + 1], "vss", t.degeneration, l=lengths[i]) }}
+{%- endfor %}
+{%- for i in range(lengths|length) %}
+{{ mos("M4" ~ "ABCDEFGH"[lengths|length - 1 - i], right[i], "vdd", right[i + 1], "vss", t.degeneration, l=lengths[lengths|length - 1 - i]) }}
+{%- endfor %}
+* TAILS
+{{ mos("M15", "srcp", "vbn", "vss", "vss", t.tail) }}
+{{ mos("M16", "srcn", "vbn", "vss", "vss", t.tail) }}
+* BYPASS
+{{ mos("M9", "d1", "vbp", "vdd", "vdd", t.bypass) }}
+{{ mos("M10", "d2", "vbp", "vdd", "vdd", t.bypass) }}
+* DIVIDER
+{{ mos("M5", "d1", "vcn", "f1", "vdd", t.tuning_pass) }}
+{{ mos("M6", "d1", "vcp", "dump", "vdd", t.tuning_dump) }}
+{{ mos("M7", "d2", "vcn", "f2", "vdd", t.tuning_pass) }}
+{{ mos("M8", "d2", "vcp", "dump", "vdd", t.tuning_dump) }}
+* FOLDED CASCODE
+{{ mos("M17", "f1", "vbp", "vdd", "vdd", t.fold) }}
+{{ mos("M18", "f2", "vbp", "vdd", "vdd", t.fold) }}
+{{ mos("M11", "outn", "g11", "f1", "vdd", t.cascode_p) }}
+{{ mos("M12", "outp", "g12", "f2", "vdd", t.cascode_p) }}
+{{ mos("M13", "outn", "g13", "n1", "vss", t.cascode_n) }}
+{{ mos("M14", "outp", "g14", "n2", "vss", t.cascode_n) }}
+{{ mos("M19", "n1", "cmfb", "vss", "vss", t.sink) }}
+{{ mos("M20", "n2", "cmfb", "vss", "vss", t.sink) }}
+* BOOST AMPLIFIERS
+{{ mos("M21", "g11", "f1", "vdd", "vdd", t.boost_p) }}
+{{ mos("M22", "g12", "f2", "vdd", "vdd", t.boost_p) }}
+{{ mos("M23", "g11", "vbn", "vss", "vss", t.boost_load_n) }}
+{{ mos("M24", "g12", "vbn", "vss", "vss", t.boost_load_n) }}
+{{ mos("M25", "g13", "n1", "vss", "vss", t.boost_n) }}
+{{ mos("M26", "g14", "n2", "vss", "vss", t.boost_n) }}
+{{ mos("M27", "g13", "vbp", "vdd", "vdd", t.boost_load_p) }}
+{{ mos("M28", "g14", "vbp", "vdd", "vdd", t.boost_load_p) }}
+.ends transconductor

@@ -1,0 +1,57 @@
+import argparse
+import sys
+from pathlib import Path
+
+from . import design, netlist
+
+BLOCKS = {"biquad": Path("designs/biquad.json")}
+
+
+def _block(name):
+    if name not in BLOCKS:
+        raise design.DesignError(f"unknown block {name!r} (known: {', '.join(BLOCKS)})")
+    return BLOCKS[name]
+
+
+def command_netlist(arguments):
+    for path in netlist.build(arguments.design or _block(arguments.block), arguments.out):
+        print(path)
+
+
+def command_layout(arguments):
+    from .layout import magic, transconductor
+
+    try:
+        built = transconductor.build_cell(arguments.design or _block(arguments.block), arguments.root)
+    except magic.MagicError as error:
+        raise SystemExit(f"tenon-sizer layout: {error}\n{error.output}") from error
+    print(built.gds)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="tenon-sizer")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    netlist_parser = commands.add_parser("netlist", help="render the netlists of a block")
+    netlist_parser.add_argument("block")
+    netlist_parser.add_argument("--design", type=Path)
+    netlist_parser.add_argument("--out", type=Path, default=Path("build/netlist"))
+    netlist_parser.set_defaults(run=command_netlist)
+
+    layout_parser = commands.add_parser("layout", help="generate the layouts of a block with Magic")
+    layout_parser.add_argument("block")
+    layout_parser.add_argument("--design", type=Path)
+    layout_parser.add_argument("--root", type=Path, default=Path("build"))
+    layout_parser.set_defaults(run=command_layout)
+
+    arguments = parser.parse_args(argv)
+    try:
+        arguments.run(arguments)
+    except design.DesignError as error:
+        print(f"tenon-sizer {arguments.command}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

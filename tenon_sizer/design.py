@@ -1,0 +1,125 @@
+import json
+import numbers
+from pathlib import Path
+
+DEVICE_TYPES = ("nfet", "pfet")
+MIN_WIDTH = 0.42
+MIN_LENGTH = 0.5
+MAX_LENGTH = 20.0
+
+# Every group the transconductor template and layout generator read
+TRANSCONDUCTOR_GROUPS = {
+    "input_pair": ("w", "l", "series", "dummies"),
+    "degeneration": ("w", "lengths"),
+    "tuning_pass": ("w", "l"),
+    "tuning_dump": ("w", "l"),
+    "bypass": ("w", "l", "fingers"),
+    "tail": ("w", "l", "fingers"),
+    "fold": ("w", "l"),
+    "sink": ("w", "l"),
+    "cascode_p": ("w", "l"),
+    "cascode_n": ("w", "l"),
+    "boost_p": ("w", "l"),
+    "boost_n": ("w", "l"),
+    "boost_load_n": ("w", "l"),
+    "boost_load_p": ("w", "l"),
+}
+
+BIAS_GENERATOR_GROUPS = {
+    "reference": ("w", "l", "series", "units"),
+    "multiplied": ("w", "l", "series", "units"),
+    "replica": ("w", "lengths"),
+    "mirror": ("w", "l", "fingers"),
+    "master_n": ("w", "l", "fingers"),
+    "startup_pull": ("w", "l"),
+    "startup_sense": ("w", "l"),
+    "startup_inject": ("w", "l"),
+}
+
+CELLS = {"transconductor": TRANSCONDUCTOR_GROUPS, "bias_generator": BIAS_GENERATOR_GROUPS}
+
+
+class DesignError(ValueError):
+    pass
+
+
+class Group(dict):
+    """A device group whose keys read as attributes in templates."""
+
+    def __getattr__(self, key):
+        try:
+            return self[key]
+        except KeyError as missing:
+            raise AttributeError(key) from missing
+
+
+def _number(value, where, low=None, high=None, whole=False):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise DesignError(f"{where}: expected a number, found {value!r}")
+    if whole and value != int(value):
+        raise DesignError(f"{where}: expected a whole number, found {value!r}")
+    if low is not None and value < low:
+        raise DesignError(f"{where}: {value} is below {low}")
+    if high is not None and value > high:
+        raise DesignError(f"{where}: {value} is above {high}")
+    return value
+
+
+def _check_group(name, group, required, where):
+    if not isinstance(group, dict):
+        raise DesignError(f"{where}.{name}: expected a table of sizes")
+    for key in ("type", "devices") + required:
+        if key not in group:
+            raise DesignError(f"{where}.{name}.{key}: missing")
+    if group["type"] not in DEVICE_TYPES:
+        raise DesignError(f"{where}.{name}.type: unknown device type {group['type']!r}")
+    devices = group["devices"]
+    if not isinstance(devices, list) or not devices or not all(isinstance(d, str) for d in devices):
+        raise DesignError(f"{where}.{name}.devices: expected a list of device names")
+    _number(group["w"], f"{where}.{name}.w", MIN_WIDTH, 100.0)
+    if "l" in group or "l" in required:
+        _number(group["l"], f"{where}.{name}.l", MIN_LENGTH, MAX_LENGTH)
+    if "lengths" in group:
+        lengths = group["lengths"]
+        if not isinstance(lengths, list) or not lengths:
+            raise DesignError(f"{where}.{name}.lengths: expected a list of lengths")
+        for index, length in enumerate(lengths):
+            _number(length, f"{where}.{name}.lengths[{index}]", MIN_LENGTH, MAX_LENGTH)
+    for key in ("fingers", "series", "dummies", "units"):
+        if key in group:
+            _number(group[key], f"{where}.{name}.{key}", 0 if key == "dummies" else 1, 64, whole=True)
+    return Group(group)
+
+
+def load(path):
+    """Read a sized design file and check every key that the netlists and layouts use."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise DesignError(f"{path}: cannot be read ({error.strerror})") from error
+    try:
+        data = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise DesignError(f"{path}: not valid JSON ({error.msg} at line {error.lineno})") from error
+    if not isinstance(data, dict):
+        raise DesignError(f"{path}: expected a table at the top level")
+    if "sized_by" not in data:
+        raise DesignError(f"{path}: sized_by: missing")
+    sized = {"sized_by": data["sized_by"]}
+    for cell_name, cell_groups in CELLS.items():
+        if cell_name not in data:
+            raise DesignError(f"{path}: {cell_name}: missing")
+        cell = data[cell_name]
+        if not isinstance(cell, dict):
+            raise DesignError(f"{path}: {cell_name}: expected a table of device groups")
+        groups = {}
+        for name, required in cell_groups.items():
+            if name not in cell:
+                raise DesignError(f"{path}: {cell_name}.{name}: missing")
+            groups[name] = _check_group(name, cell[name], required, f"{path}: {cell_name}")
+        unknown = sorted(set(cell) - set(cell_groups))
+        if unknown:
+            raise DesignError(f"{path}: {cell_name}.{unknown[0]}: unknown device group")
+        sized[cell_name] = groups
+    return sized

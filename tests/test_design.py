@@ -1,0 +1,83 @@
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from tenon_sizer import design, netlist
+
+ROOT = Path(__file__).resolve().parent.parent
+DESIGN = ROOT / "designs" / "biquad.json"
+
+
+def edited(tmp_path, change):
+    data = json.loads(DESIGN.read_text())
+    change(data)
+    path = tmp_path / "biquad.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+def test_committed_design_loads():
+    sized = design.load(DESIGN)
+    assert sized["transconductor"]["input_pair"].series == 2
+    assert sized["bias_generator"]["replica"].lengths
+
+
+@pytest.mark.parametrize(
+    "change, named",
+    [
+        (lambda d: d["transconductor"].pop("tail"), "transconductor.tail"),
+        (lambda d: d["transconductor"]["cascode_p"].pop("l"), "transconductor.cascode_p.l"),
+        (lambda d: d["transconductor"]["fold"].update(w="3u"), "transconductor.fold.w"),
+        (lambda d: d["transconductor"]["sink"].update(type="nmos"), "transconductor.sink.type"),
+        (lambda d: d["transconductor"]["degeneration"].update(lengths=[20, 20.5]), "degeneration.lengths[1]"),
+        (lambda d: d["transconductor"]["bypass"].update(fingers=1.5), "transconductor.bypass.fingers"),
+        (lambda d: d["transconductor"]["input_pair"].update(w=0.41), "transconductor.input_pair.w"),
+        (lambda d: d["transconductor"].update(extra={}), "transconductor.extra"),
+        (lambda d: d.pop("bias_generator"), "bias_generator"),
+        (lambda d: d.pop("sized_by"), "sized_by"),
+    ],
+)
+def test_bad_key_is_named(tmp_path, change, named):
+    with pytest.raises(design.DesignError, match=named.replace("[", r"\[").replace("]", r"\]")):
+        design.load(edited(tmp_path, change))
+
+
+def test_garbled_file_is_refused(tmp_path):
+    path = tmp_path / "biquad.json"
+    path.write_text(DESIGN.read_text()[:-40])
+    with pytest.raises(design.DesignError, match="not valid JSON"):
+        design.load(path)
+
+
+def test_missing_file_is_refused(tmp_path):
+    with pytest.raises(design.DesignError, match="cannot be read"):
+        design.load(tmp_path / "absent.json")
+
+
+def test_bad_design_writes_no_netlist(tmp_path):
+    path = edited(tmp_path, lambda d: d["transconductor"]["tail"].pop("w"))
+    out = tmp_path / "netlist"
+    with pytest.raises(design.DesignError, match="transconductor.tail.w"):
+        netlist.build(path, out)
+    assert not out.exists() or not any(out.iterdir())
+
+
+def test_netlist_takes_sizes_from_design(tmp_path):
+    path = edited(tmp_path, lambda d: d["transconductor"]["tail"].update(w=2.5))
+    written = netlist.build(path, tmp_path / "netlist")
+    text = written[0].read_text()
+    assert "XM15 srcp vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=8 m=2" in text
+    assert text.count("sky130_fd_pr__") == 34
+    assert "XM3C rp2 vdd mid vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=12" in text
+
+
+def test_cli_names_the_key(tmp_path, capsys):
+    from tenon_sizer import cli
+
+    path = edited(tmp_path, lambda d: d["transconductor"]["boost_p"].pop("w"))
+    status = cli.main(["netlist", "biquad", "--design", str(path), "--out", str(tmp_path / "out")])
+    assert status == 1
+    assert "transconductor.boost_p.w" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()

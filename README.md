@@ -1,0 +1,31 @@
+# tenon-sizer
+
+tenon-sizer turns a filter or regulator specification into sized, simulated and laid-out circuits on the SKY130 5 V devices (`nfet_g5v0d10v5`, `pfet_g5v0d10v5`) with `cap_mim_m3_1` capacitors. Its first block is the front end of a battery-powered vibration-sensing ASIC: a tunable Gm-C bandpass biquad at 8 kHz with Q = 2.886 on a 3.3 V rail, fed by a capless LDO from a 4.5 to 5.5 V battery.
+
+The sizes of every device live in `designs/biquad.json`. Jinja2 templates in `templates/` turn them into SPICE netlists, and a Python layout generator turns them into Magic Tcl that places the kit's own device generators and writes GDS. Benches in `benches/` are plain ngspice decks.
+
+## Set-up
+
+On a fresh machine with the tools below, from the repository's root:
+
+```
+make          # installs the package, writes netlists and layouts, extracts the transconductor
+make check    # runs the tests, then the sign-off of the biquad
+```
+
+## Tools
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off (DRC, LVS, extraction, benches over corners, faults) |
+| Magic, netgen, KLayout | layout generation, extraction and checks |
+| ngspice | all simulation |
+| Python 3.11 | the package; `make` installs its Python dependencies |
+
+The kit is read from `$PDK_ROOT/sky130A`.
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`, which CI prints on every run.
+
+## Status
+
+The transconductor is drawn and runs through the sign-off. The biquad, its bias generator layout, the CMFB cells and the LDO are not built yet; `signoff/pending` lists every open row.
