@@ -3,8 +3,8 @@
 * common-mode drive (the source follower gain that gives eta), integrating capacitor (phase)
 * and outputs held at vcm (short-circuit Gm).
 
-.param vcm=1.8 vcc=0.5 vc=0.25
-.param cint_side=27.5
+.param vcm=1.8 vcc=0.8 vc=0
+.param cint_side=23
 
 * SUPPLY, BIAS AND CONTROL
 Vdd vdd 0 {vdd}
@@ -39,7 +39,7 @@ Vshp shp vcm 0
 Vshn shn vcm 0
 
 .control
-set controls = ( -0.5 0.25 1.0 )
+set controls = ( -1.2 0 1.2 )
 set names = ( low mid high )
 let index = 1
 foreach name $names

@@ -40,8 +40,12 @@ X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} {{ model }} w={{ w if w is not none 
 {{ mos("M19", "n1", "cmfb", "vss", "vss", t.sink) }}
 {{ mos("M20", "n2", "cmfb", "vss", "vss", t.sink) }}
 * BOOST AMPLIFIERS
-{{ mos("M21", "g11", "f1", "vdd", "vdd", t.boost_p) }}
-{{ mos("M22", "g12", "f2", "vdd", "vdd", t.boost_p) }}
+{{ mos("M29", "vdd", "f1", "ls1", "vss", t.level_shift) }}
+{{ mos("M30", "vdd", "f2", "ls2", "vss", t.level_shift) }}
+{{ mos("M31", "ls1", "vbn", "vss", "vss", t.level_shift_sink) }}
+{{ mos("M32", "ls2", "vbn", "vss", "vss", t.level_shift_sink) }}
+{{ mos("M21", "g11", "ls1", "vdd", "vdd", t.boost_p) }}
+{{ mos("M22", "g12", "ls2", "vdd", "vdd", t.boost_p) }}
 {{ mos("M23", "g11", "vbn", "vss", "vss", t.boost_load_n) }}
 {{ mos("M24", "g12", "vbn", "vss", "vss", t.boost_load_n) }}
 {{ mos("M25", "g13", "n1", "vss", "vss", t.boost_n) }}

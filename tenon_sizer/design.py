@@ -21,6 +21,8 @@ TRANSCONDUCTOR_GROUPS = {
     "cascode_n": ("w", "l"),
     "boost_p": ("w", "l"),
     "boost_n": ("w", "l"),
+    "level_shift": ("w", "l"),
+    "level_shift_sink": ("w", "l"),
     "boost_load_n": ("w", "l"),
     "boost_load_p": ("w", "l"),
 }

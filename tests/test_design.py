@@ -69,7 +69,7 @@ def test_netlist_takes_sizes_from_design(tmp_path):
     written = netlist.build(path, tmp_path / "netlist")
     text = written[0].read_text()
     assert "XM15 srcp vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=8 m=2" in text
-    assert text.count("sky130_fd_pr__") == 34
+    assert text.count("sky130_fd_pr__") == 38
     assert "XM3C rp2 vdd mid vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=12" in text
 
 

@@ -1,0 +1,610 @@
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import design
+from .magic import Cell, LayoutError, Rect, build, snap
+
+CELL = "transconductor"
+PORTS = ("vdd", "vss", "inp", "inn", "outp", "outn", "vcp", "vcn", "vbn", "vbp", "cmfb")
+PROBES = ("srcp", "srcn")
+
+# GEOMETRY
+
+DEVICE_GAP = 1.0
+RING_MARGIN = 1.5
+TAP_WIDTH = 0.29
+WELL_GAP = 1.5
+WIRE = 0.32
+BRIDGE = 0.23
+TRACK_PITCH = 0.6
+CHANNEL_MARGIN = 0.6
+STUB_CLEARANCE = 0.6
+SPAN_GAP = 0.8
+FEED_STEP = 0.05
+
+# Zones from the bottom of the cell up: routing channels c*, device rows r*, and
+# the gap between the substrate ring and the well ring. The input pair's own
+# channels, ib below it and it above it, lie inside r2 within its guard ring.
+ZONES = ("c0", "r1", "c1", "r2", "c2", "r3", "c3", "gap", "c4", "r4", "c5")
+INNER_CHANNELS = ("ib", "it")
+RAILS = {"vss": ("c0", "c1", "c2", "c3"), "vdd": ("c4", "c5")}
+ROW_CHANNELS = {"r1": ("c0", "c1"), "r2": ("c1", "c2"), "r3": ("c2", "c3"), "r4": ("c4", "c5")}
+LETTERS = "ABCDEFGH"
+
+# NETS
+
+SIDE_TWO_NETS = {"d1": "d2", "x1": "x2", "srcp": "srcn", "inp": "inn", "f1": "f2",
+                 "g11": "g12", "g13": "g14", "n1": "n2", "outn": "outp", "ls1": "ls2"}
+MIRROR_NETS = {**SIDE_TWO_NETS, **{two: one for one, two in SIDE_TWO_NETS.items()}}
+
+# Nets a channel carries as one track on each half. Each half joins a rail in
+# another channel, so a track across the middle would only take up a level.
+HALF_TRACKS = {"c3": ("vdd",)}
+
+# Side-one devices of a row from the centre outwards: group, outer net, inner
+# net, the route of each ("up" or "down" to a channel), gate net and gate side.
+# Columns alternate between the outer and the inner net, so the wiring holds for
+# any finger count.
+PMOS_ROW = (
+    ("tuning_dump", "d1", "dump", "down", "up", "vcp", "top"),
+    ("tuning_pass", "f1", "d1", "up", "down", "vcn", "top"),
+    ("bypass", "vdd", "d1", "down", "down", "vbp", "top"),
+    ("fold", "vdd", "f1", "down", "up", "vbp", "top"),
+    ("cascode_p", "outn", "f1", "down", "up", "g11", "bottom"),
+    ("boost_p", "vdd", "g11", "down", "down", "ls1", "bottom"),
+    ("boost_load_p", "vdd", "g13", "down", "down", "vbp", "top"),
+)
+NMOS_ROW = (
+    ("sink", "n1", "vss", "up", "down", "cmfb", "bottom"),
+    ("cascode_n", "outn", "n1", "up", "up", "g13", "top"),
+    ("boost_n", "vss", "g13", "down", "up", "n1", "top"),
+    ("boost_load_n", "vss", "g11", "down", "up", "vbn", "bottom"),
+    ("level_shift_sink", "ls1", "vss", "up", "down", "vbn", "bottom"),
+    ("level_shift", "ls1", "vdd", "up", "up", "f1", "top"),
+)
+TAILS = (
+    ("tail", "vss", "srcp", "down", "down", "vbn", "top"),
+)
+
+# Side-one nets that cross device rows, from the lower channel to the upper one;
+# each crosses at the free x nearest its first pin in the lower channel. A net
+# common to both halves crosses once on each, near its first pin on that half.
+FEEDTHROUGHS = (
+    ("d1", "c2", "c4"),
+    ("outn", "c3", "c4"),
+    ("g11", "c3", "c4"),
+    ("g13", "c3", "c4"),
+    ("ls1", "c3", "c4"),
+    ("f1", "c3", "c5"),
+    ("vdd", "c3", "c4"),
+)
+
+
+def side_net(net, side):
+    return SIDE_TWO_NETS.get(net, net) if side else net
+
+
+def track_name(net, channel, x):
+    """The track a pin at x joins: its net, or the net's track on that half."""
+    if net in HALF_TRACKS.get(channel, ()):
+        return f"{net}.{'right' if x > 0 else 'left'}"
+    return net
+
+
+def mirror_track(track):
+    net, halved, half = track.partition(".")
+    if halved:
+        return f"{net}.{'left' if half == 'right' else 'right'}"
+    return MIRROR_NETS.get(track)
+
+
+def column_nets(outer, inner, nf, side):
+    """Nets of columns 0 to nf; column 0 is outermost on side one and innermost on side two."""
+    return [outer if (j if side == 0 else nf - j) % 2 == 0 else inner for j in range(nf + 1)]
+
+
+def fits(first, second):
+    return first[1] + SPAN_GAP <= second[0] or second[1] + SPAN_GAP <= first[0]
+
+
+@dataclass
+class Device:
+    name: str
+    kind: str
+    w: float
+    l: float
+    nf: int
+    x: float
+    row: str
+    columns: list
+    gate: str
+    gate_side: str
+    gate_channel: str | None
+    sketch: object
+    mos: object = None
+
+
+@dataclass
+class Pin:
+    net: str
+    x: float
+    channel: str
+    side: str
+    source: tuple
+
+    @property
+    def track(self):
+        return track_name(self.net, self.channel, self.x)
+
+
+@dataclass
+class Channel:
+    name: str
+    x0: float
+    x1: float
+    rails: set
+    pins: list = field(default_factory=list)
+    tracks: dict = field(default_factory=dict)
+    y0: float = 0.0
+
+    @property
+    def height(self):
+        count = max(self.tracks.values(), default=0) + 1
+        return 2 * CHANNEL_MARGIN + (count - 1) * TRACK_PITCH
+
+    def track_y(self, track):
+        return snap(self.y0 + CHANNEL_MARGIN + self.tracks[track] * TRACK_PITCH)
+
+
+# TRACKS
+
+def assign_tracks(channel):
+    """Constrained left-edge assignment, from the bottom track up.
+
+    A net whose stub rises from below next to another net's stub coming down
+    from above must take the lower track.
+    """
+    spans = {}
+    for pin in channel.pins:
+        low, high = spans.get(pin.track, (pin.x, pin.x))
+        spans[pin.track] = (min(low, pin.x), max(high, pin.x))
+    for track in spans:
+        if track in channel.rails:
+            spans[track] = (channel.x0, channel.x1)
+
+    lower = {track: set() for track in spans}
+    for rising in channel.pins:
+        for falling in channel.pins:
+            if (rising.side == "below" and falling.side == "above"
+                    and rising.track != falling.track
+                    and abs(rising.x - falling.x) < STUB_CLEARANCE):
+                lower[falling.track].add(rising.track)
+
+    # a net and its mirror image share a track where they fit side by side
+    pairs = {}
+    for track in spans:
+        twin = mirror_track(track)
+        together = twin in spans and fits(spans[track], spans[twin])
+        pairs[track] = (track, twin) if together else (track,)
+
+    placed, level = set(), 0
+    remaining = set(spans)
+    while remaining:
+        ready = sorted((track for track in remaining
+                        if all(lower[member] <= placed for member in pairs[track])),
+                       key=lambda track: (min(spans[member][0] for member in pairs[track]), track))
+        chosen = []
+        for track in ready:
+            members = [member for member in pairs[track] if member not in chosen]
+            if members and all(fits(spans[member], spans[other])
+                               for member in members for other in chosen):
+                chosen += members
+        if not chosen:
+            raise LayoutError(f"channel {channel.name}: the stubs of {sorted(remaining)} "
+                              "cross; no track order fits")
+        for track in chosen:
+            channel.tracks[track] = level
+        placed |= set(chosen)
+        remaining -= set(chosen)
+        level += 1
+
+
+# FLOORPLAN
+
+class Floorplan:
+    """Rows of devices between horizontal met1 channels, mirrored about x = 0.
+
+    Every terminal reaches its channel by a via1 and a vertical met2 stub, so
+    met2 crosses devices and rings freely; nets that span rows cross in met2 too.
+    """
+
+    def __init__(self, groups):
+        self.groups = groups
+        self.devices = {}
+        self.channels = {}
+        self.feeds = []
+        self.zones = {}
+        self.track_rects = {}
+        self.pair_dummies = []
+        self.sketches = Cell("sketch")
+        self.cell = Cell(CELL)
+
+    def group(self, key):
+        if key not in self.groups:
+            raise LayoutError(f"design has no transconductor group {key!r}")
+        return self.groups[key]
+
+    # PLACEMENT
+
+    def add(self, name, kind, w, l, nf, x, row, columns, gate, gate_side, gate_channel):
+        # A sketch is the device at y = 0, for its x geometry before rows have heights.
+        sketch = self.sketches.mos(kind, name, snap(x), 0, w, l, nf,
+                                   gate_top=gate_side == "top", gate_bottom=gate_side == "bottom")
+        device = Device(name, kind, w, l, nf, sketch.x, row, columns, gate, gate_side,
+                        gate_channel, sketch)
+        self.devices[name] = device
+        return device
+
+    def core_width(self, kind, w, l, nf):
+        probe = f"probe{len(self.sketches.devices)}"
+        return self.sketches.mos(kind, probe, 0, 0, w, l, nf).core_width
+
+    def place_row(self, row, entries, edge=DEVICE_GAP / 2):
+        """Place side-one devices from `edge` outwards and mirror them; returns the outer edge."""
+        below, above = ROW_CHANNELS[row]
+        for key, outer, inner, outer_route, inner_route, gate, gate_side in entries:
+            group = self.group(key)
+            nf = int(group.get("fingers", 1))
+            width = self.core_width(group["type"], group["w"], group["l"], nf)
+            offset = edge + width / 2
+            edge += width + DEVICE_GAP
+            routes = {outer: outer_route, inner: inner_route}
+            for side, sign in ((0, -1), (1, 1)):
+                columns = [(side_net(net, side), above if routes[net] == "up" else below)
+                           for net in column_nets(outer, inner, nf, side)]
+                self.add(group["devices"][side], group["type"], group["w"], group["l"], nf,
+                         sign * offset, row, columns, side_net(gate, side), gate_side,
+                         above if gate_side == "top" else below)
+        return edge - DEVICE_GAP
+
+    def place_degeneration(self):
+        """The resistor chain srcp to mid to srcn, mid at the centre, gates on vdd."""
+        group = self.group("degeneration")
+        lengths = group["lengths"]
+        count = len(lengths)
+        if count > len(LETTERS):
+            raise LayoutError(f"degeneration has {count} devices; at most {len(LETTERS)} are named")
+        nets = ["srcp"] + [f"rp{index}" for index in range(1, count)] + ["mid"]
+        mirror = {"srcp": "srcn", "mid": "mid"}
+        mirror.update({f"rp{index}": f"rn{count - index}" for index in range(1, count)})
+        edge = DEVICE_GAP / 2
+        for index in reversed(range(count)):
+            width = self.core_width(group["type"], group["w"], lengths[index], 1)
+            offset = edge + width / 2
+            edge += width + DEVICE_GAP
+            outer = (nets[index], "c1" if index == 0 else None)
+            inner = (nets[index + 1], None)
+            self.add(group["devices"][0] + LETTERS[index], group["type"], group["w"],
+                     lengths[index], 1, -offset, "r1", [outer, inner], "vdd", "bottom", "c0")
+            self.add(group["devices"][1] + LETTERS[index], group["type"], group["w"],
+                     lengths[index], 1, offset, "r1",
+                     [(mirror[net], channel) for net, channel in (inner, outer)],
+                     "vdd", "bottom", "c0")
+        return edge - DEVICE_GAP
+
+    def place_pair(self):
+        """One row: dummies, then ABBA, then dummies; returns its half width."""
+        group = self.group("input_pair")
+        if group["series"] != 2 or group.get("fingers", 1) != 1:
+            raise LayoutError("the ABBA row draws an input pair of two series halves "
+                              "of one finger each")
+        kind, w, l = group["type"], group["w"], group["l"]
+        first, second = group["devices"]
+        halves = [
+            (f"{first}A", ("d1", "c2"), ("x1", "ib"), "inp"),
+            (f"{second}A", ("d2", "c2"), ("x2", "ib"), "inn"),
+            (f"{second}B", ("x2", "ib"), ("srcn", "c1"), "inn"),
+            (f"{first}B", ("x1", "ib"), ("srcp", "c1"), "inp"),
+        ]
+        dummies = int(group["dummies"])
+        slots = [None] * dummies + halves + [None] * dummies
+        width = self.core_width(kind, w, l, 1)
+        pitch = width + DEVICE_GAP
+        middle = (len(slots) - 1) / 2
+        for index, slot in enumerate(slots):
+            x = (index - middle) * pitch
+            if slot is None:
+                dummy = self.add(f"{first}{second}D{index}", kind, w, l, 1, x, "r2",
+                                 [("vss", None), ("vss", None)], "vss", "top", None)
+                self.pair_dummies.append(dummy)
+            else:
+                name, left, right, gate = slot
+                self.add(name, kind, w, l, 1, x, "r2", [left, right], gate, "top", "it")
+        return middle * pitch + width / 2
+
+    def in_pair(self, device):
+        return device.row == "r2" and device.name not in self.group("tail")["devices"]
+
+    # PINS AND FEEDTHROUGHS
+
+    def side_of(self, channel, row):
+        if channel in INNER_CHANNELS:
+            return "above" if channel == "ib" else "below"
+        return "above" if ZONES.index(row) > ZONES.index(channel) else "below"
+
+    def collect_pins(self):
+        for device in self.devices.values():
+            for index, (net, channel) in enumerate(device.columns):
+                if channel:
+                    self.channels[channel].pins.append(Pin(
+                        net, device.sketch.column_x(index), channel,
+                        self.side_of(channel, device.row), ("column", device.name, index)))
+
+            # the gate stub leaves from the outermost finger, so the halves stay mirrored
+            if device.gate_channel:
+                finger = device.nf - 1 if device.x > 0 else 0
+                self.channels[device.gate_channel].pins.append(Pin(
+                    device.gate, device.sketch.finger_x(finger), device.gate_channel,
+                    self.side_of(device.gate_channel, device.row),
+                    ("gate", device.name, finger)))
+
+        # guard ring to the vss rails on both sides
+        for dummy in self.pair_dummies:
+            self.channels["c1"].pins.append(Pin("vss", dummy.x, "c1", "above", ("guard", "bottom")))
+            self.channels["c2"].pins.append(Pin("vss", dummy.x, "c2", "below", ("guard", "top")))
+
+    def occupied(self):
+        """Every met2 vertical so far as (net, x, lowest zone, highest zone)."""
+        spans = []
+        for name, channel in self.channels.items():
+            for pin in channel.pins:
+                if pin.source[0] == "feed":
+                    continue
+                if name in INNER_CHANNELS:
+                    low = high = ZONES.index("r2")
+                else:
+                    here = ZONES.index(name)
+                    there = here - 1 if pin.side == "below" else here + 1
+                    low, high = min(here, there), max(here, there)
+                spans.append((pin.net, pin.x, low, high))
+        for net, x, low, high in self.feeds:
+            spans.append((net, x, ZONES.index(low), ZONES.index(high)))
+        return spans
+
+    def feedthrough(self, net, low, high, wanted):
+        """Join a net's tracks in two channels by a met2 vertical at the free x
+        nearest `wanted`, trying the outer side first so the halves stay mirrored."""
+        first, last = ZONES.index(low), ZONES.index(high)
+        spans = self.occupied()
+        limit = self.half_width - RING_MARGIN / 3
+        outwards = -1 if wanted < 0 else 1
+        for step in range(int(2 * limit / FEED_STEP)):
+            for sign in (outwards, -outwards):
+                x = snap(wanted + sign * step * FEED_STEP)
+                if abs(x) > limit:
+                    continue
+                # a stub of the same net may share the x but come no closer
+                if all(abs(x - spot) >= STUB_CLEARANCE or top < first or bottom > last
+                       or (other == net and abs(x - spot) < 1e-6)
+                       for other, spot, bottom, top in spans):
+                    self.feeds.append((net, x, low, high))
+                    self.channels[low].pins.append(Pin(net, x, low, "above", ("feed", high)))
+                    self.channels[high].pins.append(Pin(net, x, high, "below", ("feed", low)))
+                    return x
+        raise LayoutError(f"no free x for {net} from {low} to {high}")
+
+    # PLAN
+
+    def plan(self):
+        degeneration_half = self.place_degeneration()
+        pair_half = self.place_pair()
+        self.guard_half_width = pair_half + RING_MARGIN
+        tail_half = self.place_row("r2", TAILS, self.guard_half_width + TAP_WIDTH + DEVICE_GAP)
+        cascode_half = self.place_row("r3", NMOS_ROW)
+        pmos_half = self.place_row("r4", PMOS_ROW)
+        self.half_width = snap(max(degeneration_half, tail_half, cascode_half, pmos_half)
+                               + RING_MARGIN)
+
+        # channels and tracks
+        for name in ZONES:
+            if name.startswith("c"):
+                rails = {net for net, where in RAILS.items() if name in where}
+                self.channels[name] = Channel(name, -self.half_width, self.half_width, rails)
+        for name in INNER_CHANNELS:
+            self.channels[name] = Channel(name, -self.guard_half_width,
+                                          self.guard_half_width, set())
+        self.collect_pins()
+        for side in (0, 1):
+            for net, low, high in FEEDTHROUGHS:
+                net = side_net(net, side)
+                wanted = next(pin.x for pin in self.channels[low].pins if pin.net == net
+                              and (net in MIRROR_NETS or (pin.x > 0) == (side == 1)))
+                self.feedthrough(net, low, high, wanted)
+        for sign in (-1, 1):
+            self.feedthrough("vdd", "c0", "c4", sign * (self.half_width - RING_MARGIN / 2))
+        for channel in self.channels.values():
+            assign_tracks(channel)
+
+        # heights
+        heights = {}
+        for row in ("r1", "r3", "r4"):
+            heights[row] = max(device.sketch.outline.height
+                               for device in self.devices.values() if device.row == row)
+        pair_height = max(device.sketch.outline.height
+                          for device in self.devices.values() if self.in_pair(device))
+        guard_height = (self.channels["ib"].height + pair_height
+                        + self.channels["it"].height + 2 * TAP_WIDTH)
+        heights["r2"] = max([guard_height] + [device.sketch.outline.height
+                                              for device in self.devices.values()
+                                              if device.row == "r2"])
+        heights["gap"] = 2 * TAP_WIDTH + WELL_GAP
+
+        # zones from the bottom up
+        y = 0.0
+        for name in ZONES:
+            height = self.channels[name].height if name in self.channels else heights[name]
+            self.zones[name] = (snap(y), snap(y + height))
+            if name in self.channels:
+                self.channels[name].y0 = snap(y)
+            y += height
+
+        # inside the guard ring
+        bottom = snap(sum(self.zones["r2"]) / 2 - guard_height / 2 + TAP_WIDTH)
+        self.channels["ib"].y0 = bottom
+        self.pair_row = (snap(bottom + self.channels["ib"].height),
+                         snap(bottom + self.channels["ib"].height + pair_height))
+        self.channels["it"].y0 = self.pair_row[1]
+        self.guard_inner = Rect(-self.guard_half_width, bottom, self.guard_half_width,
+                                snap(self.pair_row[1] + self.channels["it"].height))
+
+    # DRAWING
+
+    def draw_devices(self):
+        for device in self.devices.values():
+            low, high = self.pair_row if self.in_pair(device) else self.zones[device.row]
+            device.mos = self.cell.mos(device.kind, device.name, device.x, snap((low + high) / 2),
+                                       device.w, device.l, device.nf,
+                                       gate_top=device.gate_side == "top",
+                                       gate_bottom=device.gate_side == "bottom")
+            if device.nf > 1:
+                strap = device.mos.gate(0, device.gate_side)
+                for index in range(1, device.nf):
+                    strap = strap.union(device.mos.gate(index, device.gate_side))
+                self.cell.rect("met1", strap)
+
+    def draw_bridges(self):
+        """Join the facing columns of neighbours in the degeneration chain."""
+        row = sorted((device for device in self.devices.values() if device.row == "r1"),
+                     key=lambda device: device.x)
+        for left, right in zip(row, row[1:]):
+            if left.columns[-1][0] != right.columns[0][0]:
+                raise LayoutError(f"{left.name} and {right.name} share no node")
+            start, end = left.mos.column(left.nf), right.mos.column(0)
+            y = left.mos.diffusion_y
+            self.cell.rect("met1", Rect(start.x0, y - BRIDGE / 2, end.x1, y + BRIDGE / 2))
+
+    def guard_metal(self, which):
+        """A side of the guard ring's met1, known before the ring is drawn."""
+        metal = self.guard_inner.grown(TAP_WIDTH)
+        if which == "bottom":
+            return Rect(metal.x0, metal.y0, metal.x1, self.guard_inner.y0)
+        if which == "top":
+            return Rect(metal.x0, self.guard_inner.y1, metal.x1, metal.y1)
+        return metal
+
+    def draw_dummies(self):
+        """Cover each end's dummies in met1 out to the guard ring: gate, source and drain on vss."""
+        metal = self.guard_metal("outer")
+        for end in (-1, 1):
+            shapes = []
+            for dummy in self.pair_dummies:
+                if dummy.x * end > 0:
+                    shapes += [dummy.mos.column(0), dummy.mos.column(1), dummy.mos.gate(0, "top")]
+            if not shapes:
+                continue
+            block = shapes[0]
+            for shape in shapes[1:]:
+                block = block.union(shape)
+            if end < 0:
+                block = Rect(metal.x0, block.y0, block.x1, block.y1)
+            else:
+                block = Rect(block.x0, block.y0, metal.x1, block.y1)
+            self.cell.rect("met1", block)
+
+    def terminal(self, pin):
+        """Where a pin's stub starts, and the direction of its via there (None: no via)."""
+        kind = pin.source[0]
+        if kind == "column":
+            return self.devices[pin.source[1]].mos.diffusion_y, "y"
+        if kind == "gate":
+            device = self.devices[pin.source[1]]
+            return device.mos.gate(pin.source[2], device.gate_side).center[1], "x"
+        if kind == "guard":
+            return self.guard_metal(pin.source[1]).center[1], "x"
+        other = pin.source[1]
+        return self.channels[other].track_y(track_name(pin.net, other, pin.x)), None
+
+    def draw_channel(self, channel):
+        ends = {}
+        for pin in channel.pins:
+            low, high = ends.get(pin.track, (pin.x, pin.x))
+            ends[pin.track] = (min(low, pin.x), max(high, pin.x))
+
+        # tracks; rails run onto the ring sides
+        for track, (low, high) in ends.items():
+            y = channel.track_y(track)
+            if track in channel.rails:
+                rect = self.cell.rect("met1", Rect(channel.x0 - TAP_WIDTH / 2, y - WIRE / 2,
+                                                   channel.x1 + TAP_WIDTH / 2, y + WIRE / 2))
+            else:
+                rect = self.cell.wire("met1", [(low, y), (high, y)], WIRE)[0]
+            self.track_rects[(channel.name, track)] = rect
+
+        # stubs; a feedthrough is drawn once, from its lower end
+        for pin in channel.pins:
+            y = channel.track_y(pin.track)
+            self.cell.via("via1", pin.x, y)
+            if pin.source[0] == "feed" and pin.side == "below":
+                continue
+            start, along = self.terminal(pin)
+            if along:
+                self.cell.via("via1", pin.x, start, along=along)
+            self.cell.wire("met2", [(pin.x, start), (pin.x, y)], WIRE)
+
+    def track(self, net, channels):
+        for name in channels:
+            if (name, net) in self.track_rects:
+                return self.track_rects[(name, net)]
+        raise LayoutError(f"net {net} has no track in {', '.join(channels)} to label")
+
+    def draw(self):
+        self.draw_devices()
+        self.draw_bridges()
+        self.draw_dummies()
+
+        # input pair guard ring
+        self.cell.ptap_ring(self.guard_inner, tap_width=TAP_WIDTH, metal_width=TAP_WIDTH)
+
+        # substrate and well rings
+        nmos = Rect(-self.half_width, self.zones["c0"][0], self.half_width, self.zones["c3"][1])
+        pmos = Rect(-self.half_width, self.zones["c4"][0], self.half_width, self.zones["c5"][1])
+        substrate = self.cell.ptap_ring(nmos, tap_width=TAP_WIDTH, metal_width=TAP_WIDTH)
+        well = self.cell.ntap_ring(pmos, tap_width=TAP_WIDTH, metal_width=TAP_WIDTH)
+
+        for channel in self.channels.values():
+            self.draw_channel(channel)
+
+        # labels
+        rings = {"vdd": well.sides["top"], "vss": substrate.sides["bottom"]}
+        uses = {"vdd": "power", "vss": "ground"}
+        for net in PORTS:
+            rect = rings.get(net) or self.track(net, ("it", "c4", "c5", "c2", "c3"))
+            self.cell.label(net, rect, "met1", use=uses.get(net))
+        for net in PROBES:
+            self.cell.label(net, self.track(net, ("c1",)), "met1", port=False)
+        return self.cell
+
+
+# ENTRY POINTS
+
+def draw(sized):
+    """The transconductor cell from a loaded design (tenon_sizer.design.load)."""
+    floorplan = Floorplan(sized["transconductor"])
+    floorplan.plan()
+    return floorplan.draw()
+
+
+def build_cell(design_path="designs/biquad.json", root="build"):
+    """Build ROOT/gds/transconductor.gds from the design file.
+
+    A design or floorplan error stops before Magic runs; the cell's old GDS and
+    .mag are removed then too, so no layout of an earlier design is left behind.
+    """
+    root = Path(root)
+    try:
+        cell = draw(design.load(design_path))
+    except (design.DesignError, LayoutError):
+        (root / "gds" / f"{CELL}.gds").unlink(missing_ok=True)
+        (root / "layout" / f"{CELL}.mag").unlink(missing_ok=True)
+        raise
+    return build(cell, root)
