@@ -19,13 +19,15 @@ def command_netlist(arguments):
 
 
 def command_layout(arguments):
-    from .layout import magic, transconductor
+    from .layout import bias_generator, magic, transconductor
 
-    try:
-        built = transconductor.build_cell(arguments.design or _block(arguments.block), arguments.root)
-    except magic.MagicError as error:
-        raise SystemExit(f"tenon-sizer layout: {error}\n{error.output}") from error
-    print(built.gds)
+    path = arguments.design or _block(arguments.block)
+    for generator in (transconductor, bias_generator):
+        try:
+            built = generator.build_cell(path, arguments.root)
+        except magic.MagicError as error:
+            raise SystemExit(f"tenon-sizer layout: {error}\n{error.output}") from error
+        print(built.gds)
 
 
 def main(argv=None):

@@ -158,11 +158,12 @@ class Channel:
 
 # TRACKS
 
-def assign_tracks(channel):
+def assign_tracks(channel, mirror=mirror_track):
     """Constrained left-edge assignment, from the bottom track up.
 
     A net whose stub rises from below next to another net's stub coming down
-    from above must take the lower track.
+    from above must take the lower track. `mirror` names the track that may
+    share a level with a given one (None for none).
     """
     spans = {}
     for pin in channel.pins:
@@ -183,7 +184,7 @@ def assign_tracks(channel):
     # a net and its mirror image share a track where they fit side by side
     pairs = {}
     for track in spans:
-        twin = mirror_track(track)
+        twin = mirror(track)
         together = twin in spans and fits(spans[track], spans[twin])
         pairs[track] = (track, twin) if together else (track,)
 
