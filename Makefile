@@ -4,7 +4,7 @@ STAMP := build/.installed
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all install netlist layout extract check test signoff clean
+.PHONY: all install netlist layout guard extract check test signoff clean
 
 all: netlist layout extract
 
@@ -20,8 +20,11 @@ netlist: $(STAMP)
 layout: $(STAMP)
 	$(PYTHON) -m tenon_sizer.cli layout $(BLOCK)
 
+guard: layout
+	$(PYTHON) -m tenon_sizer.layout.guard build/gds/transconductor.gds
+
 extract: netlist layout
-	signoff extract signoff/$(BLOCK).toml transconductor
+	signoff extract signoff/$(BLOCK).toml
 
 test: netlist layout
 	$(PYTHON) -m pytest -q; status=$$?; \
@@ -30,7 +33,7 @@ test: netlist layout
 signoff: netlist layout
 	signoff run signoff/$(BLOCK).toml
 
-check: test signoff
+check: test guard signoff
 
 clean:
 	rm -rf build spec

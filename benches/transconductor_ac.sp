@@ -2,6 +2,8 @@
 * Four copies of the cell share one bias: open outputs (gain and the differential source gain),
 * common-mode drive (the source follower gain that gives eta), integrating capacitor (phase)
 * and outputs held at vcm (short-circuit Gm).
+* Each copy with free outputs has a differential DC servo with a 1e12 s time constant: it
+* removes the output offset that open-loop gain would rail, and is open at every AC frequency.
 
 .param vcm=1.8 vcc=0.8 vc=0
 .param cint_side=23
@@ -21,16 +23,31 @@ Vin inn vcm dc 0 ac -0.5
 Vic inc vcm dc 0 ac 1
 
 * OPEN OUTPUTS
-Xopen vdd 0 inp inn outp outn vcp vcn vbn vbp cmo transconductor
+Xopen vdd 0 opinp opinn outp outn vcp vcn vbn vbp cmo transconductor
 Bcmo cmo 0 V = v(vbn) + 100*((v(outp)+v(outn))/2 - v(vcm))
+Eop_p opinp inp opslow 0 -0.5
+Eop_n opinn inn opslow 0 0.5
+Eop_e operr 0 outp outn 1
+Rop operr opslow 1e12
+Cop opslow 0 1
 
 * COMMON-MODE INPUT
-Xcm vdd 0 inc inc cmop cmon vcp vcn vbn vbp cmc transconductor
+Xcm vdd 0 cminp cminn cmop cmon vcp vcn vbn vbp cmc transconductor
 Bcmc cmc 0 V = v(vbn) + 100*((v(cmop)+v(cmon))/2 - v(vcm))
+Ecm_p cminp inc cmslow 0 -0.5
+Ecm_n cminn inc cmslow 0 0.5
+Ecm_e cmerr 0 cmop cmon 1
+Rcm cmerr cmslow 1e12
+Ccm cmslow 0 1
 
 * INTEGRATING CAPACITOR
-Xint vdd 0 inp inn intp intn vcp vcn vbn vbp cmi transconductor
+Xint vdd 0 ininp ininn intp intn vcp vcn vbn vbp cmi transconductor
 Bcmi cmi 0 V = v(vbn) + 100*((v(intp)+v(intn))/2 - v(vcm))
+Ein_p ininp inp inslow 0 -0.5
+Ein_n ininn inn inslow 0 0.5
+Ein_e inerr 0 intp intn 1
+Rin inerr inslow 1e12
+Cin inslow 0 1
 Xcint intp intn sky130_fd_pr__cap_mim_m3_1 w={cint_side} l={cint_side}
 
 * SHORT-CIRCUIT OUTPUTS
@@ -48,11 +65,11 @@ foreach name $names
   reset
   ac dec 20 1m 1meg
 
-  let gain = db(v(outp)-v(outn))
-  let gain_int = db(v(intp)-v(intn))
-  let phase = 180/pi*cph(v(intp)-v(intn))
-  let adm = real((v(xopen.srcp)-v(xopen.srcn))/(v(inp)-v(inn)))
-  let acm = real((v(xcm.srcp)+v(xcm.srcn))/2/v(inc))
+  let gain = db((v(outp)-v(outn))/(v(opinp)-v(opinn)))
+  let gain_int = db((v(intp)-v(intn))/(v(ininp)-v(ininn)))
+  let phase = 180/pi*cph((v(intp)-v(intn))/(v(ininp)-v(ininn)))
+  let adm = real((v(xopen.srcp)-v(xopen.srcn))/(v(opinp)-v(opinn)))
+  let acm = real((v(xcm.srcp)+v(xcm.srcn))/(v(cminp)+v(cminn)))
   let k = (1-adm)/adm - (1-acm)/acm
   let gm = real(i(vshp))*1e6
 

@@ -25,7 +25,5 @@ X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} {{ model }} w={{ group.w }} l={{ l i
 {{ mos("MP3", "vbn", "vbp", "vdd", "vdd", t.mirror) }}
 {{ mos("MN3", "vbn", "vbn", "vss", "vss", t.master_n) }}
 * START-UP
-{{ mos("MS3", "start", "vss", "vdd", "vdd", t.startup_pull) }}
-{{ mos("MS2", "start", "ref", "vss", "vss", t.startup_sense) }}
-{{ mos("MS1", "vbp", "start", "ref", "vss", t.startup_inject) }}
+{{ mos("MS1", "vdd", "vbp", "ref", "vss", t.startup_inject) }}
 .ends bias_generator

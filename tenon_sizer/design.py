@@ -33,8 +33,6 @@ BIAS_GENERATOR_GROUPS = {
     "replica": ("w", "lengths"),
     "mirror": ("w", "l", "fingers"),
     "master_n": ("w", "l", "fingers"),
-    "startup_pull": ("w", "l"),
-    "startup_sense": ("w", "l"),
     "startup_inject": ("w", "l"),
 }
 

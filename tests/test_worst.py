@@ -21,7 +21,9 @@ def full_log(**overrides):
 
 
 def reported(text):
-    return dict(line.split(" = ") for line in worst.report("transconductor_ac", text, LIMITS))
+    lines, problems = worst.report("transconductor_ac", text, LIMITS)
+    assert not problems
+    return dict(line.split(" = ") for line in lines)
 
 
 @pytest.mark.parametrize("values", [(-91.49, -88.49), (-88.49, -91.49)])
@@ -64,11 +66,22 @@ def test_gmi_ratio_from_source_gain_and_k():
     assert math.isclose(float(figures["gmi_ratio"]), 0.75, rel_tol=1e-6)
 
 
-def test_missing_point_fails():
+def test_missing_point_leaves_only_that_figure_out():
+    text = full_log()
+    text = "\n".join(line for line in text.splitlines() if not line.startswith("phase_deg_high"))
+    lines, problems = worst.report("transconductor_ac", text, LIMITS)
+    names = [line.split(" = ")[0] for line in lines]
+    assert "phase_deg" not in names
+    assert "dc_gain_db" in names and "k" in names
+    assert any("phase_deg_high" in problem for problem in problems)
+
+
+def test_missing_k_point_also_drops_gmi_ratio():
     text = full_log()
     text = "\n".join(line for line in text.splitlines() if not line.startswith("k_mid"))
-    with pytest.raises(worst.MeasureError, match="k_mid"):
-        worst.report("transconductor_ac", text, LIMITS)
+    lines, problems = worst.report("transconductor_ac", text, LIMITS)
+    names = [line.split(" = ")[0] for line in lines]
+    assert "k" not in names and "gmi_ratio" not in names
 
 
 def test_garbled_value_fails():
@@ -76,14 +89,19 @@ def test_garbled_value_fails():
         worst.report("transconductor_ac", full_log(dc_gain_db_low="7o.1"), LIMITS)
 
 
-def test_not_finite_fails():
-    with pytest.raises(worst.MeasureError, match="finite"):
-        worst.report("transconductor_ac", full_log(phase_deg_low="nan"), LIMITS)
+def test_not_finite_leaves_figure_out():
+    lines, problems = worst.report("transconductor_ac", full_log(phase_deg_low="nan"), LIMITS)
+    assert not any(line.startswith("phase_deg ") for line in lines)
+    assert any("finite" in problem for problem in problems)
 
 
-def test_empty_log_fails():
-    with pytest.raises(worst.MeasureError):
-        worst.report("transconductor_ac", "", LIMITS)
+def test_empty_log_reports_nothing(tmp_path, monkeypatch, capsys):
+    lines, problems = worst.report("transconductor_ac", "", LIMITS)
+    assert lines == [] and len(problems) == 4
+    (tmp_path / "run.log").write_text("")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.chdir(Path(__file__).resolve().parent.parent)
+    assert worst.main(["worst", "transconductor_ac"]) == 1
 
 
 def test_main_fails_without_log(tmp_path, monkeypatch, capsys):

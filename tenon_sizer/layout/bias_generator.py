@@ -47,20 +47,20 @@ class Stack:
 
 
 # Rows from left to right. Neighbours of one kind and width with the same gate
-# net and side share one met1 gate strap.
+# net and side share one met1 gate strap. The long start-up device sits beside
+# the replica and the NMOS master beside the beta multiplier, which evens out
+# the widths of the two substrate rows.
 ROWS = {
     "r1": (
-        Single("master_n", 0, "vss", "vbn", "vbn", "top"),
+        Single("startup_inject", 0, "ref", "vdd", "vbp", "top"),
         Stack("replica", "rs", "vss", "vss", "vdd", "top", "down"),
     ),
     "r2": (
-        Single("startup_inject", 0, "vbp", "ref", "start", "top"),
-        Single("startup_sense", 0, "start", "vss", "ref", "top"),
+        Single("master_n", 0, "vss", "vbn", "vbn", "top"),
         Stack("reference", "ref", "vss", "vss", "ref", "top", "down"),
         Stack("multiplied", "vbp", "rs", "vbp", "ref", "top", "down"),
     ),
     "r3": (
-        Single("startup_pull", 0, "vdd", "start", "vss", "bottom"),
         Single("mirror", 2, "vdd", "vbn", "vbp", "bottom"),
         Single("mirror", 0, "vdd", "vbp", "vbp", "bottom"),
         Single("mirror", 1, "vdd", "ref", "vbp", "bottom"),
@@ -69,19 +69,19 @@ ROWS = {
 
 # The channel each net of a row's columns goes to
 ROUTES = {
-    "r1": {"vss": "down", "vbn": "up", "rs": "up"},
-    "r2": {"vbp": "up", "ref": "up", "start": "up", "vss": "up", "rs": "down"},
-    "r3": {"vdd": "up", "vbp": "down", "ref": "down", "vbn": "down", "start": "down"},
+    "r1": {"vss": "down", "ref": "up", "vdd": "up", "rs": "up"},
+    "r2": {"vss": "up", "vbn": "up", "vbp": "up", "ref": "up", "rs": "down"},
+    "r3": {"vdd": "up", "vbp": "down", "ref": "down", "vbn": "down"},
 }
 
 # Nets that cross from a lower channel to an upper one, in order of placement
 FEEDTHROUGHS = (
     ("vdd", "c1", "c3"),
-    ("vbn", "c1", "c3"),
+    ("vbn", "c2", "c3"),
+    ("vbp", "c1", "c2"),
     ("vbp", "c2", "c3"),
+    ("ref", "c1", "c2"),
     ("ref", "c2", "c3"),
-    ("start", "c2", "c3"),
-    ("vss", "c2", "c3"),
 )
 
 

@@ -89,16 +89,21 @@ def derive(figures):
 
 
 def report(bench, log_text, limits_text):
+    """Lines for every figure found at all points, and the reason each other figure is left out."""
     if bench not in BENCHES:
         raise MeasureError(f"unknown bench {bench}")
     figures = derive(read_figures(log_text))
     limits = limits_of(bench, limits_text)
-    lines = []
+    lines, problems = [], []
     for name in BENCHES[bench]["reported"]:
         low, high = limits.get(name, (None, None))
-        value = worst(point_values(figures, name), low, high, IDEAL.get(name))
+        try:
+            value = worst(point_values(figures, name), low, high, IDEAL.get(name))
+        except MeasureError as error:
+            problems.append(f"{name}: {error}")
+            continue
         lines.append(f"{name} = {value:.6g}")
-    return lines
+    return lines, problems
 
 
 def main(argv):
@@ -109,9 +114,15 @@ def main(argv):
     try:
         log_text = (Path(folder) / "run.log").read_text()
         limits_text = LIMITS.read_text()
-        lines = report(argv[1], log_text, limits_text)
+        lines, problems = report(argv[1], log_text, limits_text)
     except (OSError, MeasureError, tomllib.TOMLDecodeError) as error:
         print(f"worst: {error}", file=sys.stderr)
+        return 1
+
+    # A figure left out gives its row no value, which fails it
+    for problem in problems:
+        print(f"worst: {problem}", file=sys.stderr)
+    if not lines:
         return 1
     print("\n".join(lines))
     return 0
