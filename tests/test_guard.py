@@ -44,7 +44,8 @@ def ring_sides(inner, width, gap=0.0, skip=None):
     return shapes
 
 
-def make_gds(path, gap=0.0, skip=None, label="vss", move=0.0, contacts=True, gap_layer="all"):
+def make_gds(path, gap=0.0, skip=None, label="vss", move=0.0, contacts=True, gap_layer="all", ring=True,
+             outer=False, intruder=False, neighbour=False):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("transconductor")
@@ -58,8 +59,26 @@ def make_gds(path, gap=0.0, skip=None, label="vss", move=0.0, contacts=True, gap
         top.shapes(layer["diff"]).insert(box(x - 0.5, 0.0, x + 9.5, 0.42))
         top.shapes(layer["poly"]).insert(box(x, -0.3, x + 9.0, 0.72))
 
+    # a device that sits inside the ring but is not part of the pair
+    if intruder:
+        top.shapes(layer["diff"]).insert(box(20.0, 2.0, 21.0, 2.5))
+        top.shapes(layer["poly"]).insert(box(20.3, 1.8, 20.7, 2.7))
+
+    # a device beside the pair, outside its ring
+    if neighbour:
+        top.shapes(layer["diff"]).insert(box(20.0, 5.0, 21.0, 5.5))
+        top.shapes(layer["poly"]).insert(box(20.3, 4.8, 20.7, 5.7))
+
+    # a wide substrate ring round everything, as the cell has
+    if outer:
+        for name in ("tap", "li1", "met1"):
+            for shape in ring_sides((-8.0, -8.0, 72.0, 9.0), RING_WIDTH):
+                top.shapes(layer[name]).insert(box(*shape))
+
     inner = tuple(value + move if index % 2 == 0 else value for index, value in enumerate(RING_INNER))
     for name in ("tap", "li1", "met1"):
+        if not ring:
+            break
         this_gap = gap if gap_layer in ("all", name) else 0.0
         for shape in ring_sides(inner, RING_WIDTH, this_gap, skip):
             top.shapes(layer[name]).insert(box(*shape))
@@ -108,6 +127,20 @@ def test_missing_side_fails(tmp_path, side):
 def test_gap_just_over_zero_fails(tmp_path, layer):
     with pytest.raises(guard.GuardError, match=f"{layer} around the input pair is not a closed ring"):
         guard.check(make_gds(tmp_path / "gap.gds", gap=0.005, gap_layer=layer), SIZED)
+
+
+def test_cell_ring_does_not_stand_for_the_pair_ring(tmp_path):
+    with pytest.raises(guard.GuardError, match="tap ring around the input pair also holds other devices"):
+        guard.check(make_gds(tmp_path / "outer.gds", ring=False, outer=True, neighbour=True), SIZED)
+
+
+def test_pair_ring_inside_cell_ring_passes(tmp_path):
+    assert guard.check(make_gds(tmp_path / "both.gds", outer=True, neighbour=True), SIZED)["net"] == "vss"
+
+
+def test_ring_holding_another_device_fails(tmp_path):
+    with pytest.raises(guard.GuardError, match="also holds other devices"):
+        guard.check(make_gds(tmp_path / "intruder.gds", intruder=True), SIZED)
 
 
 def test_ring_away_from_pair_fails(tmp_path):

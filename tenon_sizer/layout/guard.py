@@ -55,10 +55,14 @@ def region(layout, top, layer):
     return db.Region(top.begin_shapes_rec(layout.layer(*layer))).merged()
 
 
+def gates_of(layout, top):
+    return region(layout, top, POLY) & region(layout, top, DIFF)
+
+
 def pair_box(layout, top, width, length, count):
     """Bounding box of the input pair's diffusion, found from gates of the pair's size."""
     db = _db()
-    gates = region(layout, top, POLY) & region(layout, top, DIFF)
+    gates = gates_of(layout, top)
     unit = layout.dbu
     found = [
         gate.bbox() for gate in gates.each()
@@ -73,18 +77,53 @@ def pair_box(layout, top, width, length, count):
     return diffusion.bbox()
 
 
-def enclosing_ring(layout, top, layer, box, name):
-    """The merged polygon of a layer whose hole holds the box, or an error saying what is wrong."""
+def holds(polygon, box):
     db = _db()
-    shapes = region(layout, top, layer)
+    for index in range(polygon.holes()):
+        hole = db.Region(db.Polygon(list(polygon.each_point_hole(index))))
+        if (hole & db.Region(box)).area() == box.area():
+            return hole
+    return None
+
+
+def tap_ring(layout, top, box, count):
+    """The tap polygon whose hole holds the pair and no other device.
+
+    A larger ring, such as the cell's substrate ring, also holds the pair; it is
+    not the pair's own guard ring and is passed over.
+    """
+    shapes = region(layout, top, TAP)
+    gates = gates_of(layout, top)
+    wider = False
     for polygon in shapes.each():
-        for index in range(polygon.holes()):
-            hole = db.Region(db.Polygon(list(polygon.each_point_hole(index))))
-            if (hole & db.Region(box)).area() == box.area():
-                return polygon
-    around = shapes & db.Region(box.enlarged(int(20 / layout.dbu)))
+        hole = holds(polygon, box)
+        if hole is None:
+            continue
+        if gates.interacting(hole).count() == count:
+            return polygon
+        wider = True
+    if wider:
+        raise GuardError("the only tap ring around the input pair also holds other devices")
+    around = shapes & _db().Region(box.enlarged(int(20 / layout.dbu)))
     if around.is_empty():
-        raise GuardError(f"no {name} ring near the input pair")
+        raise GuardError("no tap ring near the input pair")
+    raise GuardError("the tap around the input pair is not a closed ring")
+
+
+def strap(layout, top, layer, ring, box, name):
+    """The layer's metal over the tap ring, which must itself close round the pair.
+
+    The metal is clipped to the ring first, so wiring that joins the strap to the
+    rails does not count and cannot close a broken strap.
+    """
+    db = _db()
+    band = db.Region(ring).sized(int(0.05 / layout.dbu))
+    clipped = (region(layout, top, layer) & band).merged()
+    for polygon in clipped.each():
+        if holds(polygon, box) is not None:
+            return polygon
+    if clipped.is_empty():
+        raise GuardError(f"no {name} over the tap ring")
     raise GuardError(f"the {name} around the input pair is not a closed ring")
 
 
@@ -131,9 +170,9 @@ def check(gds, sized, rail="vss"):
     count = 2 * pair["series"] + 2 * pair["dummies"]
     layout, top = read(gds)
     box = pair_box(layout, top, pair["w"], pair["l"], count)
-    rings = {}
-    for name, layer in (("tap", TAP), ("li1", LI1), ("met1", MET1)):
-        rings[name] = enclosing_ring(layout, top, layer, box, name)
+    rings = {"tap": tap_ring(layout, top, box, count)}
+    for name, layer in (("li1", LI1), ("met1", MET1)):
+        rings[name] = strap(layout, top, layer, rings["tap"], box, name)
     licons = contacts_on(layout, top, rings["tap"], LICON, "licon")
     mcons = contacts_on(layout, top, rings["li1"], MCON, "mcon")
     corner = rings["tap"].bbox()
