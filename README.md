@@ -28,4 +28,4 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 
 ## Status
 
-The transconductor is drawn and runs through the sign-off. The biquad, its bias generator layout, the CMFB cells and the LDO are not built yet; `signoff/pending` lists every open row.
+The transconductor and its constant-K bias generator are drawn and run through the sign-off, with the guard-ring check (`make guard`) and three planted faults. `doc/transconductor.md` describes the cell and its measured figures, and `doc/design_review.rst` the review cases and what covers them. The biquad, the CMFB cells and the LDO are not built yet; `signoff/pending` lists every open row.
