@@ -46,7 +46,7 @@ The plan of the biquad was reviewed before any circuit was drawn, and a second s
      - One triode device cannot reach the MOhm range at a useful overdrive, and a single device gave 2.7 percent THD.
      - high
      - M3 and M4 are stacks of three devices with their gates on vdd.
-     - transconductor_thd at every corner (0.57 to 0.71 percent).
+     - transconductor_thd at every corner (0.56 to 0.77 percent).
    * - 8
      - Regulated cascodes with one-device boosters leave 40 to 80 mV on the cascodes at 3.0 V, and no gated bench swings the outputs.
      - high
@@ -90,5 +90,5 @@ The plan of the biquad was reviewed before any circuit was drawn, and a second s
    * - 16
      - At the top of the tuning range the output branches carry little more than the peak signal current, and a larger branch current puts the biquad over 10 uA at ff_cold.
      - high
-     - Not fixed yet. THD at the high control point stays under 0.72 percent at every corner on the extracted cell, so the branches do not cut off. One cell draws 2.03 uA at ff_cold and the generator 1.49 uA, which leaves no room for the CMFB cells.
+     - Not fixed yet. THD at the high control point stays under 0.77 percent at every corner on the extracted cell, so the branches do not cut off. One cell draws 2.03 uA at ff_cold and the generator 1.49 uA, which leaves no room for the CMFB cells.
      - transconductor_thd at high control. The supply current row stays on the pending list until the biquad is built with lower branch currents.

@@ -7,7 +7,7 @@ The transconductor is the fully differential Gm cell of the biquad. It follows t
 - M1 and M2 are the input pair. Each is two series halves of W/L = 0.42/9, so that the pair can be drawn ABBA in one row with a dummy at each end. Each carries the tail current of M15 or M16.
 - M3 and M4 are the degeneration. Each is a stack of three triode nfets (0.42/20, 0.42/20, 0.42/12) with the gates on vdd, joined at the node `mid`, which is a virtual ground for the differential signal. Each source therefore sees the conductance of one stack, which is gm(int).
 - M9 and M10 supply the bias current of the pair from vdd, so the divider carries signal current only.
-- M5 to M8 are the divider, pfets in triode. M5 and M7 (gate vcn) pass a share alpha of the signal current to the fold nodes f1 and f2. M6 and M8 (gate vcp, five times wider) return the rest to the node `dump`, which the two sides hold as a virtual ground.
+- M5 to M8 are the divider, pfets in triode with L = 16 um. M5 and M7 (gate vcn) pass a share alpha of the signal current to the fold nodes f1 and f2. M6 and M8 (gate vcp, five times wider) return the rest to the node `dump`, which the two sides hold as a virtual ground.
 - M17 and M18 are the fold sources, M11 and M12 the pfet cascodes, M13 and M14 the nfet cascodes, and M19 and M20 the sinks, whose gate `cmfb` sets the output common mode.
 - The pfet cascodes are regulated by a level-shifted amplifier: an nfet follower (M29, M30, with sinks M31, M32) drives a long pfet common-source stage (M21, M22) loaded by M23 and M24. This holds f1 about 0.3 V below vdd instead of a pfet threshold below it, which keeps the output swing at vdd = 3.0 V. The nfet cascodes have a plain common-source booster (M25, M26, loaded by M27, M28).
 
@@ -42,20 +42,22 @@ The bench drives vcp = 0.8 V + vc/2 and vcn = 0.8 V - vc/2 with vc at -1.2, 0 an
 
 ## Results
 
-Extracted netlists, `signoff run signoff/biquad.toml` on commit 34fc376, each figure the worst over the three control points.
+Extracted netlists, `signoff run signoff/biquad.toml` on the commit that set the divider length to 16 um, each figure the worst over the three control points.
 
 | corner | dc_gain (dB) | integrator_phase (deg) | K | THD (%) | gmi_ratio | unity gain low / mid / high (kHz) |
 |---|---|---|---|---|---|---|
-| tt | 59.6 | -91.05 | 1.555 | 0.63 | 0.881 | 2.7 / 7.0 / 15.4 |
-| ss_hot | 54.9 | -91.07 | 1.393 | 0.71 | 0.878 | 0.85 / 3.0 / 8.7 |
-| ff_cold | 62.0 | -91.06 | 1.664 | 0.57 | 0.879 | 7.3 / 14.9 / 27.8 |
-| sf | 59.5 | -90.87 | 1.521 | 0.67 | 0.883 | 1.5 / 7.4 / 24.6 |
-| fs | 58.6 | -91.22 | 1.592 | 0.68 | 0.878 | 3.4 / 6.6 / 11.9 |
+| tt | 70.1 | -90.46 | 1.556 | 0.62 | 0.881 | 2.6 / 7.1 / 16.0 |
+| ss_hot | 64.1 | -90.48 | 1.393 | 0.75 | 0.878 | 0.75 / 3.0 / 9.0 |
+| ff_cold | 73.1 | -90.46 | 1.664 | 0.56 | 0.879 | 7.3 / 15.4 / 29.3 |
+| sf | 67.2 | -90.58 | 1.522 | 0.77 | 0.883 | 1.2 / 7.5 / 25.5 |
+| fs | 69.2 | -90.48 | 1.592 | 0.68 | 0.878 | 3.4 / 6.7 / 12.2 |
 
-The cell is 153.9 x 34.2 um (5267 um2) with 520 fF of extracted wiring capacitance. The bias generator is 80.8 x 18.7 um (1628 um2).
+The cell is 201.9 x 34.2 um (6909 um2) with 649 fF of extracted wiring capacitance. The bias generator is 82.0 x 19.9 um (1627 um2) with 174 fF.
+
+The divider length was 4 um at first. The integrator phase then reached -91.22 deg at fs and high control, 0.28 deg from the limit. The lag comes from the pfet boost loop: the fold node is a virtual ground only up to the loop's bandwidth, so the divider's share picks up a lag of about (g5 || g6)/gm11 times f/f_boost. Longer divider devices lower g5 || g6. At 16 um the worst phase is -90.58 deg, the DC gain rises by about 9 dB because the fold node sees a higher resistance through the divider, and THD rises from 0.71 to 0.77 percent at worst.
 
 ## Known limits
 
-- The integrator phase is closest to its limit at fs and high control (-91.22 deg against -91.5 deg). The lag comes from the bandwidth of the pfet boost loop: 10 fF more at the booster's output node moves it by 0.5 deg. The schematic reads -90.58 deg at the same point. In the biquad this lag raises Q, so the boost loop needs more bandwidth before the Q row is tried.
+- The boost loop's bandwidth still sets the integrator's phase lag, which grows with the unity-gain frequency (0.58 deg at 25.5 kHz at sf). In the biquad this lag raises Q.
 - One transconductor draws 1.06 uA at tt and 2.03 uA at ff_cold, and the bias generator 0.79 and 1.49 uA (schematic operating points). Four cells and the generator already take 9.6 uA at ff_cold before the CMFB cells, so the biquad's 10 uA limit needs lower branch currents.
 - The open-output copies in the AC bench have a DC servo with a 1e12 s time constant. Without it the differential output of an open-loop cell with 60 dB of gain rails on the smallest asymmetry of the extracted netlist.
