@@ -4,15 +4,21 @@ STAMP := build/.installed
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all install netlist layout guard extract check test signoff clean
+.PHONY: all install tables bench-tables netlist layout guard extract check test signoff clean
 
-all: netlist layout extract
+all: tables netlist layout extract
 
 $(STAMP): pyproject.toml
 	$(PYTHON) -m pip install --quiet --no-cache-dir -e ".[test]"
 	mkdir -p build && touch $@
 
 install: $(STAMP)
+
+tables: $(STAMP)
+	$(PYTHON) -m tenon_sizer.cli tables
+
+bench-tables: $(STAMP)
+	$(PYTHON) -m tenon_sizer.gmid.sweep bench
 
 netlist: $(STAMP)
 	$(PYTHON) -m tenon_sizer.cli netlist $(BLOCK)
@@ -26,7 +32,7 @@ guard: layout
 extract: netlist layout
 	signoff extract signoff/$(BLOCK).toml
 
-test: netlist layout
+test: tables netlist layout
 	$(PYTHON) -m pytest -q; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "pytest collected no tests"; exit 1; fi; exit $$status
 

@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 from . import design, netlist
+from .gmid import accuracy, sweep, table
 
 BLOCKS = {"biquad": Path("designs/biquad.json")}
 
@@ -30,6 +31,14 @@ def command_layout(arguments):
         print(built.gds)
 
 
+def command_tables(arguments):
+    sweep.command_tables(arguments)
+    if arguments.check:
+        status = accuracy.main(["--tables", str(arguments.out), "--workers", str(arguments.workers or 2)])
+        if status:
+            raise SystemExit(status)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="tenon-sizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -45,6 +54,12 @@ def main(argv=None):
     layout_parser.add_argument("--design", type=Path)
     layout_parser.add_argument("--root", type=Path, default=Path("build"))
     layout_parser.set_defaults(run=command_layout)
+
+    tables_parser = sweep.register(commands)
+    tables_parser.add_argument("--check", action="store_true",
+                               help="after the build, compare the tables with ngspice operating points")
+    tables_parser.set_defaults(run=command_tables)
+    table.register(commands)
 
     arguments = parser.parse_args(argv)
     try:

@@ -28,8 +28,8 @@ QUERIES = (
         "nfet",
         "size_gmid",
         {"gm": 1.0e-6, "gmid": 3.5, "vds": 1.5, "vsb": 0.35},
-        (12, 8),
-        "gm 1.0 uS at gm/ID 3.5 /V, VDS 1.5 V, VSB 0.35 V.",
+        (20, 16, 12, 8),
+        "gm 1.0 uS at gm/ID 3.5 /V, VDS 1.5 V, VSB 0.35 V; the drawn pair is two 9 um halves in series.",
     ),
     Query(
         "degeneration",
@@ -46,9 +46,9 @@ QUERIES = (
         "Divider unit",
         "pfet",
         "stack",
-        {"conductance": 5.0e-6, "vgs": 1.6, "vsb": 0.3},
-        (4,),
-        "One triode pfet of 5 uS at VSG 1.6 V, VBS 0.3 V (source about 0.3 V below vdd), "
+        {"conductance": 1.2e-6, "vgs": 1.6, "vsb": 0.3},
+        (16, 8, 4),
+        "One triode pfet of 1.2 uS at VSG 1.6 V, VBS 0.3 V (source about 0.3 V below vdd), "
         "conductance ID/VSD at the lowest tabled VSD.",
     ),
     Query(
@@ -74,10 +74,11 @@ QUERIES = (
 INTRODUCTION = """\
 Each table below answers one sizing question for a device group of the transconductor at all fifteen \
 (corner, temperature) points of the gm/ID tables. The tables hold one finger of each tabled width; a \
-device is sized on the widest tabled finger not wider than itself and split into equal fingers no wider \
+device is sized on the widest tabled finger not wider than itself and split into equal fingers no narrower \
 than that, so its currents, conductances and capacitances scale with width from the tabled finger. \
-ln(ID) and gm/ID are read in VGS with monotone cubic (PCHIP) interpolation, gds and gmbs as ratios to ID \
-and the rest linearly; everything is linear in VDS and VSB, and lengths are never interpolated. \
+ln(ID) and gm/ID are read in VGS with monotone cubic (PCHIP) interpolation, gds and gmbs as logarithms of \
+their ratios to ID and the rest linearly. All of them are linear in VDS and in VSB, where the two VSB rows are read at equal \
+VGS - vth; lengths are never interpolated. \
 A triode stack of n devices is taken as 1/n of one device. For the pfet every voltage and current is a \
 magnitude. A note names a width below the kit's minimum or the reason a point has no answer.
 

@@ -25,8 +25,14 @@ QUANTITIES = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "c
 # Stored as magnitudes for the pfet, whose ngspice values are negative
 MAGNITUDES = ("id", "vth", "vdsat")
 
-WIDTHS = (1.0, 5.0)
+# ngspice gives these as signed transcapacitances, negative for both devices
+CAPACITANCES = ("cgs", "cgd")
+
+WIDTHS = (0.42, 2.0)
 SIZE_LIMIT = 200 * 2**20
+
+# Two finger widths fit the size limit only with the mantissa cut to 12 bits (2.4e-4 at most)
+MANTISSA_BITS = 12
 
 FLAG_NEGATIVE = 1
 FLAG_NOT_A_NUMBER = 2
@@ -71,7 +77,7 @@ class Grid:
 
     def describe(self):
         described = asdict(self)
-        described["points"] = {name: len(self.axis(name)) for name in ("vgs", "vds", "vsb", "length", "noise_vgs")}
+        described["axes"] = {name: self.axis(name).tolist() for name in ("vgs", "vds", "vsb", "length", "noise_vgs")}
         return described
 
 
@@ -87,7 +93,7 @@ class Job:
     grid: Grid
     library: str
     folder: str
-    compress: bool = False
+    compress: bool = True
 
     @property
     def instances(self):
@@ -116,11 +122,11 @@ def deck(job):
     lines = [f"* gm/ID tables of {model}, corner {job.corner}",
              f'.lib "{job.library}" {job.corner}',
              "Vg g 0 0 ac 1",
-             f"Vd d 0 {sign * grid.noise_vds:g}",
+             f"Vd d 0 {number(sign * grid.noise_vds)}",
              "Vs s 0 0",
-             f"Vb b 0 {-sign * grid.noise_vsb:g}"]
+             f"Vb b 0 {number(-sign * grid.noise_vsb)}"]
     for index, (width, length) in enumerate(job.instances, start=1):
-        lines.append(f"X{index} d g s b {model} w={width:g} l={length:g}")
+        lines.append(f"X{index} d g s b {model} w={number(width)} l={number(length)}")
 
     # The drain current through Vd comes out as the voltage of node out
     lines += ["Hsense out 0 Vd 1", ".control", "set filetype=binary", "set appendwrite", "set sqrnoise"]
@@ -131,29 +137,41 @@ def deck(job):
     for temperature in job.temperatures:
         lines.append(f"option temp={temperature}")
         for vgs in grid.axis("noise_vgs"):
-            lines += [f"alter vg dc={sign * vgs:.6g}",
-                      f"noise v(out) vg lin 1 {frequency:g} {frequency:g} 1",
+            lines += [f"alter vg dc={number(sign * vgs)}",
+                      f"noise v(out) vg lin 1 {number(frequency)} {number(frequency)} 1",
                       "write noise.raw", "destroy all"]
 
     # DC PASS
     saves = [vector(index, model, quantity)
              for index in range(1, len(job.instances) + 1) for quantity in QUANTITIES]
-    lines += [f"alter vd dc={sign * grid.noise_vds:g}", "alter vg dc=0", "save " + " ".join(saves)]
+    lines.append("save " + " ".join(saves))
     start, stop, step = grid.vgs
     for temperature in job.temperatures:
         lines.append(f"option temp={temperature}")
         for vsb in grid.vsb:
-            lines.append(f"alter vb dc={-sign * vsb:g}")
+            lines.append(f"alter vb dc={number(-sign * vsb)}")
             for vds_start, vds_stop, vds_step in grid.vds:
-                lines += [f"dc vg {sign * start:g} {sign * stop:g} {sign * step:g} "
-                          f"vd {sign * vds_start:g} {sign * vds_stop:g} {sign * vds_step:g}",
+                lines += [f"dc vg {number(sign * start)} {number(sign * stop)} {number(sign * step)} "
+                          f"vd {number(sign * vds_start)} {number(sign * vds_stop)} {number(sign * vds_step)}",
                           "write dc.raw", "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
+def number(value):
+    return f"{value + 0.0:.9g}"
+
+
 def vector(index, model, quantity):
     return f"@m.x{index}.m{model}[{quantity}]"
+
+
+def plain(name):
+    """A vector name without the v( ) or i( ) that ngspice's raw writer puts around some device parameters."""
+    name = name.lower()
+    if name[:2] in ("v(", "i(") and name.endswith(")") and name[2:3] == "@":
+        return name[2:-1]
+    return name
 
 
 # READING
@@ -179,11 +197,12 @@ def read_tables(job, dc_plots, noise_plots):
     plots = iter(dc_plots)
     noise = iter(noise_plots)
     for temperature in job.temperatures:
+        # dc plots
         values = {name: np.empty((count, n_vsb, sum(pieces), n_vgs)) for name in QUANTITIES}
         for vsb_index in range(n_vsb):
             offset = 0
             for n_vds in pieces:
-                plot = {name.lower(): data for name, data in next(plots).items()}
+                plot = {plain(name): data for name, data in next(plots).items()}
                 for name in QUANTITIES:
                     for index in range(count):
                         key = vector(index + 1, model, name).lower()
@@ -198,10 +217,11 @@ def read_tables(job, dc_plots, noise_plots):
                         values[name][index, vsb_index, offset:offset + n_vds] = data.reshape(n_vds, n_vgs)
                 offset += n_vds
 
+        # noise plots
         thermal = np.empty((count, n_noise))
         flicker = np.empty((count, n_noise))
         for noise_index in range(n_noise):
-            plot = {name.lower(): data for name, data in next(noise).items()}
+            plot = {plain(name): data for name, data in next(noise).items()}
             for index in range(count):
                 device = f"onoise.m.x{index + 1}.m{model}".lower()
                 generators = {name: data for name, data in plot.items() if name.startswith(device + ".")}
@@ -210,11 +230,15 @@ def read_tables(job, dc_plots, noise_plots):
                 flicker[index, noise_index] = generators.pop(device + ".1overf").real[0]
                 thermal[index, noise_index] = sum(data.real[0] for data in generators.values())
 
-        for name in MAGNITUDES:
-            if job.device == "pfet":
+        if job.device == "pfet":
+            for name in MAGNITUDES:
                 values[name] = np.abs(values[name])
+        for name in CAPACITANCES:
+            values[name] = np.abs(values[name])
         table = {name: data.reshape(n_width, n_length, n_vsb, sum(pieces), n_vgs)
                  for name, data in values.items()}
+
+        # noise flags
         for name, density in (("thermal", thermal), ("flicker", flicker)):
             flags = np.zeros(density.shape, dtype=np.int8)
             flags[~np.isfinite(density)] = FLAG_NOT_A_NUMBER
@@ -230,6 +254,8 @@ def read_tables(job, dc_plots, noise_plots):
 
 def arrays_of(job, temperature, table):
     grid = job.grid
+
+    # axes
     arrays = {
         "vgs": grid.axis("vgs"), "vds": grid.axis("vds"), "vsb": grid.axis("vsb"),
         "length": grid.axis("length"), "width": np.asarray(job.widths, dtype=float),
@@ -239,6 +265,8 @@ def arrays_of(job, temperature, table):
     arrays = {name: value.astype(np.float32) for name, value in arrays.items()}
     for name, value in table.items():
         arrays[name] = value if value.dtype == np.int8 else value.astype(np.float32)
+
+    # labels
     arrays["device"] = np.asarray(job.device)
     arrays["model"] = np.asarray(kit.model(job.device))
     arrays["corner"] = np.asarray(job.corner)
@@ -246,9 +274,24 @@ def arrays_of(job, temperature, table):
     return arrays
 
 
-def write_table(path, arrays, compress=False):
+def quantize(values, bits=MANTISSA_BITS):
+    """Round float32 values to `bits` mantissa bits, so that the compressor finds repeats.
+
+    The relative error is at most 2**-(bits + 1); NaN and infinity pass unchanged.
+    """
+    values = np.ascontiguousarray(values, dtype=np.float32)
+    dropped = 23 - bits
+    raw = values.view(np.uint32)
+    rounded = ((raw.astype(np.uint64) + (1 << (dropped - 1))) & ~np.uint64((1 << dropped) - 1)).astype(np.uint32)
+    return np.where(np.isfinite(values), rounded.view(np.float32), values)
+
+
+def write_table(path, arrays, compress=True):
     """Write an npz under a temporary name and rename it, so a file under its own name is whole."""
     path = Path(path)
+    if compress:
+        arrays = {name: quantize(value) if value.dtype == np.float32 and value.ndim > 1 else value
+                  for name, value in arrays.items()}
     buffer = io.BytesIO()
     (np.savez_compressed if compress else np.savez)(buffer, **arrays)
     data = buffer.getvalue()
@@ -301,11 +344,14 @@ def expected_manifest(library, widths, grid, devices, corners, temperatures, com
         "corners": list(corners),
         "temperatures": list(temperatures),
         "compressed": bool(compress),
+        "mantissa_bits": MANTISSA_BITS if compress else 23,
+        "tables": [table_name(device, corner, temperature)
+                   for device in devices for corner in corners for temperature in temperatures],
         "conventions": {
             "units": "V, A, S, F, um; noise densities of the drain current in A^2/Hz, one finger",
             "pfet": "vgs, vds and vsb axes are VSG, VSD and VBS; id, vth and vdsat are magnitudes",
-            "capacitances": "cgg, cgs, cgd and cdd as ngspice's BSIM4 reports them: intrinsic, "
-                            "dQ/dV signs (cgs and cgd negative), overlap capacitance not included",
+            "capacitances": "cgg, cgs, cgd and cdd are ngspice's intrinsic BSIM4 capacitances, cgs and cgd "
+                            "as magnitudes of its negative transcapacitances; overlap capacitance is not included",
             "noise": "thermal is every white generator of the device at noise_frequency, flicker its "
                      "1/f generator; negative or non-finite values are NaN with a flag of 1 or 2 "
                      "in thermal_flag and flicker_flag, and ngspice's value in thermal_spice and flicker_spice",
@@ -317,7 +363,7 @@ def expected_manifest(library, widths, grid, devices, corners, temperatures, com
 
 
 INPUTS = ("format", "kit", "library_digest", "ngspice", "grid", "widths", "devices", "corners",
-          "temperatures", "compressed")
+          "temperatures", "compressed", "mantissa_bits", "tables")
 
 
 def table_problem(path, digest):
@@ -348,7 +394,7 @@ def state(folder, expected):
         return "corrupt", [f"{MANIFEST} does not read: {error}"]
     if any(manifest.get(name) != expected[name] for name in INPUTS):
         return "changed", []
-    problems = []
+    problems = [f"{name}: not in the manifest" for name in expected["tables"] if name not in files]
     for name, digest in files.items():
         problem = table_problem(Path(folder) / name, digest)
         if problem:
@@ -397,7 +443,7 @@ def workers_default():
 
 def build(folder=FOLDER, widths=WIDTHS, workers=None, force=False, grid=GRID, devices=tuple(kit.DEVICES),
           corners=kit.CORNERS, temperatures=kit.TEMPERATURES, executor=None, kit_name="sky130",
-          compress=False, split_temperatures=False, stream=None):
+          compress=True, split_temperatures=False, stream=None):
     """Build the tables unless the manifest shows the same set whole; returns a summary dict."""
     kit.check(kit_name)
     library = kit.library(kit_name)
@@ -415,6 +461,7 @@ def build(folder=FOLDER, widths=WIDTHS, workers=None, force=False, grid=GRID, de
     folder.mkdir(parents=True, exist_ok=True)
     (folder / MANIFEST).unlink(missing_ok=True)
 
+    # jobs
     groups = [(temperature,) for temperature in temperatures] if split_temperatures else [tuple(temperatures)]
     jobs = [Job(device, corner, group, tuple(float(width) for width in widths), grid, str(library), str(folder),
                 compress)
@@ -436,6 +483,7 @@ def build(folder=FOLDER, widths=WIDTHS, workers=None, force=False, grid=GRID, de
         if own_executor:
             executor.shutdown(cancel_futures=True)
 
+    # manifest last
     manifest = dict(expected)
     manifest["files"] = dict(sorted(files.items()))
     write_manifest(folder, manifest)
@@ -471,7 +519,8 @@ def report(summary, stream=sys.stdout):
     print(f"tables: {len(summary['files'])} files, {size / 2**20:.1f} MB in {summary['seconds']:.1f} s",
           file=stream)
     if size > SIZE_LIMIT:
-        print(f"tables: the set is over the {SIZE_LIMIT / 2**20:.0f} MB limit", file=sys.stderr)
+        raise SystemExit(f"tenon-sizer tables: the set is {size / 2**20:.1f} MB, over the "
+                         f"{SIZE_LIMIT / 2**20:.0f} MB limit")
 
 
 def command_tables(arguments):
@@ -501,7 +550,7 @@ def command_bench(arguments):
 
 def add_options(parser):
     parser.add_argument("--workers", type=int, default=None, help="ngspice processes (default: nproc)")
-    parser.add_argument("--widths", type=widths_of, default=WIDTHS, help="finger widths in um, e.g. 1,5")
+    parser.add_argument("--widths", type=widths_of, default=WIDTHS, help="finger widths in um, e.g. 0.42,2")
 
 
 def register(commands):
@@ -509,7 +558,8 @@ def register(commands):
     parser = commands.add_parser("tables", help="build the gm/ID tables of both 5 V devices")
     add_options(parser)
     parser.add_argument("--force", action="store_true", help="rebuild even an unchanged or damaged set")
-    parser.add_argument("--compress", action="store_true", help="write compressed npz files")
+    parser.add_argument("--plain", dest="compress", action="store_false",
+                        help="write plain npz files with full float32 mantissas (over the size limit with two widths)")
     parser.add_argument("--out", type=Path, default=FOLDER)
     parser.set_defaults(run=command_tables)
     return parser

@@ -23,8 +23,9 @@ NOISE = ("thermal", "flicker")
 LABELS = ("device", "model", "corner", "temperature")
 REQUIRED = AXES + QUANTITIES + ("noise_vgs",) + NOISE + LABELS
 
-# Read in VGS as ratios to ID, then multiplied by the interpolated ID
+# Read in VGS, VDS and VSB as logarithms of their ratios to ID, then multiplied by the interpolated ID
 RATIOS = ("gds", "gmbs")
+SMOOTH = ("ln_id", "gmid")
 LINEAR = ("vth", "vdsat", "cgg", "cgs", "cgd", "cdd")
 
 # The axes are float32, so a decimal query such as VDS = 0.05 meets its grid point within this
@@ -60,7 +61,10 @@ def check_point(device, corner, temperature):
         raise TableError(f"unknown corner {corner!r} (known: {', '.join(CORNERS)})")
     if isinstance(temperature, str):
         text = temperature.strip()
-        temperature = -float(text[1:]) if text.startswith("m") else float(text)
+        try:
+            temperature = -float(text[1:]) if text.startswith("m") else float(text)
+        except ValueError:
+            raise TableError(f"temperature {text!r} is not a number") from None
     if temperature not in TEMPERATURES:
         known = ", ".join(str(value) for value in TEMPERATURES)
         raise TableError(f"no tables at {temperature:g} C (tabled: {known})")
@@ -166,6 +170,23 @@ def _weights(axis, value, name):
     return [(lower, 1.0 - fraction), (upper, fraction)]
 
 
+def _resample(axis, values, points, smooth):
+    """Values read at other points of their axis, PCHIP or linear within each finite run, NaN outside."""
+    result = np.full(len(points), np.nan)
+    finite = np.concatenate([[0], np.isfinite(values).astype(int), [0]])
+    edges = np.flatnonzero(np.diff(finite))
+    for start, stop in zip(edges[::2], edges[1::2]):
+        inside = (points >= axis[start] - VOLTAGE_TOLERANCE) & (points <= axis[stop - 1] + VOLTAGE_TOLERANCE)
+        clipped = np.clip(points[inside], axis[start], axis[stop - 1])
+        if stop - start == 1:
+            result[inside] = values[start]
+        elif smooth:
+            result[inside] = PchipInterpolator(axis[start:stop], values[start:stop])(clipped)
+        else:
+            result[inside] = np.interp(clipped, axis[start:stop], values[start:stop])
+    return result
+
+
 def _finite_run(values, index):
     finite = np.isfinite(values)
     start = stop = index
@@ -177,8 +198,12 @@ def _finite_run(values, index):
 
 
 def _fingers(total, table_width):
-    """Equal fingers no wider than the tabled finger width, each snapped to the drawing grid."""
-    fingers = max(1, math.ceil(total / table_width - SIZE_TOLERANCE))
+    """Equal fingers no narrower than the tabled finger width, each snapped to the drawing grid.
+
+    The models are binned in W, so a finger is scaled up from the table's finger, by less than two,
+    rather than cut down below it.
+    """
+    fingers = max(1, math.floor(total / table_width + SIZE_TOLERANCE))
     finger_width = max(GRID, round(total / fingers / GRID) * GRID)
     note = ""
     if finger_width < MIN_WIDTH - SIZE_TOLERANCE:
@@ -228,18 +253,25 @@ def find_plateau(vgs, current, gmid, tolerance=PLATEAU_TOLERANCE, decades=PLATEA
 class Curve:
     """Blended quantities on the VGS grid at one width, length, VDS and VSB."""
 
-    def __init__(self, vgs, ln_id, gmid, ratios, linear, where):
+    def __init__(self, vgs, ln_id, gmid, ratios, linear, where, shifted=False):
         self.vgs = vgs
         self.ln_id = ln_id
         self.gmid = gmid
         self.ratios = ratios
         self.linear = linear
         self.where = where
+        self.shifted = shifted
+
+    def _missing(self, name, index):
+        message = f"the table has no {name} at VGS = {self.vgs[index]:g} V ({self.where})"
+        if self.shifted:
+            message += "; between VSB rows each row is read at equal VGS - vth, which can leave the VGS axis"
+        return TableError(message)
 
     def _smooth(self, values, vgs, weights, name):
         for index, _ in weights:
             if not np.isfinite(values[index]):
-                raise TableError(f"the table has no {name} at VGS = {self.vgs[index]:g} V ({self.where})")
+                raise self._missing(name, index)
         if len(weights) == 1:
             return float(values[weights[0][0]])
         start, stop = _finite_run(values, weights[0][0])
@@ -248,7 +280,7 @@ class Curve:
     def _linear(self, values, weights, name):
         value = sum(weight * values[index] for index, weight in weights)
         if not np.isfinite(value):
-            raise TableError(f"the table has no {name} near VGS = {self.vgs[weights[0][0]]:g} V ({self.where})")
+            raise self._missing(name, weights[0][0])
         return float(value)
 
     def at(self, vgs):
@@ -257,35 +289,40 @@ class Curve:
         gmid = self._smooth(self.gmid, vgs, weights, "gm/ID")
         point = {"vgs": float(vgs), "id": current, "gm": gmid * current, "gmid": gmid}
         for name, ratio in self.ratios.items():
-            point[name] = self._linear(ratio, weights, name) * current
+            point[name] = math.exp(self._linear(ratio, weights, name)) * current
         for name, values in self.linear.items():
             point[name] = self._linear(values, weights, name)
         return point
 
     def vgs_for_gmid(self, target):
-        """VGS on the strong-inversion side of the gm/ID peak where gm/ID equals the target."""
+        """The highest VGS at which gm/ID equals the target.
+
+        A curve can cross one gm/ID more than once: the 5 V nfet's gm/ID dips and rises again in
+        moderate inversion. The highest crossing carries the most current per width, so it is taken.
+        """
         valid = np.isfinite(self.gmid) & np.isfinite(self.ln_id)
         if not valid.any():
             raise TableError(f"the table has no gm/ID ({self.where})")
-        candidates = np.flatnonzero(valid)
-        peak = int(candidates[np.argmax(self.gmid[candidates])])
-        start, stop = _finite_run(np.where(valid, self.gmid, np.nan), peak)
+        start, stop = _finite_run(np.where(valid, self.gmid, np.nan), int(np.flatnonzero(valid)[-1]))
+        values = self.gmid[start:stop]
+        greatest = start + int(np.argmax(values))
         last = stop - 1
 
-        if target > self.gmid[peak]:
+        if target > self.gmid[greatest]:
             raise ReachError(
-                f"gm/ID {target:g} /V is above the weak-inversion maximum {self.gmid[peak]:.4g} /V ({self.where})"
+                f"gm/ID {target:g} /V is above the table's greatest, {self.gmid[greatest]:.4g} /V "
+                f"at VGS = {self.vgs[greatest]:g} V ({self.where})"
             )
         if target < self.gmid[last]:
             raise ReachError(
                 f"gm/ID {target:g} /V is below the strongest inversion in the table, "
                 f"{self.gmid[last]:.4g} /V at VGS = {self.vgs[last]:g} V ({self.where})"
             )
-        crossing = peak + int(np.flatnonzero(self.gmid[peak:stop] <= target)[0])
-        if crossing == peak:
-            return float(self.vgs[peak])
-        curve = PchipInterpolator(self.vgs[start:stop], self.gmid[start:stop])
-        return float(brentq(lambda vgs: curve(vgs) - target, self.vgs[crossing - 1], self.vgs[crossing], xtol=1e-9))
+        crossing = start + int(np.flatnonzero(values >= target)[-1])
+        if crossing == last:
+            return float(self.vgs[last])
+        curve = PchipInterpolator(self.vgs[start:stop], values)
+        return float(brentq(lambda vgs: curve(vgs) - target, self.vgs[crossing], self.vgs[crossing + 1], xtol=1e-9))
 
     def plateau(self):
         return find_plateau(self.vgs, np.exp(self.ln_id), self.gmid)
@@ -365,24 +402,53 @@ class Table:
         return int(matches[0])
 
     def curve(self, width, length, vds, vsb=0.0):
-        """ln(ID), gm/ID and the other quantities on the VGS grid, blended linearly in VDS and VSB."""
+        """ln(ID), gm/ID and the other quantities on the VGS grid at one width, length, VDS and VSB.
+
+        Rows are blended linearly in VDS at equal VGS. Between two VSB rows the blend is linear too, but
+        each row is read at the same gate overdrive VGS - vth rather than at the same VGS: VSB acts mainly
+        as a threshold shift, and at equal VGS a 0.4 V step of VSB leaves ID in moderate inversion tens
+        of percent off a straight line.
+        """
         w = self._tabled("width", width)
         l = self._tabled("length", length)
         vds_weights = _weights(self.vds, vds, "VDS")
         vsb_weights = _weights(self.vsb, vsb, "VSB")
 
-        def blend(values):
-            return sum(a * b * values[i, j] for i, a in vsb_weights for j, b in vds_weights)
-
         local = {name: np.asarray(self.quantities[name][w, l], dtype=float) for name in QUANTITIES}
         with np.errstate(divide="ignore", invalid="ignore"):
             current = np.where(local["id"] > 0, local["id"], np.nan)
-            ln_id = blend(np.log(current))
-            gmid = blend(local["gm"] / current)
-            ratios = {name: blend(local[name] / current) for name in RATIOS}
-        linear = {name: blend(local[name]) for name in LINEAR}
+            forms = {"ln_id": np.log(current), "gmid": local["gm"] / current}
+            # gds and gmbs fall off exponentially with VDS in weak inversion and in saturation
+            forms.update({name: np.log(np.where(local[name] > 0, local[name], np.nan) / current) for name in RATIOS})
+        forms.update({name: local[name] for name in LINEAR})
+        rows = {
+            index: {form: sum(weight * values[index, j] for j, weight in vds_weights) for form, values in forms.items()}
+            for index, _ in vsb_weights
+        }
+
+        # Threshold shift between VSB rows
+        if len(vsb_weights) == 1:
+            blended = rows[vsb_weights[0][0]]
+        else:
+            thresholds = {}
+            for index, _ in vsb_weights:
+                finite = rows[index]["vth"][np.isfinite(rows[index]["vth"])]
+                if not len(finite):
+                    raise TableError(f"the table has no vth at VSB = {self.vsb[index]:g} V to blend VSB rows with")
+                thresholds[index] = float(np.median(finite))
+            threshold = sum(weight * thresholds[index] for index, weight in vsb_weights)
+            blended = {
+                form: sum(
+                    weight * _resample(self.vgs, rows[index][form], self.vgs + thresholds[index] - threshold, form in SMOOTH)
+                    for index, weight in vsb_weights
+                )
+                for form in forms
+            }
+
         where = f"{self.device} {self.corner} {self.temperature} C, W {width:g} L {length:g} VDS {vds:g} VSB {vsb:g}"
-        return Curve(self.vgs, ln_id, gmid, ratios, linear, where)
+        ratios = {name: blended[name] for name in RATIOS}
+        linear = {name: blended[name] for name in LINEAR}
+        return Curve(self.vgs, blended["ln_id"], blended["gmid"], ratios, linear, where, shifted=len(vsb_weights) > 1)
 
     def at(self, width, length, vgs, vds, vsb=0.0):
         """Every quantity of one tabled finger at one bias point."""
@@ -408,15 +474,16 @@ class Table:
 
     def plateaus(self):
         """The weak-inversion plateau at every tabled width, length, VSB and VDS."""
+        current = np.asarray(self.quantities["id"], dtype=float)
+        with np.errstate(divide="ignore", invalid="ignore"):
+            gmid = np.asarray(self.quantities["gm"], dtype=float) / current
         rows = []
-        for width in self.width:
-            for length in self.length:
-                for vsb in self.vsb:
-                    for vds in self.vds:
-                        plateau = self.plateau(width, length, vds, vsb)
-                        row = {"width": width, "length": length, "vsb": vsb, "vds": vds}
-                        row.update(asdict(plateau), exists=plateau.exists)
-                        rows.append(row)
+        for index in np.ndindex(current.shape[:-1]):
+            plateau = find_plateau(self.vgs, current[index], gmid[index])
+            w, l, b, d = index
+            row = {"width": self.width[w], "length": self.length[l], "vsb": self.vsb[b], "vds": self.vds[d]}
+            row.update(asdict(plateau), exists=plateau.exists)
+            rows.append(row)
         return pd.DataFrame(rows)
 
     # SIZING
@@ -744,7 +811,7 @@ def register(commands):
     parser.add_argument("--conductance", type=quantity, help="wanted triode conductance in S")
     parser.add_argument("--w", type=float, help="device width in um for a triode stack")
     parser.add_argument("--vds", type=quantity, help="drain-source voltage in V; a stack defaults to the lowest tabled")
-    parser.add_argument("--vsb", type=quantity, default=0.0, help="source-bulk voltage in V (default 0)")
+    parser.add_argument("--vsb", type=quantity, default=0.0, help="source-bulk voltage in V, VBS for the pfet (default 0)")
     parser.add_argument("--table-width", type=float, help="tabled finger width to size from")
     parser.add_argument("--corner", default="tt", help="tt, ss, ff, sf, fs or all (default tt)")
     parser.add_argument("--temp", help="temperature in C with a single corner: -40, 27 or 125 (default 27)")
@@ -774,6 +841,29 @@ def question_of(arguments):
     raise TableError("give --gmid with --gm or --id, --vgs with --id, or --conductance with --vgs")
 
 
+TITLES = {"size_gmid": "sized from gm/ID", "size_current": "sized from VGS and ID", "stack": "triode stack"}
+
+
+def conditions(options):
+    parts = []
+    for name, value in options.items():
+        if value is None:
+            continue
+        if name in ("gm", "conductance"):
+            parts.append(f"{name} {engineering(value, 'S')}")
+        elif name == "current":
+            parts.append(f"ID {engineering(value, 'A')}")
+        elif name == "gmid":
+            parts.append(f"gm/ID {value:g} /V")
+        elif name == "length":
+            parts.append(f"L {value:g} um")
+        elif name == "width":
+            parts.append(f"W {value:g} um")
+        else:
+            parts.append(f"{name.upper()} {value:g} V")
+    return ", ".join(parts)
+
+
 def command_device(arguments):
     try:
         question, options = question_of(arguments)
@@ -788,8 +878,7 @@ def command_device(arguments):
     except TableError as error:
         raise SystemExit(f"tenon-sizer device: {error}") from error
 
-    conditions = ", ".join(f"{name} {value:g}" for name, value in options.items() if isinstance(value, float))
-    print(f"{arguments.device} {question.replace('_', ' ')}: {conditions}")
+    print(f"{arguments.device}, {TITLES[question]}: {conditions(options)}")
     print(text_table(*display(frame, question)))
     if not frame["ok"].all():
         raise SystemExit(1)

@@ -9,7 +9,7 @@ The sizes of every device live in `designs/biquad.json`. Jinja2 templates in `te
 On a fresh machine with the tools below, from the repository's root:
 
 ```
-make          # installs the package, writes netlists and layouts, extracts the transconductor
+make          # installs the package, builds the gm/ID tables, writes netlists and layouts, extracts the cells
 make check    # runs the tests, then the sign-off of the biquad
 ```
 
@@ -28,4 +28,4 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 
 ## Status
 
-The transconductor and its constant-K bias generator are drawn and run through the sign-off, with the guard-ring check (`make guard`) and three planted faults. `doc/transconductor.md` describes the cell and its measured figures, and `doc/design_review.rst` the review cases and what covers them. The biquad, the CMFB cells and the LDO are not built yet; `signoff/pending` lists every open row.
+The gm/ID tables of both devices are built and checked against ngspice (`doc/gmid_tables.md`). The transconductor and its constant-K bias generator are drawn and run through the sign-off, with the guard-ring check (`make guard`) and three planted faults. `doc/transconductor.md` describes the cell and its measured figures, and `doc/design_review.rst` the review cases and what covers them. The biquad, the CMFB cells and the LDO are not built yet; `signoff/pending` lists every open row.
