@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the biquad was reviewed before any circuit was drawn, and a second set of cases came later from a reading of the plan and the specification. Each finding below changed the plan or the design. The last column names the test or run that covers it, and says so where that belongs to a part that is not built yet.
+The findings below come from the design review of the plan, made before any circuit was drawn, and from a later reading of the plan and the specification. Each one changed the plan or the design, or stays open where noted. The last column names the test or run that covers it, and says so where that belongs to a part that is not built yet.
 
 .. list-table::
    :header-rows: 1

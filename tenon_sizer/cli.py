@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import design, netlist
+from . import design, netlist, synthesis
 from .gmid import accuracy, sweep, table
 
 BLOCKS = {"biquad": Path("designs/biquad.json")}
@@ -28,6 +28,8 @@ def command_layout(arguments):
             built = generator.build_cell(path, arguments.root)
         except magic.MagicError as error:
             raise SystemExit(f"tenon-sizer layout: {error}\n{error.output}") from error
+        except magic.LayoutError as error:
+            raise SystemExit(f"tenon-sizer layout: {error}") from error
         print(built.gds)
 
 
@@ -60,6 +62,7 @@ def main(argv=None):
                                help="after the build, compare the tables with ngspice operating points")
     tables_parser.set_defaults(run=command_tables)
     table.register(commands)
+    synthesis.register(commands)
 
     arguments = parser.parse_args(argv)
     try:
