@@ -1,11 +1,8 @@
 from dataclasses import dataclass
-from pathlib import Path
 
-from .. import design
-from .magic import Cell, LayoutError, Rect, build, snap
-from .transconductor import (BRIDGE, DEVICE_GAP, FEED_STEP, LETTERS, RING_MARGIN,
-                             STUB_CLEARANCE, TAP_WIDTH, WELL_GAP, WIRE,
-                             Channel, Device, assign_tracks)
+from .magic import LayoutError, Rect, snap
+from .rows import (DEVICE_GAP, FEED_STEP, LETTERS, RING_MARGIN, TAP_WIDTH, WELL_GAP,
+                   Device, RowFloorplan, around, assign_tracks, build_from_design, union)
 
 CELL = "bias_generator"
 PORTS = ("vdd", "vss", "vbn", "vbp")
@@ -85,55 +82,16 @@ FEEDTHROUGHS = (
 )
 
 
-# The transconductor's Pin splits vdd in a channel named c3 into halves; this
-# cell has a channel of that name too, so its pins keep every net whole.
-@dataclass
-class Pin:
-    net: str
-    x: float
-    channel: str
-    side: str
-    source: tuple
-
-    @property
-    def track(self):
-        return self.net
-
-
-def no_twin(track):
-    return None
-
-
-class Floorplan:
-    """Three rows between horizontal met1 channels, left-aligned in the rings.
-
-    As in the transconductor, each terminal reaches its channel by a via1 and a
-    vertical met2 stub, and nets that span rows cross in met2.
-    """
+class Floorplan(RowFloorplan):
+    """Three rows between horizontal met1 channels, left-aligned in the rings."""
 
     def __init__(self, groups):
-        self.groups = groups
-        self.devices = {}
+        super().__init__(CELL, groups, ZONES, RAILS)
         self.bridges = []
         self.straps = []
-        self.channels = {}
-        self.feeds = []
-        self.zones = {}
-        self.track_rects = {}
         self.routes = {row: dict(routes) for row, routes in ROUTES.items()}
-        self.sketches = Cell("sketch")
-        self.cell = Cell(CELL)
-
-    def group(self, key):
-        if key not in self.groups:
-            raise LayoutError(f"design has no bias_generator group {key!r}")
-        return self.groups[key]
 
     # PLACEMENT
-
-    def core_width(self, kind, w, l, nf):
-        probe = f"probe{len(self.sketches.devices)}"
-        return self.sketches.mos(kind, probe, 0, 0, w, l, nf).core_width
 
     def add(self, row, edge, name, group, l, nf, nets, gate, gate_side):
         """Place one device with its left edge at `edge`; returns its right edge."""
@@ -245,16 +203,9 @@ class Floorplan:
             if run:
                 self.straps.append(run)
 
-    def side_of(self, channel, row):
-        return "above" if ZONES.index(row) > ZONES.index(channel) else "below"
-
     def collect_pins(self):
         for device in self.devices.values():
-            for index, (net, channel) in enumerate(device.columns):
-                if channel:
-                    self.channels[channel].pins.append(Pin(
-                        net, device.sketch.column_x(index), channel,
-                        self.side_of(channel, device.row), ("column", device.name, index)))
+            self.collect_columns(device)
 
         # one gate stub per strap, from the finger nearest its middle
         for strap in self.straps:
@@ -263,23 +214,9 @@ class Floorplan:
                                   for finger in range(device.nf)),
                                  key=lambda pair: abs(pair[0].sketch.finger_x(pair[1]) - middle))
             channel = device.gate_channel
-            self.channels[channel].pins.append(Pin(
+            self.channels[channel].pins.append(self.pin(
                 device.gate, device.sketch.finger_x(finger), channel,
                 self.side_of(channel, device.row), ("gate", device.name, finger)))
-
-    def occupied(self):
-        """Every met2 vertical so far as (net, x, lowest zone, highest zone)."""
-        spans = []
-        for name, channel in self.channels.items():
-            for pin in channel.pins:
-                if pin.source[0] == "feed":
-                    continue
-                here = ZONES.index(name)
-                there = here - 1 if pin.side == "below" else here + 1
-                spans.append((pin.net, pin.x, min(here, there), max(here, there)))
-        for net, x, low, high in self.feeds:
-            spans.append((net, x, ZONES.index(low), ZONES.index(high)))
-        return spans
 
     def feedthrough(self, net, low, high):
         """Join a net's tracks in two channels by a met2 vertical at the free x
@@ -298,23 +235,9 @@ class Floorplan:
                             key=lambda pair: abs(pair[0] - pair[1]))
         wanted = (first + second) / 2
 
-        bottom, top = ZONES.index(low), ZONES.index(high)
-        spans = self.occupied()
         least, most = RING_MARGIN / 3, self.width - RING_MARGIN / 3
-        for step in range(int(self.width / FEED_STEP)):
-            for sign in (1, -1):
-                x = snap(wanted + sign * step * FEED_STEP)
-                if not least <= x <= most:
-                    continue
-                # a stub of the same net may share the x but come no closer
-                if all(abs(x - spot) >= STUB_CLEARANCE or high_zone < bottom or low_zone > top
-                       or (other == net and abs(x - spot) < 1e-6)
-                       for other, spot, low_zone, high_zone in spans):
-                    self.feeds.append((net, x, low, high))
-                    self.channels[low].pins.append(Pin(net, x, low, "above", ("feed", high)))
-                    self.channels[high].pins.append(Pin(net, x, high, "below", ("feed", low)))
-                    return x
-        raise LayoutError(f"no free x for {net} from {low} to {high}")
+        candidates = around(wanted, int(self.width / FEED_STEP), (1, -1))
+        return self.feed(net, low, high, (x for x in candidates if least <= x <= most))
 
     # PLAN
 
@@ -331,44 +254,28 @@ class Floorplan:
 
         self.find_straps()
         self.route_columns()
-        for name in ZONES:
-            if name.startswith("c"):
-                rails = {net for net, where in RAILS.items() if name in where}
-                self.channels[name] = Channel(name, 0.0, self.width, rails)
+        self.add_channels(0.0, self.width)
         self.collect_pins()
         for net, low, high in FEEDTHROUGHS:
             self.feedthrough(net, low, high)
         for channel in self.channels.values():
-            assign_tracks(channel, mirror=no_twin)
+            assign_tracks(channel)
 
         heights = {row: max(device.sketch.outline.height for device in self.devices.values()
                             if device.row == row) for row in ROWS}
         heights["gap"] = 2 * TAP_WIDTH + WELL_GAP
-        y = 0.0
-        for name in ZONES:
-            height = self.channels[name].height if name in self.channels else heights[name]
-            self.zones[name] = (snap(y), snap(y + height))
-            if name in self.channels:
-                self.channels[name].y0 = snap(y)
-            y += height
+        self.stack_zones(heights)
 
     # DRAWING
 
     def draw_devices(self):
         for device in self.devices.values():
-            low, high = self.zones[device.row]
-            device.mos = self.cell.mos(device.kind, device.name, device.x, snap((low + high) / 2),
-                                       device.w, device.l, device.nf,
-                                       gate_top=device.gate_side == "top",
-                                       gate_bottom=device.gate_side == "bottom")
+            self.draw_device(device, *self.zones[device.row])
         for strap in self.straps:
             pads = [device.mos.gate(finger, device.gate_side)
                     for device in strap for finger in range(device.nf)]
             if len(pads) > 1:
-                joined = pads[0]
-                for pad in pads[1:]:
-                    joined = joined.union(pad)
-                self.cell.rect("met1", joined)
+                self.cell.rect("met1", union(pads))
 
     def draw_bridges(self):
         for left_name, right_name in self.bridges:
@@ -376,51 +283,7 @@ class Floorplan:
             if abs(left.diffusion_y - right.diffusion_y) > 1e-6:
                 raise LayoutError(f"{left_name} and {right_name} differ in height; "
                                   "no straight bridge joins them")
-            start, end = left.column(left.nf), right.column(0)
-            y = left.diffusion_y
-            self.cell.rect("met1", Rect(start.x0, y - BRIDGE / 2, end.x1, y + BRIDGE / 2))
-
-    def terminal(self, pin):
-        """Where a pin's stub starts, and the direction of its via there (None: no via)."""
-        kind = pin.source[0]
-        if kind == "column":
-            return self.devices[pin.source[1]].mos.diffusion_y, "y"
-        if kind == "gate":
-            device = self.devices[pin.source[1]]
-            return device.mos.gate(pin.source[2], device.gate_side).center[1], "x"
-        return self.channels[pin.source[1]].track_y(pin.net), None
-
-    def draw_channel(self, channel):
-        ends = {}
-        for pin in channel.pins:
-            low, high = ends.get(pin.track, (pin.x, pin.x))
-            ends[pin.track] = (min(low, pin.x), max(high, pin.x))
-
-        # tracks; rails run onto the ring sides
-        for track, (low, high) in ends.items():
-            y = channel.track_y(track)
-            if track in channel.rails:
-                rect = self.cell.rect("met1", Rect(channel.x0 - TAP_WIDTH / 2, y - WIRE / 2,
-                                                   channel.x1 + TAP_WIDTH / 2, y + WIRE / 2))
-            else:
-                rect = self.cell.wire("met1", [(low, y), (high, y)], WIRE)[0]
-            self.track_rects[(channel.name, track)] = rect
-
-        # stubs; a feedthrough is drawn once, from its lower end
-        for pin in channel.pins:
-            y = channel.track_y(pin.track)
-            self.cell.via("via1", pin.x, y)
-            if pin.source[0] == "feed" and pin.side == "below":
-                continue
-            start, along = self.terminal(pin)
-            if along:
-                self.cell.via("via1", pin.x, start, along=along)
-            self.cell.wire("met2", [(pin.x, start), (pin.x, y)], WIRE)
-
-    def track(self, net, channel):
-        if (channel, net) not in self.track_rects:
-            raise LayoutError(f"net {net} has no track in {channel} to label")
-        return self.track_rects[(channel, net)]
+            self.bridge(left, right)
 
     def draw(self):
         self.draw_devices()
@@ -429,8 +292,7 @@ class Floorplan:
         # substrate and well rings
         nmos = Rect(0.0, self.zones["c0"][0], self.width, self.zones["c2"][1])
         pmos = Rect(0.0, self.zones["c3"][0], self.width, self.zones["c4"][1])
-        substrate = self.cell.ptap_ring(nmos, tap_width=TAP_WIDTH, metal_width=TAP_WIDTH)
-        well = self.cell.ntap_ring(pmos, tap_width=TAP_WIDTH, metal_width=TAP_WIDTH)
+        substrate, well = self.draw_rings(nmos, pmos)
 
         for channel in self.channels.values():
             self.draw_channel(channel)
@@ -438,10 +300,10 @@ class Floorplan:
         # labels
         self.cell.label("vdd", well.sides["top"], "met1", use="power")
         self.cell.label("vss", substrate.sides["bottom"], "met1", use="ground")
-        self.cell.label("vbn", self.track("vbn", "c3"), "met1")
-        self.cell.label("vbp", self.track("vbp", "c3"), "met1")
-        self.cell.label("ref", self.track("ref", "c2"), "met1", port=False)
-        self.cell.label("rs", self.track("rs", "c1"), "met1", port=False)
+        self.cell.label("vbn", self.track("vbn", ("c3",)), "met1")
+        self.cell.label("vbp", self.track("vbp", ("c3",)), "met1")
+        self.cell.label("ref", self.track("ref", ("c2",)), "met1", port=False)
+        self.cell.label("rs", self.track("rs", ("c1",)), "met1", port=False)
         return self.cell
 
 
@@ -455,16 +317,5 @@ def draw(sized):
 
 
 def build_cell(design_path="designs/biquad.json", root="build"):
-    """Build ROOT/gds/bias_generator.gds from the design file.
-
-    A design or floorplan error stops before Magic runs; the cell's old GDS and
-    .mag are removed then too, so no layout of an earlier design is left behind.
-    """
-    root = Path(root)
-    try:
-        cell = draw(design.load(design_path))
-    except (design.DesignError, LayoutError):
-        (root / "gds" / f"{CELL}.gds").unlink(missing_ok=True)
-        (root / "layout" / f"{CELL}.mag").unlink(missing_ok=True)
-        raise
-    return build(cell, root)
+    """Build ROOT/gds/bias_generator.gds from the design file."""
+    return build_from_design(CELL, draw, design_path, root)

@@ -1,26 +1,12 @@
-from dataclasses import dataclass, field
-from pathlib import Path
-
-from .. import design
-from .magic import Cell, LayoutError, Rect, build, snap
+from .magic import LayoutError, Rect, snap
+from .rows import (DEVICE_GAP, FEED_STEP, LETTERS, RING_MARGIN, TAP_WIDTH, WELL_GAP,
+                   Channel, Device, RowFloorplan, around, assign_tracks, build_from_design, union)
 
 CELL = "transconductor"
 PORTS = ("vdd", "vss", "inp", "inn", "outp", "outn", "vcp", "vcn", "vbn", "vbp", "cmfb")
 PROBES = ("srcp", "srcn")
 
-# GEOMETRY
-
-DEVICE_GAP = 1.0
-RING_MARGIN = 1.5
-TAP_WIDTH = 0.29
-WELL_GAP = 1.5
-WIRE = 0.32
-BRIDGE = 0.23
-TRACK_PITCH = 0.6
-CHANNEL_MARGIN = 0.6
-STUB_CLEARANCE = 0.6
-SPAN_GAP = 0.8
-FEED_STEP = 0.05
+# ZONES
 
 # Zones from the bottom of the cell up: routing channels c*, device rows r*, and
 # the gap between the substrate ring and the well ring. The input pair's own
@@ -29,7 +15,6 @@ ZONES = ("c0", "r1", "c1", "r2", "c2", "r3", "c3", "gap", "c4", "r4", "c5")
 INNER_CHANNELS = ("ib", "it")
 RAILS = {"vss": ("c0", "c1", "c2", "c3"), "vdd": ("c4", "c5")}
 ROW_CHANNELS = {"r1": ("c0", "c1"), "r2": ("c1", "c2"), "r3": ("c2", "c3"), "r4": ("c4", "c5")}
-LETTERS = "ABCDEFGH"
 
 # NETS
 
@@ -84,13 +69,6 @@ def side_net(net, side):
     return SIDE_TWO_NETS.get(net, net) if side else net
 
 
-def track_name(net, channel, x):
-    """The track a pin at x joins: its net, or the net's track on that half."""
-    if net in HALF_TRACKS.get(channel, ()):
-        return f"{net}.{'right' if x > 0 else 'left'}"
-    return net
-
-
 def mirror_track(track):
     net, halved, half = track.partition(".")
     if halved:
@@ -103,137 +81,15 @@ def column_nets(outer, inner, nf, side):
     return [outer if (j if side == 0 else nf - j) % 2 == 0 else inner for j in range(nf + 1)]
 
 
-def fits(first, second):
-    return first[1] + SPAN_GAP <= second[0] or second[1] + SPAN_GAP <= first[0]
-
-
-@dataclass
-class Device:
-    name: str
-    kind: str
-    w: float
-    l: float
-    nf: int
-    x: float
-    row: str
-    columns: list
-    gate: str
-    gate_side: str
-    gate_channel: str | None
-    sketch: object
-    mos: object = None
-
-
-@dataclass
-class Pin:
-    net: str
-    x: float
-    channel: str
-    side: str
-    source: tuple
-
-    @property
-    def track(self):
-        return track_name(self.net, self.channel, self.x)
-
-
-@dataclass
-class Channel:
-    name: str
-    x0: float
-    x1: float
-    rails: set
-    pins: list = field(default_factory=list)
-    tracks: dict = field(default_factory=dict)
-    y0: float = 0.0
-
-    @property
-    def height(self):
-        count = max(self.tracks.values(), default=0) + 1
-        return 2 * CHANNEL_MARGIN + (count - 1) * TRACK_PITCH
-
-    def track_y(self, track):
-        return snap(self.y0 + CHANNEL_MARGIN + self.tracks[track] * TRACK_PITCH)
-
-
-# TRACKS
-
-def assign_tracks(channel, mirror=mirror_track):
-    """Constrained left-edge assignment, from the bottom track up.
-
-    A net whose stub rises from below next to another net's stub coming down
-    from above must take the lower track. `mirror` names the track that may
-    share a level with a given one (None for none).
-    """
-    spans = {}
-    for pin in channel.pins:
-        low, high = spans.get(pin.track, (pin.x, pin.x))
-        spans[pin.track] = (min(low, pin.x), max(high, pin.x))
-    for track in spans:
-        if track in channel.rails:
-            spans[track] = (channel.x0, channel.x1)
-
-    lower = {track: set() for track in spans}
-    for rising in channel.pins:
-        for falling in channel.pins:
-            if (rising.side == "below" and falling.side == "above"
-                    and rising.track != falling.track
-                    and abs(rising.x - falling.x) < STUB_CLEARANCE):
-                lower[falling.track].add(rising.track)
-
-    # a net and its mirror image share a track where they fit side by side
-    pairs = {}
-    for track in spans:
-        twin = mirror(track)
-        together = twin in spans and fits(spans[track], spans[twin])
-        pairs[track] = (track, twin) if together else (track,)
-
-    placed, level = set(), 0
-    remaining = set(spans)
-    while remaining:
-        ready = sorted((track for track in remaining
-                        if all(lower[member] <= placed for member in pairs[track])),
-                       key=lambda track: (min(spans[member][0] for member in pairs[track]), track))
-        chosen = []
-        for track in ready:
-            members = [member for member in pairs[track] if member not in chosen]
-            if members and all(fits(spans[member], spans[other])
-                               for member in members for other in chosen):
-                chosen += members
-        if not chosen:
-            raise LayoutError(f"channel {channel.name}: the stubs of {sorted(remaining)} "
-                              "cross; no track order fits")
-        for track in chosen:
-            channel.tracks[track] = level
-        placed |= set(chosen)
-        remaining -= set(chosen)
-        level += 1
-
-
 # FLOORPLAN
 
-class Floorplan:
-    """Rows of devices between horizontal met1 channels, mirrored about x = 0.
-
-    Every terminal reaches its channel by a via1 and a vertical met2 stub, so
-    met2 crosses devices and rings freely; nets that span rows cross in met2 too.
-    """
+class Floorplan(RowFloorplan):
+    """Rows of devices between horizontal met1 channels, mirrored about x = 0,
+    with the input pair in a guard ring of its own."""
 
     def __init__(self, groups):
-        self.groups = groups
-        self.devices = {}
-        self.channels = {}
-        self.feeds = []
-        self.zones = {}
-        self.track_rects = {}
+        super().__init__(CELL, groups, ZONES, RAILS)
         self.pair_dummies = []
-        self.sketches = Cell("sketch")
-        self.cell = Cell(CELL)
-
-    def group(self, key):
-        if key not in self.groups:
-            raise LayoutError(f"design has no transconductor group {key!r}")
-        return self.groups[key]
 
     # PLACEMENT
 
@@ -245,10 +101,6 @@ class Floorplan:
                         gate_channel, sketch)
         self.devices[name] = device
         return device
-
-    def core_width(self, kind, w, l, nf):
-        probe = f"probe{len(self.sketches.devices)}"
-        return self.sketches.mos(kind, probe, 0, 0, w, l, nf).core_width
 
     def place_row(self, row, entries, edge=DEVICE_GAP / 2):
         """Place side-one devices from `edge` outwards and mirror them; returns the outer edge."""
@@ -328,71 +180,48 @@ class Floorplan:
 
     # PINS AND FEEDTHROUGHS
 
+    def track_name(self, net, channel, x):
+        """The track a pin at x joins: its net, or the net's track on that half."""
+        if net in HALF_TRACKS.get(channel, ()):
+            return f"{net}.{'right' if x > 0 else 'left'}"
+        return net
+
     def side_of(self, channel, row):
         if channel in INNER_CHANNELS:
             return "above" if channel == "ib" else "below"
-        return "above" if ZONES.index(row) > ZONES.index(channel) else "below"
+        return super().side_of(channel, row)
 
     def collect_pins(self):
         for device in self.devices.values():
-            for index, (net, channel) in enumerate(device.columns):
-                if channel:
-                    self.channels[channel].pins.append(Pin(
-                        net, device.sketch.column_x(index), channel,
-                        self.side_of(channel, device.row), ("column", device.name, index)))
+            self.collect_columns(device)
 
             # the gate stub leaves from the outermost finger, so the halves stay mirrored
             if device.gate_channel:
                 finger = device.nf - 1 if device.x > 0 else 0
-                self.channels[device.gate_channel].pins.append(Pin(
+                self.channels[device.gate_channel].pins.append(self.pin(
                     device.gate, device.sketch.finger_x(finger), device.gate_channel,
                     self.side_of(device.gate_channel, device.row),
                     ("gate", device.name, finger)))
 
         # guard ring to the vss rails on both sides
         for dummy in self.pair_dummies:
-            self.channels["c1"].pins.append(Pin("vss", dummy.x, "c1", "above", ("guard", "bottom")))
-            self.channels["c2"].pins.append(Pin("vss", dummy.x, "c2", "below", ("guard", "top")))
+            self.channels["c1"].pins.append(
+                self.pin("vss", dummy.x, "c1", "above", ("guard", "bottom")))
+            self.channels["c2"].pins.append(
+                self.pin("vss", dummy.x, "c2", "below", ("guard", "top")))
 
-    def occupied(self):
-        """Every met2 vertical so far as (net, x, lowest zone, highest zone)."""
-        spans = []
-        for name, channel in self.channels.items():
-            for pin in channel.pins:
-                if pin.source[0] == "feed":
-                    continue
-                if name in INNER_CHANNELS:
-                    low = high = ZONES.index("r2")
-                else:
-                    here = ZONES.index(name)
-                    there = here - 1 if pin.side == "below" else here + 1
-                    low, high = min(here, there), max(here, there)
-                spans.append((pin.net, pin.x, low, high))
-        for net, x, low, high in self.feeds:
-            spans.append((net, x, ZONES.index(low), ZONES.index(high)))
-        return spans
+    def stub_zones(self, name, pin):
+        if name in INNER_CHANNELS:
+            return ZONES.index("r2"), ZONES.index("r2")
+        return super().stub_zones(name, pin)
 
     def feedthrough(self, net, low, high, wanted):
         """Join a net's tracks in two channels by a met2 vertical at the free x
         nearest `wanted`, trying the outer side first so the halves stay mirrored."""
-        first, last = ZONES.index(low), ZONES.index(high)
-        spans = self.occupied()
         limit = self.half_width - RING_MARGIN / 3
         outwards = -1 if wanted < 0 else 1
-        for step in range(int(2 * limit / FEED_STEP)):
-            for sign in (outwards, -outwards):
-                x = snap(wanted + sign * step * FEED_STEP)
-                if abs(x) > limit:
-                    continue
-                # a stub of the same net may share the x but come no closer
-                if all(abs(x - spot) >= STUB_CLEARANCE or top < first or bottom > last
-                       or (other == net and abs(x - spot) < 1e-6)
-                       for other, spot, bottom, top in spans):
-                    self.feeds.append((net, x, low, high))
-                    self.channels[low].pins.append(Pin(net, x, low, "above", ("feed", high)))
-                    self.channels[high].pins.append(Pin(net, x, high, "below", ("feed", low)))
-                    return x
-        raise LayoutError(f"no free x for {net} from {low} to {high}")
+        candidates = around(wanted, int(2 * limit / FEED_STEP), (outwards, -outwards))
+        return self.feed(net, low, high, (x for x in candidates if abs(x) <= limit))
 
     # PLAN
 
@@ -407,10 +236,7 @@ class Floorplan:
                                + RING_MARGIN)
 
         # channels and tracks
-        for name in ZONES:
-            if name.startswith("c"):
-                rails = {net for net, where in RAILS.items() if name in where}
-                self.channels[name] = Channel(name, -self.half_width, self.half_width, rails)
+        self.add_channels(-self.half_width, self.half_width)
         for name in INNER_CHANNELS:
             self.channels[name] = Channel(name, -self.guard_half_width,
                                           self.guard_half_width, set())
@@ -424,7 +250,7 @@ class Floorplan:
         for sign in (-1, 1):
             self.feedthrough("vdd", "c0", "c4", sign * (self.half_width - RING_MARGIN / 2))
         for channel in self.channels.values():
-            assign_tracks(channel)
+            assign_tracks(channel, mirror=mirror_track)
 
         # heights
         heights = {}
@@ -440,14 +266,7 @@ class Floorplan:
                                               if device.row == "r2"])
         heights["gap"] = 2 * TAP_WIDTH + WELL_GAP
 
-        # zones from the bottom up
-        y = 0.0
-        for name in ZONES:
-            height = self.channels[name].height if name in self.channels else heights[name]
-            self.zones[name] = (snap(y), snap(y + height))
-            if name in self.channels:
-                self.channels[name].y0 = snap(y)
-            y += height
+        self.stack_zones(heights)
 
         # inside the guard ring
         bottom = snap(sum(self.zones["r2"]) / 2 - guard_height / 2 + TAP_WIDTH)
@@ -463,15 +282,10 @@ class Floorplan:
     def draw_devices(self):
         for device in self.devices.values():
             low, high = self.pair_row if self.in_pair(device) else self.zones[device.row]
-            device.mos = self.cell.mos(device.kind, device.name, device.x, snap((low + high) / 2),
-                                       device.w, device.l, device.nf,
-                                       gate_top=device.gate_side == "top",
-                                       gate_bottom=device.gate_side == "bottom")
+            self.draw_device(device, low, high)
             if device.nf > 1:
-                strap = device.mos.gate(0, device.gate_side)
-                for index in range(1, device.nf):
-                    strap = strap.union(device.mos.gate(index, device.gate_side))
-                self.cell.rect("met1", strap)
+                pads = [device.mos.gate(index, device.gate_side) for index in range(device.nf)]
+                self.cell.rect("met1", union(pads))
 
     def draw_bridges(self):
         """Join the facing columns of neighbours in the degeneration chain."""
@@ -480,9 +294,7 @@ class Floorplan:
         for left, right in zip(row, row[1:]):
             if left.columns[-1][0] != right.columns[0][0]:
                 raise LayoutError(f"{left.name} and {right.name} share no node")
-            start, end = left.mos.column(left.nf), right.mos.column(0)
-            y = left.mos.diffusion_y
-            self.cell.rect("met1", Rect(start.x0, y - BRIDGE / 2, end.x1, y + BRIDGE / 2))
+            self.bridge(left.mos, right.mos)
 
     def guard_metal(self, which):
         """A side of the guard ring's met1, known before the ring is drawn."""
@@ -503,9 +315,7 @@ class Floorplan:
                     shapes += [dummy.mos.column(0), dummy.mos.column(1), dummy.mos.gate(0, "top")]
             if not shapes:
                 continue
-            block = shapes[0]
-            for shape in shapes[1:]:
-                block = block.union(shape)
+            block = union(shapes)
             if end < 0:
                 block = Rect(metal.x0, block.y0, block.x1, block.y1)
             else:
@@ -513,50 +323,9 @@ class Floorplan:
             self.cell.rect("met1", block)
 
     def terminal(self, pin):
-        """Where a pin's stub starts, and the direction of its via there (None: no via)."""
-        kind = pin.source[0]
-        if kind == "column":
-            return self.devices[pin.source[1]].mos.diffusion_y, "y"
-        if kind == "gate":
-            device = self.devices[pin.source[1]]
-            return device.mos.gate(pin.source[2], device.gate_side).center[1], "x"
-        if kind == "guard":
+        if pin.source[0] == "guard":
             return self.guard_metal(pin.source[1]).center[1], "x"
-        other = pin.source[1]
-        return self.channels[other].track_y(track_name(pin.net, other, pin.x)), None
-
-    def draw_channel(self, channel):
-        ends = {}
-        for pin in channel.pins:
-            low, high = ends.get(pin.track, (pin.x, pin.x))
-            ends[pin.track] = (min(low, pin.x), max(high, pin.x))
-
-        # tracks; rails run onto the ring sides
-        for track, (low, high) in ends.items():
-            y = channel.track_y(track)
-            if track in channel.rails:
-                rect = self.cell.rect("met1", Rect(channel.x0 - TAP_WIDTH / 2, y - WIRE / 2,
-                                                   channel.x1 + TAP_WIDTH / 2, y + WIRE / 2))
-            else:
-                rect = self.cell.wire("met1", [(low, y), (high, y)], WIRE)[0]
-            self.track_rects[(channel.name, track)] = rect
-
-        # stubs; a feedthrough is drawn once, from its lower end
-        for pin in channel.pins:
-            y = channel.track_y(pin.track)
-            self.cell.via("via1", pin.x, y)
-            if pin.source[0] == "feed" and pin.side == "below":
-                continue
-            start, along = self.terminal(pin)
-            if along:
-                self.cell.via("via1", pin.x, start, along=along)
-            self.cell.wire("met2", [(pin.x, start), (pin.x, y)], WIRE)
-
-    def track(self, net, channels):
-        for name in channels:
-            if (name, net) in self.track_rects:
-                return self.track_rects[(name, net)]
-        raise LayoutError(f"net {net} has no track in {', '.join(channels)} to label")
+        return super().terminal(pin)
 
     def draw(self):
         self.draw_devices()
@@ -569,8 +338,7 @@ class Floorplan:
         # substrate and well rings
         nmos = Rect(-self.half_width, self.zones["c0"][0], self.half_width, self.zones["c3"][1])
         pmos = Rect(-self.half_width, self.zones["c4"][0], self.half_width, self.zones["c5"][1])
-        substrate = self.cell.ptap_ring(nmos, tap_width=TAP_WIDTH, metal_width=TAP_WIDTH)
-        well = self.cell.ntap_ring(pmos, tap_width=TAP_WIDTH, metal_width=TAP_WIDTH)
+        substrate, well = self.draw_rings(nmos, pmos)
 
         for channel in self.channels.values():
             self.draw_channel(channel)
@@ -596,16 +364,5 @@ def draw(sized):
 
 
 def build_cell(design_path="designs/biquad.json", root="build"):
-    """Build ROOT/gds/transconductor.gds from the design file.
-
-    A design or floorplan error stops before Magic runs; the cell's old GDS and
-    .mag are removed then too, so no layout of an earlier design is left behind.
-    """
-    root = Path(root)
-    try:
-        cell = draw(design.load(design_path))
-    except (design.DesignError, LayoutError):
-        (root / "gds" / f"{CELL}.gds").unlink(missing_ok=True)
-        (root / "layout" / f"{CELL}.mag").unlink(missing_ok=True)
-        raise
-    return build(cell, root)
+    """Build ROOT/gds/transconductor.gds from the design file."""
+    return build_from_design(CELL, draw, design_path, root)
