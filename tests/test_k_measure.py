@@ -78,6 +78,18 @@ def reference_k(values):
     return stack / gm, gmb / gm, values["tail", "gds"] / gm
 
 
+def reference_gmi_ratios(values):
+    """The stack's share and the whole input device's current over gm(int)/(1 + K), from device parameters.
+
+    Per unit gm the source follows the gate by a = 1/(1 + eta + K + t), with t the tail's conductance.
+    The stack carries K a, the input device (K + t) a, and the textbook gives K/(1 + K).
+    """
+    k, eta, tail = reference_k(values)
+    follower = 1 / (1 + eta + k + tail)
+    textbook = k / (1 + k)
+    return k * follower / textbook, (k + tail) * follower / textbook
+
+
 def bench_figures():
     result = subprocess.run(
         ["signoff", "sim", "signoff/biquad.toml", "transconductor_ac", "--corner", "tt", "--schematic"],
@@ -89,11 +101,19 @@ def bench_figures():
 
 
 def test_electrical_k_matches_device_parameters(tmp_path):
-    k_reference, eta, tail = reference_k(device_parameters(tmp_path))
+    parameters = device_parameters(tmp_path)
+    k_reference, eta, tail = reference_k(parameters)
     figures = bench_figures()
     assert 1.0 < k_reference < 2.5
     assert 0.2 < eta < 0.5
     assert math.isclose(figures["k_mid"], k_reference, rel_tol=0.03), (figures["k_mid"], k_reference)
+    # the V-I stage against the textbook, from the same device parameters; the bench's ratio counts
+    # the stack's current, which leaves out the small share that the tail takes
+    bench_ratio = figures["a_dm_mid"] * (1 + figures["k_mid"])
+    stack_share, whole = reference_gmi_ratios(parameters)
+    assert math.isclose(bench_ratio, stack_share, rel_tol=0.005), (bench_ratio, stack_share)
+    assert 1 < whole / bench_ratio < 1.02
+
     # the common-mode source gain also carries the tail's own conductance
     eta_bench = (1 - figures["a_cm_mid"]) / figures["a_cm_mid"]
     assert math.isclose(eta_bench, eta + tail, rel_tol=0.02), (eta_bench, eta, tail)

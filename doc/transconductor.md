@@ -34,7 +34,7 @@ The input pair's source nodes `srcp` and `srcn` are labelled in the top cell so 
 
 K is measured electrically so that it survives extraction. With a_dm the differential gain from the gates to the sources and a_cm the common-mode gain, K = (1 - a_dm)/a_dm - eta, where eta = (1 - a_cm)/a_cm. The common-mode gain leaves the degeneration out, because both of its ends move together, so eta is gmb/gm of the input device plus the small conductance of the tail over gm. The difference of the two terms is then g3/gm exactly. `tests/test_k_measure.py` compares the bench's K with g3/gm from the schematic's device parameters at tt (K 1.556 against 1.558).
 
-The textbook ratio gmi_ratio is the V-I stage's simulated transconductance over gm(int)/(1 + K), which reduces to a_dm (1 + K) because gm cancels. It is about 0.88, the loss that the body effect of the input device causes.
+The textbook ratio gmi_ratio is the V-I stage's simulated transconductance over gm(int)/(1 + K), which reduces to a_dm (1 + K) because gm cancels. It is about 0.88, the loss that the body effect of the input device causes. It counts the current of the degeneration stack and leaves out the share that flows into the tail's output conductance, about 1% at tt (`tests/test_k_measure.py` checks both against the schematic's device parameters).
 
 ## Control range
 
