@@ -34,12 +34,17 @@ def check(name):
 def library(kit="sky130"):
     """The combined model library of the kit under $PDK_ROOT."""
     check(kit)
+    return pdk_file(LIBRARY, "model library")
+
+
+def pdk_file(relative, what):
+    """A file of the kit under $PDK_ROOT, which must exist."""
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise KitError("PDK_ROOT is not set")
-    path = Path(root) / LIBRARY
+    path = Path(root) / relative
     if not path.is_file():
-        raise KitError(f"no model library at {path}")
+        raise KitError(f"no {what} at {path}")
     return path
 
 

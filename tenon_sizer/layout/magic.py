@@ -8,6 +8,8 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
+from .. import kit
+
 GRID = 0.005
 MAGICRC = "sky130A/libs.tech/magic/sky130A.magicrc"
 
@@ -665,13 +667,10 @@ HARMLESS_FEEDBACK = re.compile(r"CIF error in cell \S+, layer HVI: parent and ch
 
 
 def magicrc():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise MagicError("PDK_ROOT is not set")
-    path = Path(root) / MAGICRC
-    if not path.is_file():
-        raise MagicError(f"no magicrc at {path}")
-    return path
+    try:
+        return kit.pdk_file(MAGICRC, "magicrc")
+    except kit.KitError as error:
+        raise MagicError(str(error)) from error
 
 
 def run_magic(script_text, workdir, rcfile=None, timeout=600):
