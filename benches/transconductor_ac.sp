@@ -6,7 +6,7 @@
 * removes the output offset that open-loop gain would rail, and is open at every AC frequency.
 
 .param vcm=1.8 vcc=0.8 vc=0
-.param cint_side=23
+.param cint_side=20.63
 
 * SUPPLY, BIAS AND CONTROL
 Vdd vdd 0 {vdd}
@@ -56,7 +56,7 @@ Vshp shp vcm 0
 Vshn shn vcm 0
 
 .control
-set controls = ( -1.2 0 1.2 )
+set controls = ( -1.4 0 1.2 )
 set names = ( low mid high )
 let index = 1
 foreach name $names
@@ -76,6 +76,7 @@ foreach name $names
   meas ac dc_gain_db_$name find gain at=1m
   meas ac unity_hz_$name when gain_int=0
   meas ac phase_deg_$name find phase when gain_int=0
+  meas ac phase_8k_deg_$name find phase at=8k
   meas ac a_dm_$name find adm at=1m
   meas ac a_cm_$name find acm at=1m
   meas ac k_$name find k at=1m

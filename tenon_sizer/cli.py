@@ -2,7 +2,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import design, netlist, synthesis
+from . import design, netlist, sizing, synthesis
+from .sizing.devices import SizingError
 from .gmid import accuracy, sweep, table
 
 BLOCKS = {"biquad": Path("designs/biquad.json")}
@@ -63,11 +64,12 @@ def main(argv=None):
     tables_parser.set_defaults(run=command_tables)
     table.register(commands)
     synthesis.register(commands)
+    sizing.register(commands)
 
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except design.DesignError as error:
+    except (design.DesignError, SizingError) as error:
         print(f"tenon-sizer {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -65,7 +65,11 @@ def test_bad_design_writes_no_netlist(tmp_path):
 
 
 def test_netlist_takes_sizes_from_design(tmp_path):
-    path = edited(tmp_path, lambda d: d["transconductor"]["tail"].update(w=2.5))
+    def change(data):
+        data["transconductor"]["tail"].update(w=2.5, l=8, fingers=2)
+        data["transconductor"]["degeneration"].update(lengths=[20, 20, 12])
+
+    path = edited(tmp_path, change)
     written = netlist.build(path, tmp_path / "netlist")
     text = written[0].read_text()
     assert "XM15 srcp vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=8 m=2" in text

@@ -9,7 +9,9 @@ from tenon_sizer import design
 from tenon_sizer.layout import guard
 
 ROOT = Path(__file__).resolve().parent.parent
+# the committed design with the pair length of the drawn fixture below
 SIZED = design.load(ROOT / "designs" / "biquad.json")
+SIZED["transconductor"]["input_pair"]["l"] = 9
 
 # ring drawn 1 um outside a row of six 9 x 0.42 um gates
 RING_INNER = (-2.0, -2.0, 66.0, 3.0)

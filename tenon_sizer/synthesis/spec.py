@@ -29,6 +29,10 @@ LAYOUT = {
     },
 }
 
+# Keys and tables that only the sizing step reads
+SIZING_KEYS = {"supply": ("minimum", "maximum")}
+SIZING_TABLES = ("process", "signal", "tuning", "transconductor")
+
 # Agreement between the file's biquad Q and the synthesized one
 Q_TOLERANCE = 0.005
 
@@ -81,7 +85,7 @@ def load(path):
         raise SynthesisError(f"{path}: not valid TOML ({error})") from error
 
     # TABLES AND KEYS
-    unknown = sorted(set(data) - set(LAYOUT))
+    unknown = sorted(set(data) - set(LAYOUT) - set(SIZING_TABLES))
     if unknown:
         raise SynthesisError(f"{path}: {unknown[0]}: unknown table (known: {', '.join(LAYOUT)})")
     values = {}
@@ -91,7 +95,7 @@ def load(path):
         entries = data[table]
         if not isinstance(entries, dict):
             raise SynthesisError(f"{path}: {table}: expected a table, found {entries!r}")
-        unknown = sorted(set(entries) - set(keys))
+        unknown = sorted(set(entries) - set(keys) - set(SIZING_KEYS.get(table, ())))
         if unknown:
             raise SynthesisError(f"{path}: {table}.{unknown[0]}: unknown key (known: {', '.join(keys)})")
         for key, kind in keys.items():

@@ -1,0 +1,88 @@
+# PAIR
+# The first cell's pair (0.42/18 at 0.264 uA, gm/ID 3.6 /V from the tables) kept THD at or under
+# 0.77% at five corners after extraction; the pair keeps that overdrive at a lower current
+PAIR_GMID = 3.65
+PAIR_WIDTH = 0.42
+PAIR_HALVES = 2                   # the ABBA row draws two series halves
+PAIR_LENGTHS = (20.0, 16.0, 12.0, 8.0)
+PAIR_VDS = 2.5                    # drain near the fold level
+CURRENT_STEP = 1e-9
+
+# BIAS GENERATOR
+# Each generator unit is this many pair units in series, so a branch carries the pair's current
+# divided by it at the pair's current density; the tails and bypasses mirror it back up. Three
+# saves 0.5 uA at ff_cold against the first cell's one, for a replica of seven 20 um devices
+GENERATOR_DIVIDE = 3
+BETA_RATIO = 2
+MIRROR_UNIT = {"w": 3.0, "l": 8.0}
+START_UP = {"w": 0.42, "l": 20.0}
+
+# OUTPUT STAGE
+# The fold carries this share of the pair's current. At the top of the range sf passes up to
+# 0.9 of the signal current of a 1 Vpp input; 0.4 left THD at 5.4% there (extracted sf, high
+# control), 0.45 with the range's top at 1.2 V gave 0.61%
+FOLD_SHARE = 0.45
+# Fold sources and sinks longer than their masters for a smaller offset current (the nodes'
+# offset grows as 1/alpha). At 20 um their drains loaded the fold node enough to push the
+# extracted phase past -91.5 deg at fs; 12 um left -91.22 deg
+OUTPUT_LENGTH = 12.0
+CASCODE = {"w": 2.0, "l": 4.0}
+
+# BOOST AMPLIFIERS
+# The pfet boost's current sets both its loop's unity gain and its VSG, which with the level
+# shifter's VGS places the fold node below vdd
+BOOST_P_SHARE = 0.22
+BOOST_N_SHARE = 0.08
+# The follower's pole sits inside the boost loop; 0.04 with its wider follower left the
+# extracted phase at -91.54 deg at fs
+LEVEL_SHIFT_SHARE = 0.06
+BOOST_P = {"w": 0.42, "l": 20.0}  # the longest single device, for the largest VSG at its current
+BOOST_N = {"w": 4.0, "l": 1.0}
+LEVEL_SHIFT_LENGTH = 0.8
+# The follower's source sits 1.9 V above the substrate, past the tables' last VSB row, and the
+# fold node's place hangs on it. Single wide fingers of the mirrors and 5 um fingers here put
+# the fold node 109 mV under vdd at fs in ngspice (extracted); 2.08 um fingers and mirrors
+# split into near-tabled fingers gave 45 to 59 mV, which starved the fold and cut the sf
+# range's bottom off
+LEVEL_SHIFT_FINGER = 5.0
+# The fold node sits this far below vdd at tt; the sf and fs corners move it by about 0.18 V,
+# and a larger value needs a follower so wide that its capacitance slows the boost loop
+FOLD_HEADROOM = 0.30
+LOAD_LENGTHS = (8.0, 12.0, 16.0, 20.0)   # longer only where 0.42 um carries too much
+
+# DIVIDER
+# L = 16 um halved the integrator's phase lag of the first cell against 4 um (the boost loop's
+# lag scales with the divider conductance); the dump is five times wider so the range reaches
+# down to alpha of a few percent
+DIVIDER = {"w": 0.42, "l": 16.0}
+DUMP_RATIO = 5
+
+# DEGENERATION
+STACK_WIDTH = 0.42
+STACK_CHOICES = (20.0, 16.0, 12.0, 8.0, 6.0, 4.0)
+STACK_MOST = 8                    # devices in one chain; the layout names them A to H
+
+# BUDGET
+# Schematic operating point of the biquad at ff_cold against the limit; the rest is for
+# extraction and mismatch
+BUDGET_SHARE = 0.8
+CELLS = ("Gm1", "Gm2", "Gm3", "GmQ")
+CMFB_CELLS = ("cmfb_a", "cmfb_b")
+CMFB_CURRENT = 0.15e-6            # each CMFB cell at tt, scaled by the generator's own ratio
+
+# CAPACITORS
+# Q = 3 sqrt(C1/C2) with the divider split 3:1; 25:27 units give 2.8868
+Q_SPLIT = 3
+C2_UNITS = 27
+C1_UNITS = 25
+# Wiring on one output and one input of the first cell's extraction (signoff extract, commit 50e0398)
+WIRING_OUTPUT = 11.4e-15
+WIRING_INPUT = 9.9e-15
+SIDE_STEP = 0.05
+
+# HEADROOM
+SUPPLY_ENDS = ("minimum", "maximum")
+
+# OFFSET
+# 3 sigma of the differential DC offset at a node, against the 1 Vpp swing's 0.5 V peak
+OFFSET_SIGMAS = 3
