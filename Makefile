@@ -4,7 +4,7 @@ STAMP := build/.installed
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all install tables bench-tables netlist layout guard extract check test signoff clean
+.PHONY: all install tables bench-tables size netlist layout guard extract check test signoff clean
 
 all: tables netlist layout extract
 
@@ -19,6 +19,10 @@ tables: $(STAMP)
 
 bench-tables: $(STAMP)
 	$(PYTHON) -m tenon_sizer.gmid.sweep bench
+
+# Rewrites the committed design from the specification and the tables
+size: $(STAMP)
+	$(PYTHON) -m tenon_sizer.cli size specs/$(BLOCK).toml
 
 netlist: $(STAMP)
 	$(PYTHON) -m tenon_sizer.cli netlist $(BLOCK)

@@ -16,7 +16,7 @@ The findings below come from the design review of the plan, made before any circ
      - Tuning through the degeneration with a fixed bias gives only (1 + Kmax)/(1 + Kmin), about 1.2:1 inside the K window, against a 3:1 row. Corner spread alone pushes K to 0.7 at ss_hot and 2.6 at ff_cold.
      - high
      - Tuning is a triode divider after the V-I stage, so the control never moves K. A beta-multiplier bias generator with a replica of the degeneration holds K over corners.
-     - transconductor_ac measures K at low, mid and high control at every corner on the extracted cell (1.39 to 1.66).
+     - transconductor_ac measures K at low, mid and high control at every corner on the extracted cell (1.33 to 1.58 on the cell that the sizing step wrote).
    * - 2
      - The K formula a/(1 - a) ignores the body effect and reads 1.0 where the ratio is 1.5, and gm(int)/gm(ext) could be read two ways.
      - high
@@ -45,8 +45,8 @@ The findings below come from the design review of the plan, made before any circ
    * - 7
      - One triode device cannot reach the MOhm range at a useful overdrive, and a single device gave 2.7 percent THD.
      - high
-     - M3 and M4 are stacks of three devices with their gates on vdd.
-     - transconductor_thd at every corner (0.56 to 0.77 percent).
+     - M3 and M4 are stacks of devices with their gates on vdd, four since the sizing step.
+     - transconductor_thd at every corner (0.48 to 0.64 percent on the resized cell).
    * - 8
      - Regulated cascodes with one-device boosters leave 40 to 80 mV on the cascodes at 3.0 V, and no gated bench swings the outputs.
      - high
@@ -90,5 +90,35 @@ The findings below come from the design review of the plan, made before any circ
    * - 16
      - At the top of the tuning range the output branches carry little more than the peak signal current, and a larger branch current puts the biquad over 10 uA at ff_cold.
      - high
-     - Not fixed yet. THD at the high control point stays under 0.77 percent at every corner on the extracted cell, so the branches do not cut off. One cell draws 2.03 uA at ff_cold and the generator 1.49 uA, which leaves no room for the CMFB cells.
-     - transconductor_thd at high control. The supply current row stays on the pending list until the biquad is built with lower branch currents.
+     - The sizing step resizes the cell for a budget of 7.86 uA at ff_cold with four cells, the generator and two CMFB allowances. The fold carries 0.45 of the pair's current: 0.40 gave 5.4 percent THD at sf at the top of the range, and the range's top was lowered from 1.4 to 1.2 V. The step prints the fold's current over the peak signal current at every point (0.90 at sf, -40 C, a point that no bench runs).
+     - transconductor_thd at high control (0.64 percent at worst). tests/test_sizing.py holds the budget to 8 uA. The supply current row stays on the pending list until the biquad is measured.
+
+Sizing
+------
+
+The plan's second review round has three findings that belong to the sizing step. Their numbers are the plan's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - plan 16
+     - The constant-K current and the pair's overdrive rise with the supply, so the tail's room is least at ff_cold and 3.6 V, and the CMFB's 50 mV error and the 0.25 V peak leave little on the sink.
+     - medium
+     - The sizing step checks every tail and sink in saturation at the fifteen points and at 3.0 and 3.6 V, with the inputs at vcm - 0.05 V +- 0.25 V and the low side's source solved with the degeneration between the sources. The least margin is the tail at fs, -40 C, 3.6 V (0.114 V against 0.069 V). The pfet sources on the fold node are printed, not gated, because the table model places the fold node 40 to 60 mV too near vdd at fs.
+     - The step's headroom check, and tests/test_sizing.py (a case just inside and just past, the worst in both orders, a printed row that does not gate). biquad_swing is not built yet.
+   * - plan 17
+     - A plain 3:1 unit ratio is +3.95 percent of Q, on the same side as the phase lag and node A's extra outputs, so the worst sum passes 10 percent.
+     - medium
+     - The divider split is 1:3 with C1:C2 in capacitor units, C1 set against node A's extra device and wiring load (24:27, -0.33 percent of 2.886 at tt). The step prints every term at every point and stops if the ratio is off by more than 0.5 percent. The model's lag is a fifth of the extracted bench's (0.76 deg at 8 kHz at ss_hot), which would add up to 8 percent, so the budget closes inside 10 percent with little margin.
+     - The step's Q budget and its ratio check, tests/test_sizing.py (the unit term by hand, the ratio check just inside and past). q_at_8k after extraction belongs to the biquad and is not run yet.
+   * - plan 18
+     - The nodes' DC offset grows as 1/alpha, about 0.32 V at 3 sigma at alpha = 0.1, and clips the 1 Vpp swing.
+     - medium
+     - Not met. The step prints the offset from the kit's threshold mismatch at the bottom of the range and at the 8 kHz control: 3 sigma is 0.38 V at the bottom at tt and 8.4 V at sf, -40 C (alpha 0.003), and 0.05 to 0.29 V at the 8 kHz control. The fold and sink run at the mirrors' gm/ID, and their 0.1 to 0.3 V of headroom leaves no room for a lower one.
+     - tests/test_sizing.py compares the step's figure with the same sum by hand. The mismatch bench and the node offset row are not built yet.

@@ -59,6 +59,8 @@ def test_generator_starts_from_a_ramp_at_every_corner(tmp_path):
     netlist.build(ROOT / "designs" / "biquad.json", netlists)
     with ThreadPoolExecutor(max_workers=2) as pool:
         results = dict(zip(CASES, pool.map(lambda case: simulate(tmp_path, netlists, case), CASES)))
+    # the branches run at a third of the pair's current (0.14 uA in all at ss_hot); a generator left in
+    # its zero-current state draws leakage of a few nA
     for case, (running, ramped) in results.items():
-        assert running > 0.2e-6, (case, running)
+        assert running > 0.05e-6, (case, running)
         assert ramped == pytest.approx(running, rel=0.05), (case, running, ramped)

@@ -9,6 +9,8 @@ from tenon_sizer import design
 from tenon_sizer.layout import guard
 
 ROOT = Path(__file__).resolve().parent.parent
+COMMITTED = design.load(ROOT / "designs" / "biquad.json")
+
 # the committed design with the pair length of the drawn fixture below
 SIZED = design.load(ROOT / "designs" / "biquad.json")
 SIZED["transconductor"]["input_pair"]["l"] = 9
@@ -109,7 +111,7 @@ def test_built_cell_passes():
     gds = ROOT / "build" / "gds" / "transconductor.gds"
     if not gds.is_file():
         pytest.fail("build/gds/transconductor.gds is missing: run make layout first")
-    result = guard.check(gds, SIZED)
+    result = guard.check(gds, COMMITTED)
     assert result["net"] == "vss"
 
 
@@ -178,7 +180,11 @@ def test_garbled_gds_fails(tmp_path):
 
 
 def test_main_exit_codes(tmp_path, capsys):
-    assert guard.main([str(make_gds(tmp_path / "clean.gds"))]) == 0
+    data = json.loads((ROOT / "designs" / "biquad.json").read_text())
+    data["transconductor"]["input_pair"]["l"] = 9
+    fixture = tmp_path / "biquad.json"
+    fixture.write_text(json.dumps(data))
+    assert guard.main([str(make_gds(tmp_path / "clean.gds")), "--design", str(fixture)]) == 0
     assert "PASS" in capsys.readouterr().out
-    assert guard.main([str(make_gds(tmp_path / "open.gds", skip="top"))]) == 1
+    assert guard.main([str(make_gds(tmp_path / "open.gds", skip="top")), "--design", str(fixture)]) == 1
     assert "FAIL" in capsys.readouterr().out

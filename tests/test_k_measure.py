@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import re
@@ -34,10 +35,10 @@ op
 .end
 """
 
-DEVICES = {
-    "top": "xm1a", "bottom": "xm1b", "tail": "xm15",
-    "stack1": "xm3a", "stack2": "xm3b", "stack3": "xm3c",
-}
+# every device of one degeneration stack, as many as the design draws
+STACK = len(json.loads((ROOT / "designs" / "biquad.json").read_text())["transconductor"]["degeneration"]["lengths"])
+DEVICES = {"top": "xm1a", "bottom": "xm1b", "tail": "xm15"}
+DEVICES.update({f"stack{index + 1}": f"xm3{'abcdefgh'[index]}" for index in range(STACK)})
 
 
 def device_parameters(tmp_path):
@@ -74,7 +75,7 @@ def reference_k(values):
     share = 1 + gds_bottom / total_top
     gm = (gm_bottom + gds_bottom * gm_top / total_top) / share
     gmb = (gm_bottom + gmb_bottom + gds_bottom) / share - gm
-    stack = 1 / sum(1 / values[f"stack{index}", "gds"] for index in (1, 2, 3))
+    stack = 1 / sum(1 / values[f"stack{index}", "gds"] for index in range(1, STACK + 1))
     return stack / gm, gmb / gm, values["tail", "gds"] / gm
 
 

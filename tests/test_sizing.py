@@ -176,7 +176,22 @@ def test_offset_against_hand_calculation(sized):
 
 
 def test_unit_ratio_term(sized):
-    assert sized.q_budget[0]["unit_ratio"] == pytest.approx(3 * math.sqrt(25 / 27) / 2.886 - 1)
+    units = sized.capacitor["c1_units"] / sized.capacitor["c2_units"]
+    assert sized.q_budget[0]["unit_ratio"] == pytest.approx(3 * math.sqrt(units) / 2.886 - 1)
+
+
+def q_row(unit_ratio, loading):
+    return {"corner": "tt", "temperature": 27, "unit_ratio": unit_ratio, "node_loading": loading}
+
+
+@pytest.mark.parametrize("unit_ratio, loading", [(0.0051, 0.0), (0.0, -0.0051), (-0.02, 0.014)])
+def test_ratio_just_past_half_a_percent_fails(unit_ratio, loading):
+    with pytest.raises(SizingError, match="Q ratio"):
+        size.check_ratio([q_row(unit_ratio, loading)])
+
+
+def test_ratio_just_inside_passes():
+    assert size.check_ratio([q_row(-0.02, 0.0163)]) == pytest.approx(0.98 * 1.0163 - 1)
 
 
 def test_capacitor_unit_against_kit_formula():

@@ -29,7 +29,7 @@ QUERIES = (
         "size_gmid",
         {"gm": 1.0e-6, "gmid": 3.5, "vds": 1.5, "vsb": 0.35},
         (20, 16, 12, 8),
-        "gm 1.0 uS at gm/ID 3.5 /V, VDS 1.5 V, VSB 0.35 V; the drawn pair is two 9 um halves in series.",
+        "gm 1.0 uS at gm/ID 3.5 /V, VDS 1.5 V, VSB 0.35 V; the drawn pair is two series halves.",
     ),
     Query(
         "degeneration",

@@ -126,10 +126,16 @@ def report(sized, stream=sys.stdout):
           file=stream)
 
     print("\nQ budget at the 8 kHz control (fractions of Q):", file=stream)
+    capacitor = sized.capacitor
+    print(f"C1:C2 = {capacitor['c1_units']}:{capacitor['c2_units']} units of {capacitor['unit_side']} um "
+          f"({capacitor['unit_f'] * 1e15:.1f} fF typical), divider split 1:{rules.Q_SPLIT}; with node A's "
+          f"extra load the ratio is {size.check_ratio(sized.q_budget):+.2%} off at tt", file=stream)
     lines = [[row["corner"], row["temperature"], f"{row['lag_deg']:.3f}", f"{row['gain_db']:.1f}",
               f"{row['unit_ratio']:+.4f}", f"{row['phase_lag']:+.4f}", f"{row['finite_gain']:+.4f}",
-              f"{row['node_loading']:+.4f}", f"{row['total']:+.4f}"] for row in sized.q_budget]
-    print(table(["corner", "T", "lag_deg", "gain_dB", "units", "lag", "gain", "loading", "total"], lines), file=stream)
+              f"{row['node_loading']:+.4f}", f"{row['total']:+.4f}", "starved" if row["starved"] else ""]
+             for row in sized.q_budget]
+    print(table(["corner", "T", "lag_deg", "gain_dB", "units", "lag", "gain", "loading", "total", "note"], lines),
+          file=stream)
 
     print("\nheadroom, least margin of each group over 15 points and both supply ends:", file=stream)
     lines = []
@@ -139,10 +145,13 @@ def report(sized, stream=sys.stdout):
                       f"{worst['vdd']:g}", f"{worst['vds']:.3f}", f"{worst['vdsat']:.3f}", f"{worst['margin']:+.3f}"])
     print(table(["group", "check", "corner", "T", "vdd", "vds", "vdsat", "margin"], lines), file=stream)
 
-    print("\nnode offset at the bottom of the range (from the kit's threshold mismatch):", file=stream)
+    print("\nnode offset at the bottom of the range and at the centre frequency's control "
+          "(from the kit's threshold mismatch):", file=stream)
     lines = [[row["corner"], row["temperature"], f"{row['alpha']:.4f}", f"{row['sigma_current'] * 1e12:.0f}",
-              f"{row['sigma_v'] * 1e3:.1f}", f"{row['three_sigma_v'] * 1e3:.0f}"] for row in sized.offset]
-    print(table(["corner", "T", "alpha", "sigma_I_pA", "sigma_mV", "3sigma_mV"], lines), file=stream)
+              f"{row['sigma_v'] * 1e3:.1f}", f"{row['three_sigma_v'] * 1e3:.0f}",
+              f"{row['three_sigma_centre_v'] * 1e3:.0f}"] for row in sized.offset]
+    print(table(["corner", "T", "alpha", "sigma_I_pA", "sigma_mV", "3sigma_mV", "3sigma_at_f0_mV"], lines),
+          file=stream)
 
 
 def command_size(arguments):

@@ -7,7 +7,7 @@ from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
 from .. import kit
-from ..gmid.table import TableError, _fingers
+from ..gmid.table import TableError
 
 # Lengths the tables hold; a stack or series device is read from these only
 TABLED_LENGTHS = (0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0, 12.0, 16.0, 20.0)
@@ -246,19 +246,6 @@ def stack_for(table, width, conductance, vgs, vsb, choices=(20.0, 16.0, 12.0, 8.
 
     search([], 0.0, 0)
     return best[1]
-
-
-def round_width(width, grid=0.01):
-    return round(max(width, 0.42) / grid) * grid
-
-
-def fingers_for(total):
-    """Equal fingers of a total width, none narrower than the tabled finger it is read from and
-    under twice as wide: the models are binned in W, so a finger stays near a tabled width."""
-    tabled = table_width(total)
-    fingers, finger_width, _ = _fingers(total, tabled)
-    # the layout draws on a 10 nm width grid
-    return fingers, max(tabled, round(finger_width, 2))
 
 
 def mirror_device(table, current, vgs, vds, length, vsb=0.0):

@@ -211,9 +211,8 @@ def transconductor(point, sized, bias, vcm, control, centre, vin=None, vout=None
 
     groups = {
         "input_pair": pair_point,
-        "degeneration": {"id": 0.0, "gds": 1.0 / sum(1.0 / Device(point.nfet, degeneration["w"], length)
-                                                          .conductance(vdd - src, src)
-                                                          for length in degeneration["lengths"][:1])},
+        "degeneration": {"id": 0.0, "gds": Device(point.nfet, degeneration["w"], degeneration["lengths"][0])
+                         .conductance(vdd - src, src)},
         "tail": devices["tail"].at(bias.vgs_n, src),
         "bypass": devices["bypass"].at(bias.vsg_p, vdd - f1),
         "tuning_pass": {"id": 0.0, "gds": g_pass},

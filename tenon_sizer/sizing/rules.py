@@ -71,10 +71,12 @@ CMFB_CELLS = ("cmfb_a", "cmfb_b")
 CMFB_CURRENT = 0.15e-6            # each CMFB cell at tt, scaled by the generator's own ratio
 
 # CAPACITORS
-# Q = 3 sqrt(C1/C2) with the divider split 3:1; 25:27 units give 2.8868
+# Q = 3 sqrt(C1/C2) with the divider split 3:1; 25:27 units give 2.8868. Node A carries two more
+# cell outputs and one more input than node B, so C1 gives up the units that its extra load makes up
 Q_SPLIT = 3
 C2_UNITS = 27
 C1_UNITS = 25
+RATIO_TOLERANCE = 0.005
 # Wiring on one output and one input of the first cell's extraction (signoff extract, commit 50e0398)
 WIRING_OUTPUT = 11.4e-15
 WIRING_INPUT = 9.9e-15

@@ -5,8 +5,8 @@ import numpy as np
 
 from ..gmid.table import CORNERS, TEMPERATURES, Table, TableError
 from . import model, rules
-from .devices import (Device, SizingError, capacitor_coefficients, fingers_for, mim_capacitance,
-                      mirror_device, mismatch_coefficients, stack_for)
+from .devices import (Device, SizingError, capacitor_coefficients, mim_capacitance, mirror_device,
+                      mismatch_coefficients, stack_for)
 
 # Supply and capacitance corner of each process at its sign-off extreme
 PAIRING = {"ss": ("minimum", "high"), "ff": ("maximum", "low")}
@@ -21,8 +21,6 @@ GATED = ("tail", "sink", "cascode_n", "boost_load_n", "level_shift_sink")
 class Sized:
     design: dict
     requirements: object
-    points: dict
-    biases: dict
     evaluation: dict
     capacitor: dict
     budget: list
@@ -246,7 +244,7 @@ def node_loads(cell):
     return node_capacitance(cell, 3, 2), node_capacitance(cell, 1, 1)
 
 
-def choose_capacitor(evaluation, requirements, coefficients):
+def choose_capacitor(evaluation, requirements, coefficients, c1_units=rules.C1_UNITS):
     """The MiM unit side that centres 8 kHz between the range ends on a log scale at every point."""
     low, high = requirements.control
 
@@ -256,7 +254,7 @@ def choose_capacitor(evaluation, requirements, coefficients):
             unit = mim_capacitance(side, coefficients[point.cap])
             top, bottom = cells[high], cells[low]
             extra_a, extra_b = node_loads(cells[0.0])
-            c1 = rules.C1_UNITS * unit + extra_a / 2
+            c1 = c1_units * unit + extra_a / 2
             c2 = rules.C2_UNITS * unit + extra_b / 2
             worst_top = min(worst_top, biquad_frequency(top, c1, c2) / requirements.frequency)
             worst_bottom = min(worst_bottom, requirements.frequency / biquad_frequency(bottom, c1, c2))
@@ -271,7 +269,7 @@ def choose_capacitor(evaluation, requirements, coefficients):
                           f"(best top {top:.3f} and bottom {bottom:.3f} of the range's reach)")
     side = round(side, 2)
     typical = mim_capacitance(side, coefficients["typical"])
-    return {"unit_side": side, "c1_units": rules.C1_UNITS, "c2_units": rules.C2_UNITS,
+    return {"unit_side": side, "c1_units": c1_units, "c2_units": rules.C2_UNITS,
             "unit_f": typical, "margins": margins(side)}
 
 
@@ -450,14 +448,37 @@ def q_budget(evaluation, requirements, capacitor, coefficients):
             "node_loading": loading,
         }
         rows.append({"corner": corner, "temperature": temperature, "lag_deg": math.degrees(lag),
-                     "gain_db": 20 * math.log10(gain), **terms, "total": sum(terms.values())})
+                     "gain_db": 20 * math.log10(gain), **terms, "total": sum(terms.values()),
+                     "starved": any(entry.starved for entry in cells.values())})
     return rows
+
+
+def check_ratio(rows):
+    """Unit counts and node loading together must give Q/Q_target within the ratio rule at tt 27 C."""
+    row = next(row for row in rows if (row["corner"], row["temperature"]) == ("tt", 27))
+    effective = (1 + row["unit_ratio"]) * (1 + row["node_loading"]) - 1
+    if abs(effective) > rules.RATIO_TOLERANCE:
+        raise SizingError(f"Q ratio: C1:C2 units with node A's extra load give {effective:+.2%} at tt, "
+                          f"outside {rules.RATIO_TOLERANCE:.1%}")
+    return effective
+
+
+def choose_c1(evaluation, requirements, coefficients):
+    """C1's unit count that takes node A's extra device and wiring capacitance out of the 25:27 ratio,
+    at tt 27 C with the typical capacitor."""
+    point, _, cells = evaluation["tt", 27]
+    capacitor = choose_capacitor(evaluation, requirements, coefficients)
+    unit = mim_capacitance(capacitor["unit_side"], coefficients[point.cap])
+    extra_a, extra_b = node_loads(cells[0.0])
+    ratio = rules.C1_UNITS / rules.C2_UNITS
+    return round(ratio * (rules.C2_UNITS + extra_b / 2 / unit) - extra_a / 2 / unit)
 
 
 # OFFSET
 
 def offset_rows(evaluation, requirements, design, capacitor, coefficients):
-    """Differential DC offset at node A from node B's output stage, sigma(I)/Gm2, at the range's bottom."""
+    """Differential DC offset at node A from node B's output stage, sigma(I)/Gm2, at the range's bottom
+    and at the control that gives the centre frequency."""
     mismatch = mismatch_coefficients()
     cell = design["transconductor"]
     low = requirements.control[0]
@@ -467,16 +488,22 @@ def offset_rows(evaluation, requirements, design, capacitor, coefficients):
         variances = 0.0
         for name in ("fold", "sink"):
             entry = cell[name]
-            area = entry["w"] * entry["fingers"] * entry["l"]
+            area = entry["w"] * entry.get("fingers", 1) * entry["l"]
             sigma_vt = mismatch[entry["type"]] / math.sqrt(area)
             values = bottom.groups[name]
             variances += (values["gm"] * sigma_vt) ** 2
         # two sides, half their difference is the differential current
         sigma_current = math.sqrt(2 * variances) / 2
         sigma_volts = sigma_current / bottom.transconductance
+        unit = mim_capacitance(capacitor["unit_side"], coefficients[point.cap])
+        extra_a, extra_b = node_loads(cells[0.0])
+        c1 = capacitor["c1_units"] * unit + extra_a / 2
+        c2 = capacitor["c2_units"] * unit + extra_b / 2
+        centre_gm = 2 * math.pi * requirements.frequency * math.sqrt(c1 * c2)
         rows.append({"corner": corner, "temperature": temperature, "alpha": bottom.alpha,
                      "sigma_current": sigma_current, "sigma_v": sigma_volts,
-                     "three_sigma_v": rules.OFFSET_SIGMAS * sigma_volts})
+                     "three_sigma_v": rules.OFFSET_SIGMAS * sigma_volts,
+                     "three_sigma_centre_v": rules.OFFSET_SIGMAS * sigma_current / centre_gm})
     return rows
 
 
@@ -484,7 +511,7 @@ def size(requirements, tables):
     coefficients = capacitor_coefficients()
     design, _ = size_cells(tables, requirements)
     evaluation = evaluate(tables, requirements, design)
-    capacitor = choose_capacitor(evaluation, requirements, coefficients)
+    capacitor = choose_capacitor(evaluation, requirements, coefficients, choose_c1(evaluation, requirements, coefficients))
     tuning = tuning_table(evaluation, requirements, capacitor, coefficients)
     budget = budget_rows(tables, requirements, design)
     check_budget(budget, requirements)
@@ -495,5 +522,6 @@ def size(requirements, tables):
         raise SizingError(f"K spans {min(k_values):.3f} to {max(k_values):.3f}, outside "
                           f"{requirements.k_window[0]:g} to {requirements.k_window[1]:g}")
     quality = q_budget(evaluation, requirements, capacitor, coefficients)
+    check_ratio(quality)
     offset = offset_rows(evaluation, requirements, design, capacitor, coefficients)
-    return Sized(design, requirements, None, None, evaluation, capacitor, budget, headroom, quality, offset, tuning)
+    return Sized(design, requirements, evaluation, capacitor, budget, headroom, quality, offset, tuning)

@@ -2,7 +2,7 @@
 
 tenon-sizer turns a filter or regulator specification into sized, simulated and laid-out circuits on the SKY130 5 V devices (`nfet_g5v0d10v5`, `pfet_g5v0d10v5`) with `cap_mim_m3_1` capacitors. Its first block is the front end of a battery-powered vibration-sensing ASIC: a tunable Gm-C bandpass biquad at 8 kHz with Q = 2.886 on a 3.3 V rail, fed by a capless LDO from a 4.5 to 5.5 V battery.
 
-The sizes of every device live in `designs/biquad.json`. Jinja2 templates in `templates/` turn them into SPICE netlists, and a Python layout generator turns them into Magic Tcl that places the kit's own device generators and writes GDS. Benches in `benches/` are plain ngspice decks.
+The sizes of every device live in `designs/biquad.json`, which `make size` (`tenon-sizer size specs/biquad.toml`) writes from the specification and the gm/ID tables. Jinja2 templates in `templates/` turn them into SPICE netlists, and a Python layout generator turns them into Magic Tcl that places the kit's own device generators and writes GDS. Benches in `benches/` are plain ngspice decks.
 
 ## Set-up
 
@@ -28,4 +28,4 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 
 ## Status
 
-The gm/ID tables of both devices are built and checked against ngspice (`doc/gmid_tables.md`). The transconductor and its constant-K bias generator are drawn and run through the sign-off, with the guard-ring check (`make guard`) and three planted faults. `doc/transconductor.md` describes the cell and its measured figures, and `doc/design_review.rst` the review cases and what covers them. The biquad, the CMFB cells and the LDO are not built yet; `signoff/pending` lists every open row.
+The gm/ID tables of both devices are built and checked against ngspice (`doc/gmid_tables.md`). The sizing step writes the transconductor and its constant-K bias generator from them for a biquad budget of 7.86 uA at ff_cold (`doc/sizing.md`). Both cells are drawn and run through the sign-off, with the guard-ring check (`make guard`) and three planted faults. `doc/transconductor.md` describes the cell and its measured figures, and `doc/design_review.rst` the review cases and what covers them. The biquad, the CMFB cells and the LDO are not built yet; `signoff/pending` lists every open row.

@@ -6,9 +6,9 @@ Written by `python3 -m tenon_sizer.gmid.report` from the tables in `build/tables
 
 ## Input pair
 
-Drawn now (M1, M2): W 0.42 um, L 9 um, series 2.
+Drawn now (M1, M2): W 0.42 um, L 10 um, series 2.
 
-nfet, L 20 um: gm 1.0 uS at gm/ID 3.5 /V, VDS 1.5 V, VSB 0.35 V; the drawn pair is two 9 um halves in series.
+nfet, L 20 um: gm 1.0 uS at gm/ID 3.5 /V, VDS 1.5 V, VSB 0.35 V; the drawn pair is two series halves.
 
 | corner | T (C) | W (um) | fingers | finger W (um) | VGS (V) | ID | gm | gm/ID (/V) | gds | gmbs | vth (V) | vdsat (V) | cgg | cgs | cgd | cdd | note |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -30,7 +30,7 @@ nfet, L 20 um: gm 1.0 uS at gm/ID 3.5 /V, VDS 1.5 V, VSB 0.35 V; the drawn pair 
 
 ## Degeneration stack
 
-Drawn now (M3, M4): W 0.42 um, L 20 + 20 + 12 um in series.
+Drawn now (M3, M4): W 0.42 um, L 20 + 20 + 12 + 6 um in series.
 
 nfet, L 20 um: 1.6 uS per side from 0.42 um devices with the gates on vdd (VGS 2.9 V), VSB 0.35 V, conductance ID/VDS at the lowest tabled VDS.
 
@@ -78,7 +78,7 @@ pfet, L 16 um: One triode pfet of 1.2 uS at VSG 1.6 V, VBS 0.3 V (source about 0
 
 ## Bypass
 
-Drawn now (M9, M10): W 3 um, L 8 um, fingers 2.
+Drawn now (M9, M10): W 3 um, L 8 um, fingers 3.
 
 pfet, L 8 um: 0.3 uA at gm/ID 8 /V, VSD 0.3 V, source and body on vdd.
 

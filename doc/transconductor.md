@@ -4,10 +4,11 @@ The transconductor is the fully differential Gm cell of the biquad. It follows t
 
 ## Circuit
 
-- M1 and M2 are the input pair. Each is two series halves of W/L = 0.42/9, so that the pair can be drawn ABBA in one row with a dummy at each end. Each carries the tail current of M15 or M16.
-- M3 and M4 are the degeneration. Each is a stack of three triode nfets (0.42/20, 0.42/20, 0.42/12) with the gates on vdd, joined at the node `mid`, which is a virtual ground for the differential signal. Each source therefore sees the conductance of one stack, which is gm(int).
+- M1 and M2 are the input pair. Each is two series halves of W/L = 0.42/10, so that the pair can be drawn ABBA in one row with a dummy at each end. Each carries the tail current of M15 or M16, 0.25 uA at tt.
+- M3 and M4 are the degeneration. Each is a stack of four triode nfets (0.42/20, 0.42/20, 0.42/12, 0.42/6) with the gates on vdd, joined at the node `mid`, which is a virtual ground for the differential signal. Each source therefore sees the conductance of one stack, which is gm(int).
 - M9 and M10 supply the bias current of the pair from vdd, so the divider carries signal current only.
 - M5 to M8 are the divider, pfets in triode with L = 16 um. M5 and M7 (gate vcn) pass a share alpha of the signal current to the fold nodes f1 and f2. M6 and M8 (gate vcp, five times wider) return the rest to the node `dump`, which the two sides hold as a virtual ground.
+- Every size comes from `tenon-sizer size` (`doc/sizing.md`). The fold sources and sinks carry 0.45 of the pair's current, the pfet boost 0.22, the nfet boost 0.08 and the level shifter 0.06.
 - M17 and M18 are the fold sources, M11 and M12 the pfet cascodes, M13 and M14 the nfet cascodes, and M19 and M20 the sinks, whose gate `cmfb` sets the output common mode.
 - The pfet cascodes are regulated by a level-shifted amplifier: an nfet follower (M29, M30, with sinks M31, M32) drives a long pfet common-source stage (M21, M22) loaded by M23 and M24. This holds f1 about 0.3 V below vdd instead of a pfet threshold below it, which keeps the output swing at vdd = 3.0 V. The nfet cascodes have a plain common-source booster (M25, M26, loaded by M27, M28).
 
@@ -15,7 +16,7 @@ Gm is the differential short-circuit output current, out of outp and into outn, 
 
 ## Bias generator
 
-K = gm(int)/gm(ext) is held over corners by the bias generator, a beta multiplier whose resistor is a replica of the degeneration stack. The reference branch has one input-pair unit, the multiplied branch two. The replica is a shorter stack (0.42/20, 0.42/12, 0.42/12), which sets K near 1.5 at tt. A single nfet (MS1, 0.42/20) from vdd into the reference node, with its gate on vbp, starts the generator: with no current vbp sits near vdd and MS1 conducts, and once the mirror runs vbp falls by a pfet threshold and MS1 is cut off. It draws no static current. A supply ramp of 100 us started the generator at every corner and at the crossings ss at -40 C and 3.0 V, ff at 125 C and 3.0 V, and fs at -40 C and 3.0 V (ngspice transient from zero, schematic).
+K = gm(int)/gm(ext) is held over corners by the bias generator, a beta multiplier whose resistor is a replica of the degeneration stack. Each generator unit is three input-pair units in series (six 0.42/10 halves), so a branch carries a third of the pair's current at the pair's current density. The reference branch has one unit, the multiplied branch two in parallel. The replica is a stack of seven 0.42/20 devices, which puts the branches at 80 nA at tt. The tails and bypasses are three fingers of the 3/8 um mirror masters. A single nfet (MS1, 0.42/20) from vdd into the reference node, with its gate on vbp, starts the generator: with no current vbp sits near vdd and MS1 conducts, and once the mirror runs vbp falls by a pfet threshold and MS1 is cut off. It draws no static current. A supply ramp of 100 us started the generator at every corner and at the crossings ss at -40 C and 3.0 V, ff at 125 C and 3.0 V, and fs at -40 C and 3.0 V (ngspice transient from zero, schematic).
 
 ## Ports
 
@@ -38,26 +39,26 @@ The textbook ratio gmi_ratio is the V-I stage's simulated transconductance over 
 
 ## Control range
 
-The bench drives vcp = 0.8 V + vc/2 and vcn = 0.8 V - vc/2 with vc at -1.2, 0 and 1.2 V (low, mid and high control). The range was chosen so that one biquad capacitor can place 8 kHz inside the range at every corner: from the short-circuit Gm over the control range, a capacitor between about 1.0 and 1.2 pF does so, which is the value in the bench.
+The bench drives vcp = 0.8 V + vc/2 and vcn = 0.8 V - vc/2 with vc at -1.4, 0 and 1.2 V (low, mid and high control), the declared range of the specification. Its integrating capacitor is one square MiM of 20.89 um, equal to C2's 27 units. The sizing step chooses the unit so that 8 kHz lies inside the biquad's range at every point, and a test holds the bench's capacitor and controls to the design file.
 
 ## Results
 
-Extracted netlists, `signoff run signoff/biquad.toml` on the commit that set the divider length to 16 um, each figure the worst over the three control points.
+Extracted netlists, `signoff run signoff/biquad.toml` on the design that `tenon-sizer size` wrote (tables digest 05a9c484), each figure the worst over the three control points. The phase at 8 kHz is the integrator's at the top of the range.
 
-| corner | dc_gain (dB) | integrator_phase (deg) | K | THD (%) | gmi_ratio | unity gain low / mid / high (kHz) |
-|---|---|---|---|---|---|---|
-| tt | 70.1 | -90.46 | 1.556 | 0.62 | 0.881 | 2.6 / 7.1 / 16.0 |
-| ss_hot | 64.1 | -90.48 | 1.393 | 0.75 | 0.878 | 0.75 / 3.0 / 9.0 |
-| ff_cold | 73.1 | -90.46 | 1.664 | 0.56 | 0.879 | 7.3 / 15.4 / 29.3 |
-| sf | 67.2 | -90.58 | 1.522 | 0.77 | 0.883 | 1.2 / 7.5 / 25.5 |
-| fs | 69.2 | -90.48 | 1.592 | 0.68 | 0.878 | 3.4 / 6.7 / 12.2 |
+| corner | dc_gain (dB) | integrator_phase (deg) | phase at 8 kHz (deg) | K | THD (%) | gmi_ratio | unity gain low / mid / high (kHz) |
+|---|---|---|---|---|---|---|---|
+| tt | 69.4 | -90.85 | -90.40 | 1.480 | 0.52 | 0.876 | 2.58 / 7.95 / 16.9 |
+| ss_hot | 61.8 | -90.91 | -90.76 | 1.325 | 0.63 | 0.873 | 0.58 / 3.42 / 9.57 |
+| ff_cold | 73.0 | -90.80 | -90.19 | 1.577 | 0.48 | 0.871 | 7.59 / 17.3 / 31.1 |
+| sf | 62.5 | -90.89 | -90.27 | 1.450 | 0.61 | 0.879 | 0.71 / 8.43 / 25.4 |
+| fs | 67.7 | -91.19 | -90.74 | 1.512 | 0.64 | 0.872 | 3.38 / 7.34 / 12.7 |
 
-The cell is 201.9 x 34.2 um (6909 um2) with 649 fF of extracted wiring capacitance. The bias generator is 82.0 x 19.9 um (1627 um2) with 174 fF.
+The cell is 9112 um2 and the bias generator 4494 um2 (signoff figures). The four planted faults fail their rows: boost_removed gives -209 dB at ff_cold, triode_widened 4.74 for K at fs and 9.28% THD at sf.
 
-The divider length was 4 um at first. The integrator phase then reached -91.22 deg at fs and high control, 0.28 deg from the limit. The lag comes from the pfet boost loop: the fold node is a virtual ground only up to the loop's bandwidth, so the divider's share picks up a lag of about (g5 || g6)/gm11 times f/f_boost. Longer divider devices lower g5 || g6. At 16 um the worst phase is -90.58 deg, the DC gain rises by about 9 dB because the fold node sees a higher resistance through the divider, and THD rises from 0.71 to 0.77 percent at worst.
+The first cell (0.42/18 pair at 0.26 uA, generator branches at the pair's current) met the same rows with 70.1 dB, -90.58 deg, K 1.39 to 1.66 and 0.77% THD at worst, but drew 2.03 uA a cell and 1.49 uA in the generator at ff_cold. The divider length of 16 um came from that cell: at 4 um the integrator phase reached -91.22 deg at fs, because the fold node is a virtual ground only up to the boost loop's bandwidth, so the divider's share picks up a lag of about (g5 || g6)/gm11 times f/f_boost.
 
 ## Known limits
 
-- The boost loop's bandwidth still sets the integrator's phase lag, which grows with the unity-gain frequency (0.58 deg at 25.5 kHz at sf). In the biquad this lag raises Q.
-- One transconductor draws 1.06 uA at tt and 2.03 uA at ff_cold, and the bias generator 0.79 and 1.49 uA (schematic operating points). Four cells and the generator already take 9.6 uA at ff_cold before the CMFB cells, so the biquad's 10 uA limit needs lower branch currents.
+- The boost loop's bandwidth still sets the integrator's phase lag: -91.19 deg at unity gain and 0.74 deg of lag at 8 kHz at fs, 0.31 deg from the limit. In the biquad this lag raises Q by up to about 8% at ss_hot.
+- The fold node's level comes from the level shifter and moves by about 0.5 V between fs and sf in the sizing model, which also moves the divider's range: at fs it is 3.8:1, at sf 36:1 (unity-gain frequencies above).
 - The open-output copies in the AC bench have a DC servo with a 1e12 s time constant. Without it the differential output of an open-loop cell with 60 dB of gain rails on the smallest asymmetry of the extracted netlist.

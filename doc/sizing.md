@@ -1,0 +1,104 @@
+# Sizing step
+
+`tenon-sizer size specs/biquad.toml` writes `designs/biquad.json` from the specification and the gm/ID tables. It sizes the transconductor and the bias generator at tt, 27 C and 3.3 V, then runs a table model of both cells at all fifteen (corner, temperature) points and stops with one line naming the figure if the current budget, the tuning range, the Q ratio, the K window or a sink's saturation cannot be met. It writes the budget to `build/size/budget.csv` and, unless `--no-operating-point` is given, compares its predictions with an ngspice operating point of the generated netlists.
+
+The design file is generated. Its first keys name the command and a sha256 of the table set's build inputs (the manifest without its per-file digests, which change with the archives' timestamps). `tests/test_sizing.py` reruns the step and requires the committed file byte for byte. A failing run writes nothing, and the file is written under a temporary name and renamed.
+
+Every figure below comes from the run of `tenon-sizer size specs/biquad.toml` that wrote the committed design (tables digest `05a9c484`), unless it names a sign-off run.
+
+## Table model
+
+Each device is read from the table of the widest tabled finger under its own finger (0.42 or 2 um) and scaled by width. A series chain of n devices of length L is read as one device of length nL, which must be tabled or a whole multiple of a tabled length (the pair, 2 x 10 um, is read at 20 um, and the generator's units, 6 x 10 um, at 20 um with a third of the current). A triode device with no DC current (degeneration, divider) is read as 2 ID/VDS - gds at the lowest tabled VDS, exact for a square-law device at VDS = 0. Every node of such a chain sits at one voltage, so the chain's resistance is the sum of its devices'. Gates on vdd reach 3.6 V, above the tables' 3.3 V, and there the conductance is carried on linearly from the last 100 mV. Sources above the last tabled VSB row (1.2 V, the level shifter at 1.9 V) take a threshold shift from a body-effect law fitted to the rows' thresholds.
+
+The bias generator is solved as VGS(MA) = VGS(MB) + I/g(replica). The cell is solved as a fixed point of its node voltages: the pair's source from the tail current, the fold node from the level shifter (ls1 = vdd - VSG21, f1 = ls1 + VGS29), the fold's excess over the V-I stage through the pfet cascode, and the nfet cascode's node from its booster. K = g3/gm, eta = gmb/gm and gmi = g3/(1 + K + eta) for each side, alpha = g5/(g5 + g6) and Gm = alpha gmi/2.
+
+## Sizing rules
+
+| group | rule | reason |
+|---|---|---|
+| input pair | 0.42 um, two series halves, L 20 um in all; its current is the least at which this keeps gm/ID at 3.65 /V at tt (0.25 uA) | the first cell's pair at 3.6 /V kept THD under 0.77% at five corners |
+| degeneration | chain of tabled lengths of 0.42 um devices nearest K times gm, K chosen so that the fifteen points' K is centred in 1.25 to 1.75 | K window of the specification |
+| generator units | three pair units in series (6 x 0.42/10), multiplied branch two in parallel | a branch carries a third of the pair's current at the pair's current density, so K stays a ratio of sizes |
+| replica | chain of tabled lengths that puts the branches at the pair's current over three, corrected for the tails' own VDS | |
+| mirrors | masters 3/8 um at the branch current; tails and bypasses three fingers of it | |
+| fold and sink | 0.45 of the pair's current at L 12 um | THD at the top of the range at sf (0.4 gave 5.4%); 20 um pushed the extracted phase past -91.5 deg |
+| boost loads | 0.22 (pfet boost) and 0.08 (nfet boost) of the pair's current, L 8 um or longer where 0.42 um carries too much | the pfet boost's current sets both its loop's speed and the fold node's level |
+| level shifter | 0.06 of the pair's current; 5 um fingers at L 0.8 um, their count from the tables for the fold node 0.30 V under vdd at tt | 0.04 gave -91.54 deg at fs after extraction; 2 um fingers moved the fold node 50 to 65 mV nearer vdd at fs in ngspice |
+| divider | pass 0.42/16, dump five times wider | L 16 um halved the first cell's phase lag |
+| cascodes, boosters | 2/4 um, pfet boost 0.42/20, nfet boost 4/1 | first cell |
+| capacitors | 27 units for C2; the unit's side centres 8 kHz between the range's ends on a log scale at every point; C1's count gives up node A's extra load | Q = 3 sqrt(C1/C2) with the divider split 1:3 |
+
+Three rules (fold length, level shifter fingers and share) were set by extracted simulation of the cells this step wrote, because the tables, made at 0.42 and 2 um fingers, do not hold the model's width bins well enough to place the fold node within 50 mV at fs.
+
+## Current budget
+
+The budget is the schematic operating point of the model, with each CMFB cell's 0.15 uA at tt scaled to ff_cold by the generator's own ratio (1.90). The target is 8 uA at ff_cold.
+
+| part | branch | tt (nA) | ff_cold (nA) |
+|---|---|---|---|
+| each of four transconductors | V-I stage (M1, M9, M15), both sides | 501 | 945 |
+| | fold and sink (M17, M11, M13, M19) | 189 | 367 |
+| | pfet boost (M21, M23) | 110 | 255 |
+| | nfet boost (M25, M27) | 40 | 70 |
+| | level shifter (M29, M31) | 30 | 70 |
+| bias generator | three branches | 245 | 467 |
+| two CMFB cells | allowance | 300 | 572 |
+| biquad | total | 4026 | 7864 |
+
+Three levers of the plan were taken. The V-I stage runs at 0.25 uA a side with the pair lengthened from 18 to 20 um (about 0.06 uA a cell). The generator's branches run at a third of the pair's current, mirrored up by three fingers (0.79 uA of the first generator at tt down to 0.25 uA, the largest single saving). The fold runs at 0.45 of the pair's current and the boosters and level shifter at 0.36 in all (0.19 uA a cell). Building Gm1 and GmQ from fewer V-I units was not taken, because it needs a second cell variant and the budget closes without it. The step's ngspice operating point puts the pair's current 7% above the model at both corners and the fold's 24% above it at tt (the operating points below), so the budget is checked again when the biquad's supply current is measured.
+
+## Tuning range
+
+The declared control is vc from -1.4 to 1.2 V about 0.8 V. The step prints f0 of the biquad at both ends at every point, with the capacitor's corner (high at ss, low at ff) and each node's device capacitance from the tables plus the wiring of the first cell's extraction (11.4 fF on an output, 9.9 fF on an input) as an estimate. C1:C2 = 24:27 units of 3.9 um (32.8 fF typical).
+
+| corner | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt | 3.36 to 26.7 kHz (7.9:1) | 2.66 to 17.3 (6.5:1) | 1.98 to 10.5 (5.3:1) |
+| ss, 3.0 V, high C | 0.75 to 25.8 (34:1) | 0.74 to 16.0 (22:1) | 0.66 to 9.34 (14:1) |
+| ff, 3.6 V, low C | 7.53 to 33.8 (4.5:1) | 5.64 to 22.2 (3.9:1) | 3.97 to 13.7 (3.5:1) |
+| sf | 0.20 to 59.9 (302:1) | 0.57 to 33.8 (59:1) | 0.88 to 16.8 (19:1) |
+| fs | 5.30 to 19.1 (3.6:1) | 3.80 to 13.1 (3.4:1) | 2.58 to 8.40 (3.3:1) |
+
+8 kHz lies 6% inside the top of the range at ss 125 C and 6% inside its bottom at ff -40 C, and fs at 125 C has the least ratio, 3.3:1. The range could not be widened: at -1.5 V the pass device of sf turns off (the cell's gain fell to 28 dB), and above 1.2 V sf's alpha passes 0.9, where the fold clips the signal current.
+
+A second simulation checks the model's Gm (`tests/test_sizing.py`, one cell with its outputs held at vcm, tt) at the two ends and the middle of the range within 10%. The transconductor bench (extracted, one cell with the 20.89 um MiM that equals C2) gives unity-gain frequencies of 2.58, 7.95 and 16.9 kHz at tt for low, mid and high control.
+
+## Q budget
+
+The step prints each term at the 8 kHz control at every point. With C1 at 24 units, node A's extra device and wiring load brings the ratio to -0.33% of 2.886 at tt. The model's phase lag (the boost loop's single pole) is 0.04 to 0.15 deg at 8 kHz, so its Q sum is -0.3% to +1.0% where the model holds. The extracted transconductor bench measures 0.19 to 0.76 deg at 8 kHz at the top of the range (0.76 at ss_hot, 0.74 at fs), about five times the model, which would add up to +8% to Q at ss_hot. The Q budget therefore closes inside 10% on the bench's lag, but with little margin, and q_at_8k stays on the pending list until the biquad measures it.
+
+| term | model at tt 27 C |
+|---|---|
+| unit counts 24:27 | -1.99% |
+| node A's extra load | +1.70% |
+| phase lag, 0.083 deg per integrator | +0.84% |
+| finite gain, 77 dB modelled (69 dB measured) | -0.16% |
+| sum | +0.39% |
+
+## Headroom
+
+Every tail and sink is checked in saturation (VDS at least the table's vdsat) at all fifteen points and at 3.0 and 3.6 V, with the inputs at vcm - 0.05 V +- 0.25 V. The low side's source is solved with the degeneration carrying the difference of the pair's currents. The least margins are the tail at fs, -40 C, 3.6 V (0.114 V against 0.069 V) and the sink at sf, 125 C, 3.0 V (0.293 against 0.077 V). The pfet sources on the fold node are printed and not gated. The model puts the fold node 40 to 60 mV nearer vdd than ngspice at fs, and at fs -40 and 27 C it starves the fold (marked in the step's output). The extracted cell at fs, 27 C meets every transconductor row (67.7 dB, -91.19 deg, 0.64% THD), so the fold does carry its current there. The fs, -40 C points were not simulated.
+
+## Output offset
+
+The offset current of node B's output stage is the fold and sink threshold mismatch of the kit (8.2 mV um for the nfet and 12 mV um for the pfet) times their gm, for both sides. Over Gm2 it gives node A's differential offset.
+
+| point | alpha at the bottom | 3 sigma at the bottom | 3 sigma at the 8 kHz control |
+|---|---|---|---|
+| tt 27 C | 0.060 | 0.38 V | 0.13 V |
+| ff -40 C | 0.079 | 0.31 V | 0.29 V |
+| ss 27 C | 0.025 | 0.89 V | 0.08 V |
+| sf -40 C | 0.003 | 8.4 V | 0.21 V |
+
+This does not keep 1 Vpp inside the next cell's linear range at the bottom of the range, which is what the plan asks. The fold and sink sit at the mirrors' gm/ID (about 14 /V), and their headroom (0.1 to 0.3 V) leaves no room for a lower one. The step prints the figure and does not gate it. The node offset row of the project's own is not written yet, because its bench is the mismatch bench.
+
+## Operating points
+
+The step runs one transconductor and the generator in ngspice at tt and at ff_cold (the budget's worst corner), with the outputs held at vcm and the sinks on vbn, and prints the predicted ID, gm and gds of one device of each group beside ngspice's. Triode devices compare their conductance only, and series halves their current only. Of 97 figures, 47 differ by more than 10%. They are listed in `tests/cases/sizing_op_misses.txt`, and the test fails on a new one. The V-I stage, degeneration, divider, generator mirrors and level shifter agree within 11%. The misses are the fold (+24% in ID at tt), the pfet cascode (+29%), the boosters (up to +33% at ff_cold), the sinks (-16%) and the output conductances of the tails and bypasses (-24 to -31%). The fold and boosters are mirrored to other lengths and widths than their masters, where the tables' width bins miss ngspice.
+
+## Limits
+
+- The tables hold 0.42 and 2 um fingers only. Mirrors to other widths and lengths and the level shifter's fold node miss ngspice by up to 33% and 60 mV, so three rules were set by extracted simulation and named so above.
+- The modelled boost-loop lag is about a fifth of the extracted one.
+- The node offset at the bottom of the range is far outside the linear range (above).
+- At sf and -40 C the fold carries 0.9 of the peak signal current at the top of the range in the model, so THD there at 1 Vpp is expected above the sign-off corners' figures. That point is not a sign-off corner and was not simulated.
