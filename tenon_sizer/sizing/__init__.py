@@ -5,7 +5,7 @@ import math
 import sys
 from pathlib import Path
 
-from ..gmid.table import FOLDER as TABLES
+from ..gmid.table import FOLDER as TABLES, text_table
 from ..netlist import write_atomic
 from . import operating, rules, size, specification
 from .devices import SizingError, mim_capacitance
@@ -82,9 +82,7 @@ def write_budget(rows, path):
 # REPORT
 
 def table(headers, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(headers, *rows)]
-    lines = ["  ".join(str(cell).rjust(width) for cell, width in zip(line, widths)) for line in [headers, *rows]]
-    return "\n".join(lines)
+    return text_table(list(headers), [[str(cell) for cell in row] for row in rows])
 
 
 def report(sized, stream=sys.stdout):
