@@ -11,7 +11,8 @@ CURRENT_STEP = 1e-9
 # BIAS GENERATOR
 # Each generator unit is this many pair units in series, so a branch carries the pair's current
 # divided by it at the pair's current density; the tails and bypasses mirror it back up. Three
-# saves 0.5 uA at ff_cold against the first cell's one, for a replica of seven 20 um devices
+# saves 1.0 uA at ff_cold against the first generator, whose branches carried the pair's current,
+# for a replica of seven 20 um devices
 GENERATOR_DIVIDE = 3
 BETA_RATIO = 2
 MIRROR_UNIT = {"w": 3.0, "l": 8.0}

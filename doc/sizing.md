@@ -45,7 +45,7 @@ The budget is the schematic operating point of the model, with each CMFB cell's 
 | two CMFB cells | allowance | 300 | 572 |
 | biquad | total | 4026 | 7864 |
 
-Three levers of the plan were taken. The V-I stage runs at 0.25 uA a side with the pair lengthened from 18 to 20 um (about 0.06 uA a cell). The generator's branches run at a third of the pair's current, mirrored up by three fingers (0.79 uA of the first generator at tt down to 0.25 uA, the largest single saving). The fold runs at 0.45 of the pair's current and the boosters and level shifter at 0.36 in all (0.19 uA a cell). Building Gm1 and GmQ from fewer V-I units was not taken, because it needs a second cell variant and the budget closes without it. The step's ngspice operating point puts the pair's current 7% above the model at both corners and the fold's 24% above it at tt (the operating points below), so the budget is checked again when the biquad's supply current is measured.
+Three levers of the plan were taken. The V-I stage runs at 0.25 uA a side with the pair lengthened from 18 to 20 um (about 0.06 uA a cell). The generator's branches run at a third of the pair's current, mirrored up by three fingers (0.79 uA of the first generator at tt down to 0.25 uA, the largest single saving). The fold runs at 0.45 of the pair's current and the boosters and level shifter at 0.36 in all (0.19 uA a cell). Building Gm1 and GmQ from fewer V-I units was not taken, because it needs a second cell variant and the budget closes without it. The step's ngspice operating point puts the pair's current 7 to 8% above the model at both corners and the fold's 20% below it at tt (the operating points below), so the budget is checked again when the biquad's supply current is measured.
 
 ## Tuning range
 
@@ -59,7 +59,7 @@ The declared control is vc from -1.4 to 1.2 V about 0.8 V. The step prints f0 of
 | sf | 0.20 to 59.9 (302:1) | 0.57 to 33.8 (59:1) | 0.88 to 16.8 (19:1) |
 | fs | 5.30 to 19.1 (3.6:1) | 3.80 to 13.1 (3.4:1) | 2.58 to 8.40 (3.3:1) |
 
-8 kHz lies 6% inside the top of the range at ss 125 C and 6% inside its bottom at ff -40 C, and fs at 125 C has the least ratio, 3.3:1. The range could not be widened: at -1.5 V the pass device of sf turns off (the cell's gain fell to 28 dB), and above 1.2 V sf's alpha passes 0.9, where the fold clips the signal current.
+8 kHz lies 5% inside the top of the range at fs 125 C and 6% inside its bottom at ff -40 C, and fs at 125 C also has the least ratio, 3.3:1. The range could not be widened: at -1.5 V the pass device of sf turns off (the cell's gain fell to 28 dB), and above 1.2 V sf's alpha passes 0.9, where the fold clips the signal current.
 
 A second simulation checks the model's Gm (`tests/test_sizing.py`, one cell with its outputs held at vcm, tt) at the two ends and the middle of the range within 10%. The transconductor bench (extracted, one cell with the 20.89 um MiM that equals C2) gives unity-gain frequencies of 2.58, 7.95 and 16.9 kHz at tt for low, mid and high control.
 
@@ -94,7 +94,7 @@ This does not keep 1 Vpp inside the next cell's linear range at the bottom of th
 
 ## Operating points
 
-The step runs one transconductor and the generator in ngspice at tt and at ff_cold (the budget's worst corner), with the outputs held at vcm and the sinks on vbn, and prints the predicted ID, gm and gds of one device of each group beside ngspice's. Triode devices compare their conductance only, and series halves their current only. Of 97 figures, 47 differ by more than 10%. They are listed in `tests/cases/sizing_op_misses.txt`, and the test fails on a new one. The V-I stage, degeneration, divider, generator mirrors and level shifter agree within 11%. The misses are the fold (+24% in ID at tt), the pfet cascode (+29%), the boosters (up to +33% at ff_cold), the sinks (-16%) and the output conductances of the tails and bypasses (-24 to -31%). The fold and boosters are mirrored to other lengths and widths than their masters, where the tables' width bins miss ngspice.
+The step runs one transconductor and the generator in ngspice at tt and at ff_cold (the budget's worst corner), with the outputs held at vcm and the sinks on vbn, and prints the predicted ID, gm and gds of one device of each group beside ngspice's. Triode devices compare their conductance only, and series halves their current only. Of 97 figures, 47 differ by more than 10%. They are listed in `tests/cases/sizing_op_misses.txt`, and the test fails on a new one. The V-I stage's currents, the degeneration, the divider, the generator and the level shifter's current agree within 11%. The table model reads the fold's ID 24% high at tt, the pfet cascode's 29% high, the boosters' up to 33% high at ff_cold and the sinks' 16% low, and the output conductances of the tails and bypasses 24 to 31% low. The fold and boosters are mirrored to other lengths and widths than their masters, where the tables' width bins miss ngspice.
 
 ## Limits
 
