@@ -116,9 +116,9 @@ The plan's second review round has three findings that belong to the sizing step
      - A plain 3:1 unit ratio is +3.95 percent of Q, on the same side as the phase lag and node A's extra outputs, so the worst sum passes 10 percent.
      - medium
      - The divider split is 1:3 with C1:C2 in capacitor units, C1 set against node A's extra device and wiring load (24:27, -0.33 percent of 2.886 at tt). The step prints every term at every point and stops if the ratio is off by more than 0.5 percent. The model's lag is a fifth of the extracted bench's (0.76 deg at 8 kHz at ss_hot), which would add up to 8 percent, so the budget closes inside 10 percent with little margin.
-     - The step's Q budget and its ratio check, tests/test_sizing.py (the unit term by hand, the ratio check just inside and past). q_at_8k after extraction belongs to the biquad and is not run yet.
+     - The step's Q budget and its ratio check, tests/test_sizing.py (the unit term against its closed form, the ratio check just inside and past). q_at_8k after extraction belongs to the biquad and is not run yet.
    * - plan 18
      - The nodes' DC offset grows as 1/alpha, about 0.32 V at 3 sigma at alpha = 0.1, and clips the 1 Vpp swing.
      - medium
      - Not met. The step prints the offset from the kit's threshold mismatch at the bottom of the range and at the 8 kHz control: 3 sigma is 0.38 V at the bottom at tt and 8.4 V at sf, -40 C (alpha 0.003), and 0.05 to 0.29 V at the 8 kHz control. The fold and sink run at the mirrors' gm/ID, and their 0.1 to 0.3 V of headroom leaves no room for a lower one.
-     - tests/test_sizing.py compares the step's figure with the same sum by hand. The mismatch bench and the node offset row are not built yet.
+     - tests/test_sizing.py compares the step's figure with the same sum written out from the kit's coefficients. The mismatch bench and the node offset row are not built yet.

@@ -335,3 +335,14 @@ def test_garbled_manifest_fails(tmp_path):
 def test_committed_design_loads():
     sized_design = design.load(DESIGN)
     assert sized_design["bias_generator"]["reference"]["series"] == rules.PAIR_HALVES * rules.GENERATOR_DIVIDE
+
+
+def test_misses_list_reads_and_rejects_a_garbled_line(tmp_path):
+    listed = tmp_path / "misses.txt"
+    listed.write_text("# comment\ntt fold id\n\nff sink gds  # note\n")
+    assert operating.read_misses(listed) == {("tt", "fold", "id"), ("ff", "sink", "gds")}
+    listed.write_text("tt fold\n")
+    with pytest.raises(ValueError):
+        operating.read_misses(listed)
+    with pytest.raises(OSError):
+        operating.read_misses(tmp_path / "absent.txt")
