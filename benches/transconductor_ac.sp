@@ -6,7 +6,7 @@
 * removes the output offset that open-loop gain would rail, and is open at every AC frequency.
 
 .param vcm=1.8 vcc=0.8 vc=0
-.param cint_side=20.89
+.param cint_side=19.65
 
 * SUPPLY, BIAS AND CONTROL
 Vdd vdd 0 {vdd}
@@ -56,7 +56,7 @@ Vshp shp vcm 0
 Vshn shn vcm 0
 
 .control
-set controls = ( -1.4 0 1.2 )
+set controls = ( -1.45 0 1.3 )
 set names = ( low mid high )
 let index = 1
 foreach name $names

@@ -20,7 +20,7 @@ Vshn shn vcm 0
 .control
 set wr_singlescale
 set wr_vecnames
-set controls = ( -1.4 0 1.2 )
+set controls = ( -1.45 0 1.3 )
 set names = ( low mid high )
 let index = 1
 foreach name $names

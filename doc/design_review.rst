@@ -61,7 +61,7 @@ The findings below come from the design review of the plan, made before any circ
      - Setting Gm/GmQ by multiplicity of the V-I stage starves the input pair or costs 36 uA.
      - high
      - Every transconductor has the same V-I stage, sized from the THD row first. GmQ and Gm1 take a share of their divider output.
-     - transconductor_thd now. q_8k and idd_ua belong to the biquad and are not run yet.
+     - transconductor_thd at every corner, and biquad_ac (q_8k and idd_ua) on the biquad's schematic at every corner. The biquad's extracted rows wait for its layout.
    * - 11
      - A fixed weak-inversion test of gm/ID fails for the pfet, and linear interpolation misses by 14 percent in weak inversion.
      - medium
@@ -90,8 +90,8 @@ The findings below come from the design review of the plan, made before any circ
    * - 16
      - At the top of the tuning range the output branches carry little more than the peak signal current, and a larger branch current puts the biquad over 10 uA at ff_cold.
      - high
-     - The sizing step resizes the cell for a budget of 7.86 uA at ff_cold with four cells, the generator and two CMFB allowances. The fold carries 0.45 of the pair's current: 0.40 gave 5.4 percent THD at sf at the top of the range, and the range's top was lowered from 1.4 to 1.2 V. The step prints the fold's current over the peak signal current at every point (0.90 at sf, -40 C, a point that no bench runs).
-     - transconductor_thd at high control (0.64 percent at worst). tests/test_sizing.py holds the budget to 8 uA. The supply current row stays on the pending list until the biquad is measured.
+     - The sizing step resizes the cell for a budget of 7.70 uA at ff_cold with four cells, the generator and two CMFB cells. The fold carries 0.45 of the pair's current: 0.40 gave 5.4 percent THD at sf at the top of the range, and the range's top is 1.3 V (1.35 V gave 1.7 percent at sf). The step prints the fold's current over the peak signal current at every point (0.85 at sf, -40 C, a point that no bench runs).
+     - transconductor_thd at high control (0.70 percent at worst). tests/test_sizing.py holds the budget to 8 uA. biquad_ac measures 7.48 uA at ff_cold on the biquad's schematic; the extracted row waits for the layout.
 
 Sizing
 ------
@@ -115,10 +115,70 @@ The plan's second review round has three findings that belong to the sizing step
    * - plan 17
      - A plain 3:1 unit ratio is +3.95 percent of Q, on the same side as the phase lag and node A's extra outputs, so the worst sum passes 10 percent.
      - medium
-     - The divider split is 1:3 with C1:C2 in capacitor units, C1 set against node A's extra device and wiring load (24:27, -0.33 percent of 2.886 at tt). The step prints every term at every point and stops if the ratio is off by more than 0.5 percent. The model's lag is a fifth of the extracted bench's (0.76 deg at 8 kHz at ss_hot), which would add up to 8 percent, so the budget closes inside 10 percent with little margin.
-     - The step's Q budget and its ratio check, tests/test_sizing.py (the unit term against its closed form, the ratio check just inside and past). q_at_8k after extraction belongs to the biquad and is not run yet.
+     - The divider split is one of three matched pass units, and C1 and C2 are two antiparallel halves of whole MiM units whose half counts are searched for the pair that holds Q closest with node A's extra device, wiring and CMFB load (2 x 14 : 2 x 16, -0.06 percent at tt). The step prints every term at every point and stops if the ratio is off by more than 0.5 percent.
+     - The step's Q budget and its ratio check, tests/test_sizing.py (the unit term against its closed form, the ratio check just inside and past, one half unit either way worse). biquad_ac measures q_8k on the biquad's schematic at five corners (2.86 to 2.94). After extraction it waits for the layout.
    * - plan 18
      - The nodes' DC offset grows as 1/alpha, about 0.32 V at 3 sigma at alpha = 0.1, and clips the 1 Vpp swing.
      - medium
      - Not met. The step prints the offset from the kit's threshold mismatch at the bottom of the range and at the 8 kHz control: 3 sigma is 0.38 V at the bottom at tt and 8.4 V at sf, -40 C (alpha 0.003), and 0.05 to 0.29 V at the 8 kHz control. The fold and sink run at the mirrors' gm/ID, and their 0.1 to 0.3 V of headroom leaves no room for a lower one.
      - tests/test_sizing.py compares the step's figure with the same sum written out from the kit's coefficients. The mismatch bench and the node offset row are not built yet.
+
+Biquad and CMFB
+---------------
+
+The biquad's composition, the GmQ and Gm1 variant with a split pass group, and the CMFB cell were given with the specification's requirements to one reviewer, who hunted for failing cases with schematic ngspice runs of the cells as proposed. The proposal had a CMFB whose output was the drain of its vcm sense devices, one to three Miller units, and a loop-gain bench broken at the CMFB cell's pin. Two findings of the plan's second round (15 and 19) belong here too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The CMFB's output was also the drain of the devices that sense vcm. At ss_hot the sinks need cmfb at 0.62 V while those devices' sources sit near 0.6 V, so they run in triode and the output common mode sat 221 mV low at ss_hot and 265 mV low at ff, 125 C, 3.0 V.
+     - high
+     - The sense pairs' drains go to diode loads, and the output is the pfet mirror of the outp/outn side against the nfet mirror of the vcm side, so cmfb can go down to a saturation voltage above vss.
+     - biquad_ac holds the common mode at 1 Vpp (cm_error_mv, 10 to 20 mV at the five corners on the schematic), and biquad_cmfb steps vcm. The crossings in doc/biquad.md.
+   * - R2
+     - One or two Miller units per side let the common mode of both nodes oscillate near 700 kHz (one unit at every corner, two at ff_cold), and three left about 6 dB of gain margin at ff_cold.
+     - high
+     - Seven Miller units per side and six hold units from cmfb to vss, both counted by the sizing step (the Miller units in each node's capacitance), with the sense devices eight 20 um devices in series and 8 um loads. The loop gain's least phase margin is printed and held to 45 deg by a row of the project's own. A gain-margin figure was not added.
+     - biquad_cmfb (cmfb_phase_margin, 56 to 59 deg at five corners on the schematic) and the vcm step (cm_settling).
+   * - R3
+     - Breaking the loop at the CMFB cell's pin leaves a positive loop through the CMFB amplifier and the Miller capacitors closed, so the Bode margin there is not a stability figure. It read 156 deg on a biquad that oscillated.
+     - high
+     - The Miller and hold capacitors are placed in the biquad beside the arrays, and the loop-gain bench breaks each loop between the CMFB cell's output and the node that joins the capacitors to the sinks' gates, with the other node's loop closed. The bench rebuilds the biquad from its cells because the biquad has no port at cmfb, and the vcm step runs on the biquad cell itself. The reviewer's common-mode current kick at each node was not added. The rebuilt copy lacks the biquad's own top-level wiring once it is laid out.
+     - biquad_cmfb, and tests/test_biquad_netlist.py, which holds the bench's copy to the biquad netlist instance by instance.
+   * - R4
+     - The design file's capacitor counts could be read as totals or per half, and 27 units cannot form two equal halves. Read per half, 8 kHz fell outside the range at ss_hot and fs.
+     - high
+     - The design file holds half counts (c1_half_units, c2_half_units), and the sizing step searches them. The declared control was widened to -1.45 to 1.3 V (-1.5 V turns sf's pass device off, 1.35 V gave 1.7 percent THD at sf), and the unit side is centred with the model's bottom-of-range error allowed for.
+     - biquad_ac at five corners (f0_min, f0_max, tuning_ratio), and tests/test_biquad_netlist.py.
+   * - R5
+     - The bypass M9 carries part of the divider's input current. Tripling the pass group in the variant does not triple M9's share, and at fs, where M9 has 0.12 to 0.14 V across it, Gm of the variant comes out 1.3 to 3.1 percent above a third.
+     - medium
+     - Open. Giving the plain cells the variant's divider input (three pass units to f1, a dump of three) would make the ratio exact, but it redraws the signed-off cell. Q at fs on the schematic is 2.855 (-1.1 percent).
+     - biquad_ac at fs (q_8k). A short-circuit Gm comparison of the two cells is not in the tests.
+   * - R6
+     - Under the kit's mismatch the Q-setting ratio has 0.7 to 2.3 percent sigma (30 samples), worst where 8 kHz sits near an end of the range.
+     - medium
+     - Open. The mismatch bench is a later part.
+     - Not run yet.
+   * - R7
+     - The plan's current table was out of date (1.06 uA a cell and 9.6 uA in all).
+     - low
+     - doc/biquad.md gives the measured supply current at five corners.
+     - biquad_ac (idd_ua).
+   * - plan 15
+     - The floating capacitors carry no common-mode current, so a node's common-mode capacitance is only its parasitics and a CMFB loop can be fast with little margin.
+     - high
+     - As R2 and R3. The phase margin and the settling after a vcm step are rows of the project's own.
+     - biquad_cmfb at five corners, on the schematic until the layout exists.
+   * - plan 19
+     - With GmQ wired with the wrong sign the AC response read Q = 2.8 while the filter oscillated.
+     - high
+     - biquad_ac kicks the filter at the 8 kHz control and prints the ratio of the ringing's peaks two cycles apart, held by the decay row to what Q = 2.6 and 3.2 give. The fault damping_inverted swaps GmQ's outputs in a copy of the template.
+     - The decay row at five corners. In the sign-off's fault run the AC response reads Q = 2.73 to 2.85, inside the Q row, and the decay 9.4 to 10.7.

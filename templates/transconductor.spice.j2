@@ -1,9 +1,16 @@
 * {{ header }}
-{%- macro mos(name, d, g, s, b, group, w=None, l=None) -%}
+{%- macro mos(name, d, g, s, b, group, w=None, l=None, m=1) -%}
 {%- set model = "sky130_fd_pr__" ~ group.type ~ "_g5v0d10v5" -%}
-X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} {{ model }} w={{ w if w is not none else group.w }} l={{ l if l is not none else group.l }}{% if group.fingers is defined and group.fingers > 1 %} m={{ group.fingers }}{% endif %}
+{%- set count = m * (group.fingers if group.fingers is defined else 1) -%}
+X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} {{ model }} w={{ w if w is not none else group.w }} l={{ l if l is not none else group.l }}{% if count > 1 %} m={{ count }}{% endif %}
 {%- endmacro %}
-.subckt transconductor vdd vss inp inn outp outn vcp vcn vbn vbp cmfb
+{%- macro pass_units(name, drain, output) -%}
+{{ mos(name, drain, "vcn", output, "vdd", t.tuning_pass) }}
+{%- for unit in range(1, split[1]) %}
+{{ mos(name ~ "BCDEFGH"[unit - 1], drain, "vcn", output if unit < split[0] else "dump", "vdd", t.tuning_pass) }}
+{%- endfor %}
+{%- endmacro %}
+.subckt {{ name }} vdd vss inp inn outp outn vcp vcn vbn vbp cmfb
 * INPUT PAIR
 {{ mos("M1A", "d1", "inp", "x1", "vss", t.input_pair) }}
 {{ mos("M1B", "x1", "inp", "srcp", "vss", t.input_pair) }}
@@ -26,10 +33,10 @@ X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} {{ model }} w={{ w if w is not none 
 {{ mos("M9", "d1", "vbp", "vdd", "vdd", t.bypass) }}
 {{ mos("M10", "d2", "vbp", "vdd", "vdd", t.bypass) }}
 * DIVIDER
-{{ mos("M5", "d1", "vcn", "f1", "vdd", t.tuning_pass) }}
-{{ mos("M6", "d1", "vcp", "dump", "vdd", t.tuning_dump) }}
-{{ mos("M7", "d2", "vcn", "f2", "vdd", t.tuning_pass) }}
-{{ mos("M8", "d2", "vcp", "dump", "vdd", t.tuning_dump) }}
+{{ pass_units("M5", "d1", "f1") }}
+{{ mos("M6", "d1", "vcp", "dump", "vdd", t.tuning_dump, m=split[1]) }}
+{{ pass_units("M7", "d2", "f2") }}
+{{ mos("M8", "d2", "vcp", "dump", "vdd", t.tuning_dump, m=split[1]) }}
 * FOLDED CASCODE
 {{ mos("M17", "f1", "vbp", "vdd", "vdd", t.fold) }}
 {{ mos("M18", "f2", "vbp", "vdd", "vdd", t.fold) }}
@@ -52,4 +59,4 @@ X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} {{ model }} w={{ w if w is not none 
 {{ mos("M26", "g14", "n2", "vss", "vss", t.boost_n) }}
 {{ mos("M27", "g13", "vbp", "vdd", "vdd", t.boost_load_p) }}
 {{ mos("M28", "g14", "vbp", "vdd", "vdd", t.boost_load_p) }}
-.ends transconductor
+.ends {{ name }}

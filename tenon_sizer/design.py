@@ -36,7 +36,24 @@ BIAS_GENERATOR_GROUPS = {
     "startup_inject": ("w", "l"),
 }
 
-CELLS = {"transconductor": TRANSCONDUCTOR_GROUPS, "bias_generator": BIAS_GENERATOR_GROUPS}
+CMFB_GROUPS = {
+    "sense": ("w", "l", "series"),
+    "tail": ("w", "l"),
+    "load": ("w", "l"),
+    "mirror": ("w", "l"),
+}
+
+CELLS = {"transconductor": TRANSCONDUCTOR_GROUPS, "bias_generator": BIAS_GENERATOR_GROUPS, "cmfb": CMFB_GROUPS}
+
+# Unit counts are per half: each integrating capacitor is two antiparallel halves
+BIQUAD_KEYS = {
+    "capacitor_unit_side": (1.0, 30.0, False),
+    "c1_half_units": (1, 200, True),
+    "c2_half_units": (1, 200, True),
+    "cmfb_miller_units": (0, 50, True),
+    "cmfb_hold_units": (0, 100, True),
+    "bench_capacitor_side": (1.0, 60.0, False),
+}
 
 
 class DesignError(ValueError):
@@ -122,4 +139,31 @@ def load(path):
         if unknown:
             raise DesignError(f"{path}: {cell_name}.{unknown[0]}: unknown device group")
         sized[cell_name] = groups
+    sized["biquad"] = _biquad(data, path)
     return sized
+
+
+def _biquad(data, path):
+    section = data.get("biquad")
+    if not isinstance(section, dict):
+        raise DesignError(f"{path}: biquad: missing")
+    where = f"{path}: biquad"
+    for key, (low, high, whole) in BIQUAD_KEYS.items():
+        if key not in section:
+            raise DesignError(f"{where}.{key}: missing")
+        _number(section[key], f"{where}.{key}", low, high, whole=whole)
+    split = section.get("q_split")
+    if not isinstance(split, list) or len(split) != 2:
+        raise DesignError(f"{where}.q_split: expected [output units, all units]")
+    for index, value in enumerate(split):
+        _number(value, f"{where}.q_split[{index}]", 1, 16, whole=True)
+    if split[0] >= split[1]:
+        raise DesignError(f"{where}.q_split: {split[0]} of {split[1]} units leaves no split")
+    control = section.get("control")
+    if not isinstance(control, list) or len(control) != 2:
+        raise DesignError(f"{where}.control: expected [low, high]")
+    for index, value in enumerate(control):
+        _number(value, f"{where}.control[{index}]", -5.0, 5.0)
+    if control[0] >= control[1]:
+        raise DesignError(f"{where}.control: {control[0]} is not below {control[1]}")
+    return Group(section)

@@ -23,11 +23,20 @@ def environment(folder=TEMPLATES):
     return env
 
 
+CELLS = ("transconductor", "transconductor_q", "bias_generator", "cmfb", "biquad")
+
+
 def render(cell, sized, folder=TEMPLATES):
-    template = environment(folder).get_template(f"{cell}.spice.j2")
-    header = f"{cell}, written by tenon-sizer netlist from the sized design; do not edit"
+    biquad = sized.get("biquad", {})
+    values = {"name": cell, "b": biquad, "split": [1, 1]}
+    if cell == "transconductor_q":
+        template_name, values["t"], values["split"] = "transconductor", sized["transconductor"], biquad["q_split"]
+    else:
+        template_name, values["t"] = cell, sized.get(cell, {})
+    template = environment(folder).get_template(f"{template_name}.spice.j2")
+    values["header"] = f"{cell}, written by tenon-sizer netlist from the sized design; do not edit"
     try:
-        return template.render(t=sized[cell], header=header)
+        return template.render(**values)
     except jinja2.UndefinedError as error:
         raise design.DesignError(f"{cell} template: {error.message}") from error
 
@@ -46,7 +55,7 @@ def write_atomic(path, text):
     return path
 
 
-def build(design_path, out_folder, cells=("transconductor", "bias_generator")):
+def build(design_path, out_folder, cells=CELLS):
     sized = design.load(design_path)
     texts = {cell: render(cell, sized) for cell in cells}
     return [write_atomic(Path(out_folder) / f"{cell}.spice", text) for cell, text in texts.items()]

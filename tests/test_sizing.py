@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from tenon_sizer import cli, design
-from tenon_sizer.sizing import design_text, manifest_digest, operating, rules, size, specification
+from tenon_sizer.sizing import design_text, manifest_digest, model, operating, rules, size, specification
 from tenon_sizer.sizing import bench_side, devices
 from tenon_sizer.sizing.devices import SizingError
 
@@ -125,7 +125,7 @@ print gm
     return abs(float(found.group(1)))
 
 
-@pytest.mark.parametrize("control", [-1.4, 0.0, 1.2])
+@pytest.mark.parametrize("control", [-1.45, 0.0, 1.3])
 def test_predicted_gm_against_ngspice(sized, tmp_path, control):
     """The tuning range rests on Gm = alpha gmi / 2; a second simulation holds it to 10%."""
     if shutil.which("ngspice") is None or not LIBRARY.is_file():
@@ -173,6 +173,27 @@ def test_offset_against_hand_calculation(sized):
     by_hand = math.hypot(sigma_fold, sigma_sink) / math.sqrt(2) / bottom.transconductance
     assert row["sigma_v"] == pytest.approx(by_hand, rel=1e-6)
     assert coefficients == {"nfet": pytest.approx(8.2e-3), "pfet": pytest.approx(12e-3)}
+
+
+def test_half_counts_hold_the_ratio_best(sized):
+    """One half unit more or less on C1 moves Q off further than the chosen count."""
+    chosen = sized.capacitor
+    error = size.effective_ratio(sized.evaluation, sized.requirements, size.capacitor_coefficients(), chosen)
+    assert abs(error) <= 0.005
+    for step in (-1, 1):
+        other = dict(chosen, c1_units=chosen["c1_units"] + 2 * step)
+        worse = size.effective_ratio(sized.evaluation, sized.requirements, size.capacitor_coefficients(), other)
+        assert abs(worse) > abs(error)
+    assert chosen["c1_units"] == 2 * chosen["c1_half_units"] and chosen["c2_units"] == 2 * chosen["c2_half_units"]
+
+
+def test_cmfb_supply_is_four_tails(sized, tables):
+    point = size.signoff_point(tables, sized.requirements, "tt", 27)
+    bias = model.generator(point, sized.design)
+    cmfb = model.cmfb(point, sized.design, bias, sized.requirements.vcm)
+    tail = model._device(point, sized.design["cmfb"]["tail"]).current(bias.vgs_n, 0.6)
+    assert cmfb.supply == pytest.approx(4 * cmfb.tail)
+    assert cmfb.tail == pytest.approx(tail, rel=0.1)
 
 
 def test_unit_ratio_term(sized):
@@ -270,7 +291,7 @@ def run_step(tmp_path, spec=None, tables=TABLES):
 @pytest.mark.parametrize("old, new, named", [
     ("centre = 0.8\n", "", r"tuning\.centre: missing"),
     ("ratio = 3.0", "ratio = \"three\"", r"tuning\.ratio: expected a positive number"),
-    ("control = [-1.4, 1.2]", "control = [1.2, -1.4]", r"tuning\.control: expected two rising numbers"),
+    ("control = [-1.45, 1.3]", "control = [1.3, -1.45]", r"tuning\.control: expected two rising numbers"),
     ('kit = "sky130"', 'kit = "nokit"', r"unknown kit 'nokit'"),
     ('nfet = "sky130_fd_pr__nfet_g5v0d10v5"', 'nfet = "sky130_fd_pr__nfet_01v8"', r"process\.nfet: unknown device"),
     ("[signal]", "[signal", r"not valid TOML"),
@@ -304,7 +325,7 @@ def test_damaged_table_stops_the_step(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("old, new, named", [
-    ("current_budget = 10.0e-6", "current_budget = 9.7e-6", r"current budget too small: the biquad takes 7\.8\d uA"),
+    ("current_budget = 10.0e-6", "current_budget = 9.6e-6", r"current budget too small: the biquad takes 7\.70 uA"),
     ("ratio = 3.0", "ratio = 40.0", r"tuning range too wide to reach: \d+\.\d+:1 at"),
 ])
 def test_specification_that_cannot_close_stops_the_step(tmp_path, capsys, old, new, named):

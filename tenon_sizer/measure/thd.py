@@ -1,9 +1,10 @@
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from tenon_sizer.measure import run
 
 FREQUENCY = 1e3
 PERIODS = 2
@@ -79,14 +80,7 @@ def report(folder):
 
 
 def main(argv):
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        lines = report(folder)
-    except MeasureError as error:
-        print(f"thd: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return run("thd", report, MeasureError)
 
 
 if __name__ == "__main__":

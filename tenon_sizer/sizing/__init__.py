@@ -43,13 +43,16 @@ def design_text(sized, command, digest):
         "units": "um",
         "transconductor": sized.design["transconductor"],
         "bias_generator": sized.design["bias_generator"],
+        "cmfb": sized.design["cmfb"],
         "biquad": {
             "control": list(requirements.control),
             "control_centre": requirements.control_centre,
             "q_split": [1, rules.Q_SPLIT],
             "capacitor_unit_side": capacitor["unit_side"],
-            "c1_units": capacitor["c1_units"],
-            "c2_units": capacitor["c2_units"],
+            "c1_half_units": capacitor["c1_half_units"],
+            "c2_half_units": capacitor["c2_half_units"],
+            "cmfb_miller_units": rules.CMFB_MILLER_UNITS,
+            "cmfb_hold_units": rules.CMFB_HOLD_UNITS,
             "bench_capacitor_side": capacitor["bench_side"],
         },
     }
@@ -125,7 +128,7 @@ def report(sized, stream=sys.stdout):
 
     print("\nQ budget at the 8 kHz control (fractions of Q):", file=stream)
     capacitor = sized.capacitor
-    print(f"C1:C2 = {capacitor['c1_units']}:{capacitor['c2_units']} units of {capacitor['unit_side']} um "
+    print(f"C1:C2 = 2 x {capacitor['c1_half_units']} : 2 x {capacitor['c2_half_units']} units of {capacitor['unit_side']} um "
           f"({capacitor['unit_f'] * 1e15:.1f} fF typical), divider split 1:{rules.Q_SPLIT}; with node A's "
           f"extra load the ratio is {size.check_ratio(sized.q_budget):+.2%} off at tt", file=stream)
     lines = [[row["corner"], row["temperature"], f"{row['lag_deg']:.3f}", f"{row['gain_db']:.1f}",

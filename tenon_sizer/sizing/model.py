@@ -135,6 +135,7 @@ class Cell:
     g_pass: float
     g_dump: float
     starved: bool = False
+    cmfb_load: float = 0.0  # one output's gate capacitance in its node's CMFB cell
 
     @property
     def k(self):
@@ -230,6 +231,31 @@ def transconductor(point, sized, bias, vcm, control, centre, vin=None, vout=None
     }
     return Cell(nodes, currents, groups, pair_point["gm"], pair_point["gmbs"], g3,
                 g_pass / (g_pass + g_dump), g_pass, g_dump, starved)
+
+
+@dataclass
+class Cmfb:
+    """Operating point of one CMFB cell with its outputs at vcm."""
+
+    tail: float
+    sense_cgg: float
+
+    @property
+    def supply(self):
+        # both tails, and the output stage's two mirrored branches
+        return 4 * self.tail
+
+
+def cmfb(point, sized, bias, vcm):
+    cell = sized["cmfb"]
+    tail = _device(point, cell["tail"])
+    sense = _device(point, cell["sense"])
+    source = 0.6
+    for _ in range(PASSES):
+        current = tail.current(bias.vgs_n, source)
+        vgs = sense.vgs_for(current / 2, vds=1.0, vsb=source)
+        source = vcm - vgs
+    return Cmfb(current, sense.at(vgs, 1.0, source)["cgg"])
 
 
 def output_capacitance(cell):

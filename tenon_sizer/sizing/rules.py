@@ -69,15 +69,42 @@ STACK_MOST = 8                    # devices in one chain; the layout names them 
 BUDGET_SHARE = 0.8
 CELLS = ("Gm1", "Gm2", "Gm3", "GmQ")
 CMFB_CELLS = ("cmfb_a", "cmfb_b")
-CMFB_CURRENT = 0.15e-6            # each CMFB cell at tt, scaled by the generator's own ratio
+
+# CMFB
+# Each tail carries this share of the pair's current and the output stage mirrors both tails, so
+# a cell takes four tails' worth. The sense pairs' drains go to diode loads and the output is
+# mirrored to the sinks' gates, because at ss_hot the sinks need cmfb below 0.62 V, where a
+# drain of the sense pair itself would leave its triode edge
+CMFB_TAIL_SHARE = 0.09
+CMFB_TAIL_LENGTH = 8.0
+# Eight 20 um devices in series keep the sense pairs from steering fully at a 1 Vpp swing: four
+# let the common mode of node A fall 56 mV at ff_cold in biquad_ac, eight 21 mV
+CMFB_SENSE = {"w": 0.42, "l": 20.0, "series": 8}
+# Short loads put the mirror poles well above the loop's unity gain (in weak inversion gm does
+# not depend on the size); 20 um loads left 38 to 44 deg of margin at node B
+CMFB_LOAD = {"w": 0.42, "l": 8.0}
+# Miller units from each output to cmfb and hold units from cmfb to vss, of the integrating
+# capacitor's unit, placed in the biquad beside the arrays. The hold capacitor loads the CMFB
+# amplifier's output, which with the Miller capacitors makes the loop's dominant pole; the
+# Miller units count in the integrating capacitance. Five and fourteen left 45 to 52 deg at
+# node B in biquad_cmfb, seven and six 56 to 65 deg at every node and corner
+CMFB_MILLER_UNITS = 7
+CMFB_HOLD_UNITS = 6
 
 # CAPACITORS
-# Q = 3 sqrt(C1/C2) with the divider split 3:1; 25:27 units give 2.8868. Node A carries two more
-# cell outputs and one more input than node B, so C1 gives up the units that its extra load makes up
+# Q = 3 sqrt(C1/C2) with the divider split 1 of 3 units. Each capacitor is two antiparallel
+# halves, so the unit counts are per half. Node A carries two more cell outputs and one more
+# input than node B, so C1 gives up the units that its extra load makes up; the half counts
+# are searched for the pair that holds the ratio closest
 Q_SPLIT = 3
-C2_UNITS = 27
+HALF_UNITS = range(10, 21)        # C2's half counts tried
+C2_UNITS = 27                     # the search's starting capacitor
 C1_UNITS = 25
 RATIO_TOLERANCE = 0.005
+# The table model reads the biquad's f0 at the bottom of the range up to 13% under biquad_ac on the
+# schematic (ff_cold, where the pass devices sit near their threshold) and the top 3 to 6% under it,
+# so the capacitor is centred with the bottom read this much higher
+BOTTOM_READS_LOW = 1.15
 # Wiring on one output and one input of the first cell's extraction (signoff extract, commit 50e0398)
 WIRING_OUTPUT = 11.4e-15
 WIRING_INPUT = 9.9e-15

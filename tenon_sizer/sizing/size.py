@@ -101,7 +101,13 @@ def first_design(current, pair_length, requirements):
         "master_n": group(["MN3"], "nfet", w=unit["w"], l=unit["l"], fingers=1),
         "startup_inject": group(["MS1"], "nfet", **rules.START_UP),
     }
-    return {"transconductor": transconductor, "bias_generator": generator}
+    cmfb = {
+        "sense": group(["MC1", "MC2", "MC3", "MC4"], "nfet", fingers=1, **rules.CMFB_SENSE),
+        "tail": group(["MT1", "MT2"], "nfet", w=0.42, l=rules.CMFB_TAIL_LENGTH, fingers=1, gate="vbn"),
+        "load": group(["MP1", "MP2", "MP3", "MP4"], "pfet", fingers=1, **rules.CMFB_LOAD),
+        "mirror": group(["MN1", "MN2"], "nfet", fingers=1, **rules.CMFB_LOAD),
+    }
+    return {"transconductor": transconductor, "bias_generator": generator, "cmfb": cmfb}
 
 
 # STEPS
@@ -168,6 +174,14 @@ def fit_mirrors(point, design, bias, pair):
     cell["level_shift"].update(w=finger, fingers=fingers)
 
 
+def fit_cmfb(point, design, bias, pair):
+    current = rules.CMFB_TAIL_SHARE * pair
+    sized = mirror_device(point.nfet, current, bias.vgs_n, 0.6, rules.CMFB_TAIL_LENGTH)
+    if sized is None:
+        raise SizingError(f"cmfb tail: 0.42 um carries more than {current:.3g} A at {point.name}")
+    design["cmfb"]["tail"].update(w=sized[1], fingers=sized[0])
+
+
 def fit_degeneration(point, design, bias, requirements, target):
     cell = model.transconductor(point, design, bias, requirements.vcm, 0.0, requirements.control_centre)
     source = cell.nodes["src"]
@@ -197,6 +211,7 @@ def size_cells(tables, requirements):
         bias = model.generator(typical, design)
         pair = model.transconductor(typical, design, bias, requirements.vcm, 0.0, requirements.control_centre)
         fit_mirrors(typical, design, bias, current)
+        fit_cmfb(typical, design, bias, current)
         fit_degeneration(typical, design, bias, requirements, target)
 
         # the tails' own VDS moves their current off the mirror ratio; the generator takes it back
@@ -223,6 +238,9 @@ def evaluate(tables, requirements, design):
         cells = {control: model.transconductor(point, design, bias, requirements.vcm, control,
                                                requirements.control_centre)
                  for control in (low, 0.0, high)}
+        load = model.cmfb(point, design, bias, requirements.vcm).sense_cgg
+        for cell in cells.values():
+            cell.cmfb_load = load
         evaluation[corner, temperature] = (point, bias, cells)
     return evaluation
 
@@ -239,13 +257,17 @@ def biquad_frequency(cells, c1, c2):
     return gm / (2 * math.pi * math.sqrt(c1 * c2))
 
 
-def node_loads(cell):
-    # node A: Gm1, Gm3 and GmQ outputs, Gm2 and GmQ inputs; node B: Gm2 output, Gm3 input
-    return node_capacitance(cell, 3, 2), node_capacitance(cell, 1, 1)
+def node_loads(cell, unit):
+    """One side's capacitance to ground at nodes A and B. Node A holds Gm1, Gm3 and GmQ outputs and
+    Gm2 and GmQ inputs, node B the Gm2 output and Gm3 input; each node has a CMFB cell, whose Miller
+    capacitor goes to cmfb, a ground for the differential signal."""
+    cmfb = cell.cmfb_load + rules.CMFB_MILLER_UNITS * unit
+    return node_capacitance(cell, 3, 2) + cmfb, node_capacitance(cell, 1, 1) + cmfb
 
 
-def choose_capacitor(evaluation, requirements, coefficients, c1_units=rules.C1_UNITS):
-    """The MiM unit side that centres 8 kHz between the range ends on a log scale at every point."""
+def choose_capacitor(evaluation, requirements, coefficients, c1_units=rules.C1_UNITS, c2_units=rules.C2_UNITS):
+    """The MiM unit side that centres 8 kHz between the range ends on a log scale at every point.
+    Unit counts are whole capacitors, both halves."""
     low, high = requirements.control
 
     def margins(side):
@@ -253,11 +275,12 @@ def choose_capacitor(evaluation, requirements, coefficients, c1_units=rules.C1_U
         for point, _, cells in evaluation.values():
             unit = mim_capacitance(side, coefficients[point.cap])
             top, bottom = cells[high], cells[low]
-            extra_a, extra_b = node_loads(cells[0.0])
+            extra_a, extra_b = node_loads(cells[0.0], unit)
             c1 = c1_units * unit + extra_a / 2
-            c2 = rules.C2_UNITS * unit + extra_b / 2
+            c2 = c2_units * unit + extra_b / 2
             worst_top = min(worst_top, biquad_frequency(top, c1, c2) / requirements.frequency)
-            worst_bottom = min(worst_bottom, requirements.frequency / biquad_frequency(bottom, c1, c2))
+            worst_bottom = min(worst_bottom, requirements.frequency
+                               / (rules.BOTTOM_READS_LOW * biquad_frequency(bottom, c1, c2)))
         return worst_top, worst_bottom
 
     sides = np.arange(2.0, 20.0 + 1e-9, rules.SIDE_STEP)
@@ -269,7 +292,7 @@ def choose_capacitor(evaluation, requirements, coefficients, c1_units=rules.C1_U
                           f"(best top {top:.3f} and bottom {bottom:.3f} of the range's reach)")
     side = round(side, 2)
     typical = mim_capacitance(side, coefficients["typical"])
-    return {"unit_side": side, "c1_units": c1_units, "c2_units": rules.C2_UNITS,
+    return {"unit_side": side, "c1_units": c1_units, "c2_units": c2_units,
             "unit_f": typical, "margins": margins(side)}
 
 
@@ -278,7 +301,7 @@ def tuning_table(evaluation, requirements, capacitor, coefficients):
     rows = []
     for (corner, temperature), (point, _, cells) in evaluation.items():
         unit = mim_capacitance(capacitor["unit_side"], coefficients[point.cap])
-        extra_a, extra_b = node_loads(cells[0.0])
+        extra_a, extra_b = node_loads(cells[0.0], unit)
         c1 = capacitor["c1_units"] * unit + extra_a / 2
         c2 = capacitor["c2_units"] * unit + extra_b / 2
         f_low = biquad_frequency(cells[low], c1, c2)
@@ -322,14 +345,11 @@ def cell_branches(cell):
 
 def budget_rows(tables, requirements, design):
     rows = []
-    typical = None
     for corner, temperature, end in BUDGET_POINTS:
         point = point_at(tables, corner, temperature, supply(requirements, end))
         bias = model.generator(point, design)
         cell = model.transconductor(point, design, bias, requirements.vcm, 0.0, requirements.control_centre)
         name = "tt" if corner == "tt" else f"{corner}_cold"
-        if typical is None:
-            typical = bias.current
         for part in rules.CELLS:
             for branch, current in cell_branches(cell):
                 rows.append({"part": part, "branch": branch, "corner": name, "current_a": current})
@@ -338,9 +358,10 @@ def budget_rows(tables, requirements, design):
                      "current_a": bias.current})
         rows.append({"part": "bias_generator", "branch": "nfet master (MP3, MN3)", "corner": name,
                      "current_a": bias.master_n})
+        cmfb = model.cmfb(point, design, bias, requirements.vcm)
         for part in rules.CMFB_CELLS:
-            rows.append({"part": part, "branch": "allowance, scaled by the generator's ratio", "corner": name,
-                         "current_a": rules.CMFB_CURRENT * bias.current / typical})
+            rows.append({"part": part, "branch": "tails and output stage (MT1, MT2, MP2, MP4)", "corner": name,
+                         "current_a": cmfb.supply})
     return rows
 
 
@@ -437,7 +458,7 @@ def q_budget(evaluation, requirements, capacitor, coefficients):
         lag = model.boost_lag(cells[requirements.control[1]], requirements.frequency)
         gain = model.dc_gain(cell)
         unit = mim_capacitance(capacitor["unit_side"], coefficients[point.cap])
-        extra_a, extra_b = node_loads(cell)
+        extra_a, extra_b = node_loads(cell, unit)
         c1 = capacitor["c1_units"] * unit + extra_a / 2
         c2 = capacitor["c2_units"] * unit + extra_b / 2
         loading = math.sqrt(c1 / c2 / (capacitor["c1_units"] / capacitor["c2_units"])) - 1
@@ -463,15 +484,41 @@ def check_ratio(rows):
     return effective
 
 
-def choose_c1(evaluation, requirements, coefficients):
-    """C1's unit count that takes node A's extra device and wiring capacitance out of the 25:27 ratio,
-    at tt 27 C with the typical capacitor."""
+def effective_ratio(evaluation, requirements, coefficients, capacitor):
+    """Q over its target from the unit counts and node A's extra load, at tt 27 C with the typical
+    capacitor."""
     point, _, cells = evaluation["tt", 27]
-    capacitor = choose_capacitor(evaluation, requirements, coefficients)
     unit = mim_capacitance(capacitor["unit_side"], coefficients[point.cap])
-    extra_a, extra_b = node_loads(cells[0.0])
-    ratio = rules.C1_UNITS / rules.C2_UNITS
-    return round(ratio * (rules.C2_UNITS + extra_b / 2 / unit) - extra_a / 2 / unit)
+    extra_a, extra_b = node_loads(cells[0.0], unit)
+    c1 = capacitor["c1_units"] * unit + extra_a / 2
+    c2 = capacitor["c2_units"] * unit + extra_b / 2
+    return rules.Q_SPLIT * math.sqrt(c1 / c2) / requirements.q - 1
+
+
+def choose_units(evaluation, requirements, coefficients):
+    """Half counts of C1 and C2, and the unit side, that hold Q closest to its target at tt. For each
+    C2 count the C1 count and the side are solved together, because the extra load is a larger share
+    of a smaller unit."""
+    wanted = (requirements.q / rules.Q_SPLIT) ** 2
+    best = None
+    for c2_half in rules.HALF_UNITS:
+        c1_half = round(wanted * c2_half)
+        for _ in range(4):
+            capacitor = choose_capacitor(evaluation, requirements, coefficients, 2 * c1_half, 2 * c2_half)
+            point, _, cells = evaluation["tt", 27]
+            unit = mim_capacitance(capacitor["unit_side"], coefficients[point.cap])
+            extra_a, extra_b = node_loads(cells[0.0], unit)
+            exact = (wanted * (2 * c2_half + extra_b / 2 / unit) - extra_a / 2 / unit) / 2
+            if round(exact) == c1_half:
+                break
+            c1_half = max(1, round(exact))
+        capacitor = choose_capacitor(evaluation, requirements, coefficients, 2 * c1_half, 2 * c2_half)
+        error = effective_ratio(evaluation, requirements, coefficients, capacitor)
+        if best is None or abs(error) < abs(best[0]) - 1e-12:
+            best = (error, c1_half, c2_half, capacitor)
+    _, c1_half, c2_half, capacitor = best
+    capacitor.update(c1_half_units=c1_half, c2_half_units=c2_half)
+    return capacitor
 
 
 # OFFSET
@@ -496,7 +543,7 @@ def offset_rows(evaluation, requirements, design, capacitor, coefficients):
         sigma_current = math.sqrt(2 * variances) / 2
         sigma_volts = sigma_current / bottom.transconductance
         unit = mim_capacitance(capacitor["unit_side"], coefficients[point.cap])
-        extra_a, extra_b = node_loads(cells[0.0])
+        extra_a, extra_b = node_loads(cells[0.0], unit)
         c1 = capacitor["c1_units"] * unit + extra_a / 2
         c2 = capacitor["c2_units"] * unit + extra_b / 2
         centre_gm = 2 * math.pi * requirements.frequency * math.sqrt(c1 * c2)
@@ -511,7 +558,7 @@ def size(requirements, tables):
     coefficients = capacitor_coefficients()
     design, _ = size_cells(tables, requirements)
     evaluation = evaluate(tables, requirements, design)
-    capacitor = choose_capacitor(evaluation, requirements, coefficients, choose_c1(evaluation, requirements, coefficients))
+    capacitor = choose_units(evaluation, requirements, coefficients)
     tuning = tuning_table(evaluation, requirements, capacitor, coefficients)
     budget = budget_rows(tables, requirements, design)
     check_budget(budget, requirements)

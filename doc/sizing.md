@@ -1,10 +1,10 @@
 # Sizing step
 
-`tenon-sizer size specs/biquad.toml` writes `designs/biquad.json` from the specification and the gm/ID tables. It sizes the transconductor and the bias generator at tt, 27 C and 3.3 V, then runs a table model of both cells at all fifteen (corner, temperature) points and stops with one line naming the figure if the current budget, the tuning range, the Q ratio, the K window or a sink's saturation cannot be met. It writes the budget to `build/size/budget.csv` and, unless `--no-operating-point` is given, compares its predictions with an ngspice operating point of the generated netlists.
+`tenon-sizer size specs/biquad.toml` writes `designs/biquad.json` from the specification and the gm/ID tables. It sizes the transconductor, the bias generator and the CMFB cell at tt, 27 C and 3.3 V, then runs a table model of the cells at all fifteen (corner, temperature) points and stops with one line naming the figure if the current budget, the tuning range, the Q ratio, the K window or a sink's saturation cannot be met. It writes the budget to `build/size/budget.csv` and, unless `--no-operating-point` is given, compares its predictions with an ngspice operating point of the generated netlists.
 
 The design file is generated. Its first keys name the command and a sha256 of the table set's build inputs (the manifest without its per-file digests, which change with the archives' timestamps). `tests/test_sizing.py` reruns the step and requires the committed file byte for byte. A failing run writes nothing, and the file is written under a temporary name and renamed.
 
-Every figure below comes from the run of `tenon-sizer size specs/biquad.toml` that wrote the committed design (tables digest `05a9c484`), unless it names a sign-off run.
+Every figure below comes from the run of `tenon-sizer size specs/biquad.toml` that wrote the committed design (tables digest `05a9c484`, declared control -1.45 to 1.3 V), unless it names a sign-off run.
 
 ## Table model
 
@@ -26,13 +26,19 @@ The bias generator is solved as VGS(MA) = VGS(MB) + I/g(replica). The cell is so
 | level shifter | 0.06 of the pair's current; 5 um fingers at L 0.8 um, their count from the tables for the fold node 0.30 V under vdd at tt | 0.04 gave -91.54 deg at fs after extraction; 2 um fingers moved the fold node 50 to 65 mV nearer vdd at fs in ngspice |
 | divider | pass 0.42/16, dump five times wider | L 16 um halved the first cell's phase lag |
 | cascodes, boosters | 2/4 um, pfet boost 0.42/20, nfet boost 4/1 | first cell |
-| capacitors | 27 units for C2; the unit's side centres 8 kHz between the range's ends on a log scale at every point; C1's count gives up node A's extra load | Q = 3 sqrt(C1/C2) with the divider split 1:3 |
+| GmQ and Gm1 | the transconductor with three matched pass units, one to the fold node and two to the dump, and the dump tripled | Gm/3 from matched units, so Q = 3 sqrt(C1/C2) |
+| CMFB sense pairs | 0.42 um, eight 20 um devices in series | four let node A's common mode fall 56 mV at 1 Vpp at ff_cold (biquad_ac), eight 21 mV |
+| CMFB tails | 0.09 of the pair's current each, mirrored from the generator at L 8 um | about 0.09 uA for the cell at tt |
+| CMFB loads and mirrors | 0.42/8 um | 20 um loads put the mirror poles near the loop's unity gain and left 38 to 44 deg at node B |
+| CMFB capacitors | seven Miller units from each output to cmfb, six hold units from cmfb to vss, of the integrating capacitor's unit | five and fourteen left 45 to 52 deg at node B in biquad_cmfb, seven and six 55 to 59 deg at five corners |
+| capacitors | each capacitor two antiparallel halves of whole units; for each C2 half count from 10 to 20 the C1 count and the unit side are solved together, and the pair that holds Q closest at tt is kept | Q = 3 sqrt(C1/C2); node A's extra cell outputs and input take the place of C1 units |
+| unit side | centres 8 kHz between the range's ends on a log scale at all fifteen points, with the model's f0 at the bottom of the range read 15% higher | the model reads the bottom 13% under biquad_ac at ff_cold and the top 3 to 6% under it |
 
 Three rules (fold length, level shifter fingers and share) were set by extracted simulation of the cells this step wrote, because the tables, made at 0.42 and 2 um fingers, do not hold the model's width bins well enough to place the fold node within 50 mV at fs.
 
 ## Current budget
 
-The budget is the schematic operating point of the model, with each CMFB cell's 0.15 uA at tt scaled to ff_cold by the generator's own ratio (1.90). The target is 8 uA at ff_cold.
+The budget is the schematic operating point of the model. Each CMFB cell takes its two tails and the two mirrored branches of its output stage. The target is 8 uA at ff_cold.
 
 | part | branch | tt (nA) | ff_cold (nA) |
 |---|---|---|---|
@@ -42,38 +48,38 @@ The budget is the schematic operating point of the model, with each CMFB cell's 
 | | nfet boost (M25, M27) | 40 | 70 |
 | | level shifter (M29, M31) | 30 | 70 |
 | bias generator | three branches | 245 | 467 |
-| two CMFB cells | allowance | 300 | 572 |
-| biquad | total | 4026 | 7864 |
+| each of two CMFB cells | tails and output stage | 89 | 206 |
+| biquad | total | 3904 | 7704 |
 
-Three levers of the plan were taken. The V-I stage runs at 0.25 uA a side with the pair lengthened from 18 to 20 um (about 0.06 uA a cell). The generator's branches run at a third of the pair's current, mirrored up by three fingers (0.79 uA of the first generator at tt down to 0.25 uA, the largest single saving). The fold runs at 0.45 of the pair's current and the boosters and level shifter at 0.36 in all (0.19 uA a cell). Building Gm1 and GmQ from fewer V-I units was not taken, because it needs a second cell variant and the budget closes without it. The step's ngspice operating point puts the pair's current 7 to 8% above the model at both corners and the fold's 20% below it at tt (the operating points below), so the budget is checked again when the biquad's supply current is measured.
+Three levers of the plan were taken. The V-I stage runs at 0.25 uA a side with the pair lengthened from 18 to 20 um (about 0.06 uA a cell). The generator's branches run at a third of the pair's current, mirrored up by three fingers (0.79 uA of the first generator at tt down to 0.25 uA, the largest single saving). The fold runs at 0.45 of the pair's current and the boosters and level shifter at 0.36 in all (0.19 uA a cell). Gm1 and GmQ keep the full V-I stage and take a third of its signal current through the split pass group, so they cost as much as Gm2 and Gm3. biquad_ac measures 3.88 uA at tt and 7.47 uA at ff_cold on the biquad's schematic (doc/biquad.md), 0.6% and 3% under the model.
 
 ## Tuning range
 
-The declared control is vc from -1.4 to 1.2 V about 0.8 V. The step prints f0 of the biquad at both ends at every point, with the capacitor's corner (high at ss, low at ff) and each node's device capacitance from the tables plus the wiring of the first cell's extraction (11.4 fF on an output, 9.9 fF on an input) as an estimate. C1:C2 = 24:27 units of 3.9 um (32.8 fF typical).
+The declared control is vc from -1.45 to 1.3 V about 0.8 V. The step prints f0 of the biquad at both ends at every point, with the capacitor's corner (high at ss, low at ff) and each node's device capacitance from the tables plus the wiring of the first cell's extraction (11.4 fF on an output, 9.9 fF on an input) as an estimate, and the CMFB's Miller units and sense gates. C1:C2 = 2 x 14 : 2 x 16 units of 3.35 um (24.5 fF typical).
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 3.36 to 26.7 kHz (7.9:1) | 2.66 to 17.3 (6.5:1) | 1.98 to 10.5 (5.3:1) |
-| ss, 3.0 V, high C | 0.75 to 25.8 (34:1) | 0.74 to 16.0 (22:1) | 0.66 to 9.34 (14:1) |
-| ff, 3.6 V, low C | 7.53 to 33.8 (4.5:1) | 5.64 to 22.2 (3.9:1) | 3.97 to 13.7 (3.5:1) |
-| sf | 0.20 to 59.9 (302:1) | 0.57 to 33.8 (59:1) | 0.88 to 16.8 (19:1) |
-| fs | 5.30 to 19.1 (3.6:1) | 3.80 to 13.1 (3.4:1) | 2.58 to 8.40 (3.3:1) |
+| tt | 2.94 to 27.1 kHz (9.2:1) | 2.36 to 17.4 (7.4:1) | 1.78 to 10.5 (5.9:1) |
+| ss, 3.0 V, high C | 0.58 to 27.7 (48:1) | 0.60 to 17.1 (28:1) | 0.56 to 9.83 (18:1) |
+| ff, 3.6 V, low C | 6.73 to 33.4 (5.0:1) | 5.07 to 21.8 (4.3:1) | 3.60 to 13.4 (3.7:1) |
+| sf | 0.12 to 59.6 (512:1) | 0.42 to 35.5 (85:1) | 0.72 to 17.7 (25:1) |
+| fs | 4.81 to 18.8 (3.9:1) | 3.46 to 12.9 (3.7:1) | 2.36 to 8.26 (3.5:1) |
 
-8 kHz lies 5% inside the top of the range at fs 125 C and 6% inside its bottom at ff -40 C, and fs at 125 C also has the least ratio, 3.3:1. The range could not be widened: at -1.5 V the pass device of sf turns off (the cell's gain fell to 28 dB), and above 1.2 V sf's alpha passes 0.9, where the fold clips the signal current.
+The model's tightest ends are the top at fs, 125 C (3% above 8 kHz) and the bottom at ff, -40 C (3% below, with its 15% allowance). Neither is a sign-off corner. biquad_ac on the schematic reads 7.52 kHz at the bottom at ff_cold and 10.5 kHz at the top at ss_hot. The range cannot be widened. At -1.5 V the pass device of sf turns off (the extracted cell's gain fell to 28 dB), and at 1.35 V sf's THD rose to 1.7%.
 
-A second simulation checks the model's Gm (`tests/test_sizing.py`, one cell with its outputs held at vcm, tt) at the two ends and the middle of the range within 10%. The transconductor bench (extracted, one cell with the 20.89 um MiM that equals C2) gives unity-gain frequencies of 2.58, 7.95 and 16.9 kHz at tt for low, mid and high control.
+A second simulation checks the model's Gm (`tests/test_sizing.py`, one cell with its outputs held at vcm, tt) at the two ends and the middle of the range within 10%.
 
 ## Q budget
 
-The step prints each term at the 8 kHz control at every point. With C1 at 24 units, node A's extra device and wiring load brings the ratio to -0.33% of 2.886 at tt. The model's phase lag (the boost loop's single pole) is 0.04 to 0.15 deg at 8 kHz, so its Q sum is -0.3% to +1.0% where the model holds. The extracted transconductor bench measures 0.19 to 0.76 deg at 8 kHz at the top of the range (0.76 at ss_hot, 0.74 at fs), about five times the model, which would add up to +8% to Q at ss_hot. The Q budget therefore closes inside 10% on the bench's lag, but with little margin, and q_at_8k stays on the pending list until the biquad measures it.
+The step prints each term at the 8 kHz control at every point. With C1 at 2 x 14 units, node A's extra device, wiring and CMFB load brings the ratio to -0.06% of 2.886 at tt. The model's phase lag (the boost loop's single pole) is 0.04 to 0.14 deg at 8 kHz, so its Q sum is 0 to +1.3% where the model holds. The extracted transconductor bench measured 0.19 to 0.76 deg at 8 kHz at the top of the range, about five times the model. biquad_ac reads q_8k from 2.855 to 2.935 on the biquad's schematic at five corners.
 
 | term | model at tt 27 C |
 |---|---|
-| unit counts 24:27 | -1.99% |
-| node A's extra load | +1.70% |
-| phase lag, 0.083 deg per integrator | +0.84% |
-| finite gain, 77 dB modelled (69 dB measured) | -0.16% |
-| sum | +0.39% |
+| unit counts 14:16 | -2.76% |
+| node A's extra load | +2.78% |
+| phase lag, 0.081 deg per integrator | +0.82% |
+| finite gain, 77 dB modelled | -0.16% |
+| sum | +0.68% |
 
 ## Headroom
 
@@ -85,10 +91,10 @@ The offset current of node B's output stage is the fold and sink threshold misma
 
 | point | alpha at the bottom | 3 sigma at the bottom | 3 sigma at the 8 kHz control |
 |---|---|---|---|
-| tt 27 C | 0.060 | 0.38 V | 0.13 V |
-| ff -40 C | 0.079 | 0.31 V | 0.29 V |
-| ss 27 C | 0.025 | 0.89 V | 0.08 V |
-| sf -40 C | 0.003 | 8.4 V | 0.21 V |
+| tt 27 C | 0.056 | 0.41 V | 0.12 V |
+| ff -40 C | 0.076 | 0.32 V | 0.27 V |
+| ss 27 C | 0.022 | 1.03 V | 0.08 V |
+| sf -40 C | 0.002 | 13.4 V | 0.20 V |
 
 This does not keep 1 Vpp inside the next cell's linear range at the bottom of the range, which is what the plan asks. The fold and sink sit at the mirrors' gm/ID (about 14 /V), and their headroom (0.1 to 0.3 V) leaves no room for a lower one. The step prints the figure and does not gate it. The node offset row of the project's own is not written yet, because its bench is the mismatch bench.
 

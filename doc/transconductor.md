@@ -39,7 +39,7 @@ The textbook ratio gmi_ratio is the V-I stage's simulated transconductance over 
 
 ## Control range
 
-The bench drives vcp = 0.8 V + vc/2 and vcn = 0.8 V - vc/2 with vc at -1.4, 0 and 1.2 V (low, mid and high control), the declared range of the specification. Its integrating capacitor is one square MiM of 20.89 um, equal to C2's 27 units. The sizing step chooses the unit so that 8 kHz lies inside the biquad's range at every point, and a test holds the bench's capacitor and controls to the design file.
+The bench drives vcp = 0.8 V + vc/2 and vcn = 0.8 V - vc/2 with vc at -1.45, 0 and 1.3 V (low, mid and high control), the declared range of the specification. Its integrating capacitor is one square MiM of 19.65 um, equal to C2's 2 x 16 units. The sizing step chooses the unit so that 8 kHz lies inside the biquad's range at every point, and a test holds the bench's capacitor and controls to the design file.
 
 ## Results
 
@@ -47,18 +47,20 @@ Extracted netlists, `signoff run signoff/biquad.toml` on the design that `tenon-
 
 | corner | dc_gain (dB) | integrator_phase (deg) | phase at 8 kHz (deg) | K | THD (%) | gmi_ratio | unity gain low / mid / high (kHz) |
 |---|---|---|---|---|---|---|---|
-| tt | 69.4 | -90.85 | -90.40 | 1.480 | 0.52 | 0.876 | 2.58 / 7.95 / 16.9 |
-| ss_hot | 61.8 | -90.91 | -90.76 | 1.325 | 0.63 | 0.873 | 0.58 / 3.42 / 9.57 |
-| ff_cold | 73.0 | -90.80 | -90.19 | 1.577 | 0.48 | 0.871 | 7.59 / 17.3 / 31.1 |
-| sf | 62.5 | -90.89 | -90.27 | 1.450 | 0.61 | 0.879 | 0.71 / 8.43 / 25.4 |
-| fs | 67.7 | -91.19 | -90.74 | 1.512 | 0.64 | 0.872 | 3.38 / 7.34 / 12.7 |
+| tt | 69.1 | -91.02 | -90.39 | 1.480 | 0.53 | 0.876 | 2.72 / 8.96 / 20.4 |
+| ss_hot | 60.7 | -91.08 | -90.72 | 1.325 | 0.68 | 0.873 | 0.55 / 3.85 / 12.0 |
+| ff_cold | 72.8 | -90.94 | -90.18 | 1.577 | 0.48 | 0.871 | 8.21 / 19.5 / 36.9 |
+| sf | 56.0 | -91.06 | -90.26 | 1.450 | 0.70 | 0.878 | 0.36 / 9.49 / 32.2 |
+| fs | 67.6 | -91.41 | -90.74 | 1.512 | 0.65 | 0.872 | 3.67 / 8.25 / 15.0 |
 
-The cell is 9112 um2 and the bias generator 4494 um2 (signoff figures). The four planted faults fail their rows: boost_removed gives -209 dB at ff_cold, triode_widened 4.74 for K at fs and 9.28% THD at sf.
+These figures are from the run with the declared control at -1.45 to 1.3 V. The range was widened from -1.4 to 1.2 V for the biquad's tuning range. At -1.5 V the pass device of sf turns off and the gain falls to 28 dB, and at 1.35 V sf's THD reaches 1.7% (extracted, ngspice on the sign-off run's decks with the controls changed).
+
+The cell is 9112 um2 and the bias generator 4494 um2 (signoff figures). The planted faults of the cell fail their rows: boost_removed gives -211 dB at ff_cold, triode_widened 4.74 for K at fs and 9.31% THD at ss_hot, and guard_dropped fails the guard check.
 
 The first cell (0.42/18 pair at 0.26 uA, generator branches at the pair's current) met the same rows with 70.1 dB, -90.58 deg, K 1.39 to 1.66 and 0.77% THD at worst, but drew 2.03 uA a cell and 1.49 uA in the generator at ff_cold. The divider length of 16 um came from that cell: at 4 um the integrator phase reached -91.22 deg at fs, because the fold node is a virtual ground only up to the boost loop's bandwidth, so the divider's share picks up a lag of about (g5 || g6)/gm11 times f/f_boost.
 
 ## Known limits
 
-- The boost loop's bandwidth still sets the integrator's phase lag: -91.19 deg at unity gain and 0.74 deg of lag at 8 kHz at fs, 0.31 deg from the limit. In the biquad this lag raises Q by up to about 8% at ss_hot.
+- The boost loop's bandwidth still sets the integrator's phase lag: -91.41 deg at unity gain at the top of the range at fs, 0.09 deg from the limit, and 0.74 deg of lag at 8 kHz. On the biquad's schematic q_8k is 2.855 to 2.938 at five corners (`doc/biquad.md`); the lag of the extraction is not in those figures yet.
 - The fold node's level comes from the level shifter and moves by about 0.5 V between fs and sf in the sizing model, which also moves the divider's range: at fs it is 3.8:1, at sf 36:1 (unity-gain frequencies above).
 - The open-output copies in the AC bench have a DC servo with a 1e12 s time constant. Without it the differential output of an open-loop cell with 60 dB of gain rails on the smallest asymmetry of the extracted netlist.

@@ -1,0 +1,93 @@
+# Biquad
+
+The biquad is a two-integrator loop of four transconductors and two floating MiM capacitors. Node A (bpp, bpn) is the bandpass output and node B (lpp, lpn) the lowpass output.
+
+- Gm1 drives node A from the input, and GmQ feeds node A back onto itself with its outputs crossed, which damps the loop.
+- Gm2 drives node B from node A, and Gm3 feeds node B back onto node A with its outputs crossed.
+- With Gm2 = Gm3 = Gm, f0 = Gm / (2 pi sqrt(C1 C2)) and Q = (Gm / GmQ) sqrt(C1 / C2). Gm1 = GmQ, so the gain at f0 is 0 dB.
+
+Gm2 and Gm3 are the signed-off transconductor. Gm1 and GmQ are `transconductor_q`, the same cell with its pass device M5 (M7) split into three matched 0.42/16 units. One unit goes to the fold node and two go to the dump node, and the dump device is tripled so that the divider's share alpha(vc) is unchanged. A third of the divided signal current reaches the output, so GmQ = Gm/3 and Q = 3 sqrt(C1/C2) at every corner and control. Each capacitor is two antiparallel halves of whole 3.35 um units, 2 x 14 for C1 and 2 x 16 for C2. Node A carries two more cell outputs and one more input than node B, and the sizing step gives C1 the unit count that makes up for that load (`doc/sizing.md`).
+
+Each node has a CMFB cell that senses both outputs against vcm and drives the sinks (M19, M20) of every transconductor on its node through `cmfb`. The constant-K bias generator with its start-up device biases every cell. The biquad has no ideal element: `tests/test_biquad_netlist.py` holds every line of the generated netlists to kit devices and the project's cells.
+
+## Ports
+
+| port | direction | meaning |
+|---|---|---|
+| vdd, vss | supply | 3.3 V nominal, 3.0 to 3.6 V |
+| inp, inn | in | differential input, common mode at vcm |
+| bpp, bpn | out | bandpass output (node A) |
+| lpp, lpn | out | lowpass output (node B) |
+| vcp, vcn | in | tuning control, vcp = 0.8 V + vc/2 and vcn = 0.8 V - vc/2, vc from -1.45 to 1.3 V |
+| vcm | in | signal common-mode reference, 1.8 V |
+
+## CMFB
+
+The CMFB cell is a differential difference amplifier. Two nfet pairs of 0.42 um x 8 x 20 um devices, each with a 22 nA tail from vbn, compare outp and outn with vcm. The drains on the outp/outn side meet at a pfet diode and those on the vcm side at a second one. The first diode's mirror sources current into cmfb and the second's current is mirrored through an nfet mirror that sinks it from cmfb. A rising output common mode therefore raises cmfb, and the sinks pull the outputs down. For a differential swing the two pairs' currents move in opposite directions by the same amount, so their sum does not move the common mode for any odd transfer curve of the pairs.
+
+The output stage sits between two saturation voltages of the rails, which the sinks need: at ss_hot they run with cmfb at 0.62 V, below the sense pairs' sources. The cell draws 89 nA at tt in the sizing model.
+
+The floating capacitors carry no common-mode current, so the common mode of a node is loaded only by its parasitics. Each CMFB loop is compensated by seven Miller units from each output to cmfb and six hold units from cmfb to vss, placed in the biquad beside the arrays. The Miller units add 7 x 24.5 fF to each output to ground, which the sizing step counts in each node's differential capacitance. The hold units load only cmfb.
+
+## Benches
+
+`benches/biquad_ac.sp` runs the biquad cell:
+
+- AC at twelve controls from -1.45 to 1.3 V, 2 Hz to 1 MHz. f0 is the peak of |H| refined by a parabola in log f, and Q is f0 over the distance of the -3 dB points. The figures are f0_min_hz, f0_max_hz and tuning_ratio.
+- A bisection of vc for 8 kHz (16 steps, the sign of the bandpass phase at 8 kHz), then AC at 200 points a decade at that control for q_8k, and the supply current at every control (idd_ua, the largest).
+- A transient at the trimmed control with a 0.2 V, 10 us differential pulse at the input. decay is the ratio of the ringing two cycles after its first positive peak to that peak, measured from the output before the pulse. The later value is the largest in a window one period wide about the expected peak, so that a growing oscillation, whose period drifts as it rails, still reads above one. A second-order bandpass gives exp(-2 pi / (Q sqrt(1 - 1/(4 Q^2)))), 0.0853 at Q = 2.6 and 0.1369 at Q = 3.2. The decay row holds that window, because an AC response reads a growing pole pair as a decaying one.
+- A transient at the trimmed control with a 1 Vpp differential 8 kHz sine at the input. cm_error_mv is the largest distance of either node's common mode from vcm over the last three periods. It is a figure, not a row (a new row that cannot be met before the layout exists would need a pending row that only the lock may hold).
+
+`benches/biquad_cmfb.sp` measures the CMFB loops. The biquad has no port at cmfb, so the bench rebuilds the biquad from the same cells and capacitors and breaks each loop between the CMFB cell's output and the node that joins the Miller and hold capacitors to the sinks' gates, where every loop through the CMFB amplifier passes. Middlebrook's voltage and current injections give T = (Tv Ti - 1) / (Tv + Ti + 2), with the other node's loop closed, at low, mid and high control. The phase margin is the least of 180 deg - |angle T| over the crossings of |T| = 1. A 50 mV step of vcm at 20 us on the biquad cell itself gives the settling time to 1 mV, the last time that either node's common mode is more than 1 mV from its final value. `tests/test_biquad_netlist.py` holds the bench's copy to the biquad netlist instance by instance.
+
+The measurements are `tenon_sizer/measure/biquad.py` and `tenon_sizer/measure/loop.py`. Their tests build second-order responses, ringing and two-pole loops with known f0, Q, decay and margin, and check them within 0.5% of Q, 1% of decay and 0.5 deg of margin. One test runs an RC loop in ngspice and compares the loop gain with its exact return ratio. A trim that ends at either end of the range, a response with no peak inside the sweep, a missing figure and a garbled line each stop the post-processing with a message and no figure.
+
+q_8k was compared with a second measurement in the same run. The deck's own `meas` of the -3 dB points, with f0 taken as their geometric mean, gives q_8k_meas. At tt it reads 2.8833 against 2.8867, 0.12% apart.
+
+## Results at five corners
+
+From `signoff run signoff/biquad.toml` on the committed design, with the biquad's schematic netlists. The biquad has no layout yet, so these are the ROW/schematic items, and the rows' extracted items stay on the pending list.
+
+| corner | f0_min (Hz) | f0_max (Hz) | tuning_ratio | vc at 8 kHz (V) | q_8k | supply_current (uA) | decay | cm_error (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2459 | 18584 | 7.56 | -0.032 | 2.887 | 3.88 | 0.1097 | 13.2 |
+| ss_hot | 480 | 10529 | 21.9 | 1.035 | 2.938 | 2.00 | 0.1139 | 8.4 |
+| ff_cold | 7698 | 34887 | 4.53 | -1.402 | 2.860 | 7.48 | 0.1074 | 20.2 |
+| sf | 326 | 29163 | 89.6 | -0.083 | 2.878 | 4.29 | 0.1090 | 10.2 |
+| fs | 3338 | 13816 | 4.14 | 0.124 | 2.855 | 3.45 | 0.1070 | 15.9 |
+
+| corner | CMFB phase margin, node A / node B (deg) | loop unity gain, node A / node B (kHz) | cm_settling (us) |
+|---|---|---|---|
+| tt | 61.1 / 59.1 | 52 / 55 | 13.5 |
+| ss_hot | 64.0 / 61.2 | 22 / 23 | 27.8 |
+| ff_cold | 59.9 / 57.5 | 111 / 131 | 7.1 |
+| sf | 61.3 / 58.7 | 62 / 65 | 11.1 |
+| fs | 63.1 / 57.9 | 43 / 47 | 16.3 |
+
+The margins are the least over low, mid and high control, and the unity-gain frequencies are at mid control. Every binding row of the biquad is met on the schematic at all five corners. The tightest are f0_min at ff_cold, 3.8% under 8 kHz, and q_8k at ss_hot, +1.8%. The wiring of the layout will add capacitance, which lowers f0 at both ends.
+
+The supply current matches the sizing step's budget within 3% (3.90 and 7.70 uA modelled at tt and ff_cold).
+
+## Crossings
+
+biquad_ac and biquad_cmfb were run once, outside CI, with ngspice on the same schematic netlists and decks, at the crossings that the specification's ranges allow. The headers were those of the sign-off corners with the temperature, supply or capacitor corner changed.
+
+| crossing | f0_min (Hz) | f0_max (Hz) | tuning_ratio | q_8k | supply (uA) | decay | cm_error (mV) | CMFB margin (deg) | cm_settling (us) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss, -40 C, 3.0 V, high C | 15 | 33635 | 2231 | 2.881 | 3.40 | 0.1092 | 15.4 | 63.2 | 14.2 |
+| ff, 125 C, 3.0 V, low C | 1237 | 17857 | 14.4 | 2.909 | 2.76 | 0.1116 | 12.2 | 52.6 | 19.5 |
+| ss, 125 C, 3.0 V, low C | 662 | 14328 | 21.7 | 2.937 | 2.00 | 0.1140 | 10.5 | 53.3 | 28.8 |
+| ff, -40 C, 3.6 V, high C | 5638 | 25602 | 4.54 | 2.857 | 7.47 | 0.1071 | 19.2 | 64.4 | 8.2 |
+
+The biquad works and meets every row at the four crossings. At ss, -40 C the bottom of the range is 15 Hz, because the pass devices are nearly off there. No crossing needed a corner of its own.
+
+## Planted fault
+
+damping_inverted swaps GmQ's outputs in a copy of the biquad template. In the sign-off's fault run the AC response still reads q_8k from 2.73 to 2.85 at the five corners, inside the Q row's window, while the ringing grows: decay reads 9.4 to 10.7 and the common mode at full swing leaves vcm by 51 to 400 mV. The fault entry requires the decay row to fail, and it does at every corner.
+
+## Open
+
+- The biquad has no layout, so every row is held on the schematic. The CMFB loop-gain copy will lack the biquad's own wiring once it is laid out.
+- GmQ's ratio to Gm is not exact at fs: the bypass M9 carries part of the divider's input current there, and the split pass group triples the divider's conductance but not M9's. q_8k at fs is 2.855 (-1.1%).
+- The nodes' DC offset under mismatch, the mismatch of the Q ratio, the start-up from discharged nodes and THD at 1 Vpp are later benches.
+- A gain-margin figure of the CMFB loops and a common-mode current kick at each node were not added.
