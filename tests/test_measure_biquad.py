@@ -1,4 +1,6 @@
 import math
+import tomllib
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -403,3 +405,43 @@ def test_main_fails_without_printing_figures(tmp_path, monkeypatch, capsys):
     captured = capsys.readouterr()
     assert captured.out == ""
     assert captured.err.startswith("biquad: ") and "trim.txt" in captured.err
+
+
+# AGAINST THE ROWS' LIMITS
+# The rows are judged by the sign-off; these cases show the figures resolve each limit.
+
+def row_limits(path, name):
+    rows = tomllib.loads((ROOT / path).read_text())["spec"]
+    row = next(row for row in rows if row["name"] == name)
+    return row["min"], row["max"]
+
+
+ROOT = Path(__file__).resolve().parent.parent
+Q_LIMITS = row_limits("signoff/biquad.limits.toml", "q_at_8k")
+DECAY_LIMITS = row_limits("signoff/biquad.toml", "decay")
+
+
+@pytest.mark.parametrize("q, inside", [(3.165, True), (3.185, False), (2.605, True), (2.590, False)])
+def test_q_just_either_side_of_ten_percent(tmp_path, q, inside):
+    write_bench(tmp_path, centre_q=q, kick=ringing(8000, 2.886))
+    measured = figures(tmp_path)["q_8k"]
+    assert (Q_LIMITS[0] <= measured <= Q_LIMITS[1]) == inside, measured
+
+
+@pytest.mark.parametrize("top, inside", [(2.996, False), (3.004, True)])
+def test_tuning_ratio_just_either_side_of_three(tmp_path, top, inside):
+    write_bench(tmp_path, centres=np.geomspace(2700, 2700 * top, 9))
+    assert (figures(tmp_path)["tuning_ratio"] >= 3.0) == inside
+
+
+@pytest.mark.parametrize("q, inside", [(3.19, True), (3.21, False), (2.61, True), (2.59, False)])
+def test_decay_just_either_side_of_its_window(q, inside):
+    time, signal = ringing(8000, q)
+    measured = biquad.decay(time, signal, 10e-6, 8000)
+    assert (DECAY_LIMITS[0] <= measured <= DECAY_LIMITS[1]) == inside, measured
+
+
+def test_decay_row_is_the_window_of_q_from_2_6_to_3_2():
+    """The row's ends, rounded inwards, are what Q = 2.6 and Q = 3.2 give."""
+    assert 0 <= DECAY_LIMITS[0] - biquad.decay_for_q(2.6) < 1e-4
+    assert 0 <= biquad.decay_for_q(3.2) - DECAY_LIMITS[1] < 1e-4

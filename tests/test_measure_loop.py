@@ -1,4 +1,5 @@
 import math
+import tomllib
 import shutil
 import subprocess
 from pathlib import Path
@@ -303,3 +304,40 @@ def test_bench_names_every_node_at_three_controls(tmp_path):
     names = [line.split(" = ")[0] for line in loop.report(tmp_path)]
     assert "cmfb_pm_deg_b_high" in names and "cm_settling_us_a_low" in names
     assert len(loop.NODES) == 6
+
+
+# AGAINST THE ROWS' LIMITS
+# The rows are judged by the sign-off; these cases show the figures resolve each limit.
+
+def row_limit(name, key):
+    rows = tomllib.loads((Path(__file__).resolve().parent.parent / "signoff" / "biquad.toml").read_text())["spec"]
+    return next(row for row in rows if row["name"] == name)[key]
+
+
+def second_pole_for(margin, dc=1000, first=1e3):
+    low, high = 1e3, 1e9
+    for _ in range(80):
+        middle = math.sqrt(low * high)
+        if two_pole_unity(dc, first, middle)[1] < margin:
+            low = middle
+        else:
+            high = middle
+    return middle
+
+
+@pytest.mark.parametrize("margin, inside", [(44.7, False), (45.3, True)])
+def test_margin_just_either_side_of_the_row(margin, inside):
+    limit = row_limit("cmfb_phase_margin", "min")
+    frequency = grid()
+    measured = loop.phase_margin_deg(frequency, two_pole(frequency, 1000, 1e3, second_pole_for(margin)))
+    assert (measured >= limit) == inside, measured
+
+
+@pytest.mark.parametrize("tau, inside", [(10.1e-6, True), (10.35e-6, False)])
+def test_settling_just_either_side_of_the_row(tau, inside):
+    limit = row_limit("cm_settling", "max")
+    band = 1e-3
+    # an exponential reaches band after tau ln(size / band): 0.05 V to 1 mV is 3.91 tau
+    time, common = step_record(tau, size=0.05, band=band, stop=400e-6)
+    measured = 1e6 * loop.settling_time(time, common, 20e-6, band)
+    assert (measured <= limit) == inside, measured

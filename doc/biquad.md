@@ -40,7 +40,7 @@ The floating capacitors carry no common-mode current, so the common mode of a no
 
 `benches/biquad_cmfb.sp` measures the CMFB loops. The biquad has no port at cmfb, so the bench rebuilds the biquad from the same cells and capacitors and breaks each loop between the CMFB cell's output and the node that joins the Miller and hold capacitors to the sinks' gates, where every loop through the CMFB amplifier passes. Middlebrook's voltage and current injections give T = (Tv Ti - 1) / (Tv + Ti + 2), with the other node's loop closed, at low, mid and high control. The phase margin is the least of 180 deg - |angle T| over the crossings of |T| = 1. A 50 mV step of vcm at 20 us on the biquad cell itself gives the settling time to 1 mV, the last time that either node's common mode is more than 1 mV from its final value. `tests/test_biquad_netlist.py` holds the bench's copy to the biquad netlist instance by instance.
 
-The measurements are `tenon_sizer/measure/biquad.py` and `tenon_sizer/measure/loop.py`. Their tests build second-order responses, ringing and two-pole loops with known f0, Q, decay and margin, and check them within 0.5% of Q, 1% of decay and 0.5 deg of margin. One test runs an RC loop in ngspice and compares the loop gain with its exact return ratio. A trim that ends at either end of the range, a response with no peak inside the sweep, a missing figure and a garbled line each stop the post-processing with a message and no figure.
+The measurements are `tenon_sizer/measure/biquad.py` and `tenon_sizer/measure/loop.py`. Their tests build second-order responses, ringing and two-pole loops with known f0, Q, decay and margin, and check them within 0.5% of Q, 1% of decay and 0.5 deg of margin. One test runs an RC loop in ngspice and compares the loop gain with its exact return ratio. Further cases sit just either side of each row's limit (Q 10% off, a tuning ratio of 2.996 and 3.004, the decay window, a 45 deg margin, 40 us of settling) and check that the figure falls on the right side. A trim that ends at either end of the range, a response with no peak inside the sweep, a missing figure and a garbled line each stop the post-processing with a message and no figure.
 
 q_8k was compared with a second measurement in the same run. The deck's own `meas` of the -3 dB points, with f0 taken as their geometric mean, gives q_8k_meas. At tt it reads 2.8833 against 2.8867, 0.12% apart.
 
@@ -91,3 +91,4 @@ damping_inverted swaps GmQ's outputs in a copy of the biquad template. In the si
 - GmQ's ratio to Gm is not exact at fs: the bypass M9 carries part of the divider's input current there, and the split pass group triples the divider's conductance but not M9's. q_8k at fs is 2.855 (-1.1%).
 - The nodes' DC offset under mismatch, the mismatch of the Q ratio, the start-up from discharged nodes and THD at 1 Vpp are later benches.
 - A gain-margin figure of the CMFB loops and a common-mode current kick at each node were not added.
+- The phase margin is the angle between T and -1 at each crossing of |T| = 1, so a loop whose phase had run past -180 deg at a crossing would still read a positive margin. The vcm step on the biquad cell is what shows each loop settling.
