@@ -47,7 +47,7 @@ def injections(gain):
 
 
 def two_pole_unity(dc, first, second):
-    """Unity frequency and phase margin of a two-pole loop, by hand."""
+    """Unity frequency and phase margin of a two-pole loop, in closed form."""
     a = 1 / (first * second) ** 2
     b = 1 / first ** 2 + 1 / second ** 2
     c = 1 - dc * dc

@@ -12,3 +12,11 @@ def run(name, report, error):
         return 1
     print("\n".join(lines))
     return 0
+
+
+def numeric(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tenon_sizer.measure import run
+from tenon_sizer.measure import numeric, run
 
 TARGET_HZ = 8000.0
 TARGET_TOLERANCE = 0.02  # of TARGET_HZ
@@ -32,7 +32,7 @@ def read_table(path, columns):
     numbers = []
     rows = []
     for number, fields in _records(path):
-        if number == 1 and not _numeric(fields[0]):
+        if number == 1 and not numeric(fields[0]):
             if len(fields) != columns:
                 raise MeasureError(f"{path}:1: header has {len(fields)} names, expected {columns}")
             scale = fields[0]
@@ -177,14 +177,6 @@ def _number(path, number, field):
         return float(field)
     except ValueError:
         raise MeasureError(f"{path}:{number}: {field!r} is not a number") from None
-
-
-def _numeric(text):
-    try:
-        float(text)
-    except ValueError:
-        return False
-    return True
 
 
 # PEAK AND BANDWIDTH

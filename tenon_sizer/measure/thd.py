@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tenon_sizer.measure import run
+from tenon_sizer.measure import numeric, run
 
 FREQUENCY = 1e3
 PERIODS = 2
@@ -25,7 +25,7 @@ def read_waveform(path):
     rows = []
     for number, line in enumerate(lines, 1):
         fields = line.split()
-        if not fields or (number == 1 and not _numeric(fields[0])):
+        if not fields or (number == 1 and not numeric(fields[0])):
             continue
         if len(fields) != 2:
             raise MeasureError(f"{path}:{number}: expected a time and a value")
@@ -41,14 +41,6 @@ def read_waveform(path):
     if np.any(np.diff(data[:, 0]) <= 0):
         raise MeasureError(f"{path}: time does not increase")
     return data[:, 0], data[:, 1]
-
-
-def _numeric(text):
-    try:
-        float(text)
-    except ValueError:
-        return False
-    return True
 
 
 def thd_percent(time, signal, frequency=FREQUENCY, periods=PERIODS, harmonics=HARMONICS):
