@@ -25,7 +25,7 @@ Each node has a CMFB cell that senses both outputs against vcm and drives the si
 
 The CMFB cell is a differential difference amplifier. Two nfet pairs of 0.42 um x 8 x 20 um devices, each with a 22 nA tail from vbn, compare outp and outn with vcm. The drains on the outp/outn side meet at a pfet diode and those on the vcm side at a second one. The first diode's mirror sources current into cmfb and the second's current is mirrored through an nfet mirror that sinks it from cmfb. A rising output common mode therefore raises cmfb, and the sinks pull the outputs down. For a differential swing the two pairs' currents move in opposite directions by the same amount, so their sum does not move the common mode for any odd transfer curve of the pairs.
 
-The output stage sits between two saturation voltages of the rails, which the sinks need: at ss_hot they run with cmfb at 0.62 V, below the sense pairs' sources. The cell draws 89 nA at tt in the sizing model.
+The output stage sits between two saturation voltages of the rails, which the sinks need: at ss_hot they run with cmfb at 0.62 V, below the sense pairs' sources. Node A's cell draws 80 nA at tt in an ngspice operating point of the schematic netlists, with both inputs at vcm and vc = 0. The sizing model reads 89 nA.
 
 The floating capacitors carry no common-mode current, so the common mode of a node is loaded only by its parasitics. Each CMFB loop is compensated by seven Miller units from each output to cmfb and six hold units from cmfb to vss, placed in the biquad beside the arrays. The Miller units add 7 x 24.5 fF to each output to ground, which the sizing step counts in each node's differential capacitance. The hold units load only cmfb.
 

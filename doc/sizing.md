@@ -51,7 +51,7 @@ The budget is the schematic operating point of the model. Each CMFB cell takes i
 | each of two CMFB cells | tails and output stage | 89 | 206 |
 | biquad | total | 3904 | 7704 |
 
-Three levers of the plan were taken. The V-I stage runs at 0.25 uA a side with the pair lengthened from 18 to 20 um (about 0.06 uA a cell). The generator's branches run at a third of the pair's current, mirrored up by three fingers (0.79 uA of the first generator at tt down to 0.25 uA, the largest single saving). The fold runs at 0.45 of the pair's current and the boosters and level shifter at 0.36 in all (0.19 uA a cell). Gm1 and GmQ keep the full V-I stage and take a third of its signal current through the split pass group, so they cost as much as Gm2 and Gm3. biquad_ac measures 3.88 uA at tt and 7.47 uA at ff_cold on the biquad's schematic (doc/biquad.md), 0.6% and 3% under the model.
+Three levers of the plan were taken. The V-I stage runs at 0.25 uA a side with the pair lengthened from 18 to 20 um (about 0.06 uA a cell). The generator's branches run at a third of the pair's current, mirrored up by three fingers (0.79 uA of the first generator at tt down to 0.25 uA, the largest single saving). The fold runs at 0.45 of the pair's current and the boosters and level shifter at 0.36 in all (0.19 uA a cell). Gm1 and GmQ keep the full V-I stage and take a third of its signal current through the split pass group, so they cost as much as Gm2 and Gm3. biquad_ac measures 3.88 uA at tt and 7.48 uA at ff_cold on the biquad's schematic (doc/biquad.md), 0.6% and 3% under the model. An ngspice operating point of the schematic puts one CMFB cell at 80 nA at tt, 10% under the model's 89 nA.
 
 ## Tuning range
 
