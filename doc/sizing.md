@@ -65,7 +65,7 @@ The declared control is vc from -1.45 to 1.3 V about 0.8 V. The step prints f0 o
 | sf | 0.12 to 59.6 (512:1) | 0.42 to 35.5 (85:1) | 0.72 to 17.7 (25:1) |
 | fs | 4.81 to 18.8 (3.9:1) | 3.46 to 12.9 (3.7:1) | 2.36 to 8.26 (3.5:1) |
 
-The model's tightest ends are the top at fs, 125 C (3% above 8 kHz) and the bottom at ff, -40 C (3% below, with its 15% allowance). Neither is a sign-off corner. biquad_ac on the schematic reads 7.52 kHz at the bottom at ff_cold and 10.5 kHz at the top at ss_hot. The range cannot be widened. At -1.5 V the pass device of sf turns off (the extracted cell's gain fell to 28 dB), and at 1.35 V sf's THD rose to 1.7%.
+The model's tightest ends are the top at fs, 125 C (3% above 8 kHz, a point that no sign-off corner runs) and the bottom at ff, -40 C, which is ff_cold (3% below, with its 15% allowance). biquad_ac on the schematic reads 7.70 kHz at the bottom at ff_cold and 10.5 kHz at the top at ss_hot (signoff run, doc/biquad.md). The range cannot be widened. At -1.5 V the pass device of sf turns off (the extracted cell's gain fell to 28 dB), and at 1.35 V sf's THD rose to 1.7%.
 
 A second simulation checks the model's Gm (`tests/test_sizing.py`, one cell with its outputs held at vcm, tt) at the two ends and the middle of the range within 10%.
 
