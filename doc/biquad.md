@@ -66,7 +66,11 @@ From `signoff run signoff/biquad.toml` on the committed design, with the biquad'
 
 The margins are the least over low, mid and high control, and the unity-gain frequencies are at mid control. Every binding row of the biquad is met on the schematic at all five corners. The tightest are f0_min at ff_cold, 3.8% under 8 kHz, and q_8k at ss_hot, +1.8%. The wiring of the layout will add capacitance, which lowers f0 at both ends.
 
-The supply current matches the sizing step's budget within 3% (3.90 and 7.70 uA modelled at tt and ff_cold).
+## Q and current budgets as measured
+
+At tt q_8k is 2.887, within 0.03% of 2.886: the unit ratio 3 sqrt(14/16) is 2.806 (-2.8%), and node A's extra cell outputs, input and CMFB load make up the rest, as the sizing step set them. Across the corners q_8k runs from -1.1% at fs to +1.8% at ss_hot. At ss_hot the trimmed control sits near the top of the range, where the boost loops' lag is largest. At fs GmQ is above a third of Gm (R5 in `doc/design_review.rst`), which lowers Q.
+
+The supply current matches the sizing step's budget within 3% (3.90 and 7.70 uA modelled at tt and ff_cold, 3.88 and 7.48 uA measured), and leaves 2.5 uA of the 10 uA limit at ff_cold before extraction and mismatch.
 
 ## Crossings
 
