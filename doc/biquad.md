@@ -34,7 +34,7 @@ The floating capacitors carry no common-mode current, so the common mode of a no
 `benches/biquad_ac.sp` runs the biquad cell:
 
 - AC at twelve controls from -1.45 to 1.3 V, 2 Hz to 1 MHz. f0 is the peak of |H| refined by a parabola in log f, and Q is f0 over the distance of the -3 dB points. The figures are f0_min_hz, f0_max_hz and tuning_ratio.
-- A bisection of vc for 8 kHz (16 steps, the sign of the bandpass phase at 8 kHz), then AC at 200 points a decade at that control for q_8k, and the supply current at every control (idd_ua, the largest).
+- A bisection of vc for 8 kHz (12 steps, the sign of the bandpass phase at 8 kHz), then AC at 200 points a decade at that control for q_8k, and the supply current at every control (idd_ua, the largest).
 - A transient at the trimmed control with a 0.2 V, 10 us differential pulse at the input. decay is the ratio of the ringing two cycles after its first positive peak to that peak, measured from the output before the pulse. The later value is the largest in a window one period wide about the expected peak, so that a growing oscillation, whose period drifts as it rails, still reads above one. A second-order bandpass gives exp(-2 pi / (Q sqrt(1 - 1/(4 Q^2)))), 0.0853 at Q = 2.6 and 0.1369 at Q = 3.2. The decay row holds that window, because an AC response reads a growing pole pair as a decaying one.
 - A transient at the trimmed control with a 1 Vpp differential 8 kHz sine at the input. cm_error_mv is the largest distance of either node's common mode from vcm over the last three periods. It is a figure, not a row (a new row that cannot be met before the layout exists would need a pending row that only the lock may hold).
 
