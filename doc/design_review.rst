@@ -141,12 +141,12 @@ The biquad's composition, the GmQ and Gm1 variant with a split pass group, and t
      - The CMFB's output was also the drain of the devices that sense vcm. At ss_hot the sinks need cmfb at 0.62 V while those devices' sources sit near 0.6 V, so they run in triode and the output common mode sat 221 mV low at ss_hot and 265 mV low at ff, 125 C, 3.0 V.
      - high
      - The sense pairs' drains go to diode loads, and the output is the pfet mirror of the outp/outn side against the nfet mirror of the vcm side, so cmfb can go down to a saturation voltage above vss.
-     - biquad_ac holds the common mode at 1 Vpp (cm_error_mv, 10 to 20 mV at the five corners on the schematic), and biquad_cmfb steps vcm. The crossings in doc/biquad.md.
+     - biquad_ac holds the common mode at 1 Vpp (cm_error_mv, 8 to 20 mV at the five corners on the schematic), and biquad_cmfb steps vcm. The crossings in doc/biquad.md.
    * - R2
      - One or two Miller units per side let the common mode of both nodes oscillate near 700 kHz (one unit at every corner, two at ff_cold), and three left about 6 dB of gain margin at ff_cold.
      - high
      - Seven Miller units per side and six hold units from cmfb to vss, both counted by the sizing step (the Miller units in each node's capacitance), with the sense devices eight 20 um devices in series and 8 um loads. The loop gain's least phase margin is printed and held to 45 deg by a row of the project's own. A gain-margin figure was not added.
-     - biquad_cmfb (cmfb_phase_margin, 56 to 59 deg at five corners on the schematic) and the vcm step (cm_settling).
+     - biquad_cmfb (cmfb_phase_margin, least 57.5 deg at ff_cold and 61.2 deg at ss_hot, on the schematic) and the vcm step (cm_settling).
    * - R3
      - Breaking the loop at the CMFB cell's pin leaves a positive loop through the CMFB amplifier and the Miller capacitors closed, so the Bode margin there is not a stability figure. It read 156 deg on a biquad that oscillated.
      - high

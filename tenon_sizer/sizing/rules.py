@@ -87,7 +87,7 @@ CMFB_LOAD = {"w": 0.42, "l": 8.0}
 # capacitor's unit, placed in the biquad beside the arrays. The hold capacitor loads the CMFB
 # amplifier's output, which with the Miller capacitors makes the loop's dominant pole; the
 # Miller units count in the integrating capacitance. Five and fourteen left 45 to 52 deg at
-# node B in biquad_cmfb, seven and six 56 to 65 deg at every node and corner
+# node B in biquad_cmfb, seven and six at least 57.5 deg at every node and corner
 CMFB_MILLER_UNITS = 7
 CMFB_HOLD_UNITS = 6
 

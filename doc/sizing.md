@@ -30,7 +30,7 @@ The bias generator is solved as VGS(MA) = VGS(MB) + I/g(replica). The cell is so
 | CMFB sense pairs | 0.42 um, eight 20 um devices in series | four let node A's common mode fall 56 mV at 1 Vpp at ff_cold (biquad_ac), eight 21 mV |
 | CMFB tails | 0.09 of the pair's current each, mirrored from the generator at L 8 um | about 0.09 uA for the cell at tt |
 | CMFB loads and mirrors | 0.42/8 um | 20 um loads put the mirror poles near the loop's unity gain and left 38 to 44 deg at node B |
-| CMFB capacitors | seven Miller units from each output to cmfb, six hold units from cmfb to vss, of the integrating capacitor's unit | five and fourteen left 45 to 52 deg at node B in biquad_cmfb, seven and six 55 to 59 deg at five corners |
+| CMFB capacitors | seven Miller units from each output to cmfb, six hold units from cmfb to vss, of the integrating capacitor's unit | five and fourteen left 45 to 52 deg at node B in biquad_cmfb, seven and six at least 57.5 deg at five corners |
 | capacitors | each capacitor two antiparallel halves of whole units; for each C2 half count from 10 to 20 the C1 count and the unit side are solved together, and the pair that holds Q closest at tt is kept | Q = 3 sqrt(C1/C2); node A's extra cell outputs and input take the place of C1 units |
 | unit side | centres 8 kHz between the range's ends on a log scale at all fifteen points, with the model's f0 at the bottom of the range read 15% higher | the model reads the bottom 13% under biquad_ac at ff_cold and the top 3 to 6% under it |
 
