@@ -155,8 +155,9 @@ def _biquad(data, path):
     split = section.get("q_split")
     if not isinstance(split, list) or len(split) != 2:
         raise DesignError(f"{where}.q_split: expected [output units, all units]")
+    # the template names the extra pass units B to H
     for index, value in enumerate(split):
-        _number(value, f"{where}.q_split[{index}]", 1, 16, whole=True)
+        _number(value, f"{where}.q_split[{index}]", 1, 8, whole=True)
     if split[0] >= split[1]:
         raise DesignError(f"{where}.q_split: {split[0]} of {split[1]} units leaves no split")
     control = section.get("control")

@@ -169,6 +169,7 @@ def test_committed_design_has_the_biquad_keys():
 @pytest.mark.parametrize("change, named", [
     (lambda data: data["biquad"].pop("c1_half_units"), "c1_half_units: missing"),
     (lambda data: data["biquad"].update(q_split=[3, 3]), "q_split"),
+    (lambda data: data["biquad"].update(q_split=[1, 9]), "q_split[1]: 9 is above 8"),
     (lambda data: data["biquad"].update(control=[1.2, -1.6]), "control"),
     (lambda data: data["biquad"].update(cmfb_miller_units=2.5), "cmfb_miller_units"),
     (lambda data: data["cmfb"].pop("sense"), "cmfb.sense: missing"),

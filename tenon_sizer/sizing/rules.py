@@ -98,8 +98,6 @@ CMFB_HOLD_UNITS = 6
 # are searched for the pair that holds the ratio closest
 Q_SPLIT = 3
 HALF_UNITS = range(10, 21)        # C2's half counts tried
-C2_UNITS = 27                     # the search's starting capacitor
-C1_UNITS = 25
 RATIO_TOLERANCE = 0.005
 # The table model reads the biquad's f0 at the bottom of the range up to 13% under biquad_ac on the
 # schematic (ff_cold, where the pass devices sit near their threshold) and the top 3 to 6% under it,

@@ -265,7 +265,7 @@ def node_loads(cell, unit):
     return node_capacitance(cell, 3, 2) + cmfb, node_capacitance(cell, 1, 1) + cmfb
 
 
-def choose_capacitor(evaluation, requirements, coefficients, c1_units=rules.C1_UNITS, c2_units=rules.C2_UNITS):
+def choose_capacitor(evaluation, requirements, coefficients, c1_units, c2_units):
     """The MiM unit side that centres 8 kHz between the range ends on a log scale at every point.
     Unit counts are whole capacitors, both halves."""
     low, high = requirements.control
