@@ -32,6 +32,8 @@ layout: $(STAMP)
 
 guard: layout
 	$(PYTHON) -m tenon_sizer.layout.guard build/gds/transconductor.gds
+	$(PYTHON) -m tenon_sizer.layout.guard build/gds/transconductor_q.gds
+	$(PYTHON) -m tenon_sizer.layout.guard build/gds/biquad.gds
 
 extract: netlist layout
 	signoff extract signoff/$(BLOCK).toml

@@ -1,6 +1,7 @@
-* biquad_cmfb: loop gain of each CMFB loop broken at cmfb, and the output common mode after a vcm step
-* The biquad cell has no port at cmfb, so the loop gain runs on a copy of it built here from the
-* same cells and wiring, with each loop opened at its CMFB cell's output.
+* biquad_cmfb: loop gain of each CMFB loop broken at its amplifier's output, and the output common mode after a vcm step
+* Run by tenon_sizer.measure.cmfb_loop, which writes biquad_open: a copy of the sign-off netlist
+* of the biquad whose net cmfba (cmfbb) is split into ca (cb), the CMFB output devices, and
+* ga (gb), the Miller and hold capacitors, the sinks' gates and the wiring.
 * The vcm step runs on the biquad cell itself.
 .param vcm=1.8 vcc=0.8 vc=0 step=0
 
@@ -13,28 +14,11 @@ Vip inp vcm 0
 Vin inn vcm 0
 
 * COPY WITH THE LOOPS OPEN
-XBIAS vdd 0 vbn vbp bias_generator
-XGM1 vdd 0 inp inn bpp bpn vcp vcn vbn vbp ga transconductor_q
-XGMQ vdd 0 bpp bpn bpn bpp vcp vcn vbn vbp ga transconductor_q
-XGM3 vdd 0 lpp lpn bpn bpp vcp vcn vbn vbp ga transconductor
-XCMA vdd 0 bpp bpn vcm vbn ca cmfb
-XC1P bpp bpn sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m=14
-XC1N bpn bpp sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m=14
-XCM1P bpp ga sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m=7
-XCM1N bpn ga sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m=7
-XCH1 ga 0 sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m=6
-XGM2 vdd 0 bpp bpn lpp lpn vcp vcn vbn vbp gb transconductor
-XCMB vdd 0 lpp lpn vcm vbn cb cmfb
-XC2P lpp lpn sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m=16
-XC2N lpn lpp sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m=16
-XCM2P lpp gb sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m=7
-XCM2N lpn gb sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m=7
-XCH2 gb 0 sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m=6
+Xopen vdd 0 inp inn bpp bpn lpp lpn vcp vcn vcm ca ga cb gb biquad_open
 
 * BREAKS
-* Series voltage and shunt current injection between each CMFB cell's output (c) and the node that
-* joins its Miller and hold capacitors to the sinks' gates (g), so every loop through the CMFB
-* amplifier passes the break
+* Series voltage and shunt current injection between the two sides of each split net, so every
+* loop through the CMFB amplifier passes the break
 Vja ca ga dc 0 ac 0
 Ija 0 ga dc 0 ac 0
 Vjb cb gb dc 0 ac 0

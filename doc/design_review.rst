@@ -150,8 +150,8 @@ The biquad's composition, the GmQ and Gm1 variant with a split pass group, and t
    * - R3
      - Breaking the loop at the CMFB cell's pin leaves a positive loop through the CMFB amplifier and the Miller capacitors closed, so the Bode margin there is not a stability figure. It read 156 deg on a biquad that oscillated.
      - high
-     - The Miller and hold capacitors are placed in the biquad beside the arrays, and the loop-gain bench breaks each loop between the CMFB cell's output and the node that joins the capacitors to the sinks' gates, with the other node's loop closed. The bench rebuilds the biquad from its cells because the biquad has no port at cmfb, and the vcm step runs on the biquad cell itself. The reviewer's common-mode current kick at each node was not added. The rebuilt copy lacks the biquad's own top-level wiring once it is laid out.
-     - biquad_cmfb, and tests/test_biquad_netlist.py, which holds the bench's copy to the biquad netlist instance by instance.
+     - The Miller and hold capacitors are placed in the biquad's capacitor arrays, and the loop-gain bench breaks each loop between the CMFB cell's output and the rest of the net (the capacitors, the sinks' gates and the wiring), with the other node's loop closed. The bench opens a copy of the sign-off netlist of the biquad itself: on the extraction it moves the drains and sources on cmfba and cmfbb (the CMFB output devices) to a net of their own, on the schematic the CMFB cell's output pin. The vcm step runs on the biquad cell. The reviewer's common-mode current kick at each node was not added.
+     - biquad_cmfb on the extracted biquad at five corners, tests/test_biquad_netlist.py (on the schematic only the CMFB outputs move) and tests/test_cmfb_loop.py (on a flat extraction drains and sources move, gates and capacitors do not).
    * - R4
      - The design file's capacitor counts could be read as totals or per half, and 27 units cannot form two equal halves. Read per half, 8 kHz fell outside the range at ss_hot and fs.
      - high
@@ -176,9 +176,39 @@ The biquad's composition, the GmQ and Gm1 variant with a split pass group, and t
      - The floating capacitors carry no common-mode current, so a node's common-mode capacitance is only its parasitics and a CMFB loop can be fast with little margin.
      - high
      - As R2 and R3. The phase margin and the settling after a vcm step are rows of the project's own.
-     - biquad_cmfb at five corners, on the schematic until the layout exists.
+     - biquad_cmfb at five corners on the extracted biquad, whose loops include the top-level wiring.
    * - plan 19
      - With GmQ wired with the wrong sign the AC response read Q = 2.8 while the filter oscillated.
      - high
-     - biquad_ac kicks the filter at the 8 kHz control and prints the ratio of the ringing's peaks two cycles apart, held by the decay row to what Q = 2.6 and 3.2 give. The fault damping_inverted swaps GmQ's outputs in a copy of the template.
+     - biquad_ac kicks the filter at the 8 kHz control and prints the ratio of the ringing's peaks two cycles apart, held by the decay row to what Q = 2.6 and 3.2 give. The fault damping_inverted swaps GmQ's outputs in a copy of the template and of the layout generator, so the extraction that the fault run simulates carries the swap too.
      - The decay row at five corners. In the sign-off's fault run the AC response reads Q = 2.73 to 2.85, inside the Q row, and the decay 9.4 to 10.7.
+
+Biquad layout
+-------------
+
+These cases were found while the biquad was drawn, by the sign-off's own checks and by its first extracted runs. No reviewer was given the layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - Rows of MiM units whose bottom plates are separate nets must keep each plate 1.34 um from the units of the next row (capm.11). With the kit generator's 1.2 um spacing the next row's plate comes within 1.0 um.
+     - medium
+     - Units sit 1.6 um apart both ways, so every unit has the same surroundings, and plates overhang their units by 0.2 um. The met3 bus of cmfb stands 1.4 um off the outer units.
+     - drc on the biquad, and on each array alone while it was drawn.
+   * - L2
+     - The router knew an array's buses only by their end points. A route of bpn crossed the top of the cmfba bus beyond the ring, and LVS found cmfba merged with bpn.
+     - high
+     - Every bus and the vss strap of an array are obstacles of their own net to the router, and a terminal whose jog would come within spacing of another net's shape is refused, so the generator tries the port's next place.
+     - lvs on the biquad, and tests/test_layout_router.py (two nets keep their spacing, a crowded terminal fails).
+   * - L3
+     - A copy of the biquad rebuilt from extracted cells lacks the top-level wiring, which adds 110 to 130 fF of capacitance to each cmfb net and sets the common-mode poles.
+     - medium
+     - As R3: the loop-gain bench opens the sign-off netlist of the biquad itself.
+     - biquad_cmfb after extraction (least margin 55.8 deg at ff_cold).

@@ -21,12 +21,14 @@ def command_netlist(arguments):
 
 
 def command_layout(arguments):
-    from .layout import bias_generator, magic, transconductor
+    from .layout import bias_generator, biquad, cmfb, magic, transconductor
 
     path = arguments.design or _block(arguments.block)
-    for generator in (transconductor, bias_generator):
+    builders = (transconductor.build_cell, transconductor.build_q_cell, bias_generator.build_cell,
+                cmfb.build_cell, biquad.build_cell)
+    for builder in builders:
         try:
-            built = generator.build_cell(path, arguments.root)
+            built = builder(path, arguments.root)
         except magic.MagicError as error:
             raise SystemExit(f"tenon-sizer layout: {error}\n{error.output}") from error
         except magic.LayoutError as error:

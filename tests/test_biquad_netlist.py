@@ -133,21 +133,24 @@ def test_q_from_units_is_near_target(sized):
     assert ratio == pytest.approx(2.886, rel=0.05)
 
 
-# BENCH COPY
+# LOOP BREAK
 
-def test_loop_gain_bench_copies_the_biquad(texts):
-    """The loop-gain bench rebuilds the biquad from the cells; apart from the breaks at cmfb it must
-    be the biquad netlist's instances with vss as ground."""
+def test_loop_bench_opens_the_biquad_netlist_at_each_cmfb_output(texts):
+    """On the schematic the break moves only the CMFB cells' outputs; every other
+    use of cmfba and cmfbb moves to the capacitor side."""
+    from tenon_sizer.measure.cmfb_loop import open_copy
+
+    text, moved = open_copy(texts["biquad"])
+    assert moved == {"cmfba": 1, "cmfbb": 1}
     biquad = instances(texts["biquad"])
-    bench = instances((BENCHES / "biquad_cmfb.sp").read_text())
-    rename = {"vss": "0", "cmfba": "ga", "cmfbb": "gb"}
+    opened = instances(text)
+    assert set(opened) == set(biquad)
     for name, (nodes, model, parameters) in biquad.items():
-        assert name in bench, f"{name} is missing from the bench copy"
-        bench_nodes, bench_model, bench_parameters = bench[name]
-        expected = [rename.get(node, node) for node in nodes]
+        expected = [{"cmfba": "ga", "cmfbb": "gb"}.get(node, node) for node in nodes]
         if name in ("XCMA", "XCMB"):
             expected[-1] = {"XCMA": "ca", "XCMB": "cb"}[name]
-        assert (bench_nodes, bench_model, bench_parameters) == (expected, model, parameters), name
+        assert opened[name] == (expected, model, parameters), name
+    assert text.splitlines()[0].split()[-4:] == ["ca", "ga", "cb", "gb"]
 
 
 def test_bench_controls_follow_the_design(sized):

@@ -10,10 +10,10 @@ from test_layout_transconductor import gds_names
 DESIGN = Path(__file__).resolve().parent.parent / "designs" / "biquad.json"
 
 
-def schematic_devices(sized):
+def schematic_devices(sized, cell=CELL):
     """Each device line of the rendered schematic as name: (model, w, l, m)."""
     devices = {}
-    for line in netlist.render(CELL, sized).splitlines():
+    for line in netlist.render(cell, sized).splitlines():
         if line.startswith("X"):
             words = line.split()
             values = dict(word.split("=") for word in words[6:])

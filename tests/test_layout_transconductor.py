@@ -1,13 +1,25 @@
+import copy
 import json
+import re
 import struct
+from collections import Counter
 from pathlib import Path
 
 import pytest
 
 from tenon_sizer import design, netlist
-from tenon_sizer.layout.transconductor import PORTS, PROBES, build_cell, draw
+from tenon_sizer.layout import guard
+from tenon_sizer.layout.magic import LayoutError
+from tenon_sizer.layout.transconductor import (PORTS, PROBES, build_cell, build_q_cell, draw,
+                                               plan)
 
 DESIGN = Path(__file__).resolve().parent.parent / "designs" / "biquad.json"
+CELLS = {"plain": "transconductor", "q": "transconductor_q"}
+SIGNALS = tuple(port for port in PORTS if port not in ("vdd", "vss"))
+
+# The biquad drops a via1 and via2 stack onto each signal port's met1 track
+LANDING = 2.0
+LANDING_CLEARANCE = 0.5
 
 GDS_STRUCTURE_NAME = 0x06
 GDS_REFERENCE_NAME = 0x12
@@ -36,27 +48,161 @@ def gds_names(path):
     return labels, references
 
 
+def schematic_fingers(text):
+    """Fingers of a deck's devices by kind, w, l, gate net and diffusion nets."""
+    fingers = Counter()
+    for line in text.splitlines():
+        if not line.startswith("X"):
+            continue
+        fields = line.split()
+        drain, gate, source, _, model = fields[1:6]
+        values = dict(field.split("=") for field in fields[6:])
+        kind = "nfet" if "nfet" in model else "pfet"
+        key = (kind, float(values["w"]), float(values["l"]), gate, frozenset((drain, source)))
+        fingers[key] += int(values.get("m", 1))
+    return fingers
+
+
+def layout_fingers(floorplan):
+    """The same count from the floorplan's columns; shorted dummies are left out."""
+    fingers = Counter()
+    for device in floorplan.devices.values():
+        nets = [net for net, _ in device.columns]
+        for index in range(device.nf):
+            ends = frozenset(nets[index:index + 2])
+            if device.gate == "vss" and ends == {"vss"}:
+                continue
+            fingers[(device.kind, device.w, device.l, device.gate, ends)] += 1
+    return fingers
+
+
+def longest_landing(cell, net):
+    """Longest stretch of a port's labelled met1 track with no met2 near it."""
+    track = next(rect for name, layer, rect in cell.labels if name == net and layer == "met1")
+    blocked = sorted((rect.x0 - LANDING_CLEARANCE, rect.x1 + LANDING_CLEARANCE)
+                     for layer, rect in cell.painted
+                     if layer == "met2" and rect.grown(LANDING_CLEARANCE).overlaps(track))
+    longest, x = 0.0, track.x0
+    for low, high in blocked:
+        longest = max(longest, low - x)
+        x = max(x, high)
+    return max(longest, track.x1 - x)
+
+
+def with_split(sized, split):
+    edited = copy.deepcopy(sized)
+    edited["biquad"]["q_split"] = split
+    return edited
+
+
+@pytest.fixture(scope="module")
+def sized():
+    return design.load(DESIGN)
+
+
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     return build_cell(DESIGN, tmp_path_factory.mktemp("transconductor") / "build")
 
 
-def test_cell_builds_from_the_design_file(built):
-    assert built.gds.name == "transconductor.gds"
+@pytest.fixture(scope="module")
+def built_q(tmp_path_factory):
+    return build_q_cell(DESIGN, tmp_path_factory.mktemp("transconductor_q") / "build")
+
+
+# BUILD
+
+@pytest.mark.parametrize("variant", CELLS)
+def test_cell_builds_from_the_design_file(request, variant):
+    built = request.getfixturevalue("built" if variant == "plain" else "built_q")
+    assert built.gds.name == f"{CELLS[variant]}.gds"
     assert built.gds.stat().st_size > 0
     assert built.mag.is_file()
 
 
-def test_gds_has_one_top_cell_with_every_port_label(built):
+@pytest.mark.parametrize("variant", CELLS)
+def test_gds_has_one_top_cell_with_every_port_label(request, variant):
+    built = request.getfixturevalue("built" if variant == "plain" else "built_q")
     labels, references = gds_names(built.gds)
     tops = [name for name in labels if name not in references]
-    assert tops == ["transconductor"]
-    assert set(PORTS) | set(PROBES) <= labels["transconductor"]
+    assert tops == [CELLS[variant]]
+    assert set(PORTS) | set(PROBES) <= labels[CELLS[variant]]
 
 
-def test_halves_are_mirrored_and_the_pair_is_common_centroid():
-    sized = design.load(DESIGN)
-    cell = draw(sized)
+def test_q_input_pair_keeps_its_guard_ring(built_q, sized):
+    pytest.importorskip("klayout.db")
+    assert guard.check(built_q.gds, sized)["net"] == "vss"
+
+
+# DEVICES
+
+@pytest.mark.parametrize("variant", CELLS)
+def test_device_fingers_match_the_schematic(sized, variant):
+    floorplan = plan(sized, variant)
+    assert floorplan.cell.name == CELLS[variant]
+    assert layout_fingers(floorplan) == schematic_fingers(netlist.render(CELLS[variant], sized))
+
+
+def test_q_pass_device_columns(sized):
+    floorplan = plan(sized, "q")
+    one, two = (floorplan.devices[name]
+                for name in sized["transconductor"]["tuning_pass"]["devices"])
+    assert one.columns == [("d1", "c5"), ("dump", "c6"), ("d1", "c5"), ("f1", "c5")]
+    assert two.columns == [("f2", "c5"), ("d2", "c5"), ("dump", "c6"), ("d2", "c5")]
+    assert (one.row, one.gate, two.gate) == ("r5", "vcn", "vcn")
+
+
+@pytest.mark.parametrize("units", range(1, 9))
+def test_q_divider_gives_f1_one_unit_of_any_split(sized, units):
+    floorplan = plan(with_split(sized, [1, units]), "q")
+    passes = sized["transconductor"]["tuning_pass"]["devices"]
+    dumps = sized["transconductor"]["tuning_dump"]["devices"]
+    for side, (name, fold, drain) in enumerate(zip(passes, ("f1", "f2"), ("d1", "d2"))):
+        device = floorplan.devices[name]
+        nets = [net for net, _ in device.columns]
+        ends = Counter(frozenset(nets[index:index + 2]) for index in range(device.nf))
+        assert device.nf == units
+        assert ends == Counter({frozenset((drain, fold)): 1,
+                                frozenset((drain, "dump")): units - 1})
+        assert nets[-1 if side == 0 else 0] == fold
+        assert floorplan.devices[dumps[side]].nf == units
+    assert floorplan.cell.name == "transconductor_q"
+
+
+@pytest.mark.parametrize("split", [[2, 3], [1, 9], [1, 0], [1, 2.5], [3], "1:3", None])
+def test_q_split_outside_the_drawn_form_is_refused(sized, split):
+    with pytest.raises(LayoutError, match="q_split"):
+        draw(with_split(sized, split), "q")
+
+
+def test_q_pass_units_of_several_fingers_are_refused(sized):
+    edited = copy.deepcopy(sized)
+    edited["transconductor"]["tuning_pass"]["fingers"] = 2
+    with pytest.raises(LayoutError, match="one finger each"):
+        draw(edited, "q")
+
+
+def test_unknown_variant_is_refused(sized):
+    with pytest.raises(LayoutError, match="plain or q"):
+        draw(sized, "qq")
+
+
+# FLOORPLAN
+
+def test_q_cell_is_no_wider_than_the_plain_cell(sized):
+    assert plan(sized, "q").half_width <= plan(sized).half_width
+
+
+def test_q_divider_row_shares_the_well_ring(sized):
+    floorplan = plan(sized, "q")
+    rows = {device.row for device in floorplan.devices.values() if device.kind == "pfet"}
+    assert rows == {"r4", "r5"}
+    assert floorplan.zone_names.index("r5") > floorplan.zone_names.index("gap")
+
+
+@pytest.mark.parametrize("variant", CELLS)
+def test_halves_are_mirrored_and_the_pair_is_common_centroid(sized, variant):
+    cell = draw(sized, variant)
     groups = {key: group for key, group in sized["transconductor"].items()
               if key != "input_pair"}
     checked = 0
@@ -67,6 +213,7 @@ def test_halves_are_mirrored_and_the_pair_is_common_centroid():
             if name.startswith(first) and (suffix == "" or suffix.isalpha()):
                 twin = cell.devices[second + suffix]
                 assert (twin.x, twin.y) == pytest.approx((-device.x, device.y))
+                assert (twin.nf, twin.w, twin.l) == (device.nf, device.w, device.l)
                 checked += 1
     assert checked == sum(len(group.get("lengths", [0])) for group in groups.values())
 
@@ -76,29 +223,62 @@ def test_halves_are_mirrored_and_the_pair_is_common_centroid():
         assert centre == pytest.approx(0)
 
 
-@pytest.mark.parametrize("edit, message", [
-    (lambda cell: cell.pop("tail"), "transconductor.tail: missing"),
-    (lambda cell: cell["input_pair"].update(w="wide"), "input_pair.w: expected a number"),
-    (lambda cell: cell["input_pair"].update(series=3), "two series halves"),
+def test_q_divider_feeds_are_mirrored(sized):
+    feeds = plan(sized, "q").feeds
+    for net, twin in (("d1", "d2"), ("f1", "f2")):
+        one = sorted((round(x, 3), low, high) for name, x, low, high in feeds if name == net)
+        two = sorted((round(-x, 3), low, high) for name, x, low, high in feeds if name == twin)
+        if net == "d1":
+            # the c2 crossings follow the ABBA pair, which is not mirrored
+            one = [feed for feed in one if feed[1] != "c2"]
+            two = [feed for feed in two if feed[1] != "c2"]
+        assert one == two
+
+
+# PORTS AND LAYERS
+
+@pytest.mark.parametrize("variant", CELLS)
+@pytest.mark.parametrize("port", SIGNALS)
+def test_signal_port_track_has_room_for_a_via_stack(sized, variant, port):
+    assert longest_landing(draw(sized, variant), port) >= LANDING
+
+
+@pytest.mark.parametrize("variant", CELLS)
+def test_cell_draws_on_li1_to_met2_only(sized, variant):
+    cell = draw(sized, variant)
+    assert {layer for layer, _ in cell.painted} <= {"li1", "met1", "met2", "nwell"}
+    assert not re.search(r"^\s*paint (metal[3-5]|via[2-4])$", cell.script(), re.MULTILINE)
+
+
+@pytest.mark.parametrize("variant", CELLS)
+def test_ports_follow_the_schematic_order(sized, variant):
+    subckt = next(line for line in netlist.render(CELLS[variant], sized).splitlines()
+                  if line.startswith(".subckt"))
+    assert list(draw(sized, variant).ports) == subckt.split()[2:]
+
+
+# DESIGN ERRORS
+
+@pytest.mark.parametrize("build, edit, message", [
+    (build_cell, lambda data: data["transconductor"].pop("tail"), "transconductor.tail: missing"),
+    (build_cell, lambda data: data["transconductor"]["input_pair"].update(w="wide"),
+     "input_pair.w: expected a number"),
+    (build_cell, lambda data: data["transconductor"]["input_pair"].update(series=3),
+     "two series halves"),
+    (build_q_cell, lambda data: data["biquad"].update(q_split=[2, 3]), "q_split of \\[1, n\\]"),
 ])
-def test_bad_design_stops_before_magic(tmp_path, edit, message):
+def test_bad_design_stops_before_magic(tmp_path, build, edit, message):
     data = json.loads(DESIGN.read_text())
-    edit(data["transconductor"])
+    edit(data)
     broken = tmp_path / "biquad.json"
     broken.write_text(json.dumps(data))
     root = tmp_path / "build"
-    stale = root / "gds" / "transconductor.gds"
+    name = "transconductor_q" if build is build_q_cell else "transconductor"
+    stale = root / "gds" / f"{name}.gds"
     stale.parent.mkdir(parents=True)
     stale.write_bytes(b"old layout")
 
     with pytest.raises(ValueError, match=message):
-        build_cell(broken, root)
+        build(broken, root)
     assert not stale.exists()
-    assert not (root / "layout" / "transconductor.tcl").exists()
-
-
-def test_ports_follow_the_schematic_order():
-    sized = design.load(DESIGN)
-    subckt = next(line for line in netlist.render("transconductor", sized).splitlines()
-                  if line.startswith(".subckt"))
-    assert list(draw(sized).ports) == subckt.split()[2:]
+    assert not (root / "layout" / f"{name}.tcl").exists()

@@ -22,6 +22,8 @@ LAYERS = {
     "met5": "metal5",
     "poly": "poly",
     "nwell": "nwell",
+    "capm": "mimcap",
+    "mimcc": "mimcc",
 }
 
 NAME_PATTERN = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
@@ -133,9 +135,10 @@ VIAS = {
     "mcon": Via("li1", "met1", "mcon", 0.17, (0.0, 0.0), (0.03, 0.06)),
     "via1": Via("met1", "met2", "via1", 0.26, (0.0, 0.03), (0.0, 0.03)),
     "via2": Via("met2", "met3", "via2", 0.28, (0.0, 0.045), (0.025, 0.025)),
+    "via3": Via("met3", "met4", "via3", 0.32, (0.0, 0.03), (0.005, 0.005)),
 }
 
-STACK = ["li1", "met1", "met2", "met3"]
+STACK = ["li1", "met1", "met2", "met3", "met4"]
 
 
 # DEVICES
@@ -377,6 +380,7 @@ class Cell:
         self.ports = {}
         self.labels = []
         self.painted = []
+        self.search_path = []
         self._body = []
 
     def _emit(self, *lines):
@@ -569,7 +573,7 @@ class Cell:
         """Label `net` on metal in this cell; ports are numbered in order of first label."""
         if not NAME_PATTERN.match(net):
             raise LayoutError(f"bad net name {net!r}")
-        if layer not in LAYERS or layer in ("poly", "nwell"):
+        if layer not in LAYERS or layer in ("poly", "nwell", "capm", "mimcc"):
             raise LayoutError(f"labels go on li1 or metal, not {layer!r}")
         if use not in (None, "signal", "power", "ground", "analog"):
             raise LayoutError(f"port use {use!r} is not signal, power, ground or analog")
@@ -608,6 +612,9 @@ class Cell:
             "    select clear",
             "}",
             "",
+        ]
+        lines += [f"addpath {path}" for path in self.search_path]
+        lines += [
             f"load {self.name} -silent",
             "if {[catch {",
         ]

@@ -1,8 +1,12 @@
+from dataclasses import dataclass
+from functools import partial
+
 from .magic import LayoutError, Rect, snap
 from .rows import (DEVICE_GAP, FEED_STEP, LETTERS, RING_MARGIN, TAP_WIDTH, WELL_GAP,
                    Channel, Device, RowFloorplan, around, assign_tracks, build_from_design, union)
 
 CELL = "transconductor"
+Q_CELL = "transconductor_q"
 PORTS = ("vdd", "vss", "inp", "inn", "outp", "outn", "vcp", "vcn", "vbn", "vbp", "cmfb")
 PROBES = ("srcp", "srcn")
 
@@ -14,7 +18,9 @@ PROBES = ("srcp", "srcn")
 ZONES = ("c0", "r1", "c1", "r2", "c2", "r3", "c3", "gap", "c4", "r4", "c5")
 INNER_CHANNELS = ("ib", "it")
 RAILS = {"vss": ("c0", "c1", "c2", "c3"), "vdd": ("c4", "c5")}
-ROW_CHANNELS = {"r1": ("c0", "c1"), "r2": ("c1", "c2"), "r3": ("c2", "c3"), "r4": ("c4", "c5")}
+ROW_CHANNELS = {"r1": ("c0", "c1"), "r2": ("c1", "c2"), "r3": ("c2", "c3"), "r4": ("c4", "c5"),
+                "r5": ("c5", "c6")}
+LABEL_CHANNELS = ("it", "c4", "c5", "c6", "c2", "c3")  # a port is labelled on its first track here
 
 # NETS
 
@@ -51,9 +57,24 @@ TAILS = (
     ("tail", "vss", "srcp", "down", "down", "vbn", "top"),
 )
 
+# The q variant draws its divider in a second pfet row, r5, above the first and
+# inside the same well ring. Its pass device is one pfet of one finger per unit.
+# The innermost column is on the fold node and the rest alternate d1 and dump
+# from there, which gives f1 one unit and dump the others, all adjacent and
+# drawn alike. LVS merges the parallel dump fingers.
+DIVIDER = ("tuning_pass", "tuning_dump")
+DIVIDER_ROW = (
+    ("tuning_dump", "d1", "dump", "down", "up", "vcp", "top"),
+    ("tuning_pass", "dump", "d1", "up", "down", "vcn", "top"),
+)
+FOLD_COLUMN = ("f1", "down")
+MAX_UNITS = 8  # M5 and M5B to M5H in the netlist
+
 # Side-one nets that cross device rows, from the lower channel to the upper one;
-# each crosses at the free x nearest its first pin in the lower channel. A net
-# common to both halves crosses once on each, near its first pin on that half.
+# each crosses at the free x nearest its first pin in the lower channel. On side
+# two the crossing starts from the mirror image of side one's pin where the twin
+# net has a pin there. A net common to both halves crosses once on each, near
+# its first pin on that half.
 FEEDTHROUGHS = (
     ("d1", "c2", "c4"),
     ("outn", "c3", "c4"),
@@ -63,6 +84,23 @@ FEEDTHROUGHS = (
     ("f1", "c3", "c5"),
     ("vdd", "c3", "c4"),
 )
+
+
+# VARIANTS
+
+@dataclass(frozen=True)
+class Variant:
+    cell: str
+    zones: tuple
+    pmos_rows: dict
+    feedthroughs: tuple
+    divided: bool
+
+
+PLAIN = Variant(CELL, ZONES, {"r4": PMOS_ROW}, FEEDTHROUGHS, False)
+Q = Variant(Q_CELL, ZONES + ("r5", "c6"), {"r4": PMOS_ROW[2:], "r5": DIVIDER_ROW},
+            FEEDTHROUGHS + (("d1", "c4", "c5"),), True)
+VARIANTS = {"plain": PLAIN, "q": Q}
 
 
 def side_net(net, side):
@@ -81,15 +119,35 @@ def column_nets(outer, inner, nf, side):
     return [outer if (j if side == 0 else nf - j) % 2 == 0 else inner for j in range(nf + 1)]
 
 
+def divider_nets(outer, inner, units, side):
+    """Nets of the divider pass device's columns 0 to units, ordered as in column_nets."""
+    nets = [FOLD_COLUMN[0]] + [inner if j % 2 else outer for j in range(1, units + 1)]
+    return nets if side else nets[::-1]
+
+
+def divider_units(sized):
+    """Units of the q divider from the design's biquad.q_split, which must be [1, n]."""
+    split = sized.get("biquad", {}).get("q_split")
+    if (not isinstance(split, (list, tuple)) or len(split) != 2 or split[0] != 1
+            or split[1] not in range(1, MAX_UNITS + 1)):
+        raise LayoutError(f"the q divider is drawn for a q_split of [1, n] with n up to "
+                          f"{MAX_UNITS}, not {split!r}")
+    return int(split[1])
+
+
 # FLOORPLAN
 
 class Floorplan(RowFloorplan):
     """Rows of devices between horizontal met1 channels, mirrored about x = 0,
     with the input pair in a guard ring of its own."""
 
-    def __init__(self, groups):
-        super().__init__(CELL, groups, ZONES, RAILS)
+    def __init__(self, groups, variant=PLAIN, units=1):
+        super().__init__(variant.cell, groups, variant.zones, RAILS)
+        self.variant = variant
+        self.units = units
         self.pair_dummies = []
+        if variant.divided and int(self.group("tuning_pass").get("fingers", 1)) != 1:
+            raise LayoutError("the q divider draws pass units of one finger each")
 
     # PLACEMENT
 
@@ -102,19 +160,27 @@ class Floorplan(RowFloorplan):
         self.devices[name] = device
         return device
 
+    def fingers(self, key):
+        nf = int(self.group(key).get("fingers", 1))
+        return nf * self.units if key in DIVIDER else nf
+
     def place_row(self, row, entries, edge=DEVICE_GAP / 2):
         """Place side-one devices from `edge` outwards and mirror them; returns the outer edge."""
         below, above = ROW_CHANNELS[row]
         for key, outer, inner, outer_route, inner_route, gate, gate_side in entries:
             group = self.group(key)
-            nf = int(group.get("fingers", 1))
+            nf = self.fingers(key)
             width = self.core_width(group["type"], group["w"], group["l"], nf)
             offset = edge + width / 2
             edge += width + DEVICE_GAP
             routes = {outer: outer_route, inner: inner_route}
+            nets = column_nets
+            if self.variant.divided and key == "tuning_pass":
+                routes[FOLD_COLUMN[0]] = FOLD_COLUMN[1]
+                nets = divider_nets
             for side, sign in ((0, -1), (1, 1)):
                 columns = [(side_net(net, side), above if routes[net] == "up" else below)
-                           for net in column_nets(outer, inner, nf, side)]
+                           for net in nets(outer, inner, nf, side)]
                 self.add(group["devices"][side], group["type"], group["w"], group["l"], nf,
                          sign * offset, row, columns, side_net(gate, side), gate_side,
                          above if gate_side == "top" else below)
@@ -231,8 +297,9 @@ class Floorplan(RowFloorplan):
         self.guard_half_width = pair_half + RING_MARGIN
         tail_half = self.place_row("r2", TAILS, self.guard_half_width + TAP_WIDTH + DEVICE_GAP)
         cascode_half = self.place_row("r3", NMOS_ROW)
-        pmos_half = self.place_row("r4", PMOS_ROW)
-        self.half_width = snap(max(degeneration_half, tail_half, cascode_half, pmos_half)
+        pmos_halves = [self.place_row(row, entries)
+                       for row, entries in self.variant.pmos_rows.items()]
+        self.half_width = snap(max(degeneration_half, tail_half, cascode_half, *pmos_halves)
                                + RING_MARGIN)
 
         # channels and tracks
@@ -241,11 +308,16 @@ class Floorplan(RowFloorplan):
             self.channels[name] = Channel(name, -self.guard_half_width,
                                           self.guard_half_width, set())
         self.collect_pins()
+        crossings = {}
         for side in (0, 1):
-            for net, low, high in FEEDTHROUGHS:
+            for net, low, high in self.variant.feedthroughs:
                 net = side_net(net, side)
-                wanted = next(pin.x for pin in self.channels[low].pins if pin.net == net
-                              and (net in MIRROR_NETS or (pin.x > 0) == (side == 1)))
+                pins = [pin.x for pin in self.channels[low].pins if pin.net == net
+                        and (net in MIRROR_NETS or (pin.x > 0) == (side == 1))]
+                twin = crossings.get((MIRROR_NETS.get(net), low, high))
+                wanted = next((x for x in pins if twin is not None and abs(x + twin) < 1e-6),
+                              pins[0])
+                crossings[(net, low, high)] = wanted
                 self.feedthrough(net, low, high, wanted)
         for sign in (-1, 1):
             self.feedthrough("vdd", "c0", "c4", sign * (self.half_width - RING_MARGIN / 2))
@@ -254,7 +326,7 @@ class Floorplan(RowFloorplan):
 
         # heights
         heights = {}
-        for row in ("r1", "r3", "r4"):
+        for row in (zone for zone in self.zone_names if zone.startswith("r") and zone != "r2"):
             heights[row] = max(device.sketch.outline.height
                                for device in self.devices.values() if device.row == row)
         pair_height = max(device.sketch.outline.height
@@ -337,7 +409,8 @@ class Floorplan(RowFloorplan):
 
         # substrate and well rings
         nmos = Rect(-self.half_width, self.zones["c0"][0], self.half_width, self.zones["c3"][1])
-        pmos = Rect(-self.half_width, self.zones["c4"][0], self.half_width, self.zones["c5"][1])
+        pmos = Rect(-self.half_width, self.zones["c4"][0], self.half_width,
+                    self.zones[self.zone_names[-1]][1])
         substrate, well = self.draw_rings(nmos, pmos)
 
         for channel in self.channels.values():
@@ -347,7 +420,7 @@ class Floorplan(RowFloorplan):
         rings = {"vdd": well.sides["top"], "vss": substrate.sides["bottom"]}
         uses = {"vdd": "power", "vss": "ground"}
         for net in PORTS:
-            rect = rings.get(net) or self.track(net, ("it", "c4", "c5", "c2", "c3"))
+            rect = rings.get(net) or self.track(net, LABEL_CHANNELS)
             self.cell.label(net, rect, "met1", use=uses.get(net))
         for net in PROBES:
             self.cell.label(net, self.track(net, ("c1",)), "met1", port=False)
@@ -356,13 +429,27 @@ class Floorplan(RowFloorplan):
 
 # ENTRY POINTS
 
-def draw(sized):
-    """The transconductor cell from a loaded design (tenon_sizer.design.load)."""
-    floorplan = Floorplan(sized["transconductor"])
+def plan(sized, variant="plain"):
+    """The planned floorplan of a variant from a loaded design (tenon_sizer.design.load)."""
+    if variant not in VARIANTS:
+        raise LayoutError(f"transconductor variant is plain or q, not {variant!r}")
+    units = divider_units(sized) if VARIANTS[variant].divided else 1
+    floorplan = Floorplan(sized["transconductor"], VARIANTS[variant], units)
     floorplan.plan()
-    return floorplan.draw()
+    return floorplan
+
+
+def draw(sized, variant="plain"):
+    """The transconductor cell, or with variant "q" the transconductor_q cell,
+    whose divider follows biquad.q_split."""
+    return plan(sized, variant).draw()
 
 
 def build_cell(design_path="designs/biquad.json", root="build"):
     """Build ROOT/gds/transconductor.gds from the design file."""
     return build_from_design(CELL, draw, design_path, root)
+
+
+def build_q_cell(design_path="designs/biquad.json", root="build"):
+    """Build ROOT/gds/transconductor_q.gds from the design file."""
+    return build_from_design(Q_CELL, partial(draw, variant="q"), design_path, root)

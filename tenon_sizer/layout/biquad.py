@@ -1,0 +1,283 @@
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import design
+from . import bias_generator, transconductor
+from .capacitors import draw_array, left_bus_offset
+from .magic import Cell, LayoutError, Rect, build, snap, um
+from .router import PITCH, Router, Terminal
+
+CELL = "biquad"
+PORTS = ("vdd", "vss", "inp", "inn", "bpp", "bpn", "lpp", "lpn", "vcp", "vcn", "vcm")
+
+# INSTANCES
+
+GM_PORTS = ("vdd", "vss", "inp", "inn", "outp", "outn", "vcp", "vcn", "vbn", "vbp", "cmfb")
+CMFB_PORTS = ("vdd", "vss", "outp", "outn", "vcm", "vbn", "cmfb")
+BIAS_PORTS = ("vdd", "vss", "vbn", "vbp")
+
+
+@dataclass(frozen=True)
+class Instance:
+    name: str
+    cell: str
+    nets: tuple
+
+
+# From the bottom of the column up; the nets follow each cell's port order.
+INSTANCES = (
+    Instance("XBIAS", "bias_generator", ("vdd", "vss", "vbn", "vbp")),
+    Instance("XGM2", "transconductor",
+             ("vdd", "vss", "bpp", "bpn", "lpp", "lpn", "vcp", "vcn", "vbn", "vbp", "cmfbb")),
+    Instance("XCMB", "cmfb", ("vdd", "vss", "lpp", "lpn", "vcm", "vbn", "cmfbb")),
+    Instance("XGM3", "transconductor",
+             ("vdd", "vss", "lpp", "lpn", "bpn", "bpp", "vcp", "vcn", "vbn", "vbp", "cmfba")),
+    Instance("XCMA", "cmfb", ("vdd", "vss", "bpp", "bpn", "vcm", "vbn", "cmfba")),
+    Instance("XGMQ", "transconductor_q",
+             ("vdd", "vss", "bpp", "bpn", "bpn", "bpp", "vcp", "vcn", "vbn", "vbp", "cmfba")),
+    Instance("XGM1", "transconductor_q",
+             ("vdd", "vss", "inp", "inn", "bpp", "bpn", "vcp", "vcn", "vbn", "vbp", "cmfba")),
+)
+
+# Each node's array sits right of the instances that drive it
+ARRAYS = {
+    "a": (("bpp", "bpn", "cmfba"), "c1_half_units", ("XCMA", "XGM1")),
+    "b": (("lpp", "lpn", "cmfbb"), "c2_half_units", ("XGM2", "XGM3")),
+}
+
+# GEOMETRY
+
+CELL_GAP = 3.0
+ARRAY_GAP = 8.0
+EDGE = 3.0
+ACCESS_CLEARANCE = 0.2          # met2 spacing 0.14 and a margin
+ACCESS_SPREAD = 2 * PITCH       # between two via stacks of one instance
+STACK_MET2 = (0.28, 0.37)
+
+
+def port_names(cell_name):
+    return {"transconductor": GM_PORTS, "transconductor_q": GM_PORTS,
+            "cmfb": CMFB_PORTS, "bias_generator": BIAS_PORTS}[cell_name]
+
+
+def drawn_cells(sized):
+    from . import cmfb
+
+    return {
+        "transconductor": transconductor.draw(sized),
+        "transconductor_q": transconductor.draw(sized, variant="q"),
+        "cmfb": cmfb.draw(sized),
+        "bias_generator": bias_generator.draw(sized),
+    }
+
+
+def extent(cell):
+    """Bounding box of everything a cell draws, its devices' outlines included."""
+    shapes = [rect for _, rect in cell.painted] + [device.outline for device in cell.devices.values()]
+    box = shapes[0]
+    for rect in shapes[1:]:
+        box = box.union(rect)
+    return box
+
+
+# PORT ACCESS
+
+def access_points(cell, net, offset, taken, router, wanted):
+    """Places for a via stack onto a port, nearest `wanted` first, as (x, y, layer)
+    in the top cell: grid x on the port's met1 label (via1 and via2), or along a
+    met2 stub that meets the label (via2 only) where the label is only a via."""
+    dx, dy = offset
+    met2 = [rect for layer, rect in cell.painted if layer == "met2"]
+    found = []
+
+    def free(x, y, others):
+        stack = Rect.centered(x, y, *STACK_MET2).grown(ACCESS_CLEARANCE)
+        if any(stack.overlaps(other) for other in others):
+            return False
+        return not any(abs(x + dx - other_x) < ACCESS_SPREAD and abs(y + dy - other_y) < 1.5
+                       for other_x, other_y, _ in taken)
+
+    for label_net, layer, rect in cell.labels:
+        if label_net != net or layer != "met1":
+            continue
+        y = snap((rect.y0 + rect.y1) / 2)
+        first = int((rect.x0 + dx + 0.3 - router.x0) // PITCH) + 1
+        last = int((rect.x1 + dx - 0.3 - router.x0) // PITCH)
+        for i in range(first, last + 1):
+            x = router.point(i, 0)[0] - dx
+            if free(x, y, met2):
+                found.append((snap(x + dx), snap(y + dy), "met1"))
+
+        # stubs that the label's via joins
+        for stub in met2:
+            if not stub.touches(rect) or stub.height < stub.width:
+                continue
+            joined = [other for other in met2 if other.touches(stub)]
+            others = [other for other in met2 if other not in joined]
+            x = snap((stub.x0 + stub.x1) / 2)
+            steps = int((stub.height - STACK_MET2[1]) / 0.05)
+            for step in range(steps + 1):
+                y = snap(stub.y0 + STACK_MET2[1] / 2 + step * 0.05)
+                if free(x, y, others):
+                    found.append((snap(x + dx), snap(y + dy), "met2"))
+    if not found:
+        raise LayoutError(f"{cell.name}: no free place for a via stack on {net}")
+    return sorted(found, key=lambda point: (point[2] != "met1", abs(point[0] - wanted)))
+
+
+# FLOORPLAN
+
+class Floorplan:
+    def __init__(self, sized):
+        self.sized = sized
+        self.biquad = sized["biquad"]
+        self.cells = drawn_cells(sized)
+        self.extents = {name: extent(cell) for name, cell in self.cells.items()}
+        self.cell = Cell(CELL)
+        self.offsets = {}
+        self.arrays = {}
+        self.ring_ports = set()
+        self.stacks = {}
+
+    def place(self):
+        column = max(box.width for box in self.extents.values())
+        y = 0.0
+        for instance in INSTANCES:
+            box = self.extents[instance.cell]
+            dx = snap(-(box.x0 + box.x1) / 2)
+            dy = snap(y - box.y0)
+            self.offsets[instance.name] = (dx, dy)
+            y = snap(y + box.height + CELL_GAP)
+        self.column = Rect(-column / 2, 0.0, column / 2, y - CELL_GAP)
+
+        unit = self.biquad["capacitor_unit_side"]
+        miller, hold = self.biquad["cmfb_miller_units"], self.biquad["cmfb_hold_units"]
+        bus = math.ceil((self.column.x1 + ARRAY_GAP + left_bus_offset()) / PITCH) * PITCH
+        x = snap(bus - left_bus_offset())
+        for name, (nets, key, (low, high)) in ARRAYS.items():
+            middle = (self.instance_box(low).y0 + self.instance_box(high).y1) / 2
+            probe = draw_array(Cell("probe"), name, unit, self.biquad[key], miller, hold, nets, x, 0.0)
+            y = snap(middle - (probe.keep_out.y0 + probe.keep_out.y1) / 2)
+            self.arrays[name] = draw_array(self.cell, name, unit, self.biquad[key], miller, hold,
+                                           nets, x, y, grid=PITCH)
+
+    def instance_box(self, name):
+        instance = next(item for item in INSTANCES if item.name == name)
+        dx, dy = self.offsets[name]
+        return self.extents[instance.cell].moved(dx, dy)
+
+    def area(self):
+        box = self.column
+        for array in self.arrays.values():
+            box = box.union(array.bounds)
+        return box.grown(EDGE)
+
+    # ROUTING
+
+    def terminals(self, router):
+        """Add every port's terminal to the router, trying its places in turn."""
+        found = []
+        for instance in INSTANCES:
+            cell = self.cells[instance.cell]
+            offset = self.offsets[instance.name]
+            box = self.instance_box(instance.name)
+            taken = []
+            for port, net in zip(port_names(instance.cell), instance.nets):
+                wanted = box.x1 if net not in ("vdd", "vss") else (box.x0 + box.x1) / 2
+                for x, y, layer in access_points(cell, port, offset, taken, router, wanted):
+                    terminal = Terminal(net, "met3", x, y)
+                    try:
+                        router.add_terminal(terminal)
+                    except LayoutError:
+                        continue
+                    break
+                else:
+                    raise LayoutError(f"{instance.name}.{port}: every via stack place is crowded")
+                label = next(rect for name, _, rect in cell.labels if name == port)
+                if label.height < 0.32:
+                    self.ring_ports.add((instance.name, port))
+                self.stacks[(instance.name, port)] = layer
+                taken.append((x, y, layer))
+                found.append((instance.name, port, terminal))
+
+        # array terminals on grid nodes inside each bus, past the ring
+        for array in self.arrays.values():
+            for net, shapes in array.terminals.items():
+                layer, rect = shapes[0]
+                if rect.width > rect.height:
+                    i = math.ceil((rect.x0 + 0.3 - router.x0) / PITCH - 1e-6)
+                    j = round(((rect.y0 + rect.y1) / 2 - router.y0) / PITCH)
+                else:
+                    i = round(((rect.x0 + rect.x1) / 2 - router.x0) / PITCH)
+                    j = math.floor((rect.y1 - 0.3 - router.y0) / PITCH + 1e-6)
+                x, y = router.point(i, j)
+                if not (rect.x0 <= x <= rect.x1 and rect.y0 <= y <= rect.y1):
+                    raise LayoutError(f"array {array.name}: no grid node inside its {net} terminal")
+                terminal = Terminal(net, layer, x, y)
+                router.add_terminal(terminal)
+                found.append((array.name, net, terminal))
+        return found
+
+    def route(self):
+        router = Router(self.area())
+        for array in self.arrays.values():
+            router.block_area(array.keep_out)
+            for net, shapes in array.terminals.items():
+                for layer, rect in shapes:
+                    router.block(layer, rect, net)
+        self.placed = self.terminals(router)
+        order = sorted(router.terminals, key=lambda net: len(router.terminals[net]))
+        for net in order:
+            if len(router.terminals[net]) > 1:
+                router.route(net)
+        self.router = router
+        return router
+
+    # DRAWING
+
+    def draw(self):
+        self.place()
+        self.route()
+        for instance in INSTANCES:
+            dx, dy = self.offsets[instance.name]
+            self.cell.tcl(f"box position {um(dx)} {um(dy)}",
+                          f"getcell {instance.cell} child 0 0",
+                          f"identify {instance.name}")
+        for where, port, terminal in self.placed:
+            if where.startswith("X"):
+                along = "y" if (where, port) not in self.ring_ports else "x"
+                self.cell.stack(terminal.x, terminal.y, self.stacks[(where, port)], "met3",
+                                along=along)
+        self.router.draw(self.cell)
+
+        # ports on the first terminal of each net
+        for net in PORTS:
+            terminal = next(terminal for _, _, terminal in self.placed if terminal.net == net)
+            i, j = self.router.nearest(terminal.x, terminal.y)
+            x, y = self.router.point(i, j)
+            self.cell.label(net, Rect.centered(x, y, 0.4, 0.4), terminal.layer,
+                            use={"vdd": "power", "vss": "ground"}.get(net))
+        return self.cell
+
+
+# ENTRY POINTS
+
+def draw(sized):
+    return Floorplan(sized).draw()
+
+
+def build_cell(design_path="designs/biquad.json", root="build"):
+    """Build ROOT/gds/biquad.gds; the cells it places must be built already."""
+    root = Path(root)
+    try:
+        floorplan = Floorplan(design.load(design_path))
+        cell = floorplan.draw()
+    except (design.DesignError, LayoutError):
+        (root / "gds" / f"{CELL}.gds").unlink(missing_ok=True)
+        (root / "layout" / f"{CELL}.mag").unlink(missing_ok=True)
+        raise
+    cell.search_path.append("../layout")
+    built = build(cell, root)
+    built.floorplan = floorplan
+    return built

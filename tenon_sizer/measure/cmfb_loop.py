@@ -1,0 +1,123 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from tenon_sizer.measure import loop
+from tenon_sizer.measure.biquad import MeasureError
+
+# Each CMFB loop opens between its amplifier's output devices (c) and the rest of
+# the net (g): the Miller and hold capacitors, the sinks' gates and the wiring.
+BREAKS = {"cmfba": ("ca", "ga"), "cmfbb": ("cb", "gb")}
+OPEN = "biquad_open"
+MOS = re.compile(r"[np]fet", re.IGNORECASE)
+
+
+def logical_lines(text):
+    """Netlist lines with '+' continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subckt(lines, name):
+    """The lines of one .subckt block, header and .ends included."""
+    start = None
+    for index, line in enumerate(lines):
+        words = line.split()
+        if start is None and len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            start = index
+        elif start is not None and words and words[0].lower() == ".ends":
+            return lines[start:index + 1]
+    raise MeasureError(f"no .subckt {name} in the netlist" if start is None
+                       else f".subckt {name} has no .ends")
+
+
+def open_copy(text, cell="biquad", amplifier="cmfb"):
+    """A copy of the biquad with each CMFB loop broken, as a netlist text.
+
+    The amplifier's output terminals move to the c net: drain and source of a
+    MOSFET (flat extraction), or the last port of an amplifier instance
+    (schematic). Every other use of the net moves to the g net.
+    """
+    block = subckt(logical_lines(text), cell)
+    moved = {net: 0 for net in BREAKS}
+    out = []
+    header = block[0].split()
+    for net in BREAKS:
+        if net in header:
+            raise MeasureError(f"{net} is a port of {cell}; the loop cannot be opened inside it")
+    out.append(" ".join([".subckt", OPEN] + header[2:]
+                        + [name for pair in BREAKS.values() for name in pair]))
+    for line in block[1:-1]:
+        words = line.split()
+        if not words or words[0].startswith("*") or words[0].startswith("."):
+            out.append(line)
+            continue
+        terminals = [index for index, word in enumerate(words) if "=" not in word]
+        if words[0][0] in "Xx" and len(terminals) >= 6 and MOS.search(words[terminals[-1]]):
+            # drain and source of a transistor
+            for index in (1, 3):
+                if words[index] in BREAKS:
+                    moved[words[index]] += 1
+                    words[index] = BREAKS[words[index]][0]
+        elif words[0][0] in "Xx" and words[terminals[-1]] == amplifier:
+            output = terminals[-2]
+            if words[output] in BREAKS:
+                moved[words[output]] += 1
+                words[output] = BREAKS[words[output]][0]
+        words = [BREAKS[word][1] if word in BREAKS else word for word in words]
+        out.append(" ".join(words))
+    out.append(f".ends {OPEN}")
+    for net, count in moved.items():
+        if count == 0:
+            raise MeasureError(f"no CMFB output terminal found on {net}")
+    return "\n".join(out) + "\n", moved
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: python3 -m tenon_sizer.measure.cmfb_loop DECK", file=sys.stderr)
+        return 2
+    deck = Path(argv[1])
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    except KeyError as missing:
+        print(f"cmfb_loop: {missing.args[0]} is not set", file=sys.stderr)
+        return 1
+    try:
+        text, moved = open_copy(netlist.read_text())
+        body = deck.read_text()
+    except (OSError, MeasureError) as error:
+        print(f"cmfb_loop: {error}", file=sys.stderr)
+        return 1
+
+    (folder / "open.spice").write_text(text)
+    title, _, rest = body.partition("\n")
+    (folder / "run.sp").write_text(f"{title}\n.include {header}\n.include {netlist}\n"
+                                   f".include open.spice\n{rest}")
+    for net, count in moved.items():
+        print(f"cmfb_loop: {count} output terminals of {net} moved to {BREAKS[net][0]}", file=sys.stderr)
+
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
+                            capture_output=True, text=True)
+    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
+    errors = [line for line in (result.stdout + result.stderr).splitlines()
+              if re.search(r"\berror\b", line, re.IGNORECASE)]
+    if result.returncode != 0 or errors:
+        print(f"cmfb_loop: ngspice failed (exit {result.returncode}): "
+              + "; ".join(errors[:3]), file=sys.stderr)
+        return 1
+    return loop.main([])
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,97 @@
+import re
+
+import pytest
+
+from tenon_sizer import design, netlist
+from tenon_sizer.layout.capacitors import draw_array, rows_of
+from tenon_sizer.layout.magic import Cell, LayoutError
+
+from test_layout_bias_generator import DESIGN
+
+NODES = {"a": (("bpp", "bpn", "cmfba"), "c1_half_units"), "b": (("lpp", "lpn", "cmfbb"), "c2_half_units")}
+
+
+@pytest.fixture(scope="module")
+def sized():
+    return design.load(DESIGN)
+
+
+def schematic_units(sized):
+    """(top, bottom) -> unit count of every MiM line of the biquad schematic."""
+    units = {}
+    for line in netlist.render("biquad", sized).splitlines():
+        if "cap_mim_m3_1" in line:
+            words = line.split()
+            count = int(re.search(r"\bm=(\d+)", line).group(1)) if "m=" in line else 1
+            units[(words[1], words[2])] = units.get((words[1], words[2]), 0) + count
+    return units
+
+
+def array_of(sized, node, cell=None, **options):
+    nets, key = NODES[node]
+    biquad = sized["biquad"]
+    return draw_array(cell or Cell("probe"), node, biquad["capacitor_unit_side"], biquad[key],
+                      biquad["cmfb_miller_units"], biquad["cmfb_hold_units"], nets, 0.0, 0.0, **options)
+
+
+def test_units_match_the_schematic(sized):
+    expected = schematic_units(sized)
+    drawn = {}
+    for node in NODES:
+        drawn.update(array_of(sized, node).units)
+    assert drawn == expected
+
+
+@pytest.mark.parametrize("node", NODES)
+def test_each_output_sees_the_bottom_plates_of_one_half(sized, node):
+    (positive, negative, _), _ = NODES[node]
+    units = array_of(sized, node).units
+    assert units[(positive, negative)] == units[(negative, positive)]
+
+
+@pytest.mark.parametrize("node", NODES)
+def test_halves_share_a_centroid(sized, node):
+    (positive, negative, _), key = NODES[node]
+    array = array_of(sized, node)
+    rows = rows_of(sized["biquad"][key], 1, 1, (positive, negative, "c"))
+    heights = {}
+    for index, row in enumerate(rows):
+        if row.kind == "half":
+            heights.setdefault(row.top, []).extend([index] * row.units)
+    centroid = {net: sum(values) / len(values) for net, values in heights.items()}
+    assert centroid[positive] == pytest.approx(centroid[negative])
+    assert len(array.capm) == (array.columns + 2) * len(rows)
+
+
+def test_ring_holds_every_unit_and_buses_leave_it(sized):
+    array = array_of(sized, "a")
+    inner = array.ring.inner
+    assert all(inner.x0 < unit.x0 and unit.x1 < inner.x1 and inner.y0 < unit.y0 and unit.y1 < inner.y1
+               for unit in array.capm)
+    for net in ("bpp", "bpn", "cmfba"):
+        layer, bus = array.terminals[net][0]
+        assert bus.y1 > array.keep_out.y1 and bus.y0 < array.keep_out.y0
+
+
+def test_buses_land_on_the_grid_when_asked(sized):
+    nets, key = NODES["b"]
+    biquad = sized["biquad"]
+    array = draw_array(Cell("probe"), "b", biquad["capacitor_unit_side"], biquad[key], 7, 6, nets,
+                       0.6, 0.0, grid=0.9)
+    for net in nets:
+        _, bus = array.terminals[net][0]
+        middle = (bus.x0 + bus.x1) / 2
+        assert middle / 0.9 == pytest.approx(round(middle / 0.9))
+    with pytest.raises(LayoutError, match="off the 0.9 um grid"):
+        draw_array(Cell("probe"), "b", 3.35, 16, 7, 6, nets, 0.65, 0.0, grid=0.9)
+
+
+@pytest.mark.parametrize("half, miller, hold, unit, message", [
+    (0, 7, 6, 3.35, "half unit count"),
+    (14, 2.5, 6, 3.35, "Miller unit count"),
+    (14, 7, None, 3.35, "hold unit count"),
+    (14, 7, 6, 0.9, "below the 1 um minimum"),
+])
+def test_bad_counts_fail(half, miller, hold, unit, message):
+    with pytest.raises(LayoutError, match=message):
+        draw_array(Cell("probe"), "a", unit, half, miller, hold, ("p", "n", "c"), 0.0, 0.0)
