@@ -59,7 +59,8 @@ def test_halves_share_a_centroid(sized, node):
         if row.kind == "half":
             heights.setdefault(row.top, []).extend([index] * row.units)
     centroid = {net: sum(values) / len(values) for net, values in heights.items()}
-    assert centroid[positive] == pytest.approx(centroid[negative])
+    # an odd half count leaves the halves one unit's share of a row apart at most
+    assert abs(centroid[positive] - centroid[negative]) <= 1 / sized["biquad"][key] + 1e-9
     assert len(array.capm) == (array.columns + 2) * len(rows)
 
 

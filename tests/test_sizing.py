@@ -367,3 +367,35 @@ def test_misses_list_reads_and_rejects_a_garbled_line(tmp_path):
         operating.read_misses(listed)
     with pytest.raises(OSError):
         operating.read_misses(tmp_path / "absent.txt")
+
+
+# UNIT CHOICE
+
+def candidate(error, c1, c2, side):
+    return (error, c1, c2, {"unit_side": side})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_smaller_array_wins_inside_half_the_tolerance(order):
+    small = candidate(0.0024, 11, 13, 3.4)
+    large = candidate(-0.0001, 17, 20, 2.8)
+    assert size.pick_units([small, large][::order]) is small
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_nearest_wins_once_outside_half_the_tolerance(order):
+    small = candidate(0.0026, 11, 13, 3.4)
+    large = candidate(-0.0001, 17, 20, 2.8)
+    assert size.pick_units([small, large][::order]) is large
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_nearest_wins_when_none_is_close(order):
+    first = candidate(0.004, 8, 10, 3.85)
+    second = candidate(-0.003, 16, 19, 2.85)
+    assert size.pick_units([first, second][::order]) is second
+
+
+def test_no_candidate_fails():
+    with pytest.raises(SizingError, match="no capacitor unit counts"):
+        size.pick_units([])

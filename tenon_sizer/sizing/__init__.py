@@ -174,9 +174,11 @@ def command_size(arguments):
 
 
 def bench_side(capacitor):
-    """The square MiM of the transconductor bench that equals C2's units at the typical corner."""
+    """The square MiM of the transconductor bench that equals C2 at the typical corner: its units,
+    the wiring between node B's sides and half of one side's wiring to the other nets."""
     coefficients = size.capacitor_coefficients()["typical"]
-    total = capacitor["c2_units"] * mim_capacitance(capacitor["unit_side"], coefficients)
+    total = (capacitor["c2_units"] * mim_capacitance(capacitor["unit_side"], coefficients)
+             + rules.NODE_COUPLING["b"] + rules.NODE_WIRING["b"] / 2)
     side = math.sqrt(total / coefficients["area"]) - coefficients["bias"]
     return round(side, 2)
 

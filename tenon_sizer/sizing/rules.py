@@ -103,9 +103,11 @@ RATIO_TOLERANCE = 0.005
 # schematic (ff_cold, where the pass devices sit near their threshold) and the top 3 to 6% under it,
 # so the capacitor is centred with the bottom read this much higher
 BOTTOM_READS_LOW = 1.15
-# Wiring on one output and one input of the first cell's extraction (signoff extract, commit 50e0398)
-WIRING_OUTPUT = 11.4e-15
-WIRING_INPUT = 9.9e-15
+# Wiring of each node in the biquad's extraction (tenon_sizer.measure.wiring on signoff extract of
+# the layout with C1:C2 = 2 x 11 : 2 x 13 units of 3.4 um): one side to every other net, as the
+# mean of the two sides, and the wiring between the two sides, which adds to the floating capacitor
+NODE_WIRING = {"a": 174.9e-15, "b": 127.6e-15}
+NODE_COUPLING = {"a": 57.3e-15, "b": 57.2e-15}
 SIDE_STEP = 0.05
 
 # HEADROOM

@@ -246,9 +246,8 @@ def evaluate(tables, requirements, design):
 
 
 def node_capacitance(cell, outputs, inputs):
-    """One side's capacitance to ground at a node: device and wiring of its cells' outputs and inputs."""
-    return (outputs * (model.output_capacitance(cell) + rules.WIRING_OUTPUT)
-            + inputs * (model.input_capacitance(cell) + rules.WIRING_INPUT))
+    """One side's device capacitance to ground at a node: its cells' outputs and inputs."""
+    return outputs * model.output_capacitance(cell) + inputs * model.input_capacitance(cell)
 
 
 def biquad_frequency(cells, c1, c2):
@@ -262,7 +261,16 @@ def node_loads(cell, unit):
     Gm2 and GmQ inputs, node B the Gm2 output and Gm3 input; each node has a CMFB cell, whose Miller
     capacitor goes to cmfb, a ground for the differential signal."""
     cmfb = cell.cmfb_load + rules.CMFB_MILLER_UNITS * unit
-    return node_capacitance(cell, 3, 2) + cmfb, node_capacitance(cell, 1, 1) + cmfb
+    return (node_capacitance(cell, 3, 2) + rules.NODE_WIRING["a"] + cmfb,
+            node_capacitance(cell, 1, 1) + rules.NODE_WIRING["b"] + cmfb)
+
+
+def integrating(c1_units, c2_units, unit, cell):
+    """C1 and C2 as the loop sees them: the units, each side's load to ground halved, and the
+    wiring between the sides."""
+    extra_a, extra_b = node_loads(cell, unit)
+    return (c1_units * unit + extra_a / 2 + rules.NODE_COUPLING["a"],
+            c2_units * unit + extra_b / 2 + rules.NODE_COUPLING["b"])
 
 
 def choose_capacitor(evaluation, requirements, coefficients, c1_units, c2_units):
@@ -275,9 +283,7 @@ def choose_capacitor(evaluation, requirements, coefficients, c1_units, c2_units)
         for point, _, cells in evaluation.values():
             unit = mim_capacitance(side, coefficients[point.cap])
             top, bottom = cells[high], cells[low]
-            extra_a, extra_b = node_loads(cells[0.0], unit)
-            c1 = c1_units * unit + extra_a / 2
-            c2 = c2_units * unit + extra_b / 2
+            c1, c2 = integrating(c1_units, c2_units, unit, cells[0.0])
             worst_top = min(worst_top, biquad_frequency(top, c1, c2) / requirements.frequency)
             worst_bottom = min(worst_bottom, requirements.frequency
                                / (rules.BOTTOM_READS_LOW * biquad_frequency(bottom, c1, c2)))
@@ -301,9 +307,7 @@ def tuning_table(evaluation, requirements, capacitor, coefficients):
     rows = []
     for (corner, temperature), (point, _, cells) in evaluation.items():
         unit = mim_capacitance(capacitor["unit_side"], coefficients[point.cap])
-        extra_a, extra_b = node_loads(cells[0.0], unit)
-        c1 = capacitor["c1_units"] * unit + extra_a / 2
-        c2 = capacitor["c2_units"] * unit + extra_b / 2
+        c1, c2 = integrating(capacitor["c1_units"], capacitor["c2_units"], unit, cells[0.0])
         f_low = biquad_frequency(cells[low], c1, c2)
         f_high = biquad_frequency(cells[high], c1, c2)
         rows.append({"corner": corner, "temperature": temperature, "vdd": point.vdd, "cap": point.cap,
@@ -458,9 +462,7 @@ def q_budget(evaluation, requirements, capacitor, coefficients):
         lag = model.boost_lag(cells[requirements.control[1]], requirements.frequency)
         gain = model.dc_gain(cell)
         unit = mim_capacitance(capacitor["unit_side"], coefficients[point.cap])
-        extra_a, extra_b = node_loads(cell, unit)
-        c1 = capacitor["c1_units"] * unit + extra_a / 2
-        c2 = capacitor["c2_units"] * unit + extra_b / 2
+        c1, c2 = integrating(capacitor["c1_units"], capacitor["c2_units"], unit, cell)
         loading = math.sqrt(c1 / c2 / (capacitor["c1_units"] / capacitor["c2_units"])) - 1
         terms = {
             "unit_ratio": ratio / requirements.q - 1,
@@ -489,18 +491,16 @@ def effective_ratio(evaluation, requirements, coefficients, capacitor):
     capacitor."""
     point, _, cells = evaluation["tt", 27]
     unit = mim_capacitance(capacitor["unit_side"], coefficients[point.cap])
-    extra_a, extra_b = node_loads(cells[0.0], unit)
-    c1 = capacitor["c1_units"] * unit + extra_a / 2
-    c2 = capacitor["c2_units"] * unit + extra_b / 2
+    c1, c2 = integrating(capacitor["c1_units"], capacitor["c2_units"], unit, cells[0.0])
     return rules.Q_SPLIT * math.sqrt(c1 / c2) / requirements.q - 1
 
 
 def choose_units(evaluation, requirements, coefficients):
-    """Half counts of C1 and C2, and the unit side, that hold Q closest to its target at tt. For each
+    """Half counts of C1 and C2, and the unit side, that hold Q to its target at tt. For each
     C2 count the C1 count and the side are solved together, because the extra load is a larger share
     of a smaller unit."""
     wanted = (requirements.q / rules.Q_SPLIT) ** 2
-    best = None
+    candidates = []
     for c2_half in rules.HALF_UNITS:
         c1_half = round(wanted * c2_half)
         for _ in range(4):
@@ -508,17 +508,35 @@ def choose_units(evaluation, requirements, coefficients):
             point, _, cells = evaluation["tt", 27]
             unit = mim_capacitance(capacitor["unit_side"], coefficients[point.cap])
             extra_a, extra_b = node_loads(cells[0.0], unit)
-            exact = (wanted * (2 * c2_half + extra_b / 2 / unit) - extra_a / 2 / unit) / 2
+            load_a = extra_a / 2 + rules.NODE_COUPLING["a"]
+            load_b = extra_b / 2 + rules.NODE_COUPLING["b"]
+            exact = (wanted * (2 * c2_half + load_b / unit) - load_a / unit) / 2
             if round(exact) == c1_half:
                 break
             c1_half = max(1, round(exact))
         capacitor = choose_capacitor(evaluation, requirements, coefficients, 2 * c1_half, 2 * c2_half)
         error = effective_ratio(evaluation, requirements, coefficients, capacitor)
-        if best is None or abs(error) < abs(best[0]) - 1e-12:
-            best = (error, c1_half, c2_half, capacitor)
-    _, c1_half, c2_half, capacitor = best
+        candidates.append((error, c1_half, c2_half, capacitor))
+    error, c1_half, c2_half, capacitor = pick_units(candidates)
     capacitor.update(c1_half_units=c1_half, c2_half_units=c2_half)
     return capacitor
+
+
+def pick_units(candidates):
+    """Of (ratio error, C1 half, C2 half, capacitor) candidates, the smallest array among those
+    within half the ratio tolerance, or else the one nearest the target.
+
+    Many pairs land within a few hundredths of a percent, and which is nearest turns on the
+    last digit of the wiring, so the area decides between them.
+    """
+    if not candidates:
+        raise SizingError("no capacitor unit counts to choose from")
+    close = [candidate for candidate in candidates
+             if abs(candidate[0]) <= rules.RATIO_TOLERANCE / 2]
+    if close:
+        return min(close, key=lambda item: ((item[1] + item[2]) * item[3]["unit_side"] ** 2,
+                                            abs(item[0])))
+    return min(candidates, key=lambda item: abs(item[0]))
 
 
 # OFFSET
@@ -543,9 +561,7 @@ def offset_rows(evaluation, requirements, design, capacitor, coefficients):
         sigma_current = math.sqrt(2 * variances) / 2
         sigma_volts = sigma_current / bottom.transconductance
         unit = mim_capacitance(capacitor["unit_side"], coefficients[point.cap])
-        extra_a, extra_b = node_loads(cells[0.0], unit)
-        c1 = capacitor["c1_units"] * unit + extra_a / 2
-        c2 = capacitor["c2_units"] * unit + extra_b / 2
+        c1, c2 = integrating(capacitor["c1_units"], capacitor["c2_units"], unit, cells[0.0])
         centre_gm = 2 * math.pi * requirements.frequency * math.sqrt(c1 * c2)
         rows.append({"corner": corner, "temperature": temperature, "alpha": bottom.alpha,
                      "sigma_current": sigma_current, "sigma_v": sigma_volts,
