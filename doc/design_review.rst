@@ -115,8 +115,8 @@ The plan's second review round has three findings that belong to the sizing step
    * - plan 17
      - A plain 3:1 unit ratio is +3.95 percent of Q, on the same side as the phase lag and node A's extra outputs, so the worst sum passes 10 percent.
      - medium
-     - The divider split is one of three matched pass units, and C1 and C2 are two antiparallel halves of whole MiM units whose half counts are searched for the pair that holds Q closest with node A's extra device, wiring and CMFB load (2 x 14 : 2 x 16, -0.06 percent at tt). The step prints every term at every point and stops if the ratio is off by more than 0.5 percent.
-     - The step's Q budget and its ratio check, tests/test_sizing.py (the unit term against its closed form, the ratio check just inside and past, one half unit either way worse). biquad_ac measures q_8k on the biquad's schematic at five corners (2.86 to 2.94). After extraction it waits for the layout.
+     - The divider split is one of three matched pass units, and C1 and C2 are two antiparallel halves of whole MiM units. Their half counts are set against node A's extracted extra capacitance: the step counts each node's device and CMFB load, the wiring of both nodes from the biquad's extraction and the extraction's measured excess on Q, and takes the smallest array within half the ratio tolerance (2 x 10 : 2 x 13, +0.16 percent at tt). The step prints every term at every point and stops if the ratio is off by more than 0.5 percent.
+     - The step's Q budget and its ratio check, tests/test_sizing.py (the unit term against its closed form, the ratio check just inside and past with and without the excess, the unit choice in both orders either side of half the tolerance). biquad_ac measures q_8k on the extracted biquad at five corners (2.852 to 3.026, 2.912 at tt).
    * - plan 18
      - The nodes' DC offset grows as 1/alpha, about 0.32 V at 3 sigma at alpha = 0.1, and clips the 1 Vpp swing.
      - medium
@@ -146,7 +146,7 @@ The biquad's composition, the GmQ and Gm1 variant with a split pass group, and t
      - One or two Miller units per side let the common mode of both nodes oscillate near 700 kHz (one unit at every corner, two at ff_cold), and three left about 6 dB of gain margin at ff_cold.
      - high
      - Seven Miller units per side and six hold units from cmfb to vss, both counted by the sizing step (the Miller units in each node's capacitance), with the sense devices eight 20 um devices in series and 8 um loads. The loop gain's least phase margin is printed and held to 45 deg by a row of the project's own. A gain-margin figure was not added.
-     - biquad_cmfb (cmfb_phase_margin, least 57.5 deg at ff_cold and 61.2 deg at ss_hot, on the schematic) and the vcm step (cm_settling).
+     - biquad_cmfb on the extracted biquad (cmfb_phase_margin, least 57.1 deg at ff_cold) and the vcm step (cm_settling, 34.0 us at ss_hot).
    * - R3
      - Breaking the loop at the CMFB cell's pin leaves a positive loop through the CMFB amplifier and the Miller capacitors closed, so the Bode margin there is not a stability figure. It read 156 deg on a biquad that oscillated.
      - high
@@ -156,12 +156,12 @@ The biquad's composition, the GmQ and Gm1 variant with a split pass group, and t
      - The design file's capacitor counts could be read as totals or per half, and 27 units cannot form two equal halves. Read per half, 8 kHz fell outside the range at ss_hot and fs.
      - high
      - The design file holds half counts (c1_half_units, c2_half_units), and the sizing step searches them. The declared control was widened to -1.45 to 1.3 V (-1.5 V turns sf's pass device off, 1.35 V gave 1.7 percent THD at sf), and the unit side is centred with the model's bottom-of-range error allowed for.
-     - biquad_ac at five corners (f0_min, f0_max, tuning_ratio), and tests/test_biquad_netlist.py.
+     - biquad_ac at five corners after extraction (f0_min 7371 Hz at ff_cold, f0_max 10620 Hz at ss_hot), and tests/test_biquad_netlist.py.
    * - R5
      - The bypass M9 carries part of the divider's input current. Tripling the pass group in the variant does not triple M9's share, and at fs, where M9 has 0.12 to 0.14 V across it, Gm of the variant comes out 1.3 to 3.1 percent above a third.
      - medium
      - Open. Giving the plain cells the variant's divider input (three pass units to f1, a dump of three) would make the ratio exact, but it redraws the signed-off cell. Q at fs on the schematic is 2.855 (-1.1 percent).
-     - biquad_ac at fs (q_8k). A short-circuit Gm comparison of the two cells is not in the tests.
+     - biquad_ac at fs (q_8k, 2.951 after extraction). A short-circuit Gm comparison of the two cells is not in the tests.
    * - R6
      - Under the kit's mismatch the Q-setting ratio has 0.7 to 2.3 percent sigma (30 samples), worst where 8 kHz sits near an end of the range.
      - medium
@@ -212,3 +212,8 @@ These cases were found while the biquad was drawn, by the sign-off's own checks 
      - medium
      - As R3: the loop-gain bench opens the sign-off netlist of the biquad itself.
      - biquad_cmfb after extraction (least margin 55.8 deg at ff_cold).
+   * - L4
+     - On the extraction f0 at the schematic's 8 kHz control fell by 17 percent and Q rose by 5 percent at tt, and with the pre-layout counts (2 x 14 : 2 x 16) q_8k read 3.144 at ss_hot, 1 percent inside its limit.
+     - high
+     - The sizing step takes each node's wiring from the biquad's extraction (tenon_sizer.measure.wiring) and the remaining excess of the extracted Q as a measured term, and picks the counts again (finding 17 above). The transconductor bench's capacitor is C2 with its wiring.
+     - biquad_point at tt on both netlists (doc/biquad_layout.md), biquad_ac after extraction at five corners, and tests/test_wiring.py.

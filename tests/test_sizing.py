@@ -201,8 +201,9 @@ def test_unit_ratio_term(sized):
     assert sized.q_budget[0]["unit_ratio"] == pytest.approx(3 * math.sqrt(units) / 2.886 - 1)
 
 
-def q_row(unit_ratio, loading):
-    return {"corner": "tt", "temperature": 27, "unit_ratio": unit_ratio, "node_loading": loading}
+def q_row(unit_ratio, loading, extraction=0.0):
+    return {"corner": "tt", "temperature": 27, "unit_ratio": unit_ratio, "node_loading": loading,
+            "extraction": extraction}
 
 
 @pytest.mark.parametrize("unit_ratio, loading", [(0.0051, 0.0), (0.0, -0.0051), (-0.02, 0.014)])
@@ -213,6 +214,16 @@ def test_ratio_just_past_half_a_percent_fails(unit_ratio, loading):
 
 def test_ratio_just_inside_passes():
     assert size.check_ratio([q_row(-0.02, 0.0163)]) == pytest.approx(0.98 * 1.0163 - 1)
+
+
+@pytest.mark.parametrize("extraction, passes", [(0.0441, True), (0.0445, False)])
+def test_extraction_excess_counts_in_the_ratio(extraction, passes):
+    row = q_row(-0.04, 0.0025, extraction)
+    if passes:
+        assert size.check_ratio([row]) == pytest.approx(0.96 * 1.0025 * (1 + extraction) - 1)
+    else:
+        with pytest.raises(SizingError, match="Q ratio"):
+            size.check_ratio([row])
 
 
 def test_capacitor_unit_against_kit_formula():

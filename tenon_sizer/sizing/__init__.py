@@ -130,12 +130,14 @@ def report(sized, stream=sys.stdout):
     capacitor = sized.capacitor
     print(f"C1:C2 = 2 x {capacitor['c1_half_units']} : 2 x {capacitor['c2_half_units']} units of {capacitor['unit_side']} um "
           f"({capacitor['unit_f'] * 1e15:.1f} fF typical), divider split 1:{rules.Q_SPLIT}; with node A's "
-          f"extra load the ratio is {size.check_ratio(sized.q_budget):+.2%} off at tt", file=stream)
+          f"extra load and the extraction's excess the ratio is {size.check_ratio(sized.q_budget):+.2%} off at tt", file=stream)
     lines = [[row["corner"], row["temperature"], f"{row['lag_deg']:.3f}", f"{row['gain_db']:.1f}",
               f"{row['unit_ratio']:+.4f}", f"{row['phase_lag']:+.4f}", f"{row['finite_gain']:+.4f}",
-              f"{row['node_loading']:+.4f}", f"{row['total']:+.4f}", "starved" if row["starved"] else ""]
+              f"{row['node_loading']:+.4f}", f"{row['extraction']:+.4f}", f"{row['total']:+.4f}",
+              "starved" if row["starved"] else ""]
              for row in sized.q_budget]
-    print(table(["corner", "T", "lag_deg", "gain_dB", "units", "lag", "gain", "loading", "total", "note"], lines),
+    print(table(["corner", "T", "lag_deg", "gain_dB", "units", "lag", "gain", "loading", "extraction", "total",
+                 "note"], lines),
           file=stream)
 
     print("\nheadroom, least margin of each group over 15 points and both supply ends:", file=stream)

@@ -104,10 +104,14 @@ RATIO_TOLERANCE = 0.005
 # so the capacitor is centred with the bottom read this much higher
 BOTTOM_READS_LOW = 1.15
 # Wiring of each node in the biquad's extraction (tenon_sizer.measure.wiring on signoff extract of
-# the layout with C1:C2 = 2 x 11 : 2 x 13 units of 3.4 um): one side to every other net, as the
+# the layout with C1:C2 = 2 x 10 : 2 x 13 units of 3.45 um): one side to every other net, as the
 # mean of the two sides, and the wiring between the two sides, which adds to the floating capacitor
-NODE_WIRING = {"a": 174.9e-15, "b": 127.6e-15}
-NODE_COUPLING = {"a": 57.3e-15, "b": 57.2e-15}
+NODE_WIRING = {"a": 177.9e-15, "b": 128.2e-15}
+NODE_COUPLING = {"a": 55.9e-15, "b": 58.3e-15}
+# Q of the extracted biquad at the 8 kHz control over the step's own Q with that wiring: 3.009
+# against 2.915 at tt (signoff run on commit a0f818b). The cells' extracted parasitics add lag that
+# the table model does not see, so the units are chosen for a Q this much lower.
+EXTRACTION_Q = 0.032
 SIDE_STEP = 0.05
 
 # HEADROOM

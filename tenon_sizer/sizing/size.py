@@ -469,6 +469,7 @@ def q_budget(evaluation, requirements, capacitor, coefficients):
             "phase_lag": 1 / (1 - 2 * requirements.q * lag) - 1,
             "finite_gain": -4 * requirements.q / gain,
             "node_loading": loading,
+            "extraction": rules.EXTRACTION_Q,
         }
         rows.append({"corner": corner, "temperature": temperature, "lag_deg": math.degrees(lag),
                      "gain_db": 20 * math.log10(gain), **terms, "total": sum(terms.values()),
@@ -477,9 +478,10 @@ def q_budget(evaluation, requirements, capacitor, coefficients):
 
 
 def check_ratio(rows):
-    """Unit counts and node loading together must give Q/Q_target within the ratio rule at tt 27 C."""
+    """Unit counts, node loading and the extraction's excess together must give Q/Q_target within the
+    ratio rule at tt 27 C."""
     row = next(row for row in rows if (row["corner"], row["temperature"]) == ("tt", 27))
-    effective = (1 + row["unit_ratio"]) * (1 + row["node_loading"]) - 1
+    effective = (1 + row["unit_ratio"]) * (1 + row["node_loading"]) * (1 + row["extraction"]) - 1
     if abs(effective) > rules.RATIO_TOLERANCE:
         raise SizingError(f"Q ratio: C1:C2 units with node A's extra load give {effective:+.2%} at tt, "
                           f"outside {rules.RATIO_TOLERANCE:.1%}")
@@ -487,19 +489,19 @@ def check_ratio(rows):
 
 
 def effective_ratio(evaluation, requirements, coefficients, capacitor):
-    """Q over its target from the unit counts and node A's extra load, at tt 27 C with the typical
-    capacitor."""
+    """Q over its target from the unit counts, node A's extra load and the extraction's excess, at
+    tt 27 C with the typical capacitor."""
     point, _, cells = evaluation["tt", 27]
     unit = mim_capacitance(capacitor["unit_side"], coefficients[point.cap])
     c1, c2 = integrating(capacitor["c1_units"], capacitor["c2_units"], unit, cells[0.0])
-    return rules.Q_SPLIT * math.sqrt(c1 / c2) / requirements.q - 1
+    return rules.Q_SPLIT * math.sqrt(c1 / c2) * (1 + rules.EXTRACTION_Q) / requirements.q - 1
 
 
 def choose_units(evaluation, requirements, coefficients):
     """Half counts of C1 and C2, and the unit side, that hold Q to its target at tt. For each
     C2 count the C1 count and the side are solved together, because the extra load is a larger share
     of a smaller unit."""
-    wanted = (requirements.q / rules.Q_SPLIT) ** 2
+    wanted = (requirements.q / rules.Q_SPLIT / (1 + rules.EXTRACTION_Q)) ** 2
     candidates = []
     for c2_half in rules.HALF_UNITS:
         c1_half = round(wanted * c2_half)

@@ -6,7 +6,7 @@ The biquad is a two-integrator loop of four transconductors and two floating MiM
 - Gm2 drives node B from node A, and Gm3 feeds node B back onto node A with its outputs crossed.
 - With Gm2 = Gm3 = Gm, f0 = Gm / (2 pi sqrt(C1 C2)) and Q = (Gm / GmQ) sqrt(C1 / C2). Gm1 = GmQ, so the gain at f0 is 0 dB.
 
-Gm2 and Gm3 are the signed-off transconductor. Gm1 and GmQ are `transconductor_q`, the same cell with its pass device M5 (M7) split into three matched 0.42/16 units. One unit goes to the fold node and two go to the dump node, and the dump device is tripled so that the divider's share alpha(vc) is unchanged. A third of the divided signal current reaches the output, so GmQ = Gm/3 and Q = 3 sqrt(C1/C2) at every corner and control. Each capacitor is two antiparallel halves of whole 3.35 um units, 2 x 14 for C1 and 2 x 16 for C2. Node A carries two more cell outputs and one more input than node B, and the sizing step gives C1 the unit count that makes up for that load (`doc/sizing.md`).
+Gm2 and Gm3 are the signed-off transconductor. Gm1 and GmQ are `transconductor_q`, the same cell with its pass device M5 (M7) split into three matched 0.42/16 units. One unit goes to the fold node and two go to the dump node, and the dump device is tripled so that the divider's share alpha(vc) is unchanged. A third of the divided signal current reaches the output, so GmQ = Gm/3 and Q = 3 sqrt(C1/C2) at every corner and control. Each capacitor is two antiparallel halves of whole 3.45 um units, 2 x 10 for C1 and 2 x 13 for C2. Node A carries two more cell outputs, one more input and more wiring than node B, and the sizing step gives C1 the unit count that makes up for that load on the extracted biquad (`doc/sizing.md`). The layout is described in `doc/biquad_layout.md`.
 
 Each node has a CMFB cell that senses both outputs against vcm and drives the sinks (M19, M20) of every transconductor on its node through `cmfb`. The constant-K bias generator with its start-up device biases every cell. The biquad has no ideal element: `tests/test_biquad_netlist.py` holds every line of the generated netlists to kit devices and the project's cells.
 
@@ -27,7 +27,7 @@ The CMFB cell is a differential difference amplifier. Two nfet pairs of 0.42 um 
 
 The output stage sits between two saturation voltages of the rails, which the sinks need: at ss_hot they run with cmfb at 0.62 V, below the sense pairs' sources. Node A's cell draws 80 nA at tt in an ngspice operating point of the schematic netlists, with both inputs at vcm and vc = 0. The sizing model reads 89 nA.
 
-The floating capacitors carry no common-mode current, so the common mode of a node is loaded only by its parasitics. Each CMFB loop is compensated by seven Miller units from each output to cmfb and six hold units from cmfb to vss, placed in the biquad beside the arrays. The Miller units add 7 x 24.5 fF to each output to ground, which the sizing step counts in each node's differential capacitance. The hold units load only cmfb.
+The floating capacitors carry no common-mode current, so the common mode of a node is loaded only by its parasitics. Each CMFB loop is compensated by seven Miller units from each output to cmfb and six hold units from cmfb to vss, placed in the node's capacitor array. The Miller units add 7 x 25.9 fF to each output to ground, which the sizing step counts in each node's differential capacitance. The hold units load only cmfb.
 
 ## Benches
 
@@ -38,7 +38,7 @@ The floating capacitors carry no common-mode current, so the common mode of a no
 - A transient at the trimmed control with a 0.2 V, 10 us differential pulse at the input. decay is the ratio of the ringing two cycles after its first positive peak to that peak, measured from the output before the pulse. The later value is the largest in a window one period wide about the expected peak, so that a growing oscillation, whose period drifts as it rails, still reads above one. A second-order bandpass gives exp(-2 pi / (Q sqrt(1 - 1/(4 Q^2)))), 0.0853 at Q = 2.6 and 0.1369 at Q = 3.2. The decay row holds that window, because an AC response reads a growing pole pair as a decaying one.
 - A transient at the trimmed control with a 1 Vpp differential 8 kHz sine at the input. cm_error_mv is the largest distance of either node's common mode from vcm over the last three periods. It is a figure, not a row (a new row that cannot be met before the layout exists would need a pending row that only the lock may hold).
 
-`benches/biquad_cmfb.sp` measures the CMFB loops. The biquad has no port at cmfb, so the bench rebuilds the biquad from the same cells and capacitors and breaks each loop between the CMFB cell's output and the node that joins the Miller and hold capacitors to the sinks' gates, where every loop through the CMFB amplifier passes. Middlebrook's voltage and current injections give T = (Tv Ti - 1) / (Tv + Ti + 2), with the other node's loop closed, at low, mid and high control. The phase margin is the least of 180 deg - |angle T| over the crossings of |T| = 1. A 50 mV step of vcm at 20 us on the biquad cell itself gives the settling time to 1 mV, the last time that either node's common mode is more than 1 mV from its final value. `tests/test_biquad_netlist.py` holds the bench's copy to the biquad netlist instance by instance.
+`benches/biquad_cmfb.sp` measures the CMFB loops, run by `tenon_sizer/measure/cmfb_loop.py` as a command bench. The biquad has no port at cmfb, so the command writes a copy of the biquad's sign-off netlist in which each loop is broken between the CMFB cell's output and the rest of the net (the Miller and hold capacitors, the sinks' gates and the wiring), where every loop through the CMFB amplifier passes. On the extraction the drains and sources on cmfba and cmfbb, which only the CMFB output devices have, move to the new net. On the schematic the CMFB cell's output pin moves. Middlebrook's voltage and current injections give T = (Tv Ti - 1) / (Tv + Ti + 2), with the other node's loop closed, at low, mid and high control. The phase margin is the least of 180 deg - |angle T| over the crossings of |T| = 1. A 50 mV step of vcm at 20 us on the biquad cell itself gives the settling time to 1 mV, the last time that either node's common mode is more than 1 mV from its final value. `tests/test_biquad_netlist.py` and `tests/test_cmfb_loop.py` check the break on the schematic and on a flat extraction.
 
 The measurements are `tenon_sizer/measure/biquad.py` and `tenon_sizer/measure/loop.py`. Their tests build second-order responses, ringing and two-pole loops with known f0, Q, decay and margin, and check them within 0.5% of Q, 1% of decay and 0.5 deg of margin. One test runs an RC loop in ngspice and compares the loop gain with its exact return ratio. Further cases sit just either side of each row's limit (Q 10% off, a tuning ratio of 2.996 and 3.004, the decay window, a 45 deg margin, 40 us of settling) and check that the figure falls on the right side. A trim that ends at either end of the range, a response with no peak inside the sweep, a missing figure and a garbled line each stop the post-processing with a message and no figure.
 
@@ -46,35 +46,35 @@ q_8k was compared with a second measurement in the same run. The deck's own `mea
 
 ## Results at five corners
 
-From `signoff run signoff/biquad.toml` on the committed design, with the biquad's schematic netlists. The biquad has no layout yet, so these are the ROW/schematic items, and the rows' extracted items stay on the pending list.
+From `signoff run signoff/biquad.toml` on the committed design, with every cell and the biquad extracted. Every binding row of the biquad and every row of the project's own is met at all five corners.
 
 | corner | f0_min (Hz) | f0_max (Hz) | tuning_ratio | vc at 8 kHz (V) | q_8k | supply_current (uA) | decay | cm_error (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2459 | 18584 | 7.56 | -0.032 | 2.887 | 3.88 | 0.1097 | 13.2 |
-| ss_hot | 480 | 10529 | 21.9 | 1.035 | 2.938 | 2.00 | 0.1139 | 8.4 |
-| ff_cold | 7698 | 34887 | 4.53 | -1.402 | 2.860 | 7.48 | 0.1074 | 20.2 |
-| sf | 326 | 29163 | 89.6 | -0.083 | 2.878 | 4.29 | 0.1090 | 10.2 |
-| fs | 3338 | 13816 | 4.14 | 0.124 | 2.855 | 3.45 | 0.1070 | 15.9 |
+| tt | 2437 | 18177 | 7.46 | 0.001 | 2.912 | 3.88 | 0.1119 | 18.0 |
+| ss_hot | 490 | 10620 | 21.7 | 1.029 | 3.026 | 2.01 | 0.1217 | 19.8 |
+| ff_cold | 7371 | 32993 | 4.48 | -1.347 | 2.852 | 7.48 | 0.1067 | 20.7 |
+| sf | 325 | 28800 | 88.7 | -0.067 | 2.875 | 4.29 | 0.1087 | 12.8 |
+| fs | 3276 | 13344 | 4.07 | 0.192 | 2.951 | 3.45 | 0.1153 | 23.0 |
 
 | corner | CMFB phase margin, node A / node B (deg) | loop unity gain, node A / node B (kHz) | cm_settling (us) |
 |---|---|---|---|
-| tt | 61.1 / 59.1 | 52 / 55 | 13.5 |
-| ss_hot | 64.0 / 61.2 | 22 / 23 | 27.8 |
-| ff_cold | 59.9 / 57.5 | 111 / 131 | 7.1 |
-| sf | 61.3 / 58.7 | 62 / 65 | 11.1 |
-| fs | 63.1 / 57.9 | 43 / 47 | 16.3 |
+| tt | 61.2 / 58.7 | 43 / 47 | 16.2 |
+| ss_hot | 63.4 / 60.3 | 19 / 20 | 34.0 |
+| ff_cold | 60.5 / 57.1 | 94 / 110 | 8.3 |
+| sf | 61.3 / 58.1 | 52 / 56 | 13.4 |
+| fs | 62.6 / 57.2 | 36 / 40 | 19.9 |
 
-The margins are the least over low, mid and high control, and the unity-gain frequencies are at mid control. Every binding row of the biquad is met on the schematic at all five corners. The tightest are f0_min at ff_cold, 3.8% under 8 kHz, and q_8k at ss_hot, +1.8%. The wiring of the layout will add capacitance, which lowers f0 at both ends.
+The margins are the least over low, mid and high control, and the unity-gain frequencies are at mid control. The tightest rows are f0_min at ff_cold, 7.9% under 8 kHz, q_8k at ss_hot, +4.9%, and cm_settling at ss_hot, 34 of 40 us. The extracted cells' own rows are in `doc/transconductor.md`. With the transconductor bench's capacitor now C2 with its wiring (19.8 um), integrator_phase reads -91.39 deg at fs, 0.11 deg inside its limit.
 
 ## Q and current budgets as measured
 
-At tt q_8k is 2.887, within 0.03% of 2.886: the unit ratio 3 sqrt(14/16) is 2.806 (-2.8%), and node A's extra cell outputs, input and CMFB load make up the rest, as the sizing step set them. Across the corners q_8k runs from -1.1% at fs to +1.8% at ss_hot. At ss_hot the trimmed control sits near the top of the range, where the boost loops' lag is largest. At fs GmQ is above a third of Gm (R5 in `doc/design_review.rst`), which lowers Q.
+At tt q_8k is 2.912, +0.9% of 2.886. The unit ratio 3 sqrt(10/13) is 2.631 (-8.8%), and node A's extra cell outputs, input, CMFB load and wiring and the extraction's own excess make up the rest, as the sizing step set them. The schematic of the same design reads 2.745 at its own 8 kHz control, because it has no wiring (`doc/biquad_layout.md`). Across the corners q_8k runs from -1.2% at ff_cold to +4.9% at ss_hot. At ss_hot the trimmed control sits near the top of the range, where the boost loops' lag is largest.
 
-The supply current matches the sizing step's budget within 3% (3.90 and 7.70 uA modelled at tt and ff_cold, 3.88 and 7.48 uA measured), and leaves 2.5 uA of the 10 uA limit at ff_cold before extraction and mismatch.
+The supply current matches the sizing step's budget within 3% (3.90 and 7.70 uA modelled at tt and ff_cold, 3.88 and 7.48 uA measured after extraction), and leaves 2.5 uA of the 10 uA limit at ff_cold before mismatch.
 
 ## Crossings
 
-biquad_ac and biquad_cmfb were run once, outside CI, with ngspice on the same schematic netlists and decks, at the crossings that the specification's ranges allow. The headers were those of the sign-off corners with the temperature, supply or capacitor corner changed.
+biquad_ac and biquad_cmfb were run once, outside CI, with ngspice on the schematic netlists and decks of the earlier design (C1:C2 = 2 x 14 : 2 x 16 units of 3.35 um, before the layout existed), at the crossings that the specification's ranges allow. The headers were those of the sign-off corners with the temperature, supply or capacitor corner changed.
 
 | crossing | f0_min (Hz) | f0_max (Hz) | tuning_ratio | q_8k | supply (uA) | decay | cm_error (mV) | CMFB margin (deg) | cm_settling (us) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -83,16 +83,18 @@ biquad_ac and biquad_cmfb were run once, outside CI, with ngspice on the same sc
 | ss, 125 C, 3.0 V, low C | 662 | 14328 | 21.7 | 2.937 | 2.00 | 0.1140 | 10.5 | 53.3 | 28.8 |
 | ff, -40 C, 3.6 V, high C | 5638 | 25602 | 4.54 | 2.857 | 7.47 | 0.1071 | 19.2 | 64.4 | 8.2 |
 
-The biquad works and meets every row at the four crossings. At ss, -40 C the bottom of the range is 15 Hz, because the pass devices are nearly off there. No crossing needed a corner of its own.
+The biquad works and meets every row at the four crossings. At ss, -40 C the bottom of the range is 15 Hz, because the pass devices are nearly off there. No crossing needed a corner of its own. The crossings have not been run on the extracted biquad yet, which `signoff/pending` keeps open.
 
-## Planted fault
+## Planted faults
 
-damping_inverted swaps GmQ's outputs in a copy of the biquad template. In the sign-off's fault run the AC response still reads q_8k from 2.73 to 2.85 at the five corners, inside the Q row's window, while the ringing grows: decay reads 9.4 to 10.7 and the common mode at full swing leaves vcm by 51 to 400 mV. The fault entry requires the decay row to fail, and it does at every corner.
+damping_inverted swaps GmQ's outputs in a copy of the biquad template and of the layout generator, so the fault run simulates an extraction with the swap. The AC response still reads q_8k from 2.62 to 2.80 at the five corners, inside the Q row's window, while the ringing grows: decay reads 9.7 to 13.2. The fault entry requires the decay row to fail, and it does at every corner (signoff run on the committed design).
+
+capacitor_guard_dropped removes node B's array ring from a copy of the array generator, and the guard check on the biquad fails on it.
 
 ## Open
 
-- The biquad has no layout, so every row is held on the schematic. The CMFB loop-gain copy will lack the biquad's own wiring once it is laid out.
-- GmQ's ratio to Gm is not exact at fs: the bypass M9 carries part of the divider's input current there, and the split pass group triples the divider's conductance but not M9's. q_8k at fs is 2.855 (-1.1%).
+- GmQ's ratio to Gm is not exact at fs: the bypass M9 carries part of the divider's input current there, and the split pass group triples the divider's conductance but not M9's.
+- The extraction's excess on Q is one figure measured at tt. At ss_hot the extracted Q is 4.9% above its target, against 0.9% at tt.
 - The nodes' DC offset under mismatch, the mismatch of the Q ratio, the start-up from discharged nodes and THD at 1 Vpp are later benches.
 - A gain-margin figure of the CMFB loops and a common-mode current kick at each node were not added.
 - The phase margin is the angle between T and -1 at each crossing of |T| = 1, so a loop whose phase had run past -180 deg at a crossing would still read a positive margin. The vcm step on the biquad cell is what shows each loop settling.

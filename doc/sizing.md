@@ -55,31 +55,40 @@ Three levers of the plan were taken. The V-I stage runs at 0.25 uA a side with t
 
 ## Tuning range
 
-The declared control is vc from -1.45 to 1.3 V about 0.8 V. The step prints f0 of the biquad at both ends at every point, with the capacitor's corner (high at ss, low at ff) and each node's device capacitance from the tables plus the wiring of the first cell's extraction (11.4 fF on an output, 9.9 fF on an input) as an estimate, and the CMFB's Miller units and sense gates. C1:C2 = 2 x 14 : 2 x 16 units of 3.35 um (24.5 fF typical).
+The declared control is vc from -1.45 to 1.3 V about 0.8 V. The step prints f0 of the biquad at both ends at every point, with the capacitor's corner (high at ss, low at ff), each node's device capacitance from the tables, the CMFB's Miller units and sense gates, and each node's wiring from the biquad's extraction (below). C1:C2 = 2 x 10 : 2 x 13 units of 3.45 um (25.9 fF typical).
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 2.94 to 27.1 kHz (9.2:1) | 2.36 to 17.4 (7.4:1) | 1.78 to 10.5 (5.9:1) |
-| ss, 3.0 V, high C | 0.58 to 27.7 (48:1) | 0.60 to 17.1 (28:1) | 0.56 to 9.83 (18:1) |
-| ff, 3.6 V, low C | 6.73 to 33.4 (5.0:1) | 5.07 to 21.8 (4.3:1) | 3.60 to 13.4 (3.7:1) |
-| sf | 0.12 to 59.6 (512:1) | 0.42 to 35.5 (85:1) | 0.72 to 17.7 (25:1) |
-| fs | 4.81 to 18.8 (3.9:1) | 3.46 to 12.9 (3.7:1) | 2.36 to 8.26 (3.5:1) |
+| tt | 3.00 to 27.8 kHz (9.2:1) | 2.41 to 17.8 (7.4:1) | 1.82 to 10.8 (5.9:1) |
+| ss, 3.0 V, high C | 0.60 to 28.9 (48:1) | 0.63 to 17.9 (28:1) | 0.59 to 10.3 (18:1) |
+| ff, 3.6 V, low C | 6.71 to 33.3 (5.0:1) | 5.06 to 21.8 (4.3:1) | 3.59 to 13.4 (3.7:1) |
+| sf | 0.12 to 61.0 (512:1) | 0.43 to 36.3 (85:1) | 0.74 to 18.1 (25:1) |
+| fs | 4.92 to 19.2 (3.9:1) | 3.54 to 13.1 (3.7:1) | 2.41 to 8.45 (3.5:1) |
 
-The model's tightest ends are the top at fs, 125 C (3% above 8 kHz, a point that no sign-off corner runs) and the bottom at ff, -40 C, which is ff_cold (3% below, with its 15% allowance). biquad_ac on the schematic reads 7.70 kHz at the bottom at ff_cold and 10.5 kHz at the top at ss_hot (signoff run, doc/biquad.md). The range cannot be widened. At -1.5 V the pass device of sf turns off (the extracted cell's gain fell to 28 dB), and at 1.35 V sf's THD rose to 1.7%.
+The model's tightest ends are the top at fs, 125 C (6% above 8 kHz, a point that no sign-off corner runs) and the bottom at ff, -40 C, which is ff_cold (with its 15% allowance). biquad_ac on the extracted biquad reads 7.37 kHz at the bottom at ff_cold and 10.6 kHz at the top at ss_hot, and 2.44 to 18.2 kHz at tt against the model's 2.41 to 17.8 (signoff run, doc/biquad.md). The range cannot be widened. At -1.5 V the pass device of sf turns off (the extracted cell's gain fell to 28 dB), and at 1.35 V sf's THD rose to 1.7%.
+
+### Node wiring
+
+The wiring of each node comes from the biquad's extraction, read by `tenon_sizer.measure.wiring` (`doc/biquad_layout.md`). It is kept in the rules as one side's capacitance to every other net, the mean of the two sides (177.9 fF at node A, 128.2 fF at node B), and the capacitance between the sides (55.9 and 58.3 fF), which adds to the floating capacitor in full. The first cell's wiring estimate that the step used before the layout existed (11.4 fF on an output, 9.9 fF on an input) is replaced by these figures. The bench capacitor of transconductor_ac is C2 with its wiring (19.8 um square), so the cell is judged against the capacitance it drives in the biquad.
 
 A second simulation checks the model's Gm (`tests/test_sizing.py`, one cell with its outputs held at vcm, tt) at the two ends and the middle of the range within 10%.
 
 ## Q budget
 
-The step prints each term at the 8 kHz control at every point. With C1 at 2 x 14 units, node A's extra device, wiring and CMFB load brings the ratio to -0.06% of 2.886 at tt. The model's phase lag (the boost loop's single pole) is 0.04 to 0.14 deg at 8 kHz, so its Q sum is 0 to +1.3% where the model holds. The extracted transconductor bench measured 0.19 to 0.76 deg at 8 kHz at the top of the range, about five times the model. biquad_ac reads q_8k from 2.855 to 2.935 on the biquad's schematic at five corners.
+The step prints each term at the 8 kHz control at every point. The unit counts are chosen for the extracted biquad, so three terms act together at tt: the unit ratio, node A's extra device, CMFB and wiring load, and a measured excess of the extraction. The last is the extracted biquad's q_8k at tt over the step's own Q with the wiring counted, 3.009 against 2.915 with C1 at 2 x 11 units (signoff run on commit a0f818b), and is put down to lag at the cells' own parasitic nodes that the table model does not see.
+
+Several pairs of half counts land within a few hundredths of a percent of the target, and which is nearest turns on the last digit of the wiring. The step therefore takes the smallest array among the pairs within half the ratio tolerance (0.25%), and the nearest pair only when none is that close.
 
 | term | model at tt 27 C |
 |---|---|
-| unit counts 14:16 | -2.76% |
-| node A's extra load | +2.78% |
+| unit counts 10:13 | -8.83% |
+| node A's extra load | +6.45% |
+| extraction's excess | +3.20% |
 | phase lag, 0.081 deg per integrator | +0.82% |
 | finite gain, 77 dB modelled | -0.16% |
-| sum | +0.68% |
+| sum | +1.49% |
+
+The ratio check multiplies the first three, +0.16% at tt. biquad_ac reads q_8k from 2.852 (ff_cold) to 3.026 (ss_hot) on the extracted biquad at five corners, 2.912 at tt. The model's phase lag (the boost loop's single pole) is 0.04 to 0.14 deg at 8 kHz. The extracted transconductor bench measured 0.19 to 0.76 deg at 8 kHz at the top of the range, about five times the model.
 
 ## Headroom
 

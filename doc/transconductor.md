@@ -39,7 +39,7 @@ The textbook ratio gmi_ratio is the V-I stage's simulated transconductance over 
 
 ## Control range
 
-The bench drives vcp = 0.8 V + vc/2 and vcn = 0.8 V - vc/2 with vc at -1.45, 0 and 1.3 V (low, mid and high control), the declared range of the specification. Its integrating capacitor is one square MiM of 19.65 um, equal to C2's 2 x 16 units. The sizing step chooses the unit so that 8 kHz lies inside the biquad's range at every point, and a test holds the bench's capacitor and controls to the design file.
+The bench drives vcp = 0.8 V + vc/2 and vcn = 0.8 V - vc/2 with vc at -1.45, 0 and 1.3 V (low, mid and high control), the declared range of the specification. Its integrating capacitor is one square MiM of 19.8 um, equal to C2's 2 x 13 units with node B's extracted wiring (`doc/sizing.md`). The sizing step chooses the unit so that 8 kHz lies inside the biquad's range at every point, and a test holds the bench's capacitor and controls to the design file.
 
 ## Results
 
@@ -47,11 +47,11 @@ Extracted netlists, `signoff run signoff/biquad.toml` on the design that `tenon-
 
 | corner | dc_gain (dB) | integrator_phase (deg) | phase at 8 kHz (deg) | K | THD (%) | gmi_ratio | unity gain low / mid / high (kHz) |
 |---|---|---|---|---|---|---|---|
-| tt | 69.1 | -91.02 | -90.39 | 1.480 | 0.53 | 0.876 | 2.72 / 8.96 / 20.4 |
-| ss_hot | 60.7 | -91.08 | -90.72 | 1.325 | 0.68 | 0.873 | 0.55 / 3.85 / 12.0 |
-| ff_cold | 72.8 | -90.94 | -90.18 | 1.577 | 0.48 | 0.871 | 8.21 / 19.5 / 36.9 |
-| sf | 56.0 | -91.06 | -90.26 | 1.450 | 0.70 | 0.878 | 0.36 / 9.49 / 32.2 |
-| fs | 67.6 | -91.41 | -90.74 | 1.512 | 0.65 | 0.872 | 3.67 / 8.25 / 15.0 |
+| tt | 69.1 | -91.00 | -90.39 | 1.480 | 0.53 | 0.876 | 2.68 / 8.83 / 20.1 |
+| ss_hot | 60.7 | -91.07 | -90.72 | 1.325 | 0.68 | 0.873 | 0.54 / 3.79 / 11.8 |
+| ff_cold | 72.8 | -90.93 | -90.18 | 1.577 | 0.48 | 0.871 | 8.08 / 19.2 / 36.4 |
+| sf | 56.0 | -91.04 | -90.26 | 1.450 | 0.70 | 0.878 | 0.35 / 9.35 / 31.7 |
+| fs | 67.6 | -91.39 | -90.74 | 1.512 | 0.65 | 0.872 | 3.62 / 8.13 / 14.8 |
 
 These figures are from the run with the declared control at -1.45 to 1.3 V. The range was widened from -1.4 to 1.2 V for the biquad's tuning range. At -1.5 V the pass device of sf turns off and the gain falls to 28 dB, and at 1.35 V sf's THD reaches 1.7% (extracted, ngspice on the sign-off run's decks with the controls changed).
 
@@ -61,6 +61,6 @@ The first cell (0.42/18 pair at 0.26 uA, generator branches at the pair's curren
 
 ## Known limits
 
-- The boost loop's bandwidth still sets the integrator's phase lag: -91.41 deg at unity gain at the top of the range at fs, 0.09 deg from the limit, and 0.74 deg of lag at 8 kHz. On the biquad's schematic q_8k is 2.855 to 2.938 at five corners (`doc/biquad.md`); the lag of the extraction is not in those figures yet.
+- The boost loop's bandwidth still sets the integrator's phase lag: -91.39 deg at unity gain at the top of the range at fs, 0.11 deg from the limit, and 0.74 deg of lag at 8 kHz. On the extracted biquad q_8k is 2.852 to 3.026 at five corners (`doc/biquad.md`).
 - The fold node's level comes from the level shifter and moves by about 0.5 V between fs and sf in the sizing model, which also moves the divider's range: at fs it is 3.8:1, at sf 36:1 (unity-gain frequencies above).
 - The open-output copies in the AC bench have a DC servo with a 1e12 s time constant. Without it the differential output of an open-loop cell with 60 dB of gain rails on the smallest asymmetry of the extracted netlist.

@@ -1,0 +1,97 @@
+# Biquad layout
+
+The biquad is one generated Magic cell, `biquad`, that places the drawn cells as instances and draws its two capacitor arrays and all top-level wiring itself. `tenon-sizer layout biquad` (`make layout`) builds the transconductor, `transconductor_q`, the bias generator and the CMFB cell first, then the biquad from `tenon_sizer/layout/biquad.py`. Every cell and the biquad are clean in the kit's KLayout deck and Magic's full rules, match their schematics in netgen, and are simulated from their extraction by the sign-off.
+
+![biquad layout](biquad_layout.png)
+
+The picture is rendered from `build/gds/biquad.gds` by `python3 -m tenon_sizer.layout.picture build/gds/biquad.gds doc/biquad_layout.png --width 1000`. Red is poly, green diffusion and taps, blue met1, magenta met2, cyan met3, orange met4 and brown the MiM units.
+
+## Floorplan
+
+The cells sit in one column, centred on x = 0, from the bottom up: the bias generator, Gm2, node B's CMFB cell, Gm3, node A's CMFB cell, GmQ and Gm1. Each cell keeps its own substrate ring, well ring and, for the transconductors, the guard ring of its input pair. The cells are 3 um apart. Node B's array sits to the right of Gm2 to Gm3 and node A's to the right of node A's CMFB cell to Gm1.
+
+| part | cell | size (um) | area (um2) |
+|---|---|---|---|
+| Gm1, GmQ | transconductor_q | 203.9 x 42.5 | 8665 each |
+| Gm2, Gm3 | transconductor | 234.5 x 38.6 | 9048 each |
+| CMFB, nodes A and B | cmfb | 175.9 x 20.6 | 3630 each |
+| bias | bias_generator | 213.5 x 20.8 | 4435 |
+| capacitor array, each node | drawn in the biquad | 52.5 x 46.8 (ring) | 2458 each |
+| biquad | | 293 x 245 | 71677 |
+
+The sizes are the generator's own bounding boxes. The biquad's area is the sign-off's figure (biquad.area_um2, signoff run). The cells take 52,900 um2 together and the rest is the routing column on the right and the gaps. The area row (0.06 mm2, stretch) is not met: the four transconductors alone take 35,400 um2, and the column is as wide as the plain transconductor.
+
+## Capacitor arrays
+
+Each node's array holds its integrating capacitor and its CMFB's Miller and hold units, all 3.45 um `cap_mim_m3_1` squares. Rows of units share a met3 bottom plate, and every unit's top plate joins a met4 strap in the gap above its row. From the bottom up the rows are:
+
+| row | top plate | bottom plate | units, node A / node B |
+|---|---|---|---|
+| dummies | vss | vss | 9 / 9 |
+| hold | cmfb | vss | 6 / 6 |
+| Miller, negative | bpn / lpn | cmfb | 7 / 7 |
+| Miller, positive | bpp / lpp | cmfb | 7 / 7 |
+| half P | bpp / lpp | bpn / lpn | 5 / 7 |
+| half N | bpn / lpn | bpp / lpp | 5 / 7 |
+| half N | bpn / lpn | bpp / lpp | 5 / 6 |
+| half P | bpp / lpp | bpn / lpn | 5 / 6 |
+| dummies | vss | vss | 9 / 9 |
+
+- The two halves of each capacitor are antiparallel, so each output carries the bottom plates of exactly one half. They sit in ABBA rows, so their centroids coincide, or lie a thirteenth of a row apart for node B's odd count.
+- Every row has a dummy at each end, and the slots a short row leaves are dummies too. A dummy's top plate is tied to its own row's bottom plate, so LVS drops it. Together with the dummy rows, every active unit has units on all four sides.
+- Units are 1.6 um apart both ways, because a plate must keep 1.34 um from a unit that it does not surround (capm.11, `doc/design_review.rst` L1).
+- Vertical buses run beside the rows: the positive output on met4 at the left, cmfb on met3 and the negative output on met4 at the right. The two output buses stand at the same distance from the units.
+- A ptap ring on vss surrounds the array and its buses. The vss plates reach it through via2 and via1 on its left side. No other wiring crosses the array on met3 or met4.
+
+## Routing
+
+The cell ports are met1 tracks inside the cells, which use only li1, met1 and met2. The biquad lands a via1 and via2 stack on each port where no met2 of the cell lies within 0.2 um, at a free place nearest the array side, or on the port's own met2 stub where the track is only a via (the bias generator's vbn). A grid router (`tenon_sizer/layout/router.py`) then joins the stacks and the arrays' buses on a 0.9 um grid, met3 horizontal and met4 vertical, with 0.4 um wires. A path of one net keeps 0.3 um from every other net's shape, and the arrays are closed to all routes. The routed lengths are:
+
+| net | um | net | um | net | um |
+|---|---|---|---|---|---|
+| bpp | 394 | lpp | 194 | cmfba | 367 |
+| bpn | 506 | lpn | 257 | cmfbb | 319 |
+| vcp | 213 | vcn | 245 | vcm | 66 |
+| vbn | 388 | vbp | 436 | vdd, vss | 221, 443 |
+
+The biquad's ports are labelled on met3 at a stack or a bus end of each net, in the schematic's order. They are not brought to the cell's edge yet.
+
+## Wiring of the integrating nodes
+
+`python3 -m tenon_sizer.measure.wiring` reads the extraction (`signoff extract signoff/biquad.toml biquad`, build/extracted/biquad.spice) and sums the wiring capacitors of each output to every other net, and between the two outputs of a node. Every other net is an AC ground for the differential signal, cmfb included.
+
+| node | positive side (fF) | negative side (fF) | between the sides (fF) |
+|---|---|---|---|
+| A (bpp, bpn) | 163.6 | 192.1 | 55.9 |
+| B (lpp, lpn) | 122.0 | 134.3 | 58.3 |
+
+- The sum of every wiring capacitor in that file is 5412.8 fF, the same as the biquad's wiring_fF from the sign-off's pex (signoff run), so each capacitor is counted once.
+- The capacitance between the sides comes mostly from the arrays themselves, the top-plate straps and pads over the bottom plates.
+- Node A carries about 50 fF more per side than node B, from the routes to three transconductors and a CMFB cell. bpn is routed 112 um longer than bpp, so node A's sides differ by 28 fF.
+
+Together these add 145 fF to C1 (the floating capacitance plus half of one side) against its 518 fF of units, and 122 fF to C2 against 673 fF. The sizing step takes both numbers from this extraction (`doc/sizing.md`).
+
+## Extraction against schematic
+
+At tt the schematic reaches 8 kHz at vc = -0.295 V. At that control `signoff sim signoff/biquad.toml biquad_point --corner tt --at vc=-0.294879` gives:
+
+| netlist | f0 (Hz) | Q |
+|---|---|---|
+| schematic (`--schematic`) | 8004 | 2.745 |
+| extracted | 6641 | 2.885 |
+
+- f0 falls by 17.0%. The wiring above raises C1 by 28% and C2 by 18%, which by f0 = Gm / (2 pi sqrt(C1 C2)) gives -18.7%. The trim moves the 8 kHz control on the extraction to vc = 0.001 V at tt.
+- Q rises by 5.1%. The same numbers raise sqrt(C1 / C2) by 4.1%, and the rest is the lag of the cells' own parasitics, which the table model does not see.
+- The sizing step counts both: the wiring through each node's capacitance, and the rest as a measured excess of 3.2% on Q (`doc/sizing.md`). C1 is therefore 2 x 10 units against C2's 2 x 13, and the extracted biquad reads q_8k = 2.912 at tt, where the schematic reads 2.745.
+
+## Checks
+
+- drc, lvs and pex pass on all five cells in `signoff run signoff/biquad.toml`.
+- `python3 -m tenon_sizer.layout.guard build/gds/biquad.gds` finds four input-pair rings and two array rings, each closed in tap, li1 and met1, with contacts along every side, and on vss by connectivity extracted from tap to met4 (`make guard`). The planted fault capacitor_guard_dropped removes node B's ring from a copy of the array generator, and the check fails on it.
+- `tests/test_layout_capacitors.py` holds the arrays' unit counts to the schematic's, the halves to equal counts and a shared centroid, and every unit inside its ring. `tests/test_layout_router.py` and `tests/test_layout_biquad.py` cover the router's spacing, detours and refusals, and the biquad's instances, port order and stacks against the schematic.
+
+## Open
+
+- The area row is not met (71,677 against 60,000 um2).
+- The routes of a node's two outputs differ in length, so the sides' wiring differs by up to 15%. A router that draws the two as a pair is not written.
+- The ports are not at the cell's edge, and no LEF is written.
