@@ -4,7 +4,7 @@ STAMP := build/.installed
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all install tables bench-tables size netlist layout guard extract check test signoff clean
+.PHONY: all install tables bench-tables size netlist layout guard extract check test signoff mc300 clean
 
 all: tables netlist layout extract
 
@@ -49,3 +49,9 @@ check: test guard signoff
 
 clean:
 	rm -rf build spec
+
+# 300 mismatch samples of the extracted biquad at tt, with the sign-off run's 30 beside them
+mc300: netlist layout
+	signoff sim signoff/biquad.toml mismatch --corner tt --samples 300 --out build/mc300
+	$(PYTHON) -m tenon_sizer.measure.montecarlo build/mc300/spec/mismatch doc/monte_carlo.md \
+		--compare build/signoff/biquad/spec/mismatch --command "make mc300"

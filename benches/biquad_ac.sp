@@ -8,11 +8,12 @@ Vcp vcp 0 {vcc+vc/2}
 Vcn vcn 0 {vcc-vc/2}
 
 * DIFFERENTIAL DRIVE
-* A 0.2 V, 10 us pulse rings the filter at about 35 mV; the sine is the 1 Vpp full swing
+* A 0.2 V, 10 us pulse rings the filter at about 35 mV; the sine is the 1 Vpp differential full
+* swing, a quarter of swing on each side
 Vip inp ip dc 0 ac 0.5 pulse(0 {kick/2} 20u 0.1u 0.1u 10u 1)
-Vsp ip vcm dc 0 sin(0 {swing/2} 8k)
+Vsp ip vcm dc 0 sin(0 {swing/4} 8k)
 Vin inn in dc 0 ac -0.5 pulse(0 {-kick/2} 20u 0.1u 0.1u 10u 1)
-Vsn in vcm dc 0 sin(0 {-swing/2} 8k)
+Vsn in vcm dc 0 sin(0 {-swing/4} 8k)
 
 Xdut vdd 0 inp inn bpp bpn lpp lpn vcp vcn vcm biquad
 

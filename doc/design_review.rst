@@ -111,7 +111,7 @@ The plan's second review round has three findings that belong to the sizing step
      - The constant-K current and the pair's overdrive rise with the supply, so the tail's room is least at ff_cold and 3.6 V, and the CMFB's 50 mV error and the 0.25 V peak leave little on the sink.
      - medium
      - The sizing step checks every tail and sink in saturation at the fifteen points and at 3.0 and 3.6 V, with the inputs at vcm - 0.05 V +- 0.25 V and the low side's source solved with the degeneration between the sources. The least margin is the tail at fs, -40 C, 3.6 V (0.114 V against 0.069 V). The pfet sources on the fold node are printed, not gated, because the table model places the fold node 40 to 60 mV too near vdd at fs.
-     - The step's headroom check, and tests/test_sizing.py (a case just inside and just past, the worst in both orders, a printed row that does not gate). biquad_swing is not built yet.
+     - The step's headroom check, and tests/test_sizing.py (a case just inside and just past, the worst in both orders, a printed row that does not gate). biquad_swing at five corners after extraction (1.01 to 1.08 Vpp at node A, THD 0.06 to 0.12 percent).
    * - plan 17
      - A plain 3:1 unit ratio is +3.95 percent of Q, on the same side as the phase lag and node A's extra outputs, so the worst sum passes 10 percent.
      - medium
@@ -121,7 +121,7 @@ The plan's second review round has three findings that belong to the sizing step
      - The nodes' DC offset grows as 1/alpha, about 0.32 V at 3 sigma at alpha = 0.1, and clips the 1 Vpp swing.
      - medium
      - Not met. The step prints the offset from the kit's threshold mismatch at the bottom of the range and at the 8 kHz control: 3 sigma is 0.38 V at the bottom at tt and 8.4 V at sf, -40 C (alpha 0.003), and 0.05 to 0.29 V at the 8 kHz control. The fold and sink run at the mirrors' gm/ID, and their 0.1 to 0.3 V of headroom leaves no room for a lower one.
-     - tests/test_sizing.py compares the step's figure with the same sum written out from the kit's coefficients. The mismatch bench and the node offset row are not built yet.
+     - tests/test_sizing.py compares the step's figure with the same sum written out from the kit's coefficients. The mismatch bench measures the offset on the extracted biquad, and the node_offset row of the project's own fails (1492 mV at worst over 30 samples against 150 mV), so it stands on the pending list.
 
 Biquad and CMFB
 ---------------
@@ -165,8 +165,8 @@ The biquad's composition, the GmQ and Gm1 variant with a split pass group, and t
    * - R6
      - Under the kit's mismatch the Q-setting ratio has 0.7 to 2.3 percent sigma (30 samples), worst where 8 kHz sits near an end of the range.
      - medium
-     - Open. The mismatch bench is a later part.
-     - Not run yet.
+     - Open. The mismatch bench measures Q's spread on the extracted biquad at the 8 kHz control of tt, which includes the ratio: 3.8 percent sigma over 300 samples, with one sample at Q = 1.73.
+     - make mc300 (doc/monte_carlo.md), and the mismatch bench's 30 samples in every sign-off run.
    * - R7
      - The plan's current table was out of date (1.06 uA a cell and 9.6 uA in all).
      - low
@@ -175,8 +175,8 @@ The biquad's composition, the GmQ and Gm1 variant with a split pass group, and t
    * - plan 15
      - The floating capacitors carry no common-mode current, so a node's common-mode capacitance is only its parasitics and a CMFB loop can be fast with little margin.
      - high
-     - As R2 and R3. The phase margin and the settling after a vcm step are rows of the project's own.
-     - biquad_cmfb at five corners on the extracted biquad, whose loops include the top-level wiring.
+     - As R2 and R3. The phase margin and the settling after a vcm step are rows of the project's own, and so is start-up from discharged nodes (startup_settled).
+     - biquad_cmfb at five corners on the extracted biquad, whose loops include the top-level wiring. startup at five corners, and tests/test_startup.py, where the biquad without its start-up device does not settle.
    * - plan 19
      - With GmQ wired with the wrong sign the AC response read Q = 2.8 while the filter oscillated.
      - high
@@ -217,3 +217,28 @@ These cases were found while the biquad was drawn, by the sign-off's own checks 
      - high
      - The sizing step takes each node's wiring from the biquad's extraction (tenon_sizer.measure.wiring) and the remaining excess of the extracted Q as a measured term, and picks the counts again (finding 17 above). The transconductor bench's capacitor is C2 with its wiring.
      - biquad_point at tt on both netlists (doc/biquad_layout.md), biquad_ac after extraction at five corners, and tests/test_wiring.py.
+
+Mismatch
+--------
+
+These cases come from the mismatch bench's first runs on the extracted biquad. No reviewer was given them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - The bias generator's current spreads by 15 percent sigma under the kit's mismatch at tt, and every Gm with it, so f0 at a fixed control spreads by 6.6 percent against the 2 percent of the stretch row, and the supply current by the same 15 percent. If it spreads by the same share at ff_cold, the nominal 7.48 uA passes 10 uA at about +2.3 sigma (mismatch is run at tt only).
+     - high
+     - Open. The generator's stacks and mirror would need several times their area, or the master loop of the cascade would have to trim f0.
+     - The mismatch bench (f0_sigma, 6.41 percent over 30 samples), make mc300.
+   * - M2
+     - One sample of 300 (168) drew 21.9 uA at the fixed control with no response at any frequency.
+     - medium
+     - Open. Not yet known whether the biquad has a second operating point there or the solver found a false one. A start-up run of that sample would tell.
+     - make mc300 lists the sample.

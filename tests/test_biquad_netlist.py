@@ -163,6 +163,9 @@ def test_bench_controls_follow_the_design(sized):
     assert f"set lower = {low:g}" in ac and f"echo \"range {low:g} {high:g}\"" in ac
     cmfb = (BENCHES / "biquad_cmfb.sp").read_text()
     assert re.search(r"set controls = \(([^)]*)\)", cmfb).group(1).split() == [f"{low:g}", "0", f"{high:g}"]
+    swing = (BENCHES / "biquad_swing.sp").read_text()
+    assert f"set lower = {low:g}" in swing and f"set upper = {high:g}" in swing
+    assert f"alterparam vc = {low:g}" in (BENCHES / "mismatch.sp").read_text()
 
 
 def test_committed_design_has_the_biquad_keys():

@@ -1,0 +1,31 @@
+* startup: the supply ramps up in 100 us from discharged nodes; supply current and output common modes against the running operating point
+.param vcm=1.8 vcc=0.8 vc=0 ramp=100u
+
+* SUPPLY AND CONTROL
+Vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+Vcm vcm 0 {vcm}
+Vcp vcp 0 {vcc+vc/2}
+Vcn vcn 0 {vcc-vc/2}
+Vip inp vcm 0
+Vin inn vcm 0
+
+Xdut vdd 0 inp inn bpp bpn lpp lpn vcp vcn vcm biquad
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* RUNNING OPERATING POINT
+op
+let idd = -i(vdd)
+let reference = v(vcm)
+echo "idd $&idd vcm $&reference" > startup_op.txt
+
+* RAMP FROM DISCHARGED NODES
+tran 1u 1.2m 0 1u uic
+let idd = -i(vdd)
+let cma = (v(bpp)+v(bpn))/2
+let cmb = (v(lpp)+v(lpn))/2
+wrdata startup.txt idd cma cmb
+.endc
+.end

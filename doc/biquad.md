@@ -36,7 +36,7 @@ The floating capacitors carry no common-mode current, so the common mode of a no
 - AC at twelve controls from -1.45 to 1.3 V, 2 Hz to 1 MHz. f0 is the peak of |H| refined by a parabola in log f, and Q is f0 over the distance of the -3 dB points. The figures are f0_min_hz, f0_max_hz and tuning_ratio.
 - A bisection of vc for 8 kHz (12 steps, the sign of the bandpass phase at 8 kHz), then AC at 200 points a decade at that control for q_8k, and the supply current at every control (idd_ua, the largest).
 - A transient at the trimmed control with a 0.2 V, 10 us differential pulse at the input. decay is the ratio of the ringing two cycles after its first positive peak to that peak, measured from the output before the pulse. The later value is the largest in a window one period wide about the expected peak, so that a growing oscillation, whose period drifts as it rails, still reads above one. A second-order bandpass gives exp(-2 pi / (Q sqrt(1 - 1/(4 Q^2)))), 0.0853 at Q = 2.6 and 0.1369 at Q = 3.2. The decay row holds that window, because an AC response reads a growing pole pair as a decaying one.
-- A transient at the trimmed control with a 1 Vpp differential 8 kHz sine at the input. cm_error_mv is the largest distance of either node's common mode from vcm over the last three periods. It is a figure, not a row (a new row that cannot be met before the layout exists would need a pending row that only the lock may hold).
+- A transient at the trimmed control with a 1 Vpp differential 8 kHz sine at the input (a quarter volt peak on each side; before this note's last revision the deck drove twice that, 2 Vpp, and read 12.8 to 23.0 mV). cm_error_mv is the largest distance of either node's common mode from vcm over the last three periods. It is a figure, not a row (a new row that cannot be met before the layout exists would need a pending row that only the lock may hold).
 
 `benches/biquad_cmfb.sp` measures the CMFB loops, run by `tenon_sizer/measure/cmfb_loop.py` as a command bench. The biquad has no port at cmfb, so the command writes a copy of the biquad's sign-off netlist in which each loop is broken between the CMFB cell's output and the rest of the net (the Miller and hold capacitors, the sinks' gates and the wiring), where every loop through the CMFB amplifier passes. On the extraction the drains and sources on cmfba and cmfbb, which only the CMFB output devices have, move to the new net. On the schematic the CMFB cell's output pin moves. Middlebrook's voltage and current injections give T = (Tv Ti - 1) / (Tv + Ti + 2), with the other node's loop closed, at low, mid and high control. The phase margin is the least of 180 deg - |angle T| over the crossings of |T| = 1. A 50 mV step of vcm at 20 us on the biquad cell itself gives the settling time to 1 mV, the last time that either node's common mode is more than 1 mV from its final value. `tests/test_biquad_netlist.py` and `tests/test_cmfb_loop.py` check the break on the schematic and on a flat extraction.
 
@@ -50,11 +50,11 @@ From `signoff run signoff/biquad.toml` on the committed design, with every cell 
 
 | corner | f0_min (Hz) | f0_max (Hz) | tuning_ratio | vc at 8 kHz (V) | q_8k | supply_current (uA) | decay | cm_error (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2437 | 18177 | 7.46 | 0.001 | 2.912 | 3.88 | 0.1119 | 18.0 |
-| ss_hot | 490 | 10620 | 21.7 | 1.029 | 3.026 | 2.01 | 0.1217 | 19.8 |
-| ff_cold | 7371 | 32993 | 4.48 | -1.347 | 2.852 | 7.48 | 0.1067 | 20.7 |
-| sf | 325 | 28800 | 88.7 | -0.067 | 2.875 | 4.29 | 0.1087 | 12.8 |
-| fs | 3276 | 13344 | 4.07 | 0.192 | 2.951 | 3.45 | 0.1153 | 23.0 |
+| tt | 2437 | 18177 | 7.46 | 0.001 | 2.912 | 3.88 | 0.1119 | 3.8 |
+| ss_hot | 490 | 10620 | 21.7 | 1.029 | 3.026 | 2.01 | 0.1217 | 6.5 |
+| ff_cold | 7371 | 32993 | 4.48 | -1.347 | 2.852 | 7.48 | 0.1067 | 4.3 |
+| sf | 325 | 28800 | 88.7 | -0.067 | 2.875 | 4.29 | 0.1087 | 3.0 |
+| fs | 3276 | 13344 | 4.07 | 0.192 | 2.951 | 3.45 | 0.1153 | 5.5 |
 
 | corner | CMFB phase margin, node A / node B (deg) | loop unity gain, node A / node B (kHz) | cm_settling (us) |
 |---|---|---|---|
@@ -72,18 +72,47 @@ At tt q_8k is 2.912, +0.9% of 2.886. The unit ratio 3 sqrt(10/13) is 2.631 (-8.8
 
 The supply current matches the sizing step's budget within 3% (3.90 and 7.70 uA modelled at tt and ff_cold, 3.88 and 7.48 uA measured after extraction), and leaves 2.5 uA of the 10 uA limit at ff_cold before mismatch.
 
+## Swing, start-up and mismatch
+
+`benches/biquad_swing.sp` trims the control to 8 kHz as biquad_ac does, then drives a 1 Vpp differential 8 kHz sine (a quarter volt peak on each side) for 1.5 ms and takes the THD of the bandpass output over the last four periods with the transconductor's THD code (`tenon_sizer/measure/swing.py`). The bandpass gain at f0 is one, so the output is 1.01 to 1.08 Vpp. The drive's own THD in the same window reads 1e-6 %, which bounds the method's floor. Gm1 and GmQ are the same cell and see nearly the same signal at f0, so most of their distortion cancels, and thd_pct stays well below the cell's own 0.5 to 0.7%.
+
+`benches/startup.sp` solves the running operating point, then ramps vdd from 0 in 100 us with every node discharged (uic) and runs 1.2 ms. `tenon_sizer/measure/startup.py` gives settled = 1 only when the supply current and both output common modes stay within 5% of the operating point's current and vcm over the last quarter of the run. The row startup_settled of the project's own holds it at every corner, beside the specification's stretch row. `tests/test_startup.py` removes the start-up device MS1 from a copy of the bias generator (`tests/cases/startup_removed.patch`), and the schematic then gives settled = 0 at tt, where the drawn one gives 1.
+
+`benches/mismatch.sp` runs each sample at vc = 0.0012 V, the extracted biquad's 8 kHz control at tt without mismatch, and at the bottom of the range for the nodes' DC offset. The sign-off runs 30 fixed-seed samples, and `make mc300` runs 300 and writes `doc/monte_carlo.md`.
+
+| corner | thd_pct at f0 | swing (Vpp) | settled | supply at the end against the operating point |
+|---|---|---|---|---|
+| tt | 0.072 | 1.030 | 1 | -0.02% |
+| ss_hot | 0.121 | 1.078 | 1 | -0.03% |
+| ff_cold | 0.062 | 1.006 | 1 | -2.39% |
+| sf | 0.068 | 1.020 | 1 | +0.04% |
+| fs | 0.093 | 1.062 | 1 | -0.00% |
+
+| mismatch at tt | 30 samples (signoff run) | 300 samples (make mc300) |
+|---|---|---|
+| f0 sigma/mean | 6.41% | 6.61% |
+| Q sigma/mean | 2.99% | 3.82% |
+| supply sigma/mean | 15.3% | 15.2% |
+| node offset at the bottom, largest | 1492 mV | 2199 mV |
+
+- The f0 spread is six times the stretch row's 2%. Over the 300 samples log f0 follows log idd with a slope of 0.38 (correlation 0.85), and what is left spreads by 3.6%. The bias generator's current therefore sets most of it. A change of the pair's gm moves the degenerated Gm by K/(1+K) of it (0.6 at K = 1.5), and in moderate inversion gm moves by about two thirds of the current's change, so Gm follows the current with a slope of about 0.4. The generator's two stacks and its pfet mirror are small, slow devices at 88 nA, and their mismatch spreads the current by 15%.
+- The nodes' offset at the bottom of the range exceeds the 150 mV of the node_offset row in 28 of the 30 samples. It grows as 1/alpha there, as the sizing step warned (`doc/sizing.md`), and the current spread adds to it. The row stays on `signoff/pending`.
+- Sample 168 of the 300 drew 21.9 uA at the fixed control and had no response at any frequency, while its offsets at the bottom of the range were 50 and 108 mV. Whether this is a second operating point of the biquad or of the simulator's solution was not found out.
+- Sample 267 has f0 = 5042 Hz and Q = 1.73.
+- The f0 sigma was not compared with a hand calculation. The one the plan names, from the capacitors and the triode devices, gives about 0.1%: the MiM units match to 0.0047/sqrt(area) per unit (0.14% for 3.45 um), and the degeneration stacks to well under 1%. It misses the bias current, which the samples show to be the main term.
+
 ## Crossings
 
-biquad_ac and biquad_cmfb were run once, outside CI, with ngspice on the schematic netlists and decks of the earlier design (C1:C2 = 2 x 14 : 2 x 16 units of 3.35 um, before the layout existed), at the crossings that the specification's ranges allow. The headers were those of the sign-off corners with the temperature, supply or capacitor corner changed.
+Every biquad bench but the mismatch bench was run once, outside CI, on the extracted biquad at the crossings that the specification's ranges allow: `signoff sim signoff/crossings.toml biquad_ac biquad_cmfb biquad_swing startup --corner ss_cold,ff_hot,ss_low_c,ff_high_c`. `signoff/crossings.toml` adds those four corners to the sign-off's configuration. The mismatch bench samples tt only.
 
-| crossing | f0_min (Hz) | f0_max (Hz) | tuning_ratio | q_8k | supply (uA) | decay | cm_error (mV) | CMFB margin (deg) | cm_settling (us) |
-|---|---|---|---|---|---|---|---|---|---|
-| ss, -40 C, 3.0 V, high C | 15 | 33635 | 2231 | 2.881 | 3.40 | 0.1092 | 15.4 | 63.2 | 14.2 |
-| ff, 125 C, 3.0 V, low C | 1237 | 17857 | 14.4 | 2.909 | 2.76 | 0.1116 | 12.2 | 52.6 | 19.5 |
-| ss, 125 C, 3.0 V, low C | 662 | 14328 | 21.7 | 2.937 | 2.00 | 0.1140 | 10.5 | 53.3 | 28.8 |
-| ff, -40 C, 3.6 V, high C | 5638 | 25602 | 4.54 | 2.857 | 7.47 | 0.1071 | 19.2 | 64.4 | 8.2 |
+| crossing | f0_min (Hz) | f0_max (Hz) | tuning_ratio | q_8k | supply (uA) | decay | cm_error (mV) | CMFB margin (deg) | cm_settling (us) | THD at f0 (%) | settled |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss, -40 C, 3.0 V, high C (ss_cold) | 15 | 34293 | 2288 | 2.884 | 3.40 | 0.1095 | 5.0 | 61.9 | 17.5 | 0.091 | 1 |
+| ff, 125 C, 3.0 V, low C (ff_hot) | 1205 | 16945 | 14.1 | 2.979 | 2.77 | 0.1177 | 5.0 | 51.3 | 24.3 | 0.080 | 1 |
+| ss, 125 C, 3.0 V, low C (ss_low_c) | 633 | 13674 | 21.6 | 3.068 | 2.01 | 0.1254 | 6.8 | 52.2 | 35.7 | 0.119 | 1 |
+| ff, -40 C, 3.6 V, high C (ff_high_c) | 5728 | 25710 | 4.49 | 2.826 | 7.48 | 0.1045 | 4.3 | 63.6 | 9.7 | 0.063 | 1 |
 
-The biquad works and meets every row at the four crossings. At ss, -40 C the bottom of the range is 15 Hz, because the pass devices are nearly off there. No crossing needed a corner of its own. The crossings have not been run on the extracted biquad yet, which `signoff/pending` keeps open.
+Every row holds at the four crossings, and none needed a corner of its own. The tightest are cm_settling at ss_low_c, 35.7 of 40 us, and the CMFB margin at ff_hot, 51.3 deg. At ss, -40 C the bottom of the range is 15 Hz, because the pass devices are nearly off there. The schematic of the earlier design (C1:C2 = 2 x 14 : 2 x 16 of 3.35 um) had met them too.
 
 ## Planted faults
 
@@ -95,6 +124,8 @@ capacitor_guard_dropped removes node B's array ring from a copy of the array gen
 
 - GmQ's ratio to Gm is not exact at fs: the bypass M9 carries part of the divider's input current there, and the split pass group triples the divider's conductance but not M9's.
 - The extraction's excess on Q is one figure measured at tt. At ss_hot the extracted Q is 4.9% above its target, against 0.9% at tt.
-- The nodes' DC offset under mismatch, the mismatch of the Q ratio, the start-up from discharged nodes and THD at 1 Vpp are later benches.
+- The nodes' DC offset at the bottom of the range fails the node_offset row under mismatch, and f0 spreads by 6.4% against the 2% stretch row, both from the bias generator's current spread (M1 in `doc/design_review.rst`). One of 300 samples had no response at the fixed control (M2).
+- The noise bench is not built, so input_noise is not measured.
+- The f0 spread was not compared with a hand calculation that includes the bias generator.
 - A gain-margin figure of the CMFB loops and a common-mode current kick at each node were not added.
 - The phase margin is the angle between T and -1 at each crossing of |T| = 1, so a loop whose phase had run past -180 deg at a crossing would still read a positive margin. The vcm step on the biquad cell is what shows each loop settling.

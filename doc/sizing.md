@@ -105,7 +105,7 @@ The offset current of node B's output stage is the fold and sink threshold misma
 | ss 27 C | 0.022 | 1.03 V | 0.08 V |
 | sf -40 C | 0.002 | 13.4 V | 0.20 V |
 
-This does not keep 1 Vpp inside the next cell's linear range at the bottom of the range, which is what the plan asks. The fold and sink sit at the mirrors' gm/ID (about 14 /V), and their headroom (0.1 to 0.3 V) leaves no room for a lower one. The step prints the figure and does not gate it. The node offset row of the project's own is not written yet, because its bench is the mismatch bench.
+This does not keep 1 Vpp inside the next cell's linear range at the bottom of the range, which is what the plan asks. The fold and sink sit at the mirrors' gm/ID (about 14 /V), and their headroom (0.1 to 0.3 V) leaves no room for a lower one. The step prints the figure and does not gate it. The mismatch bench measures the offset on the extracted biquad at tt, where the largest of 30 samples is 1492 mV against the 150 mV of the node_offset row (`doc/biquad.md`).
 
 ## Operating points
 
