@@ -236,9 +236,9 @@ These cases come from the mismatch bench's first runs on the extracted biquad. N
      - The bias generator's current spreads by 15 percent sigma under the kit's mismatch at tt, and every Gm with it, so f0 at a fixed control spreads by 6.6 percent against the 2 percent of the stretch row, and the supply current by the same 15 percent. If it spreads by the same share at ff_cold, the nominal 7.48 uA passes 10 uA at about +2.3 sigma (mismatch is run at tt only).
      - high
      - Open. The generator's stacks and mirror would need several times their area, or the master loop of the cascade would have to trim f0.
-     - The mismatch bench (f0_sigma, 6.41 percent over 30 samples), make mc300.
+     - The mismatch bench (f0_sigma, 6.41 percent over 30 samples), make mc300, and tenon_sizer.measure.bias_sensitivity, whose budget of the generator's devices gives 15.6 percent for the supply and 4.6 percent for f0, most of it from the mirror MP1 and MP2.
    * - M2
-     - One sample of 300 (168) drew 21.9 uA at the fixed control with no response at any frequency.
-     - medium
-     - Open. Not yet known whether the biquad has a second operating point there or the solver found a false one. A start-up run of that sample would tell.
+     - One sample of 300 (168) drew 21.9 uA at the fixed control with no response at any frequency. A second operating point solved for it reads 103 uA with vbp at -0.38 V, so both are false solutions of the solver. A start-up run of the same sample (its deck with vdd ramped in 100 us from discharged nodes, run outside CI) ends at 3.44 uA with lpp at 3.10 V and lpn at 1.53 V: node B sits at a rail, and that sample does not work.
+     - high
+     - Open. The offset of node B's output stage under mismatch is more than the loop can hold at that control. The mismatch bench reads the operating point, which hides such a sample behind a false solution; a start-up transient per sample would show it.
      - make mc300 lists the sample.

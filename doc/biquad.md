@@ -97,9 +97,21 @@ The supply current matches the sizing step's budget within 3% (3.90 and 7.70 uA 
 
 - The f0 spread is six times the stretch row's 2%. Over the 300 samples log f0 follows log idd with a slope of 0.38 (correlation 0.85), and what is left spreads by 3.6%. The bias generator's current therefore sets most of it. A change of the pair's gm moves the degenerated Gm by K/(1+K) of it (0.6 at K = 1.5), and in moderate inversion gm moves by about two thirds of the current's change, so Gm follows the current with a slope of about 0.4. The generator's two stacks and its pfet mirror are small, slow devices at 88 nA, and their mismatch spreads the current by 15%.
 - The nodes' offset at the bottom of the range exceeds the 150 mV of the node_offset row in 28 of the 30 samples. It grows as 1/alpha there, as the sizing step warned (`doc/sizing.md`), and the current spread adds to it. The row stays on `signoff/pending`.
-- Sample 168 of the 300 drew 21.9 uA at the fixed control and had no response at any frequency, while its offsets at the bottom of the range were 50 and 108 mV. Whether this is a second operating point of the biquad or of the simulator's solution was not found out.
+- Sample 168 of the 300 drew 21.9 uA at the fixed control and had no response at any frequency. Its operating point is a false solution of the solver: a start-up transient of the same sample, run once outside CI, ends at 3.44 uA with lpp at 3.10 V and lpn at 1.53 V. Node B sits at a rail there, so that sample does not work (M2 in `doc/design_review.rst`).
 - Sample 267 has f0 = 5042 Hz and Q = 1.73.
-- The f0 sigma was not compared with a hand calculation. The one the plan names, from the capacitors and the triode devices, gives about 0.1%: the MiM units match to 0.0047/sqrt(area) per unit (0.14% for 3.45 um), and the degeneration stacks to well under 1%. It misses the bias current, which the samples show to be the main term.
+- The f0 sigma was compared with a linear budget of the kit's mismatch. The capacitors and the triode devices give about 0.1%: the MiM units match to 0.0047/sqrt(area) per unit (0.14% for 3.45 um, 0.03% for C1's 20 units), and the degeneration stacks' threshold spread (1.7 mV on 0.42 x 58 um) is 0.1% of their 1.7 V of overdrive. That misses the bias current. `python3 -m tenon_sizer.measure.bias_sensitivity --control -0.294879` shifts the gate of each device group of the bias generator by 2 mV in the schematic at tt, reads the change of f0 and of the supply current, and weighs each by the kit's threshold sigma of that group:
+
+| group | sigma (mV) | d ln f0 / dV | d ln idd / dV | f0 (%) | idd (%) |
+|---|---|---|---|---|---|
+| stack A (MAA to MAF) | 1.63 | -2.8 | -9.8 | 0.46 | 1.60 |
+| stack B (MBA to MBF) | 1.16 | 2.7 | 9.6 | 0.32 | 1.11 |
+| mirror output MP2 | 2.45 | -11.1 | -39.4 | 2.73 | 9.64 |
+| mirror input MP1 | 2.45 | 14.1 | 49.5 | 3.46 | 12.11 |
+| vbn master MP3 | 2.45 | -3.1 | -2.8 | 0.76 | 0.69 |
+| vbn master MN3 | 1.67 | -3.9 | -3.1 | 0.65 | 0.52 |
+| in quadrature | | | | 4.55 | 15.6 |
+
+  The budget reads the supply spread of the samples (15.2%) within 3%, and f0's bias-driven part as 4.6% against the 0.38 x 15% = 5.7% that the samples' regression gives. With the samples' 3.6% of the cells' own mismatch it comes to 5.8% against 6.6%. The beta multiplier's pfet mirror MP1 and MP2 (3/8 um at 88 nA, gm/I of 13.5 /V) carries most of it.
 
 ## Crossings
 
