@@ -183,6 +183,26 @@ The biquad's composition, the GmQ and Gm1 variant with a split pass group, and t
      - biquad_ac kicks the filter at the 8 kHz control and prints the ratio of the ringing's peaks two cycles apart, held by the decay row to what Q = 2.6 and 3.2 give. The fault damping_inverted swaps GmQ's outputs in a copy of the template and of the layout generator, so the extraction that the fault run simulates carries the swap too.
      - The decay row at five corners. In the sign-off's fault run the AC response reads Q = 2.73 to 2.85, inside the Q row, and the decay 9.4 to 10.7.
 
+Noise
+-----
+
+The plan's finding 14 belongs to the noise bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - plan 14
+     - The degeneration stacks (gates on vdd, no DC current) and the divider (signal current only) are triode devices for which the kit may give negative or non-finite thermal noise. A bench that fails on any negative group fails on the clean design, and one that drops the group loses about 145 nV/sqrt(Hz).
+     - high
+     - The noise bench reduces each zero-current triode group to two-terminal elements and counts a group with a negative or non-finite kit figure as 4kT G times the transfer of a unit current across each element, from one AC run per element in the same deck. A group replaced so must carry no current (id/gds under 50 mV). A negative or non-finite figure of any other group fails the run. Both figures of the two groups are printed on every run. At the five corners the kit's figure was never negative, and it reads 7 to 10 percent below 4kT G in rms.
+     - biquad_noise in every sign-off run. tests/test_noise.py compares 4kT G of a zero-current stack with ngspice's noise of an ideal resistor of the same conductance (within 0.5 percent), and holds the replacement and the failure to cases just either side of zero and of the 50 mV bound.
+
 Biquad layout
 -------------
 

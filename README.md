@@ -28,4 +28,4 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 
 ## Status
 
-The gm/ID tables of both devices are built and checked against ngspice (`doc/gmid_tables.md`). The sizing step writes the transconductor, its constant-K bias generator, the GmQ variant, the CMFB cell and the capacitor arrays from them for a biquad budget of 7.70 uA at ff_cold (`doc/sizing.md`). The transconductor and the generator are drawn and run through the sign-off, with the guard-ring check (`make guard`) and three planted faults (`doc/transconductor.md`). The biquad is drawn whole in generated Magic layout: four transconductors, two CMFB cells, the bias generator and two capacitor arrays with guard rings, wired by a grid router on met3 and met4 (`make layout`). It is clean in DRC and LVS, and its binding rows and the rows of the project's own but node_offset are met after extraction at five corners, with the planted faults damping_inverted and capacitor_guard_dropped (`doc/biquad.md`). Its area row is not met. The biquad's distortion at f0, its start-up from discharged nodes and 30 fixed-seed mismatch samples run in every sign-off (`make mc300` runs 300, `doc/monte_carlo.md`). Under mismatch f0 spreads by 6.4% and the nodes' offset at the bottom of the range fails its row, both on the pending list. The noise bench is not built. `doc/design_review.rst` holds the review cases and what covers them. The LDO is not built yet; `signoff/pending` lists every open row.
+The gm/ID tables of both devices are built and checked against ngspice (`doc/gmid_tables.md`). The sizing step writes the transconductor, its constant-K bias generator, the GmQ variant, the CMFB cell and the capacitor arrays from them for a biquad budget of 7.70 uA at ff_cold (`doc/sizing.md`). The transconductor and the generator are drawn and run through the sign-off, with the guard-ring check (`make guard`) and three planted faults (`doc/transconductor.md`). The biquad is drawn whole in generated Magic layout: four transconductors, two CMFB cells, the bias generator and two capacitor arrays with guard rings, wired by a grid router on met3 and met4 (`make layout`). It is clean in DRC and LVS, and its binding rows and the rows of the project's own but node_offset are met after extraction at five corners, with the planted faults damping_inverted and capacitor_guard_dropped (`doc/biquad.md`). Its area row is not met. The biquad's distortion at f0, its start-up from discharged nodes and 30 fixed-seed mismatch samples run in every sign-off (`make mc300` runs 300, `doc/monte_carlo.md`). Under mismatch f0 spreads by 6.4% and the nodes' offset at the bottom of the range fails its row, both on the pending list. The input-referred noise over the -3 dB band is 2.9 to 5.4 mV rms at the five corners, most of it from the boost amplifiers. `doc/design_review.rst` holds the review cases and what covers them. The LDO is not built yet; `signoff/pending` lists every open row.

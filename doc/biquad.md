@@ -113,6 +113,28 @@ The supply current matches the sizing step's budget within 3% (3.90 and 7.70 uA 
 
   The budget reads the supply spread of the samples (15.2%) within 3%, and f0's bias-driven part as 4.6% against the 0.38 x 15% = 5.7% that the samples' regression gives. With the samples' 3.6% of the cells' own mismatch it comes to 5.8% against 6.6%. The beta multiplier's pfet mirror MP1 and MP2 (3/8 um at 88 nA, gm/I of 13.5 /V) carries most of it.
 
+## Noise
+
+`benches/biquad_noise.sp` trims the control to 8 kHz as biquad_ac does and runs `.noise` on the differential output from one source that drives both inputs, so the result is referred to the differential input. It is run by `tenon_sizer/measure/noise.py` as a command bench. The command writes a flat copy of the biquad's sign-off netlist, sorts every transistor into a device group by its type and the nets it joins, and takes the -3 dB band from the same run's AC response. vn_in_uvrms is the input-referred density integrated over that band, 6.7 to 9.5 kHz. Each group's share is printed beside it.
+
+The degeneration stacks (gates on vdd, no DC current) and the divider (signal current only) are triode groups that carry no DC current, for which the kit can give negative or non-finite thermal noise. The command reduces each such group to two-terminal elements by series and parallel steps, one degeneration element and three divider elements (d1 to f1, d2 to f2, and d1 to d2 through dump) in each transconductor. The deck prints the gds and id of every device of the groups at the operating point and runs one AC analysis with a unit current across each element. A group in which the kit gives any negative or non-finite density is taken out of the kit's sum and counted as 4kT G |Z|^2 of its elements instead, where Z is the transfer from the element's current to the output. Such a group must carry no current (id/gds under 50 mV in every device), and a negative or non-finite density in any other group fails the run. The bench prints both figures for the two triode groups on every run.
+
+| corner | vn_in (uV rms) | density at f0 (uV/rtHz) | boost amplifiers | sinks | divider | fold | input pair | degeneration, kit / 4kT G |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3952 | 75.4 | 3794 | 781 | 559 | 520 | 67 | 41.7 / 45.7 |
+| ss_hot | 2903 | 56.4 | 2800 | 467 | 447 | 340 | 86 | 67.6 / 74.5 |
+| ff_cold | 4186 | 79.0 | 3846 | 1345 | 586 | 753 | 57 | 26.6 / 29.4 |
+| sf | 3009 | 57.0 | 2793 | 830 | 483 | 549 | 67 | 41.4 / 45.5 |
+| fs | 5424 | 104.1 | 5328 | 635 | 610 | 479 | 66 | 41.0 / 45.0 |
+
+The groups are in uV rms over the band, each alone. The figures come from `signoff sim signoff/biquad.toml biquad_noise` on the extracted biquad of the committed design. At none of the five corners did the kit give a negative density, so no group was replaced. Its figure for the zero-current stacks is 7 to 10% below 4kT G in rms, which does not matter against the total.
+
+- The input noise is set by the output stages, not by the V-I stage. The input pair and the degeneration give 40 to 90 uV, while the fold sources, the sinks and the boost amplifiers put their noise currents onto the outputs, where the signal current is only a share alpha of the V-I stage's and then a third of that in Gm1.
+- The boost amplifiers give most of it at every corner. In one run of the same deck outside CI at tt and vc = 0.0012 V (the mismatch bench's control), the boost loads M23 and M24 (1.68/8 um nfets on the regulated cascodes' gates) gave 69% of the output noise power at 8 kHz. Their noise is referred to the boost amplifier's input, appears at the fold node, and is turned into output current there.
+- With 1 Vpp at the output (0.35 V rms) the band's signal-to-noise ratio is 36 to 42 dB. The specification's row is a stretch row with no limit.
+
+The method was checked twice. `tests/test_noise.py` runs a zero-current stack of two nfets (0.42/20, one of them m=2) between two resistors in ngspice and compares 4kT G |Z|^2 from the stack's gds with ngspice's noise of an ideal resistor of the same conductance, which agree within 0.5% (7.04e-16 against 7.03e-16 V^2/Hz). The kit's own figure for that stack is 5.86e-16 V^2/Hz, 17% low. The band integral was compared with ngspice's own: a `.noise` of the same trimmed tt run over exactly 6748.7 to 9498 Hz gives inoise_total = 1.5612e-5 V^2, 3951.4 uV rms, against the bench's 3951.6 uV. The other tests of the module cover a density just below zero in a non-triode group (fails) and in a triode group (replaced), a replaced group just over and under the 50 mV drop, a band edge outside the sweep, a trim at either end of the range, a sum of generators that misses onoise_spectrum by 1%, and missing and garbled records.
+
 ## Crossings
 
 Every biquad bench but the mismatch bench was run once, outside CI, on the extracted biquad at the crossings that the specification's ranges allow: `signoff sim signoff/crossings.toml biquad_ac biquad_cmfb biquad_swing startup --corner ss_cold,ff_hot,ss_low_c,ff_high_c`. `signoff/crossings.toml` adds those four corners to the sign-off's configuration. The mismatch bench samples tt only.
@@ -137,7 +159,7 @@ capacitor_guard_dropped removes node B's array ring from a copy of the array gen
 - GmQ's ratio to Gm is not exact at fs: the bypass M9 carries part of the divider's input current there, and the split pass group triples the divider's conductance but not M9's.
 - The extraction's excess on Q is one figure measured at tt. At ss_hot the extracted Q is 4.9% above its target, against 0.9% at tt.
 - The nodes' DC offset at the bottom of the range fails the node_offset row under mismatch, and f0 spreads by 6.4% against the 2% stretch row, both from the bias generator's current spread (M1 in `doc/design_review.rst`). One of 300 samples had no response at the fixed control (M2).
-- The noise bench is not built, so input_noise is not measured.
+- The input noise is 2.9 to 5.4 mV rms over the band, set by the boost amplifiers' loads and the output stages (see Noise). No row limits it.
 - The f0 spread was not compared with a hand calculation that includes the bias generator.
 - A gain-margin figure of the CMFB loops and a common-mode current kick at each node were not added.
 - The phase margin is the angle between T and -1 at each crossing of |T| = 1, so a loop whose phase had run past -180 deg at a crossing would still read a positive margin. The vcm step on the biquad cell is what shows each loop settling.
