@@ -1,4 +1,4 @@
-* mismatch: f0, Q and supply current at the control that gives 8 kHz at tt without mismatch, and the nodes' DC offset at the bottom of the range
+* mismatch: f0, Q, supply current and the nodes' common modes at the control that gives 8 kHz at tt without mismatch, and the nodes' DC offset at the bottom of the range
 * vc is biquad_ac's vc_8k on the extracted biquad at tt (signoff run), fixed for every sample
 .param vcm=1.8 vcc=0.8 vc=0.0012
 
@@ -21,7 +21,10 @@ set wr_vecnames
 * AT THE FIXED CONTROL
 op
 let idd = -i(vdd)
-echo "idd $&idd" > mismatch_supply.txt
+let cma = (v(bpp)+v(bpn))/2
+let cmb = (v(lpp)+v(lpn))/2
+let reference = v(vcm)
+echo "idd $&idd cma $&cma cmb $&cmb vcm $&reference" > mismatch_supply.txt
 ac dec 200 2k 32k
 let h = (v(bpp)-v(bpn))/(v(inp)-v(inn))
 wrdata mismatch_ac.txt h

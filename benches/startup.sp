@@ -1,4 +1,4 @@
-* startup: the supply ramps up in 100 us from discharged nodes; supply current and output common modes against the running operating point
+* startup: the supply ramps up in 100 us from discharged nodes; supply current, output common modes and differential outputs against the running operating point
 .param vcm=1.8 vcc=0.8 vc=0 ramp=100u
 
 * SUPPLY AND CONTROL
@@ -19,13 +19,19 @@ set wr_vecnames
 op
 let idd = -i(vdd)
 let reference = v(vcm)
-echo "idd $&idd vcm $&reference" > startup_op.txt
+let cma = (v(bpp)+v(bpn))/2
+let cmb = (v(lpp)+v(lpn))/2
+let da = v(bpp)-v(bpn)
+let db = v(lpp)-v(lpn)
+echo "idd $&idd vcm $&reference cma $&cma cmb $&cmb da $&da db $&db" > startup_op.txt
 
 * RAMP FROM DISCHARGED NODES
 tran 1u 1.2m 0 1u uic
 let idd = -i(vdd)
 let cma = (v(bpp)+v(bpn))/2
 let cmb = (v(lpp)+v(lpn))/2
-wrdata startup.txt idd cma cmb
+let da = v(bpp)-v(bpn)
+let db = v(lpp)-v(lpn)
+wrdata startup.txt idd cma cmb da db
 .endc
 .end

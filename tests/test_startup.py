@@ -5,53 +5,68 @@ import numpy as np
 import pytest
 
 from tenon_sizer.measure.biquad import MeasureError
-from tenon_sizer.measure.startup import report, settled
+from tenon_sizer.measure.startup import NODES, report, settled
 
 from test_faults import LIBRARY, ROOT, apply, project_copy
 
 VCM = 1.8
-RUNNING = 4e-6
+RUNNING = {"idd": 4e-6, "vcm": VCM, "cma": 1.79, "cmb": 1.81, "da": 0.012, "db": -0.3}
 
 
-def ramp(supply_end=RUNNING, common_a_end=VCM, common_b_end=VCM, late=None):
-    """A run of 1.2 ms that reaches its end values at 0.6 ms; `late` puts an excursion at 1.0 ms."""
+def ramp(late=None, **ends):
+    """A run of 1.2 ms that reaches its end values (the running point's unless given) at 0.6 ms;
+    `late` puts an excursion of one waveform at 1.0 ms."""
     time = np.linspace(0, 1.2e-3, 1201)
     rise = np.clip(time / 0.6e-3, 0, 1)
-    supply = supply_end * rise
-    common_a = common_a_end * rise
-    common_b = common_b_end * rise
+    waves = {name: ends.get(name, RUNNING[name]) * rise for name in ("idd",) + NODES}
     if late:
         name, value = late
-        target = {"supply": supply, "a": common_a, "b": common_b}[name]
-        target[(time > 0.99e-3) & (time < 1.01e-3)] = value
-    return time, supply, common_a, common_b
+        waves[name][(time > 0.99e-3) & (time < 1.01e-3)] = value
+    return time, waves["idd"], {name: waves[name] for name in NODES}
 
 
-def flag(*arguments, **options):
-    return settled(*ramp(*arguments, **options), RUNNING, VCM)[0]
+def flag(late=None, **ends):
+    return settled(*ramp(late, **ends), RUNNING)[0]
 
 
 @pytest.mark.parametrize("share, expected", [(1.049, 1), (1.051, 0), (0.951, 1), (0.949, 0)])
 def test_supply_just_either_side_of_the_band(share, expected):
-    assert flag(supply_end=share * RUNNING) == expected
+    assert flag(idd=share * RUNNING["idd"]) == expected
 
 
-@pytest.mark.parametrize("share, expected", [(1.049, 1), (1.051, 0), (0.951, 1), (0.949, 0)])
-def test_common_mode_just_either_side_of_the_band(share, expected):
-    assert flag(common_a_end=share * VCM) == expected
-    assert flag(common_b_end=share * VCM) == expected
+@pytest.mark.parametrize("node", NODES)
+@pytest.mark.parametrize("offset, expected", [(0.0899, 1), (0.0901, 0), (-0.0899, 1), (-0.0901, 0)])
+def test_each_node_just_either_side_of_the_band(node, offset, expected):
+    # the band is 5% of vcm, 90 mV, about the same netlist's operating point
+    assert flag(**{node: RUNNING[node] + offset}) == expected
 
 
-@pytest.mark.parametrize("node", ["a", "b"])
-def test_worst_common_mode_in_both_orders(node):
-    _, _, common = settled(*ramp(common_a_end=VCM * (1.03 if node == "a" else 1.01),
-                                 common_b_end=VCM * (1.01 if node == "a" else 1.03)), RUNNING, VCM)
-    assert common == pytest.approx(0.03)
+def test_common_modes_are_held_to_the_operating_point_not_to_vcm():
+    # node B's common mode 93 mV above vcm, as a sample of a second draw ended, passes when its
+    # own operating point puts it there
+    point = dict(RUNNING, cmb=VCM + 0.093)
+    time, supply, nodes = ramp(cmb=VCM + 0.093)
+    assert settled(time, supply, nodes, point)[0] == 1
+
+
+def test_a_latch_with_opposite_rails_keeps_its_common_mode_and_fails():
+    # lpp at 3.10 V and lpn at 0.50 V: the common mode is vcm, the difference is 2.6 V
+    time, supply, nodes = ramp(cmb=(3.10 + 0.50) / 2, db=3.10 - 0.50)
+    result = settled(time, supply, nodes, dict(RUNNING, cmb=VCM))
+    assert result[0] == 0
+    assert result[3] == "db" and result[2] == pytest.approx(2.6 + 0.3)
+
+
+@pytest.mark.parametrize("first, second", [("da", "db"), ("db", "da")])
+def test_worst_node_in_both_orders(first, second):
+    ends = {first: RUNNING[first] + 0.03, second: RUNNING[second] + 0.01}
+    _, _, distance, node = settled(*ramp(**ends), RUNNING)
+    assert node == first and distance == pytest.approx(0.03)
 
 
 def test_an_excursion_in_the_last_quarter_unsettles():
-    assert flag(late=("b", 0.5)) == 0
-    assert flag(late=("supply", 2 * RUNNING)) == 0
+    assert flag(late=("cmb", 0.5)) == 0
+    assert flag(late=("idd", 2 * RUNNING["idd"])) == 0
 
 
 def test_the_ramp_itself_is_before_the_last_quarter():
@@ -60,18 +75,22 @@ def test_the_ramp_itself_is_before_the_last_quarter():
 
 def test_no_running_current_cannot_be_judged():
     with pytest.raises(MeasureError, match="not positive"):
-        settled(*ramp(), 0.0, VCM)
+        settled(*ramp(), dict(RUNNING, idd=0.0))
 
 
 def test_missing_and_garbled_records_fail(tmp_path):
     with pytest.raises(MeasureError):
         report(tmp_path)
-    (tmp_path / "startup_op.txt").write_text(f"idd {RUNNING} vcm {VCM}\n")
-    (tmp_path / "startup.txt").write_text("time idd cma cmb\n0 1 2\n")
-    with pytest.raises(MeasureError, match="expected 4 fields"):
+    point = " ".join(f"{name} {value}" for name, value in RUNNING.items())
+    (tmp_path / "startup_op.txt").write_text(point + "\n")
+    (tmp_path / "startup.txt").write_text("time idd cma cmb da db\n0 1 2 3 4\n")
+    with pytest.raises(MeasureError, match="expected 6 fields"):
         report(tmp_path)
-    (tmp_path / "startup_op.txt").write_text("idd x vcm 1.8\n")
-    with pytest.raises(MeasureError):
+    (tmp_path / "startup_op.txt").write_text("idd 4e-6 vcm 1.8 cma 1.8 cmb 1.8\n")
+    with pytest.raises(MeasureError, match="expected"):
+        report(tmp_path)
+    (tmp_path / "startup_op.txt").write_text(point.replace("-0.3", "x") + "\n")
+    with pytest.raises(MeasureError, match="not a number"):
         report(tmp_path)
 
 

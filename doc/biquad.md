@@ -76,7 +76,7 @@ The supply current matches the sizing step's budget within 3% (3.90 and 7.70 uA 
 
 `benches/biquad_swing.sp` trims the control to 8 kHz as biquad_ac does, then drives a 1 Vpp differential 8 kHz sine (a quarter volt peak on each side) for 1.5 ms and takes the THD of the bandpass output over the last four periods with the transconductor's THD code (`tenon_sizer/measure/swing.py`). The bandpass gain at f0 is one, so the output is 1.01 to 1.08 Vpp. The drive's own THD in the same window reads 1e-6 %, which bounds the method's floor. Gm1 and GmQ are the same cell and see nearly the same signal at f0, so most of their distortion cancels, and thd_pct stays well below the cell's own 0.5 to 0.7%.
 
-`benches/startup.sp` solves the running operating point, then ramps vdd from 0 in 100 us with every node discharged (uic) and runs 1.2 ms. `tenon_sizer/measure/startup.py` gives settled = 1 only when the supply current and both output common modes stay within 5% of the operating point's current and vcm over the last quarter of the run. The row startup_settled of the project's own holds it at every corner, beside the specification's stretch row. `tests/test_startup.py` removes the start-up device MS1 from a copy of the bias generator (`tests/cases/startup_removed.patch`), and the schematic then gives settled = 0 at tt, where the drawn one gives 1.
+`benches/startup.sp` solves the running operating point, then ramps vdd from 0 in 100 us with every node discharged (uic) and runs 1.2 ms. `tenon_sizer/measure/startup.py` gives settled = 1 only when, over the last quarter of the run, the supply current stays within 5% of the operating point's and both nodes' common modes and differential outputs stay within 90 mV (5% of vcm) of the operating point's. The common modes are held to the operating point rather than to vcm, so that the CMFB's own offset under mismatch is not read as a failed start, and the differential outputs are held too, because a latch with both outputs railed in opposite directions keeps its common mode. `tests/test_startup.py` has that latch as a case. The row startup_settled of the project's own holds it at every corner, beside the specification's stretch row. `tests/test_startup.py` removes the start-up device MS1 from a copy of the bias generator (`tests/cases/startup_removed.patch`), and the schematic then gives settled = 0 at tt, where the drawn one gives 1.
 
 `benches/mismatch.sp` runs each sample at vc = 0.0012 V, the extracted biquad's 8 kHz control at tt without mismatch, and at the bottom of the range for the nodes' DC offset. The sign-off runs 30 fixed-seed samples, and `make mc300` runs 300 and writes `doc/monte_carlo.md`.
 
@@ -112,6 +112,20 @@ The supply current matches the sizing step's budget within 3% (3.90 and 7.70 uA 
 | in quadrature | | | | 4.55 | 15.6 |
 
   The budget reads the supply spread of the samples (15.2%) within 3%, and f0's bias-driven part as 4.6% against the 0.38 x 15% = 5.7% that the samples' regression gives. With the samples' 3.6% of the cells' own mismatch it comes to 5.8% against 6.6%. The beta multiplier's pfet mirror MP1 and MP2 (3/8 um at 88 nA, gm/I of 13.5 /V) carries most of it.
+
+## Rows under mismatch
+
+`benches/mismatch_ends.sp` is the short deck for the yield rows: an operating point and an AC sweep from 10 Hz to 200 kHz at each end of the declared range, nothing else, because every sample costs a model load. `tenon_sizer/measure/ends.py` takes f0 at each end as the peak of |H| refined by a parabola in log f, and the supply current as the larger of the two ends. A peak that stands less than 6 dB above both ends of the sweep is no response, and the sample then gives no figure. The mismatch bench also prints each node's common mode less vcm at the 8 kHz control, and the farther of the two, with its sign, as cm_offset_mv.
+
+| row | figure | samples, corner | bound | before resizing |
+|---|---|---|---|---|
+| f0_min_spread | mismatch_ends.f0_min_hz | 30, ff_cold, 3 sigma | at most 8000 Hz | 8468 Hz (mean 7180, sigma 429) |
+| f0_max_spread | mismatch_ends.f0_max_hz | 30, ss_hot, 3 sigma | at least 8000 Hz | not measured, 11 samples without a response at the bottom |
+| supply_spread | mismatch_ends.idd_ua | 30, ff_cold, 3 sigma | at most 10 uA | 11.30 uA (sigma 1.16 uA) |
+| q_spread | mismatch.q | 30, tt, 3 sigma | 2.5974 to 3.1746 | 2.627 to 3.144 |
+| cm_offset_spread | mismatch.cm_offset_mv | 30, tt, 3 sigma | -50 to 50 mV | -122 to 133 mV |
+
+The figures before resizing come from `signoff sim signoff/biquad.toml mismatch_ends --corner ff_cold --samples 30` and `--corner ss_hot`, and from the mismatch bench with `--corner tt --samples 30`, on the committed design. At ss_hot, 11 of the 30 samples have a flat gain near -90 dB at the bottom of the range and draw up to 18 uA there. A start-up transient of one of them (sample 5, vdd ramped from discharged nodes at vc = -1.45 V, run outside CI) ends with node A 1.17 V and node B 1.29 V apart and both common modes 0.25 V above vcm, so the outputs are railed by the nodes' offset, not by a false operating point alone. Its operating point, solved from scratch, reads -44 uA.
 
 ## Noise
 
