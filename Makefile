@@ -50,8 +50,11 @@ check: test guard signoff
 clean:
 	rm -rf build spec
 
-# 300 mismatch samples of the extracted biquad at tt, with the sign-off run's 30 beside them
+# 300 mismatch samples of the extracted biquad at tt, each also started from a supply ramp, with
+# the sign-off run's 30 beside them
 mc300: netlist layout
 	signoff sim signoff/biquad.toml mismatch --corner tt --samples 300 --out build/mc300
+	signoff sim signoff/biquad.toml startup --corner tt --samples 300 --out build/mc300_startup
 	$(PYTHON) -m tenon_sizer.measure.montecarlo build/mc300/spec/mismatch doc/monte_carlo.md \
-		--compare build/signoff/biquad/spec/mismatch --command "make mc300"
+		--compare build/signoff/biquad/spec/mismatch --startup build/mc300_startup/spec/startup \
+		--command "make mc300"

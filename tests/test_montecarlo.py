@@ -3,9 +3,11 @@ import math
 import pytest
 
 from tenon_sizer.measure.biquad import MeasureError
-from tenon_sizer.measure.montecarlo import main, read_samples, statistics, summary
+from tenon_sizer.measure.montecarlo import main, misses, read_limits, read_samples, statistics, summary
 
-FIELDS = ("f0_hz", "q", "idd_ua", "offset_a_mv", "offset_b_mv", "node_offset_mv")
+FIELDS = ("f0_hz", "q", "idd_ua", "offset_a_mv", "offset_b_mv", "node_offset_mv", "cm_offset_mv")
+BOUNDS = {"q": ("q_at_8k", 2.5974, 3.1746), "idd_ua": ("supply_current", -math.inf, 10.0),
+          "node_offset_mv": ("node_offset", -math.inf, 150.0)}
 
 
 def write_samples(folder, f0s):
@@ -13,7 +15,7 @@ def write_samples(folder, f0s):
         path = folder / f"tt_sample_{number}"
         path.mkdir(parents=True)
         values = {"f0_hz": f0, "q": 2.9, "idd_ua": 3.9 + number / 10, "offset_a_mv": -number,
-                  "offset_b_mv": 2 * number, "node_offset_mv": 2 * number}
+                  "offset_b_mv": 2 * number, "node_offset_mv": 2 * number, "cm_offset_mv": -number}
         path.joinpath("post.log").write_text("".join(f"{name} = {value}\n" for name, value in values.items()))
 
 
@@ -63,3 +65,60 @@ def test_report_compares_two_runs(tmp_path):
     text = report.read_text()
     assert "## 4 samples" in text and "## The sign-off run's 2 samples" in text
     assert main([str(tmp_path / "missing"), str(report)]) == 1
+
+
+def sample(**changes):
+    values = {"f0_hz": 8000.0, "q": 2.9, "idd_ua": 4.0, "offset_a_mv": 1.0, "offset_b_mv": 2.0,
+              "node_offset_mv": 2.0, "cm_offset_mv": 1.0}
+    values.update(changes)
+    return values
+
+
+@pytest.mark.parametrize("change, listed", [
+    ({"q": 2.5973}, True), ({"q": 2.5975}, False), ({"q": 3.1747}, True), ({"q": 3.1745}, False),
+    ({"idd_ua": 10.001}, True), ({"idd_ua": 9.999}, False),
+    ({"node_offset_mv": 150.1}, True), ({"node_offset_mv": 149.9}, False),
+])
+def test_a_sample_just_past_each_bound_is_listed(change, listed):
+    found = misses({1: sample(), 2: sample(**change)}, {}, None, {}, BOUNDS)
+    assert (2 in found) == listed and 1 not in found
+
+
+def test_start_up_misses_are_listed_per_sample():
+    samples = {1: sample(), 2: sample(), 3: sample()}
+    started = {1: {"settled": 1, "supply_off_pct": 0.1, "node_off_mv": 0.2},
+               2: {"settled": 0, "supply_off_pct": 0.1, "node_off_mv": 2600.0}}
+    found = misses(samples, {4: "mismatch_ac.txt: no peak"}, started, {}, BOUNDS)
+    assert sorted(found) == [2, 3, 4]
+    assert "does not start" in found[2][0] and found[3] == ["start-up not run"]
+    assert found[4][0].startswith("no figures") and found[4][1] == "start-up not run"
+    found = misses(samples, {}, started, {3: "startup.txt: cannot be read"}, BOUNDS)
+    assert found[3] == ["start-up gave no figures (startup.txt: cannot be read)"]
+
+
+def test_limits_come_from_the_configuration(tmp_path):
+    bounds = read_limits()
+    assert bounds["q"][1:] == (2.5974, 3.1746) and bounds["idd_ua"][2] == 10.0
+    assert bounds["node_offset_mv"][2] == 150
+    (tmp_path / "limits.toml").write_text("[[spec]]\nname = \"q_at_8k\"\n")
+    (tmp_path / "own.toml").write_text("spec = [")
+    with pytest.raises(MeasureError, match="cannot be read"):
+        read_limits(tmp_path / "limits.toml", tmp_path / "own.toml")
+    (tmp_path / "own.toml").write_text("")
+    with pytest.raises(MeasureError, match="cannot be read"):
+        read_limits(tmp_path / "limits.toml", tmp_path / "own.toml")
+    (tmp_path / "own.toml").write_text("[[spec]]\nname = \"node_offset\"\nmax = 150\n")
+    with pytest.raises(MeasureError, match="no single row q_at_8k"):
+        read_limits(tmp_path / "limits.toml", tmp_path / "own.toml")
+
+
+def test_report_lists_start_up_runs(tmp_path):
+    write_samples(tmp_path / "large", [7900.0, 8000.0, 8100.0])
+    for number, settled in ((1, 1), (2, 0), (3, 1)):
+        folder = tmp_path / "startup" / f"tt_sample_{number}"
+        folder.mkdir(parents=True)
+        folder.joinpath("post.log").write_text(f"settled = {settled}\nsupply_off_pct = 0.1\nnode_off_mv = 3\n")
+    report = tmp_path / "report.md"
+    assert main([str(tmp_path / "large"), str(report), "--startup", str(tmp_path / "startup")]) == 0
+    text = report.read_text()
+    assert "1 of 3 samples miss" in text and "- sample 2: does not start" in text

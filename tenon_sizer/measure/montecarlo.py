@@ -2,16 +2,20 @@ import argparse
 import math
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 from tenon_sizer.measure.biquad import MeasureError
 
-FIGURES = ("f0_hz", "q", "idd_ua", "offset_a_mv", "offset_b_mv", "node_offset_mv")
+FIGURES = ("f0_hz", "q", "idd_ua", "offset_a_mv", "offset_b_mv", "node_offset_mv", "cm_offset_mv")
+STARTUP = ("settled", "supply_off_pct", "node_off_mv")
 SAMPLE = re.compile(r"^(?P<corner>\w+?)_sample_(?P<number>\d+)$")
 LINE = re.compile(r"^(\w+) = (\S+)$")
+LIMITS = Path("signoff/biquad.limits.toml")
+OWN = Path("signoff/biquad.toml")
 
 
-def read_samples(folder):
+def read_samples(folder, figures=FIGURES, bench="mismatch"):
     """Every sample's figures from a mismatch run's folders (BENCH/CORNER_sample_N/post.log), and
     the message of each sample whose post-processing stopped on its data."""
     folder = Path(folder)
@@ -28,17 +32,17 @@ def read_samples(folder):
         values = {}
         for number, line in enumerate(text.splitlines(), 1):
             found = LINE.match(line.strip())
-            if not found or found.group(1) not in FIGURES:
+            if not found or found.group(1) not in figures:
                 continue
             try:
                 values[found.group(1)] = float(found.group(2))
             except ValueError:
                 raise MeasureError(f"{log}:{number}: {found.group(2)!r} is not a number") from None
-        if not values and text.startswith("mismatch: "):
-            message = text.strip().splitlines()[0][len("mismatch: "):]
+        if not values and text.startswith(f"{bench}: "):
+            message = text.strip().splitlines()[0][len(f"{bench}: "):]
             failed[int(match.group("number"))] = re.sub(r"\S*/([^/\s]+)", r"\1", message)
             continue
-        missing = [name for name in FIGURES if name not in values]
+        missing = [name for name in figures if name not in values]
         if missing:
             raise MeasureError(f"{log}: no {', '.join(missing)}")
         if not all(math.isfinite(value) for value in values.values()):
@@ -59,7 +63,7 @@ def statistics(values):
 
 def summary(samples):
     rows = {}
-    for name in ("f0_hz", "q", "idd_ua", "node_offset_mv"):
+    for name in ("f0_hz", "q", "idd_ua", "node_offset_mv", "cm_offset_mv"):
         values = [sample[name] for sample in samples.values()]
         mean, sigma, share = statistics(values)
         low = min(samples, key=lambda number: samples[number][name])
@@ -87,7 +91,56 @@ def section(title, samples, failed):
     return lines
 
 
-def write_report(large, small, path, command):
+def read_limits(limits=LIMITS, own=OWN):
+    """The bounds that one sample can miss on its own: the Q and supply rows, and node_offset."""
+    bounds = {}
+    try:
+        rows = tomllib.loads(Path(limits).read_text())["spec"] + tomllib.loads(Path(own).read_text())["spec"]
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise MeasureError(f"the rows' limits cannot be read ({error})") from None
+    for row, figure in (("q_at_8k", "q"), ("supply_current", "idd_ua"), ("node_offset", "node_offset_mv")):
+        found = [entry for entry in rows if entry.get("name") == row]
+        if len(found) != 1 or not ({"min", "max"} & set(found[0])):
+            raise MeasureError(f"no single row {row} with a bound")
+        bounds[figure] = (row, found[0].get("min", -math.inf), found[0].get("max", math.inf))
+    return bounds
+
+
+def misses(samples, failed, started, start_failed, bounds):
+    """Each sample's misses, {number: [words]}: no response, a bound, or no start."""
+    found = {}
+    for number, message in failed.items():
+        found.setdefault(number, []).append(f"no figures ({message})")
+    for number, values in samples.items():
+        for figure, (row, low, high) in bounds.items():
+            if not low <= values[figure] <= high:
+                found.setdefault(number, []).append(f"{row} ({figure} = {values[figure]:.4g})")
+    if started is not None:
+        for number in sorted(set(samples) | set(failed)):
+            if number in start_failed:
+                found.setdefault(number, []).append(f"start-up gave no figures ({start_failed[number]})")
+            elif number not in started:
+                found.setdefault(number, []).append("start-up not run")
+            elif started[number]["settled"] != 1:
+                values = started[number]
+                found.setdefault(number, []).append(
+                    f"does not start (supply {values['supply_off_pct']:.3g}% and a node "
+                    f"{values['node_off_mv']:.4g} mV off its operating point)")
+    return found
+
+
+def miss_section(found, count, started):
+    lines = ["", "## Samples that miss", ""]
+    checks = "the Q window of q_at_8k (at the fixed control, not the trimmed one), supply_current, node_offset"
+    if started is not None:
+        checks += ", and the start-up bench on the same sample"
+    lines.append(f"Each sample is held to {checks}. {len(found)} of {count} samples miss.")
+    if found:
+        lines += [""] + [f"- sample {number}: {'; '.join(words)}" for number, words in sorted(found.items())]
+    return lines
+
+
+def write_report(large, small, path, command, startup=None, bounds=None):
     big, big_failed = read_samples(large)
     lines = ["# Monte Carlo of the biquad", "",
              f"Generated by `python3 -m tenon_sizer.measure.montecarlo` from the run `{command}`; "
@@ -95,6 +148,9 @@ def write_report(large, small, path, command):
              "at the fixed control that gives 8 kHz without mismatch, and at the bottom of the range "
              "for the nodes' DC offset."]
     lines += section(f"{len(big) + len(big_failed)} samples", big, big_failed)
+    started, start_failed = (None, {}) if startup is None else read_samples(startup, STARTUP, "startup")
+    found = misses(big, big_failed, started, start_failed, read_limits() if bounds is None else bounds)
+    lines += miss_section(found, len(big) + len(big_failed), started)
     if small is not None:
         few, few_failed = read_samples(small)
         lines += section(f"The sign-off run's {len(few) + len(few_failed)} samples", few, few_failed)
@@ -107,10 +163,12 @@ def main(argv=None):
     parser.add_argument("samples", type=Path, help="folder of the mismatch bench's sample runs")
     parser.add_argument("report", type=Path)
     parser.add_argument("--compare", type=Path, help="folder of the sign-off run's samples")
+    parser.add_argument("--startup", type=Path, help="folder of the start-up bench's runs of the same samples")
     parser.add_argument("--command", default="make mc300")
     arguments = parser.parse_args(argv)
     try:
-        big = write_report(arguments.samples, arguments.compare, arguments.report, arguments.command)
+        big = write_report(arguments.samples, arguments.compare, arguments.report, arguments.command,
+                           arguments.startup)
     except MeasureError as error:
         print(f"montecarlo: {error}", file=sys.stderr)
         return 1
