@@ -16,9 +16,9 @@ from tenon_sizer.sizing.devices import mismatch_coefficients
 SHIFTS = (
     ("stack_a", ("XMA",), "ref", "nfet", 6 * 0.42 * 10),
     ("stack_b", ("XMB",), "ref", "nfet", 12 * 0.42 * 10),
-    ("mirror_out", ("XMP2 ",), "vbp", "pfet", 3 * 2.5 * 20),
-    ("mirror_in", ("XMP1 ",), "vbp", "pfet", 3 * 2.5 * 20),
-    ("master_p", ("XMP3 ",), "vbp", "pfet", 3 * 2.5 * 20),
+    ("mirror_out", ("XMP2 ",), "vbp", "pfet", 3 * 8),
+    ("mirror_in", ("XMP1 ",), "vbp", "pfet", 3 * 8),
+    ("master_p", ("XMP3 ",), "vbp", "pfet", 3 * 8),
     ("master_n", ("XMN3 ",), "vbn", "nfet", 3 * 8),
 )
 STEP = 0.002            # V of gate shift for each run

@@ -14,15 +14,8 @@ CURRENT_STEP = 1e-9
 # saves 1.0 uA at ff_cold against the first generator, whose branches carried the pair's current,
 # for a replica of seven 20 um devices
 GENERATOR_DIVIDE = 3
-# The beta multiplier divides a mirror error by about ln(N). N = 4 needs a replica twice as long,
-# past the eight-device chain, so N stays 2 and the mirror takes the area instead
 BETA_RATIO = 2
 MIRROR_UNIT = {"w": 3.0, "l": 8.0}
-# The pfet mirror sets the generator's current and vbp: at 3/8 um it spread the supply current by
-# 15% under mismatch (300 samples at tt). Three 2.5/20 fingers keep the cells' W/L at 6.25 times
-# the area. A series chain would give more area, but its body effect lifts VSG over a single
-# device's by more than the tables see, and every cell's pfet mirror follows vbp
-GENERATOR_MIRROR = {"w": 2.5, "l": 20.0, "fingers": 3}
 START_UP = {"w": 0.42, "l": 20.0}
 
 # OUTPUT STAGE

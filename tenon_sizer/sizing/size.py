@@ -97,7 +97,7 @@ def first_design(current, pair_length, requirements):
         "multiplied": group(["MB"], "nfet", w=rules.PAIR_WIDTH, l=half, series=rules.PAIR_HALVES * divide,
                             units=rules.BETA_RATIO),
         "replica": group(["MR"], "nfet", w=rules.STACK_WIDTH, lengths=[20.0, 20.0, 20.0, 20.0, 16.0], gate="vdd"),
-        "mirror": group(["MP1", "MP2", "MP3"], "pfet", **rules.GENERATOR_MIRROR),
+        "mirror": group(["MP1", "MP2", "MP3"], "pfet", w=unit["w"], l=unit["l"], fingers=1),
         "master_n": group(["MN3"], "nfet", w=unit["w"], l=unit["l"], fingers=1),
         "startup_inject": group(["MS1"], "nfet", **rules.START_UP),
     }
