@@ -258,7 +258,47 @@ These cases come from the mismatch bench's first runs on the extracted biquad. N
      - Open. The generator's stacks and mirror would need several times their area, or the master loop of the cascade would have to trim f0.
      - The mismatch bench (f0_sigma, 6.41 percent over 30 samples), make mc300, and tenon_sizer.measure.bias_sensitivity, whose budget of the generator's devices gives 15.6 percent for the supply and 4.6 percent for f0, most of it from the mirror MP1 and MP2.
    * - M2
-     - One sample of 300 (168) drew 21.9 uA at the fixed control with no response at any frequency. A second operating point solved for it reads 103 uA with vbp at -0.38 V, so both are false solutions of the solver. A start-up run of the same sample (its deck with vdd ramped in 100 us from discharged nodes, run outside CI) ends at 3.44 uA with lpp at 3.10 V and lpn at 1.53 V: node B sits at a rail, and that sample does not work.
+     - One sample of 300 (168) had no response at the fixed control, and its start-up ends with lpp at 3.10 V and lpn at 1.53 V. Traced by rerunning that sample's draw (seed 168) outside CI: the boost amplifiers of node A's three cells (their nfet loads M23 and M24 and their inputs M21 and M22 above all) shift each fold node against its partner, and the divider turns that into 48.9 nA of offset current at node A at vc = 0.0012 V. At DC only Gm3, driven by node B, can cancel it, and Gm3's full scale there is 43.0 nA, so node B integrates to a rail, Gm2's cascode M12 drops to triode and Gm3's pair is fully steered. There is no solution with the nodes centred, so every start-up ends there; it is not a second state that only start-up finds. Sample 267 (f0 5042 Hz, Q 1.73) is the same mechanism short of the limit: 43.6 nA against 44.4 nA, which compresses Gm3's incremental Gm to 0.42 of its nominal. The operating point of the mismatch bench can land on a false solution where no centred one exists (21.9 uA for sample 168, and 46 mV for sample 267 at the bottom of the range, where the true state is railed).
      - high
-     - Open. The offset of node B's output stage under mismatch is more than the loop can hold at that control. The mismatch bench reads the operating point, which hides such a sample behind a false solution; a start-up transient per sample would show it.
-     - make mc300 lists the sample.
+     - Open. Node A's offset current has sigma of about 14 nA at the 8 kHz control and 7 nA at the bottom, against Gm3's full scale of 43 and 14 nA, so the full scale is 3.3 sigma at the 8 kHz control and 2.0 sigma at the bottom. Four times the area of M21 to M24 at the same W/L would halve the boost amplifiers' part; 5 sigma at the bottom needs about nine times. A resize of M23, M24, M31 and M32 to 20 um was tried and not committed (doc/sizing.md, "Mismatch budget"). The sizing step's mismatch budget names the boost loads as the largest share of both nodes' offset.
+     - make mc300 runs the start-up bench on every sample at the bench's control and at the bottom of the range and lists each that does not start (doc/monte_carlo.md). The sizing step's budget prints the offset with each group's share. A screen of all 300 samples of the earlier design (two operating points each, outside CI) put node A's offset over Gm3's full scale in 1 sample at vc = 0.0012 V and 12 at the bottom, and start-up transients of 10 of those at the bottom all ended railed.
+   * - M3
+     - At ss_hot, 11 of 30 samples (21 of 30 with the enlarged mirror that was tried, whose currents there are 4% lower) have no response at the bottom of the range in mismatch_ends: a flat gain near -90 dB and up to 18 uA. A start-up transient of one of them at vc = -1.45 V ends with both nodes about 1.2 V apart and their common modes 0.25 V above vcm. alpha is smallest at the bottom at ss_hot, so Gm3's full scale is smallest there, and the mechanism of M2 rails the nodes.
+     - high
+     - Open, as M2.
+     - mismatch_ends at ss_hot in every sign-off run, where such a sample gives no figure (a peak less than 6 dB above both ends of the sweep is no response), so f0_max_spread stays unmeasured on the pending list. tests/test_ends.py holds the 6 dB bound either side.
+
+Mismatch and yield
+------------------
+
+The plan's third review round has four findings that belong to the biquad under mismatch. Their numbers are the plan's. The figures come from `signoff sim` runs of 30 fixed-seed samples on the extracted biquad of the committed design, and of a resize that was tried and not kept where they say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - plan 21
+     - Only the bottom of the range was held under mismatch. More capacitance for the bottom at ff_cold moves the top at ss_hot toward 8 kHz.
+     - medium
+     - mismatch_ends runs both ends of the range, and the row f0_max_spread holds mean - 3 sigma of the top at ss_hot to 8 kHz beside f0_min_spread at ff_cold.
+     - f0_min_spread and f0_max_spread in every sign-off run. f0_min_spread misses (8468 Hz). f0_max_spread is not measured: 11 of 30 samples at ss_hot have no response at the bottom of the range, so the bench gives them no figure. Both stand on the pending list.
+   * - plan 23
+     - The bias generator's spread does nothing for Q, and the cells' own part of f0's spread needs 5 to 9 times the gate area of the groups that set each Gm.
+     - high
+     - The sizing step's mismatch budget names each group with the area it needs, and Q has its own row, q_spread.
+     - The sizing step's mismatch budget (doc/sizing.md). q_spread in every sign-off run, met on the committed design (2.627 to 3.144 over 30 samples at tt). On the draw of the enlarged mirror's layout that was tried it missed (2.557 to 3.442): Q's spread is mostly second order in the nodes' offset (doc/sizing.md).
+   * - plan 25
+     - One sample of a second draw ended its start-up with node B's common mode 93 mV above vcm, so settled was 0 although its supply was within 0.03% of its operating point. A latch with both outputs railed in opposite directions keeps its common mode and would pass.
+     - high
+     - The start-up bench holds the supply current, both common modes and both differential outputs to the same netlist's running operating point, and cm_offset_spread holds each node's common mode within 50 mV of vcm at mean +- 3 sigma.
+     - startup at five corners in every sign-off run. tests/test_startup.py has a latch with node B railed to 3.10 and 0.50 V, whose common mode is vcm, and requires settled = 0. cm_offset_spread misses (133 mV at tt) and stands on the pending list.
+   * - plan 26
+     - 30 samples at ff_cold put the bottom of the range 2.8 sigma and the supply current 2.7 sigma from their limits, and the sign-off sampled only tt.
+     - high
+     - f0_min_spread and supply_spread at ff_cold from mismatch_ends. The mismatch budget puts 98% of the supply's spread in the generator's pfet mirror.
+     - Both rows in every sign-off run, both missed on the committed design (8468 Hz and 11.30 uA, mean + 3 sigma over 30 samples at ff_cold) and on the pending list. A mirror of 6.25 times the area met supply_spread (8.61 uA) but failed thd, k_ratio and integrator_phase at sf, ss_hot and fs, and was not kept (doc/sizing.md, "Resizes tried").

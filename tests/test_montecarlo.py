@@ -3,7 +3,7 @@ import math
 import pytest
 
 from tenon_sizer.measure.biquad import MeasureError
-from tenon_sizer.measure.montecarlo import main, misses, read_limits, read_samples, statistics, summary
+from tenon_sizer.measure.montecarlo import main, misses, read_limits, read_samples, start_label, statistics, summary
 
 FIELDS = ("f0_hz", "q", "idd_ua", "offset_a_mv", "offset_b_mv", "node_offset_mv", "cm_offset_mv")
 BOUNDS = {"q": ("q_at_8k", 2.5974, 3.1746), "idd_ua": ("supply_current", -math.inf, 10.0),
@@ -77,7 +77,6 @@ def sample(**changes):
 @pytest.mark.parametrize("change, listed", [
     ({"q": 2.5973}, True), ({"q": 2.5975}, False), ({"q": 3.1747}, True), ({"q": 3.1745}, False),
     ({"idd_ua": 10.001}, True), ({"idd_ua": 9.999}, False),
-    ({"node_offset_mv": 150.1}, True), ({"node_offset_mv": 149.9}, False),
 ])
 def test_a_sample_just_past_each_bound_is_listed(change, listed):
     found = misses({1: sample(), 2: sample(**change)}, {}, None, {}, BOUNDS)
@@ -122,3 +121,35 @@ def test_report_lists_start_up_runs(tmp_path):
     assert main([str(tmp_path / "large"), str(report), "--startup", str(tmp_path / "startup")]) == 0
     text = report.read_text()
     assert "1 of 3 samples miss" in text and "- sample 2: does not start" in text
+    assert "0 of the 3 samples with figures miss node_offset" in text
+
+
+def test_node_offset_is_counted_not_listed(tmp_path):
+    assert misses({1: sample(node_offset_mv=150.1)}, {}, None, {}, BOUNDS) == {}
+    write_samples(tmp_path / "large", [7900.0, 8000.0, 8100.0])
+    (tmp_path / "large" / "tt_sample_3" / "post.log").write_text(
+        (tmp_path / "large" / "tt_sample_3" / "post.log").read_text().replace("node_offset_mv = 6", "node_offset_mv = 150.1"))
+    report = tmp_path / "report.md"
+    assert main([str(tmp_path / "large"), str(report)]) == 0
+    assert "1 of the 3 samples with figures miss node_offset" in report.read_text()
+
+
+def write_starts(folder, settled, at=""):
+    for number, flag in settled.items():
+        path = folder / f"tt{at}_sample_{number}"
+        path.mkdir(parents=True)
+        path.joinpath("post.log").write_text(f"settled = {flag}\nsupply_off_pct = 0.1\nnode_off_mv = 3\n")
+
+
+def test_start_ups_at_two_controls_are_told_apart(tmp_path):
+    write_samples(tmp_path / "large", [7900.0, 8000.0, 8100.0])
+    write_starts(tmp_path / "own", {1: 1, 2: 1, 3: 0})
+    write_starts(tmp_path / "bottom", {1: 0, 2: 1, 3: 0}, at="_vc_-1.45")
+    assert start_label(tmp_path / "bottom") == " at vc -1.45" and start_label(tmp_path / "own") == ""
+    report = tmp_path / "report.md"
+    assert main([str(tmp_path / "large"), str(report), "--startup", str(tmp_path / "own"),
+                 "--startup", str(tmp_path / "bottom")]) == 0
+    text = report.read_text()
+    assert "the bench's own control and at vc -1.45. 2 of 3 samples miss." in text
+    assert "- sample 1: does not start at vc -1.45" in text
+    assert "- sample 3: does not start (supply" in text and "; does not start at vc -1.45" in text

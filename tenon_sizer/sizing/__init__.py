@@ -7,7 +7,7 @@ from pathlib import Path
 
 from ..gmid.table import FOLDER as TABLES, text_table
 from ..netlist import write_atomic
-from . import operating, rules, size, specification
+from . import mismatch, operating, rules, size, specification
 from .devices import SizingError, mim_capacitance
 
 DESIGN = Path("designs/biquad.json")
@@ -166,6 +166,11 @@ def command_size(arguments):
     sized.capacitor["bench_side"] = bench_side(sized.capacitor)
     report(sized)
     text = design_text(sized, command, digest)
+    if arguments.mismatch:
+        budget = mismatch.budget(sized, text, arguments.op_folder.parent / "mismatch")
+        mismatch.report(budget, table)
+        for row in size.check_mismatch(budget.rows, advisory=arguments.mismatch_advisory):
+            print(f"advisory, not gated: {mismatch.gate_message(row)}")
     write_budget(sized.budget, arguments.budget)
     write_atomic(arguments.out, text)
     print(f"\nwrote {arguments.out} and {arguments.budget}")
@@ -194,5 +199,9 @@ def register(commands):
     parser.add_argument("--op-folder", type=Path, default=Path("build/size/op"))
     parser.add_argument("--no-operating-point", dest="operating_point", action="store_false",
                         help="skip the comparison with ngspice operating points")
+    parser.add_argument("--no-mismatch", dest="mismatch", action="store_false",
+                        help="skip the mismatch budget (about a minute of ngspice)")
+    parser.add_argument("--mismatch-advisory", action="store_true",
+                        help="print the mismatch targets that miss and write the design anyway")
     parser.set_defaults(run=command_size)
     return parser

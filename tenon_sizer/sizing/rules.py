@@ -120,3 +120,23 @@ SUPPLY_ENDS = ("minimum", "maximum")
 # OFFSET
 # 3 sigma of the differential DC offset at a node, against the 1 Vpp swing's 0.5 V peak
 OFFSET_SIGMAS = 3
+
+# MISMATCH
+# Targets of the plan's part "Mismatch and yield", each gated at the corner where it is tightest by the
+# mismatch budget (tenon_sizer/sizing/mismatch.py): sigma/mean of the bias current, of f0 at the 8 kHz
+# control (a stretch row, printed and not gated) and of Q; the range's bottom at ff_cold and top at
+# ss_hot and the supply at ff_cold at mean +- this many sigma against the centre frequency and the
+# current budget; the nodes' offset at the bottom and their common mode at that many sigma
+MISMATCH_SIGMAS = 3
+MISMATCH_BIAS_SIGMA = 0.04
+MISMATCH_F0_SIGMA = 0.02
+MISMATCH_Q_SIGMA = 0.018
+MISMATCH_OFFSET = 0.150           # V, the node_offset row
+MISMATCH_COMMON_MODE = 0.050      # V from vcm, the CMFB's sense pairs
+# The area row of the whole biquad layout (signoff/biquad.limits.toml, stretch), against which the
+# gate area that the f0 stretch target would add is judged
+MISMATCH_AREA_ROW = 60000.0
+# Gate step of each perturbed operating point, about one group's sigma, and the ngspice processes
+# that share the points
+MISMATCH_STEP = 0.003
+MISMATCH_WORKERS = 2

@@ -386,6 +386,18 @@ def check_budget(rows, requirements):
     return worst, totals[worst]
 
 
+def check_mismatch(rows, advisory=False):
+    """The mismatch budget's targets (mismatch.py): a miss stops the step with the figure that misses
+    most, unless the f0 stretch row, which is printed only. An advisory run returns the misses."""
+    from .mismatch import excess, gate_message, missed
+    failing = [row for row in rows if missed(row) and not row["stretch"]]
+    if failing and not advisory:
+        worst = max(failing, key=lambda row: (excess(row), row["name"]))
+        more = f"; {len(failing) - 1} more target(s) missed" if len(failing) > 1 else ""
+        raise SizingError(gate_message(worst) + more)
+    return failing
+
+
 # HEADROOM
 
 def low_side_source(point, design, bias, requirements, cell):

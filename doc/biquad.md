@@ -117,7 +117,7 @@ The supply current matches the sizing step's budget within 3% (3.90 and 7.70 uA 
 
 `benches/mismatch_ends.sp` is the short deck for the yield rows: an operating point and an AC sweep from 10 Hz to 200 kHz at each end of the declared range, nothing else, because every sample costs a model load. `tenon_sizer/measure/ends.py` takes f0 at each end as the peak of |H| refined by a parabola in log f, and the supply current as the larger of the two ends. A peak that stands less than 6 dB above both ends of the sweep is no response, and the sample then gives no figure. The mismatch bench also prints each node's common mode less vcm at the 8 kHz control, and the farther of the two, with its sign, as cm_offset_mv.
 
-| row | figure | samples, corner | bound | before resizing |
+| row | figure | samples, corner | bound | committed design |
 |---|---|---|---|---|
 | f0_min_spread | mismatch_ends.f0_min_hz | 30, ff_cold, 3 sigma | at most 8000 Hz | 8468 Hz (mean 7180, sigma 429) |
 | f0_max_spread | mismatch_ends.f0_max_hz | 30, ss_hot, 3 sigma | at least 8000 Hz | not measured, 11 samples without a response at the bottom |
@@ -125,7 +125,7 @@ The supply current matches the sizing step's budget within 3% (3.90 and 7.70 uA 
 | q_spread | mismatch.q | 30, tt, 3 sigma | 2.5974 to 3.1746 | 2.627 to 3.144 |
 | cm_offset_spread | mismatch.cm_offset_mv | 30, tt, 3 sigma | -50 to 50 mV | -122 to 133 mV |
 
-The figures before resizing come from `signoff sim signoff/biquad.toml mismatch_ends --corner ff_cold --samples 30` and `--corner ss_hot`, and from the mismatch bench with `--corner tt --samples 30`, on the committed design. At ss_hot, 11 of the 30 samples have a flat gain near -90 dB at the bottom of the range and draw up to 18 uA there. A start-up transient of one of them (sample 5, vdd ramped from discharged nodes at vc = -1.45 V, run outside CI) ends with node A 1.17 V and node B 1.29 V apart and both common modes 0.25 V above vcm, so the outputs are railed by the nodes' offset, not by a false operating point alone. Its operating point, solved from scratch, reads -44 uA.
+The figures come from `signoff sim signoff/biquad.toml mismatch_ends --corner ff_cold --samples 30` and `--corner ss_hot`, and from the mismatch bench with `--corner tt --samples 30`, on the committed design. A bias generator with 6.25 times the mirror area met supply_spread (8.61 uA) and halved f0's spread, but failed three binding rows of the transconductor and was not kept (`doc/sizing.md`, "Resizes tried"). At ss_hot, 11 of the 30 samples have a flat gain near -90 dB at the bottom of the range and draw up to 18 uA there. A start-up transient of one of them (sample 5, vdd ramped from discharged nodes at vc = -1.45 V, run outside CI) ends with node A 1.17 V and node B 1.29 V apart and both common modes 0.25 V above vcm, so the outputs are railed by the nodes' offset, not by a false operating point alone. Its operating point, solved from scratch, reads -44 uA.
 
 ## Noise
 

@@ -117,3 +117,95 @@ The step runs one transconductor and the generator in ngspice at tt and at ff_co
 - The modelled boost-loop lag is about a fifth of the extracted one.
 - The node offset at the bottom of the range is far outside the linear range (above).
 - At sf and -40 C the fold carries 0.9 of the peak signal current at the top of the range in the model, so THD there at 1 Vpp is expected above the sign-off corners' figures. That point is not a sign-off corner and was not simulated.
+
+## Mismatch budget
+
+`tenon-sizer size` ends with a mismatch budget of the design it has just sized (`tenon_sizer/sizing/mismatch.py`). It renders the netlists from the design text into `build/size/mismatch`, puts a zero source in series with the gates of one side of each device group, and runs the schematic biquad in ngspice at four points: tt at the control trimmed to 8 kHz (f0, Q, supply and bias current, both nodes' offset and common mode), tt at the bottom of the range (the nodes' offset), ff_cold at the bottom (the range's bottom, supply and bias current) and ss_hot at the top (the range's top). Each point is one ngspice process that starts from the nominal point's node voltages (`wrnodev`, then `.nodeset`) and moves every group in turn by 3 mV (`alter`, `op`, five AC points that a bandpass fit turns into f0 and Q, `destroy all`). A group's threshold sigma is that of the kit for each of its devices, combined as 1/sigma^2 summed over the side's devices (series and parallel units share a shift in proportion to their area). The second side of a p/n pair moves f0, Q, the currents and the common modes as the first and the offsets by the opposite amount, so it counts twice; unpaired devices (the generator, the CMFB's loads and mirrors) count once. The groups' variances add to sigma of each figure. A miss stops the step as the other budgets do, with the figure that misses most and the group that carries most of it; `--mismatch-advisory` prints the misses and writes the design, and `--no-mismatch` skips the budget.
+
+### The kit's mismatch
+
+The budget reads the expressions of both devices from `models_fet.spice` and the constants from `models_global.spice` and evaluates them for each device's W, L and mult with the mismatch switch on, every AGAUSS call a draw of its own; a parameter that is missing or does not parse, a `delvto` without a draw, a draw in an instance parameter other than `delvto`, `deltox` or `mulu0`, or a kit other than sky130 stops the step. In this kit:
+
+- `sky130_fd_pr__nfet_g5v0d10v5`: `swx_vth` holds no mismatch term (it is the corner and process shift only); `delvto` multiplies `swx_vth` by its W/L factor and adds one draw, `sw_mm_vth0 * mismatch_factor * MC_MM_SWITCH * AGAUSS(0,1,1) / sqrt(l w mult)`. Sigma of one nfet is 8.2 mV um / sqrt(W L mult). (The ESD nfet and the 1.8 V nfet carry a draw in `swx_vth` as well; the 5 V nfet does not.)
+- `sky130_fd_pr__pfet_g5v0d10v5`: one draw, 12 mV um / sqrt(W L mult).
+- The `deltox` lines of both are commented out and no other instance parameter draws: the kit models no current-factor mismatch, and the budget's beta sigma is zero.
+- The kit divides by `mult`, a parameter of its subcircuit, and an instance line's `m=` is not `mult`: a schematic device with `m=3` is one draw for all three fingers. The extracted biquad, on which the Monte Carlo runs, holds each finger as an instance of its own, so the budget takes a drawn m-finger device as mult = m.
+
+So the existing offset budget's 8.2 mV um for the nfet is the kit's whole threshold mismatch, and none of its figures change.
+
+`tests/test_mismatch_budget.py` checks one device against a Monte Carlo of 200 instances in one ngspice deck, each its own draw, with the kit section's parameters and `MC_MM_SWITCH=1` as signoff's mismatch runs write them (`.option seed=7`, VGS = VDS = 1.5 V, `@m...[vth]` of each instance):
+
+| device | kit, hand | ngspice, 200 draws |
+|---|---|---|
+| nfet 0.42/10 | 8.2 / sqrt(4.2) = 4.00 mV | 4.00 mV |
+| nfet 3/8, `m=3` on one instance | 8.2 / sqrt(24) = 1.67 mV (mult = 1) | 1.64 mV |
+| pfet 3/8 | 12 / sqrt(24) = 2.45 mV | 2.60 mV |
+
+A second draw in the nfet's `swx_vth` would have given 7.8 mV for the 0.42/10 device.
+
+### Figures of the committed design
+
+Sigma of each figure, in % of the mean or mV, and the largest share of its variance, for the committed design (generator mirror 3/8 um, design sha256 `c9c94f47`, tables digest `05a9c484`), on which the Monte Carlo reports below were run:
+
+| figure | sigma | largest share |
+|---|---|---|
+| f0 at the 8 kHz control, tt | 4.62% | generator mirror MP1 57%, MP2 35% |
+| Q at 8 kHz, tt | 0.86% | boost p load 21%, tail 20%, generator mirror 29%, divider pass 15% |
+| supply current, tt / ff_cold | 16.0% / 15.4% | generator mirror MP1 and MP2 98% |
+| bias current, tt / ff_cold | 13.0% / 12.6% | generator mirror MP1 and MP2 98% |
+| range bottom, ff_cold | 2.80% | generator masters MP3 and MN3 52%, boost p load 21% |
+| range top, ss_hot | 9.82% | generator mirror MP1 and MP2 84% |
+| node A / B offset at the bottom, tt | 271 / 485 mV | boost p load 55%, boost p 18%, fold 12%, sink 6%, level shifter sink 7% |
+| node A / B offset at the 8 kHz control | 171 / 323 mV | boost p load 63%, boost p 20% |
+| node A / B common mode | 28.0 / 28.0 mV | CMFB loads MP1 to MP4 71%, mirrors MN1 and MN2 29% |
+
+The nodes' offset comes from the cells' output stages, but most of it from the boost amplifier of the pfet cascode rather than from the fold and sink. The amplifier's input offset (its load M23, 1.68/8 um and 2.2 mV, and its input M21, 0.42/20) moves the level at which the boost loop holds the fold node, and the divider's conductance turns that shift into output current. The table model's offset budget, which counts the fold and sink only, does not see it. The common mode is set by the CMFB's 0.42/8 loads and mirrors (6.5 and 4.5 mV), which the sense pairs' low gm refers back to the node at 1.8 to 2.4 mV per mV. The sense pairs themselves give 0.2% of it.
+
+Against the targets (`rules.py`, block MISMATCH; means of the range ends and of the supply from the step's own model, the bottom read 15% higher as for the capacitor, and of the common mode from the schematic's operating point, 0.7 mV):
+
+| target | corner | budget | bound | |
+|---|---|---|---|---|
+| bias current sigma/mean | tt | 13.0% | 4% | missed |
+| f0 sigma/mean (stretch, printed) | tt | 4.62% | 2% | missed |
+| range bottom, mean + 3 sigma | ff_cold | 8369 Hz (7.72 kHz + 3 x 2.80%) | 8000 Hz | missed |
+| range top, mean - 3 sigma | ss_hot | 7245 Hz (10.30 kHz - 3 x 9.82%) | 8000 Hz | missed |
+| supply, mean + 3 sigma | ff_cold | 11.26 uA (7.70 uA + 3 x 15.4%) | 10 uA | missed |
+| Q sigma/mean | tt | 0.86% | 1.8% | met |
+| node A / B offset at the bottom, 3 sigma | tt | 814 / 1456 mV | 150 mV | missed |
+| node A / B common mode, mean + 3 sigma | tt | 85 / 85 mV | 50 mV | missed |
+
+With the extracted biquad's 7.37 kHz at the bottom at ff_cold (biquad_ac) in place of the model's, the bottom would read 7.99 kHz and pass; with its 10.6 kHz at the top at ss_hot, the top would read 7.48 kHz and still miss. The step therefore stops on the committed design with `mismatch budget: node B offset at the bottom, 3 sigma is 1456 mV at tt, over 150 mV (boost p load 55% of its variance); 7 more target(s) missed`, so `make size` stops too, and only `tenon-sizer size specs/biquad.toml --mismatch-advisory` rewrites the committed design.
+
+The gate area that each group would need is printed for every target, at the least total area with no group below its area now and each group's variance going as 1/area with its sensitivity held. The bias current needs the generator's mirror MP1 and MP2 at about 295 um2 each (24 now), 567 um2 more in all; the f0 stretch row 326 um2 more, within the area row's 60,000 um2; the supply at ff_cold 68 um2 and the range's top 47 um2, both in the mirror. Held sensitivities flatter a longer mirror, whose gm/ID rises toward weak inversion, so these are lower bounds. The plan's other lever, a larger multiplied-device ratio N in the beta multiplier (a mirror error eps gives about eps/ln N), needs a replica about twice as long as the eight-device chain allows and is not in the budget. The nodes' offset at the bottom needs 25,000 (node A) and 84,000 um2 (node B) more, mostly in the boost loads, the fold and the sinks: area cannot bring it to 150 mV.
+
+### Resizes tried
+
+Two resizes were run through the budget and the extracted benches and are not in the committed design.
+
+- The generator's pfet mirror (MP1 to MP3) at three 2.5/20 um fingers, the cells' W/L at 6.25 times the area. A single device reaches no more at the kit's longest 20 um, and a series chain lifts VSG by its body effect, which every cell's pfet mirror would follow. The budget read 5.47% for the bias current, 2.07% for f0, 8291 Hz at the bottom, 8795 Hz at the top and 9.31 uA of supply. 30 samples at ff_cold put the supply at 8.61 uA (mean + 3 sigma), and 300 at tt put f0 at 3.29% and the supply at 6.53%. But the sign-off run of that design failed three binding rows of the transconductor: thd 23.9% at sf and 6.9% at ss_hot, k_ratio 9.0 at sf, both at low control, and integrator_phase -91.73 deg at fs. The 20 um master sets vbp about 6% lower in current for the cells' 8 um bypass devices than the 8 um master did (238 against 253 nA at tt in an ngspice operating point of the schematic), which the tables did not predict. We read the failures as the bypass carrying less than the pair's tail, so that the divider must carry the rest, which at low control it cannot, and the pair's drains fall. That reading fits the failures being at low control, but it was not traced device by device. At ss_hot, 21 of 30 samples had no response at the bottom of the range, against 11 of 30 before.
+- The boost loads M23 and M24 and the level shifters' sinks M31 and M32 at 20 um, about 7 times their area at nearly their W/L. The budget read 696 / 1232 mV of offset at the bottom (from 876 / 1564 mV on the enlarged mirror), with M21 then the largest share, and the step's model moved the capacitor unit from 3.45 to 3.6 um, which would shift every nominal row. The offset stays five to eight times over its row.
+
+### Against the Monte Carlo
+
+Each sigma against the Monte Carlo of the extracted biquad at tt: `make mc300` (doc/monte_carlo.md), the sign-off run's 30 samples (doc/biquad.md) and, for the nodes' own offsets and the common modes, `signoff sim signoff/biquad.toml mismatch --corner tt --samples 30` (the sign-off's seeds; its f0, Q, supply and node offset agree with the sign-off run's table to the digit). The node offset of the reports is the larger |offset| of the two nodes; its rms, sqrt(mean^2 + sigma^2), stands for the larger node's sigma. The figures are held in `tests/cases/mismatch_budget_mc.txt`.
+
+| figure | budget | 300 samples | 30 samples |
+|---|---|---|---|
+| f0 sigma/mean | 4.62% | 6.61% (-30.1%, miss) | 6.41% (-28%) |
+| Q sigma/mean | 0.86% | 3.82% (-77%, miss) | 2.99% (-71%, miss) |
+| supply sigma/mean | 16.0% | 15.2% (+5%) | 15.3% (+5%) |
+| larger node's offset at the bottom | 485 mV | 667 mV rms (-27%) | 588 mV rms (-18%) |
+| node A offset at the bottom | 271 mV | | 322 mV (-16%) |
+| node B offset at the bottom | 485 mV | | 560 mV (-13%) |
+| node A common mode | 28.0 mV | | 34.3 mV (-18%) |
+| node B common mode | 28.0 mV | | 29.5 mV (-5%) |
+| supply sigma/mean at ff_cold | 15.4% | | 12% (plan's 30 samples, +28%) |
+| range bottom sigma/mean at ff_cold | 2.80% | | 4.1% (plan's 30 samples, -32%, miss) |
+
+The misses:
+
+- Q: the budget is linear and the Monte Carlo's Q spread is mostly second order in the nodes' offset. Over the 30 samples ln Q regresses on the squares of the two nodes' offsets at the bottom (correlation of Q with node B's offset squared -0.83), and the residual spread is 1.5% against 3.0% in all; the budget's 0.86% is the first-order part. A node held 300 mV off centre moves the next cell's pair and divider off their operating point, and an offset current at node A near Gm3's full scale compresses Gm3 (M2 in `doc/design_review.rst`). The Q target at 1.8% therefore rests on the nodes' offset as much as on the cells' matching.
+- f0: the same term. Over the 30 samples ln f0 regresses on ln idd with a slope of 0.38 and leaves 2.5%; adding the offsets' squares leaves 1.7%. The budget's part of the cells is 0.6%, and its bias-driven part (4.58%) reads the Monte Carlo's (0.38 x 15.3% = 5.8%) 21% low, as the generator's own budget did (doc/biquad.md). At 300 samples the budget is 30.1% under, just past the bound.
+- The range bottom at ff_cold spreads 2.80% in the budget against the plan's 4.1% from 30 samples, for the same reason: the bottom sits where the offset is largest.
+
+The budget runs the nominal and 91 perturbed points (each group in each cell that holds it) at each of the four points: per group two operating points at tt's 8 kHz control (the `op` and the one the AC analysis solves), one at tt's bottom, two at ff_cold and one at ss_hot, each about 0.1 s of six Newton iterations from the node set. With two ngspice processes the budget took 37 to 59 s in `tests/test_mismatch_budget.py` (machine load 6 to 9 on 8 cores, with sign-off runs beside it) and 63 to 85 s at load 9 with `taskset -c 0,1`; the four decks alone on one core took 29, 13, 25 and 12 s and the three start points (an `op` from nothing, 1 to 3 s each) 7 s.
