@@ -261,9 +261,9 @@ These cases come from the mismatch bench's first runs on the extracted biquad. N
      - One sample of 300 (168) had no response at the fixed control, and its start-up ends with lpp at 3.10 V and lpn at 1.53 V. Traced by rerunning that sample's draw (seed 168) outside CI: the boost amplifiers of node A's three cells (their nfet loads M23 and M24 and their inputs M21 and M22 above all) shift each fold node against its partner, and the divider turns that into 48.9 nA of offset current at node A at vc = 0.0012 V. At DC only Gm3, driven by node B, can cancel it, and Gm3's full scale there is 43.0 nA, so node B integrates to a rail, Gm2's cascode M12 drops to triode and Gm3's pair is fully steered. There is no solution with the nodes centred, so every start-up ends there; it is not a second state that only start-up finds. Sample 267 (f0 5042 Hz, Q 1.73) is the same mechanism short of the limit: 43.6 nA against 44.4 nA, which compresses Gm3's incremental Gm to 0.42 of its nominal. The operating point of the mismatch bench can land on a false solution where no centred one exists (21.9 uA for sample 168, and 46 mV for sample 267 at the bottom of the range, where the true state is railed).
      - high
      - Open. Node A's offset current has sigma of about 14 nA at the 8 kHz control and 7 nA at the bottom, against Gm3's full scale of 43 and 14 nA, so the full scale is 3.3 sigma at the 8 kHz control and 2.0 sigma at the bottom. Four times the area of M21 to M24 at the same W/L would halve the boost amplifiers' part; 5 sigma at the bottom needs about nine times. A resize of M23, M24, M31 and M32 to 20 um was tried and not committed (doc/sizing.md, "Mismatch budget"). The sizing step's mismatch budget names the boost loads as the largest share of both nodes' offset.
-     - make mc300 runs the start-up bench on every sample at the bench's control and at the bottom of the range and lists each that does not start (doc/monte_carlo.md). The sizing step's budget prints the offset with each group's share. A screen of all 300 samples of the earlier design (two operating points each, outside CI) put node A's offset over Gm3's full scale in 1 sample at vc = 0.0012 V and 12 at the bottom, and start-up transients of 10 of those at the bottom all ended railed.
+     - make mc300 runs the start-up bench on every sample at the bench's control and at the bottom of the range and lists each that does not start (doc/monte_carlo.md): 1 of 300 at the bench's control and 82 of 300 at the bottom. The sizing step's budget prints the offset with each group's share. A screen of all 300 samples of the earlier design (two operating points each, outside CI) put node A's offset over Gm3's full scale in 1 sample at vc = 0.0012 V and 12 at the bottom, and start-up transients of 10 of those at the bottom all ended railed.
    * - M3
-     - At ss_hot, 11 of 30 samples (21 of 30 with the enlarged mirror that was tried, whose currents there are 4% lower) have no response at the bottom of the range in mismatch_ends: a flat gain near -90 dB and up to 18 uA. A start-up transient of one of them at vc = -1.45 V ends with both nodes about 1.2 V apart and their common modes 0.25 V above vcm. alpha is smallest at the bottom at ss_hot, so Gm3's full scale is smallest there, and the mechanism of M2 rails the nodes.
+     - At ss_hot, 10 of 30 samples (21 of 30 with the enlarged mirror that was tried, whose currents there are 4% lower) have no response at the bottom of the range in mismatch_ends: a flat gain near -90 dB and up to 18 uA. A start-up transient of one of them at vc = -1.45 V ends with both nodes about 1.2 V apart and their common modes 0.25 V above vcm. alpha is smallest at the bottom at ss_hot, so Gm3's full scale is smallest there, and the mechanism of M2 rails the nodes.
      - high
      - Open, as M2.
      - mismatch_ends at ss_hot in every sign-off run, where such a sample gives no figure (a peak less than 6 dB above both ends of the sweep is no response), so f0_max_spread stays unmeasured on the pending list. tests/test_ends.py holds the 6 dB bound either side.
@@ -286,7 +286,7 @@ The plan's third review round has four findings that belong to the biquad under 
      - Only the bottom of the range was held under mismatch. More capacitance for the bottom at ff_cold moves the top at ss_hot toward 8 kHz.
      - medium
      - mismatch_ends runs both ends of the range, and the row f0_max_spread holds mean - 3 sigma of the top at ss_hot to 8 kHz beside f0_min_spread at ff_cold.
-     - f0_min_spread and f0_max_spread in every sign-off run. f0_min_spread misses (8468 Hz). f0_max_spread is not measured: 11 of 30 samples at ss_hot have no response at the bottom of the range, so the bench gives them no figure. Both stand on the pending list.
+     - f0_min_spread and f0_max_spread in every sign-off run. f0_min_spread misses (8468 Hz). f0_max_spread is not measured: 10 of 30 samples at ss_hot have no response at the bottom of the range, so the bench gives them no figure. Both stand on the pending list.
    * - plan 23
      - The bias generator's spread does nothing for Q, and the cells' own part of f0's spread needs 5 to 9 times the gate area of the groups that set each Gm.
      - high

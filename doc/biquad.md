@@ -120,12 +120,14 @@ The supply current matches the sizing step's budget within 3% (3.90 and 7.70 uA 
 | row | figure | samples, corner | bound | committed design |
 |---|---|---|---|---|
 | f0_min_spread | mismatch_ends.f0_min_hz | 30, ff_cold, 3 sigma | at most 8000 Hz | 8468 Hz (mean 7180, sigma 429) |
-| f0_max_spread | mismatch_ends.f0_max_hz | 30, ss_hot, 3 sigma | at least 8000 Hz | not measured, 11 samples without a response at the bottom |
+| f0_max_spread | mismatch_ends.f0_max_hz | 30, ss_hot, 3 sigma | at least 8000 Hz | not measured, 10 samples without a response at the bottom |
 | supply_spread | mismatch_ends.idd_ua | 30, ff_cold, 3 sigma | at most 10 uA | 11.30 uA (sigma 1.16 uA) |
 | q_spread | mismatch.q | 30, tt, 3 sigma | 2.5974 to 3.1746 | 2.627 to 3.144 |
 | cm_offset_spread | mismatch.cm_offset_mv | 30, tt, 3 sigma | -50 to 50 mV | -122 to 133 mV |
 
-The figures come from `signoff sim signoff/biquad.toml mismatch_ends --corner ff_cold --samples 30` and `--corner ss_hot`, and from the mismatch bench with `--corner tt --samples 30`, on the committed design. A bias generator with 6.25 times the mirror area met supply_spread (8.61 uA) and halved f0's spread, but failed three binding rows of the transconductor and was not kept (`doc/sizing.md`, "Resizes tried"). At ss_hot, 11 of the 30 samples have a flat gain near -90 dB at the bottom of the range and draw up to 18 uA there. A start-up transient of one of them (sample 5, vdd ramped from discharged nodes at vc = -1.45 V, run outside CI) ends with node A 1.17 V and node B 1.29 V apart and both common modes 0.25 V above vcm, so the outputs are railed by the nodes' offset, not by a false operating point alone. Its operating point, solved from scratch, reads -44 uA.
+The figures come from `signoff sim signoff/biquad.toml mismatch_ends --corner ff_cold --samples 30` and `--corner ss_hot`, and from the mismatch bench with `--corner tt --samples 30`, on the committed design. A bias generator with 6.25 times the mirror area met supply_spread (8.61 uA) and halved f0's spread, but failed three binding rows of the transconductor and was not kept (`doc/sizing.md`, "Resizes tried"). At ss_hot, 10 of the 30 samples have a flat gain near -90 dB at the bottom of the range and draw up to 18 uA there. A start-up transient of one of them (sample 5, vdd ramped from discharged nodes at vc = -1.45 V, run outside CI) ends with node A 1.17 V and node B 1.29 V apart and both common modes 0.25 V above vcm, so the outputs are railed by the nodes' offset, not by a false operating point alone. Its operating point, solved from scratch, reads -44 uA.
+
+`make mc300` also starts each of its 300 samples from a supply ramp at the start-up bench's own control and at the bottom of the range (`--at vc=-1.45`), and `doc/monte_carlo.md` lists every sample that misses. At the bench's control one sample (168) does not start. At the bottom, 80 of the 298 samples with figures end their start-up with a differential output 90 mV to 1.9 V from the operating point that ngspice solves for the same sample (sample 91 also with its supply 89% off), and two more (44 and 168) have an operating point with a negative supply current. At the bottom node A's offset current can pass Gm3's full scale (M2 in `doc/design_review.rst`), where no centred solution exists and an operating point can be a false one, so these samples are counted as not starting. Which state each of them really takes was traced for a few samples only.
 
 ## Noise
 

@@ -182,7 +182,7 @@ The gate area that each group would need is printed for every target, at the lea
 
 Two resizes were run through the budget and the extracted benches and are not in the committed design.
 
-- The generator's pfet mirror (MP1 to MP3) at three 2.5/20 um fingers, the cells' W/L at 6.25 times the area. A single device reaches no more at the kit's longest 20 um, and a series chain lifts VSG by its body effect, which every cell's pfet mirror would follow. The budget read 5.47% for the bias current, 2.07% for f0, 8291 Hz at the bottom, 8795 Hz at the top and 9.31 uA of supply. 30 samples at ff_cold put the supply at 8.61 uA (mean + 3 sigma), and 300 at tt put f0 at 3.29% and the supply at 6.53%. But the sign-off run of that design failed three binding rows of the transconductor: thd 23.9% at sf and 6.9% at ss_hot, k_ratio 9.0 at sf, both at low control, and integrator_phase -91.73 deg at fs. The 20 um master sets vbp about 6% lower in current for the cells' 8 um bypass devices than the 8 um master did (238 against 253 nA at tt in an ngspice operating point of the schematic), which the tables did not predict. We read the failures as the bypass carrying less than the pair's tail, so that the divider must carry the rest, which at low control it cannot, and the pair's drains fall. That reading fits the failures being at low control, but it was not traced device by device. At ss_hot, 21 of 30 samples had no response at the bottom of the range, against 11 of 30 before.
+- The generator's pfet mirror (MP1 to MP3) at three 2.5/20 um fingers, the cells' W/L at 6.25 times the area. A single device reaches no more at the kit's longest 20 um, and a series chain lifts VSG by its body effect, which every cell's pfet mirror would follow. The budget read 5.47% for the bias current, 2.07% for f0, 8291 Hz at the bottom, 8795 Hz at the top and 9.31 uA of supply. 30 samples at ff_cold put the supply at 8.61 uA (mean + 3 sigma), and 300 at tt put f0 at 3.29% and the supply at 6.53%. But the sign-off run of that design failed three binding rows of the transconductor: thd 23.9% at sf and 6.9% at ss_hot, k_ratio 9.0 at sf, both at low control, and integrator_phase -91.73 deg at fs. The 20 um master sets vbp about 6% lower in current for the cells' 8 um bypass devices than the 8 um master did (238 against 253 nA at tt in an ngspice operating point of the schematic), which the tables did not predict. We read the failures as the bypass carrying less than the pair's tail, so that the divider must carry the rest, which at low control it cannot, and the pair's drains fall. That reading fits the failures being at low control, but it was not traced device by device. At ss_hot, 21 of 30 samples had no response at the bottom of the range, against 10 of 30 before.
 - The boost loads M23 and M24 and the level shifters' sinks M31 and M32 at 20 um, about 7 times their area at nearly their W/L. The budget read 696 / 1232 mV of offset at the bottom (from 876 / 1564 mV on the enlarged mirror), with M21 then the largest share, and the step's model moved the capacitor unit from 3.45 to 3.6 um, which would shift every nominal row. The offset stays five to eight times over its row.
 
 ### Against the Monte Carlo
