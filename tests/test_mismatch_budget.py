@@ -27,7 +27,7 @@ PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 
 
 def kit_coefficient(kind):
-    """The kit's threshold matching constant of a device, read by hand from models_global.spice."""
+    """The kit's threshold matching constant of a device, read with one plain pattern from models_global.spice."""
     found = re.search(rf"sw_mm_vth0_sky130_fd_pr__{kind}_g5v0d10v5\s*=\s*([0-9.eE+-]+)", GLOBAL.read_text())
     return float(found.group(1))
 
