@@ -162,7 +162,7 @@ Every biquad bench but the mismatch bench was run once, outside CI, on the extra
 | ss, 125 C, 3.0 V, low C (ss_low_c) | 633 | 13674 | 21.6 | 3.068 | 2.01 | 0.1254 | 6.8 | 52.2 | 35.7 | 0.119 | 1 |
 | ff, -40 C, 3.6 V, high C (ff_high_c) | 5728 | 25710 | 4.49 | 2.826 | 7.48 | 0.1045 | 4.3 | 63.6 | 9.7 | 0.063 | 1 |
 
-Every row holds at the four crossings, and none needed a corner of its own. The tightest are cm_settling at ss_low_c, 35.7 of 40 us, and the CMFB margin at ff_hot, 51.3 deg. At ss, -40 C the bottom of the range is 15 Hz, because the pass devices are nearly off there. The schematic of the earlier design (C1:C2 = 2 x 14 : 2 x 16 of 3.35 um) had met them too.
+Every row holds at the four crossings, and none needed a corner of its own. The noise bench, added later, was run at the same four crossings (`signoff sim signoff/crossings.toml biquad_noise --corner ss_cold,ff_hot,ss_low_c,ff_high_c`): vn_in reads 2809, 3789, 3639 and 3798 uV rms against 2903 to 5424 at the five corners, the boost amplifiers give most of it at each, and no group was replaced. The tightest are cm_settling at ss_low_c, 35.7 of 40 us, and the CMFB margin at ff_hot, 51.3 deg. At ss, -40 C the bottom of the range is 15 Hz, because the pass devices are nearly off there. The schematic of the earlier design (C1:C2 = 2 x 14 : 2 x 16 of 3.35 um) had met them too.
 
 ## Planted faults
 
