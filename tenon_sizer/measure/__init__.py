@@ -1,4 +1,6 @@
 import os
+import re
+import subprocess
 import sys
 
 
@@ -20,3 +22,16 @@ def numeric(text):
     except ValueError:
         return False
     return True
+
+
+def run_deck(folder, deck="run.sp"):
+    """Run a command bench's deck in batch ngspice with one thread and keep its output in
+    ngspice.log; returns None, or why the run failed."""
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (folder / "ngspice.log").write_text(output)
+    errors = [line for line in output.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
+    if result.returncode != 0 or errors:
+        return f"ngspice failed (exit {result.returncode}): " + "; ".join(errors[:3])
+    return None

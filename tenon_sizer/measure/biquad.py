@@ -190,8 +190,8 @@ def vertex(u, y):
     return u[1] - scale * b / (2 * a), c - b * b / (4 * a)
 
 
-def f0_and_q(frequency, response):
-    """Peak frequency of |H| and its Q from the -3 dB points."""
+def peak_level(frequency, response):
+    """Log frequency, level in dB and index of the largest |H|, which must lie inside the sweep."""
     magnitude = np.abs(response)
     if np.any(magnitude == 0):
         raise MeasureError(f"response is zero at {frequency[np.argmin(magnitude)]:.6g} Hz")
@@ -200,6 +200,12 @@ def f0_and_q(frequency, response):
     k = int(np.argmax(level))
     if k == 0 or k == len(level) - 1:
         raise MeasureError(f"no peak inside the sweep (maximum at {frequency[k]:.6g} Hz)")
+    return x, level, k
+
+
+def f0_and_q(frequency, response):
+    """Peak frequency of |H| and its Q from the -3 dB points."""
+    x, level, k = peak_level(frequency, response)
     top, height = vertex(x[k - 1:k + 2], level[k - 1:k + 2])
 
     edge = height - 10 * math.log10(2)

@@ -1,10 +1,9 @@
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from tenon_sizer.measure import loop
+from tenon_sizer.measure import loop, run_deck
 from tenon_sizer.measure.biquad import MeasureError
 
 # Each CMFB loop opens between its amplifier's output devices (c) and the rest of
@@ -106,15 +105,9 @@ def main(argv):
     for net, count in moved.items():
         print(f"cmfb_loop: {count} output terminals of {net} moved to {BREAKS[net][0]}", file=sys.stderr)
 
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True)
-    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
-    errors = [line for line in (result.stdout + result.stderr).splitlines()
-              if re.search(r"\berror\b", line, re.IGNORECASE)]
-    if result.returncode != 0 or errors:
-        print(f"cmfb_loop: ngspice failed (exit {result.returncode}): "
-              + "; ".join(errors[:3]), file=sys.stderr)
+    failure = run_deck(folder)
+    if failure:
+        print(f"cmfb_loop: {failure}", file=sys.stderr)
         return 1
     return loop.main([])
 

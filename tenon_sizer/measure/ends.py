@@ -2,9 +2,7 @@ import sys
 from pathlib import Path
 
 from tenon_sizer.measure import run
-import numpy as np
-
-from tenon_sizer.measure.biquad import MeasureError, named, read_response, read_window, vertex
+from tenon_sizer.measure.biquad import MeasureError, named, peak_level, read_response, read_window, vertex
 
 STAND = 6.0     # dB of the peak over both ends of the sweep
 
@@ -12,14 +10,7 @@ STAND = 6.0     # dB of the peak over both ends of the sweep
 def peak(frequency, response):
     """Frequency of the largest |H|, refined by a parabola in log f. Unlike f0_and_q it needs no
     -3 dB point inside the sweep, only a peak that stands STAND dB above both ends of it."""
-    magnitude = np.abs(response)
-    if np.any(magnitude == 0):
-        raise MeasureError(f"response is zero at {frequency[np.argmin(magnitude)]:.6g} Hz")
-    x = np.log10(frequency)
-    level = 20 * np.log10(magnitude)
-    k = int(np.argmax(level))
-    if k == 0 or k == len(level) - 1:
-        raise MeasureError(f"no peak inside the sweep (maximum at {frequency[k]:.6g} Hz)")
+    x, level, k = peak_level(frequency, response)
     if level[k] - max(level[0], level[-1]) < STAND:
         raise MeasureError(f"no response: the largest gain, {level[k]:.4g} dB at {frequency[k]:.6g} Hz, "
                            f"stands less than {STAND} dB above the sweep's ends")

@@ -2,14 +2,13 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 from collections import Counter, defaultdict
 from pathlib import Path
 
 import numpy as np
 
-from tenon_sizer.measure import run
+from tenon_sizer.measure import run, run_deck
 from tenon_sizer.measure.biquad import EDGE_V, MeasureError, read_window
 from tenon_sizer.measure.cmfb_loop import logical_lines, subckt
 from tenon_sizer.spice import SpiceError, read_raw
@@ -539,14 +538,9 @@ def main(argv):
     print("noise: " + ", ".join(f"{count} {group}" for group, count in sorted(groups.items()))
           + f"; {len(layout['elements'])} triode elements", file=sys.stderr)
 
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True)
-    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
-    errors = [line for line in (result.stdout + result.stderr).splitlines()
-              if re.search(r"\berror\b", line, re.IGNORECASE)]
-    if result.returncode != 0 or errors:
-        print(f"noise: ngspice failed (exit {result.returncode}): " + "; ".join(errors[:3]), file=sys.stderr)
+    failure = run_deck(folder)
+    if failure:
+        print(f"noise: {failure}", file=sys.stderr)
         return 1
     return run("noise", report, MeasureError)
 

@@ -115,7 +115,7 @@ The supply current matches the sizing step's budget within 3% (3.90 and 7.70 uA 
 
 ## Rows under mismatch
 
-`benches/mismatch_ends.sp` is the short deck for the yield rows: an operating point and an AC sweep from 10 Hz to 200 kHz at each end of the declared range, nothing else, because every sample costs a model load. `tenon_sizer/measure/ends.py` takes f0 at each end as the peak of |H| refined by a parabola in log f, and the supply current as the larger of the two ends. A peak that stands less than 6 dB above both ends of the sweep is no response, and the sample then gives no figure. The mismatch bench also prints each node's common mode less vcm at the 8 kHz control, and the farther of the two, with its sign, as cm_offset_mv.
+`benches/mismatch_ends.sp` is the short deck for the yield rows: an operating point and an AC sweep from 10 Hz to 200 kHz at each end of the declared range, nothing else, because every sample costs a model load. `tenon_sizer/measure/ends.py` takes f0 at each end as the peak of |H| refined by a parabola in log f, and the supply current as the larger of the two ends. A peak that stands less than 6 dB above both ends of the sweep is no response, and the sample then gives no figure. The mismatch bench also prints each node's common mode less vcm at the 8 kHz control, and the farther of the two, with its sign, as cm_offset_mv. Without mismatch (`signoff sim signoff/biquad.toml mismatch_ends --samples 0` at the five corners) the bench's ends agree with biquad_ac's of the sign-off run on commit 009f15e: f0_min 7375.8 against 7370.6 Hz at ff_cold, f0_max 10625 against 10620 Hz at ss_hot, 324.55 against 324.60 Hz at sf, and the supply 7.4799 against 7.4799 uA at ff_cold.
 
 | row | figure | samples, corner | bound | committed design |
 |---|---|---|---|---|
