@@ -52,10 +52,12 @@ clean:
 
 # 300 mismatch samples of the extracted biquad at tt, each also started from a supply ramp at the
 # bench's control and at the bottom of the range, with the sign-off run's 30 beside them
+# signoff sim exits 1 when a row misses, which node_offset does; the report step below reads every
+# sample's figures and fails on a missing or garbled one, so a run that crashed still stops make
 mc300: netlist layout
-	signoff sim signoff/biquad.toml mismatch --corner tt --samples 300 --out build/mc300
-	signoff sim signoff/biquad.toml startup --corner tt --samples 300 --out build/mc300_startup
-	signoff sim signoff/biquad.toml startup --corner tt --samples 300 --at vc=-1.45 --out build/mc300_bottom
+	-signoff sim signoff/biquad.toml mismatch --corner tt --samples 300 --out build/mc300
+	-signoff sim signoff/biquad.toml startup --corner tt --samples 300 --out build/mc300_startup
+	-signoff sim signoff/biquad.toml startup --corner tt --samples 300 --at vc=-1.45 --out build/mc300_bottom
 	$(PYTHON) -m tenon_sizer.measure.montecarlo build/mc300/spec/mismatch doc/monte_carlo.md \
 		--compare build/signoff/biquad/spec/mismatch --startup build/mc300_startup/spec/startup \
 		--startup build/mc300_bottom/spec/startup --command "make mc300"

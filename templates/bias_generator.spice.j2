@@ -4,10 +4,10 @@
 {%- set count = m * (group.fingers if group.fingers is defined else 1) -%}
 X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} {{ model }} w={{ group.w }} l={{ l if l is not none else group.l }}{% if count > 1 %} m={{ count }}{% endif %}
 {%- endmacro %}
-{%- macro series(prefix, d, g, s, group) -%}
+{%- macro series(prefix, d, g, s, group, b="vss") -%}
 {%- set nodes = [d] + stack_nodes(prefix|lower, group.series) + [s] -%}
 {%- for i in range(group.series) %}
-{{ mos(prefix ~ "ABCDEFGH"[i], nodes[i], g, nodes[i + 1], "vss", group, m=group.units) }}
+{{ mos(prefix ~ letters[i], nodes[i], g, nodes[i + 1], b, group, m=group.units) }}
 {%- endfor %}
 {%- endmacro %}
 .subckt bias_generator vdd vss vbn vbp
@@ -17,13 +17,13 @@ X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} {{ model }} w={{ group.w }} l={{ l i
 {%- set lengths = t.replica.lengths %}
 {%- set nodes = ["rs"] + stack_nodes("r", lengths|length) + ["vss"] %}
 {%- for i in range(lengths|length) %}
-{{ mos("MR" ~ "ABCDEFGH"[i], nodes[i], "vdd", nodes[i + 1], "vss", t.replica, l=lengths[i]) }}
+{{ mos("MR" ~ letters[i], nodes[i], "vdd", nodes[i + 1], "vss", t.replica, l=lengths[i]) }}
 {%- endfor %}
-{{ mos("MP1", "vbp", "vbp", "vdd", "vdd", t.mirror) }}
-{{ mos("MP2", "ref", "vbp", "vdd", "vdd", t.mirror) }}
+{{- series("MP1", "vbp", "vbp", "vdd", t.mirror, "vdd") }}
+{{- series("MP2", "ref", "vbp", "vdd", t.mirror, "vdd") }}
 * NMOS MASTER
-{{ mos("MP3", "vbn", "vbp", "vdd", "vdd", t.mirror) }}
-{{ mos("MN3", "vbn", "vbn", "vss", "vss", t.master_n) }}
+{{- series("MP3", "vbn", "vbp", "vdd", t.master_p, "vdd") }}
+{{- series("MN3", "vbn", "vbn", "vss", t.master_n) }}
 * START-UP
 {{ mos("MS1", "vdd", "vbp", "ref", "vss", t.startup_inject) }}
 .ends bias_generator

@@ -6,7 +6,7 @@ X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} {{ model }} w={{ group.w }} l={{ l i
 {%- macro series(prefix, d, g, s, group) -%}
 {%- set nodes = [d] + stack_nodes(prefix|lower, group.series) + [s] -%}
 {%- for i in range(group.series) %}
-{{ mos(prefix ~ "ABCDEFGH"[i], nodes[i], g, nodes[i + 1], "vss", group) }}
+{{ mos(prefix ~ letters[i], nodes[i], g, nodes[i + 1], "vss", group) }}
 {%- endfor %}
 {%- endmacro %}
 .subckt cmfb vdd vss outp outn vcm vbn cmfb

@@ -21,10 +21,10 @@ X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} {{ model }} w={{ w if w is not none 
 {%- set left = ["srcp"] + stack_nodes("p", lengths|length) + ["mid"] %}
 {%- set right = ["mid"] + stack_nodes("n", lengths|length) + ["srcn"] %}
 {%- for i in range(lengths|length) %}
-{{ mos("M3" ~ "ABCDEFGH"[i], left[i], "vdd", left[i + 1], "vss", t.degeneration, l=lengths[i]) }}
+{{ mos("M3" ~ letters[i], left[i], "vdd", left[i + 1], "vss", t.degeneration, l=lengths[i]) }}
 {%- endfor %}
 {%- for i in range(lengths|length) %}
-{{ mos("M4" ~ "ABCDEFGH"[lengths|length - 1 - i], right[i], "vdd", right[i + 1], "vss", t.degeneration, l=lengths[lengths|length - 1 - i]) }}
+{{ mos("M4" ~ letters[lengths|length - 1 - i], right[i], "vdd", right[i + 1], "vss", t.degeneration, l=lengths[lengths|length - 1 - i]) }}
 {%- endfor %}
 * TAILS
 {{ mos("M15", "srcp", "vbn", "vss", "vss", t.tail) }}

@@ -6,6 +6,10 @@ DEVICE_TYPES = ("nfet", "pfet")
 MIN_WIDTH = 0.42
 MIN_LENGTH = 0.5
 MAX_LENGTH = 20.0
+# Devices of one series chain are named by these letters in the netlists and layouts, the first at
+# the chain's drain end
+LETTERS = "ABCDEFGHIJKLMNOP"
+MOST_IN_SERIES = len(LETTERS)
 
 # Every group the transconductor template and layout generator read
 TRANSCONDUCTOR_GROUPS = {
@@ -31,8 +35,9 @@ BIAS_GENERATOR_GROUPS = {
     "reference": ("w", "l", "series", "units"),
     "multiplied": ("w", "l", "series", "units"),
     "replica": ("w", "lengths"),
-    "mirror": ("w", "l", "fingers"),
-    "master_n": ("w", "l", "fingers"),
+    "mirror": ("w", "l", "series", "units"),
+    "master_p": ("w", "l", "series", "units"),
+    "master_n": ("w", "l", "series", "units"),
     "startup_inject": ("w", "l"),
 }
 
@@ -102,9 +107,12 @@ def _check_group(name, group, required, where):
             raise DesignError(f"{where}.{name}.lengths: expected a list of lengths")
         for index, length in enumerate(lengths):
             _number(length, f"{where}.{name}.lengths[{index}]", MIN_LENGTH, MAX_LENGTH)
+        if len(lengths) > MOST_IN_SERIES:
+            raise DesignError(f"{where}.{name}.lengths: {len(lengths)} devices in series, at most {MOST_IN_SERIES}")
     for key in ("fingers", "series", "dummies", "units"):
         if key in group:
-            _number(group[key], f"{where}.{name}.{key}", 0 if key == "dummies" else 1, 64, whole=True)
+            _number(group[key], f"{where}.{name}.{key}", 0 if key == "dummies" else 1,
+                    MOST_IN_SERIES if key == "series" else 64, whole=True)
     return Group(group)
 
 

@@ -20,6 +20,7 @@ def environment(folder=TEMPLATES):
         keep_trailing_newline=True,
     )
     env.globals["stack_nodes"] = stack_nodes
+    env.globals["letters"] = design.LETTERS
     return env
 
 

@@ -189,3 +189,19 @@ def test_bad_biquad_key_is_named(tmp_path, change, named):
     path.write_text(json.dumps(data))
     with pytest.raises(design.DesignError, match=re.escape(named)):
         design.load(path)
+
+
+def test_generator_mirror_and_masters_are_arrays_of_the_unit(texts, sized):
+    """MP1 and MP2, MP3 and MN3: series chains of parallel units, each chain between its own nets,
+    with its group's series and units."""
+    generator = sized["bias_generator"]
+    lines = [line.split() for line in texts["bias_generator"].splitlines() if line.startswith("XM")]
+    for name, group, drain, source in (("MP1", "mirror", "vbp", "vdd"), ("MP2", "mirror", "ref", "vdd"),
+                                       ("MP3", "master_p", "vbn", "vdd"), ("MN3", "master_n", "vbn", "vss")):
+        array = generator[group]
+        chain = [words for words in lines if re.fullmatch(rf"X{name}[A-P]", words[0])]
+        assert len(chain) == array["series"], name
+        assert chain[0][1] == drain and chain[-1][3] == source, name
+        for words in chain:
+            assert f"w={array['w']:g}" in words and f"l={array['l']:g}" in words, name
+            assert (f"m={array['units']}" in words) == (array["units"] > 1), name

@@ -37,6 +37,9 @@ def test_committed_design_loads():
         (lambda d: d["transconductor"].update(extra={}), "transconductor.extra"),
         (lambda d: d.pop("bias_generator"), "bias_generator"),
         (lambda d: d.pop("sized_by"), "sized_by"),
+        (lambda d: d["bias_generator"]["mirror"].pop("units"), "bias_generator.mirror.units"),
+        (lambda d: d["bias_generator"]["mirror"].update(series=17), "mirror.series: 17 is above 16"),
+        (lambda d: d["bias_generator"]["replica"].update(lengths=[20] * 17), "17 devices in series, at most 16"),
     ],
 )
 def test_bad_key_is_named(tmp_path, change, named):
@@ -85,3 +88,13 @@ def test_cli_names_the_key(tmp_path, capsys):
     assert status == 1
     assert "transconductor.boost_p.w" in capsys.readouterr().err
     assert not (tmp_path / "out").exists()
+
+
+def test_longest_chains_are_named_to_the_last_letter(tmp_path):
+    def longest(data):
+        data["bias_generator"]["replica"]["lengths"] = [20] * design.MOST_IN_SERIES
+        data["bias_generator"]["mirror"]["series"] = design.MOST_IN_SERIES
+    text = netlist.render("bias_generator", design.load(edited(tmp_path, longest)))
+    names = [line.split()[0] for line in text.splitlines() if line.startswith("X")]
+    assert "XMRP" in names and "XMP1P" in names and "XMP2P" in names and "XMRQ" not in names
+    assert len(names) == len(set(names))

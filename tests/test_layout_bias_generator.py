@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from tenon_sizer import design, netlist
+from tenon_sizer.layout.rows import Stack
 from tenon_sizer.layout.bias_generator import CELL, PORTS, PROBES, build_cell, draw
 from test_layout_transconductor import gds_names
 
@@ -57,16 +58,39 @@ def test_devices_match_the_schematic_finger_for_finger():
         assert (device.model, device.w, device.l, device.nf) == (model, w, l, m), name
 
 
-def test_reference_and_multiplied_share_a_row_and_an_orientation():
+def test_reference_and_multiplied_share_their_rows_and_orientation():
+    """The two chains of the beta multiplier are split over two rows at one index, so that each of
+    their devices has its partner of the same letter beside it in the same row."""
     sized = design.load(DESIGN)
     cell = draw(sized)
     groups = sized[CELL]
-    names = [group["devices"][0] + letter for group in (groups["reference"], groups["multiplied"])
-             for letter in "AB"]
-    devices = [cell.devices[name] for name in names]
-    assert len({(device.y, device.gate_top, device.gate_bottom) for device in devices}) == 1
+    reference, multiplied = groups["reference"]["devices"][0], groups["multiplied"]["devices"][0]
+    for letter in "ABCDEF"[:groups["reference"]["series"]]:
+        pair = [cell.devices[reference + letter], cell.devices[multiplied + letter]]
+        assert len({(device.y, device.gate_top, device.gate_bottom) for device in pair}) == 1, letter
+    rows = {cell.devices[reference + letter].y for letter in "ABCDEF"[:groups["reference"]["series"]]}
+    assert len(rows) == 2
     replica = [name for name in cell.devices if name.startswith(groups["replica"]["devices"][0])]
-    assert len({cell.devices[name].y for name in replica}) == 1
+    assert len(replica) == len(groups["replica"]["lengths"])
+    assert len({cell.devices[name].y for name in replica}) == 2
+
+
+def test_generator_is_no_wider_than_the_transconductor():
+    """The biquad's column is as wide as its widest cell; the generator must not set it."""
+    from tenon_sizer.layout import transconductor
+    from tenon_sizer.layout.biquad import extent
+    sized = design.load(DESIGN)
+    assert extent(draw(sized)).width <= extent(transconductor.draw(sized)).width
+
+
+def test_chain_part_past_the_end_is_refused(monkeypatch):
+    from tenon_sizer.layout import bias_generator
+    from tenon_sizer.layout.magic import LayoutError
+    rows = dict(bias_generator.ROWS)
+    rows["r0"] = rows["r0"][:2] + (Stack("replica", "rs", "vss", "rs", "vdd", "top", "up", part=(20, 30)),)
+    monkeypatch.setattr(bias_generator, "ROWS", rows)
+    with pytest.raises(LayoutError, match="holds none of the"):
+        bias_generator.Floorplan(design.load(DESIGN)[CELL]).plan()
 
 
 @pytest.mark.parametrize("edit, message", [

@@ -325,7 +325,9 @@ def test_budget_runs_within_its_time(budget):
 
 
 def test_budget_trims_the_control_and_reads_the_schematic(budget):
-    assert budget.control == pytest.approx(-0.295, abs=0.02)
+    # biquad_ac's vc_8k on the committed design's schematic at tt: -0.2251 V
+    # (signoff sim signoff/biquad.toml biquad_ac --corner tt --schematic)
+    assert budget.control == pytest.approx(-0.225, abs=0.02)
     assert budget.nominal["f0_8k"] == pytest.approx(8000, rel=0.005)
     # the step's own operating-point tolerance (operating.TOLERANCE)
     assert budget.nominal["supply_tt"] == pytest.approx(size.budget_totals(budget.sized.budget)["tt"], rel=0.10)

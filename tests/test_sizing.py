@@ -336,7 +336,7 @@ def test_damaged_table_stops_the_step(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("old, new, named", [
-    ("current_budget = 10.0e-6", "current_budget = 9.6e-6", r"current budget too small: the biquad takes 7\.70 uA"),
+    ("current_budget = 10.0e-6", "current_budget = 9.6e-6", r"current budget too small: the biquad takes 7\.80 uA"),
     ("ratio = 3.0", "ratio = 40.0", r"tuning range too wide to reach: \d+\.\d+:1 at"),
 ])
 def test_specification_that_cannot_close_stops_the_step(tmp_path, capsys, old, new, named):
@@ -410,3 +410,27 @@ def test_nearest_wins_when_none_is_close(order):
 def test_no_candidate_fails():
     with pytest.raises(SizingError, match="no capacitor unit counts"):
         size.pick_units([])
+
+
+def test_generator_array_against_one_unit_in_ngspice(tmp_path):
+    """The generator's mirror array of 3/8 um units at one VSG carries within 8% of one unit in ngspice
+    (5.7% less for 2 x 2 at 1.15 V): the chain's upper devices sit above vdd's body."""
+    if shutil.which("ngspice") is None or not LIBRARY.is_file():
+        pytest.fail("ngspice or the kit library is missing")
+    array = json.loads(DESIGN.read_text())["bias_generator"]["mirror"]
+    w, l, series, units = array["w"], array["l"], array["series"], array["units"]
+    vsg = vsd = 1.15
+    nodes = ["d"] + [f"n{index}" for index in range(1, series)] + ["vdd"]
+    lines = [f"XA{index} {nodes[index]} g {nodes[index + 1]} vdd sky130_fd_pr__pfet_g5v0d10v5 w={w} l={l} m={units}"
+             for index in range(series)]
+    lines.append(f"XU u g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={w} l={l}")
+    deck = "\n".join([f'* array\n.lib "{LIBRARY}" tt', "Vdd vdd 0 3.3", f"Vg g 0 {3.3 - vsg}", f"Vd d 0 {3.3 - vsd}",
+                      f"Vu u 0 {3.3 - vsd}", *lines, ".control", "op", "print -i(vd)", "print -i(vu)", ".endc", ".end",
+                      ""])
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    (tmp_path / "array.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "array.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    found = dict(re.findall(r"^-i\((v[du])\) = (\S+)", result.stdout, re.M))
+    assert set(found) == {"vd", "vu"}, result.stdout + result.stderr
+    chain, unit = abs(float(found["vd"])), abs(float(found["vu"]))
+    assert unit * (units / series) * 0.92 < chain < unit * (units / series)

@@ -10,33 +10,47 @@ PROBES = ("ref", "rs")
 
 # Zones from the bottom of the cell up: routing channels c*, device rows r*, and
 # the gap between the substrate ring (c0 to c2) and the well ring (c3 to c4).
-ZONES = ("c0", "r1", "c1", "r2", "c2", "gap", "c3", "r3", "c4")
+ZONES = ("c0", "r0", "c01", "r1", "c1", "r2", "c2", "gap", "c3", "r3", "c4")
 RAILS = {"vss": ("c0", "c2"), "vdd": ("c3", "c4")}
-ROW_CHANNELS = {"r1": ("c0", "c1"), "r2": ("c1", "c2"), "r3": ("c3", "c4")}
+ROW_CHANNELS = {"r0": ("c0", "c01"), "r1": ("c01", "c1"), "r2": ("c1", "c2"), "r3": ("c3", "c4")}
+
+# The replica chain (MRA at rs) is split over two of the three substrate rows, and the reference
+# and multiplied chains (MAA at ref, MBA at vbp) over the other two at one index, so that the two
+# chains that must match sit side by side in both rows and no row is wider than the
+# transconductor: with the multiplied ratio N = 4 and a replica of 12 devices, one row each made
+# the generator 337 um wide
+REPLICA_SPLIT = 9
+STACK_SPLIT = 3
+LONG = 16      # above any chain's device count
 
 # Rows from left to right. Neighbours of one kind and width with the same gate
 # net and side share one met1 gate strap. The long start-up device sits beside
-# the replica and the NMOS master beside the beta multiplier, which evens out
-# the widths of the two substrate rows.
+# the replica and the NMOS master beside the beta multiplier.
 ROWS = {
+    "r0": (
+        Stack("reference", "ref", "vss", "ref", "ref", "top", "up", part=(0, STACK_SPLIT)),
+        Stack("multiplied", "vbp", "rs", "vbp", "ref", "top", "up", part=(0, STACK_SPLIT)),
+        Stack("replica", "rs", "vss", "rs", "vdd", "top", "up", part=(REPLICA_SPLIT, LONG)),
+    ),
     "r1": (
         Single("startup_inject", 0, "ref", "vdd", "vbp", "top"),
-        Stack("replica", "rs", "vss", "vss", "vdd", "top", "down"),
+        Stack("replica", "rs", "vss", "vss", "vdd", "top", "down", part=(0, REPLICA_SPLIT)),
     ),
     "r2": (
-        Single("master_n", 0, "vss", "vbn", "vbn", "top"),
-        Stack("reference", "ref", "vss", "vss", "ref", "top", "down"),
-        Stack("multiplied", "vbp", "rs", "vbp", "ref", "top", "down"),
+        Stack("master_n", "vbn", "vss", "vss", "vbn", "top", "down"),
+        Stack("reference", "ref", "vss", "vss", "ref", "top", "down", part=(STACK_SPLIT, LONG)),
+        Stack("multiplied", "vbp", "rs", "vbp", "ref", "top", "down", part=(STACK_SPLIT, LONG)),
     ),
     "r3": (
-        Single("mirror", 2, "vdd", "vbn", "vbp", "bottom"),
-        Single("mirror", 0, "vdd", "vbp", "vbp", "bottom"),
-        Single("mirror", 1, "vdd", "ref", "vbp", "bottom"),
+        Stack("master_p", "vbn", "vdd", "vdd", "vbp", "bottom", "up"),
+        Stack("mirror", "vbp", "vdd", "vdd", "vbp", "bottom", "up", 0),
+        Stack("mirror", "ref", "vdd", "vdd", "vbp", "bottom", "up", 1),
     ),
 }
 
 # The channel each net of a row's columns goes to
 ROUTES = {
+    "r0": {"vss": "down", "vbp": "up", "ref": "up"},
     "r1": {"vss": "down", "ref": "up", "vdd": "up", "rs": "up"},
     "r2": {"vss": "up", "vbn": "up", "vbp": "up", "ref": "up", "rs": "down"},
     "r3": {"vdd": "up", "vbp": "down", "ref": "down", "vbn": "down"},
@@ -44,10 +58,14 @@ ROUTES = {
 
 # Nets that cross from a lower channel to an upper one, in order of placement
 FEEDTHROUGHS = (
+    ("vdd", "c01", "c1"),
+    ("ref", "c01", "c1"),
+    ("vbp", "c01", "c1"),
+    (f"rma{STACK_SPLIT}", "c01", "c1"),
+    (f"rmb{STACK_SPLIT}", "c01", "c1"),
     ("vdd", "c1", "c3"),
     ("vbn", "c2", "c3"),
-    ("vbp", "c1", "c2"),
-    ("vbp", "c2", "c3"),
+    ("vbp", "c1", "c3"),
     ("ref", "c1", "c2"),
     ("ref", "c2", "c3"),
 )

@@ -17,7 +17,7 @@ CHANNEL_MARGIN = 0.6
 STUB_CLEARANCE = 0.6
 SPAN_GAP = 0.8
 FEED_STEP = 0.05
-LETTERS = "ABCDEFGH"
+LETTERS = design.LETTERS
 
 
 def fits(first, second):
@@ -54,7 +54,10 @@ class Single:
 class Stack:
     """A series chain, device A at the top net, drawn from `left` to the other end;
     `middle` is the way ("up" or "down") its inner nodes go where they need a channel.
-    `index` picks the chain's name among the group's devices."""
+    `index` picks the chain's name among the group's devices. `part`, when given, draws only the
+    chain's devices from the first index up to the second (A is 0; past the end is the end), so that
+    a long chain can be
+    split over two rows; the nodes where it is split go to a channel of each row."""
 
     group: str
     top: str
@@ -64,6 +67,7 @@ class Stack:
     gate_side: str
     middle: str
     index: int = 0
+    part: tuple | None = None
 
 
 @dataclass
@@ -404,14 +408,24 @@ class ListedRows(RowFloorplan):
         units = int(group.get("units", 1))
         nodes = ([entry.top] + [f"r{prefix.lower()}{index}" for index in range(1, len(lengths))]
                  + [entry.bottom])
-        for node in nodes[1:-1]:
-            self.routes[row][node] = entry.middle
         order = list(range(len(lengths)))
         if entry.left == entry.bottom:
             order.reverse()
+        chain = list(order)
+        if entry.part is not None:
+            first, stop = entry.part
+            if not 0 <= first < min(stop, len(lengths)):
+                raise LayoutError(f"{self.cell.name}.{entry.group}: part {entry.part} holds none "
+                                  f"of the {len(lengths)} devices of {prefix}")
+            order = [index for index in order if first <= index < stop]
+        for index in order:
+            for node in nodes[index:index + 2]:
+                if node not in (entry.top, entry.bottom):
+                    self.routes[row][node] = entry.middle
 
         previous = None
-        for position, index in enumerate(order):
+        for index in order:
+            position = chain.index(index)
             left, right = nodes[index], nodes[index + 1]
             if entry.left == entry.bottom:
                 left, right = right, left

@@ -340,10 +340,10 @@ GROUPS = (
     Group("generator reference stack", ("bias_generator",), r"XMA[A-Z]", 1, "reference"),
     Group("generator multiplied stack", ("bias_generator",), r"XMB[A-Z]", 1, "multiplied"),
     Group("generator replica", ("bias_generator",), r"XMR[A-Z]", 1, "replica"),
-    Group("generator mirror MP1", ("bias_generator",), r"XMP1", 1, "mirror"),
-    Group("generator mirror MP2", ("bias_generator",), r"XMP2", 1, "mirror"),
-    Group("generator master MP3", ("bias_generator",), r"XMP3", 1, "mirror"),
-    Group("generator master MN3", ("bias_generator",), r"XMN3", 1, "master_n"),
+    Group("generator mirror MP1", ("bias_generator",), r"XMP1[A-Z]*", 1, "mirror"),
+    Group("generator mirror MP2", ("bias_generator",), r"XMP2[A-Z]*", 1, "mirror"),
+    Group("generator master MP3", ("bias_generator",), r"XMP3[A-Z]*", 1, "master_p"),
+    Group("generator master MN3", ("bias_generator",), r"XMN3[A-Z]*", 1, "master_n"),
     Group("cmfb sense (node)", ("cmfb",), r"XMC1[A-Z]", 2, "sense"),
     Group("cmfb sense (vcm)", ("cmfb",), r"XMC2[A-Z]", 2, "sense"),
     Group("cmfb tail", ("cmfb",), r"XMT1", 2, "tail"),
@@ -526,7 +526,7 @@ def deck(point, requirements, folder, runs, step, kit_name, nodeset=None, trim=N
     if nodeset is None:
         lines += ["op", "wrnodev nodes.txt", ".endc", ".end"]
         return "\n".join(lines) + "\n"
-    measure_op = ["op", "let idd = -i(vdd)", f"let ibias = abs(@m.xdut.xbias.xmp1.m{pfet}[id])",
+    measure_op = ["op", "let idd = -i(vdd)", f"let ibias = abs(@m.xdut.xbias.xmp1a.m{pfet}[id])",
                   "let oa = v(bpp)-v(bpn)", "let ob = v(lpp)-v(lpn)",
                   "let ca = (v(bpp)+v(bpn))/2-v(vcm)", "let cb = (v(lpp)+v(lpn))/2-v(vcm)",
                   f"wrdata op.txt {' '.join(OP_VALUES)}"]

@@ -104,10 +104,11 @@ def generator(point, sized):
     mirror = _device(point, cell["mirror"])
     vsg_p = mirror.vgs_for(current, vds=1.0)
     vsg_p = mirror.vgs_for(current, vds=vsg_p)
+    master_p = _device(point, cell["master_p"])
     master = _device(point, cell["master_n"])
     vgs_n = master.vgs_for(current, vds=1.0)
     for _ in range(3):
-        master_current = mirror.current(vsg_p, point.vdd - vgs_n)
+        master_current = master_p.current(vsg_p, point.vdd - vgs_n)
         vgs_n = master.vgs_for(master_current, vds=vgs_n)
     vgs_a = reference.vgs_for(current, vds=1.0)
     groups = {
@@ -115,6 +116,7 @@ def generator(point, sized):
         "multiplied": multiplied.at(multiplied.vgs_for(current, vds=point.vdd - vsg_p - rs, vsb=rs),
                                     point.vdd - vsg_p - rs, rs),
         "mirror": mirror.at(vsg_p, vsg_p),
+        "master_p": master_p.at(vsg_p, point.vdd - vgs_n),
         "master_n": master.at(vgs_n, vgs_n),
     }
     groups["replica"] = {"id": current, "gds": replica_conductance(rs)}

@@ -32,8 +32,9 @@ GROUPS = {
     "bias_generator": {
         "reference": ("maa", ("id",)),
         "multiplied": ("mba", ("id",)),
-        "mirror": ("mp1", ("id", "gm", "gds")),
-        "master_n": ("mn3", ("id", "gm", "gds")),
+        "mirror": ("mp1a", ("id",)),
+        "master_p": ("mp3a", ("id",)),
+        "master_n": ("mn3a", ("id",)),
     },
 }
 

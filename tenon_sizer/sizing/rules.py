@@ -14,8 +14,30 @@ CURRENT_STEP = 1e-9
 # saves 1.0 uA at ff_cold against the first generator, whose branches carried the pair's current,
 # for a replica of seven 20 um devices
 GENERATOR_DIVIDE = 3
-BETA_RATIO = 2
+# The multiplied device's ratio N. A mirror error eps moves the current by eps / (sqrt(N) - 1) with
+# the reference stack in strong inversion: 2.41 eps at N = 2, eps at N = 4. N = 2 left the bias
+# current's sigma at 13% in the mismatch budget and the Monte Carlo, nearly all from MP1 and MP2.
+# The replica that holds the current at N = 4 is about 1.7 times as long as at N = 2
+BETA_RATIO = 4
 MIRROR_UNIT = {"w": 3.0, "l": 8.0}
+# The generator's pfet mirror (MP1 to MP3) and the nfet master (MN3) are each an array of the mirror
+# unit, this many in series of this many in parallel: W/L stays the unit's and the gate area, and
+# with it 1/sigma^2 of the threshold, grows by series times units. In ngspice a 2 x 2 pfet array
+# carries 5.7% less than one unit at VSG = VSD = 1.15 V (tests/test_sizing.py), and since MP3 and
+# MN3 are arrays as well, the bypasses and the tails move together: the bypass over the tail moved
+# by 1.2% in a schematic operating point. A single 20 um mirror instead set vbp for about 6% less
+# current in the bypasses alone (doc/sizing.md, Resizes tried)
+GENERATOR_ARRAY = {"series": 2, "units": 2}
+# The masters MP3 and MN3 set vbn and with it the tails against the bypasses. An array MP3, which
+# carries what MP1 carries, over a single-unit MN3 puts a unit's tail at the array's current, and
+# the bypass over the tail at 1.004 to 1.007 at tt and sf. The single-unit mirror left it at 0.955,
+# MP3 and MN3 both arrays at 0.943 and both single units at 0.955 (one schematic operating point of
+# the generator with a bypass and a tail copy at each corner). The pair's drains then need no
+# current from the divider, which at low control cannot carry it: with MP3 and MN3 as arrays the
+# extracted biquad's THD at sf rose to 5.3% and dc_gain fell to 35 dB (signoff run)
+MASTER_P_ARRAY = {"series": 2, "units": 2}
+MASTER_N_ARRAY = {"series": 1, "units": 1}
+REPLICA_MOST = 16                 # devices in the replica chain
 START_UP = {"w": 0.42, "l": 20.0}
 
 # OUTPUT STAGE
@@ -80,9 +102,14 @@ CMFB_TAIL_LENGTH = 8.0
 # Eight 20 um devices in series keep the sense pairs from steering fully at a 1 Vpp swing: four
 # let the common mode of node A fall 56 mV at ff_cold in biquad_ac, eight 21 mV
 CMFB_SENSE = {"w": 0.42, "l": 20.0, "series": 8}
-# Short loads put the mirror poles well above the loop's unity gain (in weak inversion gm does
-# not depend on the size); 20 um loads left 38 to 44 deg of margin at node B
-CMFB_LOAD = {"w": 0.42, "l": 8.0}
+# The loads and mirrors set the nodes' common mode under mismatch (71% and 29% of it in the mismatch
+# budget; the sense pairs' low gm refers their threshold spread to the node about twice). At 0.42/8
+# they left the farther node's common mode at -144 to 121 mV (mean -+ 3 sigma over 30 samples at
+# tt) against 50 mV, and 0.84/16 at -52 to 51 mV with the loop's margin at 55.0 deg at fs and the
+# settling at 37.4 us at ss_hot (signoff run of the spec group). In weak inversion their gm does
+# not follow their size, so their area moves the mirror poles down as 1/(W L): 0.42/20 loads of an
+# earlier CMFB, with five Miller and fourteen hold units, left 38 to 44 deg at node B
+CMFB_LOAD = {"w": 0.84, "l": 20.0}
 # Miller units from each output to cmfb and hold units from cmfb to vss, of the integrating
 # capacitor's unit, placed in the biquad beside the arrays. The hold capacitor loads the CMFB
 # amplifier's output, which with the Miller capacitors makes the loop's dominant pole; the

@@ -97,8 +97,9 @@ def first_design(current, pair_length, requirements):
         "multiplied": group(["MB"], "nfet", w=rules.PAIR_WIDTH, l=half, series=rules.PAIR_HALVES * divide,
                             units=rules.BETA_RATIO),
         "replica": group(["MR"], "nfet", w=rules.STACK_WIDTH, lengths=[20.0, 20.0, 20.0, 20.0, 16.0], gate="vdd"),
-        "mirror": group(["MP1", "MP2", "MP3"], "pfet", w=unit["w"], l=unit["l"], fingers=1),
-        "master_n": group(["MN3"], "nfet", w=unit["w"], l=unit["l"], fingers=1),
+        "mirror": group(["MP1", "MP2"], "pfet", w=unit["w"], l=unit["l"], **rules.GENERATOR_ARRAY),
+        "master_p": group(["MP3"], "pfet", w=unit["w"], l=unit["l"], **rules.MASTER_P_ARRAY),
+        "master_n": group(["MN3"], "nfet", w=unit["w"], l=unit["l"], **rules.MASTER_N_ARRAY),
         "startup_inject": group(["MS1"], "nfet", **rules.START_UP),
     }
     cmfb = {
@@ -136,7 +137,7 @@ def fit_replica(point, design, current):
     for _ in range(8):
         rs = vgs_a - multiplied.vgs_for(current, vds=1.0, vsb=rs)
     cell["replica"]["lengths"] = stack_for(point.nfet, rules.STACK_WIDTH, current / rs, point.vdd - rs / 2, rs / 2,
-                                           choices=rules.STACK_CHOICES, most=rules.STACK_MOST)
+                                           choices=rules.STACK_CHOICES, most=rules.REPLICA_MOST)
 
 
 def fit_mirrors(point, design, bias, pair):

@@ -42,35 +42,35 @@ The floating capacitors carry no common-mode current, so the common mode of a no
 
 The measurements are `tenon_sizer/measure/biquad.py` and `tenon_sizer/measure/loop.py`. Their tests build second-order responses, ringing and two-pole loops with known f0, Q, decay and margin, and check them within 0.5% of Q, 1% of decay and 0.5 deg of margin. One test runs an RC loop in ngspice and compares the loop gain with its exact return ratio. Further cases sit just either side of each row's limit (Q 10% off, a tuning ratio of 2.996 and 3.004, the decay window, a 45 deg margin, 40 us of settling) and check that the figure falls on the right side. A trim that ends at either end of the range, a response with no peak inside the sweep, a missing figure and a garbled line each stop the post-processing with a message and no figure.
 
-q_8k was compared with a second measurement in the same run. The deck's own `meas` of the -3 dB points, with f0 taken as their geometric mean, gives q_8k_meas. At tt it reads 2.8833 against 2.8867, 0.12% apart.
+q_8k was compared with a second measurement in the same run. The deck's own `meas` of the -3 dB points, with f0 taken as their geometric mean, gives q_8k_meas. At tt it reads 2.8989 against 2.9021, 0.11% apart (signoff run on the committed design).
 
 ## Results at five corners
 
-From `signoff run signoff/biquad.toml` on the committed design, with every cell and the biquad extracted. Every binding row of the biquad and every row of the project's own is met at all five corners.
+From `signoff run signoff/biquad.toml` on the committed design, with every cell and the biquad extracted. Every binding row of the biquad is met at all five corners; the rows under mismatch are further down.
 
 | corner | f0_min (Hz) | f0_max (Hz) | tuning_ratio | vc at 8 kHz (V) | q_8k | supply_current (uA) | decay | cm_error (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2437 | 18177 | 7.46 | 0.001 | 2.912 | 3.88 | 0.1119 | 3.8 |
-| ss_hot | 490 | 10620 | 21.7 | 1.029 | 3.026 | 2.01 | 0.1217 | 6.5 |
-| ff_cold | 7371 | 32993 | 4.48 | -1.347 | 2.852 | 7.48 | 0.1067 | 4.3 |
-| sf | 325 | 28800 | 88.7 | -0.067 | 2.875 | 4.29 | 0.1087 | 3.0 |
-| fs | 3276 | 13344 | 4.07 | 0.192 | 2.951 | 3.45 | 0.1153 | 5.5 |
+| tt | 2513 | 17010 | 6.77 | 0.076 | 2.902 | 3.83 | 0.1110 | 3.5 |
+| ss_hot | 494 | 10061 | 20.4 | 1.081 | 3.046 | 1.93 | 0.1233 | 6.6 |
+| ff_cold | 7408 | 30811 | 4.16 | -1.342 | 2.842 | 7.42 | 0.1058 | 2.7 |
+| sf | 1220 | 26130 | 21.4 | -0.016 | 2.866 | 4.25 | 0.1079 | 3.0 |
+| fs | 3138 | 12277 | 3.91 | 0.350 | 2.916 | 3.34 | 0.1122 | 4.7 |
 
 | corner | CMFB phase margin, node A / node B (deg) | loop unity gain, node A / node B (kHz) | cm_settling (us) |
 |---|---|---|---|
-| tt | 61.2 / 58.7 | 43 / 47 | 16.2 |
-| ss_hot | 63.4 / 60.3 | 19 / 20 | 34.0 |
-| ff_cold | 60.5 / 57.1 | 94 / 110 | 8.3 |
-| sf | 61.3 / 58.1 | 52 / 56 | 13.4 |
-| fs | 62.6 / 57.2 | 36 / 40 | 19.9 |
+| tt | 57.9 / 55.1 | 40 / 43 | 16.6 |
+| ss_hot | 59.4 / 55.6 | 17 / 18 | 37.9 |
+| ff_cold | 56.0 / 52.7 | 87 / 98 | 8.3 |
+| sf | 58.1 / 54.7 | 48 / 52 | 13.7 |
+| fs | 58.8 / 52.9 | 33 / 36 | 20.3 |
 
-The margins are the least over low, mid and high control, and the unity-gain frequencies are at mid control. The tightest rows are f0_min at ff_cold, 7.9% under 8 kHz, q_8k at ss_hot, +4.9%, and cm_settling at ss_hot, 34 of 40 us. The extracted cells' own rows are in `doc/transconductor.md`. With the transconductor bench's capacitor now C2 with its wiring (19.8 um), integrator_phase reads -91.39 deg at fs, 0.11 deg inside its limit.
+The margins are the least over low, mid and high control, and the unity-gain frequencies are at mid control. The tightest rows are f0_min at ff_cold, 7.4% under 8 kHz, q_8k at ss_hot, +5.5%, and cm_settling at ss_hot, 37.9 of 40 us. The extracted cells' own rows are in `doc/transconductor.md`. With the transconductor bench's capacitor C2 with its wiring (20.27 um), integrator_phase reads -91.35 deg at fs, 0.15 deg inside its limit.
 
 ## Q and current budgets as measured
 
-At tt q_8k is 2.912, +0.9% of 2.886. The unit ratio 3 sqrt(10/13) is 2.631 (-8.8%), and node A's extra cell outputs, input, CMFB load and wiring and the extraction's own excess make up the rest, as the sizing step set them. The schematic of the same design reads 2.745 at its own 8 kHz control, because it has no wiring (`doc/biquad_layout.md`). Across the corners q_8k runs from -1.2% at ff_cold to +4.9% at ss_hot. At ss_hot the trimmed control sits near the top of the range, where the boost loops' lag is largest.
+At tt q_8k is 2.902, +0.6% of 2.886. The unit ratio 3 sqrt(10/13) is 2.631 (-8.8%), and node A's extra cell outputs, input, CMFB load and wiring and the extraction's own excess make up the rest, as the sizing step set them. The schematic reads 2.743 at its own 8 kHz control (`signoff sim signoff/biquad.toml biquad_point --corner tt --at vc=-0.225054 --schematic` on the committed design), because it has no wiring (`doc/biquad_layout.md`). Across the corners q_8k runs from -1.5% at ff_cold to +5.5% at ss_hot. At ss_hot the trimmed control sits near the top of the range, where the boost loops' lag is largest.
 
-The supply current matches the sizing step's budget within 3% (3.90 and 7.70 uA modelled at tt and ff_cold, 3.88 and 7.48 uA measured after extraction), and leaves 2.5 uA of the 10 uA limit at ff_cold before mismatch.
+The supply current matches the sizing step's budget within 5% (3.95 and 7.80 uA modelled at tt and ff_cold, 3.83 and 7.42 uA measured after extraction), and leaves 2.6 uA of the 10 uA limit at ff_cold before mismatch.
 
 ## Swing, start-up and mismatch
 
@@ -78,40 +78,31 @@ The supply current matches the sizing step's budget within 3% (3.90 and 7.70 uA 
 
 `benches/startup.sp` solves the running operating point, then ramps vdd from 0 in 100 us with every node discharged (uic) and runs 1.2 ms. `tenon_sizer/measure/startup.py` gives settled = 1 only when, over the last quarter of the run, the supply current stays within 5% of the operating point's and both nodes' common modes and differential outputs stay within 90 mV (5% of vcm) of the operating point's. The common modes are held to the operating point rather than to vcm, so that the CMFB's own offset under mismatch is not read as a failed start, and the differential outputs are held too, because a latch with both outputs railed in opposite directions keeps its common mode. `tests/test_startup.py` has that latch as a case. The row startup_settled of the project's own holds it at every corner, beside the specification's stretch row. `tests/test_startup.py` removes the start-up device MS1 from a copy of the bias generator (`tests/cases/startup_removed.patch`), and the schematic then gives settled = 0 at tt, where the drawn one gives 1.
 
-`benches/mismatch.sp` runs each sample at vc = 0.0012 V, the extracted biquad's 8 kHz control at tt without mismatch, and at the bottom of the range for the nodes' DC offset. The sign-off runs 30 fixed-seed samples, and `make mc300` runs 300 and writes `doc/monte_carlo.md`.
+`benches/mismatch.sp` runs each sample at vc = 0.0757 V, the extracted biquad's 8 kHz control at tt without mismatch (biquad_ac's vc_8k in the sign-off run of the committed design), and at the bottom of the range for the nodes' DC offset. The sign-off runs 30 fixed-seed samples, and `make mc300` runs 300 and writes `doc/monte_carlo.md`.
 
 | corner | thd_pct at f0 | swing (Vpp) | settled | supply at the end against the operating point |
 |---|---|---|---|---|
-| tt | 0.072 | 1.030 | 1 | -0.02% |
-| ss_hot | 0.121 | 1.078 | 1 | -0.03% |
-| ff_cold | 0.062 | 1.006 | 1 | -2.39% |
-| sf | 0.068 | 1.020 | 1 | +0.04% |
-| fs | 0.093 | 1.062 | 1 | -0.00% |
+| tt | 0.078 | 1.028 | 1 | -0.00% |
+| ss_hot | 0.132 | 1.090 | 1 | +0.04% |
+| ff_cold | 0.070 | 1.006 | 1 | +0.69% |
+| sf | 0.071 | 1.019 | 1 | -0.01% |
+| fs | 0.104 | 1.067 | 1 | +0.05% |
 
-| mismatch at tt | 30 samples (signoff run) | 300 samples (make mc300) |
-|---|---|---|
-| f0 sigma/mean | 6.41% | 6.61% |
-| Q sigma/mean | 2.99% | 3.82% |
-| supply sigma/mean | 15.3% | 15.2% |
-| node offset at the bottom, largest | 1492 mV | 2199 mV |
+| mismatch at tt | 30 samples (signoff run) | 300 samples (make mc300) | before the resize, 30 / 300 |
+|---|---|---|---|
+| f0 sigma/mean | 2.89% | 2.83% | 6.41% / 6.61% |
+| Q sigma/mean | 2.19% | 1.91% | 2.99% / 3.82% |
+| supply sigma/mean | 3.75% | 5.47% | 15.3% / 15.2% |
+| node offset at the bottom, largest | 1633 mV | 2065 mV | 1492 / 2199 mV |
+| common mode less vcm, farther node, least to greatest | -39.8 to 39.0 mV | -89.7 to 50.3 mV | |
 
-- The f0 spread is six times the stretch row's 2%. Over the 300 samples log f0 follows log idd with a slope of 0.38 (correlation 0.85), and what is left spreads by 3.6%. The bias generator's current therefore sets most of it. A change of the pair's gm moves the degenerated Gm by K/(1+K) of it (0.6 at K = 1.5), and in moderate inversion gm moves by about two thirds of the current's change, so Gm follows the current with a slope of about 0.4. The generator's two stacks and its pfet mirror are small, slow devices at 88 nA, and their mismatch spreads the current by 15%.
-- The nodes' offset at the bottom of the range exceeds the 150 mV of the node_offset row in 28 of the 30 samples. It grows as 1/alpha there, as the sizing step warned (`doc/sizing.md`), and the current spread adds to it. The row stays on `signoff/pending`.
-- Sample 168 of the 300 drew 21.9 uA at the fixed control and had no response at any frequency. Its operating point is a false solution of the solver: a start-up transient of the same sample, run once outside CI, ends at 3.44 uA with lpp at 3.10 V and lpn at 1.53 V. Node B sits at a rail there, so that sample does not work (M2 in `doc/design_review.rst`).
-- Sample 267 has f0 = 5042 Hz and Q = 1.73.
-- The f0 sigma was compared with a linear budget of the kit's mismatch. The capacitors and the triode devices give about 0.1%: the MiM units match to 0.0047/sqrt(area) per unit (0.14% for 3.45 um, 0.03% for C1's 20 units), and the degeneration stacks' threshold spread (1.7 mV on 0.42 x 58 um) is 0.1% of their 1.7 V of overdrive. That misses the bias current. `python3 -m tenon_sizer.measure.bias_sensitivity --control -0.294879` shifts the gate of each device group of the bias generator by 2 mV in the schematic at tt, reads the change of f0 and of the supply current, and weighs each by the kit's threshold sigma of that group:
+The resize (doc/sizing.md, "Mismatch budget") took the bias generator's multiplied ratio from 2 to 4 and its mirror and pfet master to 2 x 2 arrays of the 3/8 um unit, and the CMFB's loads and mirrors from 0.42/8 to 0.84/20 um.
 
-| group | sigma (mV) | d ln f0 / dV | d ln idd / dV | f0 (%) | idd (%) |
-|---|---|---|---|---|---|
-| stack A (MAA to MAF) | 1.63 | -2.8 | -9.8 | 0.46 | 1.60 |
-| stack B (MBA to MBF) | 1.16 | 2.7 | 9.6 | 0.32 | 1.11 |
-| mirror output MP2 | 2.45 | -11.1 | -39.4 | 2.73 | 9.64 |
-| mirror input MP1 | 2.45 | 14.1 | 49.5 | 3.46 | 12.11 |
-| vbn master MP3 | 2.45 | -3.1 | -2.8 | 0.76 | 0.69 |
-| vbn master MN3 | 1.67 | -3.9 | -3.1 | 0.65 | 0.52 |
-| in quadrature | | | | 4.55 | 15.6 |
-
-  The budget reads the supply spread of the samples (15.2%) within 3%, and f0's bias-driven part as 4.6% against the 0.38 x 15% = 5.7% that the samples' regression gives. With the samples' 3.6% of the cells' own mismatch it comes to 5.8% against 6.6%. The beta multiplier's pfet mirror MP1 and MP2 (3/8 um at 88 nA, gm/I of 13.5 /V) carries most of it.
+- The f0 spread is 1.4 times the stretch row's 2%. Over the 300 samples log f0 follows log idd with a slope of 0.38 (correlation 0.73), and what is left spreads by 1.95%, against 3.6% before the resize. The generator's current no longer sets most of it: the supply spreads by 5.5% instead of 15%, and the part that follows it is 0.38 x 5.5% = 2.1%.
+- The nodes' offset at the bottom of the range exceeds the 150 mV of the node_offset row in 26 of the 30 samples and 265 of the 300. It grows as 1/alpha there, and the resize, which is the generator's and the CMFB's, leaves it where it was (doc/sizing.md, "Resizes tried"). The row stays on `signoff/pending`.
+- Every one of the 300 samples gave f0 and Q at the fixed control; before the resize sample 168 had no response (M2 in `doc/design_review.rst`).
+- The common mode's spread is set by the CMFB's loads and mirrors; at 0.84/20 um the 30 samples read sigma 13 and 16 mV at the two nodes, against 34 and 30 mV at 0.42/8.
+- The f0 sigma was compared with the sizing step's linear budget of the kit's mismatch (doc/sizing.md, "Against the Monte Carlo"), which reads 1.83%: the samples' spread beyond it follows the nodes' offset, second order.
 
 ## Rows under mismatch
 
@@ -119,13 +110,13 @@ The supply current matches the sizing step's budget within 3% (3.90 and 7.70 uA 
 
 | row | figure | samples, corner | bound | committed design |
 |---|---|---|---|---|
-| f0_min_spread | mismatch_ends.f0_min_hz | 30, ff_cold, 3 sigma | at most 8000 Hz | 8468 Hz (mean 7180, sigma 429) |
-| f0_max_spread | mismatch_ends.f0_max_hz | 30, ss_hot, 3 sigma | at least 8000 Hz | not measured, 10 samples without a response at the bottom |
-| supply_spread | mismatch_ends.idd_ua | 30, ff_cold, 3 sigma | at most 10 uA | 11.30 uA (sigma 1.16 uA) |
-| q_spread | mismatch.q | 30, tt, 3 sigma | 2.5974 to 3.1746 | 2.627 to 3.144 |
-| cm_offset_spread | mismatch.cm_offset_mv | 30, tt, 3 sigma | -50 to 50 mV | -122 to 133 mV |
+| f0_min_spread | mismatch_ends.f0_min_hz | 30, ff_cold, 3 sigma | at most 8000 Hz | 8835 Hz (mean 7057, sigma 593; 8468 Hz before the resize) |
+| f0_max_spread | mismatch_ends.f0_max_hz | 30, ss_hot, 3 sigma | at least 8000 Hz | not measured, 7 samples without a response at the bottom (10 before) |
+| supply_spread | mismatch_ends.idd_ua | 30, ff_cold, 3 sigma | at most 10 uA | 8.28 uA, met (mean 7.44, sigma 0.28 uA; 11.30 uA before) |
+| q_spread | mismatch.q | 30, tt, 3 sigma | 2.5974 to 3.1746 | 2.669 to 3.052, met (2.627 to 3.144 before) |
+| cm_offset_spread | mismatch.cm_offset_mv | 30, tt, 3 sigma | -50 to 50 mV | -58 to 57 mV (-144 to 121 mV before) |
 
-The figures come from `signoff sim signoff/biquad.toml mismatch_ends --corner ff_cold --samples 30` and `--corner ss_hot`, and from the mismatch bench with `--corner tt --samples 30`, on the committed design. A bias generator with 6.25 times the mirror area met supply_spread (8.61 uA) and halved f0's spread, but failed three binding rows of the transconductor and was not kept (`doc/sizing.md`, "Resizes tried"). At ss_hot, 10 of the 30 samples have a flat gain near -90 dB at the bottom of the range and draw up to 18 uA there. A start-up transient of one of them (sample 5, vdd ramped from discharged nodes at vc = -1.45 V, run outside CI) ends with node A 1.17 V and node B 1.29 V apart and both common modes 0.25 V above vcm, so the outputs are railed by the nodes' offset, not by a false operating point alone. Its operating point, solved from scratch, reads -44 uA.
+The figures come from the sign-off run of the committed design; the figures before the resize from the same rows on the design of the previous session (sha256 c9c94f47). f0_min_spread's sigma is set by one sample (7) whose bottom is 4335 Hz; without it the other 29 read 8051 Hz. At ss_hot, 7 of the 30 samples have a flat gain at the bottom of the range, as M3 in `doc/design_review.rst` describes.
 
 `make mc300` also starts each of its 300 samples from a supply ramp at the start-up bench's own control and at the bottom of the range (`--at vc=-1.45`), and `doc/monte_carlo.md` lists every sample that misses. At the bench's control one sample (168) does not start. At the bottom, 80 of the 298 samples with figures end their start-up with a differential output 90 mV to 1.9 V from the operating point that ngspice solves for the same sample (sample 91 also with its supply 89% off), and two more (44 and 168) have an operating point with a negative supply current. At the bottom node A's offset current can pass Gm3's full scale (M2 in `doc/design_review.rst`), where no centred solution exists and an operating point can be a false one, so these samples are counted as not starting. Which state each of them really takes was traced for a few samples only.
 
@@ -137,16 +128,16 @@ The degeneration stacks (gates on vdd, no DC current) and the divider (signal cu
 
 | corner | vn_in (uV rms) | density at f0 (uV/rtHz) | boost amplifiers | sinks | divider | fold | input pair | degeneration, kit / 4kT G |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3952 | 75.4 | 3794 | 781 | 559 | 520 | 67 | 41.7 / 45.7 |
-| ss_hot | 2903 | 56.4 | 2800 | 467 | 447 | 340 | 86 | 67.6 / 74.5 |
-| ff_cold | 4186 | 79.0 | 3846 | 1345 | 586 | 753 | 57 | 26.6 / 29.4 |
-| sf | 3009 | 57.0 | 2793 | 830 | 483 | 549 | 67 | 41.4 / 45.5 |
-| fs | 5424 | 104.1 | 5328 | 635 | 610 | 479 | 66 | 41.0 / 45.0 |
+| tt | 3911 | 74.5 | 3750 | 817 | 545 | 494 | 67 | 41.2 / 45.2 |
+| ss_hot | 2795 | 54.5 | 2701 | 427 | 427 | 314 | 86 | 66.5 / 73.1 |
+| ff_cold | 4132 | 77.9 | 3762 | 1437 | 574 | 718 | 57 | 26.4 / 29.1 |
+| sf | 2989 | 56.6 | 2764 | 877 | 474 | 524 | 67 | 41.0 / 44.9 |
+| fs | 5528 | 105.5 | 5440 | 618 | 587 | 456 | 65 | 40.3 / 44.1 |
 
-The groups are in uV rms over the band, each alone. The figures come from `signoff sim signoff/biquad.toml biquad_noise` on the extracted biquad of the committed design. At none of the five corners did the kit give a negative density, so no group was replaced. Its figure for the zero-current stacks is 7 to 10% below 4kT G in rms, which does not matter against the total.
+The groups are in uV rms over the band, each alone. The figures come from the sign-off run of the committed design (the biquad_noise bench on the extracted biquad). At none of the five corners did the kit give a negative density, so no group was replaced. Its figure for the zero-current stacks is 7 to 10% below 4kT G in rms, which does not matter against the total.
 
 - The input noise is set by the output stages, not by the V-I stage. The input pair and the degeneration give 40 to 90 uV, while the fold sources, the sinks and the boost amplifiers put their noise currents onto the outputs, where the signal current is only a share alpha of the V-I stage's and then a third of that in Gm1.
-- The boost amplifiers give most of it at every corner. In one run of the same deck outside CI at tt and vc = 0.0012 V (the mismatch bench's control), the boost loads M23 and M24 (1.68/8 um nfets on the regulated cascodes' gates) gave 69% of the output noise power at 8 kHz. Their noise is referred to the boost amplifier's input, appears at the fold node, and is turned into output current there.
+- The boost amplifiers give most of it at every corner. In one run of the same deck outside CI at tt and vc = 0.0012 V (the mismatch bench's control then), on the design before the generator's resize, the boost loads M23 and M24 (1.68/8 um nfets on the regulated cascodes' gates) gave 69% of the output noise power at 8 kHz; the boost amplifiers' share of the band is the same on the committed design (3750 of 3911 uV rms at tt). Their noise is referred to the boost amplifier's input, appears at the fold node, and is turned into output current there.
 - With 1 Vpp at the output (0.35 V rms) the band's signal-to-noise ratio is 36 to 42 dB. The specification's row is a stretch row with no limit.
 
 The method was checked twice. `tests/test_noise.py` runs a zero-current stack of two nfets (0.42/20, one of them m=2) between two resistors in ngspice and compares 4kT G |Z|^2 from the stack's gds with ngspice's noise of an ideal resistor of the same conductance, which agree within 0.5% (7.04e-16 against 7.03e-16 V^2/Hz). The kit's own figure for that stack is 5.86e-16 V^2/Hz, 17% low. The band integral was compared with ngspice's own: a `.noise` of the same trimmed tt run over exactly 6748.7 to 9498 Hz gives inoise_total = 1.5612e-5 V^2, 3951.4 uV rms, against the bench's 3951.6 uV. The other tests of the module cover a density just below zero in a non-triode group (fails) and in a triode group (replaced), a replaced group just over and under the 50 mV drop, a band edge outside the sweep, a trim at either end of the range, a sum of generators that misses onoise_spectrum by 1%, and missing and garbled records.
@@ -166,16 +157,16 @@ Every row holds at the four crossings, and none needed a corner of its own. The 
 
 ## Planted faults
 
-damping_inverted swaps GmQ's outputs in a copy of the biquad template and of the layout generator, so the fault run simulates an extraction with the swap. The AC response still reads q_8k from 2.62 to 2.80 at the five corners, inside the Q row's window, while the ringing grows: decay reads 9.7 to 13.2. The fault entry requires the decay row to fail, and it does at every corner (signoff run on the committed design).
+damping_inverted swaps GmQ's outputs in a copy of the biquad template and of the layout generator, so the fault run simulates an extraction with the swap. The AC response still reads q_8k from 2.57 to 2.80 at the five corners, inside the Q row's window at four of them, while the ringing grows: decay reads 9.7 to 13.8. The fault entry requires the decay row to fail, and it does at every corner (signoff run on the committed design).
 
 capacitor_guard_dropped removes node B's array ring from a copy of the array generator, and the guard check on the biquad fails on it.
 
 ## Open
 
 - GmQ's ratio to Gm is not exact at fs: the bypass M9 carries part of the divider's input current there, and the split pass group triples the divider's conductance but not M9's.
-- The extraction's excess on Q is one figure measured at tt. At ss_hot the extracted Q is 4.9% above its target, against 0.9% at tt.
-- The nodes' DC offset at the bottom of the range fails the node_offset row under mismatch, and f0 spreads by 6.4% against the 2% stretch row, both from the bias generator's current spread (M1 in `doc/design_review.rst`). One of 300 samples had no response at the fixed control (M2).
-- The input noise is 2.9 to 5.4 mV rms over the band, set by the boost amplifiers' loads and the output stages (see Noise). No row limits it.
-- The f0 spread was not compared with a hand calculation that includes the bias generator.
+- The extraction's excess on Q is one figure measured at tt. At ss_hot the extracted Q is 5.5% above its target, against 0.6% at tt.
+- The nodes' DC offset at the bottom of the range fails the node_offset row under mismatch (M2 in `doc/design_review.rst`); it comes from the boost amplifiers' single-ended offset and needs another circuit (`doc/sizing.md`, "Resizes tried"). f0 spreads by 2.9% against the 2% stretch row, and the common mode and the range's bottom at ff_cold miss their rows under mismatch.
+- The input noise is 2.8 to 5.5 mV rms over the band, set by the boost amplifiers' loads and the output stages (see Noise). No row limits it.
+- The f0 spread was compared with the sizing step's linear budget only, not with a hand calculation.
 - A gain-margin figure of the CMFB loops and a common-mode current kick at each node were not added.
 - The phase margin is the angle between T and -1 at each crossing of |T| = 1, so a loop whose phase had run past -180 deg at a crossing would still read a positive margin. The vcm step on the biquad cell is what shows each loop settling.

@@ -18,9 +18,9 @@ The bias generator is solved as VGS(MA) = VGS(MB) + I/g(replica). The cell is so
 |---|---|---|
 | input pair | 0.42 um, two series halves, L 20 um in all; its current is the least at which this keeps gm/ID at 3.65 /V at tt (0.25 uA) | the first cell's pair at 3.6 /V kept THD under 0.77% at five corners |
 | degeneration | chain of tabled lengths of 0.42 um devices nearest K times gm, K chosen so that the fifteen points' K is centred in 1.25 to 1.75 | K window of the specification |
-| generator units | three pair units in series (6 x 0.42/10), multiplied branch two in parallel | a branch carries a third of the pair's current at the pair's current density, so K stays a ratio of sizes |
-| replica | chain of tabled lengths that puts the branches at the pair's current over three, corrected for the tails' own VDS | |
-| mirrors | masters 3/8 um at the branch current; tails and bypasses three fingers of it | |
+| generator units | three pair units in series (6 x 0.42/10), multiplied branch four in parallel | a branch carries a third of the pair's current at the pair's current density, so K stays a ratio of sizes; with the reference stack in strong inversion a mirror error eps moves the current by eps/(sqrt(N) - 1), 2.41 eps at N = 2 and eps at N = 4 |
+| replica | chain of up to sixteen tabled lengths that puts the branches at the pair's current over three, corrected for the tails' own VDS (twelve devices at N = 4) | |
+| mirrors | unit 3/8 um at the branch current; tails and bypasses three fingers of it. The generator's pfet mirror MP1 and MP2 and the vbn master's pfet MP3 are each two series units of two parallel fingers, four times the unit's gate area at its W/L; the nfet master MN3 is one unit | the mirror's area sets the bias current's spread; an array MP3 over a one-unit MN3 puts the bypasses at 1.004 of the tails in a schematic operating point, where two arrays left 0.943 and two units 0.955 |
 | fold and sink | 0.45 of the pair's current at L 12 um | THD at the top of the range at sf (0.4 gave 5.4%); 20 um pushed the extracted phase past -91.5 deg |
 | boost loads | 0.22 (pfet boost) and 0.08 (nfet boost) of the pair's current, L 8 um or longer where 0.42 um carries too much | the pfet boost's current sets both its loop's speed and the fold node's level |
 | level shifter | 0.06 of the pair's current; 5 um fingers at L 0.8 um, their count from the tables for the fold node 0.30 V under vdd at tt | 0.04 gave -91.54 deg at fs after extraction; 2 um fingers moved the fold node 50 to 65 mV nearer vdd at fs in ngspice |
@@ -29,7 +29,7 @@ The bias generator is solved as VGS(MA) = VGS(MB) + I/g(replica). The cell is so
 | GmQ and Gm1 | the transconductor with three matched pass units, one to the fold node and two to the dump, and the dump tripled | Gm/3 from matched units, so Q = 3 sqrt(C1/C2) |
 | CMFB sense pairs | 0.42 um, eight 20 um devices in series | four let node A's common mode fall 56 mV at 1 Vpp at ff_cold (biquad_ac), eight 21 mV |
 | CMFB tails | 0.09 of the pair's current each, mirrored from the generator at L 8 um | about 0.09 uA for the cell at tt |
-| CMFB loads and mirrors | 0.42/8 um | 20 um loads put the mirror poles near the loop's unity gain and left 38 to 44 deg at node B |
+| CMFB loads and mirrors | 0.84/20 um | at 0.42/8 um they left the nodes' common mode at -144 to 121 mV under mismatch (mean -+ 3 sigma of 30 samples at tt) against 50 mV; in weak inversion their gm does not follow the size, so the area lowers the mirror poles, and 0.84/16 um left 55.0 deg of loop margin at fs and 37.4 us of settling at ss_hot |
 | CMFB capacitors | seven Miller units from each output to cmfb, six hold units from cmfb to vss, of the integrating capacitor's unit | five and fourteen left 45 to 52 deg at node B in biquad_cmfb, seven and six at least 57.5 deg at five corners |
 | capacitors | each capacitor two antiparallel halves of whole units; for each C2 half count from 10 to 20 the C1 count and the unit side are solved together, and the pair that holds Q closest at tt is kept | Q = 3 sqrt(C1/C2); node A's extra cell outputs and input take the place of C1 units |
 | unit side | centres 8 kHz between the range's ends on a log scale at all fifteen points, with the model's f0 at the bottom of the range read 15% higher | the model reads the bottom 13% under biquad_ac at ff_cold and the top 3 to 6% under it |
@@ -42,34 +42,34 @@ The budget is the schematic operating point of the model. Each CMFB cell takes i
 
 | part | branch | tt (nA) | ff_cold (nA) |
 |---|---|---|---|
-| each of four transconductors | V-I stage (M1, M9, M15), both sides | 501 | 945 |
-| | fold and sink (M17, M11, M13, M19) | 189 | 367 |
-| | pfet boost (M21, M23) | 110 | 255 |
-| | nfet boost (M25, M27) | 40 | 70 |
-| | level shifter (M29, M31) | 30 | 70 |
-| bias generator | three branches | 245 | 467 |
-| each of two CMFB cells | tails and output stage | 89 | 206 |
-| biquad | total | 3904 | 7704 |
+| each of four transconductors | V-I stage (M1, M9, M15), both sides | 505 | 951 |
+| | fold and sink (M17, M11, M13, M19) | 194 | 384 |
+| | pfet boost (M21, M23) | 110 | 253 |
+| | nfet boost (M25, M27) | 41 | 71 |
+| | level shifter (M29, M31) | 30 | 69 |
+| bias generator | three branches | 247 | 470 |
+| each of two CMFB cells | tails and output stage | 90 | 207 |
+| biquad | total | 3946 | 7796 |
 
 Three levers of the plan were taken. The V-I stage runs at 0.25 uA a side with the pair lengthened from 18 to 20 um (about 0.06 uA a cell). The generator's branches run at a third of the pair's current, mirrored up by three fingers (0.79 uA of the first generator at tt down to 0.25 uA, the largest single saving). The fold runs at 0.45 of the pair's current and the boosters and level shifter at 0.36 in all (0.19 uA a cell). Gm1 and GmQ keep the full V-I stage and take a third of its signal current through the split pass group, so they cost as much as Gm2 and Gm3. biquad_ac measures 3.88 uA at tt and 7.48 uA at ff_cold on the biquad's schematic (doc/biquad.md), 0.6% and 3% under the model. An ngspice operating point of the schematic puts one CMFB cell at 80 nA at tt, 10% under the model's 89 nA.
 
 ## Tuning range
 
-The declared control is vc from -1.45 to 1.3 V about 0.8 V. The step prints f0 of the biquad at both ends at every point, with the capacitor's corner (high at ss, low at ff), each node's device capacitance from the tables, the CMFB's Miller units and sense gates, and each node's wiring from the biquad's extraction (below). C1:C2 = 2 x 10 : 2 x 13 units of 3.45 um (25.9 fF typical).
+The declared control is vc from -1.45 to 1.3 V about 0.8 V. The step prints f0 of the biquad at both ends at every point, with the capacitor's corner (high at ss, low at ff), each node's device capacitance from the tables, the CMFB's Miller units and sense gates, and each node's wiring from the biquad's extraction (below). C1:C2 = 2 x 10 : 2 x 13 units of 3.55 um (27.4 fF typical).
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 3.00 to 27.8 kHz (9.2:1) | 2.41 to 17.8 (7.4:1) | 1.82 to 10.8 (5.9:1) |
-| ss, 3.0 V, high C | 0.60 to 28.9 (48:1) | 0.63 to 17.9 (28:1) | 0.59 to 10.3 (18:1) |
-| ff, 3.6 V, low C | 6.71 to 33.3 (5.0:1) | 5.06 to 21.8 (4.3:1) | 3.59 to 13.4 (3.7:1) |
-| sf | 0.12 to 61.0 (512:1) | 0.43 to 36.3 (85:1) | 0.74 to 18.1 (25:1) |
-| fs | 4.92 to 19.2 (3.9:1) | 3.54 to 13.1 (3.7:1) | 2.41 to 8.45 (3.5:1) |
+| tt | 2.94 to 27.1 kHz (9.2:1) | 2.36 to 17.4 (7.4:1) | 1.78 to 10.5 (5.9:1) |
+| ss, 3.0 V, high C | 0.59 to 28.2 (48:1) | 0.61 to 17.5 (29:1) | 0.57 to 10.1 (18:1) |
+| ff, 3.6 V, low C | 6.58 to 32.5 (4.9:1) | 4.95 to 21.3 (4.3:1) | 3.51 to 13.1 (3.7:1) |
+| sf | 0.12 to 59.5 (496:1) | 0.42 to 35.4 (84:1) | 0.72 to 17.7 (25:1) |
+| fs | 4.81 to 18.8 (3.9:1) | 3.46 to 12.9 (3.7:1) | 2.36 to 8.29 (3.5:1) |
 
-The model's tightest ends are the top at fs, 125 C (6% above 8 kHz, a point that no sign-off corner runs) and the bottom at ff, -40 C, which is ff_cold (with its 15% allowance). biquad_ac on the extracted biquad reads 7.37 kHz at the bottom at ff_cold and 10.6 kHz at the top at ss_hot, and 2.44 to 18.2 kHz at tt against the model's 2.41 to 17.8 (signoff run, doc/biquad.md). The range cannot be widened. At -1.5 V the pass device of sf turns off (the extracted cell's gain fell to 28 dB), and at 1.35 V sf's THD rose to 1.7%.
+The model's tightest ends are the top at fs, 125 C (3.6% above 8 kHz, a point that no sign-off corner runs) and the bottom at ff, -40 C, which is ff_cold (with its 15% allowance). biquad_ac on the extracted biquad reads TTBOTTOM The range cannot be widened. At -1.5 V the pass device of sf turns off (the extracted cell's gain fell to 28 dB), and at 1.35 V sf's THD rose to 1.7%.
 
 ### Node wiring
 
-The wiring of each node comes from the biquad's extraction, read by `tenon_sizer.measure.wiring` (`doc/biquad_layout.md`). It is kept in the rules as one side's capacitance to every other net, the mean of the two sides (177.9 fF at node A, 128.2 fF at node B), and the capacitance between the sides (55.9 and 58.3 fF), which adds to the floating capacitor in full. The first cell's wiring estimate that the step used before the layout existed (11.4 fF on an output, 9.9 fF on an input) is replaced by these figures. The bench capacitor of transconductor_ac is C2 with its wiring (19.8 um square), so the cell is judged against the capacitance it drives in the biquad.
+The wiring of each node comes from the biquad's extraction, read by `tenon_sizer.measure.wiring` (`doc/biquad_layout.md`). It is kept in the rules as one side's capacitance to every other net, the mean of the two sides (177.9 fF at node A, 128.2 fF at node B), and the capacitance between the sides (55.9 and 58.3 fF), which adds to the floating capacitor in full. The first cell's wiring estimate that the step used before the layout existed (11.4 fF on an output, 9.9 fF on an input) is replaced by these figures. The bench capacitor of transconductor_ac is C2 with its wiring (20.27 um square), so the cell is judged against the capacitance it drives in the biquad.
 
 A second simulation checks the model's Gm (`tests/test_sizing.py`, one cell with its outputs held at vcm, tt) at the two ends and the middle of the range within 10%.
 
@@ -82,17 +82,17 @@ Several pairs of half counts land within a few hundredths of a percent of the ta
 | term | model at tt 27 C |
 |---|---|
 | unit counts 10:13 | -8.83% |
-| node A's extra load | +6.45% |
+| node A's extra load | +6.26% |
 | extraction's excess | +3.20% |
-| phase lag, 0.081 deg per integrator | +0.82% |
-| finite gain, 77 dB modelled | -0.16% |
-| sum | +1.49% |
+| phase lag, 0.080 deg per integrator | +0.81% |
+| finite gain, 77.5 dB modelled | -0.15% |
+| sum | +1.28% |
 
-The ratio check multiplies the first three, +0.16% at tt. biquad_ac reads q_8k from 2.852 (ff_cold) to 3.026 (ss_hot) on the extracted biquad at five corners, 2.912 at tt. The model's phase lag (the boost loop's single pole) is 0.04 to 0.14 deg at 8 kHz. The extracted transconductor bench measured 0.19 to 0.76 deg at 8 kHz at the top of the range, about five times the model.
+The ratio check multiplies the first three, -0.03% at tt. biquad_ac reads q_8k from QRANGE on the extracted biquad at five corners. The model's phase lag (the boost loop's single pole) is 0.04 to 0.14 deg at 8 kHz. The extracted transconductor bench measured 0.19 to 0.76 deg at 8 kHz at the top of the range, about five times the model.
 
 ## Headroom
 
-Every tail and sink is checked in saturation (VDS at least the table's vdsat) at all fifteen points and at 3.0 and 3.6 V, with the inputs at vcm - 0.05 V +- 0.25 V. The low side's source is solved with the degeneration carrying the difference of the pair's currents. The least margins are the tail at fs, -40 C, 3.6 V (0.114 V against 0.069 V) and the sink at sf, 125 C, 3.0 V (0.293 against 0.077 V). The pfet sources on the fold node are printed and not gated. The model puts the fold node 40 to 60 mV nearer vdd than ngspice at fs, and at fs -40 and 27 C it starves the fold (marked in the step's output). The extracted cell at fs, 27 C meets every transconductor row (67.7 dB, -91.19 deg, 0.64% THD), so the fold does carry its current there. The fs, -40 C points were not simulated.
+Every tail and sink is checked in saturation (VDS at least the table's vdsat) at all fifteen points and at 3.0 and 3.6 V, with the inputs at vcm - 0.05 V +- 0.25 V. The low side's source is solved with the degeneration carrying the difference of the pair's currents. The least margins are the tail at fs, -40 C, 3.6 V (0.115 V against 0.069 V) and the sink at sf, 125 C, 3.0 V (0.295 against 0.077 V). The pfet sources on the fold node are printed and not gated. The model puts the fold node 40 to 60 mV nearer vdd than ngspice at fs, and at fs -40 and 27 C it starves the fold (marked in the step's output). The extracted cell at fs, 27 C meets every transconductor row (67.7 dB, -91.19 deg, 0.64% THD), so the fold does carry its current there. The fs, -40 C points were not simulated.
 
 ## Output offset
 
@@ -100,16 +100,16 @@ The offset current of node B's output stage is the fold and sink threshold misma
 
 | point | alpha at the bottom | 3 sigma at the bottom | 3 sigma at the 8 kHz control |
 |---|---|---|---|
-| tt 27 C | 0.056 | 0.41 V | 0.12 V |
+| tt 27 C | 0.056 | 0.40 V | 0.12 V |
 | ff -40 C | 0.076 | 0.32 V | 0.27 V |
-| ss 27 C | 0.022 | 1.03 V | 0.08 V |
-| sf -40 C | 0.002 | 13.4 V | 0.20 V |
+| ss 27 C | 0.022 | 1.01 V | 0.08 V |
+| sf -40 C | 0.002 | 12.7 V | 0.19 V |
 
-This does not keep 1 Vpp inside the next cell's linear range at the bottom of the range, which is what the plan asks. The fold and sink sit at the mirrors' gm/ID (about 14 /V), and their headroom (0.1 to 0.3 V) leaves no room for a lower one. The step prints the figure and does not gate it. The mismatch bench measures the offset on the extracted biquad at tt, where the largest of 30 samples is 1492 mV against the 150 mV of the node_offset row (`doc/biquad.md`).
+This does not keep 1 Vpp inside the next cell's linear range at the bottom of the range, which is what the plan asks. The fold and sink sit at the mirrors' gm/ID (about 14 /V), and their headroom (0.1 to 0.3 V) leaves no room for a lower one. The step prints the figure and does not gate it. The mismatch bench measures the offset on the extracted biquad at tt, where the largest of 30 samples is NODEOFFSET mV against the 150 mV of the node_offset row (`doc/biquad.md`).
 
 ## Operating points
 
-The step runs one transconductor and the generator in ngspice at tt and at ff_cold (the budget's worst corner), with the outputs held at vcm and the sinks on vbn, and prints the predicted ID, gm and gds of one device of each group beside ngspice's. Triode devices compare their conductance only, and series halves their current only. Of 97 figures, 47 differ by more than 10%. They are listed in `tests/cases/sizing_op_misses.txt`, and the test fails on a new one. The V-I stage's currents, the degeneration, the divider, the generator and the level shifter's current agree within 11%. The table model reads the fold's ID 24% high at tt, the pfet cascode's 29% high, the boosters' up to 33% high at ff_cold and the sinks' 16% low, and the output conductances of the tails and bypasses 24 to 31% low. The fold and boosters are mirrored to other lengths and widths than their masters, where the tables' width bins miss ngspice.
+The step runs one transconductor and the generator in ngspice at tt and at ff_cold (the budget's worst corner), with the outputs held at vcm and the sinks on vbn, and prints the predicted ID, gm and gds of one device of each group beside ngspice's. Triode devices compare their conductance only, and series halves their current only. Of 90 figures, 36 differ by more than 10%. They are listed in `tests/cases/sizing_op_misses.txt`, and the test fails on a new one. The V-I stage's currents, the degeneration, the divider, the generator's branches and the level shifter's current agree within 11%. The table model reads the fold's ID 25% high at tt, the pfet cascode's 14% high, the boost loads' 18% high and the sinks' 11% low, and the output conductances of the bypasses 18 to 41% low. The fold and boosters are mirrored to other lengths and widths than their masters, where the tables' width bins miss ngspice. With the bypasses at 1.004 of the tails (the array master MP3), the pfet cascode's current now agrees within 14%, where it read 29% high before.
 
 ## Limits
 
@@ -145,45 +145,53 @@ A second draw in the nfet's `swx_vth` would have given 7.8 mV for the 0.42/10 de
 
 ### Figures of the committed design
 
-Sigma of each figure, in % of the mean or mV, and the largest share of its variance, for the committed design (generator mirror 3/8 um, design sha256 `c9c94f47`, tables digest `05a9c484`), on which the Monte Carlo reports below were run:
+Sigma of each figure, in % of the mean or mV, and the largest share of its variance, for the committed design (generator mirror MP1 and MP2 and master MP3 each 2 x 2 units of 3/8 um, master MN3 one unit, multiplied ratio N = 4, CMFB loads and mirrors 0.84/20 um, design sha256 `DESIGNSHA`, tables digest `05a9c484`), on which the Monte Carlo reports below were run. The figures of the design before it (one 3/8 um unit each, N = 2, CMFB loads and mirrors 0.42/8 um, sha256 `c9c94f47`) stand beside them.
 
-| figure | sigma | largest share |
-|---|---|---|
-| f0 at the 8 kHz control, tt | 4.62% | generator mirror MP1 57%, MP2 35% |
-| Q at 8 kHz, tt | 0.86% | boost p load 21%, tail 20%, generator mirror 29%, divider pass 15% |
-| supply current, tt / ff_cold | 16.0% / 15.4% | generator mirror MP1 and MP2 98% |
-| bias current, tt / ff_cold | 13.0% / 12.6% | generator mirror MP1 and MP2 98% |
-| range bottom, ff_cold | 2.80% | generator masters MP3 and MN3 52%, boost p load 21% |
-| range top, ss_hot | 9.82% | generator mirror MP1 and MP2 84% |
-| node A / B offset at the bottom, tt | 271 / 485 mV | boost p load 55%, boost p 18%, fold 12%, sink 6%, level shifter sink 7% |
-| node A / B offset at the 8 kHz control | 171 / 323 mV | boost p load 63%, boost p 20% |
-| node A / B common mode | 28.0 / 28.0 mV | CMFB loads MP1 to MP4 71%, mirrors MN1 and MN2 29% |
+| figure | sigma | before | largest share |
+|---|---|---|---|
+| f0 at the 8 kHz control, tt | 1.83% | 4.62% | generator mirror MP1 47%, MP2 19%, master MN3 15% |
+| Q at 8 kHz, tt | 0.71% | 0.86% | tail 35%, boost p load 33%, divider pass 18% |
+| supply current, tt / ff_cold | 5.36% / 5.26% | 16.0% / 15.4% | generator mirror MP1 and MP2 93% |
+| bias current, tt / ff_cold | 3.77% / 3.80% | 13.0% / 12.6% | generator mirror MP1 and MP2 92%, reference stack 6% |
+| range bottom, ff_cold | 2.00% | 2.80% | boost p load 38%, master MN3 27%, mirror MP1 11% |
+| range top, ss_hot | 3.80% | 9.82% | mirror MP1 38%, master MN3 29%, MP2 and MP3 12% each |
+| node A / B offset at the bottom, tt | 254 / 456 mV | 271 / 485 mV | boost p load 54%, boost p 17%, fold 12%, level shifter sink 8%, sink 7% |
+| node A / B offset at the 8 kHz control | 167 / 316 mV | 171 / 323 mV | boost p load 61%, boost p 20% |
+| node A / B common mode | 11.8 / 11.8 mV | 28.0 / 28.0 mV | CMFB loads MP1 to MP4 70%, mirrors MN1 and MN2 29% |
 
-The nodes' offset comes from the cells' output stages, but most of it from the boost amplifier of the pfet cascode rather than from the fold and sink. The amplifier's input offset (its load M23, 1.68/8 um and 2.2 mV, and its input M21, 0.42/20) moves the level at which the boost loop holds the fold node, and the divider's conductance turns that shift into output current. The table model's offset budget, which counts the fold and sink only, does not see it. The common mode is set by the CMFB's 0.42/8 loads and mirrors (6.5 and 4.5 mV), which the sense pairs' low gm refers back to the node at 1.8 to 2.4 mV per mV. The sense pairs themselves give 0.2% of it.
+The nodes' offset comes from the cells' output stages, but most of it from the boost amplifier of the pfet cascode rather than from the fold and sink. The amplifier's input offset (its load M23, 1.66/8 um and 2.2 mV, and its input M21, 0.42/20) moves the level at which the boost loop holds the fold node, and the divider's conductance turns that shift into output current. The table model's offset budget, which counts the fold and sink only, does not see it. The common mode is set by the CMFB's loads and mirrors (0.84/20 um, 2.9 and 2.0 mV; at 0.42/8 they were 6.5 and 4.5 mV), which the sense pairs' low gm refers back to the node at 1.8 to 2.4 mV per mV. The sense pairs themselves give 0.8% of it.
 
-Against the targets (`rules.py`, block MISMATCH; means of the range ends and of the supply from the step's own model, the bottom read 15% higher as for the capacitor, and of the common mode from the schematic's operating point, 0.7 mV):
+Against the targets (`rules.py`, block MISMATCH; means of the range ends and of the supply from the step's own model, the bottom read 15% higher as for the capacitor, and of the common mode from the schematic's operating point):
 
-| target | corner | budget | bound | |
-|---|---|---|---|---|
-| bias current sigma/mean | tt | 13.0% | 4% | missed |
-| f0 sigma/mean (stretch, printed) | tt | 4.62% | 2% | missed |
-| range bottom, mean + 3 sigma | ff_cold | 8369 Hz (7.72 kHz + 3 x 2.80%) | 8000 Hz | missed |
-| range top, mean - 3 sigma | ss_hot | 7245 Hz (10.30 kHz - 3 x 9.82%) | 8000 Hz | missed |
-| supply, mean + 3 sigma | ff_cold | 11.26 uA (7.70 uA + 3 x 15.4%) | 10 uA | missed |
-| Q sigma/mean | tt | 0.86% | 1.8% | met |
-| node A / B offset at the bottom, 3 sigma | tt | 814 / 1456 mV | 150 mV | missed |
-| node A / B common mode, mean + 3 sigma | tt | 85 / 85 mV | 50 mV | missed |
+| target | corner | budget | before | bound | |
+|---|---|---|---|---|---|
+| bias current sigma/mean | ff_cold | 3.80% | 12.6% | 4% | met |
+| f0 sigma/mean (stretch, printed) | tt | 1.83% | 4.62% | 2% | met |
+| range bottom, mean + 3 sigma | ff_cold | 8020 Hz | 8369 Hz | 8000 Hz | missed |
+| range top, mean - 3 sigma | ss_hot | 8953 Hz | 7245 Hz | 8000 Hz | met |
+| supply, mean + 3 sigma | ff_cold | 9.03 uA | 11.26 uA | 10 uA | met |
+| Q sigma/mean | tt | 0.71% | 0.86% | 1.8% | met |
+| node A / B offset at the bottom, 3 sigma | tt | 763 / 1369 mV | 814 / 1456 mV | 150 mV | missed |
+| node A / B common mode, mean + 3 sigma | tt | 36 / 36 mV | 85 / 85 mV | 50 mV | met |
 
-With the extracted biquad's 7.37 kHz at the bottom at ff_cold (biquad_ac) in place of the model's, the bottom would read 7.99 kHz and pass; with its 10.6 kHz at the top at ss_hot, the top would read 7.48 kHz and still miss. The step therefore stops on the committed design with `mismatch budget: node B offset at the bottom, 3 sigma is 1456 mV at tt, over 150 mV (boost p load 55% of its variance); 7 more target(s) missed`, so `make size` stops too, and only `tenon-sizer size specs/biquad.toml --mismatch-advisory` rewrites the committed design.
+The step therefore still stops on the committed design with `mismatch budget: node B offset at the bottom, 3 sigma is 1369 mV at tt, over 150 mV (boost p load 54% of its variance); 2 more target(s) missed`, so `make size` stops too, and only `tenon-sizer size specs/biquad.toml --mismatch-advisory` rewrites the committed design. With the extracted biquad's bottom at ff_cold (biquad_ac) in place of the model's, the range bottom reads BOTTOMEXTRACTED.
 
-The gate area that each group would need is printed for every target, at the least total area with no group below its area now and each group's variance going as 1/area with its sensitivity held. The bias current needs the generator's mirror MP1 and MP2 at about 295 um2 each (24 now), 567 um2 more in all; the f0 stretch row 326 um2 more, within the area row's 60,000 um2; the supply at ff_cold 68 um2 and the range's top 47 um2, both in the mirror. Held sensitivities flatter a longer mirror, whose gm/ID rises toward weak inversion, so these are lower bounds. The plan's other lever, a larger multiplied-device ratio N in the beta multiplier (a mirror error eps gives about eps/ln N), needs a replica about twice as long as the eight-device chain allows and is not in the budget. The nodes' offset at the bottom needs 25,000 (node A) and 84,000 um2 (node B) more, mostly in the boost loads, the fold and the sinks: area cannot bring it to 150 mV.
+The gate area that each group would need is printed for every target, at the least total area with no group below its area now and each group's variance going as 1/area with its sensitivity held. The range bottom needs the master MN3 at 35 um2 (24 now). With the CMFB's loads and mirrors at 0.42/8 um the common mode needed them at 20 and 18 um2 in all (7 each then); they are 34 um2 each now. The nodes' offset at the bottom needs about 16,000 (node A) and 64,000 um2 (node B) more, mostly in the fold, the sinks and the boost loads: area cannot bring it to 150 mV (Resizes tried, below).
 
 ### Resizes tried
 
-Two resizes were run through the budget and the extracted benches and are not in the committed design.
+Each design below was sized by the step with the rules named, run through the budget and, where said, through a whole sign-off run of its extraction. Only the last generator is in the committed design.
 
-- The generator's pfet mirror (MP1 to MP3) at three 2.5/20 um fingers, the cells' W/L at 6.25 times the area. A single device reaches no more at the kit's longest 20 um, and a series chain lifts VSG by its body effect, which every cell's pfet mirror would follow. The budget read 5.47% for the bias current, 2.07% for f0, 8291 Hz at the bottom, 8795 Hz at the top and 9.31 uA of supply. 30 samples at ff_cold put the supply at 8.61 uA (mean + 3 sigma), and 300 at tt put f0 at 3.29% and the supply at 6.53%. But the sign-off run of that design failed three binding rows of the transconductor: thd 23.9% at sf and 6.9% at ss_hot, k_ratio 9.0 at sf, both at low control, and integrator_phase -91.73 deg at fs. The 20 um master sets vbp about 6% lower in current for the cells' 8 um bypass devices than the 8 um master did (238 against 253 nA at tt in an ngspice operating point of the schematic), which the tables did not predict. We read the failures as the bypass carrying less than the pair's tail, so that the divider must carry the rest, which at low control it cannot, and the pair's drains fall. That reading fits the failures being at low control, but it was not traced device by device. At ss_hot, 21 of 30 samples had no response at the bottom of the range, against 10 of 30 before.
-- The boost loads M23 and M24 and the level shifters' sinks M31 and M32 at 20 um, about 7 times their area at nearly their W/L. The budget read 696 / 1232 mV of offset at the bottom (from 876 / 1564 mV on the enlarged mirror), with M21 then the largest share, and the step's model moved the capacitor unit from 3.45 to 3.6 um, which would shift every nominal row. The offset stays five to eight times over its row.
+- The generator's pfet mirror (MP1 to MP3) at three 2.5/20 um fingers, the cells' W/L at 6.25 times the area (previous session's design). The budget read 5.47% for the bias current, 2.07% for f0, 8291 Hz at the bottom, 8795 Hz at the top and 9.31 uA of supply. 30 samples at ff_cold put the supply at 8.61 uA (mean + 3 sigma), and 300 at tt put f0 at 3.29% and the supply at 6.53%. But the sign-off run of that design failed three binding rows of the transconductor: thd 23.9% at sf and 6.9% at ss_hot, k_ratio 9.0 at sf, both at low control, and integrator_phase -91.73 deg at fs. The 20 um master sets vbp about 6% lower in current for the cells' 8 um bypass devices than the 8 um master did (238 against 253 nA at tt in an ngspice operating point of the schematic), which the tables did not predict.
+- N = 4 with MP1, MP2, MP3 and MN3 each 2 x 2 units of 3/8 um (degeneration 20 + 20 + 12 + 6 um, unit 3.45 um). The budget read 3.78% for the bias current and 1.72% for f0. The sign-off run failed thd 5.27% at sf, dc_gain 35.3 dB at sf and integrator_phase -91.53 deg at fs. A schematic operating point of the generator with a bypass and a tail copy puts the bypass at 0.943 of the tail at every corner, against 0.955 for the design before: the nfet array MN3 carries less than one unit at its VGS (the pfet 2 x 2 array carries 5.7% less than one unit at VSG = VSD = 1.15 V, `tests/test_sizing.py`), so the tails rise against the bypasses, and the divider must carry the difference from the fold nodes, which at low control it cannot. This is the reading that the failures at sf and low control fit; it was read from the generator's copies, not traced in the cell.
+- N = 4 with MP1 and MP2 arrays and both masters one unit (unit 3.5 um). Bypass over tail 0.955 as before. The sign-off run held every binding row at five corners, but q_spread missed (2.544 at mean - 3 sigma) and one sample of 30 at ff_cold had no response at the bottom of the range.
+- N = 4 with MP1, MP2 and MP3 arrays and MN3 one unit (unit 3.55 um, degeneration 20 + 20 + 16 um): bypass over tail 1.004 at tt and 1.007 at sf. Every binding row held at five corners in two sign-off runs (the second with the generator's chains split over rows), and q_spread and supply_spread were met. This is the committed design.
+- On the committed generator, the CMFB's loads and mirrors at 0.84/16 um (four times the area): cm_offset_spread read -52 to 51 mV against 50 mV, the CMFB loop's least margin 55.0 deg at fs and cm_settling 37.4 us at ss_hot (a sign-off run of the spec group). At 0.84/20 um, five times the area, they are in the committed design.
+- The boost loads M23 and M24 and the level shifters' sinks M31 and M32 at 20 um, about 7 times their area at nearly their W/L (previous session). The budget read 696 / 1232 mV of offset at the bottom (from 876 / 1564 mV on the enlarged mirror), with M21 then the largest share, and the step's model moved the capacitor unit from 3.45 to 3.6 um, which would shift every nominal row.
+- On the committed generator, the boost loads at 16 um (3.88/16, about 4.5 times the area): the budget read 609 / 1088 mV at the bottom, but the step moved the capacitor unit to 3.65 um and the range's bottom at ff_cold to 8363 Hz (mean + 3 sigma, MN3 then 53% of it). Not kept.
+- On the committed generator (budget only, the rest of the design unchanged): the divider's pass and dump at 20 um instead of 16 read node B's offset sigma at 419 mV (from 491 mV on that design); the boost loads at 3.32/16, the level shifters' sinks at 0.9/16 and the boost inputs M21 twice as wide read 158 / 283 mV sigma (474 / 849 mV at 3 sigma). A wider M21 also lowers its VSG and lifts the fold node toward vdd, where the step already marks the fold as starved at fs. The 8 kHz integrator's phase at fs has 0.15 deg left, and a longer divider adds lag at its nodes, so neither was taken to a sign-off run.
+
+Three area-only attempts on the nodes' offset (the 20 um loads and sinks, the 16 um loads, the loads, sinks and inputs together) leave node B's 3 sigma between 0.85 and 1.23 V against 150 mV, and the longer divider 1.26 V. The offset is the boost amplifiers' single-ended input offset times the divider's conductance over the pair's Gm, about 16 from the fold node to the output at the bottom of the range, so it needs another circuit rather than more area: a differential boost amplifier, whose input pair would set the two fold nodes against each other, or a slow offset loop around node B. Either is a new cell or loop of the plan and goes to a reviewer first. Until then node_offset, f0_max_spread and the latch at the bottom of the range stay on `signoff/pending`.
 
 ### Against the Monte Carlo
 

@@ -16,7 +16,7 @@ Gm is the differential short-circuit output current, out of outp and into outn, 
 
 ## Bias generator
 
-K = gm(int)/gm(ext) is held over corners by the bias generator, a beta multiplier whose resistor is a replica of the degeneration stack. Each generator unit is three input-pair units in series (six 0.42/10 halves), so a branch carries a third of the pair's current at the pair's current density. The reference branch has one unit, the multiplied branch two in parallel. The replica is a stack of seven 0.42/20 devices, which puts the branches at 80 nA at tt. The tails and bypasses are three fingers of the 3/8 um mirror masters. A single nfet (MS1, 0.42/20) from vdd into the reference node, with its gate on vbp, starts the generator: with no current vbp sits near vdd and MS1 conducts, and once the mirror runs vbp falls by a pfet threshold and MS1 is cut off. It draws no static current. A supply ramp of 100 us started the generator at every corner and at the crossings ss at -40 C and 3.0 V, ff at 125 C and 3.0 V, and fs at -40 C and 3.0 V (ngspice transient from zero, schematic).
+K = gm(int)/gm(ext) is held over corners by the bias generator, a beta multiplier whose resistor is a replica of the degeneration stack. Each generator unit is three input-pair units in series (six 0.42/10 halves), so a branch carries a third of the pair's current at the pair's current density. The reference branch has one unit, the multiplied branch four in parallel (N = 4). The replica is a stack of eleven 0.42/20 devices and one 0.42/12, which puts the branches at 81 nA at tt. The pfet mirror MP1 and MP2 and the pfet master MP3 of vbn are each two series units of two parallel 3/8 um fingers, and the nfet master MN3 is one 3/8 um unit; the tails and bypasses are three fingers of the 3/8 um unit. N = 4 and the arrays cut the bias current's spread under the kit's mismatch from 13% to 3.8% in the sizing step's budget (`doc/sizing.md`). A single nfet (MS1, 0.42/20) from vdd into the reference node, with its gate on vbp, starts the generator: with no current vbp sits near vdd and MS1 conducts, and once the mirror runs vbp falls by a pfet threshold and MS1 is cut off. It draws no static current. A supply ramp of 100 us started the generator at every corner and at the crossings ss at -40 C and 3.0 V, ff at 125 C and 3.0 V, and fs at -40 C and 3.0 V (ngspice transient from zero, schematic).
 
 ## Ports
 
@@ -39,7 +39,7 @@ The textbook ratio gmi_ratio is the V-I stage's simulated transconductance over 
 
 ## Control range
 
-The bench drives vcp = 0.8 V + vc/2 and vcn = 0.8 V - vc/2 with vc at -1.45, 0 and 1.3 V (low, mid and high control), the declared range of the specification. Its integrating capacitor is one square MiM of 19.8 um, equal to C2's 2 x 13 units with node B's extracted wiring (`doc/sizing.md`). The sizing step chooses the unit so that 8 kHz lies inside the biquad's range at every point, and a test holds the bench's capacitor and controls to the design file.
+The bench drives vcp = 0.8 V + vc/2 and vcn = 0.8 V - vc/2 with vc at -1.45, 0 and 1.3 V (low, mid and high control), the declared range of the specification. Its integrating capacitor is one square MiM of 20.27 um, equal to C2's 2 x 13 units with node B's extracted wiring (`doc/sizing.md`). The sizing step chooses the unit so that 8 kHz lies inside the biquad's range at every point, and a test holds the bench's capacitor and controls to the design file.
 
 ## Results
 
@@ -47,20 +47,20 @@ Extracted netlists, `signoff run signoff/biquad.toml` on the design that `tenon-
 
 | corner | dc_gain (dB) | integrator_phase (deg) | phase at 8 kHz (deg) | K | THD (%) | gmi_ratio | unity gain low / mid / high (kHz) |
 |---|---|---|---|---|---|---|---|
-| tt | 69.1 | -91.00 | -90.39 | 1.480 | 0.53 | 0.876 | 2.68 / 8.83 / 20.1 |
-| ss_hot | 60.7 | -91.07 | -90.72 | 1.325 | 0.68 | 0.873 | 0.54 / 3.79 / 11.8 |
-| ff_cold | 72.8 | -90.93 | -90.18 | 1.577 | 0.48 | 0.871 | 8.08 / 19.2 / 36.4 |
-| sf | 56.0 | -91.04 | -90.26 | 1.450 | 0.70 | 0.878 | 0.35 / 9.35 / 31.7 |
-| fs | 67.6 | -91.39 | -90.74 | 1.512 | 0.65 | 0.872 | 3.62 / 8.13 / 14.8 |
+| tt | 69.7 | -90.90 | -90.37 | 1.557 | 0.57 | 0.880 | 2.76 / 8.45 / 18.8 |
+| ss_hot | 61.1 | -91.12 | -90.80 | 1.387 | 0.75 | 0.877 | 0.55 / 3.64 / 11.2 |
+| ff_cold | 73.1 | -90.81 | -90.17 | 1.668 | 0.53 | 0.877 | 8.12 / 18.30 / 33.9 |
+| sf | 68.2 | -90.93 | -90.25 | 1.524 | 0.66 | 0.882 | 1.34 / 8.92 / 28.8 |
+| fs | 67.1 | -91.35 | -90.78 | 1.594 | 0.67 | 0.877 | 3.47 / 7.60 / 13.6 |
 
 These figures are from the run with the declared control at -1.45 to 1.3 V. The range was widened from -1.4 to 1.2 V for the biquad's tuning range. At -1.5 V the pass device of sf turns off and the gain falls to 28 dB, and at 1.35 V sf's THD reaches 1.7% (extracted, ngspice on the sign-off run's decks with the controls changed).
 
-The cell is 9112 um2 and the bias generator 4494 um2 (signoff figures). The planted faults of the cell fail their rows: boost_removed gives -211 dB at ff_cold, triode_widened 4.74 for K at fs and 9.31% THD at ss_hot, and guard_dropped fails the guard check.
+The cell is 9065 um2 and the bias generator 5693 um2 (signoff figures of the committed design). The planted faults of the cell fail their rows: boost_removed gives -143 dB at ss_hot, triode_widened 5.00 for K at fs and 11.3% THD at ss_hot (signoff run of the committed design), and guard_dropped fails the guard check.
 
 The first cell (0.42/18 pair at 0.26 uA, generator branches at the pair's current) met the same rows with 70.1 dB, -90.58 deg, K 1.39 to 1.66 and 0.77% THD at worst, but drew 2.03 uA a cell and 1.49 uA in the generator at ff_cold. The divider length of 16 um came from that cell: at 4 um the integrator phase reached -91.22 deg at fs, because the fold node is a virtual ground only up to the boost loop's bandwidth, so the divider's share picks up a lag of about (g5 || g6)/gm11 times f/f_boost.
 
 ## Known limits
 
-- The boost loop's bandwidth still sets the integrator's phase lag: -91.39 deg at unity gain at the top of the range at fs, 0.11 deg from the limit, and 0.74 deg of lag at 8 kHz. On the extracted biquad q_8k is 2.852 to 3.026 at five corners (`doc/biquad.md`).
-- The fold node's level comes from the level shifter and moves by about 0.5 V between fs and sf in the sizing model, which also moves the divider's range: at fs it is 3.8:1, at sf 36:1 (unity-gain frequencies above).
+- The boost loop's bandwidth still sets the integrator's phase lag: -91.35 deg at unity gain at the top of the range at fs, 0.15 deg from the limit, and 0.78 deg of lag at 8 kHz. On the extracted biquad q_8k is 2.842 to 3.046 at five corners (`doc/biquad.md`).
+- The fold node's level comes from the level shifter and moves by about 0.5 V between fs and sf in the sizing model, which also moves the divider's range: at fs it is 3.9:1, at sf 21:1 (unity-gain frequencies above).
 - The open-output copies in the AC bench have a DC servo with a 1e12 s time constant. Without it the differential output of an open-loop cell with 60 dB of gain rails on the smallest asymmetry of the extracted netlist.
