@@ -255,15 +255,15 @@ These cases come from the mismatch bench's first runs on the extracted biquad. N
    * - M1
      - The bias generator's current spreads by 15 percent sigma under the kit's mismatch at tt, and every Gm with it, so f0 at a fixed control spreads by 6.6 percent against the 2 percent of the stretch row, and the supply current by the same 15 percent. If it spreads by the same share at ff_cold, the nominal 7.48 uA passes 10 uA at about +2.3 sigma (mismatch is run at tt only).
      - high
-     - Fixed in part. The multiplied ratio N went from 2 to 4, which with the reference stack in strong inversion cuts the current's sensitivity to a mirror error from 2.41 to 1, and the mirror MP1 and MP2 and the pfet master MP3 are each 2 x 2 arrays of the 3/8 um unit (four times the gate area at the unit's W/L). The sizing step's budget reads 3.8 percent for the bias current and 1.83 percent for f0, against 12.6 and 4.62 percent before. An array MP3 over a one-unit MN3 keeps the bypasses at 1.004 of the tails; with both masters as arrays the sign-off failed thd and dc_gain at sf (doc/sizing.md, Resizes tried).
-     - The mismatch bench (f0_sigma, 2.94 percent over 30 samples, 6.41 before), supply_spread at ff_cold (8.28 uA, met), make mc300, and the sizing step's mismatch budget, which replaced the earlier perturbed budget of the generator alone.
+     - Fixed in part. The multiplied ratio N went from 2 to 4, which with the reference stack in strong inversion cuts the current's sensitivity to a mirror error from 2.41 to 1, and the mirror MP1 and MP2 and the pfet master MP3 are each 2 x 2 arrays of the 3/8 um unit (four times the gate area at the unit's W/L). The sizing step's budget reads 3.8 percent for the bias current and 1.84 percent for f0, against 12.6 and 4.62 percent before. An array MP3 over a one-unit MN3 keeps the bypasses at 1.004 of the tails; with both masters as arrays the sign-off failed thd and dc_gain at sf (doc/sizing.md, Resizes tried).
+     - The mismatch bench (f0_sigma, 2.85 percent over 30 samples, 6.41 before), supply_spread at ff_cold (8.80 uA, met), make mc300, and the sizing step's mismatch budget, which replaced the earlier perturbed budget of the generator alone.
    * - M2
-     - One sample of 300 (168) had no response at the fixed control, and its start-up ends with lpp at 3.10 V and lpn at 1.53 V. Traced by rerunning that sample's draw (seed 168) outside CI: the boost amplifiers of node A's three cells (their nfet loads M23 and M24 and their inputs M21 and M22 above all) shift each fold node against its partner, and the divider turns that into 48.9 nA of offset current at node A at vc = 0.0012 V. At DC only Gm3, driven by node B, can cancel it, and Gm3's full scale there is 43.0 nA, so node B integrates to a rail, Gm2's cascode M12 drops to triode and Gm3's pair is fully steered. There is no solution with the nodes centred, so every start-up ends there; it is not a second state that only start-up finds. Sample 267 (f0 5042 Hz, Q 1.73) is the same mechanism short of the limit: 43.6 nA against 44.4 nA, which compresses Gm3's incremental Gm to 0.42 of its nominal. The operating point of the mismatch bench can land on a false solution where no centred one exists (21.9 uA for sample 168, and 46 mV for sample 267 at the bottom of the range, where the true state is railed).
+     - On the design before the generator's resize (sha256 c9c94f47), one sample of 300 (168) had no response at the fixed control, and its start-up ends with lpp at 3.10 V and lpn at 1.53 V. Traced by rerunning that sample's draw (seed 168) outside CI: the boost amplifiers of node A's three cells (their nfet loads M23 and M24 and their inputs M21 and M22 above all) shift each fold node against its partner, and the divider turns that into 48.9 nA of offset current at node A at vc = 0.0012 V. At DC only Gm3, driven by node B, can cancel it, and Gm3's full scale there is 43.0 nA, so node B integrates to a rail, Gm2's cascode M12 drops to triode and Gm3's pair is fully steered. There is no solution with the nodes centred, so every start-up ends there; it is not a second state that only start-up finds. Sample 267 (f0 5042 Hz, Q 1.73) is the same mechanism short of the limit: 43.6 nA against 44.4 nA, which compresses Gm3's incremental Gm to 0.42 of its nominal. The operating point of the mismatch bench can land on a false solution where no centred one exists (21.9 uA for sample 168, and 46 mV for sample 267 at the bottom of the range, where the true state is railed).
      - high
      - Open. Node A's offset current has sigma of about 14 nA at the 8 kHz control and 7 nA at the bottom, against Gm3's full scale of 43 and 14 nA, so the full scale is 3.3 sigma at the 8 kHz control and 2.0 sigma at the bottom. Four times the area of M21 to M24 at the same W/L would halve the boost amplifiers' part; 5 sigma at the bottom needs about nine times. Resizes of M23, M24, M31 and M32 to 20 um, of M23 and M24 to 16 um, of the divider to 20 um, and of the loads, sinks and M21 together were run through the budget and not committed: node B's 3 sigma stays at 0.85 to 1.26 V against 150 mV (doc/sizing.md, "Resizes tried"). The offset is the boost amplifiers' single-ended input offset times about 16 from the fold node to the output at the bottom of the range, so it needs a differential boost amplifier or an offset loop, a change of the plan that goes to a reviewer first.
      - make mc300 runs the start-up bench on every sample at the bench's control and at the bottom of the range and lists each that does not start (doc/monte_carlo.md): 1 of 300 at the bench's control and 82 of 300 at the bottom. The sizing step's budget prints the offset with each group's share. A screen of all 300 samples of the earlier design (two operating points each, outside CI) put node A's offset over Gm3's full scale in 1 sample at vc = 0.0012 V and 12 at the bottom, and start-up transients of 10 of those at the bottom all ended railed.
    * - M3
-     - At ss_hot, 10 of 30 samples (21 of 30 with the enlarged mirror that was tried, whose currents there are 4% lower, and 7 of 30 on the resized design) have no response at the bottom of the range in mismatch_ends: a flat gain near -90 dB and up to 18 uA. A start-up transient of one of them at vc = -1.45 V ends with both nodes about 1.2 V apart and their common modes 0.25 V above vcm. alpha is smallest at the bottom at ss_hot, so Gm3's full scale is smallest there, and the mechanism of M2 rails the nodes.
+     - At ss_hot, 10 of 30 samples (21 of 30 with the enlarged mirror that was tried, whose currents there are 4% lower, and 4 of 30 on the resized design) have no response at the bottom of the range in mismatch_ends: a flat gain near -90 dB and up to 18 uA. A start-up transient of one of them at vc = -1.45 V ends with both nodes about 1.2 V apart and their common modes 0.25 V above vcm. alpha is smallest at the bottom at ss_hot, so Gm3's full scale is smallest there, and the mechanism of M2 rails the nodes.
      - high
      - Open, as M2.
      - mismatch_ends at ss_hot in every sign-off run, where such a sample gives no figure (a peak less than 6 dB above both ends of the sweep is no response), so f0_max_spread stays unmeasured on the pending list. tests/test_ends.py holds the 6 dB bound either side.
@@ -286,19 +286,19 @@ The plan's third review round has four findings that belong to the biquad under 
      - Only the bottom of the range was held under mismatch. More capacitance for the bottom at ff_cold moves the top at ss_hot toward 8 kHz.
      - medium
      - mismatch_ends runs both ends of the range, and the row f0_max_spread holds mean - 3 sigma of the top at ss_hot to 8 kHz beside f0_min_spread at ff_cold.
-     - f0_min_spread and f0_max_spread in every sign-off run. f0_min_spread misses (8835 Hz on the resized design, one sample at 4335 Hz; 8468 Hz before). f0_max_spread is not measured: 7 of 30 samples at ss_hot (10 before) have no response at the bottom of the range, so the bench gives them no figure. Both stand on the pending list.
+     - f0_min_spread and f0_max_spread in every sign-off run. f0_min_spread misses (8131 Hz on the resized design, 8468 Hz before). f0_max_spread is not measured: 4 of 30 samples at ss_hot (10 before) have no response at the bottom of the range, so the bench gives them no figure. Both stand on the pending list.
    * - plan 23
      - The bias generator's spread does nothing for Q, and the cells' own part of f0's spread needs 5 to 9 times the gate area of the groups that set each Gm.
      - high
      - The sizing step's mismatch budget names each group with the area it needs, and Q has its own row, q_spread.
-     - The sizing step's mismatch budget (doc/sizing.md). q_spread in every sign-off run, met on the committed design (2.669 to 3.052 over 30 samples at tt; 2.627 to 3.144 before the resize). On the draw of the enlarged mirror's layout that was tried it missed (2.557 to 3.442): Q's spread is mostly second order in the nodes' offset (doc/sizing.md).
+     - The sizing step's mismatch budget (doc/sizing.md). q_spread in every sign-off run, met on the committed design (2.753 to 3.013 over 30 samples at tt; 2.627 to 3.144 before the resize). On the draw of the enlarged mirror's layout that was tried it missed (2.557 to 3.442): Q's spread is mostly second order in the nodes' offset (doc/sizing.md).
    * - plan 25
      - One sample of a second draw ended its start-up with node B's common mode 93 mV above vcm, so settled was 0 although its supply was within 0.03% of its operating point. A latch with both outputs railed in opposite directions keeps its common mode and would pass.
      - high
      - The start-up bench holds the supply current, both common modes and both differential outputs to the same netlist's running operating point, and cm_offset_spread holds each node's common mode within 50 mV of vcm at mean +- 3 sigma.
-     - startup at five corners in every sign-off run. tests/test_startup.py has a latch with node B railed to 3.10 and 0.50 V, whose common mode is vcm, and requires settled = 0. cm_offset_spread misses (-58 to 57 mV at tt with the CMFB's loads and mirrors at 0.84/20 um, -144 to 121 mV at 0.42/8) and stands on the pending list.
+     - startup at five corners in every sign-off run. tests/test_startup.py has a latch with node B railed to 3.10 and 0.50 V, whose common mode is vcm, and requires settled = 0. cm_offset_spread misses (-144 to 121 mV at tt) and stands on the pending list. CMFB loads and mirrors at 0.84/20 um brought it to -58 to 57 mV but took cm_settling to 45 us at a crossing, and were not kept (doc/sizing.md, "Resizes tried").
    * - plan 26
      - 30 samples at ff_cold put the bottom of the range 2.8 sigma and the supply current 2.7 sigma from their limits, and the sign-off sampled only tt.
      - high
      - f0_min_spread and supply_spread at ff_cold from mismatch_ends. The mismatch budget puts 98% of the supply's spread in the generator's pfet mirror.
-     - Both rows in every sign-off run. The generator resized to a multiplied ratio of 4 with its mirror and pfet master as 2 x 2 arrays of the 3/8 um unit meets supply_spread (8.28 uA, from 11.30 uA) and leaves f0_min_spread on the pending list (8835 Hz, one sample at 4335 Hz; 8468 Hz before), mean + 3 sigma over 30 samples at ff_cold. The resizes that failed binding rows are in doc/sizing.md, "Resizes tried".
+     - Both rows in every sign-off run. The generator resized to a multiplied ratio of 4 with its mirror and pfet master as 2 x 2 arrays of the 3/8 um unit meets supply_spread (8.80 uA, from 11.30 uA) and leaves f0_min_spread on the pending list (8131 Hz, from 8468 Hz), mean + 3 sigma over 30 samples at ff_cold. The resizes that failed binding rows are in doc/sizing.md, "Resizes tried".

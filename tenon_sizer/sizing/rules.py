@@ -102,14 +102,14 @@ CMFB_TAIL_LENGTH = 8.0
 # Eight 20 um devices in series keep the sense pairs from steering fully at a 1 Vpp swing: four
 # let the common mode of node A fall 56 mV at ff_cold in biquad_ac, eight 21 mV
 CMFB_SENSE = {"w": 0.42, "l": 20.0, "series": 8}
-# The loads and mirrors set the nodes' common mode under mismatch (71% and 29% of it in the mismatch
-# budget; the sense pairs' low gm refers their threshold spread to the node about twice). At 0.42/8
-# they left the farther node's common mode at -144 to 121 mV (mean -+ 3 sigma over 30 samples at
-# tt) against 50 mV, and 0.84/16 at -52 to 51 mV with the loop's margin at 55.0 deg at fs and the
-# settling at 37.4 us at ss_hot (signoff run of the spec group). In weak inversion their gm does
-# not follow their size, so their area moves the mirror poles down as 1/(W L): 0.42/20 loads of an
-# earlier CMFB, with five Miller and fourteen hold units, left 38 to 44 deg at node B
-CMFB_LOAD = {"w": 0.84, "l": 20.0}
+# Short loads put the mirror poles well above the loop's unity gain (in weak inversion gm does
+# not depend on the size); 20 um loads of an earlier CMFB, with five Miller and fourteen hold units,
+# left 38 to 44 deg of margin at node B. The loads and mirrors also set the nodes' common mode under
+# mismatch (99% of it in the mismatch budget): 0.42/8 leaves it at -144 to 121 mV (mean -+ 3 sigma
+# over 30 samples at tt) against 50 mV. 0.84/16 read -52 to 51 mV with 37.4 us of cm_settling at
+# ss_hot, and 0.84/20 -58 to 57 mV with 37.9 us at ss_hot but 45.0 us at the crossing ss, 125 C,
+# 3.0 V, low C, past the 40 us row (signoff runs and signoff sim on the crossings)
+CMFB_LOAD = {"w": 0.42, "l": 8.0}
 # Miller units from each output to cmfb and hold units from cmfb to vss, of the integrating
 # capacitor's unit, placed in the biquad beside the arrays. The hold capacitor loads the CMFB
 # amplifier's output, which with the Miller capacitors makes the loop's dominant pole; the

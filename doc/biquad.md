@@ -50,27 +50,27 @@ From `signoff run signoff/biquad.toml` on the committed design, with every cell 
 
 | corner | f0_min (Hz) | f0_max (Hz) | tuning_ratio | vc at 8 kHz (V) | q_8k | supply_current (uA) | decay | cm_error (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2513 | 17010 | 6.77 | 0.076 | 2.902 | 3.83 | 0.1110 | 3.5 |
-| ss_hot | 494 | 10061 | 20.4 | 1.081 | 3.046 | 1.93 | 0.1233 | 6.6 |
-| ff_cold | 7408 | 30811 | 4.16 | -1.342 | 2.842 | 7.42 | 0.1058 | 2.7 |
-| sf | 1220 | 26130 | 21.4 | -0.016 | 2.866 | 4.25 | 0.1079 | 3.0 |
-| fs | 3138 | 12277 | 3.91 | 0.350 | 2.916 | 3.34 | 0.1122 | 4.7 |
+| tt | 2513 | 17012 | 6.77 | 0.076 | 2.902 | 3.84 | 0.1110 | 3.8 |
+| ss_hot | 494 | 10062 | 20.4 | 1.081 | 3.046 | 1.93 | 0.1233 | 6.9 |
+| ff_cold | 7410 | 30816 | 4.16 | -1.343 | 2.842 | 7.44 | 0.1058 | 3.8 |
+| sf | 1220 | 26131 | 21.4 | -0.016 | 2.866 | 4.26 | 0.1079 | 2.9 |
+| fs | 3139 | 12278 | 3.91 | 0.350 | 2.916 | 3.34 | 0.1122 | 5.4 |
 
 | corner | CMFB phase margin, node A / node B (deg) | loop unity gain, node A / node B (kHz) | cm_settling (us) |
 |---|---|---|---|
-| tt | 57.9 / 55.1 | 40 / 43 | 16.6 |
-| ss_hot | 59.4 / 55.6 | 17 / 18 | 37.9 |
-| ff_cold | 56.0 / 52.7 | 87 / 98 | 8.3 |
-| sf | 58.1 / 54.7 | 48 / 52 | 13.7 |
-| fs | 58.8 / 52.9 | 33 / 36 | 20.3 |
+| tt | 63.8 / 61.1 | 41 / 45 | 15.9 |
+| ss_hot | 64.3 / 60.7 | 18 / 19 | 35.4 |
+| ff_cold | 62.3 / 59.4 | 92 / 105 | 8.1 |
+| sf | 64.0 / 61.0 | 49 / 53 | 13.2 |
+| fs | 64.5 / 58.9 | 35 / 37 | 19.5 |
 
-The margins are the least over low, mid and high control, and the unity-gain frequencies are at mid control. The tightest rows are f0_min at ff_cold, 7.4% under 8 kHz, q_8k at ss_hot, +5.5%, and cm_settling at ss_hot, 37.9 of 40 us. The extracted cells' own rows are in `doc/transconductor.md`. With the transconductor bench's capacitor C2 with its wiring (20.27 um), integrator_phase reads -91.35 deg at fs, 0.15 deg inside its limit.
+The margins are the least over low, mid and high control, and the unity-gain frequencies are at mid control. The tightest rows are f0_min at ff_cold, 7.4% under 8 kHz, q_8k at ss_hot, +5.5%, and cm_settling at ss_hot, 35.4 of 40 us. The extracted cells' own rows are in `doc/transconductor.md`. With the transconductor bench's capacitor C2 with its wiring (20.27 um), integrator_phase reads -91.35 deg at fs, 0.15 deg inside its limit.
 
 ## Q and current budgets as measured
 
 At tt q_8k is 2.902, +0.6% of 2.886. The unit ratio 3 sqrt(10/13) is 2.631 (-8.8%), and node A's extra cell outputs, input, CMFB load and wiring and the extraction's own excess make up the rest, as the sizing step set them. The schematic reads 2.743 at its own 8 kHz control (`signoff sim signoff/biquad.toml biquad_point --corner tt --at vc=-0.225054 --schematic` on the committed design), because it has no wiring (`doc/biquad_layout.md`). Across the corners q_8k runs from -1.5% at ff_cold to +5.5% at ss_hot. At ss_hot the trimmed control sits near the top of the range, where the boost loops' lag is largest.
 
-The supply current matches the sizing step's budget within 5% (3.95 and 7.80 uA modelled at tt and ff_cold, 3.83 and 7.42 uA measured after extraction), and leaves 2.6 uA of the 10 uA limit at ff_cold before mismatch.
+The supply current matches the sizing step's budget within 5% (3.95 and 7.80 uA modelled at tt and ff_cold, 3.84 and 7.44 uA measured after extraction), and leaves 2.6 uA of the 10 uA limit at ff_cold before mismatch.
 
 ## Swing, start-up and mismatch
 
@@ -82,11 +82,11 @@ The supply current matches the sizing step's budget within 5% (3.95 and 7.80 uA 
 
 | corner | thd_pct at f0 | swing (Vpp) | settled | supply at the end against the operating point |
 |---|---|---|---|---|
-| tt | 0.078 | 1.028 | 1 | -0.00% |
-| ss_hot | 0.132 | 1.090 | 1 | +0.04% |
-| ff_cold | 0.070 | 1.006 | 1 | +0.69% |
-| sf | 0.071 | 1.019 | 1 | -0.01% |
-| fs | 0.104 | 1.067 | 1 | +0.05% |
+| tt | 0.078 | 1.028 | 1 | +0.00% |
+| ss_hot | 0.134 | 1.090 | 1 | -0.12% |
+| ff_cold | 0.069 | 1.005 | 1 | +0.01% |
+| sf | 0.071 | 1.019 | 1 | -0.09% |
+| fs | 0.104 | 1.067 | 1 | -0.01% |
 
 | mismatch at tt | 30 samples (signoff run) | 300 samples (make mc300) | before the resize, 30 / 300 |
 |---|---|---|---|
@@ -130,9 +130,9 @@ The degeneration stacks (gates on vdd, no DC current) and the divider (signal cu
 |---|---|---|---|---|---|---|---|---|
 | tt | 3911 | 74.5 | 3750 | 817 | 545 | 494 | 67 | 41.2 / 45.2 |
 | ss_hot | 2795 | 54.5 | 2701 | 427 | 427 | 314 | 86 | 66.5 / 73.1 |
-| ff_cold | 4132 | 77.9 | 3762 | 1437 | 574 | 718 | 57 | 26.4 / 29.1 |
+| ff_cold | 4133 | 77.9 | 3762 | 1438 | 574 | 719 | 57 | 26.4 / 29.1 |
 | sf | 2989 | 56.6 | 2764 | 877 | 474 | 524 | 67 | 41.0 / 44.9 |
-| fs | 5528 | 105.5 | 5440 | 618 | 587 | 456 | 65 | 40.3 / 44.1 |
+| fs | 5528 | 105.5 | 5441 | 618 | 588 | 456 | 65 | 40.3 / 44.1 |
 
 The groups are in uV rms over the band, each alone. The figures come from the sign-off run of the committed design (the biquad_noise bench on the extracted biquad). At none of the five corners did the kit give a negative density, so no group was replaced. Its figure for the zero-current stacks is 7 to 10% below 4kT G in rms, which does not matter against the total.
 

@@ -14,12 +14,12 @@ The cells sit in one column, centred on x = 0, from the bottom up: the bias gene
 |---|---|---|---|
 | Gm1, GmQ | transconductor_q | 203.9 x 42.3 | 8680 each |
 | Gm2, Gm3 | transconductor | 234.5 x 38.4 | 9065 each |
-| CMFB, nodes A and B | cmfb | 175.9 x 20.6 | 3675 each |
+| CMFB, nodes A and B | cmfb | 175.9 x 20.6 | 3679 each |
 | bias | bias_generator | 222.1 x 25.4 | 5693 |
 | capacitor array, each node | drawn in the biquad | 53.4 x 47.7 (ring) | 2548 each |
-| biquad | | 296 x 246 | 72966 |
+| biquad | | 296 x 246 | 72977 |
 
-The sizes are the generator's own bounding boxes. The biquad's area is the sign-off's figure (biquad.area_um2, signoff run). The cells take 54,800 um2 together and the rest is the routing column on the right and the gaps. The area row (0.06 mm2, stretch) is not met: the four transconductors alone take 35,500 um2, and the column is as wide as the plain transconductor. The bias generator's chains are split over its rows so that it is not wider than the transconductor: with the multiplied ratio of 4 and twelve replica devices, one row each made it 337 um wide and the biquad 96,416 um2 (signoff run on that layout).
+The sizes are the generator's own bounding boxes. The biquad's area is the sign-off's figure (biquad.area_um2, signoff run). The cells and the two arrays take 53,600 um2 together and the rest is the routing column on the right and the gaps. The area row (0.06 mm2, stretch) is not met: the four transconductors alone take 35,500 um2, and the column is as wide as the plain transconductor. The bias generator's chains are split over its rows so that it is not wider than the transconductor: with the multiplied ratio of 4 and twelve replica devices, one row each made it 337 um wide and the biquad 96,416 um2 (signoff run on that layout).
 
 ## Capacitor arrays
 
@@ -49,8 +49,8 @@ The cell ports are met1 tracks inside the cells, which use only li1, met1 and me
 
 | net | um | net | um | net | um |
 |---|---|---|---|---|---|
-| bpp | 395 | lpp | 196 | cmfba | 372 |
-| bpn | 508 | lpn | 259 | cmfbb | 325 |
+| bpp | 395 | lpp | 196 | cmfba | 367 |
+| bpn | 508 | lpn | 259 | cmfbb | 320 |
 | vcp | 212 | vcn | 246 | vcm | 66 |
 | vbn | 373 | vbp | 411 | vdd, vss | 221, 446 |
 
@@ -62,10 +62,10 @@ The biquad's ports are labelled on met3 at a stack or a bus end of each net, in 
 
 | node | positive side (fF) | negative side (fF) | between the sides (fF) |
 |---|---|---|---|
-| A (bpp, bpn) | 165.4 | 190.5 | 57.2 |
-| B (lpp, lpn) | 123.4 | 135.2 | 60.5 |
+| A (bpp, bpn) | 165.4 | 190.3 | 57.2 |
+| B (lpp, lpn) | 123.4 | 134.9 | 60.5 |
 
-- The sum of every wiring capacitor in that file is 5651.1 fF, the same as the biquad's wiring_fF from the sign-off's pex (signoff run on the committed design), so each capacitor is counted once. The sizing step's rules keep the figures of the layout before the generator's resize (177.9 and 128.2 fF a side, 55.9 and 58.3 fF between), within 2.2 fF of these.
+- The sum of every wiring capacitor in that file is 5568.4 fF, the same as the biquad's wiring_fF from the sign-off's pex (signoff run on the committed design), so each capacitor is counted once. The sizing step's rules keep the figures of the layout before the generator's resize (177.9 and 128.2 fF a side, 55.9 and 58.3 fF between), within 2.2 fF of these.
 - The capacitance between the sides comes mostly from the arrays themselves, the top-plate straps and pads over the bottom plates.
 - Node A carries about 50 fF more per side than node B, from the routes to three transconductors and a CMFB cell. bpn is routed 113 um longer than bpp, so node A's sides differ by 25 fF.
 
@@ -78,7 +78,7 @@ At tt the schematic reaches 8 kHz at vc = -0.225 V. At that control `signoff sim
 | netlist | f0 (Hz) | Q |
 |---|---|---|
 | schematic (`--schematic`) | 8003 | 2.743 |
-| extracted | 6672 | 2.877 |
+| extracted | 6673 | 2.877 |
 
 - f0 falls by 16.6%. The wiring above raises C1 by 27% and C2 by 18%, which by f0 = Gm / (2 pi sqrt(C1 C2)) gives -18.0%. The trim moves the 8 kHz control on the extraction to vc = 0.076 V at tt.
 - Q rises by 4.9%. The same numbers raise sqrt(C1 / C2) by 3.8%, and the rest is the lag of the cells' own parasitics, which the table model does not see.
@@ -92,6 +92,6 @@ At tt the schematic reaches 8 kHz at vc = -0.225 V. At that control `signoff sim
 
 ## Open
 
-- The area row is not met (72,966 against 60,000 um2).
+- The area row is not met (72,977 against 60,000 um2).
 - The routes of a node's two outputs differ in length, so the sides' wiring differs by up to 15%. A router that draws the two as a pair is not written.
 - The ports are not at the cell's edge, and no LEF is written.

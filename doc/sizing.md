@@ -29,7 +29,7 @@ The bias generator is solved as VGS(MA) = VGS(MB) + I/g(replica). The cell is so
 | GmQ and Gm1 | the transconductor with three matched pass units, one to the fold node and two to the dump, and the dump tripled | Gm/3 from matched units, so Q = 3 sqrt(C1/C2) |
 | CMFB sense pairs | 0.42 um, eight 20 um devices in series | four let node A's common mode fall 56 mV at 1 Vpp at ff_cold (biquad_ac), eight 21 mV |
 | CMFB tails | 0.09 of the pair's current each, mirrored from the generator at L 8 um | about 0.09 uA for the cell at tt |
-| CMFB loads and mirrors | 0.84/20 um | at 0.42/8 um they left the nodes' common mode at -144 to 121 mV under mismatch (mean -+ 3 sigma of 30 samples at tt) against 50 mV; in weak inversion their gm does not follow the size, so the area lowers the mirror poles, and 0.84/16 um left 55.0 deg of loop margin at fs and 37.4 us of settling at ss_hot |
+| CMFB loads and mirrors | 0.42/8 um | 20 um loads put the mirror poles near the loop's unity gain and left 38 to 44 deg at node B; they set the nodes' common mode under mismatch, and 0.84/20 um, which brought it from -144 to 121 mV to -58 to 57 mV, took cm_settling to 45 us at a crossing (Resizes tried) |
 | CMFB capacitors | seven Miller units from each output to cmfb, six hold units from cmfb to vss, of the integrating capacitor's unit | five and fourteen left 45 to 52 deg at node B in biquad_cmfb, seven and six at least 57.5 deg at five corners |
 | capacitors | each capacitor two antiparallel halves of whole units; for each C2 half count from 10 to 20 the C1 count and the unit side are solved together, and the pair that holds Q closest at tt is kept | Q = 3 sqrt(C1/C2); node A's extra cell outputs and input take the place of C1 units |
 | unit side | centres 8 kHz between the range's ends on a log scale at all fifteen points, with the model's f0 at the bottom of the range read 15% higher | the model reads the bottom 13% under biquad_ac at ff_cold and the top 3 to 6% under it |
@@ -145,38 +145,38 @@ A second draw in the nfet's `swx_vth` would have given 7.8 mV for the 0.42/10 de
 
 ### Figures of the committed design
 
-Sigma of each figure, in % of the mean or mV, and the largest share of its variance, for the committed design (generator mirror MP1 and MP2 and master MP3 each 2 x 2 units of 3/8 um, master MN3 one unit, multiplied ratio N = 4, CMFB loads and mirrors 0.84/20 um, design sha256 `DESIGNSHA`, tables digest `05a9c484`), on which the Monte Carlo reports below were run. The figures of the design before it (one 3/8 um unit each, N = 2, CMFB loads and mirrors 0.42/8 um, sha256 `c9c94f47`) stand beside them.
+Sigma of each figure, in % of the mean or mV, and the largest share of its variance, for the committed design (generator mirror MP1 and MP2 and master MP3 each 2 x 2 units of 3/8 um, master MN3 one unit, multiplied ratio N = 4, design sha256 `DESIGNSHA`, tables digest `05a9c484`), on which the Monte Carlo reports below were run. The figures of the design before it (one 3/8 um unit each, N = 2, sha256 `c9c94f47`) stand beside them.
 
 | figure | sigma | before | largest share |
 |---|---|---|---|
-| f0 at the 8 kHz control, tt | 1.83% | 4.62% | generator mirror MP1 47%, MP2 19%, master MN3 15% |
-| Q at 8 kHz, tt | 0.71% | 0.86% | tail 35%, boost p load 33%, divider pass 18% |
+| f0 at the 8 kHz control, tt | 1.84% | 4.62% | generator mirror MP1 47%, MP2 19%, master MN3 15% |
+| Q at 8 kHz, tt | 0.74% | 0.86% | tail 33%, boost p load 32%, divider pass 17% |
 | supply current, tt / ff_cold | 5.36% / 5.26% | 16.0% / 15.4% | generator mirror MP1 and MP2 93% |
 | bias current, tt / ff_cold | 3.77% / 3.80% | 13.0% / 12.6% | generator mirror MP1 and MP2 92%, reference stack 6% |
-| range bottom, ff_cold | 2.00% | 2.80% | boost p load 38%, master MN3 27%, mirror MP1 11% |
-| range top, ss_hot | 3.80% | 9.82% | mirror MP1 38%, master MN3 29%, MP2 and MP3 12% each |
+| range bottom, ff_cold | 2.02% | 2.80% | boost p load 38%, master MN3 27%, mirror MP1 11% |
+| range top, ss_hot | 3.81% | 9.82% | mirror MP1 38%, master MN3 29%, MP2 and MP3 12% each |
 | node A / B offset at the bottom, tt | 254 / 456 mV | 271 / 485 mV | boost p load 54%, boost p 17%, fold 12%, level shifter sink 8%, sink 7% |
 | node A / B offset at the 8 kHz control | 167 / 316 mV | 171 / 323 mV | boost p load 61%, boost p 20% |
-| node A / B common mode | 11.8 / 11.8 mV | 28.0 / 28.0 mV | CMFB loads MP1 to MP4 70%, mirrors MN1 and MN2 29% |
+| node A / B common mode | 27.8 / 27.8 mV | 28.0 / 28.0 mV | CMFB loads MP1 to MP4 71%, mirrors MN1 and MN2 29% |
 
-The nodes' offset comes from the cells' output stages, but most of it from the boost amplifier of the pfet cascode rather than from the fold and sink. The amplifier's input offset (its load M23, 1.66/8 um and 2.2 mV, and its input M21, 0.42/20) moves the level at which the boost loop holds the fold node, and the divider's conductance turns that shift into output current. The table model's offset budget, which counts the fold and sink only, does not see it. The common mode is set by the CMFB's loads and mirrors (0.84/20 um, 2.9 and 2.0 mV; at 0.42/8 they were 6.5 and 4.5 mV), which the sense pairs' low gm refers back to the node at 1.8 to 2.4 mV per mV. The sense pairs themselves give 0.8% of it.
+The nodes' offset comes from the cells' output stages, but most of it from the boost amplifier of the pfet cascode rather than from the fold and sink. The amplifier's input offset (its load M23, 1.66/8 um and 2.2 mV, and its input M21, 0.42/20) moves the level at which the boost loop holds the fold node, and the divider's conductance turns that shift into output current. The table model's offset budget, which counts the fold and sink only, does not see it. The common mode is set by the CMFB's 0.42/8 loads and mirrors (6.5 and 4.5 mV), which the sense pairs' low gm refers back to the node at 1.8 to 2.4 mV per mV. The sense pairs themselves give 0.2% of it.
 
 Against the targets (`rules.py`, block MISMATCH; means of the range ends and of the supply from the step's own model, the bottom read 15% higher as for the capacitor, and of the common mode from the schematic's operating point):
 
 | target | corner | budget | before | bound | |
 |---|---|---|---|---|---|
 | bias current sigma/mean | ff_cold | 3.80% | 12.6% | 4% | met |
-| f0 sigma/mean (stretch, printed) | tt | 1.83% | 4.62% | 2% | met |
-| range bottom, mean + 3 sigma | ff_cold | 8020 Hz | 8369 Hz | 8000 Hz | missed |
-| range top, mean - 3 sigma | ss_hot | 8953 Hz | 7245 Hz | 8000 Hz | met |
+| f0 sigma/mean (stretch, printed) | tt | 1.84% | 4.62% | 2% | met |
+| range bottom, mean + 3 sigma | ff_cold | 8024 Hz | 8369 Hz | 8000 Hz | missed |
+| range top, mean - 3 sigma | ss_hot | 8950 Hz | 7245 Hz | 8000 Hz | met |
 | supply, mean + 3 sigma | ff_cold | 9.03 uA | 11.26 uA | 10 uA | met |
-| Q sigma/mean | tt | 0.71% | 0.86% | 1.8% | met |
+| Q sigma/mean | tt | 0.74% | 0.86% | 1.8% | met |
 | node A / B offset at the bottom, 3 sigma | tt | 763 / 1369 mV | 814 / 1456 mV | 150 mV | missed |
-| node A / B common mode, mean + 3 sigma | tt | 36 / 36 mV | 85 / 85 mV | 50 mV | met |
+| node A / B common mode, mean + 3 sigma | tt | 84 / 84 mV | 85 / 85 mV | 50 mV | missed |
 
-The step therefore still stops on the committed design with `mismatch budget: node B offset at the bottom, 3 sigma is 1369 mV at tt, over 150 mV (boost p load 54% of its variance); 2 more target(s) missed`, so `make size` stops too, and only `tenon-sizer size specs/biquad.toml --mismatch-advisory` rewrites the committed design. With the extracted biquad's bottom at ff_cold (biquad_ac) in place of the model's, the range bottom reads BOTTOMEXTRACTED.
+The step therefore still stops on the committed design with `mismatch budget: node B offset at the bottom, 3 sigma is 1369 mV at tt, over 150 mV (boost p load 54% of its variance); 4 more target(s) missed`, so `make size` stops too, and only `tenon-sizer size specs/biquad.toml --mismatch-advisory` rewrites the committed design. With the extracted biquad's bottom at ff_cold (biquad_ac) in place of the model's, the range bottom reads BOTTOMEXTRACTED.
 
-The gate area that each group would need is printed for every target, at the least total area with no group below its area now and each group's variance going as 1/area with its sensitivity held. The range bottom needs the master MN3 at 35 um2 (24 now). With the CMFB's loads and mirrors at 0.42/8 um the common mode needed them at 20 and 18 um2 in all (7 each then); they are 34 um2 each now. The nodes' offset at the bottom needs about 16,000 (node A) and 64,000 um2 (node B) more, mostly in the fold, the sinks and the boost loads: area cannot bring it to 150 mV (Resizes tried, below).
+The gate area that each group would need is printed for every target, at the least total area with no group below its area now and each group's variance going as 1/area with its sensitivity held. The range bottom needs the master MN3 at 39 um2 (24 now). The common mode needs the CMFB's loads at 20 um2 and its mirrors at 18 um2 in all (7 each now). The nodes' offset at the bottom needs about 16,000 (node A) and 64,000 um2 (node B) more, mostly in the fold, the sinks and the boost loads: area cannot bring it to 150 mV (Resizes tried, below).
 
 ### Resizes tried
 
@@ -186,7 +186,7 @@ Each design below was sized by the step with the rules named, run through the bu
 - N = 4 with MP1, MP2, MP3 and MN3 each 2 x 2 units of 3/8 um (degeneration 20 + 20 + 12 + 6 um, unit 3.45 um). The budget read 3.78% for the bias current and 1.72% for f0. The sign-off run failed thd 5.27% at sf, dc_gain 35.3 dB at sf and integrator_phase -91.53 deg at fs. A schematic operating point of the generator with a bypass and a tail copy puts the bypass at 0.943 of the tail at every corner, against 0.955 for the design before: the nfet array MN3 carries less than one unit at its VGS (the pfet 2 x 2 array carries 5.7% less than one unit at VSG = VSD = 1.15 V, `tests/test_sizing.py`), so the tails rise against the bypasses, and the divider must carry the difference from the fold nodes, which at low control it cannot. This is the reading that the failures at sf and low control fit; it was read from the generator's copies, not traced in the cell.
 - N = 4 with MP1 and MP2 arrays and both masters one unit (unit 3.5 um). Bypass over tail 0.955 as before. The sign-off run held every binding row at five corners, but q_spread missed (2.544 at mean - 3 sigma) and one sample of 30 at ff_cold had no response at the bottom of the range.
 - N = 4 with MP1, MP2 and MP3 arrays and MN3 one unit (unit 3.55 um, degeneration 20 + 20 + 16 um): bypass over tail 1.004 at tt and 1.007 at sf. Every binding row held at five corners in two sign-off runs (the second with the generator's chains split over rows), and q_spread and supply_spread were met. This is the committed design.
-- On the committed generator, the CMFB's loads and mirrors at 0.84/16 um (four times the area): cm_offset_spread read -52 to 51 mV against 50 mV, the CMFB loop's least margin 55.0 deg at fs and cm_settling 37.4 us at ss_hot (a sign-off run of the spec group). At 0.84/20 um, five times the area, they are in the committed design.
+- On the committed generator, the CMFB's loads and mirrors at 0.84/16 um (four times the area): cm_offset_spread read -52 to 51 mV against 50 mV, the CMFB loop's least margin 55.0 deg at fs and cm_settling 37.4 us at ss_hot (a sign-off run of the spec group). At 0.84/20 um, five times the area, the budget read 36 mV and a whole sign-off run -58 to 57 mV, with every binding row held at five corners (margin 52.7 deg at ff_cold, cm_settling 37.9 us at ss_hot). But at the crossing ss, 125 C, 3.0 V, low C, cm_settling read 45.0 us against 40 us and the margin 46.0 deg at ff, 125 C, 3.0 V (signoff sim on the four crossings). In weak inversion the loads' gm does not follow their size, so their area lowers the mirror poles and slows the loop. Not kept: the common mode needs a faster CMFB loop or another sense, not longer loads.
 - The boost loads M23 and M24 and the level shifters' sinks M31 and M32 at 20 um, about 7 times their area at nearly their W/L (previous session). The budget read 696 / 1232 mV of offset at the bottom (from 876 / 1564 mV on the enlarged mirror), with M21 then the largest share, and the step's model moved the capacitor unit from 3.45 to 3.6 um, which would shift every nominal row.
 - On the committed generator, the boost loads at 16 um (3.88/16, about 4.5 times the area): the budget read 609 / 1088 mV at the bottom, but the step moved the capacitor unit to 3.65 um and the range's bottom at ff_cold to 8363 Hz (mean + 3 sigma, MN3 then 53% of it). Not kept.
 - On the committed generator (budget only, the rest of the design unchanged): the divider's pass and dump at 20 um instead of 16 read node B's offset sigma at 419 mV (from 491 mV on that design); the boost loads at 3.32/16, the level shifters' sinks at 0.9/16 and the boost inputs M21 twice as wide read 158 / 283 mV sigma (474 / 849 mV at 3 sigma). A wider M21 also lowers its VSG and lifts the fold node toward vdd, where the step already marks the fold as starved at fs. The 8 kHz integrator's phase at fs has 0.15 deg left, and a longer divider adds lag at its nodes, so neither was taken to a sign-off run.
@@ -195,25 +195,26 @@ Three area-only attempts on the nodes' offset (the 20 um loads and sinks, the 16
 
 ### Against the Monte Carlo
 
-Each sigma against the Monte Carlo of the extracted biquad at tt: `make mc300` (doc/monte_carlo.md), the sign-off run's 30 samples (doc/biquad.md) and, for the nodes' own offsets and the common modes, `signoff sim signoff/biquad.toml mismatch --corner tt --samples 30` (the sign-off's seeds; its f0, Q, supply and node offset agree with the sign-off run's table to the digit). The node offset of the reports is the larger |offset| of the two nodes; its rms, sqrt(mean^2 + sigma^2), stands for the larger node's sigma. The figures are held in `tests/cases/mismatch_budget_mc.txt`.
+Each sigma against the Monte Carlo of the extracted biquad at tt: `make mc300` (doc/monte_carlo.md) and the sign-off run's 30 samples (doc/biquad.md), whose mismatch bench also gives the nodes' own offsets and the common modes, and the sign-off run's 30 samples of mismatch_ends at ff_cold. All are of the committed design. The node offset of the reports is the larger |offset| of the two nodes; its rms, sqrt(mean^2 + sigma^2), stands for the larger node's sigma. The figures are held in `tests/cases/mismatch_budget_mc.txt`.
 
 | figure | budget | 300 samples | 30 samples |
 |---|---|---|---|
-| f0 sigma/mean | 4.62% | 6.61% (-30.1%, miss) | 6.41% (-28%) |
-| Q sigma/mean | 0.86% | 3.82% (-77%, miss) | 2.99% (-71%, miss) |
-| supply sigma/mean | 16.0% | 15.2% (+5%) | 15.3% (+5%) |
-| larger node's offset at the bottom | 485 mV | 667 mV rms (-27%) | 588 mV rms (-18%) |
-| node A offset at the bottom | 271 mV | | 322 mV (-16%) |
-| node B offset at the bottom | 485 mV | | 560 mV (-13%) |
-| node A common mode | 28.0 mV | | 34.3 mV (-18%) |
-| node B common mode | 28.0 mV | | 29.5 mV (-5%) |
-| supply sigma/mean at ff_cold | 15.4% | | 12% (plan's 30 samples, +28%) |
-| range bottom sigma/mean at ff_cold | 2.80% | | 4.1% (plan's 30 samples, -32%, miss) |
+| f0 sigma/mean | 1.83% | 2.83% (-35%, miss) | 2.89% (-37%, miss) |
+| Q sigma/mean | 0.71% | 1.91% (-63%, miss) | 2.19% (-68%, miss) |
+| supply sigma/mean | 5.36% | 5.47% (-2%) | 3.75% (+43%, miss) |
+| larger node's offset at the bottom | 456 mV | 536 mV rms (-15%) | 597 mV rms (-24%) |
+| node A offset at the bottom | 254 mV | | 265 mV (-4%) |
+| node B offset at the bottom | 456 mV | | 539 mV (-15%) |
+| node A common mode | 11.8 mV | | 13.0 mV (-9%) |
+| node B common mode | 11.8 mV | | 15.6 mV (-24%) |
+| supply sigma/mean at ff_cold | 5.26% | | 3.76% (mismatch_ends, +40%, miss) |
+| range bottom sigma/mean at ff_cold | 2.00% | | 8.40%, 4.19% without sample 7 (mismatch_ends, -76% and -52%, miss) |
 
 The misses:
 
-- Q: the budget is linear and the Monte Carlo's Q spread is mostly second order in the nodes' offset. Over the 30 samples ln Q regresses on the squares of the two nodes' offsets at the bottom (correlation of Q with node B's offset squared -0.83), and the residual spread is 1.5% against 3.0% in all; the budget's 0.86% is the first-order part. A node held 300 mV off centre moves the next cell's pair and divider off their operating point, and an offset current at node A near Gm3's full scale compresses Gm3 (M2 in `doc/design_review.rst`). The Q target at 1.8% therefore rests on the nodes' offset as much as on the cells' matching.
-- f0: the same term. Over the 30 samples ln f0 regresses on ln idd with a slope of 0.38 and leaves 2.5%; adding the offsets' squares leaves 1.7%. The budget's part of the cells is 0.6%, and its bias-driven part (4.58%) reads the Monte Carlo's (0.38 x 15.3% = 5.8%) 21% low, as the generator's own budget did (doc/biquad.md). At 300 samples the budget is 30.1% under, just past the bound.
-- The range bottom at ff_cold spreads 2.80% in the budget against the plan's 4.1% from 30 samples, for the same reason: the bottom sits where the offset is largest.
+- Q: the budget is linear and the Monte Carlo's Q spread is mostly second order in the nodes' offset. Over the 300 samples ln Q correlates with node B's offset squared at the bottom (-0.69), and a regression on both nodes' offsets squared leaves 1.34% of its 1.94%; the budget's 0.71% is the first-order part. A node held 300 mV off centre moves the next cell's pair and divider off their operating point, and an offset current at node A near Gm3's full scale compresses Gm3 (M2 in `doc/design_review.rst`). The Q target at 1.8% therefore rests on the nodes' offset as much as on the cells' matching.
+- f0: the same term. Over the 300 samples ln f0 regresses on ln idd with a slope of 0.38 and leaves 1.95%; adding the offsets' squares leaves 1.47%. With the generator's spread cut, the offsets' second-order part is now as large as the bias-driven one.
+- The supply at 30 samples: the 30 draws spread the supply by 3.75% at tt and 3.76% at ff_cold, where 300 give 5.47% at tt; 30 samples estimate a sigma to about 13%, and this draw sits low.
+- The range bottom at ff_cold: one sample of the 30 sits at 4335 Hz, where its nodes' offset compresses Gm; the other 29 spread by 4.2%, twice the budget, for the reason of Q and f0 above, since the bottom sits where the offset is largest.
 
 The budget runs the nominal and 91 perturbed points (each group in each cell that holds it) at each of the four points: per group two operating points at tt's 8 kHz control (the `op` and the one the AC analysis solves), one at tt's bottom, two at ff_cold and one at ss_hot, each about 0.1 s of six Newton iterations from the node set. With two ngspice processes the budget took 37 to 59 s in `tests/test_mismatch_budget.py` (machine load 6 to 9 on 8 cores, with sign-off runs beside it) and 63 to 85 s at load 9 with `taskset -c 0,1`; the four decks alone on one core took 29, 13, 25 and 12 s and the three start points (an `op` from nothing, 1 to 3 s each) 7 s.
