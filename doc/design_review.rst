@@ -260,8 +260,8 @@ These cases come from the mismatch bench's first runs on the extracted biquad. N
    * - M2
      - On the design before the generator's resize (sha256 c9c94f47), one sample of 300 (168) had no response at the fixed control, and its start-up ends with lpp at 3.10 V and lpn at 1.53 V. Traced by rerunning that sample's draw (seed 168) outside CI: the boost amplifiers of node A's three cells (their nfet loads M23 and M24 and their inputs M21 and M22 above all) shift each fold node against its partner, and the divider turns that into 48.9 nA of offset current at node A at vc = 0.0012 V. At DC only Gm3, driven by node B, can cancel it, and Gm3's full scale there is 43.0 nA, so node B integrates to a rail, Gm2's cascode M12 drops to triode and Gm3's pair is fully steered. There is no solution with the nodes centred, so every start-up ends there; it is not a second state that only start-up finds. Sample 267 (f0 5042 Hz, Q 1.73) is the same mechanism short of the limit: 43.6 nA against 44.4 nA, which compresses Gm3's incremental Gm to 0.42 of its nominal. The operating point of the mismatch bench can land on a false solution where no centred one exists (21.9 uA for sample 168, and 46 mV for sample 267 at the bottom of the range, where the true state is railed).
      - high
-     - Open. Node A's offset current has sigma of about 14 nA at the 8 kHz control and 7 nA at the bottom, against Gm3's full scale of 43 and 14 nA, so the full scale is 3.3 sigma at the 8 kHz control and 2.0 sigma at the bottom. Four times the area of M21 to M24 at the same W/L would halve the boost amplifiers' part; 5 sigma at the bottom needs about nine times. Resizes of M23, M24, M31 and M32 to 20 um, of M23 and M24 to 16 um, of the divider to 20 um, and of the loads, sinks and M21 together were run through the budget and not committed: node B's 3 sigma stays at 0.85 to 1.26 V against 150 mV (doc/sizing.md, "Resizes tried"). The offset is the boost amplifiers' single-ended input offset times about 16 from the fold node to the output at the bottom of the range, so it needs a differential boost amplifier or an offset loop, a change of the plan that goes to a reviewer first.
-     - make mc300 runs the start-up bench on every sample at the bench's control and at the bottom of the range and lists each that does not start (doc/monte_carlo.md): 1 of 300 at the bench's control and 82 of 300 at the bottom. The sizing step's budget prints the offset with each group's share. A screen of all 300 samples of the earlier design (two operating points each, outside CI) put node A's offset over Gm3's full scale in 1 sample at vc = 0.0012 V and 12 at the bottom, and start-up transients of 10 of those at the bottom all ended railed.
+     - Open. Node A's offset current has sigma of about 14 nA at the 8 kHz control and 7 nA at the bottom, against Gm3's full scale of 43 and 14 nA, so the full scale is 3.3 sigma at the 8 kHz control and 2.0 sigma at the bottom. Four times the area of M21 to M24 at the same W/L would halve the boost amplifiers' part; 5 sigma at the bottom needs about nine times. Resizes of M23, M24, M31 and M32 to 20 um, of M23 and M24 to 16 um, of the divider to 20 um, and of the loads, sinks and M21 together were run through the budget and not committed: node B's 3 sigma stays at 0.85 to 1.26 V against 150 mV (doc/sizing.md, "Resizes tried"). The offset is the boost amplifiers' single-ended input offset times about 16 from the fold node to the output at the bottom of the range, so it needs a differential boost amplifier or an offset loop, a change of the plan. Both were given to a reviewer ("Offset of the integrating nodes: two proposed fixes", below); neither is built.
+     - make mc300 runs the start-up bench on every sample at the bench's control and at the bottom of the range and lists each that does not start (doc/monte_carlo.md): on the resized design none of 300 at the bench's control and 54 of 300 at the bottom (1 and 82 before). The sizing step's budget prints the offset with each group's share. A screen of all 300 samples of the earlier design (two operating points each, outside CI) put node A's offset over Gm3's full scale in 1 sample at vc = 0.0012 V and 12 at the bottom, and start-up transients of 10 of those at the bottom all ended railed.
    * - M3
      - At ss_hot, 10 of 30 samples (21 of 30 with the enlarged mirror that was tried, whose currents there are 4% lower, and 4 of 30 on the resized design) have no response at the bottom of the range in mismatch_ends: a flat gain near -90 dB and up to 18 uA. A start-up transient of one of them at vc = -1.45 V ends with both nodes about 1.2 V apart and their common modes 0.25 V above vcm. alpha is smallest at the bottom at ss_hot, so Gm3's full scale is smallest there, and the mechanism of M2 rails the nodes.
      - high
@@ -302,3 +302,88 @@ The plan's third review round has four findings that belong to the biquad under 
      - high
      - f0_min_spread and supply_spread at ff_cold from mismatch_ends. The mismatch budget puts 98% of the supply's spread in the generator's pfet mirror.
      - Both rows in every sign-off run. The generator resized to a multiplied ratio of 4 with its mirror and pfet master as 2 x 2 arrays of the 3/8 um unit meets supply_spread (8.80 uA, from 11.30 uA) and leaves f0_min_spread on the pending list (8131 Hz, from 8468 Hz), mean + 3 sigma over 30 samples at ff_cold. The resizes that failed binding rows are in doc/sizing.md, "Resizes tried".
+
+Offset of the integrating nodes: two proposed fixes
+---------------------------------------------------
+
+The nodes' offset at the bottom of the range needs another circuit (M2). Two alternatives were given to one reviewer, with the specification's limits, the plan and the measured figures only: (A) one fully differential gain-boost amplifier per cell in place of the two single-ended boosters, with its own common-mode control, and (B) a slow offset loop per biquad that senses node B and injects at node A. The reviewer used hand calculations and 13 short ngspice decks of the kit's corner models. Neither alternative is built, so nothing covers these cases yet; each names the run that must cover it when one is built. The reviewer would take A, built as an nfet-input folded-cascode booster that senses the fold nodes directly.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A: a pfet pair cannot sense a fold node 0.30 V below vdd, and an nfet 4/20 pair driving g11 directly has -0.08 to +0.01 V of drain-source margin at sf and -0.02 V at ss_hot with 0.3 uA in M11.
+     - high
+     - An nfet-input folded-cascode booster, so that g11 and g12 are free of the pair's source.
+     - Open. The sizing step's headroom check on the booster at fifteen points and both supply ends, and the extracted cell's operating point at sf and ss_hot.
+   * - R2
+     - A sensed through today's followers keeps their spread: M31 alone adds 4.2 mV differential sigma at the fold nodes, so node B's sigma stays at 75 to 117 mV.
+     - high
+     - Sense the fold nodes directly.
+     - Open. The mismatch budget with the followers as a group, then node_offset over 30 samples.
+   * - R3
+     - A's residual offset is 2.3 to 2.7 mV with the loads counted, not the pair's 1.3 to 1.9 mV, which puts node B at 160 to 300 mV at 4 sigma before the fold sources and sinks.
+     - medium
+     - Loads sized so that their input-referred share is under 0.7 mV, and every remaining group in the budget at alpha = 0.05 at the worst corner.
+     - Open. node_offset over 30 samples at tt, sf and ss_hot.
+   * - R4
+     - integrator_phase has 0.15 deg left at fs; a booster pair at today's M21 current has half its gm per side, and a 4/20 pair has about 55 fF of gate per side against 6 fF for M21.
+     - high
+     - A booster tail of at least twice today's M21 current, no followers, any folding pole well above today's boost bandwidth.
+     - Open. transconductor_ac.phase_deg at five corners on the extracted cell before A is chosen.
+   * - R5
+     - A adds about 0.53 uA at ff_cold (the reviewer's estimate of today's booster currents), 7.97 uA against the sizing step's 8 uA.
+     - medium
+     - A common-mode reference shared by the four cells.
+     - Open. The current budget at tt and ff_cold and supply_spread over 30 samples.
+   * - R6
+     - A with a mirror load boosts one cascode only (-6 dB or worse of differential output resistance); a resistive common-mode load needs about 100,000 um2 of res_xhigh_po for four cells.
+     - medium
+     - Current-source loads with an active common-mode loop.
+     - Open. transconductor_ac.dc_gain_db at five corners.
+   * - R7
+     - A's common-mode loop can rest with the fold nodes low and g11 low during the supply ramp, and a booster loop slower than the CMFB leaves a slow tail in the vcm step (cm_settling has 4.6 us left at ss_hot).
+     - medium
+     - Both paths drive g11 and g12 to vdd with their inputs off; the booster's common-mode loop at least five times faster than the CMFB.
+     - Open. Transients from forced initial states at every corner, a loop-gain run of the booster's common-mode loop, the vcm step at ss_hot and the start-up bench on the 300 samples of make mc300.
+   * - R8
+     - A takes about 1,500 um2 a cell, 6,000 um2 for four.
+     - low
+     - Counted in the floorplan.
+     - Open. biquad.area_um2.
+   * - R9
+     - B leaves node A untouched: at DC vA = -I_B/Gm2 whatever is injected at node A (a behavioural run gave vA = -1.353 V with vB nulled), so node_offset still fails and node A can rail.
+     - high
+     - A second loop from node A to node B, or A.
+     - Open. node_offset at both nodes over 30 samples at tt, sf and ss_hot.
+   * - R10
+     - B's integrator needs about 140 pS on 20 pF for a 15 Hz corner at the ss_hot bottom, about 6.7 pA a side, where one small off nfet leaks 14 pA at ss and 125 C; its own offset from leakage mismatch is 7 to 21 mV, and two loops take about 20,000 um2 of MiM.
+     - high
+     - A pair biased at 0.5 nA or more with a 1:100 current divider, only pfets on the capacitor node.
+     - Open. An operating point at ss_hot with junction leakage and gmin at 1e-18 S, and 30 samples of the loop's own offset.
+   * - R11
+     - B raises Q at the bottom of the range as 1/f0 squared: +2.9%, +9.3% and +42% at the ss_hot bottom for loop corners of 5, 15 and 50 Hz, and 0.03% at the 8 kHz control.
+     - medium
+     - A 5 Hz corner at the ss_hot bottom, or an injection scaled by a copy of the divider.
+     - Open. AC and the kick at the bottom control at ss_hot and sf with and without the loop.
+   * - R12
+     - B settles in 0.17 s at the 8 kHz control and about 1.5 s from a railed capacitor, so the start-up bench fails at 1.2 ms.
+     - medium
+     - A power-on reset of the capacitor and a fast mode at start-up.
+     - Open. The start-up bench with the capacitor forced to each rail on the 300 samples.
+   * - R13
+     - B's uncascoded injector adds about 0.7 nS across node A (-3.6% of Q at the 8 kHz control, about -35% at the ss_hot bottom), and a 4/20 sensing pair adds about 2.5% to C2.
+     - medium
+     - A cascoded injector, and both loads counted in the unit counts.
+     - Open. q_at_8k at five corners and the Q budget with both terms.
+   * - R14
+     - B adds about 0.23 uA at ff_cold and takes the lowpass port's DC response away below its corner.
+     - low
+     - The lowpass port's high-pass corner in the datasheet.
+     - Open. The current budget table.

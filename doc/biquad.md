@@ -90,19 +90,19 @@ The supply current matches the sizing step's budget within 5% (3.95 and 7.80 uA 
 
 | mismatch at tt | 30 samples (signoff run) | 300 samples (make mc300) | before the resize, 30 / 300 |
 |---|---|---|---|
-| f0 sigma/mean | 2.89% | 2.83% | 6.41% / 6.61% |
-| Q sigma/mean | 2.19% | 1.91% | 2.99% / 3.82% |
-| supply sigma/mean | 3.75% | 5.47% | 15.3% / 15.2% |
-| node offset at the bottom, largest | 1633 mV | 2065 mV | 1492 / 2199 mV |
-| common mode less vcm, farther node, least to greatest | -39.8 to 39.0 mV | -89.7 to 50.3 mV | |
+| f0 sigma/mean | 2.85% | 3.29% | 6.41% / 6.61% |
+| Q sigma/mean | 1.50% | 2.29% | 2.99% / 3.82% |
+| Q least | 2.798 | 2.418 | 1.731 over 300 |
+| supply sigma/mean | 6.24% | 6.02% | 15.3% / 15.2% |
+| node offset at the bottom, largest | 1019 mV | 2074 mV | 1492 / 2199 mV |
+| common mode less vcm, farther node, least to greatest | -97 to 91 mV | -152 to 91 mV | - / -87 to 356 mV |
 
-The resize (doc/sizing.md, "Mismatch budget") took the bias generator's multiplied ratio from 2 to 4 and its mirror and pfet master to 2 x 2 arrays of the 3/8 um unit, and the CMFB's loads and mirrors from 0.42/8 to 0.84/20 um.
+The resize (doc/sizing.md, "Mismatch budget") took the bias generator's multiplied ratio from 2 to 4 and its mirror and pfet master to 2 x 2 arrays of the 3/8 um unit.
 
-- The f0 spread is 1.4 times the stretch row's 2%. Over the 300 samples log f0 follows log idd with a slope of 0.38 (correlation 0.73), and what is left spreads by 1.95%, against 3.6% before the resize. The generator's current no longer sets most of it: the supply spreads by 5.5% instead of 15%, and the part that follows it is 0.38 x 5.5% = 2.1%.
-- The nodes' offset at the bottom of the range exceeds the 150 mV of the node_offset row in 26 of the 30 samples and 265 of the 300. It grows as 1/alpha there, and the resize, which is the generator's and the CMFB's, leaves it where it was (doc/sizing.md, "Resizes tried"). The row stays on `signoff/pending`.
+- The f0 spread is 1.6 times the stretch row's 2%. Over the 300 samples log f0 follows log idd with a slope of 0.39 (correlation 0.71), and what is left spreads by 2.3%, against 3.6% before the resize. The supply spreads by 6% instead of 15%, and the part of f0 that follows it is 0.39 x 6% = 2.3%.
+- The nodes' offset at the bottom of the range exceeds the 150 mV of the node_offset row in 26 of the 30 samples and 264 of the 300. It grows as 1/alpha there, and the resize leaves it where it was, because it comes from the boost amplifiers (doc/sizing.md, "Resizes tried"). The row stays on `signoff/pending`.
 - Every one of the 300 samples gave f0 and Q at the fixed control; before the resize sample 168 had no response (M2 in `doc/design_review.rst`).
-- The common mode's spread is set by the CMFB's loads and mirrors; at 0.84/20 um the 30 samples read sigma 13 and 16 mV at the two nodes, against 34 and 30 mV at 0.42/8.
-- The f0 sigma was compared with the sizing step's linear budget of the kit's mismatch (doc/sizing.md, "Against the Monte Carlo"), which reads 1.83%: the samples' spread beyond it follows the nodes' offset, second order.
+- The f0 sigma was compared with the sizing step's linear budget of the kit's mismatch (doc/sizing.md, "Against the Monte Carlo"), which reads 1.84%: the samples' spread beyond it follows the nodes' offset, second order.
 
 ## Rows under mismatch
 
@@ -118,7 +118,7 @@ The resize (doc/sizing.md, "Mismatch budget") took the bias generator's multipli
 
 The figures come from the sign-off run of the committed design; the figures before the resize from the same rows on the design of the previous session (sha256 c9c94f47). f0_min_spread's sigma is set by one sample (7) whose bottom is 4335 Hz; without it the other 29 read 8051 Hz. At ss_hot, 7 of the 30 samples have a flat gain at the bottom of the range, as M3 in `doc/design_review.rst` describes.
 
-`make mc300` also starts each of its 300 samples from a supply ramp at the start-up bench's own control and at the bottom of the range (`--at vc=-1.45`), and `doc/monte_carlo.md` lists every sample that misses. At the bench's control one sample (168) does not start. At the bottom, 80 of the 298 samples with figures end their start-up with a differential output 90 mV to 1.9 V from the operating point that ngspice solves for the same sample (sample 91 also with its supply 89% off), and two more (44 and 168) have an operating point with a negative supply current. At the bottom node A's offset current can pass Gm3's full scale (M2 in `doc/design_review.rst`), where no centred solution exists and an operating point can be a false one, so these samples are counted as not starting. Which state each of them really takes was traced for a few samples only.
+`make mc300` also starts each of its 300 samples from a supply ramp at the start-up bench's own control and at the bottom of the range (`--at vc=-1.45`), and `doc/monte_carlo.md` lists every sample that misses. At the bench's control every one of the 300 starts (one did not before the resize). At the bottom, 52 samples end their start-up with a differential output 90 to 640 mV from the operating point that ngspice solves for the same sample (80 of 298 before), and two more (218 and 222) have an operating point with a negative supply current. Sample 218 also has Q = 2.418 at the fixed control, under the Q window. At the bottom node A's offset current can pass Gm3's full scale (M2 in `doc/design_review.rst`), where no centred solution exists and an operating point can be a false one, so these samples are counted as not starting. Which state each of them really takes was traced for a few samples of the earlier design only.
 
 ## Noise
 
@@ -144,16 +144,16 @@ The method was checked twice. `tests/test_noise.py` runs a zero-current stack of
 
 ## Crossings
 
-Every biquad bench but the mismatch bench was run once, outside CI, on the extracted biquad at the crossings that the specification's ranges allow: `signoff sim signoff/crossings.toml biquad_ac biquad_cmfb biquad_swing startup --corner ss_cold,ff_hot,ss_low_c,ff_high_c`. `signoff/crossings.toml` adds those four corners to the sign-off's configuration. The mismatch bench samples tt only.
+Every biquad bench but the mismatch benches was run once, outside CI, on the extracted biquad at the crossings that the specification's ranges allow: `signoff sim signoff/crossings.toml biquad_ac biquad_cmfb biquad_swing startup biquad_noise --corner ss_cold,ff_hot,ss_low_c,ff_high_c`. `signoff/crossings.toml` adds those four corners to the sign-off's configuration. The mismatch benches sample the sign-off corners only.
 
 | crossing | f0_min (Hz) | f0_max (Hz) | tuning_ratio | q_8k | supply (uA) | decay | cm_error (mV) | CMFB margin (deg) | cm_settling (us) | THD at f0 (%) | settled |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ss, -40 C, 3.0 V, high C (ss_cold) | 15 | 34293 | 2288 | 2.884 | 3.40 | 0.1095 | 5.0 | 61.9 | 17.5 | 0.091 | 1 |
-| ff, 125 C, 3.0 V, low C (ff_hot) | 1205 | 16945 | 14.1 | 2.979 | 2.77 | 0.1177 | 5.0 | 51.3 | 24.3 | 0.080 | 1 |
-| ss, 125 C, 3.0 V, low C (ss_low_c) | 633 | 13674 | 21.6 | 3.068 | 2.01 | 0.1254 | 6.8 | 52.2 | 35.7 | 0.119 | 1 |
-| ff, -40 C, 3.6 V, high C (ff_high_c) | 5728 | 25710 | 4.49 | 2.826 | 7.48 | 0.1045 | 4.3 | 63.6 | 9.7 | 0.063 | 1 |
+| ss, -40 C, 3.0 V, high C (ss_cold) | 137 | 31905 | 232 | 2.871 | 3.37 | 0.1083 | 4.9 | 64.6 | 16.6 | 0.094 | 1 |
+| ff, 125 C, 3.0 V, low C (ff_hot) | 1256 | 15921 | 12.7 | 2.985 | 2.66 | 0.1182 | 5.3 | 52.5 | 24.2 | 0.087 | 1 |
+| ss, 125 C, 3.0 V, low C (ss_low_c) | 638 | 12954 | 20.3 | 3.090 | 1.93 | 0.1273 | 7.1 | 52.7 | 37.0 | 0.130 | 1 |
+| ff, -40 C, 3.6 V, high C (ff_high_c) | 5758 | 23979 | 4.16 | 2.818 | 7.44 | 0.1038 | 3.8 | 65.7 | 9.1 | 0.069 | 1 |
 
-Every row holds at the four crossings, and none needed a corner of its own. The noise bench, added later, was run at the same four crossings (`signoff sim signoff/crossings.toml biquad_noise --corner ss_cold,ff_hot,ss_low_c,ff_high_c`): vn_in reads 2809, 3789, 3639 and 3798 uV rms against 2903 to 5424 at the five corners, the boost amplifiers give most of it at each, and no group was replaced. The tightest are cm_settling at ss_low_c, 35.7 of 40 us, and the CMFB margin at ff_hot, 51.3 deg. At ss, -40 C the bottom of the range is 15 Hz, because the pass devices are nearly off there. The schematic of the earlier design (C1:C2 = 2 x 14 : 2 x 16 of 3.35 um) had met them too.
+Every row holds at the four crossings on the committed design, and none needed a corner of its own. The noise bench ran in the same command: vn_in reads 2773, 3710, 3522 and 3774 uV rms against 2795 to 5528 at the five corners, the boost amplifiers give most of it at each, and no group was replaced. The table and these figures come from one run of that command on the committed design. CMFB loads and mirrors at 0.84/20 um, which were tried for the common mode under mismatch, took cm_settling at ss_low_c to 45.0 us in the same run on that design. The tightest are cm_settling at ss_low_c, 37.0 of 40 us, and the CMFB margin at ff_hot, 52.5 deg. At ss, -40 C the bottom of the range is 137 Hz, because the pass devices are nearly off there.
 
 ## Planted faults
 

@@ -145,7 +145,7 @@ A second draw in the nfet's `swx_vth` would have given 7.8 mV for the 0.42/10 de
 
 ### Figures of the committed design
 
-Sigma of each figure, in % of the mean or mV, and the largest share of its variance, for the committed design (generator mirror MP1 and MP2 and master MP3 each 2 x 2 units of 3/8 um, master MN3 one unit, multiplied ratio N = 4, design sha256 `DESIGNSHA`, tables digest `05a9c484`), on which the Monte Carlo reports below were run. The figures of the design before it (one 3/8 um unit each, N = 2, sha256 `c9c94f47`) stand beside them.
+Sigma of each figure, in % of the mean or mV, and the largest share of its variance, for the committed design (generator mirror MP1 and MP2 and master MP3 each 2 x 2 units of 3/8 um, master MN3 one unit, multiplied ratio N = 4, design sha256 `c878ba60`, tables digest `05a9c484`), on which the Monte Carlo reports below were run. The figures of the design before it (one 3/8 um unit each, N = 2, sha256 `c9c94f47`) stand beside them.
 
 | figure | sigma | before | largest share |
 |---|---|---|---|
@@ -191,30 +191,29 @@ Each design below was sized by the step with the rules named, run through the bu
 - On the committed generator, the boost loads at 16 um (3.88/16, about 4.5 times the area): the budget read 609 / 1088 mV at the bottom, but the step moved the capacitor unit to 3.65 um and the range's bottom at ff_cold to 8363 Hz (mean + 3 sigma, MN3 then 53% of it). Not kept.
 - On the committed generator (budget only, the rest of the design unchanged): the divider's pass and dump at 20 um instead of 16 read node B's offset sigma at 419 mV (from 491 mV on that design); the boost loads at 3.32/16, the level shifters' sinks at 0.9/16 and the boost inputs M21 twice as wide read 158 / 283 mV sigma (474 / 849 mV at 3 sigma). A wider M21 also lowers its VSG and lifts the fold node toward vdd, where the step already marks the fold as starved at fs. The 8 kHz integrator's phase at fs has 0.15 deg left, and a longer divider adds lag at its nodes, so neither was taken to a sign-off run.
 
-Three area-only attempts on the nodes' offset (the 20 um loads and sinks, the 16 um loads, the loads, sinks and inputs together) leave node B's 3 sigma between 0.85 and 1.23 V against 150 mV, and the longer divider 1.26 V. The offset is the boost amplifiers' single-ended input offset times the divider's conductance over the pair's Gm, about 16 from the fold node to the output at the bottom of the range, so it needs another circuit rather than more area: a differential boost amplifier, whose input pair would set the two fold nodes against each other, or a slow offset loop around node B. Either is a new cell or loop of the plan and goes to a reviewer first. Until then node_offset, f0_max_spread and the latch at the bottom of the range stay on `signoff/pending`.
+Three area-only attempts on the nodes' offset (the 20 um loads and sinks, the 16 um loads, the loads, sinks and inputs together) leave node B's 3 sigma between 0.85 and 1.23 V against 150 mV, and the longer divider 1.26 V. The offset is the boost amplifiers' single-ended input offset times the divider's conductance over the pair's Gm, about 16 from the fold node to the output at the bottom of the range, so it needs another circuit rather than more area: a differential boost amplifier, whose input pair would set the two fold nodes against each other, or a slow offset loop around node B. Either is a new cell or loop of the plan, and both went to one reviewer (`doc/design_review.rst`, "Offset of the integrating nodes: two proposed fixes"), who would take the differential booster built as an nfet-input folded cascode and found the offset loop unable to fix node A. Neither is built, so node_offset, f0_max_spread and the latch at the bottom of the range stay on `signoff/pending`.
 
 ### Against the Monte Carlo
 
-Each sigma against the Monte Carlo of the extracted biquad at tt: `make mc300` (doc/monte_carlo.md) and the sign-off run's 30 samples (doc/biquad.md), whose mismatch bench also gives the nodes' own offsets and the common modes, and the sign-off run's 30 samples of mismatch_ends at ff_cold. All are of the committed design. The node offset of the reports is the larger |offset| of the two nodes; its rms, sqrt(mean^2 + sigma^2), stands for the larger node's sigma. The figures are held in `tests/cases/mismatch_budget_mc.txt`.
+Each sigma against the Monte Carlo of the extracted biquad at tt: `make mc300` (doc/monte_carlo.md) and the sign-off run's 30 samples (doc/biquad.md), whose mismatch bench also gives the nodes' own offsets and the common modes, and the sign-off run's 30 samples of mismatch_ends at ff_cold. All are of the committed design. The sigmas are sample standard deviations (n - 1). The node offset of the reports is the larger |offset| of the two nodes; its rms, sqrt(mean^2 + sigma^2), stands for the larger node's sigma. The figures are held in `tests/cases/mismatch_budget_mc.txt`.
 
 | figure | budget | 300 samples | 30 samples |
 |---|---|---|---|
-| f0 sigma/mean | 1.83% | 2.83% (-35%, miss) | 2.89% (-37%, miss) |
-| Q sigma/mean | 0.71% | 1.91% (-63%, miss) | 2.19% (-68%, miss) |
-| supply sigma/mean | 5.36% | 5.47% (-2%) | 3.75% (+43%, miss) |
-| larger node's offset at the bottom | 456 mV | 536 mV rms (-15%) | 597 mV rms (-24%) |
-| node A offset at the bottom | 254 mV | | 265 mV (-4%) |
-| node B offset at the bottom | 456 mV | | 539 mV (-15%) |
-| node A common mode | 11.8 mV | | 13.0 mV (-9%) |
-| node B common mode | 11.8 mV | | 15.6 mV (-24%) |
-| supply sigma/mean at ff_cold | 5.26% | | 3.76% (mismatch_ends, +40%, miss) |
-| range bottom sigma/mean at ff_cold | 2.00% | | 8.40%, 4.19% without sample 7 (mismatch_ends, -76% and -52%, miss) |
+| f0 sigma/mean | 1.84% | 3.29% (-44%, miss) | 2.85% (-35%, miss) |
+| Q sigma/mean | 0.74% | 2.29% (-68%, miss) | 1.50% (-50%, miss) |
+| supply sigma/mean | 5.36% | 6.02% (-11%) | 6.24% (-14%) |
+| larger node's offset at the bottom | 456 mV | 588 mV rms (-22%) | 507 mV rms (-10%) |
+| node A offset at the bottom | 254 mV | | 259 mV (-2%) |
+| node B offset at the bottom | 456 mV | | 487 mV (-6%) |
+| node A common mode | 27.8 mV | | 29.8 mV (-7%) |
+| node B common mode | 27.8 mV | | 37.3 mV (-26%) |
+| supply sigma/mean at ff_cold | 5.26% | | 6.18% (mismatch_ends, -15%) |
+| range bottom sigma/mean at ff_cold | 2.02% | | 4.45% (mismatch_ends, -55%, miss) |
 
 The misses:
 
-- Q: the budget is linear and the Monte Carlo's Q spread is mostly second order in the nodes' offset. Over the 300 samples ln Q correlates with node B's offset squared at the bottom (-0.69), and a regression on both nodes' offsets squared leaves 1.34% of its 1.94%; the budget's 0.71% is the first-order part. A node held 300 mV off centre moves the next cell's pair and divider off their operating point, and an offset current at node A near Gm3's full scale compresses Gm3 (M2 in `doc/design_review.rst`). The Q target at 1.8% therefore rests on the nodes' offset as much as on the cells' matching.
-- f0: the same term. Over the 300 samples ln f0 regresses on ln idd with a slope of 0.38 and leaves 1.95%; adding the offsets' squares leaves 1.47%. With the generator's spread cut, the offsets' second-order part is now as large as the bias-driven one.
-- The supply at 30 samples: the 30 draws spread the supply by 3.75% at tt and 3.76% at ff_cold, where 300 give 5.47% at tt; 30 samples estimate a sigma to about 13%, and this draw sits low.
-- The range bottom at ff_cold: one sample of the 30 sits at 4335 Hz, where its nodes' offset compresses Gm; the other 29 spread by 4.2%, twice the budget, for the reason of Q and f0 above, since the bottom sits where the offset is largest.
+- Q: the budget is linear and the Monte Carlo's Q spread is mostly second order in the nodes' offset. Over the 300 samples ln Q correlates with node B's offset squared at the bottom (-0.61), and a regression on both nodes' offsets squared leaves 1.83% of its 2.35%; the budget's 0.74% is the first-order part. A node held 300 mV off centre moves the next cell's pair and divider off their operating point, and an offset current at node A near Gm3's full scale compresses Gm3 (M2 in `doc/design_review.rst`). The Q target at 1.8% therefore rests on the nodes' offset as much as on the cells' matching.
+- f0: the same term. Over the 300 samples ln f0 regresses on ln idd with a slope of 0.39 and leaves 2.32%; adding the offsets' squares leaves 1.82%. With the generator's spread cut, the offsets' second-order part is now as large as the bias-driven one.
+- The range bottom at ff_cold spreads 4.45% over 30 samples against the budget's 2.02%, for the reason of Q and f0 above, since the bottom sits where the offset is largest.
 
 The budget runs the nominal and 91 perturbed points (each group in each cell that holds it) at each of the four points: per group two operating points at tt's 8 kHz control (the `op` and the one the AC analysis solves), one at tt's bottom, two at ff_cold and one at ss_hot, each about 0.1 s of six Newton iterations from the node set. With two ngspice processes the budget took 37 to 59 s in `tests/test_mismatch_budget.py` (machine load 6 to 9 on 8 cores, with sign-off runs beside it) and 63 to 85 s at load 9 with `taskset -c 0,1`; the four decks alone on one core took 29, 13, 25 and 12 s and the three start points (an `op` from nothing, 1 to 3 s each) 7 s.
