@@ -65,7 +65,7 @@ The declared control is vc from -1.45 to 1.3 V about 0.8 V. The step prints f0 o
 | sf | 0.12 to 59.5 (496:1) | 0.42 to 35.4 (84:1) | 0.72 to 17.7 (25:1) |
 | fs | 4.81 to 18.8 (3.9:1) | 3.46 to 12.9 (3.7:1) | 2.36 to 8.29 (3.5:1) |
 
-The model's tightest ends are the top at fs, 125 C (3.6% above 8 kHz, a point that no sign-off corner runs) and the bottom at ff, -40 C, which is ff_cold (with its 15% allowance). biquad_ac on the extracted biquad reads TTBOTTOM The range cannot be widened. At -1.5 V the pass device of sf turns off (the extracted cell's gain fell to 28 dB), and at 1.35 V sf's THD rose to 1.7%.
+The model's tightest ends are the top at fs, 125 C (3.6% above 8 kHz, a point that no sign-off corner runs) and the bottom at ff, -40 C, which is ff_cold (with its 15% allowance). biquad_ac on the extracted biquad reads 7.41 kHz at the bottom at ff_cold and 10.06 kHz at the top at ss_hot, and 2.51 to 17.0 kHz at tt against the model's 2.36 to 17.4 (signoff run, doc/biquad.md). The range cannot be widened. On an earlier design, at -1.5 V the pass device of sf turned off (the extracted cell's gain fell to 28 dB), and at 1.35 V sf's THD rose to 1.7%.
 
 ### Node wiring
 
@@ -88,7 +88,7 @@ Several pairs of half counts land within a few hundredths of a percent of the ta
 | finite gain, 77.5 dB modelled | -0.15% |
 | sum | +1.28% |
 
-The ratio check multiplies the first three, -0.03% at tt. biquad_ac reads q_8k from QRANGE on the extracted biquad at five corners. The model's phase lag (the boost loop's single pole) is 0.04 to 0.14 deg at 8 kHz. The extracted transconductor bench measured 0.19 to 0.76 deg at 8 kHz at the top of the range, about five times the model.
+The ratio check multiplies the first three, -0.03% at tt. biquad_ac reads q_8k from 2.842 (ff_cold) to 3.046 (ss_hot) on the extracted biquad at five corners, 2.902 at tt. The model's phase lag (the boost loop's single pole) is 0.04 to 0.14 deg at 8 kHz. The extracted transconductor bench measured 0.19 to 0.76 deg at 8 kHz at the top of the range, about five times the model.
 
 ## Headroom
 
@@ -105,7 +105,7 @@ The offset current of node B's output stage is the fold and sink threshold misma
 | ss 27 C | 0.022 | 1.01 V | 0.08 V |
 | sf -40 C | 0.002 | 12.7 V | 0.19 V |
 
-This does not keep 1 Vpp inside the next cell's linear range at the bottom of the range, which is what the plan asks. The fold and sink sit at the mirrors' gm/ID (about 14 /V), and their headroom (0.1 to 0.3 V) leaves no room for a lower one. The step prints the figure and does not gate it. The mismatch bench measures the offset on the extracted biquad at tt, where the largest of 30 samples is NODEOFFSET mV against the 150 mV of the node_offset row (`doc/biquad.md`).
+This does not keep 1 Vpp inside the next cell's linear range at the bottom of the range, which is what the plan asks. The fold and sink sit at the mirrors' gm/ID (about 14 /V), and their headroom (0.1 to 0.3 V) leaves no room for a lower one. The step prints the figure and does not gate it. The mismatch bench measures the offset on the extracted biquad at tt, where the largest of 30 samples is 1019 mV against the 150 mV of the node_offset row (`doc/biquad.md`).
 
 ## Operating points
 
@@ -174,7 +174,7 @@ Against the targets (`rules.py`, block MISMATCH; means of the range ends and of 
 | node A / B offset at the bottom, 3 sigma | tt | 763 / 1369 mV | 814 / 1456 mV | 150 mV | missed |
 | node A / B common mode, mean + 3 sigma | tt | 84 / 84 mV | 85 / 85 mV | 50 mV | missed |
 
-The step therefore still stops on the committed design with `mismatch budget: node B offset at the bottom, 3 sigma is 1369 mV at tt, over 150 mV (boost p load 54% of its variance); 4 more target(s) missed`, so `make size` stops too, and only `tenon-sizer size specs/biquad.toml --mismatch-advisory` rewrites the committed design. With the extracted biquad's bottom at ff_cold (biquad_ac) in place of the model's, the range bottom reads BOTTOMEXTRACTED.
+The step therefore still stops on the committed design with `mismatch budget: node B offset at the bottom, 3 sigma is 1369 mV at tt, over 150 mV (boost p load 54% of its variance); 4 more target(s) missed`, so `make size` stops too, and only `tenon-sizer size specs/biquad.toml --mismatch-advisory` rewrites the committed design. With the extracted biquad's bottom at ff_cold (biquad_ac) in place of the model's, the range bottom reads 7859 Hz (7410 Hz plus 3 x 2.02%) and would pass, where the sign-off's 30 samples read 8131 Hz (mismatch_ends).
 
 The gate area that each group would need is printed for every target, at the least total area with no group below its area now and each group's variance going as 1/area with its sensitivity held. The range bottom needs the master MN3 at 39 um2 (24 now). The common mode needs the CMFB's loads at 20 um2 and its mirrors at 18 um2 in all (7 each now). The nodes' offset at the bottom needs about 16,000 (node A) and 64,000 um2 (node B) more, mostly in the fold, the sinks and the boost loads: area cannot bring it to 150 mV (Resizes tried, below).
 

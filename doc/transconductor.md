@@ -53,7 +53,7 @@ Extracted netlists, `signoff run signoff/biquad.toml` on the design that `tenon-
 | sf | 68.2 | -90.93 | -90.25 | 1.524 | 0.66 | 0.882 | 1.34 / 8.92 / 28.8 |
 | fs | 67.1 | -91.35 | -90.78 | 1.594 | 0.67 | 0.877 | 3.47 / 7.60 / 13.6 |
 
-These figures are from the run with the declared control at -1.45 to 1.3 V. The range was widened from -1.4 to 1.2 V for the biquad's tuning range. At -1.5 V the pass device of sf turns off and the gain falls to 28 dB, and at 1.35 V sf's THD reaches 1.7% (extracted, ngspice on the sign-off run's decks with the controls changed).
+These figures are from the run with the declared control at -1.45 to 1.3 V. The range was widened from -1.4 to 1.2 V for the biquad's tuning range. On an earlier design, at -1.5 V the pass device of sf turned off and the gain fell to 28 dB, and at 1.35 V sf's THD reached 1.7% (extracted, ngspice on the sign-off run's decks with the controls changed).
 
 The cell is 9065 um2 and the bias generator 5693 um2 (signoff figures of the committed design). The planted faults of the cell fail their rows: boost_removed gives -143 dB at ss_hot, triode_widened 5.00 for K at fs and 11.3% THD at ss_hot (signoff run of the committed design), and guard_dropped fails the guard check.
 
