@@ -52,12 +52,14 @@ clean:
 
 # 300 mismatch samples of the extracted biquad at tt, each also started from a supply ramp at the
 # bench's control and at the bottom of the range, with the sign-off run's 30 beside them
-# signoff sim exits 1 when a row misses, which node_offset does; the report step below reads every
-# sample's figures and fails on a missing or garbled one, so a run that crashed still stops make
+# signoff sim exits 1 when a row misses, which node_offset does, so its status is not taken. The old
+# runs are removed first, and the report fails unless the mismatch run holds all 300 samples, each
+# start-up run the same ones, and every sample's figures read
 mc300: netlist layout
+	rm -rf build/mc300 build/mc300_startup build/mc300_bottom
 	-signoff sim signoff/biquad.toml mismatch --corner tt --samples 300 --out build/mc300
 	-signoff sim signoff/biquad.toml startup --corner tt --samples 300 --out build/mc300_startup
 	-signoff sim signoff/biquad.toml startup --corner tt --samples 300 --at vc=-1.45 --out build/mc300_bottom
 	$(PYTHON) -m tenon_sizer.measure.montecarlo build/mc300/spec/mismatch doc/monte_carlo.md \
 		--compare build/signoff/biquad/spec/mismatch --startup build/mc300_startup/spec/startup \
-		--startup build/mc300_bottom/spec/startup --command "make mc300"
+		--startup build/mc300_bottom/spec/startup --command "make mc300" --expect 300

@@ -153,3 +153,23 @@ def test_start_ups_at_two_controls_are_told_apart(tmp_path):
     assert "the bench's own control and at vc -1.45. 2 of 3 samples miss." in text
     assert "- sample 1: does not start at vc -1.45" in text
     assert "- sample 3: does not start (supply" in text and "; does not start at vc -1.45" in text
+
+
+def test_a_start_up_run_missing_a_sample_fails(tmp_path, capsys):
+    write_samples(tmp_path / "large", [7900.0, 8000.0, 8100.0])
+    write_starts(tmp_path / "own", {1: 1, 3: 1})
+    assert main([str(tmp_path / "large"), str(tmp_path / "report.md"), "--startup", str(tmp_path / "own")]) == 1
+    assert "sample 2" in capsys.readouterr().err
+
+
+def test_a_start_up_run_with_an_extra_sample_fails(tmp_path, capsys):
+    write_samples(tmp_path / "large", [7900.0, 8000.0, 8100.0])
+    write_starts(tmp_path / "own", {1: 1, 2: 1, 3: 1, 4: 1})
+    assert main([str(tmp_path / "large"), str(tmp_path / "report.md"), "--startup", str(tmp_path / "own")]) == 1
+    assert "sample 4" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("expected, status", [(3, 0), (4, 1), (2, 1)])
+def test_sample_count_is_held_to_the_expected(tmp_path, expected, status):
+    write_samples(tmp_path / "large", [7900.0, 8000.0, 8100.0])
+    assert main([str(tmp_path / "large"), str(tmp_path / "report.md"), "--expect", str(expected)]) == status

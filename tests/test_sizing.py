@@ -434,3 +434,28 @@ def test_generator_array_against_one_unit_in_ngspice(tmp_path):
     assert set(found) == {"vd", "vu"}, result.stdout + result.stderr
     chain, unit = abs(float(found["vd"])), abs(float(found["vu"]))
     assert unit * (units / series) * 0.92 < chain < unit * (units / series)
+
+
+@pytest.mark.parametrize("corner", ["tt", "sf"])
+def test_bypass_over_tail_from_the_generator(tmp_path, corner):
+    """The committed generator with one bypass (3 units of 3/8 um at 2.0 V) and one tail (3 units at
+    1.0 V) on its vbp and vbn: the array MP3 over a one-unit MN3 puts the bypass at 1.004 of the tail
+    at tt and 1.007 at sf (rules.MASTER_P_ARRAY)."""
+    if shutil.which("ngspice") is None or not LIBRARY.is_file():
+        pytest.fail("ngspice or the kit library is missing")
+    from tenon_sizer import netlist
+    netlist.build(DESIGN, tmp_path / "netlist")
+    unit = rules.MIRROR_UNIT
+    deck = "\n".join([f'* bypass over tail\n.lib "{LIBRARY}" {corner}', ".temp 27",
+                      f".include {tmp_path}/netlist/bias_generator.spice", "Vdd vdd 0 3.3",
+                      "Xbias vdd 0 vbn vbp bias_generator",
+                      f"XB db vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={unit['w']} l={unit['l']} m=3", "VB db 0 2.0",
+                      f"XT dt vbn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={unit['w']} l={unit['l']} m=3", "VT dt 0 1.0",
+                      ".control", "op", "print i(vb)", "print i(vt)", ".endc", ".end", ""])
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    (tmp_path / "ratio.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "ratio.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    found = dict(re.findall(r"^i\((v[bt])\) = (\S+)", result.stdout, re.M))
+    assert set(found) == {"vb", "vt"}, result.stdout + result.stderr
+    ratio = abs(float(found["vb"])) / abs(float(found["vt"]))
+    assert ratio == pytest.approx({"tt": 1.004, "sf": 1.007}[corner], abs=0.003)

@@ -56,8 +56,7 @@ class Stack:
     `middle` is the way ("up" or "down") its inner nodes go where they need a channel.
     `index` picks the chain's name among the group's devices. `part`, when given, draws only the
     chain's devices from the first index up to the second (A is 0; past the end is the end), so that
-    a long chain can be
-    split over two rows; the nodes where it is split go to a channel of each row."""
+    a long chain can be split over two rows; the nodes where it is split go to a channel of each row."""
 
     group: str
     top: str

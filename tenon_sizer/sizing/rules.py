@@ -32,7 +32,8 @@ GENERATOR_ARRAY = {"series": 2, "units": 2}
 # carries what MP1 carries, over a single-unit MN3 puts a unit's tail at the array's current, and
 # the bypass over the tail at 1.004 to 1.007 at tt and sf. The single-unit mirror left it at 0.955,
 # MP3 and MN3 both arrays at 0.943 and both single units at 0.955 (one schematic operating point of
-# the generator with a bypass and a tail copy at each corner). The pair's drains then need no
+# the generator with a bypass and a tail copy at each corner; tests/test_sizing.py holds the committed
+# design's figure, the others were read once outside the repository). The pair's drains then need no
 # current from the divider, which at low control cannot carry it: with MP3 and MN3 as arrays the
 # extracted biquad's THD at sf rose to 5.3% and dc_gain fell to 35 dB (signoff run)
 MASTER_P_ARRAY = {"series": 2, "units": 2}

@@ -20,7 +20,7 @@ The bias generator is solved as VGS(MA) = VGS(MB) + I/g(replica). The cell is so
 | degeneration | chain of tabled lengths of 0.42 um devices nearest K times gm, K chosen so that the fifteen points' K is centred in 1.25 to 1.75 | K window of the specification |
 | generator units | three pair units in series (6 x 0.42/10), multiplied branch four in parallel | a branch carries a third of the pair's current at the pair's current density, so K stays a ratio of sizes; with the reference stack in strong inversion a mirror error eps moves the current by eps/(sqrt(N) - 1), 2.41 eps at N = 2 and eps at N = 4 |
 | replica | chain of up to sixteen tabled lengths that puts the branches at the pair's current over three, corrected for the tails' own VDS (twelve devices at N = 4) | |
-| mirrors | unit 3/8 um at the branch current; tails and bypasses three fingers of it. The generator's pfet mirror MP1 and MP2 and the vbn master's pfet MP3 are each two series units of two parallel fingers, four times the unit's gate area at its W/L; the nfet master MN3 is one unit | the mirror's area sets the bias current's spread; an array MP3 over a one-unit MN3 puts the bypasses at 1.004 of the tails in a schematic operating point, where two arrays left 0.943 and two units 0.955 |
+| mirrors | unit 3/8 um at the branch current; tails and bypasses three fingers of it. The generator's pfet mirror MP1 and MP2 and the vbn master's pfet MP3 are each two series units of two parallel fingers, four times the unit's gate area at its W/L; the nfet master MN3 is one unit | the mirror's area sets the bias current's spread; an array MP3 over a one-unit MN3 puts the bypasses at 1.004 of the tails in a schematic operating point (`tests/test_sizing.py`), where two arrays left 0.943 and two units 0.955 (read once, outside the repository) |
 | fold and sink | 0.45 of the pair's current at L 12 um | THD at the top of the range at sf (0.4 gave 5.4%); 20 um pushed the extracted phase past -91.5 deg |
 | boost loads | 0.22 (pfet boost) and 0.08 (nfet boost) of the pair's current, L 8 um or longer where 0.42 um carries too much | the pfet boost's current sets both its loop's speed and the fold node's level |
 | level shifter | 0.06 of the pair's current; 5 um fingers at L 0.8 um, their count from the tables for the fold node 0.30 V under vdd at tt | 0.04 gave -91.54 deg at fs after extraction; 2 um fingers moved the fold node 50 to 65 mV nearer vdd at fs in ngspice |
