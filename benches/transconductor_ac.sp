@@ -6,7 +6,7 @@
 * removes the output offset that open-loop gain would rail, and is open at every AC frequency.
 
 .param vcm=1.8 vcc=0.8 vc=0
-.param cint_side=20.27
+.param cint_side=19.8
 
 * SUPPLY, BIAS AND CONTROL
 Vdd vdd 0 {vdd}

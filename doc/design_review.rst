@@ -260,12 +260,12 @@ These cases come from the mismatch bench's first runs on the extracted biquad. N
    * - M2
      - On the design before the generator's resize (sha256 c9c94f47), one sample of 300 (168) had no response at the fixed control, and its start-up ends with lpp at 3.10 V and lpn at 1.53 V. Traced by rerunning that sample's draw (seed 168) outside CI: the boost amplifiers of node A's three cells (their nfet loads M23 and M24 and their inputs M21 and M22 above all) shift each fold node against its partner, and the divider turns that into 48.9 nA of offset current at node A at vc = 0.0012 V. At DC only Gm3, driven by node B, can cancel it, and Gm3's full scale there is 43.0 nA, so node B integrates to a rail, Gm2's cascode M12 drops to triode and Gm3's pair is fully steered. There is no solution with the nodes centred, so every start-up ends there; it is not a second state that only start-up finds. Sample 267 (f0 5042 Hz, Q 1.73) is the same mechanism short of the limit: 43.6 nA against 44.4 nA, which compresses Gm3's incremental Gm to 0.42 of its nominal. The operating point of the mismatch bench can land on a false solution where no centred one exists (21.9 uA for sample 168, and 46 mV for sample 267 at the bottom of the range, where the true state is railed).
      - high
-     - Open. Node A's offset current has sigma of about 14 nA at the 8 kHz control and 7 nA at the bottom, against Gm3's full scale of 43 and 14 nA, so the full scale is 3.3 sigma at the 8 kHz control and 2.0 sigma at the bottom. Four times the area of M21 to M24 at the same W/L would halve the boost amplifiers' part; 5 sigma at the bottom needs about nine times. Resizes of M23, M24, M31 and M32 to 20 um, of M23 and M24 to 16 um, of the divider to 20 um, and of the loads, sinks and M21 together were run through the budget and not committed: node B's 3 sigma stays at 0.85 to 1.26 V against 150 mV (doc/sizing.md, "Resizes tried"). The offset is the boost amplifiers' single-ended input offset times about 16 from the fold node to the output at the bottom of the range, so it needs a differential boost amplifier or an offset loop, a change of the plan. Both were given to a reviewer ("Offset of the integrating nodes: two proposed fixes", below); neither is built.
-     - make mc300 runs the start-up bench on every sample at the bench's control and at the bottom of the range and lists each that does not start (doc/monte_carlo.md): on the resized design none of 300 at the bench's control and 54 of 300 at the bottom (1 and 82 before). The sizing step's budget prints the offset with each group's share. A screen of all 300 samples of the earlier design (two operating points each, outside CI) put node A's offset over Gm3's full scale in 1 sample at vc = 0.0012 V and 12 at the bottom, and start-up transients of 10 of those at the bottom all ended railed.
+     - Fixed in part. The pfet cascodes' single-ended boosters were replaced by one fully differential folded-cascode booster a cell, which senses the fold nodes directly ("Differential booster as built", below). Over 60 samples of the schematic at the bottom of the range the fold nodes' difference has a sigma of 2.7 to 2.9 mV, against 14 to 16 mV with the single-ended boosters, and the booster's groups now carry about 6% of the nodes' offset variance. The fold sources and sinks carry the rest (57% and 33% in the sizing step's budget), so node_offset still misses: 782 mV at worst over 30 samples at tt, 16 of them over 150 mV (1019 mV before). Before the booster, node A's offset current had a sigma of about 14 nA at the 8 kHz control and 7 nA at the bottom, against Gm3's full scale of 43 and 14 nA. Four times the area of the fold sources and sinks halves their part only, so 150 mV at the bottom needs a lower offset current per unit of Gm (degenerated or lower gm/ID sources and sinks) or an offset loop.
+     - make mc300 runs the start-up bench on every sample at the bench's control and at the bottom of the range and lists each that does not start (doc/monte_carlo.md): MC300_STARTUP. node_offset over 30 samples in every sign-off run. The sizing step's budget prints the offset with each group's share. A screen of all 300 samples of the earlier design (two operating points each, outside CI) put node A's offset over Gm3's full scale in 1 sample at vc = 0.0012 V and 12 at the bottom, and start-up transients of 10 of those at the bottom all ended railed.
    * - M3
      - At ss_hot, 10 of 30 samples (21 of 30 with the enlarged mirror that was tried, whose currents there are 4% lower, and 4 of 30 on the resized design) have no response at the bottom of the range in mismatch_ends: a flat gain near -90 dB and up to 18 uA. A start-up transient of one of them at vc = -1.45 V ends with both nodes about 1.2 V apart and their common modes 0.25 V above vcm. alpha is smallest at the bottom at ss_hot, so Gm3's full scale is smallest there, and the mechanism of M2 rails the nodes.
      - high
-     - Open, as M2.
+     - Open, as M2. With the differential booster 4 of 30 samples still have no response at the bottom at ss_hot. A lower fold node level (0.37 V under vdd at tt) lowered the bottom at ss_hot from 595 to 311 Hz and left 14 of 30 without a response, so the level was kept near 0.32 V (D3 below).
      - mismatch_ends at ss_hot in every sign-off run, where such a sample gives no figure (a peak less than 6 dB above both ends of the sweep is no response), so f0_max_spread stays unmeasured on the pending list. tests/test_ends.py holds the 6 dB bound either side.
 
 Mismatch and yield
@@ -303,10 +303,55 @@ The plan's third review round has four findings that belong to the biquad under 
      - f0_min_spread and supply_spread at ff_cold from mismatch_ends. The mismatch budget puts 98% of the supply's spread in the generator's pfet mirror.
      - Both rows in every sign-off run. The generator resized to a multiplied ratio of 4 with its mirror and pfet master as 2 x 2 arrays of the 3/8 um unit meets supply_spread (8.80 uA, from 11.30 uA) and leaves f0_min_spread on the pending list (8131 Hz, from 8468 Hz), mean + 3 sigma over 30 samples at ff_cold. The resizes that failed binding rows are in doc/sizing.md, "Resizes tried".
 
+Differential booster as built
+-----------------------------
+
+These cases come from building alternative A: ngspice runs of the schematic outside CI, the sign-off runs of the candidates, and a second reviewer who was given the specification's requirements, the plan and the proposed booster, and hunted for failing cases with 60 mismatch samples, loop breaks and 63 start-up transients of the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - Without compensation the boost loop is unstable: a start-up transient of the biquad grew at 0.5 to 0.7 MHz in the differential outputs at tt and did not settle in 1.2 ms. The booster's pair on the fold node adds gate capacitance to the pole inside the loop.
+     - high
+     - An nfet gate capacitor on each booster output (M34, M35). At 2 x 2 um the loop's phase margin was 27 to 50 deg, at 3.5 x 3.5 um 45 deg at sf and low control with 20 fF of wiring on f1 and g11 (second reviewer), so they are 4.5 x 4.5 um.
+     - Loop break at the pair's gates with 20 fF of wiring, five corners and three controls, on the committed schematic: differential phase margin 55.6 deg at worst (sf, low control), unity gain 0.26 to 2.1 MHz. startup at five corners in every sign-off run.
+   * - D2
+     - With the tail halves and loads at 1.2 to 1.4 um, the sizing model read their currents 24% (tt) to 41% (ff_cold) above ngspice, because the tables hold 0.42 and 2 um fingers only, put the fold node at vdd at fs and moved the capacitor unit to 2.95 um.
+     - medium
+     - Fixed in part. Tail halves at L 16 um, so that they are wider than 2 um: the model reads the tail and the pair within 2.2% of ngspice at tt and ff_cold, and the capacitor unit stays at 3.45 um. The loads, 1.73/20 um at 0.09 of the pair's current, are still read 18% (tt) to 39% (ff_cold) high.
+     - The sizing step's operating-point comparison (tests/test_sizing.py), whose list of misses (tests/cases/sizing_op_misses.txt) holds the loads and cascodes of the booster.
+   * - D3
+     - A lower fold node level (0.37 V under vdd at tt, with the loads at 0.12 of the pair's current) moved the range's bottom down at every corner: 6570 Hz at ff_cold, but 311 Hz at ss_hot, where 14 of 30 samples had no response and node_offset read 1853 mV.
+     - high
+     - Loads at 0.09 of the pair's current, which puts the fold node 0.32 V under vdd at tt, as the single-ended booster did.
+     - mismatch_ends and node_offset in every sign-off run: 4 of 30 samples without a response at ss_hot and 782 mV.
+   * - D4
+     - With the booster's offset cut, the fold sources and sinks set the nodes' offset: one sigma of M17 and M18 moves the larger node by 114 mV and of M19 and M20 by 91 mV, against 30 mV for the booster's pair (one cell at a time, schematic), and 48 of 60 samples are over 150 mV at the bottom of the range.
+     - high
+     - Open. A lower offset current per unit of Gm in the fold sources and sinks (degeneration, or a lower gm/ID where the sinks have headroom), or an offset loop; four times their area halves their part only.
+     - node_offset over 30 samples in every sign-off run (782 mV), on the pending list.
+   * - D5
+     - Under mismatch the DC operating point can land on a false solution after gmin stepping fails: one sample of the second reviewer's draw read -3.84 uA of supply and 978 mV of node offset in its operating point, and 3.82 uA and 68 / -228 mV at the end of a 1.2 ms start-up. The start-up bench compares its end state with the operating point, so such a sample can be counted as not starting.
+     - medium
+     - Open. Take the reference from a nodeset of the nominal solution, or flag samples whose operating point needed the transient fallback.
+     - Open. The sign-off notes when an operating point converged only by ngspice's transient fallback (mismatch_ends in the committed design's run).
+   * - D6
+     - The booster's sources M30 and M31 sit at the edge of saturation, -52 to +54 mV of VSD over VDSAT over the corners, because VSD30 = VSG30 - VSG32.
+     - low
+     - Open. A narrower cascode M32 (for example 1/2 um) would raise VSG32. No row fails today.
+     - The sizing step's headroom table prints boost_source (not gated).
+
 Offset of the integrating nodes: two proposed fixes
 ---------------------------------------------------
 
-The nodes' offset at the bottom of the range needs another circuit (M2). Two alternatives were given to one reviewer, with the specification's limits, the plan and the measured figures only: (A) one fully differential gain-boost amplifier per cell in place of the two single-ended boosters, with its own common-mode control, and (B) a slow offset loop per biquad that senses node B and injects at node A. The reviewer used hand calculations and 13 short ngspice decks of the kit's corner models. Neither alternative is built, so nothing covers these cases yet; each names the run that must cover it when one is built. The reviewer would take A, built as an nfet-input folded-cascode booster that senses the fold nodes directly.
+The nodes' offset at the bottom of the range needs another circuit (M2). Two alternatives were given to one reviewer, with the specification's limits, the plan and the measured figures only: (A) one fully differential gain-boost amplifier per cell in place of the two single-ended boosters, with its own common-mode control, and (B) a slow offset loop per biquad that senses node B and injects at node A. The reviewer used hand calculations and 13 short ngspice decks of the kit's corner models. The reviewer would take A, built as an nfet-input folded-cascode booster that senses the fold nodes directly. A is built that way ("Differential booster as built", below); B is not, and R9 to R14 stay open.
 
 .. list-table::
    :header-rows: 1
@@ -321,42 +366,42 @@ The nodes' offset at the bottom of the range needs another circuit (M2). Two alt
      - A: a pfet pair cannot sense a fold node 0.30 V below vdd, and an nfet 4/20 pair driving g11 directly has -0.08 to +0.01 V of drain-source margin at sf and -0.02 V at ss_hot with 0.3 uA in M11.
      - high
      - An nfet-input folded-cascode booster, so that g11 and g12 are free of the pair's source.
-     - Open. The sizing step's headroom check on the booster at fifteen points and both supply ends, and the extracted cell's operating point at sf and ss_hot.
+     - Built so. The sizing step's headroom table holds the booster's tail as a gated row and prints its sources and cascodes (doc/sizing.md). In ngspice operating points of the committed schematic at eight points the fold node sits 0.15 to 0.21 V under vdd at fs and 0.45 to 0.49 V at sf, and a second reviewer's sweep of the design with loads at 0.12 of the pair's current (five processes, three supplies, three temperatures, three controls) put f1 at 2.46 V or higher and left M17 at least 100 mV over its saturation voltage.
    * - R2
      - A sensed through today's followers keeps their spread: M31 alone adds 4.2 mV differential sigma at the fold nodes, so node B's sigma stays at 75 to 117 mV.
      - high
      - Sense the fold nodes directly.
-     - Open. The mismatch budget with the followers as a group, then node_offset over 30 samples.
+     - Built so, with no followers. Over 60 schematic samples at the bottom of the range (second reviewer, loads at 0.12 of the pair's current) f1 - f2 has a sigma of 2.7 to 2.9 mV, against 14 to 16 mV before.
    * - R3
      - A's residual offset is 2.3 to 2.7 mV with the loads counted, not the pair's 1.3 to 1.9 mV, which puts node B at 160 to 300 mV at 4 sigma before the fold sources and sinks.
      - medium
      - Loads sized so that their input-referred share is under 0.7 mV, and every remaining group in the budget at alpha = 0.05 at the worst corner.
-     - Open. node_offset over 30 samples at tt, sf and ss_hot.
+     - The residual is 2.7 to 2.9 mV sigma, as estimated. node_offset over 30 samples at tt (sf and ss_hot are not run): 782 mV at worst, with the fold sources and sinks carrying about 90% of the variance in the sizing step's budget.
    * - R4
      - integrator_phase has 0.15 deg left at fs; a booster pair at today's M21 current has half its gm per side, and a 4/20 pair has about 55 fF of gate per side against 6 fF for M21.
      - high
      - A booster tail of at least twice today's M21 current, no followers, any folding pole well above today's boost bandwidth.
-     - Open. transconductor_ac.phase_deg at five corners on the extracted cell before A is chosen.
+     - transconductor_ac.phase_deg at five corners: -90.77 deg at fs (-91.35 before) and -91.17 deg at ss_hot, the least (signoff run of the committed design). The pair runs at 40 nA a side in weak inversion, 8/4 um.
    * - R5
      - A adds about 0.53 uA at ff_cold (the reviewer's estimate of today's booster currents), 7.97 uA against the sizing step's 8 uA.
      - medium
      - A common-mode reference shared by the four cells.
-     - Open. The current budget at tt and ff_cold and supply_spread over 30 samples.
+     - The sources are the only path from vdd and carry 0.25 of the pair's current a side, against 0.28 for the single-ended booster and its follower. supply_current 7.36 uA at ff_cold and supply_spread 8.37 uA (8.80 before), signoff run.
    * - R6
      - A with a mirror load boosts one cascode only (-6 dB or worse of differential output resistance); a resistive common-mode load needs about 100,000 um2 of res_xhigh_po for four cells.
      - medium
      - Current-source loads with an active common-mode loop.
-     - Open. transconductor_ac.dc_gain_db at five corners.
+     - Current-source loads M23 and M24 on vbn; the common-mode loop closes through the sources' and cascodes' gates on the pair's common source. dc_gain 70.9 dB at worst over five corners (61.1 before), signoff run.
    * - R7
      - A's common-mode loop can rest with the fold nodes low and g11 low during the supply ramp, and a booster loop slower than the CMFB leaves a slow tail in the vcm step (cm_settling has 4.6 us left at ss_hot).
      - medium
      - Both paths drive g11 and g12 to vdd with their inputs off; the booster's common-mode loop at least five times faster than the CMFB.
-     - Open. Transients from forced initial states at every corner, a loop-gain run of the booster's common-mode loop, the vcm step at ss_hot and the start-up bench on the 300 samples of make mc300.
+     - A second reviewer's 63 start-up transients without mismatch (five corners and two crossings, 10 us to 1 ms ramps, three controls) all settled, none with the fold nodes or g11 at vdd. The common-mode loop's phase margin is 78 to 89 deg at unity gains of 0.12 to 0.39 MHz, far above the CMFB's (loop break at the pair's gates with 20 fF on f1 and g11, schematic, committed design). cm_settling reads 34.6 us at ss_hot (35.4 before), and make mc300 starts every sample (doc/monte_carlo.md).
    * - R8
      - A takes about 1,500 um2 a cell, 6,000 um2 for four.
      - low
      - Counted in the floorplan.
-     - Open. biquad.area_um2.
+     - The booster's long sources widened the pfet row, so the plain cell now draws its divider in a second pfet row as the GmQ variant does. The transconductor is 9480 um2 (9065 before) and the biquad 75,148 um2 (72,977 before), signoff run.
    * - R9
      - B leaves node A untouched: at DC vA = -I_B/Gm2 whatever is injected at node A (a behavioural run gave vA = -1.353 V with vB nulled), so node_offset still fails and node A can rail.
      - high

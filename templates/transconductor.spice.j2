@@ -4,6 +4,12 @@
 {%- set count = m * (group.fingers if group.fingers is defined else 1) -%}
 X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} {{ model }} w={{ w if w is not none else group.w }} l={{ l if l is not none else group.l }}{% if count > 1 %} m={{ count }}{% endif %}
 {%- endmacro %}
+{%- macro series(prefix, d, g, s, b, group) -%}
+{%- set nodes = [d] + stack_nodes(prefix|lower, group.series) + [s] -%}
+{%- for i in range(group.series) %}
+{{ mos(prefix ~ letters[i], nodes[i], g, nodes[i + 1], b, group) }}
+{%- endfor %}
+{%- endmacro %}
 {%- macro pass_units(name, drain, output) -%}
 {{ mos(name, drain, "vcn", output, "vdd", t.tuning_pass) }}
 {%- for unit in range(1, split[1]) %}
@@ -47,14 +53,22 @@ X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} {{ model }} w={{ w if w is not none 
 {{ mos("M19", "n1", "cmfb", "vss", "vss", t.sink) }}
 {{ mos("M20", "n2", "cmfb", "vss", "vss", t.sink) }}
 * BOOST AMPLIFIERS
-{{ mos("M29", "vdd", "f1", "ls1", "vss", t.level_shift) }}
-{{ mos("M30", "vdd", "f2", "ls2", "vss", t.level_shift) }}
-{{ mos("M31", "ls1", "vbn", "vss", "vss", t.level_shift_sink) }}
-{{ mos("M32", "ls2", "vbn", "vss", "vss", t.level_shift_sink) }}
-{{ mos("M21", "g11", "ls1", "vdd", "vdd", t.boost_p) }}
-{{ mos("M22", "g12", "ls2", "vdd", "vdd", t.boost_p) }}
+* The pfet cascodes' booster is one fully differential folded-cascode amplifier: its nfet pair senses
+* the fold nodes, so the two fold nodes are held against each other. The common source bt is the
+* common-mode sense: it drives the booster's pfet sources and cascodes, which sets the fold nodes'
+* common mode at vdd less a source's VSG plus a pair device's VGS.
+{{ mos("M21", "b1", "f1", "bt", "vss", t.boost_pair) }}
+{{ mos("M22", "b2", "f2", "bt", "vss", t.boost_pair) }}
+{{ mos("M29", "bt", "vbn", "vss", "vss", t.boost_tail) }}
+{{ mos("M36", "bt", "vbn", "vss", "vss", t.boost_tail) }}
+{{- series("M30", "b1", "bt", "vdd", "vdd", t.boost_source) }}
+{{- series("M31", "b2", "bt", "vdd", "vdd", t.boost_source) }}
+{{ mos("M32", "g11", "bt", "b1", "vdd", t.boost_cascode) }}
+{{ mos("M33", "g12", "bt", "b2", "vdd", t.boost_cascode) }}
 {{ mos("M23", "g11", "vbn", "vss", "vss", t.boost_load_n) }}
 {{ mos("M24", "g12", "vbn", "vss", "vss", t.boost_load_n) }}
+{{ mos("M34", "vss", "g11", "vss", "vss", t.boost_cap) }}
+{{ mos("M35", "vss", "g12", "vss", "vss", t.boost_cap) }}
 {{ mos("M25", "g13", "n1", "vss", "vss", t.boost_n) }}
 {{ mos("M26", "g14", "n2", "vss", "vss", t.boost_n) }}
 {{ mos("M27", "g13", "vbp", "vdd", "vdd", t.boost_load_p) }}

@@ -49,7 +49,9 @@ def gds_names(path):
 
 
 def schematic_fingers(text):
-    """Fingers of a deck's devices by kind, w, l, gate net and diffusion nets."""
+    """Fingers of a deck's devices by kind, w, l, gate net and diffusion nets. A series chain's
+    inner node (rm301 between M30A and M30B) is None, as the layout draws the chain as one device
+    whose inner columns join no channel."""
     fingers = Counter()
     for line in text.splitlines():
         if not line.startswith("X"):
@@ -58,7 +60,8 @@ def schematic_fingers(text):
         drain, gate, source, _, model = fields[1:6]
         values = dict(field.split("=") for field in fields[6:])
         kind = "nfet" if "nfet" in model else "pfet"
-        key = (kind, float(values["w"]), float(values["l"]), gate, frozenset((drain, source)))
+        ends = frozenset(None if re.fullmatch(r"rm\d+", net) else net for net in (drain, source))
+        key = (kind, float(values["w"]), float(values["l"]), gate, ends)
         fingers[key] += int(values.get("m", 1))
     return fingers
 
@@ -141,6 +144,22 @@ def test_device_fingers_match_the_schematic(sized, variant):
     floorplan = plan(sized, variant)
     assert floorplan.cell.name == CELLS[variant]
     assert layout_fingers(floorplan) == schematic_fingers(netlist.render(CELLS[variant], sized))
+
+
+@pytest.mark.parametrize("variant", CELLS)
+def test_booster_source_is_one_series_chain(sized, variant):
+    floorplan = plan(sized, variant)
+    one, two = (floorplan.devices[name] for name in sized["transconductor"]["boost_source"]["devices"])
+    assert one.nf == two.nf == 2
+    assert one.columns == [("vdd", "c4"), (None, None), ("b1", "c4")]
+    assert two.columns == [("b2", "c4"), (None, None), ("vdd", "c4")]
+
+
+def test_booster_source_of_two_fingers_is_refused(sized):
+    changed = copy.deepcopy(sized)
+    changed["transconductor"]["boost_source"]["fingers"] = 2
+    with pytest.raises(LayoutError, match="one series chain"):
+        plan(changed, "plain")
 
 
 def test_q_pass_device_columns(sized):

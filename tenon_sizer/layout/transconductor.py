@@ -25,7 +25,7 @@ LABEL_CHANNELS = ("it", "c4", "c5", "c6", "c2", "c3")  # a port is labelled on i
 # NETS
 
 SIDE_TWO_NETS = {"d1": "d2", "x1": "x2", "srcp": "srcn", "inp": "inn", "f1": "f2",
-                 "g11": "g12", "g13": "g14", "n1": "n2", "outn": "outp", "ls1": "ls2"}
+                 "g11": "g12", "g13": "g14", "n1": "n2", "outn": "outp", "b1": "b2"}
 MIRROR_NETS = {**SIDE_TWO_NETS, **{two: one for one, two in SIDE_TWO_NETS.items()}}
 
 # Nets a channel carries as one track on each half. Each half joins a rail in
@@ -42,7 +42,8 @@ PMOS_ROW = (
     ("bypass", "vdd", "d1", "down", "down", "vbp", "top"),
     ("fold", "vdd", "f1", "down", "up", "vbp", "top"),
     ("cascode_p", "outn", "f1", "down", "up", "g11", "bottom"),
-    ("boost_p", "vdd", "g11", "down", "down", "ls1", "bottom"),
+    ("boost_cascode", "g11", "b1", "down", "down", "bt", "bottom"),
+    ("boost_source", "vdd", "b1", "down", "down", "bt", "bottom"),
     ("boost_load_p", "vdd", "g13", "down", "down", "vbp", "top"),
 )
 NMOS_ROW = (
@@ -50,9 +51,13 @@ NMOS_ROW = (
     ("cascode_n", "outn", "n1", "up", "up", "g13", "top"),
     ("boost_n", "vss", "g13", "down", "up", "n1", "top"),
     ("boost_load_n", "vss", "g11", "down", "up", "vbn", "bottom"),
-    ("level_shift_sink", "ls1", "vss", "up", "down", "vbn", "bottom"),
-    ("level_shift", "ls1", "vdd", "up", "up", "f1", "top"),
+    ("boost_cap", "vss", "vss", "down", "down", "g11", "top"),
+    ("boost_pair", "b1", "bt", "up", "up", "f1", "top"),
+    ("boost_tail", "vss", "bt", "down", "up", "vbn", "bottom"),
 )
+# Groups drawn as one device of `series` gates in series on one diffusion: the columns between the
+# gates are the chain's inner nodes and join no channel
+SERIES = ("boost_source",)
 TAILS = (
     ("tail", "vss", "srcp", "down", "down", "vbn", "top"),
 )
@@ -80,9 +85,9 @@ FEEDTHROUGHS = (
     ("outn", "c3", "c4"),
     ("g11", "c3", "c4"),
     ("g13", "c3", "c4"),
-    ("ls1", "c3", "c4"),
+    ("b1", "c3", "c4"),
+    ("bt", "c3", "c4"),
     ("f1", "c3", "c5"),
-    ("vdd", "c3", "c4"),
 )
 
 
@@ -97,7 +102,14 @@ class Variant:
     divided: bool
 
 
-PLAIN = Variant(CELL, ZONES, {"r4": PMOS_ROW}, FEEDTHROUGHS, False)
+# The plain cell draws its divider in r5 too, as the q variant does, so that the booster's long
+# sources fit in r4 without widening the cell
+PLAIN_DIVIDER_ROW = (
+    ("tuning_dump", "d1", "dump", "down", "up", "vcp", "top"),
+    ("tuning_pass", "f1", "d1", "down", "down", "vcn", "top"),
+)
+PLAIN = Variant(CELL, ZONES + ("r5", "c6"), {"r4": PMOS_ROW[2:], "r5": PLAIN_DIVIDER_ROW},
+                FEEDTHROUGHS + (("d1", "c4", "c5"),), False)
 Q = Variant(Q_CELL, ZONES + ("r5", "c6"), {"r4": PMOS_ROW[2:], "r5": DIVIDER_ROW},
             FEEDTHROUGHS + (("d1", "c4", "c5"),), True)
 VARIANTS = {"plain": PLAIN, "q": Q}
@@ -123,6 +135,13 @@ def divider_nets(outer, inner, units, side):
     """Nets of the divider pass device's columns 0 to units, ordered as in column_nets."""
     nets = [FOLD_COLUMN[0]] + [inner if j % 2 else outer for j in range(1, units + 1)]
     return nets if side else nets[::-1]
+
+
+def series_nets(outer, inner, count, side):
+    """Columns of a series chain of `count` gates: its two ends and None for each inner node,
+    ordered as in column_nets."""
+    nets = [outer] + [None] * (count - 1) + [inner]
+    return nets if side == 0 else nets[::-1]
 
 
 def divider_units(sized):
@@ -161,7 +180,12 @@ class Floorplan(RowFloorplan):
         return device
 
     def fingers(self, key):
-        nf = int(self.group(key).get("fingers", 1))
+        group = self.group(key)
+        if key in SERIES:
+            if int(group.get("fingers", 1)) != 1:
+                raise LayoutError(f"{key} is drawn as one series chain of one finger per device")
+            return int(group["series"])
+        nf = int(group.get("fingers", 1))
         return nf * self.units if key in DIVIDER else nf
 
     def place_row(self, row, entries, edge=DEVICE_GAP / 2):
@@ -178,8 +202,12 @@ class Floorplan(RowFloorplan):
             if self.variant.divided and key == "tuning_pass":
                 routes[FOLD_COLUMN[0]] = FOLD_COLUMN[1]
                 nets = divider_nets
+            elif key in SERIES:
+                routes[None] = None
+                nets = series_nets
             for side, sign in ((0, -1), (1, 1)):
                 columns = [(side_net(net, side), above if routes[net] == "up" else below)
+                           if routes[net] else (None, None)
                            for net in nets(outer, inner, nf, side)]
                 self.add(group["devices"][side], group["type"], group["w"], group["l"], nf,
                          sign * offset, row, columns, side_net(gate, side), gate_side,

@@ -149,7 +149,7 @@ def group_of(device):
             return "fold"
         if gate_local in ("g11", "g12"):
             return "cascodes"
-        if gate_local in ("ls1", "ls2"):
+        if gate_local == "bt":
             return "boost amplifiers"
         if gate == "vbp" and (ends & {"g13", "g14"} or not all(map(_labelled, ends))):
             return "boost amplifiers"
@@ -165,7 +165,9 @@ def group_of(device):
         return "sinks"
     if gate_local in ("g13", "g14") or (not _labelled(gate) and ends & OUTPUTS):
         return "cascodes"
-    if gate_local in ("f1", "f2", "n1", "n2") or (gate == "vbn" and ends & {"ls1", "ls2", "g11", "g12"}):
+    if gate_local in ("f1", "f2", "n1", "n2") or (gate == "vbn" and ends & {"bt", "g11", "g12"}):
+        return "boost amplifiers"
+    if gate_local in ("g11", "g12") and ends == {"vss"}:
         return "boost amplifiers"
     if not _labelled(gate) and "vss" in ends:
         return "boost amplifiers"

@@ -158,7 +158,7 @@ class Cell:
 
     @property
     def supply(self):
-        return sum(self.currents[name] for name in ("bypass", "fold", "boost_p", "boost_load_p", "level_shift"))
+        return sum(self.currents[name] for name in ("bypass", "fold", "boost_source", "boost_load_p"))
 
 
 def transconductor(point, sized, bias, vcm, control, centre, vin=None, vout=None, sink_gate=None):
@@ -171,7 +171,8 @@ def transconductor(point, sized, bias, vcm, control, centre, vin=None, vout=None
     devices = {name: _device(point, group) for name, group in cell.items() if name != "degeneration"}
     pair = devices["input_pair"]
 
-    nodes = {"f1": vdd - 0.3, "g11": vdd - 1.6, "g13": 1.6, "n1": 0.6, "ls1": vdd - 1.4, "src": 0.3}
+    nodes = {"f1": vdd - 0.3, "g11": vdd - 1.6, "g13": 1.6, "n1": 0.6, "bt": vdd - 1.5, "b1": vdd - 0.5,
+             "src": 0.3}
     for _ in range(PASSES):
         f1 = nodes["f1"]
         tail = devices["tail"].current(bias.vgs_n, nodes["src"])
@@ -184,24 +185,30 @@ def transconductor(point, sized, bias, vcm, control, centre, vin=None, vout=None
             sink = cascode_p
         else:
             sink = devices["sink"].current(sink_gate, nodes["n1"])
-        boost_p = devices["boost_load_n"].current(bias.vgs_n, nodes["g11"])
+        # the booster: each pair device carries a tail half, each source that and a load
+        boost_load = devices["boost_load_n"].current(bias.vgs_n, nodes["g11"])
         boost_n = devices["boost_load_p"].current(bias.vsg_p, vdd - nodes["g13"])
-        shift = devices["level_shift_sink"].current(bias.vgs_n, nodes["ls1"])
-
-        nodes["ls1"] = vdd - devices["boost_p"].vgs_for(boost_p, vds=vdd - nodes["g11"])
-        nodes["f1"] = nodes["ls1"] + devices["level_shift"].vgs_for(shift, vds=vdd - nodes["ls1"], vsb=nodes["ls1"])
+        half_tail = devices["boost_tail"].current(bias.vgs_n, nodes["bt"])
+        source = half_tail + boost_load
+        b1, bt = nodes["b1"], nodes["bt"]
+        nodes["bt"] = vdd - devices["boost_source"].vgs_for(source, vds=max(vdd - b1, 0.05))
+        nodes["b1"] = nodes["bt"] + devices["boost_cascode"].vgs_for(boost_load, vds=max(b1 - nodes["g11"], 0.05),
+                                                                      vsb=max(vdd - b1, 0.0))
+        nodes["f1"] = nodes["bt"] + devices["boost_pair"].vgs_for(half_tail, vds=max(nodes["b1"] - bt, 0.05),
+                                                                  vsb=nodes["bt"])
         nodes["g11"] = nodes["f1"] - devices["cascode_p"].vgs_for(cascode_p, vds=max(nodes["f1"] - vout, 0.05),
                                                                    vsb=vdd - nodes["f1"])
         nodes["n1"] = devices["boost_n"].vgs_for(boost_n, vds=nodes["g13"])
         nodes["g13"] = nodes["n1"] + devices["cascode_n"].vgs_for(sink, vds=max(vout - nodes["n1"], 0.05),
                                                                   vsb=nodes["n1"])
 
-    f1, src, n1, ls1, g11, g13 = (nodes[name] for name in ("f1", "src", "n1", "ls1", "g11", "g13"))
-    # the table model puts the fold node 40 to 60 mV nearer vdd than ngspice at fs and cold, where
-    # the level shifter's source lies past the tables' VSB rows; a starved fold is flagged, not fatal
+    f1, src, n1, bt, b1, g11, g13 = (nodes[name] for name in ("f1", "src", "n1", "bt", "b1", "g11", "g13"))
+    # the booster pair's source lies 1.7 to 2.0 V above the substrate, near the tables' last VSB
+    # rows, so the fold node's place is an estimate there; a starved fold is flagged, not fatal
     starved = fold - (tail - bypass) <= 0
     currents = {"tail": tail, "bypass": bypass, "fold": fold, "cascode_p": cascode_p, "sink": sink,
-                "boost_p": boost_p, "boost_load_p": boost_n, "level_shift": shift}
+                "boost_load_n": boost_load, "boost_tail": half_tail, "boost_source": source,
+                "boost_load_p": boost_n}
 
     # small signal at the operating point
     pair_point = pair.at(pair.vgs_for(tail, vds=f1 - src, vsb=src), f1 - src, src)
@@ -224,12 +231,14 @@ def transconductor(point, sized, bias, vcm, control, centre, vin=None, vout=None
         "cascode_p": devices["cascode_p"].at(f1 - g11, f1 - vout, vdd - f1),
         "cascode_n": devices["cascode_n"].at(g13 - n1, vout - n1, n1),
         "sink": devices["sink"].at(devices["sink"].vgs_for(sink, vds=n1), n1),
-        "boost_p": devices["boost_p"].at(vdd - ls1, vdd - g11),
+        "boost_pair": devices["boost_pair"].at(f1 - bt, b1 - bt, bt),
+        "boost_tail": devices["boost_tail"].at(bias.vgs_n, bt),
+        "boost_source": devices["boost_source"].at(vdd - bt, max(vdd - b1, 0.05)),
+        "boost_cascode": devices["boost_cascode"].at(b1 - bt, max(b1 - g11, 0.05), max(vdd - b1, 0.0)),
         "boost_load_n": devices["boost_load_n"].at(bias.vgs_n, g11),
+        "boost_cap": devices["boost_cap"].at(g11, 0.05),
         "boost_n": devices["boost_n"].at(n1, g13),
         "boost_load_p": devices["boost_load_p"].at(bias.vsg_p, vdd - g13),
-        "level_shift": devices["level_shift"].at(f1 - ls1, vdd - ls1, ls1),
-        "level_shift_sink": devices["level_shift_sink"].at(bias.vgs_n, ls1),
     }
     return Cell(nodes, currents, groups, pair_point["gm"], pair_point["gmbs"], g3,
                 g_pass / (g_pass + g_dump), g_pass, g_dump, starved)
@@ -277,8 +286,9 @@ def boost_lag(cell, frequency):
     a share in quadrature.
     """
     groups = cell.groups
-    load = groups["cascode_p"]["cgg"] + groups["boost_p"]["cdd"] + groups["boost_load_n"]["cdd"]
-    unity = groups["boost_p"]["gm"] / (2 * math.pi * load)
+    load = (groups["cascode_p"]["cgg"] + groups["boost_cascode"]["cdd"] + groups["boost_load_n"]["cdd"]
+            + groups["boost_cap"]["cgg"])
+    unity = groups["boost_pair"]["gm"] / (2 * math.pi * load)
     path = cell.g_pass * cell.g_dump / (cell.g_pass + cell.g_dump)
     return path / groups["cascode_p"]["gm"] * frequency / unity
 
@@ -286,7 +296,10 @@ def boost_lag(cell, frequency):
 def dc_gain(cell):
     """Differential open-circuit gain 2 Gm Rout, each output's resistance from its two regulated cascodes."""
     groups = cell.groups
-    boost_p = groups["boost_p"]["gm"] / (groups["boost_p"]["gds"] + groups["boost_load_n"]["gds"])
+    # the booster's output: its load beside a cascode over the pair's drain and a source
+    cascode = groups["boost_cascode"]
+    below = groups["boost_pair"]["gds"] + groups["boost_source"]["gds"]
+    boost_p = groups["boost_pair"]["gm"] / (groups["boost_load_n"]["gds"] + cascode["gds"] * below / cascode["gm"])
     boost_n = groups["boost_n"]["gm"] / (groups["boost_n"]["gds"] + groups["boost_load_p"]["gds"])
     below_p = groups["fold"]["gds"] + cell.g_pass * cell.g_dump / (cell.g_pass + cell.g_dump)
     upper = groups["cascode_p"]["gm"] * boost_p / groups["cascode_p"]["gds"] / below_p

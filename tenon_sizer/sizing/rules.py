@@ -53,25 +53,37 @@ OUTPUT_LENGTH = 12.0
 CASCODE = {"w": 2.0, "l": 4.0}
 
 # BOOST AMPLIFIERS
-# The pfet boost's current sets both its loop's unity gain and its VSG, which with the level
-# shifter's VGS places the fold node below vdd
-BOOST_P_SHARE = 0.22
+# The pfet cascodes share one fully differential booster a cell: an nfet pair on the fold nodes,
+# folded into pfet cascodes over nfet loads. Single-ended boosters set each fold node by their own
+# thresholds, and the divider turned the difference into the nodes' offset (design review, M2).
+# The booster's tail carries this share of the pair's current, its loads the second share; each
+# pfet source carries half the tail and a load
+BOOST_TAIL_SHARE = 0.32
+BOOST_LOAD_SHARE = 0.09
 BOOST_N_SHARE = 0.08
-# The follower's pole sits inside the boost loop; 0.04 with its wider follower left the
-# extracted phase at -91.54 deg at fs
-LEVEL_SHIFT_SHARE = 0.06
-BOOST_P = {"w": 0.42, "l": 20.0}  # the longest single device, for the largest VSG at its current
+# A pair of 32 um2 in weak inversion on the fold nodes: its gate capacitance is part of the fold
+# node's pole inside the boost loop
+BOOST_PAIR = {"w": 8.0, "l": 4.0}
+# The tail halves are 2 um or wider, where the tables hold their width: at 1.2 to 1.4 um the
+# model read their currents 24% (tt) to 41% (ff_cold) above ngspice
+BOOST_TAIL_LENGTH = 16.0
+BOOST_LOAD_LENGTHS = (20.0,)
+# The pfet cascodes sit in weak inversion, so that the sources that share their gate keep
+# 0.3 V or more of VSD
+BOOST_CASCODE = {"w": 4.0, "l": 1.0}
+# The sources are two series 0.42/20 um devices in strong inversion; with the shares above their
+# VSG puts the fold nodes' common mode FOLD_HEADROOM below vdd at tt
+BOOST_SOURCE = {"w": 0.42, "l": 20.0, "series": 2}
+# An nfet gate on each booster output sets the boost loop's unity gain below the fold node's pole.
+# Without it a start-up transient grew at 0.5 to 0.7 MHz (schematic). At 2 x 2 um the loop's phase
+# margin was 27 to 50 deg, and at 3.5 x 3.5 um 45 deg at sf with 20 fF of wiring on f1 and g11
+BOOST_CAP = {"w": 4.5, "l": 4.5}
 BOOST_N = {"w": 4.0, "l": 1.0}
-LEVEL_SHIFT_LENGTH = 0.8
-# The follower's source sits 1.9 V above the substrate, past the tables' last VSB row, and the
-# fold node's place hangs on it. Single wide fingers of the mirrors and 5 um fingers here put
-# the fold node 109 mV under vdd at fs in ngspice (extracted); 2.08 um fingers and mirrors
-# split into near-tabled fingers gave 45 to 59 mV, which starved the fold and cut the sf
-# range's bottom off
-LEVEL_SHIFT_FINGER = 5.0
-# The fold node sits this far below vdd at tt; the sf and fs corners move it by about 0.18 V,
-# and a larger value needs a follower so wide that its capacitance slows the boost loop
-FOLD_HEADROOM = 0.30
+# The fold sources are fitted at this VSD. The booster's pair and sources put the fold node 0.32 V
+# below vdd at tt, 0.15 to 0.21 V at fs and 0.45 to 0.49 V at sf (ngspice, schematic). With the
+# loads at 0.12 of the pair's current it sat 0.37 V below vdd at tt, and the range's bottom at
+# ss_hot fell to 311 Hz, where 14 of 30 mismatch samples gave no response
+FOLD_HEADROOM = 0.37
 LOAD_LENGTHS = (8.0, 12.0, 16.0, 20.0)   # longer only where 0.42 um carries too much
 
 # DIVIDER

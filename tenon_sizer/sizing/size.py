@@ -1,4 +1,5 @@
 import math
+
 from dataclasses import dataclass
 
 import numpy as np
@@ -14,7 +15,7 @@ BUDGET_POINTS = (("tt", 27, "voltage"), ("ff", -40, "maximum"))
 
 # Tails and sinks must stay saturated; the pfet sources hang from the level-shifted fold node,
 # which the table model places 40 to 60 mV too near vdd at fs and cold, so they are printed only
-GATED = ("tail", "sink", "cascode_n", "boost_load_n", "level_shift_sink")
+GATED = ("tail", "sink", "cascode_n", "boost_load_n", "boost_tail")
 
 
 @dataclass
@@ -85,11 +86,13 @@ def first_design(current, pair_length, requirements):
         "sink": group(["M19", "M20"], "nfet", w=3.0, l=rules.OUTPUT_LENGTH, fingers=1, gate="cmfb"),
         "cascode_p": group(["M11", "M12"], "pfet", fingers=1, **rules.CASCODE),
         "cascode_n": group(["M13", "M14"], "nfet", fingers=1, **rules.CASCODE),
-        "boost_p": group(["M21", "M22"], "pfet", fingers=1, **rules.BOOST_P),
-        "level_shift": group(["M29", "M30"], "nfet", w=rules.LEVEL_SHIFT_FINGER, l=rules.LEVEL_SHIFT_LENGTH, fingers=2),
-        "level_shift_sink": group(["M31", "M32"], "nfet", w=0.42, l=16.0, fingers=1, gate="vbn"),
+        "boost_pair": group(["M21", "M22"], "nfet", fingers=1, **rules.BOOST_PAIR),
+        "boost_tail": group(["M29", "M36"], "nfet", w=1.0, l=rules.BOOST_TAIL_LENGTH, fingers=1, gate="vbn"),
+        "boost_source": group(["M30", "M31"], "pfet", fingers=1, gate="bt", **rules.BOOST_SOURCE),
+        "boost_cascode": group(["M32", "M33"], "pfet", fingers=1, gate="bt", **rules.BOOST_CASCODE),
+        "boost_load_n": group(["M23", "M24"], "nfet", w=1.0, l=rules.BOOST_LOAD_LENGTHS[0], fingers=1, gate="vbn"),
+        "boost_cap": group(["M34", "M35"], "nfet", fingers=1, **rules.BOOST_CAP),
         "boost_n": group(["M25", "M26"], "nfet", fingers=1, **rules.BOOST_N),
-        "boost_load_n": group(["M23", "M24"], "nfet", w=1.0, l=8.0, fingers=1, gate="vbn"),
         "boost_load_p": group(["M27", "M28"], "pfet", w=0.42, l=16.0, fingers=1, gate="vbp"),
     }
     generator = {
@@ -157,22 +160,10 @@ def fit_mirrors(point, design, bias, pair):
     fold = rules.FOLD_SHARE * pair
     fitted("fold", "pfet", fold, bias.vsg_p, rules.FOLD_HEADROOM, (rules.OUTPUT_LENGTH,))
     fitted("sink", "nfet", fold, bias.vgs_n, 0.6, (rules.OUTPUT_LENGTH,))
-    fitted("boost_load_n", "nfet", rules.BOOST_P_SHARE * pair, bias.vgs_n, 1.8, rules.LOAD_LENGTHS)
+    fitted("boost_load_n", "nfet", rules.BOOST_LOAD_SHARE * pair, bias.vgs_n, 1.8, rules.BOOST_LOAD_LENGTHS)
     fitted("boost_load_p", "pfet", rules.BOOST_N_SHARE * pair, bias.vsg_p, 1.6, rules.LOAD_LENGTHS)
-    fitted("level_shift_sink", "nfet", rules.LEVEL_SHIFT_SHARE * pair, bias.vgs_n, 1.9, rules.LOAD_LENGTHS)
-
-    # level shifter: VGS29 puts the fold node FOLD_HEADROOM below vdd
-    boost = model._device(point, cell["boost_p"])
-    ls1 = vdd - boost.vgs_for(rules.BOOST_P_SHARE * pair, vds=1.5)
-    shift_current = rules.LEVEL_SHIFT_SHARE * pair
-    total = rules.LEVEL_SHIFT_FINGER
-    for _ in range(4):
-        fingers = max(1, round(total / rules.LEVEL_SHIFT_FINGER))
-        device = Device(point.nfet, total / fingers, rules.LEVEL_SHIFT_LENGTH, fingers=fingers)
-        total *= shift_current / device.current(f1 - ls1, vdd - ls1, ls1)
-    fingers = max(1, round(total / rules.LEVEL_SHIFT_FINGER))
-    finger = round(total / fingers, 2)
-    cell["level_shift"].update(w=finger, fingers=fingers)
+    # the tail is two halves, one each side of the cell's axis
+    fitted("boost_tail", "nfet", rules.BOOST_TAIL_SHARE * pair / 2, bias.vgs_n, 1.7, (rules.BOOST_TAIL_LENGTH,))
 
 
 def fit_cmfb(point, design, bias, pair):
@@ -342,9 +333,8 @@ def cell_branches(cell):
     return [
         ("V-I stage (M1, M9, M15)", 2 * currents["tail"]),
         ("fold and sink (M17, M11, M13, M19)", 2 * currents["sink"]),
-        ("pfet boost (M21, M23)", 2 * currents["boost_p"]),
+        ("pfet booster (M21 to M24, M29 to M33, M36)", 2 * currents["boost_source"]),
         ("nfet boost (M25, M27)", 2 * currents["boost_load_p"]),
-        ("level shifter (M29, M31)", 2 * currents["level_shift"]),
     ]
 
 
@@ -442,7 +432,9 @@ def headroom_rows(tables, requirements, design):
                 ("cascode_n", devices["cascode_n"].at(nodes["g13"] - nodes["n1"], out_low - nodes["n1"], nodes["n1"]),
                  out_low - nodes["n1"]),
                 ("boost_load_n", cell.groups["boost_load_n"], nodes["g11"]),
-                ("level_shift_sink", cell.groups["level_shift_sink"], nodes["ls1"]),
+                ("boost_tail", cell.groups["boost_tail"], nodes["bt"]),
+                ("boost_source", cell.groups["boost_source"], vdd - nodes["b1"]),
+                ("boost_cascode", cell.groups["boost_cascode"], nodes["b1"] - nodes["g11"]),
                 ("fold", cell.groups["fold"], vdd - nodes["f1"]),
                 ("bypass", cell.groups["bypass"], vdd - nodes["f1"]),
                 ("cascode_p", devices["cascode_p"].at(nodes["f1"] - nodes["g11"], nodes["f1"] - out_high,

@@ -22,10 +22,10 @@ The bias generator is solved as VGS(MA) = VGS(MB) + I/g(replica). The cell is so
 | replica | chain of up to sixteen tabled lengths that puts the branches at the pair's current over three, corrected for the tails' own VDS (twelve devices at N = 4) | |
 | mirrors | unit 3/8 um at the branch current; tails and bypasses three fingers of it. The generator's pfet mirror MP1 and MP2 and the vbn master's pfet MP3 are each two series units of two parallel fingers, four times the unit's gate area at its W/L; the nfet master MN3 is one unit | the mirror's area sets the bias current's spread; an array MP3 over a one-unit MN3 puts the bypasses at 1.004 of the tails in a schematic operating point (`tests/test_sizing.py`), where two arrays left 0.943 and two units 0.955 (read once, outside the repository) |
 | fold and sink | 0.45 of the pair's current at L 12 um | THD at the top of the range at sf (0.4 gave 5.4%); 20 um pushed the extracted phase past -91.5 deg |
-| boost loads | 0.22 (pfet boost) and 0.08 (nfet boost) of the pair's current, L 8 um or longer where 0.42 um carries too much | the pfet boost's current sets both its loop's speed and the fold node's level |
-| level shifter | 0.06 of the pair's current; 5 um fingers at L 0.8 um, their count from the tables for the fold node 0.30 V under vdd at tt | 0.04 gave -91.54 deg at fs after extraction; 2 um fingers moved the fold node 50 to 65 mV nearer vdd at fs in ngspice |
+| pfet cascodes' booster | tail halves 0.16 of the pair's current each at L 16 um; loads 0.09 at L 20 um; pair 8/4 um; sources two series 0.42/20 um; cascodes 4/1 um; gate capacitors 4.5/4.5 um | the sources' VSG less the pair's VGS places the fold node, 0.32 V under vdd at tt in ngspice; loads at 0.12 put it at 0.37 V and took the range's bottom at ss_hot to 311 Hz (`doc/design_review.rst`, D3); the tail halves are wider than 2 um so that the model reads them within 2%; the gate capacitors keep the boost loop's phase margin at 55.6 deg or more |
+| nfet booster | loads 0.08 of the pair's current, L 8 um or longer where 0.42 um carries too much; 4/1 um common-source stage | first cell |
 | divider | pass 0.42/16, dump five times wider | L 16 um halved the first cell's phase lag |
-| cascodes, boosters | 2/4 um, pfet boost 0.42/20, nfet boost 4/1 | first cell |
+| cascodes | 2/4 um | first cell |
 | GmQ and Gm1 | the transconductor with three matched pass units, one to the fold node and two to the dump, and the dump tripled | Gm/3 from matched units, so Q = 3 sqrt(C1/C2) |
 | CMFB sense pairs | 0.42 um, eight 20 um devices in series | four let node A's common mode fall 56 mV at 1 Vpp at ff_cold (biquad_ac), eight 21 mV |
 | CMFB tails | 0.09 of the pair's current each, mirrored from the generator at L 8 um | about 0.09 uA for the cell at tt |
@@ -34,7 +34,7 @@ The bias generator is solved as VGS(MA) = VGS(MB) + I/g(replica). The cell is so
 | capacitors | each capacitor two antiparallel halves of whole units; for each C2 half count from 10 to 20 the C1 count and the unit side are solved together, and the pair that holds Q closest at tt is kept | Q = 3 sqrt(C1/C2); node A's extra cell outputs and input take the place of C1 units |
 | unit side | centres 8 kHz between the range's ends on a log scale at all fifteen points, with the model's f0 at the bottom of the range read 15% higher | the model reads the bottom 13% under biquad_ac at ff_cold and the top 3 to 6% under it |
 
-Three rules (fold length, level shifter fingers and share) were set by extracted simulation of the cells this step wrote, because the tables, made at 0.42 and 2 um fingers, do not hold the model's width bins well enough to place the fold node within 50 mV at fs.
+Two rules (the fold's length and the booster's load share) were set by extracted simulation of the cells this step wrote, because the tables, made at 0.42 and 2 um fingers, do not hold the model's width bins well enough to place the fold node within 50 mV at fs.
 
 ## Current budget
 
@@ -44,32 +44,31 @@ The budget is the schematic operating point of the model. Each CMFB cell takes i
 |---|---|---|---|
 | each of four transconductors | V-I stage (M1, M9, M15), both sides | 505 | 951 |
 | | fold and sink (M17, M11, M13, M19) | 194 | 384 |
-| | pfet boost (M21, M23) | 110 | 253 |
+| | pfet cascodes' booster (M21 to M24, M29 to M33, M36) | 125 | 250 |
 | | nfet boost (M25, M27) | 41 | 71 |
-| | level shifter (M29, M31) | 30 | 69 |
 | bias generator | three branches | 247 | 470 |
 | each of two CMFB cells | tails and output stage | 90 | 207 |
-| biquad | total | 3946 | 7796 |
+| biquad | total | 3884 | 7512 |
 
-Three levers of the plan were taken. The V-I stage runs at 0.25 uA a side with the pair lengthened from 18 to 20 um (about 0.06 uA a cell). The generator's branches run at a third of the pair's current, mirrored up by three fingers (0.79 uA of the first generator at tt down to 0.25 uA, the largest single saving). The fold runs at 0.45 of the pair's current and the boosters and level shifter at 0.36 in all (0.19 uA a cell). Gm1 and GmQ keep the full V-I stage and take a third of its signal current through the split pass group, so they cost as much as Gm2 and Gm3. biquad_ac measures 3.88 uA at tt and 7.48 uA at ff_cold on the biquad's schematic (doc/biquad.md), 0.6% and 3% under the model. An ngspice operating point of the schematic puts one CMFB cell at 80 nA at tt, 10% under the model's 89 nA.
+Three levers of the plan were taken. The V-I stage runs at 0.25 uA a side with the pair lengthened from 18 to 20 um (about 0.06 uA a cell). The generator's branches run at a third of the pair's current, mirrored up by three fingers (0.79 uA of the first generator at tt down to 0.25 uA, the largest single saving). The fold runs at 0.45 of the pair's current and the two boosters at 0.33 in all (0.17 uA a cell). Gm1 and GmQ keep the full V-I stage and take a third of its signal current through the split pass group, so they cost as much as Gm2 and Gm3. biquad_ac measures 3.88 uA at tt and 7.48 uA at ff_cold on the biquad's schematic (doc/biquad.md), 0.6% and 3% under the model. An ngspice operating point of the schematic puts one CMFB cell at 80 nA at tt, 10% under the model's 89 nA.
 
 ## Tuning range
 
-The declared control is vc from -1.45 to 1.3 V about 0.8 V. The step prints f0 of the biquad at both ends at every point, with the capacitor's corner (high at ss, low at ff), each node's device capacitance from the tables, the CMFB's Miller units and sense gates, and each node's wiring from the biquad's extraction (below). C1:C2 = 2 x 10 : 2 x 13 units of 3.55 um (27.4 fF typical).
+The declared control is vc from -1.45 to 1.3 V about 0.8 V. The step prints f0 of the biquad at both ends at every point, with the capacitor's corner (high at ss, low at ff), each node's device capacitance from the tables, the CMFB's Miller units and sense gates, and each node's wiring from the biquad's extraction (below). C1:C2 = 2 x 10 : 2 x 13 units of 3.45 um (25.9 fF typical).
 
 | corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 2.94 to 27.1 kHz (9.2:1) | 2.36 to 17.4 (7.4:1) | 1.78 to 10.5 (5.9:1) |
-| ss, 3.0 V, high C | 0.59 to 28.2 (48:1) | 0.61 to 17.5 (29:1) | 0.57 to 10.1 (18:1) |
-| ff, 3.6 V, low C | 6.58 to 32.5 (4.9:1) | 4.95 to 21.3 (4.3:1) | 3.51 to 13.1 (3.7:1) |
-| sf | 0.12 to 59.5 (496:1) | 0.42 to 35.4 (84:1) | 0.72 to 17.7 (25:1) |
-| fs | 4.81 to 18.8 (3.9:1) | 3.46 to 12.9 (3.7:1) | 2.36 to 8.29 (3.5:1) |
+| tt | 2.60 to 30.7 kHz (11.8:1) | 2.44 to 18.3 (7.5:1) | 2.06 to 10.3 (5.0:1) |
+| ss, 3.0 V, high C | 0.25 to 35.8 (142:1) | 0.57 to 19.0 (33:1) | 0.77 to 9.26 (12:1) |
+| ff, 3.6 V, low C | 6.53 to 34.9 (5.3:1) | 5.23 to 22.0 (4.2:1) | 3.91 to 13.1 (3.3:1) |
+| sf | 0.18 to 61.0 (339:1) | 0.76 to 32.3 (42:1) | 1.26 to 14.5 (12:1) |
+| fs | 4.38 to 21.4 (4.9:1) | 3.41 to 13.9 (4.1:1) | 2.52 to 8.51 (3.4:1) |
 
-The model's tightest ends are the top at fs, 125 C (3.6% above 8 kHz, a point that no sign-off corner runs) and the bottom at ff, -40 C, which is ff_cold (with its 15% allowance). biquad_ac on the extracted biquad reads 7.41 kHz at the bottom at ff_cold and 10.06 kHz at the top at ss_hot, and 2.51 to 17.0 kHz at tt against the model's 2.36 to 17.4 (signoff run, doc/biquad.md). The range cannot be widened. On an earlier design, at -1.5 V the pass device of sf turned off (the extracted cell's gain fell to 28 dB), and at 1.35 V sf's THD rose to 1.7%.
+The model's tightest ends are the top at fs, 125 C (6.4% above 8 kHz, a point that no sign-off corner runs) and the bottom at ff, -40 C, which is ff_cold (with its 15% allowance). biquad_ac on the extracted biquad reads 7.31 kHz at the bottom at ff_cold and 10.34 kHz at the top at ss_hot, and 2.48 to 19.1 kHz at tt against the model's 2.44 to 18.3 (signoff run, doc/biquad.md). The range cannot be widened. On an earlier design, at -1.5 V the pass device of sf turned off (the extracted cell's gain fell to 28 dB), and at 1.35 V sf's THD rose to 1.7%.
 
 ### Node wiring
 
-The wiring of each node comes from the biquad's extraction, read by `tenon_sizer.measure.wiring` (`doc/biquad_layout.md`). It is kept in the rules as one side's capacitance to every other net, the mean of the two sides (177.9 fF at node A, 128.2 fF at node B), and the capacitance between the sides (55.9 and 58.3 fF), which adds to the floating capacitor in full. The first cell's wiring estimate that the step used before the layout existed (11.4 fF on an output, 9.9 fF on an input) is replaced by these figures. The bench capacitor of transconductor_ac is C2 with its wiring (20.27 um square), so the cell is judged against the capacitance it drives in the biquad.
+The wiring of each node comes from the biquad's extraction, read by `tenon_sizer.measure.wiring` (`doc/biquad_layout.md`). It is kept in the rules as one side's capacitance to every other net, the mean of the two sides (177.9 fF at node A, 128.2 fF at node B), and the capacitance between the sides (55.9 and 58.3 fF), which adds to the floating capacitor in full. The first cell's wiring estimate that the step used before the layout existed (11.4 fF on an output, 9.9 fF on an input) is replaced by these figures. The bench capacitor of transconductor_ac is C2 with its wiring (19.8 um square), so the cell is judged against the capacitance it drives in the biquad.
 
 A second simulation checks the model's Gm (`tests/test_sizing.py`, one cell with its outputs held at vcm, tt) at the two ends and the middle of the range within 10%.
 
@@ -88,11 +87,11 @@ Several pairs of half counts land within a few hundredths of a percent of the ta
 | finite gain, 77.5 dB modelled | -0.15% |
 | sum | +1.28% |
 
-The ratio check multiplies the first three, -0.03% at tt. biquad_ac reads q_8k from 2.842 (ff_cold) to 3.046 (ss_hot) on the extracted biquad at five corners, 2.902 at tt. The model's phase lag (the boost loop's single pole) is 0.04 to 0.14 deg at 8 kHz. The extracted transconductor bench measured 0.19 to 0.76 deg at 8 kHz at the top of the range, about five times the model.
+The table above is of the design before the differential booster (unit 3.55 um). On the committed design biquad_ac reads q_8k from 2.823 (ff_cold) to 3.021 (ss_hot) on the extracted biquad at five corners, 2.855 at tt. The model's phase lag (the boost loop's single pole) is 0.04 to 0.14 deg at 8 kHz. The extracted transconductor bench measured 0.19 to 0.76 deg at 8 kHz at the top of the range, about five times the model.
 
 ## Headroom
 
-Every tail and sink is checked in saturation (VDS at least the table's vdsat) at all fifteen points and at 3.0 and 3.6 V, with the inputs at vcm - 0.05 V +- 0.25 V. The low side's source is solved with the degeneration carrying the difference of the pair's currents. The least margins are the tail at fs, -40 C, 3.6 V (0.115 V against 0.069 V) and the sink at sf, 125 C, 3.0 V (0.295 against 0.077 V). The pfet sources on the fold node are printed and not gated. The model puts the fold node 40 to 60 mV nearer vdd than ngspice at fs, and at fs -40 and 27 C it starves the fold (marked in the step's output). The extracted cell at fs, 27 C meets every transconductor row (67.7 dB, -91.19 deg, 0.64% THD), so the fold does carry its current there. The fs, -40 C points were not simulated.
+Every tail and sink is checked in saturation (VDS at least the table's vdsat) at all fifteen points and at 3.0 and 3.6 V, with the inputs at vcm - 0.05 V +- 0.25 V. The low side's source is solved with the degeneration carrying the difference of the pair's currents. The least margins are the tail at fs, -40 C, 3.6 V (0.115 V against 0.069 V) and the sink at sf, 125 C, 3.0 V (0.295 against 0.077 V). The pfet sources on the fold node, and the booster's sources and cascodes, are printed and not gated. The model starves the fold at fs, 125 C, 3.6 V (0.070 V against a vdsat of 0.122 V), where ngspice puts the fold node 0.15 to 0.21 V under vdd at fs at 3.0 to 3.6 V and -40 to 125 C (schematic operating points of the committed design). The booster's sources sit at the edge of saturation, -0.035 V of margin at sf, -40 C, 3.6 V, because their VSD is their own VSG less the cascodes' (D6 in `doc/design_review.rst`).
 
 ## Output offset
 
@@ -105,15 +104,15 @@ The offset current of node B's output stage is the fold and sink threshold misma
 | ss 27 C | 0.022 | 1.01 V | 0.08 V |
 | sf -40 C | 0.002 | 12.7 V | 0.19 V |
 
-This does not keep 1 Vpp inside the next cell's linear range at the bottom of the range, which is what the plan asks. The fold and sink sit at the mirrors' gm/ID (about 14 /V), and their headroom (0.1 to 0.3 V) leaves no room for a lower one. The step prints the figure and does not gate it. The mismatch bench measures the offset on the extracted biquad at tt, where the largest of 30 samples is 1019 mV against the 150 mV of the node_offset row (`doc/biquad.md`).
+This does not keep 1 Vpp inside the next cell's linear range at the bottom of the range, which is what the plan asks. The fold and sink sit at the mirrors' gm/ID (about 14 /V), and their headroom (0.1 to 0.3 V) leaves no room for a lower one. The step prints the figure and does not gate it. The mismatch bench measures the offset on the extracted biquad at tt, where the largest of 30 samples is 782 mV against the 150 mV of the node_offset row (`doc/biquad.md`).
 
 ## Operating points
 
-The step runs one transconductor and the generator in ngspice at tt and at ff_cold (the budget's worst corner), with the outputs held at vcm and the sinks on vbn, and prints the predicted ID, gm and gds of one device of each group beside ngspice's. Triode devices compare their conductance only, and series halves their current only. Of 90 figures, 36 differ by more than 10%. They are listed in `tests/cases/sizing_op_misses.txt`, and the test fails on a new one. The V-I stage's currents, the degeneration, the divider, the generator's branches and the level shifter's current agree within 11%. The table model reads the fold's ID 25% high at tt, the pfet cascode's 14% high, the boost loads' 18% high and the sinks' 11% low, and the output conductances of the bypasses 18 to 41% low. The fold and boosters are mirrored to other lengths and widths than their masters, where the tables' width bins miss ngspice. With the bypasses at 1.004 of the tails (the array master MP3), the pfet cascode's current now agrees within 14%, where it read 29% high before.
+The step runs one transconductor and the generator in ngspice at tt and at ff_cold (the budget's worst corner), with the outputs held at vcm and the sinks on vbn, and prints the predicted ID, gm and gds of one device of each group beside ngspice's. Triode devices compare their conductance only, and series halves their current only. Of 116 figures, 36 differ by more than 10%. They are listed in `tests/cases/sizing_op_misses.txt`, and the test fails on a new one. The V-I stage's currents, the degeneration, the divider, the generator's branches and the currents of the booster's pair and tail agree within 6%. The table model reads the fold's ID 25% high at tt, the booster's loads and cascodes 18% (tt) to 39% (ff_cold) high, the nfet boost's 12% low and the sinks' 11% low, and the output conductances of the bypasses 18 to 41% low. These devices are mirrored to other lengths and widths than their masters, where the tables' width bins miss ngspice.
 
 ## Limits
 
-- The tables hold 0.42 and 2 um fingers only. Mirrors to other widths and lengths and the level shifter's fold node miss ngspice by up to 33% and 60 mV, so three rules were set by extracted simulation and named so above.
+- The tables hold 0.42 and 2 um fingers only. Mirrors to other widths and lengths miss ngspice by up to 39%, so two rules were set by extracted simulation and named so above.
 - The modelled boost-loop lag is about a fifth of the extracted one.
 - The node offset at the bottom of the range is far outside the linear range (above).
 - At sf and -40 C the fold carries 0.9 of the peak signal current at the top of the range in the model, so THD there at 1 Vpp is expected above the sign-off corners' figures. That point is not a sign-off corner and was not simulated.
@@ -145,38 +144,38 @@ A second draw in the nfet's `swx_vth` would have given 7.8 mV for the 0.42/10 de
 
 ### Figures of the committed design
 
-Sigma of each figure, in % of the mean or mV, and the largest share of its variance, for the committed design (generator mirror MP1 and MP2 and master MP3 each 2 x 2 units of 3/8 um, master MN3 one unit, multiplied ratio N = 4, design sha256 `c878ba60`, tables digest `05a9c484`), on which the Monte Carlo reports below were run. The figures of the design before it (one 3/8 um unit each, N = 2, sha256 `c9c94f47`) stand beside them.
+Sigma of each figure, in % of the mean or mV, and the largest share of its variance, for the committed design (the pfet cascodes' differential booster, design sha256 `6c7f22e4`, tables digest `05a9c484`), on which the Monte Carlo reports below were run. The figures of the design before it (single-ended boosters with level shifters, sha256 `c878ba60`) stand beside them.
 
 | figure | sigma | before | largest share |
 |---|---|---|---|
-| f0 at the 8 kHz control, tt | 1.84% | 4.62% | generator mirror MP1 47%, MP2 19%, master MN3 15% |
-| Q at 8 kHz, tt | 0.74% | 0.86% | tail 33%, boost p load 32%, divider pass 17% |
-| supply current, tt / ff_cold | 5.36% / 5.26% | 16.0% / 15.4% | generator mirror MP1 and MP2 93% |
-| bias current, tt / ff_cold | 3.77% / 3.80% | 13.0% / 12.6% | generator mirror MP1 and MP2 92%, reference stack 6% |
-| range bottom, ff_cold | 2.02% | 2.80% | boost p load 38%, master MN3 27%, mirror MP1 11% |
-| range top, ss_hot | 3.81% | 9.82% | mirror MP1 38%, master MN3 29%, MP2 and MP3 12% each |
-| node A / B offset at the bottom, tt | 254 / 456 mV | 271 / 485 mV | boost p load 54%, boost p 17%, fold 12%, level shifter sink 8%, sink 7% |
-| node A / B offset at the 8 kHz control | 167 / 316 mV | 171 / 323 mV | boost p load 61%, boost p 20% |
-| node A / B common mode | 27.8 / 27.8 mV | 28.0 / 28.0 mV | CMFB loads MP1 to MP4 71%, mirrors MN1 and MN2 29% |
+| f0 at the 8 kHz control, tt | 1.43% | 1.84% | generator mirror MP1 50%, MP2 22%, master MN3 14% |
+| Q at 8 kHz, tt | 0.66% | 0.74% | tail 41%, divider pass 27%, mirror MP1 6% |
+| supply current, tt / ff_cold | 5.40% / 5.29% | 5.36% / 5.26% | generator mirror MP1 and MP2 94% |
+| bias current, tt / ff_cold | 3.77% / 3.80% | 3.77% / 3.80% | generator mirror MP1 and MP2 92%, reference stack 6% |
+| range bottom, ff_cold | 2.87% | 2.02% | master MN3 68%, master MP3 17% |
+| range top, ss_hot | 5.10% | 3.81% | mirror MP1 47%, master MN3 25%, MP2 13%, MP3 10% |
+| node A / B offset at the bottom, tt | 125 / 221 mV | 254 / 456 mV | fold 55%, sink 36%, boost pair 6% |
+| node A / B offset at the 8 kHz control | 53 / 93 mV | 167 / 316 mV | fold 42%, sink 27%, boost pair 20% |
+| node A / B common mode | 27.8 / 27.8 mV | 27.8 / 27.8 mV | CMFB loads MP1 to MP4 71%, mirrors MN1 and MN2 29% |
 
-The nodes' offset comes from the cells' output stages, but most of it from the boost amplifier of the pfet cascode rather than from the fold and sink. The amplifier's input offset (its load M23, 1.66/8 um and 2.2 mV, and its input M21, 0.42/20) moves the level at which the boost loop holds the fold node, and the divider's conductance turns that shift into output current. The table model's offset budget, which counts the fold and sink only, does not see it. The common mode is set by the CMFB's 0.42/8 loads and mirrors (6.5 and 4.5 mV), which the sense pairs' low gm refers back to the node at 1.8 to 2.4 mV per mV. The sense pairs themselves give 0.2% of it.
+The differential booster holds the fold nodes to its pair's offset (1.45 mV a side at 8/4 um), so the booster's groups carry 10% of the nodes' offset at the bottom, where the single-ended boosters and their level shifters carried 79%. The fold sources and sinks set the rest: their offset current flows into the node whatever alpha is, while Gm3 falls with alpha, so the offset grows as 1/alpha toward the bottom of the range. The common mode is set by the CMFB's 0.42/8 loads and mirrors (6.5 and 4.5 mV), which the sense pairs' low gm refers back to the node at 1.8 to 2.4 mV per mV. The range's ends spread more than before because the fold node's level now follows the booster's pair and sources, whose VGS and VSG move with the generator's currents (master MN3 and mirror MP1).
 
 Against the targets (`rules.py`, block MISMATCH; means of the range ends and of the supply from the step's own model, the bottom read 15% higher as for the capacitor, and of the common mode from the schematic's operating point):
 
 | target | corner | budget | before | bound | |
 |---|---|---|---|---|---|
-| bias current sigma/mean | ff_cold | 3.80% | 12.6% | 4% | met |
-| f0 sigma/mean (stretch, printed) | tt | 1.84% | 4.62% | 2% | met |
-| range bottom, mean + 3 sigma | ff_cold | 8024 Hz | 8369 Hz | 8000 Hz | missed |
-| range top, mean - 3 sigma | ss_hot | 8950 Hz | 7245 Hz | 8000 Hz | met |
-| supply, mean + 3 sigma | ff_cold | 9.03 uA | 11.26 uA | 10 uA | met |
-| Q sigma/mean | tt | 0.74% | 0.86% | 1.8% | met |
-| node A / B offset at the bottom, 3 sigma | tt | 763 / 1369 mV | 814 / 1456 mV | 150 mV | missed |
-| node A / B common mode, mean + 3 sigma | tt | 84 / 84 mV | 85 / 85 mV | 50 mV | missed |
+| bias current sigma/mean | ff_cold | 3.80% | 3.80% | 4% | met |
+| f0 sigma/mean (stretch, printed) | tt | 1.43% | 1.84% | 2% | met |
+| range bottom, mean + 3 sigma | ff_cold | 8161 Hz | 8024 Hz | 8000 Hz | missed |
+| range top, mean - 3 sigma | ss_hot | 7843 Hz | 8950 Hz | 8000 Hz | missed |
+| supply, mean + 3 sigma | ff_cold | 8.70 uA | 9.03 uA | 10 uA | met |
+| Q sigma/mean | tt | 0.66% | 0.74% | 1.8% | met |
+| node A / B offset at the bottom, 3 sigma | tt | 375 / 664 mV | 763 / 1369 mV | 150 mV | missed |
+| node A / B common mode, mean + 3 sigma | tt | 84 / 84 mV | 84 / 84 mV | 50 mV | missed |
 
-The step therefore still stops on the committed design with `mismatch budget: node B offset at the bottom, 3 sigma is 1369 mV at tt, over 150 mV (boost p load 54% of its variance); 4 more target(s) missed`, so `make size` stops too, and only `tenon-sizer size specs/biquad.toml --mismatch-advisory` rewrites the committed design. With the extracted biquad's bottom at ff_cold (biquad_ac) in place of the model's, the range bottom reads 7859 Hz (7410 Hz plus 3 x 2.02%) and would pass, where the sign-off's 30 samples read 8131 Hz (mismatch_ends).
+The step therefore still stops on the committed design with `mismatch budget: node B offset at the bottom, 3 sigma is 664 mV at tt, over 150 mV (fold 55% of its variance); 5 more target(s) missed`, so `make size` stops too, and only `tenon-sizer size specs/biquad.toml --mismatch-advisory` rewrites the committed design. The range's ends read from the model's means: on the extracted biquad (biquad_ac) the bottom at ff_cold is 7307 Hz and the top at ss_hot 10342 Hz, which with the budget's sigmas give 7936 and 8760 Hz, and the sign-off's 30 samples of mismatch_ends read 7993 Hz at the bottom (met) and no figure at the top (4 samples without a response at the bottom of the range).
 
-The gate area that each group would need is printed for every target, at the least total area with no group below its area now and each group's variance going as 1/area with its sensitivity held. The range bottom needs the master MN3 at 39 um2 (24 now). The common mode needs the CMFB's loads at 20 um2 and its mirrors at 18 um2 in all (7 each now). The nodes' offset at the bottom needs about 16,000 (node A) and 64,000 um2 (node B) more, mostly in the fold, the sinks and the boost loads: area cannot bring it to 150 mV (Resizes tried, below).
+The gate area that each group would need is printed for every target, at the least total area with no group below its area now and each group's variance going as 1/area with its sensitivity held. The nodes' offset at the bottom needs tens of thousands of um2 more, nearly all in the fold sources and sinks: area cannot bring it to 150 mV.
 
 ### Resizes tried
 
@@ -191,7 +190,9 @@ Each design below was sized by the step with the rules named, run through the bu
 - On the committed generator, the boost loads at 16 um (3.88/16, about 4.5 times the area): the budget read 609 / 1088 mV at the bottom, but the step moved the capacitor unit to 3.65 um and the range's bottom at ff_cold to 8363 Hz (mean + 3 sigma, MN3 then 53% of it). Not kept.
 - On the committed generator (budget only, the rest of the design unchanged): the divider's pass and dump at 20 um instead of 16 read node B's offset sigma at 419 mV (from 491 mV on that design); the boost loads at 3.32/16, the level shifters' sinks at 0.9/16 and the boost inputs M21 twice as wide read 158 / 283 mV sigma (474 / 849 mV at 3 sigma). A wider M21 also lowers its VSG and lifts the fold node toward vdd, where the step already marks the fold as starved at fs. The 8 kHz integrator's phase at fs has 0.15 deg left, and a longer divider adds lag at its nodes, so neither was taken to a sign-off run.
 
-Three area-only attempts on the nodes' offset (the 20 um loads and sinks, the 16 um loads, the loads, sinks and inputs together) leave node B's 3 sigma between 0.85 and 1.23 V against 150 mV, and the longer divider 1.26 V. The offset is the boost amplifiers' single-ended input offset times the divider's conductance over the pair's Gm, about 16 from the fold node to the output at the bottom of the range, so it needs another circuit rather than more area: a differential boost amplifier, whose input pair would set the two fold nodes against each other, or a slow offset loop around node B. Either is a new cell or loop of the plan, and both went to one reviewer (`doc/design_review.rst`, "Offset of the integrating nodes: two proposed fixes"), who would take the differential booster built as an nfet-input folded cascode and found the offset loop unable to fix node A. Neither is built, so node_offset, f0_max_spread and the latch at the bottom of the range stay on `signoff/pending`.
+- The differential booster of the pfet cascodes (`doc/design_review.rst`, "Differential booster as built") in three sign-off runs of the spec group, each with every binding row held at five corners. With hand-chosen loads (1.42/16 um) and the unit at 3.55 um, node_offset read 568 mV, f0_min_spread 7770 Hz, f0_sigma 2.49% and 1 of 30 samples at ss_hot had no response at the bottom. With the loads at 0.12 of the pair's current (fold node 0.37 V under vdd at tt) and the unit at 3.45 um, f0_min_spread read 7523 Hz and the top at ss_hot rose to 12.05 kHz, but the bottom at ss_hot fell to 311 Hz, 14 of 30 samples there had no response and node_offset read 1853 mV. With the loads at 0.09 (fold node 0.32 V under vdd) and the unit at 3.45 um: node_offset 782 mV, f0_min_spread 7993 Hz, f0_sigma 1.88% and 4 of 30 without a response. This is the committed design.
+
+Three area-only attempts on the nodes' offset (the 20 um loads and sinks, the 16 um loads, the loads, sinks and inputs together) leave node B's 3 sigma between 0.85 and 1.23 V against 150 mV, and the longer divider 1.26 V. The offset is the boost amplifiers' single-ended input offset times the divider's conductance over the pair's Gm, about 16 from the fold node to the output at the bottom of the range, so it needs another circuit rather than more area: a differential boost amplifier, whose input pair would set the two fold nodes against each other, or a slow offset loop around node B. Either is a new cell or loop of the plan, and both went to one reviewer (`doc/design_review.rst`, "Offset of the integrating nodes: two proposed fixes"), who would take the differential booster built as an nfet-input folded cascode and found the offset loop unable to fix node A. The booster is built and cuts the offset at the bottom to about half (above); the fold sources and sinks now carry it, so node_offset, f0_max_spread and the latch at the bottom of the range stay on `signoff/pending`.
 
 ### Against the Monte Carlo
 
