@@ -330,8 +330,6 @@ def test_budget_trims_the_control_and_reads_the_schematic(budget):
     assert budget.nominal["supply_tt"] == pytest.approx(size.budget_totals(budget.sized.budget)["tt"], rel=0.10)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the budget's five-point fit trims to -0.280 V, 0.025 V "
-                                       "above biquad_ac's peak on the schematic, about 1.9% of f0")
 def test_budget_control_against_biquad_ac(budget):
     # biquad_ac's vc_8k on the committed design's schematic at tt: -0.3043 V
     # (signoff sim signoff/biquad.toml biquad_ac --corner tt --schematic)

@@ -336,7 +336,7 @@ def test_damaged_table_stops_the_step(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("old, new, named", [
-    ("current_budget = 10.0e-6", "current_budget = 9.6e-6", r"current budget too small: the biquad takes 7\.80 uA"),
+    ("current_budget = 10.0e-6", "current_budget = 9.3e-6", r"current budget too small: the biquad takes 7\.51 uA"),
     ("ratio = 3.0", "ratio = 40.0", r"tuning range too wide to reach: \d+\.\d+:1 at"),
 ])
 def test_specification_that_cannot_close_stops_the_step(tmp_path, capsys, old, new, named):

@@ -50,27 +50,27 @@ From `signoff run signoff/biquad.toml` on the committed design, with every cell 
 
 | corner | f0_min (Hz) | f0_max (Hz) | tuning_ratio | vc at 8 kHz (V) | q_8k | supply_current (uA) | decay | cm_error (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2513 | 17012 | 6.77 | 0.076 | 2.902 | 3.84 | 0.1110 | 3.8 |
-| ss_hot | 494 | 10062 | 20.4 | 1.081 | 3.046 | 1.93 | 0.1233 | 6.9 |
-| ff_cold | 7410 | 30816 | 4.16 | -1.343 | 2.842 | 7.44 | 0.1058 | 3.8 |
-| sf | 1220 | 26131 | 21.4 | -0.016 | 2.866 | 4.26 | 0.1079 | 2.9 |
-| fs | 3139 | 12278 | 3.91 | 0.350 | 2.916 | 3.34 | 0.1122 | 5.4 |
+| tt | 2478 | 19115 | 7.71 | -0.044 | 2.855 | 3.83 | 0.1070 | 3.8 |
+| ss_hot | 595 | 10342 | 17.4 | 1.039 | 3.021 | 1.94 | 0.1212 | 7.2 |
+| ff_cold | 7307 | 35188 | 4.82 | -1.338 | 2.823 | 7.36 | 0.1042 | 3.7 |
+| sf | 1183 | 28732 | 24.3 | -0.092 | 2.841 | 4.16 | 0.1058 | 2.9 |
+| fs | 3289 | 14824 | 4.51 | 0.053 | 2.859 | 3.51 | 0.1073 | 4.9 |
 
 | corner | CMFB phase margin, node A / node B (deg) | loop unity gain, node A / node B (kHz) | cm_settling (us) |
 |---|---|---|---|
-| tt | 63.8 / 61.1 | 41 / 45 | 15.9 |
-| ss_hot | 64.3 / 60.7 | 18 / 19 | 35.4 |
-| ff_cold | 62.3 / 59.4 | 92 / 105 | 8.1 |
-| sf | 64.0 / 61.0 | 49 / 53 | 13.2 |
-| fs | 64.5 / 58.9 | 35 / 37 | 19.5 |
+| tt | 63.9 / 60.7 | 43 / 46 | 15.3 |
+| ss_hot | 63.7 / 59.9 | 19 / 19 | 34.6 |
+| ff_cold | 63.2 / 58.6 | 99 / 110 | 7.9 |
+| sf | 63.8 / 60.3 | 52 / 55 | 12.7 |
+| fs | 64.4 / 60.5 | 36 / 39 | 18.2 |
 
-The margins are the least over low, mid and high control, and the unity-gain frequencies are at mid control. The tightest rows are f0_min at ff_cold, 7.4% under 8 kHz, q_8k at ss_hot, +5.5%, and cm_settling at ss_hot, 35.4 of 40 us. The extracted cells' own rows are in `doc/transconductor.md`. With the transconductor bench's capacitor C2 with its wiring (20.27 um), integrator_phase reads -91.35 deg at fs, 0.15 deg inside its limit.
+The margins are the least over low, mid and high control, and the unity-gain frequencies are at mid control. The tightest rows are f0_min at ff_cold, 8.7% under 8 kHz, q_8k at ss_hot, +4.7%, and cm_settling at ss_hot, 34.6 of 40 us. The extracted cells' own rows are in `doc/transconductor.md`. With the transconductor bench's capacitor C2 with its wiring (19.8 um), integrator_phase reads -91.17 deg at ss_hot, 0.33 deg inside its limit, and -90.77 deg at fs.
 
 ## Q and current budgets as measured
 
-At tt q_8k is 2.902, +0.6% of 2.886. The unit ratio 3 sqrt(10/13) is 2.631 (-8.8%), and node A's extra cell outputs, input, CMFB load and wiring and the extraction's own excess make up the rest, as the sizing step set them. The schematic reads 2.743 at its own 8 kHz control (`signoff sim signoff/biquad.toml biquad_point --corner tt --at vc=-0.225054 --schematic` on the committed design), because it has no wiring (`doc/biquad_layout.md`). Across the corners q_8k runs from -1.5% at ff_cold to +5.5% at ss_hot. At ss_hot the trimmed control sits near the top of the range, where the boost loops' lag is largest.
+At tt q_8k is 2.855, -1.1% of 2.886. The unit ratio 3 sqrt(10/13) is 2.631 (-8.8%), and node A's extra cell outputs, input, CMFB load and wiring and the extraction's own excess make up the rest, as the sizing step set them. The schematic reads 2.755 at its own 8 kHz control (`signoff sim signoff/biquad.toml biquad_ac --corner tt --schematic` on the committed design, vc_8k -0.304 V), because it has no wiring (`doc/biquad_layout.md`). Across the corners q_8k runs from -2.2% at ff_cold to +4.7% at ss_hot. At ss_hot the trimmed control sits near the top of the range, where the boost loops' lag is largest.
 
-The supply current matches the sizing step's budget within 5% (3.95 and 7.80 uA modelled at tt and ff_cold, 3.84 and 7.44 uA measured after extraction), and leaves 2.6 uA of the 10 uA limit at ff_cold before mismatch.
+The supply current matches the sizing step's budget within 3% (3.88 and 7.51 uA modelled at tt and ff_cold, 3.83 and 7.36 uA measured after extraction), and leaves 2.6 uA of the 10 uA limit at ff_cold before mismatch.
 
 ## Swing, start-up and mismatch
 
@@ -78,31 +78,32 @@ The supply current matches the sizing step's budget within 5% (3.95 and 7.80 uA 
 
 `benches/startup.sp` solves the running operating point, then ramps vdd from 0 in 100 us with every node discharged (uic) and runs 1.2 ms. `tenon_sizer/measure/startup.py` gives settled = 1 only when, over the last quarter of the run, the supply current stays within 5% of the operating point's and both nodes' common modes and differential outputs stay within 90 mV (5% of vcm) of the operating point's. The common modes are held to the operating point rather than to vcm, so that the CMFB's own offset under mismatch is not read as a failed start, and the differential outputs are held too, because a latch with both outputs railed in opposite directions keeps its common mode. `tests/test_startup.py` has that latch as a case. The row startup_settled of the project's own holds it at every corner, beside the specification's stretch row. `tests/test_startup.py` removes the start-up device MS1 from a copy of the bias generator (`tests/cases/startup_removed.patch`), and the schematic then gives settled = 0 at tt, where the drawn one gives 1.
 
-`benches/mismatch.sp` runs each sample at vc = 0.0757 V, the extracted biquad's 8 kHz control at tt without mismatch (biquad_ac's vc_8k in the sign-off run of the committed design), and at the bottom of the range for the nodes' DC offset. The sign-off runs 30 fixed-seed samples, and `make mc300` runs 300 and writes `doc/monte_carlo.md`.
+`benches/mismatch.sp` runs each sample at vc = -0.0438 V, the extracted biquad's 8 kHz control at tt without mismatch (biquad_ac's vc_8k in the sign-off run of the committed design), and at the bottom of the range for the nodes' DC offset. The sign-off runs 30 fixed-seed samples, and `make mc300` runs 300 and writes `doc/monte_carlo.md`.
 
 | corner | thd_pct at f0 | swing (Vpp) | settled | supply at the end against the operating point |
 |---|---|---|---|---|
-| tt | 0.078 | 1.028 | 1 | +0.00% |
-| ss_hot | 0.134 | 1.090 | 1 | -0.12% |
-| ff_cold | 0.069 | 1.005 | 1 | +0.01% |
-| sf | 0.071 | 1.019 | 1 | -0.09% |
-| fs | 0.104 | 1.067 | 1 | -0.01% |
+| tt | 0.072 | 1.018 | 1 | +0.00% |
+| ss_hot | 0.126 | 1.091 | 1 | +0.39% |
+| ff_cold | 0.068 | 1.002 | 1 | +0.00% |
+| sf | 0.067 | 1.014 | 1 | +0.00% |
+| fs | 0.081 | 1.025 | 1 | +0.95% |
 
-| mismatch at tt | 30 samples (signoff run) | 300 samples (make mc300) | before the resize, 30 / 300 |
+| mismatch at tt | 30 samples (signoff run) | 300 samples (make mc300) | single-ended boosters, 30 / 300 |
 |---|---|---|---|
-| f0 sigma/mean | 2.85% | 3.29% | 6.41% / 6.61% |
-| Q sigma/mean | 1.50% | 2.29% | 2.99% / 3.82% |
-| Q least | 2.798 | 2.418 | 1.731 over 300 |
-| supply sigma/mean | 6.24% | 6.02% | 15.3% / 15.2% |
-| node offset at the bottom, largest | 1019 mV | 2074 mV | 1492 / 2199 mV |
-| common mode less vcm, farther node, least to greatest | -97 to 91 mV | -152 to 91 mV | - / -87 to 356 mV |
+| f0 sigma/mean | 1.88% | 2.04% | 2.85% / 3.29% |
+| Q sigma/mean | 0.72% | 0.74% | 1.50% / 2.29% |
+| Q least | 2.801 | 2.796 | 2.798 / 2.418 |
+| supply sigma/mean | 4.82% | 5.22% | 6.24% / 6.02% |
+| node offset at the bottom, largest | 782 mV | 872 mV | 1019 / 2074 mV |
+| samples over 150 mV at the bottom | 16 of 30 | 190 of 300 | 26 of 30 / 264 of 300 |
+| common mode less vcm, farther node, least to greatest | -53 to 56 mV | -87 to 103 mV | -97 to 91 / -152 to 91 mV |
 
-The resize (doc/sizing.md, "Mismatch budget") took the bias generator's multiplied ratio from 2 to 4 and its mirror and pfet master to 2 x 2 arrays of the 3/8 um unit.
+The pfet cascodes' differential booster (`doc/transconductor.md`) replaced the single-ended boosters and their level shifters. The earlier columns are of the design before it (sha256 c878ba60).
 
-- The f0 spread is 1.6 times the stretch row's 2%. Over the 300 samples log f0 follows log idd with a slope of 0.39 (correlation 0.71), and what is left spreads by 2.3%, against 3.6% before the resize. The supply spreads by 6% instead of 15%, and the part of f0 that follows it is 0.39 x 6% = 2.3%.
-- The nodes' offset at the bottom of the range exceeds the 150 mV of the node_offset row in 26 of the 30 samples and 264 of the 300. It grows as 1/alpha there, and the resize leaves it where it was, because it comes from the boost amplifiers (doc/sizing.md, "Resizes tried"). The row stays on `signoff/pending`.
-- Every one of the 300 samples gave f0 and Q at the fixed control; before the resize sample 168 had no response (M2 in `doc/design_review.rst`).
-- The f0 sigma was compared with the sizing step's linear budget of the kit's mismatch (doc/sizing.md, "Against the Monte Carlo"), which reads 1.84%: the samples' spread beyond it follows the nodes' offset, second order.
+- The nodes' offset at the bottom of the range still exceeds the 150 mV of the node_offset row in 16 of the 30 samples and 190 of the 300, but its largest value fell from 2074 to 872 mV over 300 samples and its rms from 588 to 247 mV. The fold sources and sinks now carry about 90% of it (doc/sizing.md, "Mismatch budget"). The row stays on `signoff/pending`.
+- Q's spread fell from 2.29% to 0.74% and its least value over 300 samples from 2.418 to 2.796. Q's spread had been mostly second order in the nodes' offset, and the sizing step's linear budget (0.66%) now agrees with the samples within 12%.
+- f0 spreads by 1.88% over the sign-off's 30 samples, inside the stretch row's 2%, and by 2.04% over 300. Every one of the 300 samples gave f0 and Q at the fixed control.
+- No sample of the 300 misses the Q window or the supply row at the fixed control (doc/monte_carlo.md).
 
 ## Rows under mismatch
 
@@ -110,13 +111,13 @@ The resize (doc/sizing.md, "Mismatch budget") took the bias generator's multipli
 
 | row | figure | samples, corner | bound | committed design |
 |---|---|---|---|---|
-| f0_min_spread | mismatch_ends.f0_min_hz | 30, ff_cold, 3 sigma | at most 8000 Hz | 8835 Hz (mean 7057, sigma 593; 8468 Hz before the resize) |
-| f0_max_spread | mismatch_ends.f0_max_hz | 30, ss_hot, 3 sigma | at least 8000 Hz | not measured, 7 samples without a response at the bottom (10 before) |
-| supply_spread | mismatch_ends.idd_ua | 30, ff_cold, 3 sigma | at most 10 uA | 8.28 uA, met (mean 7.44, sigma 0.28 uA; 11.30 uA before) |
-| q_spread | mismatch.q | 30, tt, 3 sigma | 2.5974 to 3.1746 | 2.669 to 3.052, met (2.627 to 3.144 before) |
-| cm_offset_spread | mismatch.cm_offset_mv | 30, tt, 3 sigma | -50 to 50 mV | -58 to 57 mV (-144 to 121 mV before) |
+| f0_min_spread | mismatch_ends.f0_min_hz | 30, ff_cold, 3 sigma | at most 8000 Hz | 7993 Hz, met (8131 Hz before) |
+| f0_max_spread | mismatch_ends.f0_max_hz | 30, ss_hot, 3 sigma | at least 8000 Hz | not measured, 4 samples without a response at the bottom (4 before) |
+| supply_spread | mismatch_ends.idd_ua | 30, ff_cold, 3 sigma | at most 10 uA | 8.37 uA, met (8.80 uA before) |
+| q_spread | mismatch.q | 30, tt, 3 sigma | 2.5974 to 3.1746 | 2.788 to 2.912, met (2.753 to 3.013 before) |
+| cm_offset_spread | mismatch.cm_offset_mv | 30, tt, 3 sigma | -50 to 50 mV | -101 to 104 mV (-144 to 121 mV before) |
 
-The figures come from the sign-off run of the committed design; the figures before the resize from the same rows on the design of the previous session (sha256 c9c94f47). f0_min_spread's sigma is set by one sample (7) whose bottom is 4335 Hz; without it the other 29 read 8051 Hz. At ss_hot, 7 of the 30 samples have a flat gain at the bottom of the range, as M3 in `doc/design_review.rst` describes.
+The figures come from the sign-off run of the committed design; the figures before from the same rows on the design with single-ended boosters (sha256 c878ba60). At ss_hot, 4 of the 30 samples have no response at the bottom of the range, as M3 in `doc/design_review.rst` describes; in one of them (6) the peak stands 26.6 dB under the input at 2.8 kHz, less than 6 dB above the sweep's ends.
 
 `make mc300` also starts each of its 300 samples from a supply ramp at the start-up bench's own control and at the bottom of the range (`--at vc=-1.45`), and `doc/monte_carlo.md` lists every sample that misses. At the bench's control every one of the 300 starts (one did not before the resize). At the bottom, 52 samples end their start-up with a differential output 90 to 640 mV from the operating point that ngspice solves for the same sample (80 of 298 before), and two more (218 and 222) have an operating point with a negative supply current. Sample 218 also has Q = 2.418 at the fixed control, under the Q window. At the bottom node A's offset current can pass Gm3's full scale (M2 in `doc/design_review.rst`), where no centred solution exists and an operating point can be a false one, so these samples are counted as not starting. Which state each of them really takes was traced for a few samples of the earlier design only.
 
@@ -128,17 +129,17 @@ The degeneration stacks (gates on vdd, no DC current) and the divider (signal cu
 
 | corner | vn_in (uV rms) | density at f0 (uV/rtHz) | boost amplifiers | sinks | divider | fold | input pair | degeneration, kit / 4kT G |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3911 | 74.5 | 3750 | 817 | 545 | 494 | 67 | 41.2 / 45.2 |
-| ss_hot | 2795 | 54.5 | 2701 | 427 | 427 | 314 | 86 | 66.5 / 73.1 |
-| ff_cold | 4133 | 77.9 | 3762 | 1438 | 574 | 719 | 57 | 26.4 / 29.1 |
-| sf | 2989 | 56.6 | 2764 | 877 | 474 | 524 | 67 | 41.0 / 44.9 |
-| fs | 5528 | 105.5 | 5441 | 618 | 588 | 456 | 65 | 40.3 / 44.1 |
+| tt | 1455 | 27.5 | 837 | 881 | 569 | 536 | 67 | 41.4 / 45.4 |
+| ss_hot | 1170 | 22.7 | 884 | 451 | 466 | 336 | 86 | 66.4 / 73.0 |
+| ff_cold | 1927 | 36.2 | 609 | 1545 | 581 | 775 | 57 | 26.5 / 29.1 |
+| sf | 1363 | 25.7 | 631 | 934 | 494 | 561 | 67 | 41.1 / 45.0 |
+| fs | 1572 | 29.7 | 1074 | 799 | 634 | 501 | 67 | 41.5 / 45.5 |
 
 The groups are in uV rms over the band, each alone. The figures come from the sign-off run of the committed design (the biquad_noise bench on the extracted biquad). At none of the five corners did the kit give a negative density, so no group was replaced. Its figure for the zero-current stacks is 7 to 10% below 4kT G in rms, which does not matter against the total.
 
 - The input noise is set by the output stages, not by the V-I stage. The input pair and the degeneration give 40 to 90 uV, while the fold sources, the sinks and the boost amplifiers put their noise currents onto the outputs, where the signal current is only a share alpha of the V-I stage's and then a third of that in Gm1.
-- The boost amplifiers give most of it at every corner. In one run of the same deck outside CI at tt and vc = 0.0012 V (the mismatch bench's control then), on the design before the generator's resize, the boost loads M23 and M24 (1.68/8 um nfets on the regulated cascodes' gates) gave 69% of the output noise power at 8 kHz; the boost amplifiers' share of the band is the same on the committed design (3750 of 3911 uV rms at tt). Their noise is referred to the boost amplifier's input, appears at the fold node, and is turned into output current there.
-- With 1 Vpp at the output (0.35 V rms) the band's signal-to-noise ratio is 36 to 42 dB. The specification's row is a stretch row with no limit.
+- The boost amplifiers gave most of it with single-ended boosters (3750 of 3911 uV rms at tt on the design before, whose boost loads M23 and M24 gave 69% of the output noise power at 8 kHz in one run outside CI). The differential booster senses the fold nodes with an 8/4 um pair in weak inversion, and its share fell to 837 uV at tt. The sinks, the divider and the fold sources now give about as much each, so the band's total fell from 2.8 to 5.5 mV to 1.2 to 1.9 mV rms over the corners.
+- With 1 Vpp at the output (0.35 V rms) the band's signal-to-noise ratio is 45 to 50 dB. The specification's row is a stretch row with no limit.
 
 The method was checked twice. `tests/test_noise.py` runs a zero-current stack of two nfets (0.42/20, one of them m=2) between two resistors in ngspice and compares 4kT G |Z|^2 from the stack's gds with ngspice's noise of an ideal resistor of the same conductance, which agree within 0.5% (7.04e-16 against 7.03e-16 V^2/Hz). The kit's own figure for that stack is 5.86e-16 V^2/Hz, 17% low. The band integral was compared with ngspice's own: a `.noise` of the same trimmed tt run over exactly 6748.7 to 9498 Hz gives inoise_total = 1.5612e-5 V^2, 3951.4 uV rms, against the bench's 3951.6 uV. The other tests of the module cover a density just below zero in a non-triode group (fails) and in a triode group (replaced), a replaced group just over and under the 50 mV drop, a band edge outside the sweep, a trim at either end of the range, a sum of generators that misses onoise_spectrum by 1%, and missing and garbled records.
 

@@ -19,7 +19,7 @@ The cells sit in one column, centred on x = 0, from the bottom up: the bias gene
 | capacitor array, each node | drawn in the biquad | 52.5 x 46.8 (ring) | 2458 each |
 | biquad | | 283 x 266 | 75148 |
 
-The sizes are the generator's own bounding boxes. The biquad's area is the sign-off's figure (biquad.area_um2, signoff run). The cells and the two arrays take 55,100 um2 together and the rest is the routing column on the right and the gaps. The area row (0.06 mm2, stretch) is not met: the four transconductors alone take 38,200 um2, and the column is as wide as the bias generator. Each transconductor draws its divider in a second pfet row, so that the booster's long sources fit in the first without widening the cell. The bias generator's chains are split over its rows so that it is not wider than the transconductor: with the multiplied ratio of 4 and twelve replica devices, one row each made it 337 um wide and the biquad 96,416 um2 (signoff run on that layout).
+The sizes are the generator's own bounding boxes. The biquad's area is the sign-off's figure (biquad.area_um2, signoff run). The cells and the two arrays take 55,100 um2 together and the rest is the routing column on the right and the gaps. The area row (0.06 mm2, stretch) is not met: the four transconductors alone take 38,200 um2, and the column is as wide as the bias generator. Each transconductor draws its divider in a second pfet row, so that the booster's long sources fit in the first without widening the cell. The bias generator's chains are split over its rows, so that it is 222 um wide against the transconductor's 210 um: with the multiplied ratio of 4 and twelve replica devices, one row each made it 337 um wide and the biquad 96,416 um2 (signoff run on that layout). `tests/test_layout_bias_generator.py` lists the generator's width over the transconductor's as a miss.
 
 ## Capacitor arrays
 

@@ -40,7 +40,7 @@ The textbook ratio gmi_ratio is the V-I stage's simulated transconductance over 
 
 ## Control range
 
-The bench drives vcp = 0.8 V + vc/2 and vcn = 0.8 V - vc/2 with vc at -1.45, 0 and 1.3 V (low, mid and high control), the declared range of the specification. Its integrating capacitor is one square MiM of 20.27 um, equal to C2's 2 x 13 units with node B's extracted wiring (`doc/sizing.md`). The sizing step chooses the unit so that 8 kHz lies inside the biquad's range at every point, and a test holds the bench's capacitor and controls to the design file.
+The bench drives vcp = 0.8 V + vc/2 and vcn = 0.8 V - vc/2 with vc at -1.45, 0 and 1.3 V (low, mid and high control), the declared range of the specification. Its integrating capacitor is one square MiM of 19.8 um, equal to C2's 2 x 13 units with node B's extracted wiring (`doc/sizing.md`). The sizing step chooses the unit so that 8 kHz lies inside the biquad's range at every point, and a test holds the bench's capacitor and controls to the design file.
 
 ## Results
 
@@ -48,20 +48,20 @@ Extracted netlists, `signoff run signoff/biquad.toml` on the design that `tenon-
 
 | corner | dc_gain (dB) | integrator_phase (deg) | phase at 8 kHz (deg) | K | THD (%) | gmi_ratio | unity gain low / mid / high (kHz) |
 |---|---|---|---|---|---|---|---|
-| tt | 69.7 | -90.90 | -90.37 | 1.557 | 0.57 | 0.880 | 2.76 / 8.45 / 18.8 |
-| ss_hot | 61.1 | -91.12 | -90.80 | 1.387 | 0.75 | 0.877 | 0.55 / 3.64 / 11.2 |
-| ff_cold | 73.1 | -90.81 | -90.17 | 1.668 | 0.53 | 0.877 | 8.12 / 18.30 / 33.9 |
-| sf | 68.2 | -90.93 | -90.25 | 1.524 | 0.66 | 0.882 | 1.34 / 8.92 / 28.8 |
-| fs | 67.1 | -91.35 | -90.78 | 1.594 | 0.67 | 0.877 | 3.47 / 7.60 / 13.6 |
+| tt | 82.0 | -90.73 | -90.27 | 1.557 | 0.56 | 0.880 | 2.72 / 9.05 / 21.0 |
+| ss_hot | 70.9 | -91.17 | -90.82 | 1.387 | 0.65 | 0.877 | 0.66 / 3.89 / 11.5 |
+| ff_cold | 89.8 | -90.52 | -90.11 | 1.668 | 0.52 | 0.877 | 7.99 / 19.7 / 38.5 |
+| sf | 75.9 | -90.83 | -90.21 | 1.523 | 0.66 | 0.882 | 1.30 / 9.52 / 31.5 |
+| fs | 84.1 | -90.77 | -90.38 | 1.594 | 0.62 | 0.877 | 3.62 / 8.59 / 16.3 |
 
 These figures are from the run with the declared control at -1.45 to 1.3 V. The range was widened from -1.4 to 1.2 V for the biquad's tuning range. On an earlier design, at -1.5 V the pass device of sf turned off and the gain fell to 28 dB, and at 1.35 V sf's THD reached 1.7% (extracted, ngspice on the sign-off run's decks with the controls changed).
 
-The cell is 9065 um2 and the bias generator 5693 um2 (signoff figures of the committed design). The planted faults of the cell fail their rows: boost_removed gives -143 dB at ss_hot, triode_widened 5.00 for K at fs and 11.3% THD at ss_hot (signoff run of the committed design), and guard_dropped fails the guard check.
+The plain cell is 9480 um2, the GmQ variant 9606 um2 and the bias generator 5693 um2 (signoff figures of the committed design). The planted faults of the cell fail their rows: boost_removed gives -143 dB at ss_hot, triode_widened 5.00 for K at fs and 9.7% THD at sf (signoff run of the committed design), and guard_dropped fails the guard check.
 
 The first cell (0.42/18 pair at 0.26 uA, generator branches at the pair's current) met the same rows with 70.1 dB, -90.58 deg, K 1.39 to 1.66 and 0.77% THD at worst, but drew 2.03 uA a cell and 1.49 uA in the generator at ff_cold. The divider length of 16 um came from that cell: at 4 um the integrator phase reached -91.22 deg at fs, because the fold node is a virtual ground only up to the boost loop's bandwidth, so the divider's share picks up a lag of about (g5 || g6)/gm11 times f/f_boost.
 
 ## Known limits
 
-- The boost loop's bandwidth still sets the integrator's phase lag: -91.35 deg at unity gain at the top of the range at fs, 0.15 deg from the limit, and 0.78 deg of lag at 8 kHz. On the extracted biquad q_8k is 2.842 to 3.046 at five corners (`doc/biquad.md`).
-- The fold node's level comes from the level shifter and moves by about 0.5 V between fs and sf in the sizing model, which also moves the divider's range: at fs it is 3.9:1, at sf 21:1 (unity-gain frequencies above).
+- The boost loop's bandwidth still sets the integrator's phase lag: -91.17 deg at unity gain at ss_hot, the least over the corners and 0.33 deg inside the limit, and -90.77 deg at fs. Its gate capacitors M34 and M35 trade this lag against the loop's phase margin, 55.6 deg at worst (sf, low control, schematic with 20 fF of wiring on f1 and g11).
+- The fold node's level comes from the booster's sources and pair. It sits 0.32 V under vdd at tt, 0.15 to 0.21 V at fs and 0.45 to 0.49 V at sf (ngspice, schematic), which also moves the divider's range between the corners.
 - The open-output copies in the AC bench have a DC servo with a 1e12 s time constant. Without it the differential output of an open-loop cell with 60 dB of gain rails on the smallest asymmetry of the extracted netlist.
