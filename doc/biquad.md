@@ -119,7 +119,7 @@ The pfet cascodes' differential booster (`doc/transconductor.md`) replaced the s
 
 The figures come from the sign-off run of the committed design; the figures before from the same rows on the design with single-ended boosters (sha256 c878ba60). At ss_hot, 4 of the 30 samples have no response at the bottom of the range, as M3 in `doc/design_review.rst` describes; in one of them (6) the peak stands 26.6 dB under the input at 2.8 kHz, less than 6 dB above the sweep's ends.
 
-`make mc300` also starts each of its 300 samples from a supply ramp at the start-up bench's own control and at the bottom of the range (`--at vc=-1.45`), and `doc/monte_carlo.md` lists every sample that misses. At the bench's control every one of the 300 starts (one did not before the resize). At the bottom, 52 samples end their start-up with a differential output 90 to 640 mV from the operating point that ngspice solves for the same sample (80 of 298 before), and two more (218 and 222) have an operating point with a negative supply current. Sample 218 also has Q = 2.418 at the fixed control, under the Q window. At the bottom node A's offset current can pass Gm3's full scale (M2 in `doc/design_review.rst`), where no centred solution exists and an operating point can be a false one, so these samples are counted as not starting. Which state each of them really takes was traced for a few samples of the earlier design only.
+`make mc300` also starts each of its 300 samples from a supply ramp at the start-up bench's own control and at the bottom of the range (`--at vc=-1.45`), and `doc/monte_carlo.md` lists every sample that misses. At the bench's control every one of the 300 starts. At the bottom, 142 samples end their start-up with a node 90 to 305 mV from the operating point that ngspice solves for the same sample, with the supply within 0.04% of it (54 of 300 before). The one traced (sample 3) is still ringing at the bottom's f0 of about 2.5 kHz and decaying at the end of the 1.2 ms run, so the bench's window is too short there to tell a slow settling from a latch (D7 in `doc/design_review.rst`). No sample misses the Q window or the supply row at the fixed control.
 
 ## Noise
 
@@ -149,12 +149,12 @@ Every biquad bench but the mismatch benches was run once, outside CI, on the ext
 
 | crossing | f0_min (Hz) | f0_max (Hz) | tuning_ratio | q_8k | supply (uA) | decay | cm_error (mV) | CMFB margin (deg) | cm_settling (us) | THD at f0 (%) | settled |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ss, -40 C, 3.0 V, high C (ss_cold) | 137 | 31905 | 232 | 2.871 | 3.37 | 0.1083 | 4.9 | 64.6 | 16.6 | 0.094 | 1 |
-| ff, 125 C, 3.0 V, low C (ff_hot) | 1256 | 15921 | 12.7 | 2.985 | 2.66 | 0.1182 | 5.3 | 52.5 | 24.2 | 0.087 | 1 |
-| ss, 125 C, 3.0 V, low C (ss_low_c) | 638 | 12954 | 20.3 | 3.090 | 1.93 | 0.1273 | 7.1 | 52.7 | 37.0 | 0.130 | 1 |
-| ff, -40 C, 3.6 V, high C (ff_high_c) | 5758 | 23979 | 4.16 | 2.818 | 7.44 | 0.1038 | 3.8 | 65.7 | 9.1 | 0.069 | 1 |
+| ss, -40 C, 3.0 V, high C (ss_cold) | under 2 | - | - | - | - | - | - | 64.3 | 16.6 | 0.087 | 1 |
+| ff, 125 C, 3.0 V, low C (ff_hot) | 1593 | 15871 | 9.96 | 2.980 | 2.62 | 0.1177 | 5.4 | 51.5 | 23.4 | 0.084 | 1 |
+| ss, 125 C, 3.0 V, low C (ss_low_c) | 769 | 13350 | 17.3 | 3.063 | 1.94 | 0.1249 | 7.3 | 51.8 | 35.1 | 0.126 | 1 |
+| ff, -40 C, 3.6 V, high C (ff_high_c) | 5652 | 27257 | 4.82 | 2.795 | 7.36 | 0.1018 | 3.7 | 65.5 | 8.9 | 0.067 | 1 |
 
-Every row holds at the four crossings on the committed design, and none needed a corner of its own. The noise bench ran in the same command: vn_in reads 2773, 3710, 3522 and 3774 uV rms against 2795 to 5528 at the five corners, the boost amplifiers give most of it at each, and no group was replaced. The table and these figures come from one run of that command on the committed design. CMFB loads and mirrors at 0.84/20 um, which were tried for the common mode under mismatch, took cm_settling at ss_low_c to 45.0 us in the same run on that design. The tightest are cm_settling at ss_low_c, 37.0 of 40 us, and the CMFB margin at ff_hot, 52.5 deg. At ss, -40 C the bottom of the range is 137 Hz, because the pass devices are nearly off there.
+The table comes from one run of that command on the committed design. Every measured row holds at the four crossings. At ss, -40 C the bottom of the range lies under the sweep's 2 Hz, because the pass devices are off there with the fold node 0.31 V under vdd, so biquad_ac gives that crossing no f0_min and, as the same bench's post-processing stops, none of its other figures (137 Hz with the single-ended boosters). The rows that need the range's bottom are therefore not measured at ss_cold; the CMFB, swing, start-up and noise benches ran there. The noise bench reads 1044, 1646, 1469 and 1546 uV rms at the four crossings, and no group was replaced. CMFB loads and mirrors at 0.84/20 um, which were tried for the common mode under mismatch on the design before, took cm_settling at ss_low_c to 45.0 us. The tightest are cm_settling at ss_low_c, 35.1 of 40 us, and the CMFB margin at ff_hot, 51.5 deg.
 
 ## Planted faults
 

@@ -196,25 +196,22 @@ Three area-only attempts on the nodes' offset (the 20 um loads and sinks, the 16
 
 ### Against the Monte Carlo
 
-Each sigma against the Monte Carlo of the extracted biquad at tt: `make mc300` (doc/monte_carlo.md) and the sign-off run's 30 samples (doc/biquad.md), whose mismatch bench also gives the nodes' own offsets and the common modes, and the sign-off run's 30 samples of mismatch_ends at ff_cold. All are of the committed design. The sigmas are sample standard deviations (n - 1). The node offset of the reports is the larger |offset| of the two nodes; its rms, sqrt(mean^2 + sigma^2), stands for the larger node's sigma. The figures are held in `tests/cases/mismatch_budget_mc.txt`.
+Each sigma against the Monte Carlo of the extracted biquad at tt: `make mc300` (doc/monte_carlo.md) and the sign-off run's 30 samples (doc/biquad.md), whose mismatch bench also gives the nodes' own offsets and the common modes, and the sign-off run's 30 samples of mismatch_ends at ff_cold and ss_hot. All are of the committed design. The sigmas are sample standard deviations (n - 1). The node offset of the reports is the larger |offset| of the two nodes; its rms, sqrt(mean^2 + sigma^2), stands for the larger node's sigma. The figures are held in `tests/cases/mismatch_budget_mc.txt`.
 
 | figure | budget | 300 samples | 30 samples |
 |---|---|---|---|
-| f0 sigma/mean | 1.84% | 3.29% (-44%, miss) | 2.85% (-35%, miss) |
-| Q sigma/mean | 0.74% | 2.29% (-68%, miss) | 1.50% (-50%, miss) |
-| supply sigma/mean | 5.36% | 6.02% (-11%) | 6.24% (-14%) |
-| larger node's offset at the bottom | 456 mV | 588 mV rms (-22%) | 507 mV rms (-10%) |
-| node A offset at the bottom | 254 mV | | 259 mV (-2%) |
-| node B offset at the bottom | 456 mV | | 487 mV (-6%) |
-| node A common mode | 27.8 mV | | 29.8 mV (-7%) |
-| node B common mode | 27.8 mV | | 37.3 mV (-26%) |
-| supply sigma/mean at ff_cold | 5.26% | | 6.18% (mismatch_ends, -15%) |
-| range bottom sigma/mean at ff_cold | 2.02% | | 4.45% (mismatch_ends, -55%, miss) |
+| f0 sigma/mean | 1.43% | 2.04% (-30%) | 1.88% (-24%) |
+| Q sigma/mean | 0.66% | 0.74% (-11%) | 0.72% (-9%) |
+| supply sigma/mean | 5.40% | 5.22% (+3%) | 4.82% (+12%) |
+| larger node's offset at the bottom | 221 mV | 247 mV rms (-11%) | 256 mV rms (-14%) |
+| node A offset at the bottom | 125 mV | | 120 mV (+4%) |
+| node B offset at the bottom | 221 mV | | 239 mV (-7%) |
+| node A common mode | 27.8 mV | | 23.6 mV (+18%) |
+| node B common mode | 27.8 mV | | 27.7 mV (0%) |
+| supply sigma/mean at ff_cold | 5.29% | | 4.75% (mismatch_ends, +11%) |
+| range bottom sigma/mean at ff_cold | 2.87% | | 3.56% (mismatch_ends, -19%) |
+| range top sigma/mean at ss_hot | 5.10% | | 5.01% over the 26 samples that respond (mismatch_ends, +2%) |
 
-The misses:
-
-- Q: the budget is linear and the Monte Carlo's Q spread is mostly second order in the nodes' offset. Over the 300 samples ln Q correlates with node B's offset squared at the bottom (-0.61), and a regression on both nodes' offsets squared leaves 1.83% of its 2.35%; the budget's 0.74% is the first-order part. A node held 300 mV off centre moves the next cell's pair and divider off their operating point, and an offset current at node A near Gm3's full scale compresses Gm3 (M2 in `doc/design_review.rst`). The Q target at 1.8% therefore rests on the nodes' offset as much as on the cells' matching.
-- f0: the same term. Over the 300 samples ln f0 regresses on ln idd with a slope of 0.39 and leaves 2.32%; adding the offsets' squares leaves 1.82%. With the generator's spread cut, the offsets' second-order part is now as large as the bias-driven one.
-- The range bottom at ff_cold spreads 4.45% over 30 samples against the budget's 2.02%, for the reason of Q and f0 above, since the bottom sits where the offset is largest.
+With the single-ended boosters the budget missed f0 by 35 to 44% and Q by 50 to 68%: their spread was mostly second order in the nodes' offset, which the linear budget does not see. With the offset roughly halved, Q now agrees within 11% and f0 within 30%. The f0 of the 300 samples stands 0.3% inside the 30% bound, so a small change of either figure will move it onto the list of misses. At ss_hot the 26 samples that respond put the top at 8773 Hz (mean - 3 sigma), but the row takes no figure while 4 samples give none.
 
 The budget runs the nominal and 91 perturbed points (each group in each cell that holds it) at each of the four points: per group two operating points at tt's 8 kHz control (the `op` and the one the AC analysis solves), one at tt's bottom, two at ff_cold and one at ss_hot, each about 0.1 s of six Newton iterations from the node set. With two ngspice processes the budget took 37 to 59 s in `tests/test_mismatch_budget.py` (machine load 6 to 9 on 8 cores, with sign-off runs beside it) and 63 to 85 s at load 9 with `taskset -c 0,1`; the four decks alone on one core took 29, 13, 25 and 12 s and the three start points (an `op` from nothing, 1 to 3 s each) 7 s.
