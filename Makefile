@@ -55,11 +55,16 @@ clean:
 # signoff sim exits 1 when a row misses, which node_offset does, so its status is not taken. The old
 # runs are removed first, and the report fails unless the mismatch run holds all 300 samples, each
 # start-up run the same ones, and every sample's figures read
+# The start-up at the bottom of the range runs 3 ms, because the ringing there at 2.5 kHz and Q near
+# 2.9 takes about 2 ms to fall inside the settled band
+MC_JOBS ?= 2
+
 mc300: netlist layout
 	rm -rf build/mc300 build/mc300_startup build/mc300_bottom
-	-signoff sim signoff/biquad.toml mismatch --corner tt --samples 300 --out build/mc300
-	-signoff sim signoff/biquad.toml startup --corner tt --samples 300 --out build/mc300_startup
-	-signoff sim signoff/biquad.toml startup --corner tt --samples 300 --at vc=-1.45 --out build/mc300_bottom
+	-signoff sim signoff/biquad.toml mismatch --corner tt --samples 300 -j $(MC_JOBS) --out build/mc300
+	-signoff sim signoff/biquad.toml startup --corner tt --samples 300 -j $(MC_JOBS) --out build/mc300_startup
+	-signoff sim signoff/biquad.toml startup --corner tt --samples 300 -j $(MC_JOBS) --at vc=-1.45 --at stop=3m \
+		--out build/mc300_bottom
 	$(PYTHON) -m tenon_sizer.measure.montecarlo build/mc300/spec/mismatch doc/monte_carlo.md \
 		--compare build/signoff/biquad/spec/mismatch --startup build/mc300_startup/spec/startup \
 		--startup build/mc300_bottom/spec/startup --command "make mc300" --expect 300

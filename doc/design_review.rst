@@ -437,3 +437,43 @@ The nodes' offset at the bottom of the range needs another circuit (M2). Two alt
      - low
      - The lowpass port's high-pass corner in the datasheet.
      - Open. The current budget table.
+
+Hold-out runs on the differential booster's design
+--------------------------------------------------
+
+The plan's fourth round comes from runs of the extracted biquad on new draws of the kit's mismatch, with benches and seeds kept outside the project. Their numbers are the plan's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - plan 28
+     - make mc300 listed 142 of 300 samples as not starting at the bottom of the range, each with a node 90 to 305 mV from its operating point at the end of the 1.2 ms run. A 6 ms start-up of 12 samples of the same draw put every node within 2 mV of its operating point by 3 ms. They were settling, not latched (D7).
+     - medium
+     - The start-up bench takes its run length as a parameter (``stop``, 1.2 ms by default) and reads it back, so a transient that ends early fails. make mc300 runs the start-up at the bottom of the range for 3 ms, and its report refuses a bottom run shorter than 3 ms. The sign-off's start-up rows stay at the bench's control and 1.2 ms.
+     - make mc300 (doc/monte_carlo.md). tests/test_startup.py: a ringing at 2.5 kHz and Q = 2.9 that enters the band at 2 ms settles in 3 ms and not in 1.2 ms, a latch with node B at 3.10 and 0.50 V reads 0 in the 3 ms window, and a run cut short at 1.2 or 2.9 ms of 3 ms fails. tests/test_montecarlo.py: a bottom run of 2.99 or 1.2 ms fails the report, and so does a run whose samples differ in length.
+   * - plan 29
+     - f0_min_spread passed on the sign-off's draw at 7992.6 Hz and read 8007.6 Hz on 30 samples of another draw at ff_cold. Mean + 3 sigma from 30 samples is itself uncertain by about 0.43 sigma, so the row passes or fails with the draw.
+     - high
+     - The sizing step's mismatch budget holds each row that the sign-off judges at 3 sigma (the range's ends, the supply, Q's window and the common modes) 3.9 sigma inside its bound, with Q's window as a target of its own.
+     - The step's budget (doc/sizing.md). tests/test_mismatch_budget.py: each target just inside and just past its bound, a bottom of 7000 Hz with 4% sigma that meets 8 kHz at 3 sigma and misses it at 3.9, and two rows' misses in both orders. The committed design misses the bottom (8356 Hz) and the top (7417 Hz) at 3.9 sigma, and resizing to it is open with the rest of the biquad's mismatch work. f0_min_spread in every sign-off run.
+   * - plan 30
+     - On another draw of 30 samples at ss_hot, 5 have no response at the bottom of the range, so f0_max_spread still has no figure. The 25 that respond put the top at 8537 Hz, mean - 3 sigma.
+     - high
+     - As M2 and M3: node A's offset current must stay inside Gm3's full scale at the bottom of the range at ss_hot.
+     - Open. mismatch_ends at ss_hot in every sign-off run (4 of 30 samples of its draw without a response), and f0_max_spread on the pending list.
+   * - plan 31
+     - 30 samples of another draw at tt trimmed to 2.7 kHz and driven with 1 Vpp at f0 gave THD at node A of 0.14% to 1.47%, 5 of them over 1%, each with node B 176 to 402 mV off. The nodes' offset breaks the filter's own distortion at the low end of the range.
+     - high
+     - node_offset must hold 150 mV in every sample, and its fix comes before the floorplan's area work.
+     - Open. node_offset over 30 samples at tt in every sign-off run (782 mV, on the pending list). A distortion run at the low end under mismatch is not in the project; the plan keeps it outside, at each review.
+   * - plan 32
+     - 100 samples of another draw at tt: f0 sigma 2.05% (1.88% on the sign-off's 30), Q 2.809 to 2.917, node_offset up to 1240 mV with 63 over 150 mV, common mode -105 to 107 mV at mean -+ 3 sigma.
+     - high
+     - As plan 29 for f0's spread, and as D4 and plan 25 for the offset and the common mode.
+     - The mismatch bench in every sign-off run and make mc300 (300 samples at tt: f0 sigma 2.04%). node_offset and cm_offset_spread stay on the pending list. The f0_sigma stretch row is met on the sign-off's draw only.

@@ -1,3 +1,4 @@
+import ast
 import hashlib
 import math
 import os
@@ -11,7 +12,7 @@ from types import SimpleNamespace
 import pytest
 
 from tenon_sizer import spice
-from tenon_sizer.sizing import mismatch, rules, size, specification
+from tenon_sizer.sizing import currents, mismatch, rules, size, specification
 from tenon_sizer.sizing.devices import SizingError, mismatch_coefficients
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -175,26 +176,32 @@ def test_no_pdk_root_fails(monkeypatch):
 
 # GATES
 
-def fake_sized(bottom=7000.0, top=10500.0, supply=7.7e-6):
-    requirements = SimpleNamespace(frequency=8000.0, current_budget=10e-6)
+def fake_sized(bottom=7000.0, top=10500.0, supply=7.7e-6, q=2.93):
+    requirements = SimpleNamespace(frequency=8000.0, current_budget=10e-6, q=2.886)
+    q_budget = [{"corner": "tt", "temperature": -40, "total": 0.5},
+                {"corner": "tt", "temperature": 27, "total": q / 2.886 - 1}]
     tuning = [{"corner": "ff", "temperature": -40, "f0_min_hz": bottom / rules.BOTTOM_READS_LOW, "f0_max_hz": 2e4},
               {"corner": "ss", "temperature": 125, "f0_min_hz": 1e3, "f0_max_hz": top}]
     budget = [{"part": "x", "branch": "y", "corner": "ff_cold", "current_a": supply},
               {"part": "x", "branch": "y", "corner": "tt", "current_a": supply / 2}]
-    return SimpleNamespace(requirements=requirements, tuning=tuning, budget=budget)
+    return SimpleNamespace(requirements=requirements, tuning=tuning, budget=budget, q_budget=q_budget)
 
 
-NOMINAL = {"cm_a": 0.004, "cm_b": -0.002}
-TARGETS = ["bias current sigma/mean", "range bottom mean + 3 sigma", "range top mean - 3 sigma",
-           "supply mean + 3 sigma", "Q sigma/mean at 8 kHz", "node A offset at the bottom, 3 sigma",
-           "node B offset at the bottom, 3 sigma", "node A common mode |mean| + 3 sigma from vcm",
-           "node B common mode |mean| + 3 sigma from vcm"]
+NOMINAL = {"cm_a": 0.004, "cm_b": -0.002, "q_8k": 2.75}
+TARGETS = ["bias current sigma/mean", "range bottom mean + 3.9 sigma", "range top mean - 3.9 sigma",
+           "supply mean + 3.9 sigma", "Q sigma/mean at 8 kHz", "Q mean + 3.9 sigma", "Q mean - 3.9 sigma",
+           "node A offset at the bottom, 3 sigma", "node B offset at the bottom, 3 sigma",
+           "node A common mode |mean| + 3.9 sigma from vcm", "node B common mode |mean| + 3.9 sigma from vcm"]
+
+
+# a Q mean near one end of the window, so that this end binds before the 1.8% sigma target
+Q_MEANS = {"Q mean + 3.9 sigma": 3.05, "Q mean - 3.9 sigma": 2.70}
 
 
 def rows_with(name, scale, figure=None):
     """Rows with every figure at zero sigma but one target's, put at scale times the sigma that
     just meets it."""
-    sized = fake_sized()
+    sized = fake_sized(q=Q_MEANS.get(name, 2.93))
     zero = {figure: 0.0 for figure, *_ in mismatch.FIGURES}
     allowed = {row["name"]: (row["figure"], row["allowed"]) for row in mismatch.target_rows(zero, NOMINAL, sized)}
     totals = dict(zero)
@@ -205,22 +212,22 @@ def rows_with(name, scale, figure=None):
 
 @pytest.mark.parametrize("name", TARGETS)
 def test_target_just_past_its_bound_stops_the_step(name):
-    size.check_mismatch(rows_with(name, 1 - 1e-6))
+    mismatch.check(rows_with(name, 1 - 1e-6))
     with pytest.raises(SizingError, match=re.escape(f"mismatch budget: {name} is")):
-        size.check_mismatch(rows_with(name, 1 + 1e-6))
+        mismatch.check(rows_with(name, 1 + 1e-6))
 
 
 def test_bias_target_gates_the_larger_of_its_corners():
     rows = rows_with("bias current sigma/mean", 1 + 1e-6, figure="bias_ff")
     with pytest.raises(SizingError, match="bias current sigma/mean is 4.00% at ff_cold, over 4.00%"):
-        size.check_mismatch(rows)
+        mismatch.check(rows)
 
 
 def test_the_f0_stretch_target_is_printed_and_not_gated():
     rows = rows_with("f0 sigma/mean at the 8 kHz control", 3.0)
     row = next(row for row in rows if row["stretch"])
     assert mismatch.missed(row) and row["value"] == pytest.approx(0.06)
-    assert size.check_mismatch(rows) == []
+    assert mismatch.check(rows) == []
 
 
 def test_advisory_returns_the_misses_and_the_worst_names_the_step():
@@ -228,10 +235,10 @@ def test_advisory_returns_the_misses_and_the_worst_names_the_step():
     totals = {figure: 0.0 for figure, *_ in mismatch.FIGURES}
     totals.update(q_8k=0.02, bias_tt=0.10)
     rows = mismatch.target_rows(totals, NOMINAL, sized)
-    assert [row["name"] for row in size.check_mismatch(rows, advisory=True)] == [
+    assert [row["name"] for row in mismatch.check(rows, advisory=True)] == [
         "bias current sigma/mean", "Q sigma/mean at 8 kHz"]
     with pytest.raises(SizingError, match=r"bias current sigma/mean is 10.00% at tt, over 4.00%; 1 more"):
-        size.check_mismatch(rows)
+        mismatch.check(rows)
 
 
 def test_means_of_the_range_and_supply_come_from_the_model():
@@ -239,10 +246,64 @@ def test_means_of_the_range_and_supply_come_from_the_model():
     totals = {figure: 0.0 for figure, *_ in mismatch.FIGURES}
     totals.update(bottom_ff=0.02, top_ss=0.05, supply_ff=0.1)
     rows = {row["name"]: row for row in mismatch.target_rows(totals, NOMINAL, sized)}
-    assert rows["range bottom mean + 3 sigma"]["value"] == pytest.approx(7000 * 1.06)
-    assert rows["range top mean - 3 sigma"]["value"] == pytest.approx(10500 * 0.85)
-    assert rows["supply mean + 3 sigma"]["value"] == pytest.approx(7.7e-6 * 1.3)
-    assert rows["node A common mode |mean| + 3 sigma from vcm"]["value"] == pytest.approx(0.004)
+    assert rows["range bottom mean + 3.9 sigma"]["value"] == pytest.approx(7000 * 1.078)
+    assert rows["range top mean - 3.9 sigma"]["value"] == pytest.approx(10500 * 0.805)
+    assert rows["supply mean + 3.9 sigma"]["value"] == pytest.approx(7.7e-6 * 1.39)
+    assert rows["node A common mode |mean| + 3.9 sigma from vcm"]["value"] == pytest.approx(0.004)
+    # Q's mean is the step's model at tt 27 C, not the schematic's 2.75 or the cold point
+    assert rows["Q mean + 3.9 sigma"]["value"] == pytest.approx(2.93)
+    assert rows["Q mean + 3.9 sigma"]["bound"] == pytest.approx(3.1746)
+    assert rows["Q mean - 3.9 sigma"]["bound"] == pytest.approx(2.5974)
+
+
+def spread_rows(**shares):
+    """Rows with every figure at zero sigma but the named ones, each at that share of the sigma that
+    puts the row exactly 3.9 sigma inside its bound."""
+    sized = fake_sized()
+    zero = {figure: 0.0 for figure, *_ in mismatch.FIGURES}
+    allowed = {row["figure"]: row["allowed"] for row in mismatch.target_rows(zero, NOMINAL, sized)
+               if row["name"].endswith("3.9 sigma") or "3.9 sigma from" in row["name"]}
+    totals = dict(zero, **{figure: share * allowed[figure] for figure, share in shares.items()})
+    return mismatch.target_rows(totals, NOMINAL, sized)
+
+
+def test_spread_rows_are_held_at_3_9_sigma_not_3():
+    # bottom at 7000 Hz: 3 sigma of 4% meets 8 kHz (7840 Hz), 3.9 sigma of it does not (8092 Hz)
+    sized = fake_sized()
+    totals = {figure: 0.0 for figure, *_ in mismatch.FIGURES}
+    totals["bottom_ff"] = 0.04
+    with pytest.raises(SizingError, match="range bottom mean \\+ 3.9 sigma is 8092 Hz at ff_cold, over 8000 Hz"):
+        mismatch.check(mismatch.target_rows(totals, NOMINAL, sized))
+    assert mismatch.check(spread_rows(bottom_ff=1 - 1e-6)) == []
+    with pytest.raises(SizingError, match="range bottom mean"):
+        mismatch.check(spread_rows(bottom_ff=1 + 1e-6))
+
+
+@pytest.mark.parametrize("first, second", [("bottom_ff", "cm_b"), ("cm_b", "bottom_ff")])
+def test_two_spread_misses_name_the_larger_in_both_orders(first, second):
+    names = {"bottom_ff": "range bottom mean + 3.9 sigma", "cm_b": "node B common mode |mean| + 3.9 sigma from vcm"}
+    assert mismatch.check(spread_rows(**{first: 1 - 1e-6, second: 1 - 1e-6})) == []
+    rows = spread_rows(**{first: 1.5, second: 1 + 1e-6})
+    assert [row["name"] for row in mismatch.check(rows, advisory=True)] == [
+        names["bottom_ff"], names["cm_b"]]
+    with pytest.raises(SizingError, match=re.escape(names[first] + " is") + ".*; 1 more target"):
+        mismatch.check(rows)
+
+
+def imported_names(path):
+    names = set()
+    for node in ast.walk(ast.parse(path.read_text())):
+        if isinstance(node, ast.ImportFrom):
+            names.add((node.module or "").split(".")[-1])
+            names.update(alias.name for alias in node.names)
+        elif isinstance(node, ast.Import):
+            names.update(alias.name.split(".")[-1] for alias in node.names)
+    return names
+
+
+@pytest.mark.parametrize("module, other", [("mismatch", "size"), ("size", "mismatch")])
+def test_the_budget_and_the_step_do_not_import_each_other(module, other):
+    assert other not in imported_names(ROOT / "tenon_sizer" / "sizing" / f"{module}.py")
 
 
 # SHARES AND AREAS
@@ -327,7 +388,7 @@ def test_budget_runs_within_its_time(budget):
 def test_budget_trims_the_control_and_reads_the_schematic(budget):
     assert budget.nominal["f0_8k"] == pytest.approx(8000, rel=0.005)
     # the step's own operating-point tolerance (operating.TOLERANCE)
-    assert budget.nominal["supply_tt"] == pytest.approx(size.budget_totals(budget.sized.budget)["tt"], rel=0.10)
+    assert budget.nominal["supply_tt"] == pytest.approx(currents.budget_totals(budget.sized.budget)["tt"], rel=0.10)
 
 
 def test_budget_control_against_biquad_ac(budget):
@@ -389,10 +450,10 @@ def test_budget_against_the_monte_carlo(budget, case):
 
 def test_todays_design_stops_the_step(budget):
     with pytest.raises(SizingError, match=r"^mismatch budget: .* is .* over .*; \d+ more target\(s\) missed$"):
-        size.check_mismatch(budget.rows)
+        mismatch.check(budget.rows)
     # the nodes' offset at the bottom is out of reach of area (doc/sizing.md); the other misses of
     # the committed design are listed there and move as the design is resized
-    failing = {row["name"] for row in size.check_mismatch(budget.rows, advisory=True)}
+    failing = {row["name"] for row in mismatch.check(budget.rows, advisory=True)}
     assert "node B offset at the bottom, 3 sigma" in failing
 
 

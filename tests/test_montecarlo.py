@@ -3,7 +3,7 @@ import math
 import pytest
 
 from tenon_sizer.measure.biquad import MeasureError
-from tenon_sizer.measure.montecarlo import main, misses, read_limits, read_samples, start_label, statistics, summary
+from tenon_sizer.measure.montecarlo import main, misses, range_bottom, read_limits, read_samples, statistics, summary
 
 FIELDS = ("f0_hz", "q", "idd_ua", "offset_a_mv", "offset_b_mv", "node_offset_mv", "cm_offset_mv")
 BOUNDS = {"q": ("q_at_8k", 2.5974, 3.1746), "idd_ua": ("supply_current", -math.inf, 10.0),
@@ -116,7 +116,8 @@ def test_report_lists_start_up_runs(tmp_path):
     for number, settled in ((1, 1), (2, 0), (3, 1)):
         folder = tmp_path / "startup" / f"tt_sample_{number}"
         folder.mkdir(parents=True)
-        folder.joinpath("post.log").write_text(f"settled = {settled}\nsupply_off_pct = 0.1\nnode_off_mv = 3\n")
+        folder.joinpath("post.log").write_text(f"settled = {settled}\nsupply_off_pct = 0.1\nnode_off_mv = 3\n"
+                                               "run_ms = 1.2\nvc = 0\n")
     report = tmp_path / "report.md"
     assert main([str(tmp_path / "large"), str(report), "--startup", str(tmp_path / "startup")]) == 0
     text = report.read_text()
@@ -134,25 +135,43 @@ def test_node_offset_is_counted_not_listed(tmp_path):
     assert "1 of the 3 samples with figures miss node_offset" in report.read_text()
 
 
-def write_starts(folder, settled, at=""):
+def write_starts(folder, settled, at="", control=0.0, length=1.2):
     for number, flag in settled.items():
         path = folder / f"tt{at}_sample_{number}"
         path.mkdir(parents=True)
-        path.joinpath("post.log").write_text(f"settled = {flag}\nsupply_off_pct = 0.1\nnode_off_mv = 3\n")
+        run = length[number - 1] if isinstance(length, list) else length
+        path.joinpath("post.log").write_text(f"settled = {flag}\nsupply_off_pct = 0.1\nnode_off_mv = 3\n"
+                                             f"run_ms = {run}\nvc = {control}\n")
 
 
 def test_start_ups_at_two_controls_are_told_apart(tmp_path):
     write_samples(tmp_path / "large", [7900.0, 8000.0, 8100.0])
     write_starts(tmp_path / "own", {1: 1, 2: 1, 3: 0})
-    write_starts(tmp_path / "bottom", {1: 0, 2: 1, 3: 0}, at="_vc_-1.45")
-    assert start_label(tmp_path / "bottom") == " at vc -1.45" and start_label(tmp_path / "own") == ""
+    write_starts(tmp_path / "bottom", {1: 0, 2: 1, 3: 0}, at="_stop_3m_vc_-1.45", control=-1.45, length=3)
     report = tmp_path / "report.md"
     assert main([str(tmp_path / "large"), str(report), "--startup", str(tmp_path / "own"),
                  "--startup", str(tmp_path / "bottom")]) == 0
     text = report.read_text()
-    assert "the bench's own control and at vc -1.45. 2 of 3 samples miss." in text
-    assert "- sample 1: does not start at vc -1.45" in text
-    assert "- sample 3: does not start (supply" in text and "; does not start at vc -1.45" in text
+    assert "at vc 0 V over 1.2 ms and at vc -1.45 V over 3 ms. 2 of 3 samples miss." in text
+    assert "- sample 1: does not start at vc -1.45 V over 3 ms" in text
+    assert "- sample 3: does not start at vc 0 V over 1.2 ms (supply" in text
+    assert "; does not start at vc -1.45 V over 3 ms" in text
+
+
+@pytest.mark.parametrize("length, status", [(3, 0), (2.99, 1), (1.2, 1)])
+def test_a_start_up_at_the_bottom_must_run_3_ms(tmp_path, capsys, length, status):
+    write_samples(tmp_path / "large", [7900.0, 8000.0, 8100.0])
+    write_starts(tmp_path / "bottom", {1: 1, 2: 1, 3: 1}, control=-1.45, length=length)
+    assert main([str(tmp_path / "large"), str(tmp_path / "report.md"), "--startup", str(tmp_path / "bottom")]) == status
+    if status:
+        assert f"runs {length:g} ms, under 3 ms" in capsys.readouterr().err
+
+
+def test_start_up_samples_of_unequal_lengths_fail(tmp_path, capsys):
+    write_samples(tmp_path / "large", [7900.0, 8000.0, 8100.0])
+    write_starts(tmp_path / "own", {1: 1, 2: 1, 3: 1}, length=[1.2, 1.2, 3.0])
+    assert main([str(tmp_path / "large"), str(tmp_path / "report.md"), "--startup", str(tmp_path / "own")]) == 1
+    assert "2 controls or lengths" in capsys.readouterr().err
 
 
 def test_a_start_up_run_missing_a_sample_fails(tmp_path, capsys):
@@ -173,3 +192,12 @@ def test_a_start_up_run_with_an_extra_sample_fails(tmp_path, capsys):
 def test_sample_count_is_held_to_the_expected(tmp_path, expected, status):
     write_samples(tmp_path / "large", [7900.0, 8000.0, 8100.0])
     assert main([str(tmp_path / "large"), str(tmp_path / "report.md"), "--expect", str(expected)]) == status
+
+
+@pytest.mark.parametrize("text", [None, "[tuning]\ncentre = 0.8\n", "[tuning]\ncontrol = [\"low\", 1.3]\n"])
+def test_a_missing_or_garbled_range_fails(tmp_path, text):
+    path = tmp_path / "biquad.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(MeasureError, match="no bottom of the control range"):
+        range_bottom(path)

@@ -78,10 +78,58 @@ def test_no_running_current_cannot_be_judged():
         settled(*ramp(), dict(RUNNING, idd=0.0))
 
 
+# BOTTOM OF THE RANGE
+# f0 near 2.5 kHz with Q near 2.9 there, so the ringing's envelope falls with 2Q/w0, about 0.37 ms
+
+def ringing(stop, inside=2.0e-3, frequency=2.5e3, q=2.9):
+    """A damped ringing of node A's differential output whose envelope falls into the 90 mV band at
+    `inside`, on a run cut at `stop`."""
+    time = np.linspace(0, stop, int(stop / 1e-6) + 1)
+    envelope = np.minimum(0.09 * np.exp(-(time - inside) * 2 * np.pi * frequency / (2 * q)), 1.0)
+    waves = {name: np.full_like(time, RUNNING[name]) for name in ("idd",) + NODES}
+    waves["da"] = RUNNING["da"] + envelope * np.cos(2 * np.pi * frequency * time)
+    return time, waves["idd"], {name: waves[name] for name in NODES}
+
+
+def test_slow_ringing_settles_in_the_long_window_only():
+    assert settled(*ringing(3.0e-3), RUNNING)[0] == 1
+    flag, _, distance, node = settled(*ringing(1.2e-3), RUNNING)
+    assert (flag, node) == (0, "da") and distance > 0.5
+
+
+def test_a_railed_latch_fails_in_the_long_window():
+    time, supply, nodes = ringing(3.0e-3)
+    nodes["cmb"] = np.full_like(time, (3.10 + 0.50) / 2)
+    nodes["db"] = np.full_like(time, 3.10 - 0.50)
+    result = settled(time, supply, nodes, dict(RUNNING, cmb=VCM))
+    assert result[0] == 0 and result[3] == "db"
+
+
+def write_run(folder, stop, end):
+    point = dict(RUNNING, vc=-1.45, stop=stop)
+    (folder / "startup_op.txt").write_text(" ".join(f"{name} {value}" for name, value in point.items()) + "\n")
+    time, supply, nodes = ringing(end)
+    rows = np.column_stack([time, supply] + [nodes[name] for name in NODES])
+    np.savetxt(folder / "startup.txt", rows, header="time idd cma cmb da db", comments="")
+
+
+def test_report_of_a_long_run_at_the_bottom(tmp_path):
+    write_run(tmp_path, 3e-3, 3e-3)
+    figures = dict(line.split(" = ") for line in report(tmp_path))
+    assert figures["settled"] == "1" and figures["run_ms"] == "3" and figures["vc"] == "-1.45"
+
+
+@pytest.mark.parametrize("end", [2.9e-3, 1.2e-3])
+def test_a_run_cut_short_fails(tmp_path, end):
+    write_run(tmp_path, 3e-3, end)
+    with pytest.raises(MeasureError, match="before its stop time of 3 ms"):
+        report(tmp_path)
+
+
 def test_missing_and_garbled_records_fail(tmp_path):
     with pytest.raises(MeasureError):
         report(tmp_path)
-    point = " ".join(f"{name} {value}" for name, value in RUNNING.items())
+    point = " ".join(f"{name} {value}" for name, value in dict(RUNNING, vc=0.0, stop=1.2e-3).items())
     (tmp_path / "startup_op.txt").write_text(point + "\n")
     (tmp_path / "startup.txt").write_text("time idd cma cmb da db\n0 1 2 3 4\n")
     with pytest.raises(MeasureError, match="expected 6 fields"):

@@ -8,11 +8,15 @@ from pathlib import Path
 from tenon_sizer.measure.biquad import MeasureError
 
 FIGURES = ("f0_hz", "q", "idd_ua", "offset_a_mv", "offset_b_mv", "node_offset_mv", "cm_offset_mv")
-STARTUP = ("settled", "supply_off_pct", "node_off_mv")
+STARTUP = ("settled", "supply_off_pct", "node_off_mv", "run_ms", "vc")
+# At the bottom of the range f0 is near 2.5 kHz with Q near 2.9, so the ringing after the ramp falls
+# with a time constant of about 0.37 ms and a shorter run calls slow settling a latch
+BOTTOM_RUN_MS = 3.0
 COUNTED = ("node_offset_mv",)   # rows of the project's own that nearly every sample misses
 SAMPLE = re.compile(r"^(?P<corner>\w+?)(?:_(?P<at>\w+_[-+.\w]+))?_sample_(?P<number>\d+)$")
 LINE = re.compile(r"^(\w+) = (\S+)$")
 LIMITS = Path("signoff/biquad.limits.toml")
+SPECIFICATION = Path("specs/biquad.toml")
 OWN = Path("signoff/biquad.toml")
 
 
@@ -137,8 +141,7 @@ def miss_section(found, count, starts, samples, bounds):
     lines = ["", "## Samples that miss", ""]
     checks = "the Q window of q_at_8k (at the fixed control, not the trimmed one) and supply_current"
     if starts:
-        labels = [where or " at the bench's own control" for where in starts]
-        checks += ", and the start-up bench on the same sample" + " and".join(labels)
+        checks += ", and the start-up bench on the same sample" + " and".join(starts)
     lines.append(f"Each sample is held to {checks}. {len(found)} of {count} samples miss.")
     for figure in COUNTED:
         row, low, high = bounds[figure]
@@ -150,13 +153,24 @@ def miss_section(found, count, starts, samples, bounds):
     return lines
 
 
-def start_label(folder):
-    """' at vc -1.45' for a run whose sample folders carry --at vc=-1.45, '' for the bench's own."""
-    for path in sorted(Path(folder).glob("*_sample_*")):
-        match = SAMPLE.match(path.name)
-        if match:
-            return f" at {match.group('at').replace('_', ' ', 1)}" if match.group("at") else ""
-    return ""
+def range_bottom(path=SPECIFICATION):
+    try:
+        return float(tomllib.loads(Path(path).read_text())["tuning"]["control"][0])
+    except (OSError, KeyError, IndexError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
+        raise MeasureError(f"{path}: no bottom of the control range ({error})") from None
+
+
+def start_label(started, folder, bottom):
+    """' at vc -1.45 V over 3 ms' for a start-up run whose samples all ran at that control for that
+    long; a run at the bottom of the range must last BOTTOM_RUN_MS."""
+    runs = {(values["vc"], values["run_ms"]) for values in started.values()}
+    if len(runs) != 1:
+        raise MeasureError(f"{folder}: its samples ran at {len(runs)} controls or lengths")
+    control, length = runs.pop()
+    if abs(control - bottom) < 1e-6 and length < BOTTOM_RUN_MS:
+        raise MeasureError(f"{folder}: a start-up at the bottom of the range runs {length:g} ms, "
+                           f"under {BOTTOM_RUN_MS:g} ms")
+    return f" at vc {control:g} V over {length:g} ms"
 
 
 def write_report(large, small, path, command, startups=(), bounds=None, expected=None):
@@ -173,13 +187,14 @@ def write_report(large, small, path, command, startups=(), bounds=None, expected
     bounds = read_limits() if bounds is None else bounds
     found = misses(big, big_failed, None, {}, bounds)
     wheres = []
+    bottom = range_bottom() if startups else None
     for startup in startups:
         started, start_failed = read_samples(startup, STARTUP, "startup")
         others = set(started) | set(start_failed)
         if others != numbers:
             absent = sorted(numbers - others) or sorted(others - numbers)
             raise MeasureError(f"{startup}: its samples are not the mismatch run's (sample {absent[0]})")
-        where = start_label(startup)
+        where = start_label(started, startup, bottom)
         wheres.append(where)
         for number, words in misses(big, big_failed, started, start_failed, {}, where).items():
             found.setdefault(number, []).extend(words[1:] if number in big_failed else words)

@@ -33,11 +33,18 @@ def settled(time, supply, nodes, running, band=BAND, tail=TAIL):
 
 def report(folder):
     folder = Path(folder)
-    point = read_window(folder / "startup_op.txt", ("idd", "vcm") + NODES)
+    point = read_window(folder / "startup_op.txt", ("idd", "vcm") + NODES + ("vc", "stop"))
     data = read_table(folder / "startup.txt", 2 + len(NODES))
+    if point["stop"] <= 0:
+        raise MeasureError(f"stop time {point['stop']:.6g} s is not positive")
+    # a transient that gave up early would judge its last quarter too soon
+    if data[-1, 0] < point["stop"] * (1 - 1e-6):
+        raise MeasureError(f"the run ends at {1e3 * data[-1, 0]:.6g} ms, before its stop time of "
+                           f"{1e3 * point['stop']:.6g} ms")
     nodes = dict(zip(NODES, data[:, 2:].T))
     flag, supply, distance, node = settled(data[:, 0], data[:, 1], nodes, point)
-    return [f"settled = {flag}", f"idd_running_ua = {1e6 * point['idd']:.6g}",
+    return [f"settled = {flag}", f"run_ms = {1e3 * point['stop']:.6g}", f"vc = {point['vc']:.6g}",
+            f"idd_running_ua = {1e6 * point['idd']:.6g}",
             f"idd_end_ua = {1e6 * data[-1, 1]:.6g}", f"supply_off_pct = {100 * supply:.6g}",
             f"node_off_mv = {1e3 * distance:.6g}", f"node_off_index = {NODES.index(node)}",
             f"diff_a_op_mv = {1e3 * point['da']:.6g}", f"diff_b_op_mv = {1e3 * point['db']:.6g}"]

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from ..gmid.table import FOLDER as TABLES, text_table
 from ..netlist import write_atomic
-from . import mismatch, operating, rules, size, specification
+from . import currents, mismatch, operating, rules, size, specification
 from .devices import SizingError, mim_capacitance
 
 DESIGN = Path("designs/biquad.json")
@@ -96,7 +96,7 @@ def report(sized, stream=sys.stdout):
           f"replica {design['bias_generator']['replica']['lengths']}", file=stream)
 
     print("\nbudget (A):", file=stream)
-    totals = size.budget_totals(sized.budget)
+    totals = currents.budget_totals(sized.budget)
     parts = {}
     for row in sized.budget:
         key = (row["part"] if row["part"] not in rules.CELLS else "4 transconductors", row["corner"])
@@ -169,7 +169,7 @@ def command_size(arguments):
     if arguments.mismatch:
         budget = mismatch.budget(sized, text, arguments.op_folder.parent / "mismatch")
         mismatch.report(budget, table)
-        for row in size.check_mismatch(budget.rows, advisory=arguments.mismatch_advisory):
+        for row in mismatch.check(budget.rows, advisory=arguments.mismatch_advisory):
             print(f"advisory, not gated: {mismatch.gate_message(row)}")
     write_budget(sized.budget, arguments.budget)
     write_atomic(arguments.out, text)

@@ -13,6 +13,7 @@ import numpy as np
 
 from .. import kit, netlist, spice
 from . import rules
+from .currents import budget_totals
 from .devices import SizingError
 
 COMBINED = "sky130A/libs.tech/combined"
@@ -732,14 +733,18 @@ def needed_areas(variances, areas, allowed_variance):
 
 
 def target_rows(totals, nominal, sized):
-    """The gated targets of the plan with their figures; `allowed` is the sigma that just meets each."""
+    """The gated targets of the plan with their figures; `allowed` is the sigma that just meets each.
+    Rows that the sign-off judges at mean +- 3 sigma of its samples are held MISMATCH_SPREAD_SIGMAS
+    inside their bounds, the nodes' offset at MISMATCH_SIGMAS. The means of the range's ends, the
+    supply and Q come from the step's model, which counts the extraction, and the common modes from
+    the schematic's operating point."""
     requirements = sized.requirements
     frequency = requirements.frequency
     sigmas = rules.MISMATCH_SIGMAS
+    spread = rules.MISMATCH_SPREAD_SIGMAS
     tuning = {(row["corner"], row["temperature"]): row for row in sized.tuning}
     bottom = tuning["ff", -40]["f0_min_hz"] * rules.BOTTOM_READS_LOW
     top = tuning["ss", 125]["f0_max_hz"]
-    from .size import budget_totals
     supply = budget_totals(sized.budget)["ff_cold"]
     rows = []
 
@@ -753,23 +758,31 @@ def target_rows(totals, nominal, sized):
         "%", "tt" if bias == "bias_tt" else "ff_cold", figures=["bias_tt", "bias_ff"])
     row("f0 sigma/mean at the 8 kHz control", "f0_8k", totals["f0_8k"], rules.MISMATCH_F0_SIGMA, "max",
         rules.MISMATCH_F0_SIGMA, "%", "tt", stretch=True)
-    row("range bottom mean + 3 sigma", "bottom_ff", bottom * (1 + sigmas * totals["bottom_ff"]), frequency, "max",
-        (frequency / bottom - 1) / sigmas, "Hz", "ff_cold")
-    row("range top mean - 3 sigma", "top_ss", top * (1 - sigmas * totals["top_ss"]), frequency, "min",
-        (1 - frequency / top) / sigmas, "Hz", "ss_hot")
-    row("supply mean + 3 sigma", "supply_ff", supply * (1 + sigmas * totals["supply_ff"]),
-        requirements.current_budget, "max", (requirements.current_budget / supply - 1) / sigmas, "A", "ff_cold")
+    row(f"range bottom mean + {spread:g} sigma", "bottom_ff", bottom * (1 + spread * totals["bottom_ff"]), frequency,
+        "max", (frequency / bottom - 1) / spread, "Hz", "ff_cold")
+    row(f"range top mean - {spread:g} sigma", "top_ss", top * (1 - spread * totals["top_ss"]), frequency, "min",
+        (1 - frequency / top) / spread, "Hz", "ss_hot")
+    row(f"supply mean + {spread:g} sigma", "supply_ff", supply * (1 + spread * totals["supply_ff"]),
+        requirements.current_budget, "max", (requirements.current_budget / supply - 1) / spread, "A", "ff_cold")
     row("Q sigma/mean at 8 kHz", "q_8k", totals["q_8k"], rules.MISMATCH_Q_SIGMA, "max", rules.MISMATCH_Q_SIGMA,
         "%", "tt")
+    q = requirements.q * (1 + next(entry["total"] for entry in sized.q_budget
+                                   if (entry["corner"], entry["temperature"]) == ("tt", 27)))
+    high, low = requirements.q * (1 + rules.Q_WINDOW), requirements.q * (1 - rules.Q_WINDOW)
+    row(f"Q mean + {spread:g} sigma", "q_8k", q * (1 + spread * totals["q_8k"]), high, "max",
+        (high / q - 1) / spread, "-", "tt")
+    row(f"Q mean - {spread:g} sigma", "q_8k", q * (1 - spread * totals["q_8k"]), low, "min",
+        (1 - low / q) / spread, "-", "tt")
     for node in ("a", "b"):
         figure = f"offset_{node}_bottom"
-        row(f"node {node.upper()} offset at the bottom, 3 sigma", figure, sigmas * totals[figure],
+        row(f"node {node.upper()} offset at the bottom, {sigmas:g} sigma", figure, sigmas * totals[figure],
             rules.MISMATCH_OFFSET, "max", rules.MISMATCH_OFFSET / sigmas, "V", "tt")
     for node in ("a", "b"):
         figure = f"cm_{node}"
         mean = abs(nominal[figure])
-        row(f"node {node.upper()} common mode |mean| + 3 sigma from vcm", figure, mean + sigmas * totals[figure],
-            rules.MISMATCH_COMMON_MODE, "max", (rules.MISMATCH_COMMON_MODE - mean) / sigmas, "V", "tt")
+        row(f"node {node.upper()} common mode |mean| + {spread:g} sigma from vcm", figure,
+            mean + spread * totals[figure], rules.MISMATCH_COMMON_MODE, "max",
+            (rules.MISMATCH_COMMON_MODE - mean) / spread, "V", "tt")
     return rows
 
 
@@ -780,6 +793,17 @@ def missed(row):
 def excess(row):
     """How far a row's figure lies past its bound, as a ratio (above 1 when missed)."""
     return row["value"] / row["bound"] if row["kind"] == "max" else row["bound"] / row["value"]
+
+
+def check(rows, advisory=False):
+    """A missed target stops the step with the one that misses most, except the f0 stretch row, which
+    is printed only. An advisory run returns the misses instead."""
+    failing = [row for row in rows if missed(row) and not row["stretch"]]
+    if failing and not advisory:
+        worst = max(failing, key=lambda row: (excess(row), row["name"]))
+        more = f"; {len(failing) - 1} more target(s) missed" if len(failing) > 1 else ""
+        raise SizingError(gate_message(worst) + more)
+    return failing
 
 
 def budget(sized, design_text, run_folder=None, kit_name=None, step=None, workers=None):
@@ -821,6 +845,8 @@ def _format(value, unit):
         return f"{value:.0f} Hz"
     if unit == "A":
         return f"{value * 1e6:.2f} uA"
+    if unit == "-":
+        return f"{value:.4f}"
     return f"{value * 1e3:.0f} mV"
 
 
@@ -874,7 +900,10 @@ def report(result, table, stream=None):
     needed = area_rows(result)
     print("\ngate area (um2) each group would need for its share of each target, at the least total area "
           "(variance as 1/area, sensitivities held):", file=stream)
-    heads = [row["figure"] for row in result.rows]
+    heads = []
+    for row in result.rows:
+        head = row["figure"]
+        heads.append(f"{head}_{row['kind']}" if head in heads or row["unit"] == "-" else head)
     lines = []
     for name in names:
         line = [name, f"{result.sigma[name][1]:.0f}"]

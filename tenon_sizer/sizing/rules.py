@@ -164,10 +164,15 @@ OFFSET_SIGMAS = 3
 # MISMATCH
 # Targets of the plan's part "Mismatch and yield", each gated at the corner where it is tightest by the
 # mismatch budget (tenon_sizer/sizing/mismatch.py): sigma/mean of the bias current, of f0 at the 8 kHz
-# control (a stretch row, printed and not gated) and of Q; the range's bottom at ff_cold and top at
-# ss_hot and the supply at ff_cold at mean +- this many sigma against the centre frequency and the
-# current budget; the nodes' offset at the bottom and their common mode at that many sigma
+# control (a stretch row, printed and not gated) and of Q, and the nodes' offset at the bottom at
+# MISMATCH_SIGMAS
 MISMATCH_SIGMAS = 3
+# The range's bottom at ff_cold and top at ss_hot, the supply at ff_cold, Q at tt and the common modes
+# are judged by the sign-off at mean +- 3 sigma of 30 samples. That estimate is itself uncertain by
+# about 0.43 sigma, so the budget holds them this many sigma inside their bounds.
+MISMATCH_SPREAD_SIGMAS = 3.9
+# The q_at_8k row's window about the specification's Q
+Q_WINDOW = 0.10
 MISMATCH_BIAS_SIGMA = 0.04
 MISMATCH_F0_SIGMA = 0.02
 MISMATCH_Q_SIGMA = 0.018

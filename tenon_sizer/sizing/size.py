@@ -6,6 +6,7 @@ import numpy as np
 
 from ..gmid.table import CORNERS, TEMPERATURES, Table, TableError
 from . import model, rules
+from .currents import budget_totals
 from .devices import (Device, SizingError, capacitor_coefficients, mim_capacitance, mirror_device,
                       mismatch_coefficients, stack_for)
 
@@ -360,13 +361,6 @@ def budget_rows(tables, requirements, design):
     return rows
 
 
-def budget_totals(rows):
-    totals = {}
-    for row in rows:
-        totals[row["corner"]] = totals.get(row["corner"], 0.0) + row["current_a"]
-    return totals
-
-
 def check_budget(rows, requirements):
     target = rules.BUDGET_SHARE * requirements.current_budget
     totals = budget_totals(rows)
@@ -375,18 +369,6 @@ def check_budget(rows, requirements):
         raise SizingError(f"current budget too small: the biquad takes {totals[worst] * 1e6:.2f} uA at {worst}, "
                           f"over {target * 1e6:.2f} uA ({rules.BUDGET_SHARE:.0%} of {requirements.current_budget * 1e6:g} uA)")
     return worst, totals[worst]
-
-
-def check_mismatch(rows, advisory=False):
-    """The mismatch budget's targets (mismatch.py): a miss stops the step with the figure that misses
-    most, unless the f0 stretch row, which is printed only. An advisory run returns the misses."""
-    from .mismatch import excess, gate_message, missed
-    failing = [row for row in rows if missed(row) and not row["stretch"]]
-    if failing and not advisory:
-        worst = max(failing, key=lambda row: (excess(row), row["name"]))
-        more = f"; {len(failing) - 1} more target(s) missed" if len(failing) > 1 else ""
-        raise SizingError(gate_message(worst) + more)
-    return failing
 
 
 # HEADROOM

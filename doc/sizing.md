@@ -160,20 +160,25 @@ Sigma of each figure, in % of the mean or mV, and the largest share of its varia
 
 The differential booster holds the fold nodes to its pair's offset (1.45 mV a side at 8/4 um), so the booster's groups carry 10% of the nodes' offset at the bottom, where the single-ended boosters and their level shifters carried 79%. The fold sources and sinks set the rest: their offset current flows into the node whatever alpha is, while Gm3 falls with alpha, so the offset grows as 1/alpha toward the bottom of the range. The common mode is set by the CMFB's 0.42/8 loads and mirrors (6.5 and 4.5 mV), which the sense pairs' low gm refers back to the node at 1.8 to 2.4 mV per mV. The range's ends spread more than before because the fold node's level now follows the booster's pair and sources, whose VGS and VSG move with the generator's currents (master MN3 and mirror MP1).
 
-Against the targets (`rules.py`, block MISMATCH; means of the range ends and of the supply from the step's own model, the bottom read 15% higher as for the capacitor, and of the common mode from the schematic's operating point):
+Against the targets (`rules.py`, block MISMATCH). The means of the range's ends, of the supply and of Q come from the step's own model, with the bottom read 15% higher as for the capacitor and Q with the Q budget's total at tt (2.952). The common modes' means come from the schematic's operating point.
 
-| target | corner | budget | before | bound | |
+The rows that the sign-off judges at mean +- 3 sigma of 30 samples (f0_min_spread, f0_max_spread, supply_spread, q_spread and cm_offset_spread) are held at 3.9 sigma. A mean + 3 sigma estimated from 30 samples is itself uncertain by about 0.43 sigma, so a design sized to exactly 3 sigma passes or fails its row with the draw. f0_min_spread read 7993 Hz on the sign-off's draw and 8008 Hz on another. The nodes' offset stays at 3 sigma, because node_offset holds every sample. The 3 sigma column is the same budget at the old count.
+
+| target | corner | budget | at 3 sigma | bound | |
 |---|---|---|---|---|---|
-| bias current sigma/mean | ff_cold | 3.80% | 3.80% | 4% | met |
-| f0 sigma/mean (stretch, printed) | tt | 1.43% | 1.84% | 2% | met |
-| range bottom, mean + 3 sigma | ff_cold | 8161 Hz | 8024 Hz | 8000 Hz | missed |
-| range top, mean - 3 sigma | ss_hot | 7843 Hz | 8950 Hz | 8000 Hz | missed |
-| supply, mean + 3 sigma | ff_cold | 8.70 uA | 9.03 uA | 10 uA | met |
-| Q sigma/mean | tt | 0.66% | 0.74% | 1.8% | met |
-| node A / B offset at the bottom, 3 sigma | tt | 375 / 664 mV | 763 / 1369 mV | 150 mV | missed |
-| node A / B common mode, mean + 3 sigma | tt | 84 / 84 mV | 84 / 84 mV | 50 mV | missed |
+| bias current sigma/mean | ff_cold | 3.80% | | 4% | met |
+| f0 sigma/mean (stretch, printed) | tt | 1.43% | | 2% | met |
+| range bottom, mean + 3.9 sigma | ff_cold | 8356 Hz | 8161 Hz | 8000 Hz | missed |
+| range top, mean - 3.9 sigma | ss_hot | 7417 Hz | 7843 Hz | 8000 Hz | missed |
+| supply, mean + 3.9 sigma | ff_cold | 9.06 uA | 8.70 uA | 10 uA | met |
+| Q sigma/mean | tt | 0.66% | | 1.8% | met |
+| Q, mean -+ 3.9 sigma | tt | 2.877 to 3.028 | 2.894 to 3.011 | 2.5974 to 3.1746 | met |
+| node A / B offset at the bottom, 3 sigma | tt | 375 / 664 mV | | 150 mV | missed |
+| node A / B common mode, mean + 3.9 sigma | tt | 109 / 109 mV | 84 / 84 mV | 50 mV | missed |
 
-The step therefore still stops on the committed design with `mismatch budget: node B offset at the bottom, 3 sigma is 664 mV at tt, over 150 mV (fold 55% of its variance); 5 more target(s) missed`, so `make size` stops too, and only `tenon-sizer size specs/biquad.toml --mismatch-advisory` rewrites the committed design. The range's ends read from the model's means: on the extracted biquad (biquad_ac) the bottom at ff_cold is 7307 Hz and the top at ss_hot 10342 Hz, which with the budget's sigmas give 7936 and 8760 Hz, and the sign-off's 30 samples of mismatch_ends read 7993 Hz at the bottom (met) and no figure at the top (4 samples without a response at the bottom of the range).
+The step therefore still stops on the committed design with `mismatch budget: node B offset at the bottom, 3 sigma is 664 mV at tt, over 150 mV (fold 55% of its variance); 5 more target(s) missed`, so `make size` stops too, and only `tenon-sizer size specs/biquad.toml --mismatch-advisory` rewrites the committed design. These figures are from that command on the committed design.
+
+The range's ends read from the model's means. On the extracted biquad (biquad_ac) the bottom at ff_cold is 7307 Hz and the top at ss_hot 10342 Hz, which with the budget's sigmas give 8125 and 8285 Hz at 3.9 sigma (7936 and 8760 Hz at 3 sigma). So the bottom misses its 3.9 sigma target on the extraction's mean as well, and the top meets it there. The sign-off's 30 samples of mismatch_ends read 7993 Hz at the bottom (met at 3 sigma) and no figure at the top (4 samples without a response at the bottom of the range). Resizing to the 3.9 sigma targets is part of the biquad's open mismatch work.
 
 The gate area that each group would need is printed for every target, at the least total area with no group below its area now and each group's variance going as 1/area with its sensitivity held. The nodes' offset at the bottom needs tens of thousands of um2 more, nearly all in the fold sources and sinks: area cannot bring it to 150 mV.
 
