@@ -261,7 +261,7 @@ These cases come from the mismatch bench's first runs on the extracted biquad. N
      - On the design before the generator's resize (sha256 c9c94f47), one sample of 300 (168) had no response at the fixed control, and its start-up ends with lpp at 3.10 V and lpn at 1.53 V. Traced by rerunning that sample's draw (seed 168) outside CI: the boost amplifiers of node A's three cells (their nfet loads M23 and M24 and their inputs M21 and M22 above all) shift each fold node against its partner, and the divider turns that into 48.9 nA of offset current at node A at vc = 0.0012 V. At DC only Gm3, driven by node B, can cancel it, and Gm3's full scale there is 43.0 nA, so node B integrates to a rail, Gm2's cascode M12 drops to triode and Gm3's pair is fully steered. There is no solution with the nodes centred, so every start-up ends there; it is not a second state that only start-up finds. Sample 267 (f0 5042 Hz, Q 1.73) is the same mechanism short of the limit: 43.6 nA against 44.4 nA, which compresses Gm3's incremental Gm to 0.42 of its nominal. The operating point of the mismatch bench can land on a false solution where no centred one exists (21.9 uA for sample 168, and 46 mV for sample 267 at the bottom of the range, where the true state is railed).
      - high
      - Fixed in part. The pfet cascodes' single-ended boosters were replaced by one fully differential folded-cascode booster a cell, which senses the fold nodes directly ("Differential booster as built", below). Over 60 samples of the schematic at the bottom of the range the fold nodes' difference has a sigma of 2.7 to 2.9 mV, against 14 to 16 mV with the single-ended boosters, and the booster's groups now carry about 6% of the nodes' offset variance. The fold sources and sinks carry the rest (57% and 33% in the sizing step's budget), so node_offset still misses: 782 mV at worst over 30 samples at tt, 16 of them over 150 mV (1019 mV before). Before the booster, node A's offset current had a sigma of about 14 nA at the 8 kHz control and 7 nA at the bottom, against Gm3's full scale of 43 and 14 nA. Four times the area of the fold sources and sinks halves their part only, so 150 mV at the bottom needs a lower offset current per unit of Gm (degenerated or lower gm/ID sources and sinks) or an offset loop.
-     - make mc300 runs the start-up bench on every sample at the bench's control and at the bottom of the range and lists each that does not start (doc/monte_carlo.md): on the committed design every one of 300 starts at the bench's control, and 142 of 300 end the bottom's 1.2 ms run with a node 90 to 305 mV from its operating point and the supply within 0.04% of it (54 of 300 before). The one traced (sample 3) is still ringing at the bottom's 2.5 kHz and decaying, so the bench's window is short there (D7). node_offset over 30 samples in every sign-off run. The sizing step's budget prints the offset with each group's share. A screen of all 300 samples of the earlier design (two operating points each, outside CI) put node A's offset over Gm3's full scale in 1 sample at vc = 0.0012 V and 12 at the bottom, and start-up transients of 10 of those at the bottom all ended railed.
+     - make mc300 runs the start-up bench on every sample at the bench's control and at the bottom of the range and lists each that does not start (doc/monte_carlo.md): on the committed design every one of 300 starts at the bench's control over 1.2 ms and at the bottom over 3 ms (D7). Over 1.2 ms at the bottom, 142 of 300 had ended with a node 90 to 305 mV from its operating point (54 of 300 before the booster). node_offset over 30 samples in every sign-off run. The sizing step's budget prints the offset with each group's share. A screen of all 300 samples of the earlier design (two operating points each, outside CI) put node A's offset over Gm3's full scale in 1 sample at vc = 0.0012 V and 12 at the bottom, and start-up transients of 10 of those at the bottom all ended railed.
    * - M3
      - At ss_hot, 10 of 30 samples (21 of 30 with the enlarged mirror that was tried, whose currents there are 4% lower, and 4 of 30 on the resized design) have no response at the bottom of the range in mismatch_ends: a flat gain near -90 dB and up to 18 uA. A start-up transient of one of them at vc = -1.45 V ends with both nodes about 1.2 V apart and their common modes 0.25 V above vcm. alpha is smallest at the bottom at ss_hot, so Gm3's full scale is smallest there, and the mechanism of M2 rails the nodes.
      - high
@@ -345,8 +345,8 @@ These cases come from building alternative A: ngspice runs of the schematic outs
    * - D7
      - At the bottom of the range the start-up bench's 1.2 ms is short: on the committed design 142 of the 300 samples of make mc300 end with a node 90 to 305 mV from its operating point while the supply is within 0.04% of it. In sample 3 the differential output of node A still swings between -0.34 and -0.02 V from 0.6 to 1.2 ms and decays, at f0 near 2.5 kHz and Q near 2.9, where a 1 V kick takes about 0.9 ms to fall to 90 mV. Such samples are counted as not starting.
      - medium
-     - Open. A longer run or a settling test on the trend for the bottom of the range in make mc300; the other 141 samples were not traced, so a latch among them is not ruled out.
-     - make mc300 (doc/monte_carlo.md). The sign-off's start-up rows run at the bench's control, where every sample starts.
+     - Fixed. make mc300 runs the start-up at the bottom of the range for 3 ms (plan 28, below). On the committed design all 300 samples settle there, with every node within 13.8 mV of its operating point over the last quarter of the run (sample 276 the farthest) and the supply within 0.15%, so none of the 142 was latched.
+     - make mc300 (doc/monte_carlo.md). The sign-off's start-up rows run at the bench's control over 1.2 ms, where every sample starts.
    * - D6
      - The booster's sources M30 and M31 sit at the edge of saturation, -52 to +54 mV of VSD over VDSAT over the corners, because VSD30 = VSG30 - VSG32.
      - low
@@ -456,7 +456,7 @@ The plan's fourth round comes from runs of the extracted biquad on new draws of 
      - make mc300 listed 142 of 300 samples as not starting at the bottom of the range, each with a node 90 to 305 mV from its operating point at the end of the 1.2 ms run. A 6 ms start-up of 12 samples of the same draw put every node within 2 mV of its operating point by 3 ms. They were settling, not latched (D7).
      - medium
      - The start-up bench takes its run length as a parameter (``stop``, 1.2 ms by default) and reads it back, so a transient that ends early fails. make mc300 runs the start-up at the bottom of the range for 3 ms, and its report refuses a bottom run shorter than 3 ms. The sign-off's start-up rows stay at the bench's control and 1.2 ms.
-     - make mc300 (doc/monte_carlo.md). tests/test_startup.py: a ringing at 2.5 kHz and Q = 2.9 that enters the band at 2 ms settles in 3 ms and not in 1.2 ms, a latch with node B at 3.10 and 0.50 V reads 0 in the 3 ms window, and a run cut short at 1.2 or 2.9 ms of 3 ms fails. tests/test_montecarlo.py: a bottom run of 2.99 or 1.2 ms fails the report, and so does a run whose samples differ in length.
+     - make mc300 (doc/monte_carlo.md), in which all 300 samples of the committed design settle at the bottom over 3 ms. tests/test_startup.py: a ringing at 2.5 kHz and Q = 2.9 that enters the band at 2 ms settles in 3 ms and not in 1.2 ms, a latch with node B at 3.10 and 0.50 V reads 0 in the 3 ms window, and a run cut short at 1.2 or 2.9 ms of 3 ms fails. tests/test_montecarlo.py: a bottom run of 2.99 or 1.2 ms fails the report, and so does a run whose samples differ in length.
    * - plan 29
      - f0_min_spread passed on the sign-off's draw at 7992.6 Hz and read 8007.6 Hz on 30 samples of another draw at ff_cold. Mean + 3 sigma from 30 samples is itself uncertain by about 0.43 sigma, so the row passes or fails with the draw.
      - high

@@ -76,7 +76,7 @@ The supply current matches the sizing step's budget within 3% (3.88 and 7.51 uA 
 
 `benches/biquad_swing.sp` trims the control to 8 kHz as biquad_ac does, then drives a 1 Vpp differential 8 kHz sine (a quarter volt peak on each side) for 1.5 ms and takes the THD of the bandpass output over the last four periods with the transconductor's THD code (`tenon_sizer/measure/swing.py`). The bandpass gain at f0 is one, so the output is 1.01 to 1.08 Vpp. The drive's own THD in the same window reads 1e-6 %, which bounds the method's floor. Gm1 and GmQ are the same cell and see nearly the same signal at f0, so most of their distortion cancels, and thd_pct stays well below the cell's own 0.5 to 0.7%.
 
-`benches/startup.sp` solves the running operating point, then ramps vdd from 0 in 100 us with every node discharged (uic) and runs 1.2 ms. `tenon_sizer/measure/startup.py` gives settled = 1 only when, over the last quarter of the run, the supply current stays within 5% of the operating point's and both nodes' common modes and differential outputs stay within 90 mV (5% of vcm) of the operating point's. The common modes are held to the operating point rather than to vcm, so that the CMFB's own offset under mismatch is not read as a failed start, and the differential outputs are held too, because a latch with both outputs railed in opposite directions keeps its common mode. `tests/test_startup.py` has that latch as a case. The row startup_settled of the project's own holds it at every corner, beside the specification's stretch row. `tests/test_startup.py` removes the start-up device MS1 from a copy of the bias generator (`tests/cases/startup_removed.patch`), and the schematic then gives settled = 0 at tt, where the drawn one gives 1.
+`benches/startup.sp` solves the running operating point, then ramps vdd from 0 in 100 us with every node discharged (uic) and runs for its `stop` parameter, 1.2 ms in the sign-off. The post reads the stop time back from the deck and fails a run that ends before it. `tenon_sizer/measure/startup.py` gives settled = 1 only when, over the last quarter of the run, the supply current stays within 5% of the operating point's and both nodes' common modes and differential outputs stay within 90 mV (5% of vcm) of the operating point's. The common modes are held to the operating point rather than to vcm, so that the CMFB's own offset under mismatch is not read as a failed start, and the differential outputs are held too, because a latch with both outputs railed in opposite directions keeps its common mode. `tests/test_startup.py` has that latch as a case. The row startup_settled of the project's own holds it at every corner, beside the specification's stretch row. `tests/test_startup.py` removes the start-up device MS1 from a copy of the bias generator (`tests/cases/startup_removed.patch`), and the schematic then gives settled = 0 at tt, where the drawn one gives 1.
 
 `benches/mismatch.sp` runs each sample at vc = -0.0438 V, the extracted biquad's 8 kHz control at tt without mismatch (biquad_ac's vc_8k in the sign-off run of the committed design), and at the bottom of the range for the nodes' DC offset. The sign-off runs 30 fixed-seed samples, and `make mc300` runs 300 and writes `doc/monte_carlo.md`.
 
@@ -119,7 +119,7 @@ The pfet cascodes' differential booster (`doc/transconductor.md`) replaced the s
 
 The figures come from the sign-off run of the committed design; the figures before from the same rows on the design with single-ended boosters (sha256 c878ba60). At ss_hot, 4 of the 30 samples have no response at the bottom of the range, as M3 in `doc/design_review.rst` describes; in one of them (6) the peak stands 26.6 dB under the input at 2.8 kHz, less than 6 dB above the sweep's ends.
 
-`make mc300` also starts each of its 300 samples from a supply ramp at the start-up bench's own control and at the bottom of the range (`--at vc=-1.45`), and `doc/monte_carlo.md` lists every sample that misses. At the bench's control every one of the 300 starts. At the bottom, 142 samples end their start-up with a node 90 to 305 mV from the operating point that ngspice solves for the same sample, with the supply within 0.04% of it (54 of 300 before). The one traced (sample 3) is still ringing at the bottom's f0 of about 2.5 kHz and decaying at the end of the 1.2 ms run, so the bench's window is too short there to tell a slow settling from a latch (D7 in `doc/design_review.rst`). No sample misses the Q window or the supply row at the fixed control.
+`make mc300` also starts each of its 300 samples from a supply ramp at the start-up bench's own control over 1.2 ms and at the bottom of the range over 3 ms (`--at vc=-1.45 --at stop=3m`), and `doc/monte_carlo.md` lists every sample that misses. At the bottom f0 is near 2.5 kHz with Q near 2.9, and the ringing after the ramp takes about 2 ms to fall inside the 90 mV band, so the report refuses a bottom run shorter than 3 ms. Every one of the 300 starts at both controls: at the bottom every node ends within 13.8 mV of its operating point (sample 276) and the supply within 0.15%. With the 1.2 ms window at the bottom, 142 of them had been counted as not starting while still ringing (D7 in `doc/design_review.rst`). No sample misses the Q window or the supply row at the fixed control.
 
 ## Noise
 
