@@ -336,7 +336,7 @@ def test_damaged_table_stops_the_step(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("old, new, named", [
-    ("current_budget = 10.0e-6", "current_budget = 9.3e-6", r"current budget too small: the biquad takes 7\.51 uA"),
+    ("current_budget = 10.0e-6", "current_budget = 9.5e-6", r"current budget too small: the biquad takes 7\.67 uA"),
     ("ratio = 3.0", "ratio = 40.0", r"tuning range too wide to reach: \d+\.\d+:1 at"),
 ])
 def test_specification_that_cannot_close_stops_the_step(tmp_path, capsys, old, new, named):
@@ -439,8 +439,8 @@ def test_generator_array_against_one_unit_in_ngspice(tmp_path):
 @pytest.mark.parametrize("corner", ["tt", "sf"])
 def test_bypass_over_tail_from_the_generator(tmp_path, corner):
     """The committed generator with one bypass (3 units of 3/8 um at 2.0 V) and one tail (3 units at
-    1.0 V) on its vbp and vbn: the array MP3 over a one-unit MN3 puts the bypass at 1.004 of the tail
-    at tt and 1.007 at sf (rules.MASTER_P_ARRAY)."""
+    1.0 V) on its vbp and vbn: the doubled array MP3 over two units of MN3 puts the bypass at 1.004 of
+    the tail at tt and 1.007 at sf, as the single array over one unit did (rules.MASTER_P_ARRAY)."""
     if shutil.which("ngspice") is None or not LIBRARY.is_file():
         pytest.fail("ngspice or the kit library is missing")
     from tenon_sizer import netlist

@@ -36,8 +36,13 @@ GENERATOR_ARRAY = {"series": 2, "units": 2}
 # design's figure, the others were read once outside the repository). The pair's drains then need no
 # current from the divider, which at low control cannot carry it: with MP3 and MN3 as arrays the
 # extracted biquad's THD at sf rose to 5.3% and dc_gain fell to 35 dB (signoff run)
-MASTER_P_ARRAY = {"series": 2, "units": 2}
-MASTER_N_ARRAY = {"series": 1, "units": 1}
+# MN3 carried 68% of the range bottom's variance at ff_cold, so the master branch is doubled: MP3
+# is MP1's array twice over in parallel and MN3 two parallel units, each unit still at the array's
+# current. That halves MN3's threshold variance for one more generator branch, 0.16 uA at ff_cold.
+# Four units cut the bottom's sigma further (1.73% against 2.18% in the budget) but took the current
+# budget to 7.999 of its 8 uA
+MASTER_P_ARRAY = {"series": 2, "units": 4}
+MASTER_N_ARRAY = {"series": 1, "units": 2}
 REPLICA_MOST = 16                 # devices in the replica chain
 START_UP = {"w": 0.42, "l": 20.0}
 
