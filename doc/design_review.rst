@@ -255,13 +255,13 @@ These cases come from the mismatch bench's first runs on the extracted biquad. N
    * - M1
      - The bias generator's current spreads by 15 percent sigma under the kit's mismatch at tt, and every Gm with it, so f0 at a fixed control spreads by 6.6 percent against the 2 percent of the stretch row, and the supply current by the same 15 percent. If it spreads by the same share at ff_cold, the nominal 7.48 uA passes 10 uA at about +2.3 sigma (mismatch is run at tt only).
      - high
-     - Fixed in part. The multiplied ratio N went from 2 to 4, which with the reference stack in strong inversion cuts the current's sensitivity to a mirror error from 2.41 to 1, and the mirror MP1 and MP2 and the pfet master MP3 are each 2 x 2 arrays of the 3/8 um unit (four times the gate area at the unit's W/L). The sizing step's budget reads 3.8 percent for the bias current and 1.84 percent for f0, against 12.6 and 4.62 percent before. An array MP3 over a one-unit MN3 keeps the bypasses at 1.004 of the tails; with both masters as arrays the sign-off failed thd and dc_gain at sf (doc/sizing.md, Resizes tried).
+     - Fixed in part. The multiplied ratio N went from 2 to 4, which with the reference stack in strong inversion cuts the current's sensitivity to a mirror error from 2.41 to 1, and the mirror MP1 and MP2 and the pfet master MP3 are each 2 x 2 arrays of the 3/8 um unit (four times the gate area at the unit's W/L). The sizing step's budget reads 3.8 percent for the bias current and 1.84 percent for f0, against 12.6 and 4.62 percent before. An array MP3 over a one-unit MN3 keeps the bypasses at 1.004 of the tails; with both masters as arrays the sign-off failed thd and dc_gain at sf (doc/sizing.md, Resizes tried). The master branch is now doubled, MP3 as two of MP1's arrays in parallel over two parallel units of MN3, which keeps 1.004 and takes f0's budget to 1.36 percent.
      - The mismatch bench (f0_sigma, 2.85 percent over 30 samples, 6.41 before), supply_spread at ff_cold (8.80 uA, met), make mc300, and the sizing step's mismatch budget, which replaced the earlier perturbed budget of the generator alone.
    * - M2
      - On the design before the generator's resize (sha256 c9c94f47), one sample of 300 (168) had no response at the fixed control, and its start-up ends with lpp at 3.10 V and lpn at 1.53 V. Traced by rerunning that sample's draw (seed 168) outside CI: the boost amplifiers of node A's three cells (their nfet loads M23 and M24 and their inputs M21 and M22 above all) shift each fold node against its partner, and the divider turns that into 48.9 nA of offset current at node A at vc = 0.0012 V. At DC only Gm3, driven by node B, can cancel it, and Gm3's full scale there is 43.0 nA, so node B integrates to a rail, Gm2's cascode M12 drops to triode and Gm3's pair is fully steered. There is no solution with the nodes centred, so every start-up ends there; it is not a second state that only start-up finds. Sample 267 (f0 5042 Hz, Q 1.73) is the same mechanism short of the limit: 43.6 nA against 44.4 nA, which compresses Gm3's incremental Gm to 0.42 of its nominal. The operating point of the mismatch bench can land on a false solution where no centred one exists (21.9 uA for sample 168, and 46 mV for sample 267 at the bottom of the range, where the true state is railed).
      - high
      - Fixed in part. The pfet cascodes' single-ended boosters were replaced by one fully differential folded-cascode booster a cell, which senses the fold nodes directly ("Differential booster as built", below). Over 60 samples of the schematic at the bottom of the range the fold nodes' difference has a sigma of 2.7 to 2.9 mV, against 14 to 16 mV with the single-ended boosters, and the booster's groups now carry about 6% of the nodes' offset variance. The fold sources and sinks carry the rest (57% and 33% in the sizing step's budget), so node_offset still misses: 782 mV at worst over 30 samples at tt, 16 of them over 150 mV (1019 mV before). Before the booster, node A's offset current had a sigma of about 14 nA at the 8 kHz control and 7 nA at the bottom, against Gm3's full scale of 43 and 14 nA. Four times the area of the fold sources and sinks halves their part only, so 150 mV at the bottom needs a lower offset current per unit of Gm (degenerated or lower gm/ID sources and sinks) or an offset loop.
-     - make mc300 runs the start-up bench on every sample at the bench's control and at the bottom of the range and lists each that does not start (doc/monte_carlo.md): on the committed design every one of 300 starts at the bench's control over 1.2 ms and at the bottom over 3 ms (D7). Over 1.2 ms at the bottom, 142 of 300 had ended with a node 90 to 305 mV from its operating point (54 of 300 before the booster). node_offset over 30 samples in every sign-off run. The sizing step's budget prints the offset with each group's share. A screen of all 300 samples of the earlier design (two operating points each, outside CI) put node A's offset over Gm3's full scale in 1 sample at vc = 0.0012 V and 12 at the bottom, and start-up transients of 10 of those at the bottom all ended railed.
+     - make mc300 runs the start-up bench on every sample at the bench's control and at the bottom of the range and lists each that does not start (doc/monte_carlo.md): on the committed design every one of 300 starts at the bench's control over 1.2 ms, and 299 settle at the bottom over 3 ms while sample 247 gives no figure there from a false operating point (D5, D7). Over 1.2 ms at the bottom, 142 of 300 had ended with a node 90 to 305 mV from its operating point (54 of 300 before the booster). node_offset over 30 samples in every sign-off run. The sizing step's budget prints the offset with each group's share. A screen of all 300 samples of the earlier design (two operating points each, outside CI) put node A's offset over Gm3's full scale in 1 sample at vc = 0.0012 V and 12 at the bottom, and start-up transients of 10 of those at the bottom all ended railed.
    * - M3
      - At ss_hot, 10 of 30 samples (21 of 30 with the enlarged mirror that was tried, whose currents there are 4% lower, and 4 of 30 on the resized design) have no response at the bottom of the range in mismatch_ends: a flat gain near -90 dB and up to 18 uA. A start-up transient of one of them at vc = -1.45 V ends with both nodes about 1.2 V apart and their common modes 0.25 V above vcm. alpha is smallest at the bottom at ss_hot, so Gm3's full scale is smallest there, and the mechanism of M2 rails the nodes.
      - high
@@ -301,7 +301,7 @@ The plan's third review round has four findings that belong to the biquad under 
      - 30 samples at ff_cold put the bottom of the range 2.8 sigma and the supply current 2.7 sigma from their limits, and the sign-off sampled only tt.
      - high
      - f0_min_spread and supply_spread at ff_cold from mismatch_ends. The mismatch budget puts 98% of the supply's spread in the generator's pfet mirror.
-     - Both rows in every sign-off run. The generator resized to a multiplied ratio of 4 with its mirror and pfet master as 2 x 2 arrays of the 3/8 um unit meets supply_spread (8.80 uA, from 11.30 uA) and leaves f0_min_spread on the pending list (8131 Hz, from 8468 Hz), mean + 3 sigma over 30 samples at ff_cold. The resizes that failed binding rows are in doc/sizing.md, "Resizes tried".
+     - Both rows in every sign-off run. The generator resized to a multiplied ratio of 4 with its mirror and pfet master as 2 x 2 arrays of the 3/8 um unit met supply_spread (8.80 uA, from 11.30 uA) and left f0_min_spread at 8131 Hz (8468 Hz before), mean + 3 sigma over 30 samples at ff_cold; with the differential booster it read 7993 Hz, 3.03 sigma under 8000 Hz. With the generator's master branch doubled (MN3 two units, which carried 68% of the bottom's variance) it reads 7780 Hz with the mean 4.38 sigma under 8000 Hz, and supply_spread 8.70 uA (signoff run on the committed design). The resizes that failed binding rows are in doc/sizing.md, "Resizes tried".
 
 Differential booster as built
 -----------------------------
@@ -321,7 +321,7 @@ These cases come from building alternative A: ngspice runs of the schematic outs
      - Without compensation the boost loop is unstable: a start-up transient of the biquad grew at 0.5 to 0.7 MHz in the differential outputs at tt and did not settle in 1.2 ms. The booster's pair on the fold node adds gate capacitance to the pole inside the loop.
      - high
      - An nfet gate capacitor on each booster output (M34, M35). At 2 x 2 um the loop's phase margin was 27 to 50 deg, at 3.5 x 3.5 um 45 deg at sf and low control with 20 fF of wiring on f1 and g11 (second reviewer), so they are 4.5 x 4.5 um.
-     - Loop break at the pair's gates with 20 fF of wiring, five corners and three controls, on the committed schematic: differential phase margin 55.6 deg at worst (sf, low control), unity gain 0.26 to 2.1 MHz. startup at five corners in every sign-off run.
+     - The row boost_phase_margin of the project's own (at least 45 deg) in every sign-off run: biquad_boost breaks each of the four cells' boosters at its pair's gates in a copy of the extracted biquad and injects in antiphase, at low, mid and high control. On the committed design the least is 48.7 deg at sf (Gm2, low control) and 51.0 deg at ff_cold, with unity gain 0.22 to 2.19 MHz over the five corners (signoff sim of biquad_boost); the schematic with 20 fF of wiring had read 55.6 deg, from a deck outside the project. startup at five corners in every sign-off run.
    * - D2
      - With the tail halves and loads at 1.2 to 1.4 um, the sizing model read their currents 24% (tt) to 41% (ff_cold) above ngspice, because the tables hold 0.42 and 2 um fingers only, put the fold node at vdd at fs and moved the capacitor unit to 2.95 um.
      - medium
@@ -331,27 +331,32 @@ These cases come from building alternative A: ngspice runs of the schematic outs
      - A lower fold node level (0.37 V under vdd at tt, with the loads at 0.12 of the pair's current) moved the range's bottom down at every corner: 6570 Hz at ff_cold, but 311 Hz at ss_hot, where 14 of 30 samples had no response and node_offset read 1853 mV.
      - high
      - Loads at 0.09 of the pair's current, which puts the fold node 0.32 V under vdd at tt, as the single-ended booster did.
-     - mismatch_ends and node_offset in every sign-off run: 4 of 30 samples without a response at ss_hot and 782 mV.
+     - mismatch_ends and node_offset in every sign-off run: 4 of 30 samples without a response at ss_hot and 782 mV on the booster's design (4 of 30 and 381 mV on the committed design, another draw).
    * - D4
      - With the booster's offset cut, the fold sources and sinks set the nodes' offset: one sigma of M17 and M18 moves the larger node by 114 mV and of M19 and M20 by 91 mV, against 30 mV for the booster's pair (one cell at a time, schematic), and 48 of 60 samples are over 150 mV at the bottom of the range.
      - high
      - Open. A lower offset current per unit of Gm in the fold sources and sinks (degeneration, or a lower gm/ID where the sinks have headroom), or an offset loop; four times their area halves their part only.
-     - node_offset over 30 samples in every sign-off run (782 mV), on the pending list.
+     - node_offset over 30 samples in every sign-off run (782 mV on the booster's design, 381 mV on the committed design with 19 of 30 over 150 mV), on the pending list. The sizing step's budget gives the floor that the other groups leave: 199 mV at 3 sigma at node B with the fold sources and sinks taken out (doc/sizing.md).
    * - D5
      - Under mismatch the DC operating point can land on a false solution after gmin stepping fails: one sample of the second reviewer's draw read -3.84 uA of supply and 978 mV of node offset in its operating point, and 3.82 uA and 68 / -228 mV at the end of a 1.2 ms start-up. The start-up bench compares its end state with the operating point, so such a sample can be counted as not starting.
      - medium
-     - Open. Take the reference from a nodeset of the nominal solution, or flag samples whose operating point needed the transient fallback.
-     - Open. The sign-off notes when an operating point converged only by ngspice's transient fallback (mismatch_ends in the committed design's run).
+     - Open. Take the reference from a nodeset of the nominal solution, or flag samples whose operating point needed the transient fallback. On sample 247 of make mc300 on the committed design a nodeset of the four outputs at vcm, more gmin or source steps, more iterations and a tighter reltol all left the same fallback, in the ngspice compatibility mode (hsa) that the sign-off runs; without hsa the same deck's operating point converged by gmin stepping to 3.89 uA, with nodes A and B at -110 and +550 mV.
+     - make mc300 lists such a sample as giving no start-up figure: sample 247 at the bottom of the range, whose operating point fell back to the transient op and stopped at -63 uA of supply with both common modes near vss, while its 3 ms start-up ends steady at 3.50 uA with node A at -254 mV and node B at +55 mV. Its mismatch bench read 861 mV of node offset at the bottom from the same kind of fallback. The sign-off notes when an operating point converged only by ngspice's transient fallback (mismatch_ends in the committed design's run).
    * - D7
      - At the bottom of the range the start-up bench's 1.2 ms is short: on the committed design 142 of the 300 samples of make mc300 end with a node 90 to 305 mV from its operating point while the supply is within 0.04% of it. In sample 3 the differential output of node A still swings between -0.34 and -0.02 V from 0.6 to 1.2 ms and decays, at f0 near 2.5 kHz and Q near 2.9, where a 1 V kick takes about 0.9 ms to fall to 90 mV. Such samples are counted as not starting.
      - medium
-     - Fixed. make mc300 runs the start-up at the bottom of the range for 3 ms (plan 28, below). On the committed design all 300 samples settle there, with every node within 13.8 mV of its operating point over the last quarter of the run (sample 276 the farthest) and the supply within 0.15%, so none of the 142 was latched.
+     - Fixed. make mc300 runs the start-up at the bottom of the range for 3 ms (plan 28, below). On the design before the generator's master was doubled all 300 samples settled there, every node within 13.8 mV of its operating point over the last quarter of the run and the supply within 0.15%, so none of the 142 was latched. On the committed design 299 settle (within 9.1 mV and 0.12%) and sample 247 gives no figure, because its operating point is false (D5).
      - make mc300 (doc/monte_carlo.md). The sign-off's start-up rows run at the bench's control over 1.2 ms, where every sample starts.
    * - D6
      - The booster's sources M30 and M31 sit at the edge of saturation, -52 to +54 mV of VSD over VDSAT over the corners, because VSD30 = VSG30 - VSG32.
      - low
      - Open. A narrower cascode M32 (for example 1/2 um) would raise VSG32. No row fails today.
      - The sizing step's headroom table prints boost_source (not gated).
+   * - D8
+     - The booster's differential loop, broken at its pair's gates in the extracted biquad, has 48.7 deg at sf and at least 51.0 deg at the other sign-off corners, but 39.4 deg at the crossing ss, -40 C, 3.0 V, high C (Gm2 and Gm3 at high control, unity gain 1.08 MHz) and 41.1 deg at low control there. Cold slow devices raise the pair's gm/ID and with it the loop's bandwidth against the fold node's pole.
+     - medium
+     - Open. Gate capacitors of 5.5 x 5.5 um in place of 4.5 x 4.5 um brought the crossing to 48.7 deg, but took integrator_phase at ss_hot to -91.4993 deg against -91.5 deg (signoff sim of biquad_boost and transconductor_ac on a copy with that size, not kept). Capacitance alone trades the margin against the integrator's lag; a zero in the compensation (a series resistance with each gate capacitor) would be a change of the cell for review.
+     - biquad_boost at the four crossings (signoff sim on signoff/crossings.toml, outside CI), and boost_phase_margin at the five sign-off corners in every sign-off run. The start-up, swing and CMFB benches at ss_cold settle and hold their rows (doc/biquad.md, Crossings).
 
 Offset of the integrating nodes: two proposed fixes
 ---------------------------------------------------
@@ -381,7 +386,7 @@ The nodes' offset at the bottom of the range needs another circuit (M2). Two alt
      - A's residual offset is 2.3 to 2.7 mV with the loads counted, not the pair's 1.3 to 1.9 mV, which puts node B at 160 to 300 mV at 4 sigma before the fold sources and sinks.
      - medium
      - Loads sized so that their input-referred share is under 0.7 mV, and every remaining group in the budget at alpha = 0.05 at the worst corner.
-     - The residual is 2.7 to 2.9 mV sigma, as estimated. node_offset over 30 samples at tt (sf and ss_hot are not run): 782 mV at worst, with the fold sources and sinks carrying about 90% of the variance in the sizing step's budget.
+     - The residual is 2.7 to 2.9 mV sigma, as estimated. node_offset over 30 samples at tt (sf and ss_hot are not run): 782 mV at worst on the booster's design (381 mV on the committed design's draw), with the fold sources and sinks carrying about 90% of the variance in the sizing step's budget.
    * - R4
      - integrator_phase has 0.15 deg left at fs; a booster pair at today's M21 current has half its gm per side, and a 4/20 pair has about 55 fF of gate per side against 6 fF for M21.
      - high
@@ -456,12 +461,12 @@ The plan's fourth round comes from runs of the extracted biquad on new draws of 
      - make mc300 listed 142 of 300 samples as not starting at the bottom of the range, each with a node 90 to 305 mV from its operating point at the end of the 1.2 ms run. A 6 ms start-up of 12 samples of the same draw put every node within 2 mV of its operating point by 3 ms. They were settling, not latched (D7).
      - medium
      - The start-up bench takes its run length as a parameter (``stop``, 1.2 ms by default) and reads it back, so a transient that ends early fails. make mc300 runs the start-up at the bottom of the range for 3 ms, and its report refuses a bottom run shorter than 3 ms. The sign-off's start-up rows stay at the bench's control and 1.2 ms.
-     - make mc300 (doc/monte_carlo.md), in which all 300 samples of the committed design settle at the bottom over 3 ms. tests/test_startup.py: a ringing at 2.5 kHz and Q = 2.9 that enters the band at 2 ms settles in 3 ms and not in 1.2 ms, a latch with node B at 3.10 and 0.50 V reads 0 in the 3 ms window, and a run cut short at 1.2 or 2.9 ms of 3 ms fails. tests/test_montecarlo.py: a bottom run of 2.99 or 1.2 ms fails the report, and so does a run whose samples differ in length.
+     - make mc300 (doc/monte_carlo.md), in which 299 of the 300 samples of the committed design settle at the bottom over 3 ms and the last gives no figure from a false operating point (D5). tests/test_startup.py: a ringing at 2.5 kHz and Q = 2.9 that enters the band at 2 ms settles in 3 ms and not in 1.2 ms, a latch with node B at 3.10 and 0.50 V reads 0 in the 3 ms window, and a run cut short at 1.2 or 2.9 ms of 3 ms fails. tests/test_montecarlo.py: a bottom run of 2.99 or 1.2 ms fails the report, and so does a run whose samples differ in length.
    * - plan 29
      - f0_min_spread passed on the sign-off's draw at 7992.6 Hz and read 8007.6 Hz on 30 samples of another draw at ff_cold. Mean + 3 sigma from 30 samples is itself uncertain by about 0.43 sigma, so the row passes or fails with the draw.
      - high
      - The sizing step's mismatch budget holds each row that the sign-off judges at 3 sigma (the range's ends, the supply, Q's window and the common modes) 3.9 sigma inside its bound, with Q's window as a target of its own.
-     - The step's budget (doc/sizing.md). tests/test_mismatch_budget.py: each target just inside and just past its bound, a bottom of 7000 Hz with 4% sigma that meets 8 kHz at 3 sigma and misses it at 3.9, and two rows' misses in both orders. The committed design misses the bottom (8356 Hz) and the top (7417 Hz) at 3.9 sigma, and resizing to it is open with the rest of the biquad's mismatch work. f0_min_spread in every sign-off run.
+     - The step's budget (doc/sizing.md). tests/test_mismatch_budget.py: each target just inside and just past its bound, a bottom of 7000 Hz with 4% sigma that meets 8 kHz at 3 sigma and misses it at 3.9, and two rows' misses in both orders. On the model's means the committed design misses the bottom (8151 Hz, 8356 Hz before the generator's master was doubled) and the top (7588 Hz) at 3.9 sigma; on the extraction's means both meet it (7932 and 8477 Hz). f0_min_spread in every sign-off run: 7780 Hz, the mean 4.38 sigma under 8000 Hz.
    * - plan 30
      - On another draw of 30 samples at ss_hot, 5 have no response at the bottom of the range, so f0_max_spread still has no figure. The 25 that respond put the top at 8537 Hz, mean - 3 sigma.
      - high
@@ -471,9 +476,9 @@ The plan's fourth round comes from runs of the extracted biquad on new draws of 
      - 30 samples of another draw at tt trimmed to 2.7 kHz and driven with 1 Vpp at f0 gave THD at node A of 0.14% to 1.47%, 5 of them over 1%, each with node B 176 to 402 mV off. The nodes' offset breaks the filter's own distortion at the low end of the range.
      - high
      - node_offset must hold 150 mV in every sample, and its fix comes before the floorplan's area work.
-     - Open. node_offset over 30 samples at tt in every sign-off run (782 mV, on the pending list). A distortion run at the low end under mismatch is not in the project; the plan keeps it outside, at each review.
+     - Open. node_offset over 30 samples at tt in every sign-off run (381 mV on the committed design, on the pending list). A distortion run at the low end under mismatch is not in the project; the plan keeps it outside, at each review.
    * - plan 32
      - 100 samples of another draw at tt: f0 sigma 2.05% (1.88% on the sign-off's 30), Q 2.809 to 2.917, node_offset up to 1240 mV with 63 over 150 mV, common mode -105 to 107 mV at mean -+ 3 sigma.
      - high
      - As plan 29 for f0's spread, and as D4 and plan 25 for the offset and the common mode.
-     - The mismatch bench in every sign-off run and make mc300 (300 samples at tt: f0 sigma 2.04%). node_offset and cm_offset_spread stay on the pending list. The f0_sigma stretch row is met on the sign-off's draw only.
+     - The mismatch bench in every sign-off run and make mc300 (300 samples at tt: f0 sigma 2.14% on the committed design, 2.04% on the design before it). node_offset and cm_offset_spread stay on the pending list. The f0_sigma stretch row is met on the sign-off's draw only (1.98%).

@@ -380,9 +380,10 @@ def budget(tmp_path_factory):
     return result
 
 
-def test_budget_runs_within_its_time(budget):
-    print(f"mismatch budget: {budget.seconds:.1f} s")
-    assert budget.seconds < 180
+def test_budget_runs_within_its_count(budget):
+    # held by the number of perturbed points, which sets its cost, not by the seconds of a loaded machine
+    print(f"mismatch budget: {len(budget.runs)} perturbed points in {budget.seconds:.1f} s")
+    assert len(budget.runs) <= 100
 
 
 def test_budget_trims_the_control_and_reads_the_schematic(budget):

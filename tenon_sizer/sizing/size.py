@@ -1,5 +1,4 @@
 import math
-
 from dataclasses import dataclass
 
 import numpy as np
@@ -14,8 +13,8 @@ from .devices import (Device, SizingError, capacitor_coefficients, mim_capacitan
 PAIRING = {"ss": ("minimum", "high"), "ff": ("maximum", "low")}
 BUDGET_POINTS = (("tt", 27, "voltage"), ("ff", -40, "maximum"))
 
-# Tails and sinks must stay saturated; the pfet sources hang from the level-shifted fold node,
-# which the table model places 40 to 60 mV too near vdd at fs and cold, so they are printed only
+# Tails, sinks and the booster's nfets must stay saturated. The pfets on the fold node hang from
+# a level that the table model places 40 to 60 mV too near vdd at fs and cold, so they are printed only
 GATED = ("tail", "sink", "cascode_n", "boost_load_n", "boost_tail")
 
 
@@ -146,8 +145,6 @@ def fit_replica(point, design, current):
 
 def fit_mirrors(point, design, bias, pair):
     cell = design["transconductor"]
-    vdd = point.vdd
-    f1 = vdd - rules.FOLD_HEADROOM
 
     def fitted(name, kind, current, gate, vds, lengths):
         table = point.nfet if kind == "nfet" else point.pfet

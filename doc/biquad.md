@@ -40,6 +40,18 @@ The floating capacitors carry no common-mode current, so the common mode of a no
 
 `benches/biquad_cmfb.sp` measures the CMFB loops, run by `tenon_sizer/measure/cmfb_loop.py` as a command bench. The biquad has no port at cmfb, so the command writes a copy of the biquad's sign-off netlist in which each loop is broken between the CMFB cell's output and the rest of the net (the Miller and hold capacitors, the sinks' gates and the wiring), where every loop through the CMFB amplifier passes. On the extraction the drains and sources on cmfba and cmfbb, which only the CMFB output devices have, move to the new net. On the schematic the CMFB cell's output pin moves. Middlebrook's voltage and current injections give T = (Tv Ti - 1) / (Tv + Ti + 2), with the other node's loop closed, at low, mid and high control. The phase margin is the least of 180 deg - |angle T| over the crossings of |T| = 1. A 50 mV step of vcm at 20 us on the biquad cell itself gives the settling time to 1 mV, the last time that either node's common mode is more than 1 mV from its final value. `tests/test_biquad_netlist.py` and `tests/test_cmfb_loop.py` check the break on the schematic and on a flat extraction.
 
+`benches/biquad_boost.sp` measures the differential loop of each cell's pfet-cascode booster, run by `tenon_sizer/measure/boost_loop.py` as a command bench. The command writes a copy of the extracted biquad in which the gates of each booster's input pair (M21, M22, found as the devices whose gate is the cell's fold node and whose drain or source is its booster output b1 or b2) move to nets of their own. Every other use of the fold nodes stays: the cascodes' sources, the fold sources, the divider and the wiring. The deck injects a series voltage and a shunt current on both sides of one cell at a time, in antiphase, so that the common-mode loop through bt stays closed, and takes Middlebrook's T from the differential node voltages and the mean of the two sides' currents at low, mid and high control. The schematic holds the fold nodes inside the transconductor, so the bench runs on the flat extraction only. `tests/test_boost_loop.py` checks the break on a flat excerpt and compares the antiphase injection with the return ratio of a differential RC loop in ngspice (within 1% at 100 Hz and 1 MHz). The figures below are from `signoff sim signoff/biquad.toml biquad_boost` on the committed design.
+
+| corner | least booster margin (deg) | where | unity gain (MHz) |
+|---|---|---|---|
+| tt | 54.2 | Gm2, low control | 0.66 to 0.94 |
+| ss_hot | 57.6 | Gm2, low control | 0.22 to 0.37 |
+| ff_cold | 51.0 | Gm2, low control | 1.70 to 2.19 |
+| sf | 48.7 | Gm2, low control | 0.77 to 1.09 |
+| fs | 58.8 | Gm2, low control | 0.55 to 0.79 |
+
+The row boost_phase_margin of the project's own holds the least over the four cells and three controls to 45 deg. At sf the margin has 3.7 deg left. The booster's common-mode loop, through bt, is not broken by this bench.
+
 The measurements are `tenon_sizer/measure/biquad.py` and `tenon_sizer/measure/loop.py`. Their tests build second-order responses, ringing and two-pole loops with known f0, Q, decay and margin, and check them within 0.5% of Q, 1% of decay and 0.5 deg of margin. One test runs an RC loop in ngspice and compares the loop gain with its exact return ratio. Further cases sit just either side of each row's limit (Q 10% off, a tuning ratio of 2.996 and 3.004, the decay window, a 45 deg margin, 40 us of settling) and check that the figure falls on the right side. A trim that ends at either end of the range, a response with no peak inside the sweep, a missing figure and a garbled line each stop the post-processing with a message and no figure.
 
 q_8k was compared with a second measurement in the same run. The deck's own `meas` of the -3 dB points, with f0 taken as their geometric mean, gives q_8k_meas. At tt it reads 2.8989 against 2.9021, 0.11% apart (signoff run on the committed design).
@@ -50,27 +62,27 @@ From `signoff run signoff/biquad.toml` on the committed design, with every cell 
 
 | corner | f0_min (Hz) | f0_max (Hz) | tuning_ratio | vc at 8 kHz (V) | q_8k | supply_current (uA) | decay | cm_error (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2478 | 19115 | 7.71 | -0.044 | 2.855 | 3.83 | 0.1070 | 3.8 |
-| ss_hot | 595 | 10342 | 17.4 | 1.039 | 3.021 | 1.94 | 0.1212 | 7.2 |
-| ff_cold | 7307 | 35188 | 4.82 | -1.338 | 2.823 | 7.36 | 0.1042 | 3.7 |
-| sf | 1183 | 28732 | 24.3 | -0.092 | 2.841 | 4.16 | 0.1058 | 2.9 |
-| fs | 3289 | 14824 | 4.51 | 0.053 | 2.859 | 3.51 | 0.1073 | 4.9 |
+| tt | 2479 | 19122 | 7.71 | -0.044 | 2.857 | 3.92 | 0.1071 | 3.7 |
+| ss_hot | 596 | 10345 | 17.4 | 1.039 | 3.023 | 1.98 | 0.1214 | 7.1 |
+| ff_cold | 7310 | 35200 | 4.82 | -1.339 | 2.826 | 7.53 | 0.1044 | 3.7 |
+| sf | 1184 | 28741 | 24.3 | -0.092 | 2.843 | 4.25 | 0.1059 | 2.9 |
+| fs | 3291 | 14828 | 4.51 | 0.052 | 2.861 | 3.59 | 0.1075 | 4.9 |
 
 | corner | CMFB phase margin, node A / node B (deg) | loop unity gain, node A / node B (kHz) | cm_settling (us) |
 |---|---|---|---|
-| tt | 63.9 / 60.7 | 43 / 46 | 15.3 |
-| ss_hot | 63.7 / 59.9 | 19 / 19 | 34.6 |
-| ff_cold | 63.2 / 58.6 | 99 / 110 | 7.9 |
-| sf | 63.8 / 60.3 | 52 / 55 | 12.7 |
-| fs | 64.4 / 60.5 | 36 / 39 | 18.2 |
+| tt | 63.2 / 60.6 | 45 / 47 | 13.8 |
+| ss_hot | 63.6 / 59.9 | 19 / 20 | 31.6 |
+| ff_cold | 61.2 / 58.1 | 102 / 111 | 6.8 |
+| sf | 63.3 / 60.2 | 53 / 55 | 11.6 |
+| fs | 63.5 / 60.4 | 37 / 39 | 16.5 |
 
-The margins are the least over low, mid and high control, and the unity-gain frequencies are at mid control. The tightest rows are f0_min at ff_cold, 8.7% under 8 kHz, q_8k at ss_hot, +4.7%, and cm_settling at ss_hot, 34.6 of 40 us. The extracted cells' own rows are in `doc/transconductor.md`. With the transconductor bench's capacitor C2 with its wiring (19.8 um), integrator_phase reads -91.17 deg at ss_hot, 0.33 deg inside its limit, and -90.77 deg at fs.
+The margins are the least over low, mid and high control, and the unity-gain frequencies are at mid control. The tightest rows are f0_min at ff_cold, 8.6% under 8 kHz, q_8k at ss_hot, +4.7%, and cm_settling at ss_hot, 31.6 of 40 us (34.6 us before the generator's master branch was doubled; what moved it was not traced). The extracted cells' own rows are in `doc/transconductor.md`. With the transconductor bench's capacitor C2 with its wiring (19.8 um), integrator_phase reads -91.17 deg at ss_hot, 0.33 deg inside its limit, and -90.77 deg at fs.
 
 ## Q and current budgets as measured
 
 At tt q_8k is 2.855, -1.1% of 2.886. The unit ratio 3 sqrt(10/13) is 2.631 (-8.8%), and node A's extra cell outputs, input, CMFB load and wiring and the extraction's own excess make up the rest, as the sizing step set them. The schematic reads 2.755 at its own 8 kHz control (`signoff sim signoff/biquad.toml biquad_ac --corner tt --schematic` on the committed design, vc_8k -0.304 V), because it has no wiring (`doc/biquad_layout.md`). Across the corners q_8k runs from -2.2% at ff_cold to +4.7% at ss_hot. At ss_hot the trimmed control sits near the top of the range, where the boost loops' lag is largest.
 
-The supply current matches the sizing step's budget within 3% (3.88 and 7.51 uA modelled at tt and ff_cold, 3.83 and 7.36 uA measured after extraction), and leaves 2.6 uA of the 10 uA limit at ff_cold before mismatch.
+The supply current matches the sizing step's budget within 2% (3.97 and 7.67 uA modelled at tt and ff_cold, 3.92 and 7.53 uA measured after extraction), and leaves 2.5 uA of the 10 uA limit at ff_cold before mismatch.
 
 ## Swing, start-up and mismatch
 
@@ -80,29 +92,29 @@ The supply current matches the sizing step's budget within 3% (3.88 and 7.51 uA 
 
 `benches/mismatch.sp` runs each sample at vc = -0.0438 V, the extracted biquad's 8 kHz control at tt without mismatch (biquad_ac's vc_8k in the sign-off run of the committed design), and at the bottom of the range for the nodes' DC offset. The sign-off runs 30 fixed-seed samples, and `make mc300` runs 300 and writes `doc/monte_carlo.md`.
 
-| corner | thd_pct at f0 | swing (Vpp) | settled | supply at the end against the operating point |
+| corner | thd_pct at f0 | swing (Vpp) | settled | supply at the end, off the operating point |
 |---|---|---|---|---|
-| tt | 0.072 | 1.018 | 1 | +0.00% |
-| ss_hot | 0.126 | 1.091 | 1 | +0.39% |
-| ff_cold | 0.068 | 1.002 | 1 | +0.00% |
-| sf | 0.067 | 1.014 | 1 | +0.00% |
-| fs | 0.081 | 1.025 | 1 | +0.95% |
+| tt | 0.073 | 1.018 | 1 | 0.01% |
+| ss_hot | 0.124 | 1.091 | 1 | 0.02% |
+| ff_cold | 0.066 | 1.002 | 1 | 0.03% |
+| sf | 0.068 | 1.015 | 1 | 0.01% |
+| fs | 0.085 | 1.025 | 1 | 0.20% |
 
-| mismatch at tt | 30 samples (signoff run) | 300 samples (make mc300) | single-ended boosters, 30 / 300 |
+| mismatch at tt | 30 samples (signoff run) | 300 samples (make mc300) | master branch single, 30 / 300 |
 |---|---|---|---|
-| f0 sigma/mean | 1.88% | 2.04% | 2.85% / 3.29% |
-| Q sigma/mean | 0.72% | 0.74% | 1.50% / 2.29% |
-| Q least | 2.801 | 2.796 | 2.798 / 2.418 |
-| supply sigma/mean | 4.82% | 5.22% | 6.24% / 6.02% |
-| node offset at the bottom, largest | 782 mV | 872 mV | 1019 / 2074 mV |
-| samples over 150 mV at the bottom | 16 of 30 | 190 of 300 | 26 of 30 / 264 of 300 |
-| common mode less vcm, farther node, least to greatest | -53 to 56 mV | -87 to 103 mV | -97 to 91 / -152 to 91 mV |
+| f0 sigma/mean | 1.98% | 2.14% | 1.88% / 2.04% |
+| Q sigma/mean | 0.61% | 0.77% | 0.72% / 0.74% |
+| Q least | 2.825 | 2.803 | 2.801 / 2.796 |
+| supply sigma/mean | 5.36% | 6.07% | 4.82% / 5.22% |
+| node offset at the bottom, largest | 381 mV | 861 mV | 782 / 872 mV |
+| samples over 150 mV at the bottom | 19 of 30 | 191 of 300 | 16 of 30 / 190 of 300 |
+| common mode less vcm, farther node, least to greatest | -94 to 49 mV | -94 to 89 mV | -53 to 56 / -87 to 103 mV |
 
-The pfet cascodes' differential booster (`doc/transconductor.md`) replaced the single-ended boosters and their level shifters. The earlier columns are of the design before it (sha256 c878ba60).
+The last column is the design before the generator's master branch was doubled (sha256 6c7f22e4). The layout change draws the samples anew, so the columns differ by draw as well as by design.
 
-- The nodes' offset at the bottom of the range still exceeds the 150 mV of the node_offset row in 16 of the 30 samples and 190 of the 300, but its largest value fell from 2074 to 872 mV over 300 samples and its rms from 588 to 247 mV. The fold sources and sinks now carry about 90% of it (doc/sizing.md, "Mismatch budget"). The row stays on `signoff/pending`.
-- Q's spread fell from 2.29% to 0.74% and its least value over 300 samples from 2.418 to 2.796. Q's spread had been mostly second order in the nodes' offset, and the sizing step's linear budget (0.66%) now agrees with the samples within 12%.
-- f0 spreads by 1.88% over the sign-off's 30 samples, inside the stretch row's 2%, and by 2.04% over 300. Every one of the 300 samples gave f0 and Q at the fixed control.
+- The nodes' offset at the bottom of the range exceeds the 150 mV of the node_offset row in 19 of the 30 samples and 191 of the 300, with an rms of 258 mV over 300. The fold sources and sinks carry about 90% of it (doc/sizing.md, "Mismatch budget"). The row stays on `signoff/pending`. The largest value over 300, 861 mV in sample 247, comes from an operating point at the bottom that ngspice reached only by its transient fallback (below).
+- Q spreads by 0.61% over the sign-off's 30 samples and 0.77% over 300, and its least value over 300 is 2.803.
+- f0 spreads by 1.98% over the sign-off's 30 samples, inside the stretch row's 2%, and by 2.14% over 300. Every one of the 300 samples gave f0 and Q at the fixed control.
 - No sample of the 300 misses the Q window or the supply row at the fixed control (doc/monte_carlo.md).
 
 ## Rows under mismatch
@@ -111,15 +123,15 @@ The pfet cascodes' differential booster (`doc/transconductor.md`) replaced the s
 
 | row | figure | samples, corner | bound | committed design |
 |---|---|---|---|---|
-| f0_min_spread | mismatch_ends.f0_min_hz | 30, ff_cold, 3 sigma | at most 8000 Hz | 7993 Hz, met (8131 Hz before) |
+| f0_min_spread | mismatch_ends.f0_min_hz | 30, ff_cold, 3 sigma | at most 8000 Hz | 7780 Hz, met, the mean 4.38 sigma under 8000 Hz (7993 Hz and 3.03 sigma before) |
 | f0_max_spread | mismatch_ends.f0_max_hz | 30, ss_hot, 3 sigma | at least 8000 Hz | not measured, 4 samples without a response at the bottom (4 before) |
-| supply_spread | mismatch_ends.idd_ua | 30, ff_cold, 3 sigma | at most 10 uA | 8.37 uA, met (8.80 uA before) |
-| q_spread | mismatch.q | 30, tt, 3 sigma | 2.5974 to 3.1746 | 2.788 to 2.912, met (2.753 to 3.013 before) |
-| cm_offset_spread | mismatch.cm_offset_mv | 30, tt, 3 sigma | -50 to 50 mV | -101 to 104 mV (-144 to 121 mV before) |
+| supply_spread | mismatch_ends.idd_ua | 30, ff_cold, 3 sigma | at most 10 uA | 8.70 uA, met (8.37 uA before) |
+| q_spread | mismatch.q | 30, tt, 3 sigma | 2.5974 to 3.1746 | 2.807 to 2.912, met (2.788 to 2.912 before) |
+| cm_offset_spread | mismatch.cm_offset_mv | 30, tt, 3 sigma | -50 to 50 mV | -126 to 96 mV (-101 to 104 mV before) |
 
-The figures come from the sign-off run of the committed design; the figures before from the same rows on the design with single-ended boosters (sha256 c878ba60). At ss_hot, 4 of the 30 samples have no response at the bottom of the range, as M3 in `doc/design_review.rst` describes; in one of them (6) the peak stands 26.6 dB under the input at 2.8 kHz, less than 6 dB above the sweep's ends.
+The figures come from the sign-off run of the committed design; the figures before from the same rows on the design before the generator's master branch was doubled (sha256 6c7f22e4). The layout change draws the samples anew, so the two columns are two draws as well as two designs. f0_min_spread's mean is 7304 Hz with a sigma of 2.18% (3.56% before). At ss_hot, 4 of the 30 samples (2, 3, 25 and 26) have no response at the bottom of the range, as M3 in `doc/design_review.rst` describes; in sample 2 the largest gain is -90.3 dB at 376 Hz, less than 6 dB above the sweep's ends. The 26 that respond put the top at 8988 Hz, mean - 3 sigma.
 
-`make mc300` also starts each of its 300 samples from a supply ramp at the start-up bench's own control over 1.2 ms and at the bottom of the range over 3 ms (`--at vc=-1.45 --at stop=3m`), and `doc/monte_carlo.md` lists every sample that misses. At the bottom f0 is near 2.5 kHz with Q near 2.9, and the ringing after the ramp takes about 2 ms to fall inside the 90 mV band, so the report refuses a bottom run shorter than 3 ms. Every one of the 300 starts at both controls: at the bottom every node ends within 13.8 mV of its operating point (sample 276) and the supply within 0.15%. With the 1.2 ms window at the bottom, 142 of them had been counted as not starting while still ringing (D7 in `doc/design_review.rst`). No sample misses the Q window or the supply row at the fixed control.
+`make mc300` also starts each of its 300 samples from a supply ramp at the start-up bench's own control over 1.2 ms and at the bottom of the range over 3 ms (`--at vc=-1.45 --at stop=3m`), and `doc/monte_carlo.md` lists every sample that misses. At the bottom f0 is near 2.5 kHz with Q near 2.9, and the ringing after the ramp takes about 2 ms to fall inside the 90 mV band, so the report refuses a bottom run shorter than 3 ms. Every one of the 300 starts at the bench's control, and 299 settle at the bottom, every node within 9.1 mV of its operating point (sample 142) and the supply within 0.12%. Sample 247 gives no figure at the bottom: its operating point there failed gmin and source stepping, and ngspice's transient fallback stopped at -63 uA of supply with both common modes near vss, so the bench cannot judge it and the report lists it. Its 3 ms transient ends steady, every node within 1.7 mV over the last quarter and the supply at 3.50 uA, with node A at -254 mV and node B at +55 mV (D5 in `doc/design_review.rst`). With the 1.2 ms window at the bottom, 142 of the 300 samples of the design before had been counted as not starting while still ringing (D7). No sample misses the Q window or the supply row at the fixed control.
 
 ## Noise
 
@@ -149,12 +161,12 @@ Every biquad bench but the mismatch benches was run once, outside CI, on the ext
 
 | crossing | f0_min (Hz) | f0_max (Hz) | tuning_ratio | q_8k | supply (uA) | decay | cm_error (mV) | CMFB margin (deg) | cm_settling (us) | THD at f0 (%) | settled |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ss, -40 C, 3.0 V, high C (ss_cold) | under 2 | - | - | - | - | - | - | 64.3 | 16.6 | 0.087 | 1 |
-| ff, 125 C, 3.0 V, low C (ff_hot) | 1593 | 15871 | 9.96 | 2.980 | 2.62 | 0.1177 | 5.4 | 51.5 | 23.4 | 0.084 | 1 |
-| ss, 125 C, 3.0 V, low C (ss_low_c) | 769 | 13350 | 17.3 | 3.063 | 1.94 | 0.1249 | 7.3 | 51.8 | 35.1 | 0.126 | 1 |
-| ff, -40 C, 3.6 V, high C (ff_high_c) | 5652 | 27257 | 4.82 | 2.795 | 7.36 | 0.1018 | 3.7 | 65.5 | 8.9 | 0.067 | 1 |
+| ss, -40 C, 3.0 V, high C (ss_cold) | under 2 | - | - | - | - | - | - | 64.3 | 14.2 | 0.088 | 1 |
+| ff, 125 C, 3.0 V, low C (ff_hot) | 1594 | 15877 | 9.96 | 2.982 | 2.68 | 0.1179 | 5.4 | 51.3 | 24.6 | 0.084 | 1 |
+| ss, 125 C, 3.0 V, low C (ss_low_c) | 770 | 13354 | 17.3 | 3.065 | 1.98 | 0.1251 | 7.2 | 51.6 | 36.7 | 0.125 | 1 |
+| ff, -40 C, 3.6 V, high C (ff_high_c) | 5654 | 27265 | 4.82 | 2.797 | 7.53 | 0.1020 | 3.7 | 65.2 | 7.4 | 0.066 | 1 |
 
-The table comes from one run of that command on the committed design. Every measured row holds at the four crossings. At ss, -40 C the bottom of the range lies under the sweep's 2 Hz, because the pass devices are off there with the fold node 0.31 V under vdd, so biquad_ac gives that crossing no f0_min and, as the same bench's post-processing stops, none of its other figures (137 Hz with the single-ended boosters). The rows that need the range's bottom are therefore not measured at ss_cold; the CMFB, swing, start-up and noise benches ran there. The noise bench reads 1044, 1646, 1469 and 1546 uV rms at the four crossings, and no group was replaced. CMFB loads and mirrors at 0.84/20 um, which were tried for the common mode under mismatch on the design before, took cm_settling at ss_low_c to 45.0 us. The tightest are cm_settling at ss_low_c, 35.1 of 40 us, and the CMFB margin at ff_hot, 51.5 deg.
+The table comes from one run of that command on the committed design, and the booster's margin from `signoff sim signoff/crossings.toml biquad_boost` at the same corners: 39.4 deg at ss_cold, 59.4 at ff_hot, 57.6 at ss_low_c and 50.9 at ff_high_c. Every measured row holds at the four crossings except boost_phase_margin at ss_cold, 5.6 deg short of its 45 deg (D8 in `doc/design_review.rst`); the start-up, swing and CMFB benches settle and hold their rows there. At ss, -40 C the bottom of the range lies under the sweep's 2 Hz, because the pass devices are off there with the fold node 0.31 V under vdd, so biquad_ac gives that crossing no f0_min and, as the same bench's post-processing stops, none of its other figures (137 Hz with the single-ended boosters). The rows that need the range's bottom are therefore not measured at ss_cold; the CMFB, swing, start-up and noise benches ran there. The noise bench reads 1044, 1646, 1468 and 1547 uV rms at the four crossings, and no group was replaced. CMFB loads and mirrors at 0.84/20 um, which were tried for the common mode under mismatch on the design before, took cm_settling at ss_low_c to 45.0 us. The tightest are cm_settling at ss_low_c, 36.7 of 40 us (35.1 us before the generator's master branch was doubled), and the CMFB margin at ff_hot, 51.3 deg.
 
 ## Planted faults
 

@@ -15,11 +15,11 @@ The cells sit in one column, centred on x = 0, from the bottom up: the bias gene
 | Gm1, GmQ | transconductor_q | 209.9 x 45.8 | 9606 each |
 | Gm2, Gm3 | transconductor | 209.9 x 45.2 | 9480 each |
 | CMFB, nodes A and B | cmfb | 175.9 x 20.9 | 3679 each |
-| bias | bias_generator | 222.1 x 25.6 | 5693 |
+| bias | bias_generator | 222.1 x 26.2 | 5826 |
 | capacitor array, each node | drawn in the biquad | 52.5 x 46.8 (ring) | 2458 each |
-| biquad | | 283 x 266 | 75148 |
+| biquad | | 283 x 266 | 75318 |
 
-The sizes are the generator's own bounding boxes. The biquad's area is the sign-off's figure (biquad.area_um2, signoff run). The cells and the two arrays take 55,100 um2 together and the rest is the routing column on the right and the gaps. The area row (0.06 mm2, stretch) is not met: the four transconductors alone take 38,200 um2, and the column is as wide as the bias generator. Each transconductor draws its divider in a second pfet row, so that the booster's long sources fit in the first without widening the cell. The bias generator's chains are split over its rows, so that it is 222 um wide against the transconductor's 210 um: with the multiplied ratio of 4 and twelve replica devices, one row each made it 337 um wide and the biquad 96,416 um2 (signoff run on that layout). `tests/test_layout_bias_generator.py` lists the generator's width over the transconductor's as a miss.
+The sizes are the generator's own bounding boxes. The biquad's area is the sign-off's figure (biquad.area_um2, signoff run). The cells and the two arrays take 55,200 um2 together and the rest is the routing column on the right and the gaps. The area row (0.06 mm2, stretch) is not met: the four transconductors alone take 38,200 um2, and the column is as wide as the bias generator. Each transconductor draws its divider in a second pfet row, so that the booster's long sources fit in the first without widening the cell. The bias generator's chains are split over its rows, so that it is 222 um wide against the transconductor's 210 um: with the multiplied ratio of 4 and twelve replica devices, one row each made it 337 um wide and the biquad 96,416 um2 (signoff run on that layout). `tests/test_layout_bias_generator.py` lists the generator's width over the transconductor's as a miss.
 
 ## Capacitor arrays
 
@@ -92,6 +92,6 @@ At tt the schematic reaches 8 kHz at vc = -0.225 V. At that control `signoff sim
 
 ## Open
 
-- The area row is not met (75,148 against 60,000 um2).
+- The area row is not met (75,318 against 60,000 um2).
 - The routes of a node's two outputs differ in length, so the sides' wiring differs by up to 15%. A router that draws the two as a pair is not written.
 - The ports are not at the cell's edge, and no LEF is written.

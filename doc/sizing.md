@@ -20,9 +20,9 @@ The bias generator is solved as VGS(MA) = VGS(MB) + I/g(replica). The cell is so
 | degeneration | chain of tabled lengths of 0.42 um devices nearest K times gm, K chosen so that the fifteen points' K is centred in 1.25 to 1.75 | K window of the specification |
 | generator units | three pair units in series (6 x 0.42/10), multiplied branch four in parallel | a branch carries a third of the pair's current at the pair's current density, so K stays a ratio of sizes; with the reference stack in strong inversion a mirror error eps moves the current by eps/(sqrt(N) - 1), 2.41 eps at N = 2 and eps at N = 4 |
 | replica | chain of up to sixteen tabled lengths that puts the branches at the pair's current over three, corrected for the tails' own VDS (twelve devices at N = 4) | |
-| mirrors | unit 3/8 um at the branch current; tails and bypasses three fingers of it. The generator's pfet mirror MP1 and MP2 and the vbn master's pfet MP3 are each two series units of two parallel fingers, four times the unit's gate area at its W/L; the nfet master MN3 is one unit | the mirror's area sets the bias current's spread; an array MP3 over a one-unit MN3 puts the bypasses at 1.004 of the tails in a schematic operating point (`tests/test_sizing.py`), where two arrays left 0.943 and two units 0.955 (read once, outside the repository) |
+| mirrors | unit 3/8 um at the branch current; tails and bypasses three fingers of it. The generator's pfet mirror MP1 and MP2 are each two series units of two parallel fingers, four times the unit's gate area at its W/L. The vbn master's pfet MP3 is two series units of four parallel fingers, twice MP1's W/L, and the nfet master MN3 two parallel units at twice the branch current | the mirror's area sets the bias current's spread, and MN3's threshold most of the range bottom's spread at ff_cold; each unit of MN3 at an array's current puts the bypasses at 1.004 of the tails in a schematic operating point (`tests/test_sizing.py`), where two series arrays left 0.943 and two single units 0.955 (read once, outside the repository) |
 | fold and sink | 0.45 of the pair's current at L 12 um | THD at the top of the range at sf (0.4 gave 5.4%); 20 um pushed the extracted phase past -91.5 deg |
-| pfet cascodes' booster | tail halves 0.16 of the pair's current each at L 16 um; loads 0.09 at L 20 um; pair 8/4 um; sources two series 0.42/20 um; cascodes 4/1 um; gate capacitors 4.5/4.5 um | the sources' VSG less the pair's VGS places the fold node, 0.32 V under vdd at tt in ngspice; loads at 0.12 put it at 0.37 V and took the range's bottom at ss_hot to 311 Hz (`doc/design_review.rst`, D3); the tail halves are wider than 2 um so that the model reads them within 2%; the gate capacitors keep the boost loop's phase margin at 55.6 deg or more |
+| pfet cascodes' booster | tail halves 0.16 of the pair's current each at L 16 um; loads 0.09 at L 20 um; pair 8/4 um; sources two series 0.42/20 um; cascodes 4/1 um; gate capacitors 4.5/4.5 um | the sources' VSG less the pair's VGS places the fold node, 0.32 V under vdd at tt in ngspice; loads at 0.12 put it at 0.37 V and took the range's bottom at ss_hot to 311 Hz (`doc/design_review.rst`, D3); the tail halves are wider than 2 um so that the model reads them within 2%; the gate capacitors keep the boost loop's phase margin at 45 deg or more (48.7 deg at worst in the extracted biquad, boost_phase_margin) |
 | nfet booster | loads 0.08 of the pair's current, L 8 um or longer where 0.42 um carries too much; 4/1 um common-source stage | first cell |
 | divider | pass 0.42/16, dump five times wider | L 16 um halved the first cell's phase lag |
 | cascodes | 2/4 um | first cell |
@@ -46,11 +46,11 @@ The budget is the schematic operating point of the model. Each CMFB cell takes i
 | | fold and sink (M17, M11, M13, M19) | 194 | 384 |
 | | pfet cascodes' booster (M21 to M24, M29 to M33, M36) | 125 | 250 |
 | | nfet boost (M25, M27) | 41 | 71 |
-| bias generator | three branches | 247 | 470 |
+| bias generator | three branches, the master's twice | 333 | 632 |
 | each of two CMFB cells | tails and output stage | 90 | 207 |
-| biquad | total | 3884 | 7512 |
+| biquad | total | 3970 | 7674 |
 
-Three levers of the plan were taken. The V-I stage runs at 0.25 uA a side with the pair lengthened from 18 to 20 um (about 0.06 uA a cell). The generator's branches run at a third of the pair's current, mirrored up by three fingers (0.79 uA of the first generator at tt down to 0.25 uA, the largest single saving). The fold runs at 0.45 of the pair's current and the two boosters at 0.33 in all (0.17 uA a cell). Gm1 and GmQ keep the full V-I stage and take a third of its signal current through the split pass group, so they cost as much as Gm2 and Gm3. biquad_ac measures 3.88 uA at tt and 7.48 uA at ff_cold on the biquad's schematic (doc/biquad.md), 0.6% and 3% under the model. An ngspice operating point of the schematic puts one CMFB cell at 80 nA at tt, 10% under the model's 89 nA.
+Three levers of the plan were taken. The V-I stage runs at 0.25 uA a side with the pair lengthened from 18 to 20 um (about 0.06 uA a cell). The generator's branches run at a third of the pair's current, mirrored up by three fingers (0.79 uA of the first generator at tt down to 0.25 uA, the largest single saving). The fold runs at 0.45 of the pair's current and the two boosters at 0.33 in all (0.17 uA a cell). Gm1 and GmQ keep the full V-I stage and take a third of its signal current through the split pass group, so they cost as much as Gm2 and Gm3. The generator's master branch carries twice the branch current since MN3 became two units (0.16 uA at ff_cold). biquad_ac measures 3.92 uA at tt on the biquad's schematic, 1.2% under the model (`signoff sim signoff/biquad.toml biquad_ac --corner tt,ff_cold --schematic`). At ff_cold the schematic, which has no wiring, puts the range's bottom above 8 kHz, so its trim stops at the edge of the range and the bench gives no figure there; the extraction reads 7.53 uA, 1.9% under the model (doc/biquad.md). An ngspice operating point of the schematic puts one CMFB cell at 80 nA at tt, 10% under the model's 89 nA.
 
 ## Tuning range
 
@@ -144,19 +144,21 @@ A second draw in the nfet's `swx_vth` would have given 7.8 mV for the 0.42/10 de
 
 ### Figures of the committed design
 
-Sigma of each figure, in % of the mean or mV, and the largest share of its variance, for the committed design (the pfet cascodes' differential booster, design sha256 `6c7f22e4`, tables digest `05a9c484`), on which the Monte Carlo reports below were run. The figures of the design before it (single-ended boosters with level shifters, sha256 `c878ba60`) stand beside them.
+Sigma of each figure, in % of the mean or mV, and the largest share of its variance, for the committed design (the pfet cascodes' differential booster with the generator's master branch doubled, design sha256 `70d6e300`, tables digest `05a9c484`), on which the Monte Carlo reports below were run. The figures of the design before it (the same with a single-array MP3 over one unit of MN3, sha256 `6c7f22e4`) stand beside them.
 
 | figure | sigma | before | largest share |
 |---|---|---|---|
-| f0 at the 8 kHz control, tt | 1.43% | 1.84% | generator mirror MP1 50%, MP2 22%, master MN3 14% |
-| Q at 8 kHz, tt | 0.66% | 0.74% | tail 41%, divider pass 27%, mirror MP1 6% |
-| supply current, tt / ff_cold | 5.40% / 5.29% | 5.36% / 5.26% | generator mirror MP1 and MP2 94% |
+| f0 at the 8 kHz control, tt | 1.36% | 1.43% | generator mirror MP1 55%, MP2 24%, master MN3 8% |
+| Q at 8 kHz, tt | 0.66% | 0.66% | tail 41%, divider pass 27%, mirror MP1 6% |
+| supply current, tt / ff_cold | 5.37% / 5.26% | 5.40% / 5.29% | generator mirror MP1 and MP2 94% |
 | bias current, tt / ff_cold | 3.77% / 3.80% | 3.77% / 3.80% | generator mirror MP1 and MP2 92%, reference stack 6% |
-| range bottom, ff_cold | 2.87% | 2.02% | master MN3 68%, master MP3 17% |
-| range top, ss_hot | 5.10% | 3.81% | mirror MP1 47%, master MN3 25%, MP2 13%, MP3 10% |
-| node A / B offset at the bottom, tt | 125 / 221 mV | 254 / 456 mV | fold 55%, sink 36%, boost pair 6% |
-| node A / B offset at the 8 kHz control | 53 / 93 mV | 167 / 316 mV | fold 42%, sink 27%, boost pair 20% |
+| range bottom, ff_cold | 2.18% | 2.87% | master MN3 60%, master MP3 15%, bypass 8% |
+| range top, ss_hot | 4.63% | 5.10% | mirror MP1 57%, MP2 15%, master MN3 15%, MP3 6% |
+| node A / B offset at the bottom, tt | 125 / 221 mV | 125 / 221 mV | fold 55%, sink 36%, boost pair 6% |
+| node A / B offset at the 8 kHz control | 53 / 93 mV | 53 / 93 mV | fold 42%, sink 27%, boost pair 20% |
 | node A / B common mode | 27.8 / 27.8 mV | 27.8 / 27.8 mV | CMFB loads MP1 to MP4 71%, mirrors MN1 and MN2 29% |
+
+MN3 sets vbn, and with it every tail against the bypasses on vbp, so its threshold moves the range's bottom at ff_cold, where the pass devices sit near their threshold. Two parallel units at twice the branch current halve its threshold variance at the same VGS, and MP3 doubles with it so that each unit of MN3 still carries one array's current. Four units with MP3 four times MP1 put the bottom at 1.73% and the top at 4.37%, but the current budget at 7.999 of its 8 uA at ff_cold, so two were taken.
 
 The differential booster holds the fold nodes to its pair's offset (1.45 mV a side at 8/4 um), so the booster's groups carry 10% of the nodes' offset at the bottom, where the single-ended boosters and their level shifters carried 79%. The fold sources and sinks set the rest: their offset current flows into the node whatever alpha is, while Gm3 falls with alpha, so the offset grows as 1/alpha toward the bottom of the range. The common mode is set by the CMFB's 0.42/8 loads and mirrors (6.5 and 4.5 mV), which the sense pairs' low gm refers back to the node at 1.8 to 2.4 mV per mV. The range's ends spread more than before because the fold node's level now follows the booster's pair and sources, whose VGS and VSG move with the generator's currents (master MN3 and mirror MP1).
 
@@ -164,23 +166,23 @@ Against the targets (`rules.py`, block MISMATCH). The means of the range's ends,
 
 The rows that the sign-off judges at mean +- 3 sigma of 30 samples (f0_min_spread, f0_max_spread, supply_spread, q_spread and cm_offset_spread) are held at 3.9 sigma. A mean + 3 sigma estimated from 30 samples is itself uncertain by about 0.43 sigma, so a design sized to exactly 3 sigma passes or fails its row with the draw. f0_min_spread read 7993 Hz on the sign-off's draw and 8008 Hz on another. The nodes' offset stays at 3 sigma, because node_offset holds every sample. The 3 sigma column is the same budget at the old count.
 
-| target | corner | budget | at 3 sigma | bound | |
-|---|---|---|---|---|---|
-| bias current sigma/mean | ff_cold | 3.80% | | 4% | met |
-| f0 sigma/mean (stretch, printed) | tt | 1.43% | | 2% | met |
-| range bottom, mean + 3.9 sigma | ff_cold | 8356 Hz | 8161 Hz | 8000 Hz | missed |
-| range top, mean - 3.9 sigma | ss_hot | 7417 Hz | 7843 Hz | 8000 Hz | missed |
-| supply, mean + 3.9 sigma | ff_cold | 9.06 uA | 8.70 uA | 10 uA | met |
-| Q sigma/mean | tt | 0.66% | | 1.8% | met |
-| Q, mean -+ 3.9 sigma | tt | 2.877 to 3.028 | 2.894 to 3.011 | 2.5974 to 3.1746 | met |
-| node A / B offset at the bottom, 3 sigma | tt | 375 / 664 mV | | 150 mV | missed |
-| node A / B common mode, mean + 3.9 sigma | tt | 109 / 109 mV | 84 / 84 mV | 50 mV | missed |
+| target | corner | budget | at 3 sigma | before | bound | |
+|---|---|---|---|---|---|---|
+| bias current sigma/mean | ff_cold | 3.80% | | 3.80% | 4% | met |
+| f0 sigma/mean (stretch, printed) | tt | 1.36% | | 1.43% | 2% | met |
+| range bottom, mean + 3.9 sigma | ff_cold | 8151 Hz | 8004 Hz | 8356 Hz | 8000 Hz | missed |
+| range top, mean - 3.9 sigma | ss_hot | 7588 Hz | 7974 Hz | 7417 Hz | 8000 Hz | missed |
+| supply, mean + 3.9 sigma | ff_cold | 9.25 uA | 8.89 uA | 9.06 uA | 10 uA | met |
+| Q sigma/mean | tt | 0.66% | | 0.66% | 1.8% | met |
+| Q, mean -+ 3.9 sigma | tt | 2.877 to 3.028 | 2.894 to 3.011 | 2.877 to 3.028 | 2.5974 to 3.1746 | met |
+| node A / B offset at the bottom, 3 sigma | tt | 375 / 664 mV | | 375 / 664 mV | 150 mV | missed |
+| node A / B common mode, mean + 3.9 sigma | tt | 109 / 109 mV | 84 / 84 mV | 109 / 109 mV | 50 mV | missed |
 
 The step therefore still stops on the committed design with `mismatch budget: node B offset at the bottom, 3 sigma is 664 mV at tt, over 150 mV (fold 55% of its variance); 5 more target(s) missed`, so `make size` stops too, and only `tenon-sizer size specs/biquad.toml --mismatch-advisory` rewrites the committed design. These figures are from that command on the committed design.
 
-The range's ends read from the model's means. On the extracted biquad (biquad_ac) the bottom at ff_cold is 7307 Hz and the top at ss_hot 10342 Hz, which with the budget's sigmas give 8125 and 8285 Hz at 3.9 sigma (7936 and 8760 Hz at 3 sigma). So the bottom misses its 3.9 sigma target on the extraction's mean as well, and the top meets it there. The sign-off's 30 samples of mismatch_ends read 7993 Hz at the bottom (met at 3 sigma) and no figure at the top (4 samples without a response at the bottom of the range). Resizing to the 3.9 sigma targets is part of the biquad's open mismatch work.
+The range's ends read from the model's means, which put the bottom 2.8% higher and the top 10% lower than the extraction. On the extracted biquad (biquad_ac) the bottom at ff_cold is 7310 Hz and the top at ss_hot 10345 Hz, which with the budget's sigmas give 7932 and 8477 Hz at 3.9 sigma (7788 and 8908 Hz at 3 sigma), so both ends meet their 3.9 sigma targets on the extraction's means. The sign-off's 30 samples of mismatch_ends read 7780 Hz at the bottom, mean + 3 sigma, with the mean 4.38 sigma under 8000 Hz (3.03 sigma before the master's resize, on another draw), and no figure at the top, because 4 samples have no response at the bottom of the range. The 26 that respond put the top at 8988 Hz, mean - 3 sigma.
 
-The gate area that each group would need is printed for every target, at the least total area with no group below its area now and each group's variance going as 1/area with its sensitivity held. The nodes' offset at the bottom needs tens of thousands of um2 more, nearly all in the fold sources and sinks: area cannot bring it to 150 mV.
+The gate area that each group would need is printed for every target, at the least total area with no group below its area now and each group's variance going as 1/area with its sensitivity held. The nodes' offset at the bottom needs tens of thousands of um2 more, nearly all in the fold sources and sinks: area cannot bring it to 150 mV. The budget's shares also set a floor. With the fold sources and sinks taken out entirely, the groups left (the booster's pair, sources and loads, the bypass and the rest, 9% of node B's variance) still give node B 66 mV of sigma at the bottom, 199 mV at 3 sigma. node_offset holds every one of 30 samples, whose largest lies near 2.4 sigma, so it needs node B near 60 mV of sigma, a quarter of today's 221 mV. Every group whose offset current reaches the node without scaling with alpha would have to shrink with the fold sources and sinks.
 
 ### Resizes tried
 
@@ -189,13 +191,15 @@ Each design below was sized by the step with the rules named, run through the bu
 - The generator's pfet mirror (MP1 to MP3) at three 2.5/20 um fingers, the cells' W/L at 6.25 times the area (previous session's design). The budget read 5.47% for the bias current, 2.07% for f0, 8291 Hz at the bottom, 8795 Hz at the top and 9.31 uA of supply. 30 samples at ff_cold put the supply at 8.61 uA (mean + 3 sigma), and 300 at tt put f0 at 3.29% and the supply at 6.53%. But the sign-off run of that design failed three binding rows of the transconductor: thd 23.9% at sf and 6.9% at ss_hot, k_ratio 9.0 at sf, both at low control, and integrator_phase -91.73 deg at fs. The 20 um master sets vbp about 6% lower in current for the cells' 8 um bypass devices than the 8 um master did (238 against 253 nA at tt in an ngspice operating point of the schematic), which the tables did not predict.
 - N = 4 with MP1, MP2, MP3 and MN3 each 2 x 2 units of 3/8 um (degeneration 20 + 20 + 12 + 6 um, unit 3.45 um). The budget read 3.78% for the bias current and 1.72% for f0. The sign-off run failed thd 5.27% at sf, dc_gain 35.3 dB at sf and integrator_phase -91.53 deg at fs. A schematic operating point of the generator with a bypass and a tail copy puts the bypass at 0.943 of the tail at every corner, against 0.955 for the design before: the nfet array MN3 carries less than one unit at its VGS (the pfet 2 x 2 array carries 5.7% less than one unit at VSG = VSD = 1.15 V, `tests/test_sizing.py`), so the tails rise against the bypasses, and the divider must carry the difference from the fold nodes, which at low control it cannot. This is the reading that the failures at sf and low control fit; it was read from the generator's copies, not traced in the cell.
 - N = 4 with MP1 and MP2 arrays and both masters one unit (unit 3.5 um). Bypass over tail 0.955 as before. The sign-off run held every binding row at five corners, but q_spread missed (2.544 at mean - 3 sigma) and one sample of 30 at ff_cold had no response at the bottom of the range.
-- N = 4 with MP1, MP2 and MP3 arrays and MN3 one unit (unit 3.55 um, degeneration 20 + 20 + 16 um): bypass over tail 1.004 at tt and 1.007 at sf. Every binding row held at five corners in two sign-off runs (the second with the generator's chains split over rows), and q_spread and supply_spread were met. This is the committed design.
+- N = 4 with MP1, MP2 and MP3 arrays and MN3 one unit (unit 3.55 um, degeneration 20 + 20 + 16 um): bypass over tail 1.004 at tt and 1.007 at sf. Every binding row held at five corners in two sign-off runs (the second with the generator's chains split over rows), and q_spread and supply_spread were met. The committed design keeps this generator with its master branch doubled (below).
 - On the committed generator, the CMFB's loads and mirrors at 0.84/16 um (four times the area): cm_offset_spread read -52 to 51 mV against 50 mV, the CMFB loop's least margin 55.0 deg at fs and cm_settling 37.4 us at ss_hot (a sign-off run of the spec group). At 0.84/20 um, five times the area, the budget read 36 mV and a whole sign-off run -58 to 57 mV, with every binding row held at five corners (margin 52.7 deg at ff_cold, cm_settling 37.9 us at ss_hot). But at the crossing ss, 125 C, 3.0 V, low C, cm_settling read 45.0 us against 40 us and the margin 46.0 deg at ff, 125 C, 3.0 V (signoff sim on the four crossings). In weak inversion the loads' gm does not follow their size, so their area lowers the mirror poles and slows the loop. Not kept: the common mode needs a faster CMFB loop or another sense, not longer loads.
 - The boost loads M23 and M24 and the level shifters' sinks M31 and M32 at 20 um, about 7 times their area at nearly their W/L (previous session). The budget read 696 / 1232 mV of offset at the bottom (from 876 / 1564 mV on the enlarged mirror), with M21 then the largest share, and the step's model moved the capacitor unit from 3.45 to 3.6 um, which would shift every nominal row.
 - On the committed generator, the boost loads at 16 um (3.88/16, about 4.5 times the area): the budget read 609 / 1088 mV at the bottom, but the step moved the capacitor unit to 3.65 um and the range's bottom at ff_cold to 8363 Hz (mean + 3 sigma, MN3 then 53% of it). Not kept.
 - On the committed generator (budget only, the rest of the design unchanged): the divider's pass and dump at 20 um instead of 16 read node B's offset sigma at 419 mV (from 491 mV on that design); the boost loads at 3.32/16, the level shifters' sinks at 0.9/16 and the boost inputs M21 twice as wide read 158 / 283 mV sigma (474 / 849 mV at 3 sigma). A wider M21 also lowers its VSG and lifts the fold node toward vdd, where the step already marks the fold as starved at fs. The 8 kHz integrator's phase at fs has 0.15 deg left, and a longer divider adds lag at its nodes, so neither was taken to a sign-off run.
 
-- The differential booster of the pfet cascodes (`doc/design_review.rst`, "Differential booster as built") in three sign-off runs of the spec group, each with every binding row held at five corners. With hand-chosen loads (1.42/16 um) and the unit at 3.55 um, node_offset read 568 mV, f0_min_spread 7770 Hz, f0_sigma 2.49% and 1 of 30 samples at ss_hot had no response at the bottom. With the loads at 0.12 of the pair's current (fold node 0.37 V under vdd at tt) and the unit at 3.45 um, f0_min_spread read 7523 Hz and the top at ss_hot rose to 12.05 kHz, but the bottom at ss_hot fell to 311 Hz, 14 of 30 samples there had no response and node_offset read 1853 mV. With the loads at 0.09 (fold node 0.32 V under vdd) and the unit at 3.45 um: node_offset 782 mV, f0_min_spread 7993 Hz, f0_sigma 1.88% and 4 of 30 without a response. This is the committed design.
+- The differential booster of the pfet cascodes (`doc/design_review.rst`, "Differential booster as built") in three sign-off runs of the spec group, each with every binding row held at five corners. With hand-chosen loads (1.42/16 um) and the unit at 3.55 um, node_offset read 568 mV, f0_min_spread 7770 Hz, f0_sigma 2.49% and 1 of 30 samples at ss_hot had no response at the bottom. With the loads at 0.12 of the pair's current (fold node 0.37 V under vdd at tt) and the unit at 3.45 um, f0_min_spread read 7523 Hz and the top at ss_hot rose to 12.05 kHz, but the bottom at ss_hot fell to 311 Hz, 14 of 30 samples there had no response and node_offset read 1853 mV. With the loads at 0.09 (fold node 0.32 V under vdd) and the unit at 3.45 um: node_offset 782 mV, f0_min_spread 7993 Hz, f0_sigma 1.88% and 4 of 30 without a response. The committed design keeps these loads.
+
+- The generator's master branch for the range bottom's spread at ff_cold, on the booster's design (budget with `--mismatch-advisory`, rules MASTER_P_ARRAY and MASTER_N_ARRAY). MN3 as four parallel units and MP3 as two series units of eight: the bottom's sigma 1.73%, 8019 Hz at 3.9 sigma, and the top's 4.37%, but the current budget at 7.999 uA at ff_cold against its 8 uA. MN3 as two units and MP3 as two series units of four: the bottom's sigma 2.18% and 8151 Hz at 3.9 sigma on the model's mean, for 0.16 uA at ff_cold. The bypass over the tail stays at 1.004 at tt and 1.007 at sf (`tests/test_sizing.py`), and a whole sign-off run held every binding row at five corners with f0_min_spread at 7780 Hz. This is the committed design.
 
 Three area-only attempts on the nodes' offset (the 20 um loads and sinks, the 16 um loads, the loads, sinks and inputs together) leave node B's 3 sigma between 0.85 and 1.23 V against 150 mV, and the longer divider 1.26 V. The offset is the boost amplifiers' single-ended input offset times the divider's conductance over the pair's Gm, about 16 from the fold node to the output at the bottom of the range, so it needs another circuit rather than more area: a differential boost amplifier, whose input pair would set the two fold nodes against each other, or a slow offset loop around node B. Either is a new cell or loop of the plan, and both went to one reviewer (`doc/design_review.rst`, "Offset of the integrating nodes: two proposed fixes"), who would take the differential booster built as an nfet-input folded cascode and found the offset loop unable to fix node A. The booster is built and cuts the offset at the bottom to about half (above); the fold sources and sinks now carry it, so node_offset, f0_max_spread and the latch at the bottom of the range stay on `signoff/pending`.
 
@@ -205,18 +209,18 @@ Each sigma against the Monte Carlo of the extracted biquad at tt: `make mc300` (
 
 | figure | budget | 300 samples | 30 samples |
 |---|---|---|---|
-| f0 sigma/mean | 1.43% | 2.04% (-30%) | 1.88% (-24%) |
-| Q sigma/mean | 0.66% | 0.74% (-11%) | 0.72% (-9%) |
-| supply sigma/mean | 5.40% | 5.22% (+3%) | 4.82% (+12%) |
-| larger node's offset at the bottom | 221 mV | 247 mV rms (-11%) | 256 mV rms (-14%) |
-| node A offset at the bottom | 125 mV | | 120 mV (+4%) |
-| node B offset at the bottom | 221 mV | | 239 mV (-7%) |
-| node A common mode | 27.8 mV | | 23.6 mV (+18%) |
-| node B common mode | 27.8 mV | | 27.7 mV (0%) |
-| supply sigma/mean at ff_cold | 5.29% | | 4.75% (mismatch_ends, +11%) |
-| range bottom sigma/mean at ff_cold | 2.87% | | 3.56% (mismatch_ends, -19%) |
-| range top sigma/mean at ss_hot | 5.10% | | 5.01% over the 26 samples that respond (mismatch_ends, +2%) |
+| f0 sigma/mean | 1.36% | 2.14% (-36%, miss) | 1.98% (-31%, miss) |
+| Q sigma/mean | 0.66% | 0.77% (-15%) | 0.61% (+7%) |
+| supply sigma/mean | 5.37% | 6.07% (-11%) | 5.36% (0%) |
+| larger node's offset at the bottom | 221 mV | 258 mV rms (-14%) | 230 mV rms (-4%) |
+| node A offset at the bottom | 125 mV | | 149 mV (-16%) |
+| node B offset at the bottom | 221 mV | | 173 mV (+28%) |
+| node A common mode | 27.8 mV | | 30.2 mV (-8%) |
+| node B common mode | 27.8 mV | | 29.9 mV (-7%) |
+| supply sigma/mean at ff_cold | 5.26% | | 5.37% (mismatch_ends, -2%) |
+| range bottom sigma/mean at ff_cold | 2.18% | | 2.18% (mismatch_ends, 0%) |
+| range top sigma/mean at ss_hot | 4.63% | | 4.17% over the 26 samples that respond (mismatch_ends, +11%) |
 
-With the single-ended boosters the budget missed f0 by 35 to 44% and Q by 50 to 68%: their spread was mostly second order in the nodes' offset, which the linear budget does not see. With the offset roughly halved, Q now agrees within 11% and f0 within 30%. The f0 of the 300 samples stands 0.3% inside the 30% bound, so a small change of either figure will move it onto the list of misses. At ss_hot the 26 samples that respond put the top at 8773 Hz (mean - 3 sigma), but the row takes no figure while 4 samples give none.
+The budget now misses f0 by 31 to 36%, against 24 to 30% on the design before, and the miss is listed in the case file. The budget's f0 fell from 1.43% to 1.36% with the master's resize, while both draws of the samples spread by more than before (2.14% over 300 against 2.04%); f0's spread is partly second order in the nodes' offset, which the linear budget does not see, and the 300 samples' mean offset rose from 247 to 258 mV rms on the new draw. The other figures agree within 30%. Node B's offset over the sign-off's 30 samples reads 28% under the budget, near the bound, because that draw's node B spread is small against the 300 samples' 241 mV. At ss_hot the 26 samples that respond put the top at 8988 Hz (mean - 3 sigma), but the row takes no figure while 4 samples give none.
 
-The budget runs the nominal and 91 perturbed points (each group in each cell that holds it) at each of the four points: per group two operating points at tt's 8 kHz control (the `op` and the one the AC analysis solves), one at tt's bottom, two at ff_cold and one at ss_hot, each about 0.1 s of six Newton iterations from the node set. With two ngspice processes the budget took 37 to 59 s in `tests/test_mismatch_budget.py` (machine load 6 to 9 on 8 cores, with sign-off runs beside it) and 63 to 85 s at load 9 with `taskset -c 0,1`; the four decks alone on one core took 29, 13, 25 and 12 s and the three start points (an `op` from nothing, 1 to 3 s each) 7 s.
+The budget runs the nominal and 95 perturbed points (each group in each cell that holds it) at each of the four points: per group two operating points at tt's 8 kHz control (the `op` and the one the AC analysis solves), one at tt's bottom, two at ff_cold and one at ss_hot, each about 0.1 s of six Newton iterations from the node set. With two ngspice processes the budget took 37 to 59 s in `tests/test_mismatch_budget.py` (machine load 6 to 9 on 8 cores, with sign-off runs beside it) and 63 to 85 s at load 9 with `taskset -c 0,1`; the four decks alone on one core took 29, 13, 25 and 12 s and the three start points (an `op` from nothing, 1 to 3 s each) 7 s.

@@ -62,6 +62,6 @@ The first cell (0.42/18 pair at 0.26 uA, generator branches at the pair's curren
 
 ## Known limits
 
-- The boost loop's bandwidth still sets the integrator's phase lag: -91.17 deg at unity gain at ss_hot, the least over the corners and 0.33 deg inside the limit, and -90.77 deg at fs. Its gate capacitors M34 and M35 trade this lag against the loop's phase margin, 55.6 deg at worst (sf, low control, schematic with 20 fF of wiring on f1 and g11).
+- The boost loop's bandwidth still sets the integrator's phase lag: -91.17 deg at unity gain at ss_hot, the least over the corners and 0.33 deg inside the limit, and -90.77 deg at fs. Its gate capacitors M34 and M35 trade this lag against the loop's phase margin, 48.7 deg at worst in the extracted biquad (sf, Gm2 at low control), which the row boost_phase_margin holds to 45 deg (`doc/biquad.md`).
 - The fold node's level comes from the booster's sources and pair. It sits 0.32 V under vdd at tt, 0.15 to 0.21 V at fs and 0.45 to 0.49 V at sf (ngspice, schematic), which also moves the divider's range between the corners.
 - The open-output copies in the AC bench have a DC servo with a 1e12 s time constant. Without it the differential output of an open-loop cell with 60 dB of gain rails on the smallest asymmetry of the extracted netlist.
