@@ -355,8 +355,73 @@ These cases come from building alternative A: ngspice runs of the schematic outs
    * - D8
      - The booster's differential loop, broken at its pair's gates in the extracted biquad, has 48.7 deg at sf and at least 51.0 deg at the other sign-off corners, but 39.4 deg at the crossing ss, -40 C, 3.0 V, high C (Gm2 and Gm3 at high control, unity gain 1.08 MHz) and 41.1 deg at low control there. Cold slow devices raise the pair's gm/ID and with it the loop's bandwidth against the fold node's pole.
      - medium
-     - Open. Gate capacitors of 5.5 x 5.5 um in place of 4.5 x 4.5 um brought the crossing to 48.7 deg, but took integrator_phase at ss_hot to -91.4993 deg against -91.5 deg (signoff sim of biquad_boost and transconductor_ac on a copy with that size, not kept). Capacitance alone trades the margin against the integrator's lag; a zero in the compensation (a series resistance with each gate capacitor) would be a change of the cell for review.
+     - Open. Gate capacitors of 5.5 x 5.5 um in place of 4.5 x 4.5 um brought the crossing to 48.7 deg, but took integrator_phase at ss_hot to -91.4993 deg against -91.5 deg (signoff sim of biquad_boost and transconductor_ac on a copy with that size, not kept). Capacitance alone trades the margin against the integrator's lag. A zero from a chain of gate-on-vdd triode nfets in series with each capacitor was reviewed and fails at fs and at ff, 125 C, 3.0 V (Z1 to Z9 below), so the series element must not depend on g11's level.
      - biquad_boost at the four crossings (signoff sim on signoff/crossings.toml, outside CI), and boost_phase_margin at the five sign-off corners in every sign-off run. The start-up, swing and CMFB benches at ss_cold settle and hold their rows (doc/biquad.md, Crossings).
+   * - D9
+     - The transconductor's own benches at the crossings (signoff sim of transconductor_ac and transconductor_thd on signoff/crossings.toml, outside CI): at ss, -40 C, 3.0 V, high C the cell's THD at 1 Vpp is 13.7% at high control and 1.55% at low control (0.77% at mid), and at low control the pass devices are off (Gm 1e-11 S, unity gain at 1.7 Hz), so dc_gain reads 19.7 dB and integrator_phase -84.06 deg there. At the other three crossings every row of the cell holds: THD 0.52 to 0.65%, dc_gain 70.9 to 89.8 dB, integrator_phase -90.41 to -91.496 deg (ss, 125 C, 3.0 V, low C, 0.004 deg inside its limit). These benches had not been run at the crossings before.
+     - high
+     - Open. At high control the fold current no longer covers the signal current at ss and -40 C, where the sizing step prints fold over peak but no sign-off bench runs; at low control the declared range reaches below the pass devices' threshold, as the biquad's range bottom under 2 Hz at that crossing shows. Either needs the tuning law or the fold's share changed, for all corners at once.
+     - The same signoff sim runs at each review; the sign-off corners hold every row of the cell in every sign-off run.
+
+Booster compensation: a proposed zero
+-------------------------------------
+
+To lift the booster's margin at ss, -40 C, 3.0 V (D8) without more capacitance, a series resistance was proposed in each compensation branch: a chain of triode nfets (gates on vdd, 0.42/20 um each) between g11 (g12) and the gate capacitor M34 (M35), with the zero placed near the loop's unity gain at sf. One reviewer, given the specification's requirements, the plan and the proposal, reproduced the committed figures (48.7 deg at sf, 39.3 deg at the crossing) and hunted it with ngspice runs of the extracted biquad with the chain inserted as schematic devices, and of the schematic transconductor. The change was not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Z1
+     - The chain sits where g11 is 1.38 to 2.14 V above vss, so with body effect its overdrive runs from +0.54 V at sf to -0.29 V at fs: one device is 0.90 MOhm at sf and 6.3 GOhm at fs. At fs the capacitor is cut off and the margin falls from 58.8 to 20.6 to 23.4 deg for one to six devices (12.6 deg with no capacitor at all).
+     - high
+     - Not built. A series element whose resistance does not depend on vdd less g11's level and a body-shifted threshold, or a gate bias that tracks g11.
+     - The reviewer's decks, outside the project. boost_phase_margin at five corners in every sign-off run.
+   * - Z2
+     - The device count that puts the zero at each point's own unity gain is 0.68 at tt, ss_hot and ff_cold, 2.9 at sf, 0.0006 at fs, 1.9 at the ss -40 C crossing and 0.34 at ff, 125 C, 3.0 V: the zero moves against the loop, because the constant-K bias tracks the degeneration stack near 0.2 V and not this chain.
+     - high
+     - As Z1.
+     - As Z1.
+   * - Z3
+     - At ff, 125 C, 3.0 V, low C the chain is near cut-off (17.9 MOhm a device), and the margin drops from 59.3 to 43.5 deg with one device and to 45.2 to 45.6 deg with two to six.
+     - high
+     - As Z1.
+     - As Z1.
+   * - Z4
+     - Each 0.42/20 device adds about 23 fF of gate capacitance to vdd and 6 fF of junction, 90 fF for three devices against the capacitor's 56 fF, which slows the booster below the zero. Added to the extracted -91.17 deg at ss_hot, the schematic shifts give about -91.48, -91.76 and -92.0 deg for one to three devices against -91.5.
+     - high
+     - The series element's own capacitance well below the capacitor's.
+     - As Z1. integrator_phase at five corners in every sign-off run.
+   * - Z5
+     - The same lag moves Q: on the extracted biquad at ss_hot, 3.022 now, 3.101 with one device and 3.278 with three, and 3.060 to 3.338 at ss, 125 C, low C, against 3.1746.
+     - high
+     - Any variant must show q_at_8k at ss_hot and at the low-C crossing.
+     - As Z1. q_at_8k at five corners in every sign-off run.
+   * - Z6
+     - With two or more devices the margin falls at tt, ff_cold and ss_hot (to 51.1, 48.4 and 55.8 deg) while unity gain rises (0.95 to 1.6 MHz at tt), because above the zero the gain is set by the resistance.
+     - medium
+     - As Z1.
+     - As Z1.
+   * - Z7
+     - The booster's common-mode loop through bt keeps more than 70 deg but loses margin at fs (93.8 to 71.3 deg) for the reason of Z1. Every run had one unity crossing and no peak above it, and dc_gain moved by at most 0.05 dB.
+     - low
+     - None needed.
+     - As Z1.
+   * - Z8
+     - Where the chain is off (fs) the capacitor's node floats with a time constant of about 1 ms after power-up (hand calculation, not simulated), and the chain adds about 750 um2 to a layout over its area row.
+     - low
+     - A start-up run if a chain is kept.
+     - Hand calculation and area estimate of the reviewer.
+   * - Z9
+     - Not caused by the change: the schematic transconductor_ac at ss, -40 C, 3.0 V, high C reads dc_gain 19.7 dB and phase -84.06 deg at low control.
+     - medium
+     - Traced in the project as D9: the pass devices are off at that crossing's low control, and the cell's THD misses at both ends there.
+     - D9.
 
 Offset of the integrating nodes: two proposed fixes
 ---------------------------------------------------
