@@ -184,6 +184,11 @@ The range's ends read from the model's means, which put the bottom 2.8% higher a
 
 The gate area that each group would need is printed for every target, at the least total area with no group below its area now and each group's variance going as 1/area with its sensitivity held. The nodes' offset at the bottom needs tens of thousands of um2 more, nearly all in the fold sources and sinks: area cannot bring it to 150 mV. The budget's shares also set a floor. With the fold sources and sinks taken out entirely, the groups left (the booster's pair, sources and loads, the bypass and the rest, 9% of node B's variance) still give node B 66 mV of sigma at the bottom, 199 mV at 3 sigma. node_offset holds every one of 30 samples, whose largest lies near 2.4 sigma, so it needs node B near 60 mV of sigma, a quarter of today's 221 mV. Every group whose offset current reaches the node without scaling with alpha would have to shrink with the fold sources and sinks.
 
+A circuit in which the output branches' DC current scales with alpha would remove the 1/alpha growth for all of these groups at once, and it would also keep the fold from starving at the top of the range, where the model puts fold over peak at 0.79 at ss, -40 C (D9 in `doc/design_review.rst`). The divider would carry a DC current besides the signal, so that the fold node receives alpha times it, and the sinks would follow a replica of the divider. Two parts of such a change are open and must be worked out before it goes to review:
+
+- The dump's share must return to vss through a node held near the fold nodes' level, or the divider's ratio moves.
+- The CMFB can no longer act through the sinks, whose gm would fall with alpha by 20 to 300 times between the top and the bottom of the range over the corners, which the cm_settling row at low control does not allow. A separate actuator at a fixed current would need a gm near 0.3 uS, a seventh of today's sinks, with a second pole near 95 kHz on the node's 0.5 pF, so the CMFB's own gain and compensation would change with it.
+
 ### Resizes tried
 
 Each design below was sized by the step with the rules named, run through the budget and, where said, through a whole sign-off run of its extraction. Only the last generator is in the committed design.
