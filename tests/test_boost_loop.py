@@ -1,4 +1,3 @@
-import math
 import shutil
 import subprocess
 from pathlib import Path
@@ -10,7 +9,7 @@ from tenon_sizer.measure import loop
 from tenon_sizer.measure.biquad import MeasureError
 from tenon_sizer.measure.boost_loop import CELLS, CONTROLS, open_copy, report
 
-from test_measure_loop import grid, row_limit, second_pole_for, two_pole, write_loop
+from test_measure_loop import grid, rc_return_ratio, row_limit, second_pole_for, two_pole, write_loop
 
 CASES = Path(__file__).resolve().parent / "cases" / "boost_loop"
 
@@ -110,11 +109,7 @@ def test_antiphase_injection_matches_the_return_ratio(tmp_path):
                             timeout=60)
     assert result.returncode == 0, result.stdout + result.stderr
     frequency, gain = loop.read_loop(tmp_path, "a")
-    s = 2j * math.pi * frequency
-    divider = 1 / (1 / 10e3 + s * 1e-9)
-    load = 1 / (1 / 100e3 + s * 10e-9)
-    both = 1 / (1 / divider + 1 / load)
-    exact = 1000 * both / (1e3 + both)
+    exact = rc_return_ratio(frequency)
     for target in (100.0, 1e6):
         k = int(np.argmin(np.abs(np.log10(frequency / target))))
         assert gain[k] == pytest.approx(exact[k], rel=0.01)

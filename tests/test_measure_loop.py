@@ -276,6 +276,15 @@ def test_main_fails_without_printing_figures(tmp_path, monkeypatch, capsys):
 
 # NGSPICE
 
+def rc_return_ratio(frequency):
+    """Return ratio of the RC loop deck: gain 1000 into 1 kOhm, 10 kOhm || 1 nF, and 100 kOhm || 10 nF."""
+    s = 2j * math.pi * frequency
+    divider = 1 / (1 / 10e3 + s * 1e-9)
+    load = 1 / (1 / 100e3 + s * 10e-9)
+    both = 1 / (1 / divider + 1 / load)
+    return 1000 * both / (1e3 + both)
+
+
 def test_rc_loop_matches_return_ratio(tmp_path):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
@@ -284,12 +293,7 @@ def test_rc_loop_matches_return_ratio(tmp_path):
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stdout + result.stderr
     frequency, gain = loop.read_loop(tmp_path, "a")
-
-    s = 2j * math.pi * frequency
-    divider = 1 / (1 / 10e3 + s * 1e-9)
-    load = 1 / (1 / 100e3 + s * 10e-9)
-    both = 1 / (1 / divider + 1 / load)
-    exact = 1000 * both / (1e3 + both)
+    exact = rc_return_ratio(frequency)
     for target in (100.0, 1e6):
         k = int(np.argmin(np.abs(np.log10(frequency / target))))
         assert gain[k] == pytest.approx(exact[k], rel=0.01)

@@ -1,12 +1,11 @@
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from tenon_sizer.measure import loop, run, run_deck
+from tenon_sizer.measure import loop
 from tenon_sizer.measure.biquad import MeasureError, named
-from tenon_sizer.measure.cmfb_loop import MOS, logical_lines, subckt
+from tenon_sizer.measure.cmfb_loop import MOS, logical_lines, open_bench, subckt
 
 CELLS = ("xgm1", "xgm2", "xgm3", "xgmq")
 CONTROLS = ("low", "mid", "high")
@@ -69,36 +68,7 @@ def report(folder, cells=CELLS, controls=CONTROLS):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: python3 -m tenon_sizer.measure.boost_loop DECK", file=sys.stderr)
-        return 2
-    deck = Path(argv[1])
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    except KeyError as missing:
-        print(f"boost_loop: {missing.args[0]} is not set", file=sys.stderr)
-        return 1
-    try:
-        text, moved = open_copy(netlist.read_text())
-        body = deck.read_text()
-    except (OSError, MeasureError) as error:
-        print(f"boost_loop: {error}", file=sys.stderr)
-        return 1
-
-    (folder / "open.spice").write_text(text)
-    title, _, rest = body.partition("\n")
-    (folder / "run.sp").write_text(f"{title}\n.include {header}\n.include {netlist}\n"
-                                   f".include open.spice\n{rest}")
-    for fold, count in moved.items():
-        print(f"boost_loop: {count} pair gates moved off {fold}", file=sys.stderr)
-
-    failure = run_deck(folder)
-    if failure:
-        print(f"boost_loop: {failure}", file=sys.stderr)
-        return 1
-    return run("boost_loop", report, MeasureError)
+    return open_bench("boost_loop", argv, open_copy, report)
 
 
 if __name__ == "__main__":

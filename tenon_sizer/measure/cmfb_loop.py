@@ -3,7 +3,7 @@ import re
 import sys
 from pathlib import Path
 
-from tenon_sizer.measure import loop, run_deck
+from tenon_sizer.measure import loop, run, run_deck
 from tenon_sizer.measure.biquad import MeasureError
 
 # Each CMFB loop opens between its amplifier's output devices (c) and the rest of
@@ -79,9 +79,11 @@ def open_copy(text, cell="biquad", amplifier="cmfb"):
     return "\n".join(out) + "\n", moved
 
 
-def main(argv):
+def open_bench(name, argv, opener, report):
+    """Run a loop bench on a copy of the sign-off netlist that opener(text) opens: write the copy
+    beside the deck in $SIGNOFF_DIR, run ngspice and print the report's figures."""
     if len(argv) != 2:
-        print("usage: python3 -m tenon_sizer.measure.cmfb_loop DECK", file=sys.stderr)
+        print(f"usage: python3 -m tenon_sizer.measure.{name} DECK", file=sys.stderr)
         return 2
     deck = Path(argv[1])
     try:
@@ -89,13 +91,13 @@ def main(argv):
         header = Path(os.environ["SIGNOFF_HEADER"])
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
     except KeyError as missing:
-        print(f"cmfb_loop: {missing.args[0]} is not set", file=sys.stderr)
+        print(f"{name}: {missing.args[0]} is not set", file=sys.stderr)
         return 1
     try:
-        text, moved = open_copy(netlist.read_text())
+        text, moved = opener(netlist.read_text())
         body = deck.read_text()
     except (OSError, MeasureError) as error:
-        print(f"cmfb_loop: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
 
     (folder / "open.spice").write_text(text)
@@ -103,13 +105,17 @@ def main(argv):
     (folder / "run.sp").write_text(f"{title}\n.include {header}\n.include {netlist}\n"
                                    f".include open.spice\n{rest}")
     for net, count in moved.items():
-        print(f"cmfb_loop: {count} output terminals of {net} moved to {BREAKS[net][0]}", file=sys.stderr)
+        print(f"{name}: {count} terminals moved off {net}", file=sys.stderr)
 
     failure = run_deck(folder)
     if failure:
-        print(f"cmfb_loop: {failure}", file=sys.stderr)
+        print(f"{name}: {failure}", file=sys.stderr)
         return 1
-    return loop.main([])
+    return run(name, report, MeasureError)
+
+
+def main(argv):
+    return open_bench("cmfb_loop", argv, open_copy, loop.report)
 
 
 if __name__ == "__main__":
