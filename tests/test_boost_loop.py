@@ -1,15 +1,11 @@
-import shutil
-import subprocess
 from pathlib import Path
 
-import numpy as np
 import pytest
 
-from tenon_sizer.measure import loop
 from tenon_sizer.measure.biquad import MeasureError
 from tenon_sizer.measure.boost_loop import CELLS, CONTROLS, open_copy, report
 
-from test_measure_loop import grid, rc_return_ratio, row_limit, second_pole_for, two_pole, write_loop
+from test_measure_loop import assert_deck_matches_return_ratio, grid, row_limit, second_pole_for, two_pole, write_loop
 
 CASES = Path(__file__).resolve().parent / "cases" / "boost_loop"
 
@@ -102,14 +98,4 @@ def test_missing_and_garbled_records_fail(tmp_path):
 def test_antiphase_injection_matches_the_return_ratio(tmp_path):
     """Two sides of a differential gain of -1000 through RC dividers: the differential half circuit is
     the single-ended RC loop, whose return ratio is known."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    shutil.copy(CASES / "diff_loop.sp", tmp_path / "diff_loop.sp")
-    result = subprocess.run(["ngspice", "-b", "diff_loop.sp"], cwd=tmp_path, capture_output=True, text=True,
-                            timeout=60)
-    assert result.returncode == 0, result.stdout + result.stderr
-    frequency, gain = loop.read_loop(tmp_path, "a")
-    exact = rc_return_ratio(frequency)
-    for target in (100.0, 1e6):
-        k = int(np.argmin(np.abs(np.log10(frequency / target))))
-        assert gain[k] == pytest.approx(exact[k], rel=0.01)
+    assert_deck_matches_return_ratio(CASES / "diff_loop.sp", tmp_path)

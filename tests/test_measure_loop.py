@@ -285,18 +285,22 @@ def rc_return_ratio(frequency):
     return 1000 * both / (1e3 + both)
 
 
-def test_rc_loop_matches_return_ratio(tmp_path):
+def assert_deck_matches_return_ratio(deck, folder):
+    """Run a loop deck that writes loop_a_*.txt and hold its T to the RC loop's return ratio at 100 Hz and 1 MHz."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    deck = tmp_path / "rc_loop.sp"
-    shutil.copy(CASES / "rc_loop.sp", deck)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    shutil.copy(deck, folder / deck.name)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stdout + result.stderr
-    frequency, gain = loop.read_loop(tmp_path, "a")
+    frequency, gain = loop.read_loop(folder, "a")
     exact = rc_return_ratio(frequency)
     for target in (100.0, 1e6):
         k = int(np.argmin(np.abs(np.log10(frequency / target))))
         assert gain[k] == pytest.approx(exact[k], rel=0.01)
+
+
+def test_rc_loop_matches_return_ratio(tmp_path):
+    assert_deck_matches_return_ratio(CASES / "rc_loop.sp", tmp_path)
 
 
 def test_bench_names_every_node_at_three_controls(tmp_path):

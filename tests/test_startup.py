@@ -119,6 +119,12 @@ def test_report_of_a_long_run_at_the_bottom(tmp_path):
     assert figures["settled"] == "1" and figures["run_ms"] == "3" and figures["vc"] == "-1.45"
 
 
+def test_a_stop_time_that_is_not_positive_fails(tmp_path):
+    write_run(tmp_path, 0.0, 3e-3)
+    with pytest.raises(MeasureError, match="stop time 0 s is not positive"):
+        report(tmp_path)
+
+
 @pytest.mark.parametrize("end", [2.9e-3, 1.2e-3])
 def test_a_run_cut_short_fails(tmp_path, end):
     write_run(tmp_path, 3e-3, end)
