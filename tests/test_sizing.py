@@ -159,6 +159,22 @@ def test_stack_conductance_against_ngspice(tables, tmp_path):
     assert predicted == pytest.approx(float(found.group(1)), rel=0.05)
 
 
+def test_a_freed_tables_curves_do_not_reach_the_next_table(monkeypatch):
+    """CPython hands a freed object's id to the next one, and curves cached by id() gave one
+    corner's table another's currents (CI on 138524f). Every id made equal here stands for that
+    reuse, so a cache keyed by id() fails at once."""
+    from tenon_sizer.gmid.table import Table
+
+    monkeypatch.setattr(devices, "id", lambda value: 1, raising=False)
+    first = {}
+    for turn in range(4):
+        corner = ("tt", "ff")[turn % 2]
+        table = Table.load("pfet", corner, 27, TABLES)
+        current = devices.Device(table, 2.0, 8.0).current(1.0, 1.0)
+        assert current == first.setdefault(corner, current), (turn, corner)
+    assert first["ff"] > 1.5 * first["tt"]
+
+
 def test_offset_against_hand_calculation(sized):
     """sigma(Vt) = A / sqrt(W L) times gm for fold and sink, two sides halved, over Gm."""
     cell = sized.design["transconductor"]

@@ -23,7 +23,9 @@ class SizingError(ValueError):
     pass
 
 
-_CURVES = {}
+# Interpolated curves are kept on the table they were read from, never keyed by id(): a freed
+# table's id is handed to the next one, which then read another corner's curves
+CURVES = "_interpolated_curves"
 
 
 class Interpolated:
@@ -129,10 +131,11 @@ class Device:
             shift = body_shift(self.table, self.tabled_width, self.tabled_length, vsb)
             vsb = float(self.table.vsb[-1])
         vsb = _clip_vsb(self.table, vsb)
-        key = (id(self.table), self.tabled_width, self.tabled_length, round(vds, 6), round(vsb, 6))
-        if key not in _CURVES:
-            _CURVES[key] = Interpolated(self.table.curve(self.tabled_width, self.tabled_length, vds, vsb))
-        return _CURVES[key], shift
+        curves = vars(self.table).setdefault(CURVES, {})
+        key = (self.tabled_width, self.tabled_length, round(vds, 6), round(vsb, 6))
+        if key not in curves:
+            curves[key] = Interpolated(self.table.curve(self.tabled_width, self.tabled_length, vds, vsb))
+        return curves[key], shift
 
     def at(self, vgs, vds, vsb=0.0):
         curve, shift = self.curve(vds, vsb)
