@@ -53,11 +53,21 @@ def test_every_net_with_two_terminals_is_routed(floorplan):
             assert set(nodes) <= touched | {nodes[0]}, net
 
 
-def test_arrays_sit_beside_the_column_and_apart(floorplan):
-    column = floorplan.column
+def test_arrays_share_a_row_between_gm2_and_gm3(floorplan):
+    below, above = floorplan.instance_box("XGM2"), floorplan.instance_box("XGM3")
     boxes = [array.bounds for array in floorplan.arrays.values()]
-    assert all(box.x0 > column.x1 for box in boxes)
-    assert not boxes[0].overlaps(boxes[1])
+    column = floorplan.column
+    for box in boxes:
+        assert below.y1 < box.y0 and box.y1 < above.y0
+        assert column.x0 <= box.x0 and box.x1 <= column.x1
+    assert not boxes[0].grown(1.0).overlaps(boxes[1])
+    assert boxes[0].y0 == boxes[1].y0
+
+
+def test_arrays_overlap_no_instance(floorplan):
+    for array in floorplan.arrays.values():
+        for instance in biquad.INSTANCES:
+            assert not array.bounds.grown(1.0).overlaps(floorplan.instance_box(instance.name))
 
 
 def test_instances_do_not_overlap(floorplan):

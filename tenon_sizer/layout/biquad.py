@@ -25,12 +25,13 @@ class Instance:
     nets: tuple
 
 
-# From the bottom of the column up; the nets follow each cell's port order.
+# From the bottom of the column up; the nets follow each cell's port order. The arrays' row lies
+# between Gm2 and Gm3, beside node B's cells below and node A's above.
 INSTANCES = (
     Instance("XBIAS", "bias_generator", ("vdd", "vss", "vbn", "vbp")),
+    Instance("XCMB", "cmfb", ("vdd", "vss", "lpp", "lpn", "vcm", "vbn", "cmfbb")),
     Instance("XGM2", "transconductor",
              ("vdd", "vss", "bpp", "bpn", "lpp", "lpn", "vcp", "vcn", "vbn", "vbp", "cmfbb")),
-    Instance("XCMB", "cmfb", ("vdd", "vss", "lpp", "lpn", "vcm", "vbn", "cmfbb")),
     Instance("XGM3", "transconductor",
              ("vdd", "vss", "lpp", "lpn", "bpn", "bpp", "vcp", "vcn", "vbn", "vbp", "cmfba")),
     Instance("XCMA", "cmfb", ("vdd", "vss", "bpp", "bpn", "vcm", "vbn", "cmfba")),
@@ -39,11 +40,13 @@ INSTANCES = (
     Instance("XGM1", "transconductor_q",
              ("vdd", "vss", "inp", "inn", "bpp", "bpn", "vcp", "vcn", "vbn", "vbp", "cmfba")),
 )
+ARRAYS_ABOVE = "XGM2"
 
-# Each node's array sits right of the instances that drive it
+# Both arrays side by side in their row, from the left: nets, half-unit key and the cells that
+# drive the node
 ARRAYS = {
-    "a": (("bpp", "bpn", "cmfba"), "c1_half_units", ("XCMA", "XGM1")),
     "b": (("lpp", "lpn", "cmfbb"), "c2_half_units", ("XGM2", "XGM3")),
+    "a": (("bpp", "bpn", "cmfba"), "c1_half_units", ("XGM3", "XCMA")),
 }
 
 # GEOMETRY
@@ -141,7 +144,6 @@ class Floorplan:
         self.stacks = {}
 
     def place(self):
-        column = max(box.width for box in self.extents.values())
         y = 0.0
         for instance in INSTANCES:
             box = self.extents[instance.cell]
@@ -149,18 +151,33 @@ class Floorplan:
             dy = snap(y - box.y0)
             self.offsets[instance.name] = (dx, dy)
             y = snap(y + box.height + CELL_GAP)
-        self.column = Rect(-column / 2, 0.0, column / 2, y - CELL_GAP)
+            if instance.name == ARRAYS_ABOVE:
+                y = self.place_arrays(y)
+        top = y - CELL_GAP
+        half = max(box.width for box in self.extents.values()) / 2
+        for array in self.arrays.values():
+            half = max(half, -array.bounds.x0, array.bounds.x1)
+        self.column = Rect(-half, 0.0, half, top)
 
+    def place_arrays(self, y):
+        """Both arrays side by side and centred, each left bus on the routing grid; returns the
+        height above them where the next cell may start."""
         unit = self.biquad["capacitor_unit_side"]
         miller, hold = self.biquad["cmfb_miller_units"], self.biquad["cmfb_hold_units"]
-        bus = math.ceil((self.column.x1 + ARRAY_GAP + left_bus_offset()) / PITCH) * PITCH
-        x = snap(bus - left_bus_offset())
-        for name, (nets, key, (low, high)) in ARRAYS.items():
-            middle = (self.instance_box(low).y0 + self.instance_box(high).y1) / 2
-            probe = draw_array(Cell("probe"), name, unit, self.biquad[key], miller, hold, nets, x, 0.0)
-            y = snap(middle - (probe.keep_out.y0 + probe.keep_out.y1) / 2)
+        probes = {name: draw_array(Cell("probe"), name, unit, self.biquad[key], miller, hold, nets, 0.0, 0.0)
+                  for name, (nets, key, _) in ARRAYS.items()}
+        total = sum(probe.bounds.width for probe in probes.values()) + ARRAY_GAP * (len(probes) - 1)
+        left = -total / 2
+        top = y
+        for name, (nets, key, _) in ARRAYS.items():
+            bounds = probes[name].bounds
+            bus = math.ceil((left - bounds.x0 + left_bus_offset()) / PITCH - 1e-6) * PITCH
+            x = snap(bus - left_bus_offset())
             self.arrays[name] = draw_array(self.cell, name, unit, self.biquad[key], miller, hold,
-                                           nets, x, y, grid=PITCH)
+                                           nets, x, snap(y - bounds.y0), grid=PITCH)
+            left = self.arrays[name].bounds.x1 + ARRAY_GAP
+            top = max(top, self.arrays[name].bounds.y1)
+        return snap(top + CELL_GAP)
 
     def instance_box(self, name):
         instance = next(item for item in INSTANCES if item.name == name)
