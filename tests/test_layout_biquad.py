@@ -3,7 +3,8 @@ import pytest
 from tenon_sizer import design, netlist
 from tenon_sizer.cli import main as cli_main
 from tenon_sizer.layout import biquad
-from tenon_sizer.layout.magic import LayoutError
+from tenon_sizer.layout.magic import LayoutError, Rect
+from tenon_sizer.layout.router import SIDES, clockwise_ports
 
 from test_biquad_netlist import instances
 from test_layout_bias_generator import DESIGN
@@ -75,8 +76,80 @@ def test_a_port_with_no_room_for_a_stack_fails(floorplan):
         biquad.access_points(cell, "outp", (0.0, 0.0), taken, floorplan.router, 0.0)
 
 
+def gds_pins(path):
+    """Top cell's bounding box and its met3 and met4 pins as (net, layer, rect), from the GDS."""
+    db = pytest.importorskip("klayout.db")
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell(biquad.CELL)
+    layers = {70: "met3", 71: "met4"}
+    texts, boxes = [], []
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.layer not in layers:
+            continue
+        for shape in top.shapes(index).each():
+            if shape.is_text() and info.datatype == 5:
+                texts.append((shape.dtext.string, shape.dtext.x, shape.dtext.y))
+            elif shape.is_box() and info.datatype == 16:
+                box = shape.dbbox()
+                boxes.append((layers[info.layer], Rect(box.left, box.bottom, box.right, box.top)))
+    pins = [(net, layer, rect) for net, x, y in texts for layer, rect in boxes
+            if rect.x0 <= x <= rect.x1 and rect.y0 <= y <= rect.y1]
+    bound = top.dbbox()
+    return Rect(bound.left, bound.bottom, bound.right, bound.top), pins
+
+
 def test_layout_command_builds_the_biquad_with_its_cells(tmp_path):
     assert cli_main(["layout", "biquad", "--root", str(tmp_path)]) == 0
     labels, references = gds_names(tmp_path / "gds" / "biquad.gds")
     assert {"transconductor", "transconductor_q", "cmfb", "bias_generator"} <= references
     assert set(biquad.PORTS) <= labels["biquad"]
+
+    box, pins = gds_pins(tmp_path / "gds" / "biquad.gds")
+    assert sorted(net for net, _, _ in pins) == sorted(biquad.PORTS)
+    assert clockwise_ports(pins, box) == list(biquad.PORTS)
+
+
+# EDGE PORTS
+
+def test_the_edges_hold_every_port_once_in_table_order():
+    assert [side for side, _ in biquad.PORT_EDGES] == list(SIDES)
+    assert [net for _, nets in biquad.PORT_EDGES for net in nets] == list(biquad.PORTS)
+
+
+def test_every_port_label_lies_on_the_boundary(floorplan):
+    labels = [label for label in floorplan.cell.labels if label[0] in biquad.PORTS]
+    assert sorted(net for net, _, _ in labels) == sorted(biquad.PORTS)
+    box = floorplan.boundary()
+    assert clockwise_ports(labels, box) == list(biquad.PORTS)
+    sides = {net: side for side, nets in biquad.PORT_EDGES for net in nets}
+    edges = {"left": lambda rect: rect.x0 == pytest.approx(box.x0),
+             "right": lambda rect: rect.x1 == pytest.approx(box.x1),
+             "bottom": lambda rect: rect.y0 == pytest.approx(box.y0),
+             "top": lambda rect: rect.y1 == pytest.approx(box.y1)}
+    for net, layer, rect in labels:
+        assert layer in ("met3", "met4")
+        assert edges[sides[net]](rect), net
+
+
+def test_the_boundary_is_the_routing_area_where_ports_are(floorplan):
+    box, area = floorplan.boundary(), floorplan.area()
+    assert (box.x0, box.x1, box.y0) == pytest.approx((area.x0, area.x1, area.y0))
+
+
+def test_a_biquad_port_off_the_edge_fails(floorplan):
+    labels = [label for label in floorplan.cell.labels if label[0] in biquad.PORTS]
+    moved = [(net, layer, rect.moved(0.0, 1.0) if net == "vcm" else rect)
+             for net, layer, rect in labels]
+    with pytest.raises(LayoutError, match="port vcm .* does not reach the edge"):
+        clockwise_ports(moved, floorplan.boundary())
+
+
+# PAIRS
+
+def test_pairs_are_equal_in_length(floorplan):
+    lengths = floorplan.pair_lengths()
+    assert set(lengths) == set(biquad.PAIRS)
+    for first, second in lengths.values():
+        assert abs(first - second) <= 0.02 * max(first, second)

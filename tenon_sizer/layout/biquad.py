@@ -6,10 +6,20 @@ from .. import design
 from . import bias_generator, transconductor
 from .capacitors import draw_array, left_bus_offset
 from .magic import Cell, LayoutError, Rect, build, snap, um
-from .router import PITCH, Router, Terminal
+from .router import PITCH, Router, Terminal, clockwise_ports
 
 CELL = "biquad"
 PORTS = ("vdd", "vss", "inp", "inn", "bpp", "bpn", "lpp", "lpn", "vcp", "vcn", "vcm")
+
+# Read clockwise from the bottom-left corner, the edges hold the ports in the
+# order of PORTS: up the left edge, down the right and leftward along the bottom.
+PORT_EDGES = (
+    ("left", ("vdd", "vss", "inp", "inn")),
+    ("top", ()),
+    ("right", ("bpp", "bpn", "lpp", "lpn")),
+    ("bottom", ("vcp", "vcn", "vcm")),
+)
+PAIRS = (("bpp", "bpn"), ("lpp", "lpn"), ("vcp", "vcn"))
 
 # INSTANCES
 
@@ -217,6 +227,8 @@ class Floorplan:
                 terminal = Terminal(net, layer, x, y)
                 router.add_terminal(terminal)
                 found.append((array.name, net, terminal))
+
+        router.add_ports(PORT_EDGES)
         return found
 
     def route(self):
@@ -227,12 +239,23 @@ class Floorplan:
                 for layer, rect in shapes:
                     router.block(layer, rect, net)
         self.placed = self.terminals(router)
-        order = sorted(router.terminals, key=lambda net: len(router.terminals[net]))
-        for net in order:
+
+        # pairs first, on the straightest tracks
+        paired = [net for pair in PAIRS for net in pair]
+        for first, second in PAIRS:
+            router.pair(first, second)
+        others = sorted((net for net in router.terminals if net not in paired),
+                        key=lambda net: len(router.terminals[net]))
+        for net in paired + others:
             if len(router.terminals[net]) > 1:
                 router.route(net)
+        for first, second in PAIRS:
+            router.match(first, second)
         self.router = router
         return router
+
+    def pair_lengths(self):
+        return {pair: tuple(self.router.length(net) for net in pair) for pair in PAIRS}
 
     # DRAWING
 
@@ -251,14 +274,24 @@ class Floorplan:
                                 along=along)
         self.router.draw(self.cell)
 
-        # ports on the first terminal of each net
+        # PORTS
         for net in PORTS:
-            terminal = next(terminal for _, _, terminal in self.placed if terminal.net == net)
-            i, j = self.router.nearest(terminal.x, terminal.y)
-            x, y = self.router.point(i, j)
-            self.cell.label(net, Rect.centered(x, y, 0.4, 0.4), terminal.layer,
+            self.cell.label(net, *self.router.port_label(net),
                             use={"vdd": "power", "vss": "ground"}.get(net))
+        order = clockwise_ports([label for label in self.cell.labels if label[0] in PORTS],
+                                self.boundary())
+        if order != list(PORTS):
+            raise LayoutError(f"ports read {', '.join(order)} clockwise from the bottom-left "
+                              f"corner, not {', '.join(PORTS)}")
         return self.cell
+
+    def boundary(self):
+        """Bounding box of the biquad as drawn: its instances and its own shapes."""
+        box = extent(self.cell) if self.cell.painted else None
+        for instance in INSTANCES:
+            placed = self.instance_box(instance.name)
+            box = placed if box is None else box.union(placed)
+        return box
 
 
 # ENTRY POINTS
