@@ -1,7 +1,11 @@
+from pathlib import Path
+
 import pytest
 
 from tenon_sizer.measure.biquad import MeasureError
-from tenon_sizer.measure.wiring import capacitors, farads, main, node_wiring
+from tenon_sizer.measure.wiring import PAIRS, capacitors, farads, main, node_wiring
+
+CASES = Path(__file__).parent / "cases"
 
 NETLIST = """* wiring of a small extraction
 .subckt biquad vdd vss bpp bpn lpp lpn
@@ -14,6 +18,9 @@ Cw4 lpp lpn 5.0e-14
 Cw5 lpp vss 9.0e-14
 Cw6 lpn vdd 1.1e-13
 Cw7 vdd vss 3.0e-13
+Cw8 vcp vcn 2.0e-14
+Cw9 vcp vdd 1.0e-13
+Cw10 vcn vdd 1.05e-13
 .ends
 """
 
@@ -32,8 +39,32 @@ def test_larger_side_in_both_orders(first, second):
     assert node_wiring(text)["b"]["larger"] == pytest.approx(110e-15)
 
 
+def test_every_pair_with_its_mismatch():
+    report = node_wiring(NETLIST, PAIRS)
+    assert list(report) == ["a", "b", "vc"]
+    assert report["vc"]["sides"] == pytest.approx({"vcp": 100e-15, "vcn": 105e-15})
+    assert report["vc"]["between"] == pytest.approx(20e-15)
+    assert report["vc"]["mismatch"] == pytest.approx(5 / 105)
+    assert report["a"]["mismatch"] == pytest.approx(0.0, abs=1e-9)
+
+
 def test_the_total_is_each_capacitor_once():
-    assert sum(value for _, value in capacitors(NETLIST)) == pytest.approx(810e-15)
+    assert sum(value for _, value in capacitors(NETLIST)) == pytest.approx(1035e-15)
+
+
+def test_one_side_agrees_with_magics_own_sum():
+    # Magic's node record holds the net's capacitance to substrate and its cap records the
+    # coupling to every other node, both in aF (label8x is vcp, the ninth port)
+    substrate, coupling = 0.0, 0.0
+    for line in (CASES / "extracted_vcp_ext.txt").read_text().splitlines():
+        words = line.split()
+        if words[0] == "node":
+            substrate += float(words[3])
+        elif words[0] == "cap":
+            coupling += float(words[3])
+    report = node_wiring((CASES / "extracted_vcp.spice").read_text(), {"vc": ("vcp", "vcn")})
+    side = report["vc"]["sides"]["vcp"] + report["vc"]["between"]
+    assert 1e15 * side == pytest.approx((substrate + coupling) / 1000, rel=1e-4)
 
 
 def test_suffixes():
@@ -58,5 +89,8 @@ def test_command_line(tmp_path, capsys):
     path = tmp_path / "biquad.spice"
     path.write_text(NETLIST)
     assert main([str(path)]) == 0
-    assert "between_ff_a = 60.00" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert "between_ff_a = 60.00" in out
+    assert "wiring_ff_vcn = 105.00" in out
+    assert "mismatch_pct_b = 18.18" in out
     assert main([str(tmp_path / "missing.spice")]) == 1

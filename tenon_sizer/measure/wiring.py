@@ -5,6 +5,7 @@ from pathlib import Path
 from tenon_sizer.measure.biquad import MeasureError
 
 NODES = {"a": ("bpp", "bpn"), "b": ("lpp", "lpn")}
+PAIRS = {**NODES, "vc": ("vcp", "vcn")}
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "a": 1e-18}
 
 
@@ -37,7 +38,8 @@ def capacitors(text):
 
 
 def node_wiring(text, nodes=NODES):
-    """For each node: each side's wiring to every other net, and the wiring between its sides.
+    """For each node (or any differential pair): each side's wiring to every other net, and
+    the wiring between its sides.
 
     Every net but the node's other side is an AC ground for the differential signal, cmfb
     included, because the loops hold it still for a differential signal.
@@ -59,7 +61,8 @@ def node_wiring(text, nodes=NODES):
         if not any(sides.values()):
             raise MeasureError(f"node {node}: no wiring on {plus} or {minus}")
         report[node] = {"sides": sides, "between": between,
-                        "larger": max(sides.values()), "mean": sum(sides.values()) / 2}
+                        "larger": max(sides.values()), "mean": sum(sides.values()) / 2,
+                        "mismatch": abs(sides[plus] - sides[minus]) / max(sides.values())}
     return report
 
 
@@ -68,7 +71,7 @@ def main(argv=None):
     parser.add_argument("netlist", type=Path, nargs="?", default=Path("build/extracted/biquad.spice"))
     arguments = parser.parse_args(argv)
     try:
-        report = node_wiring(arguments.netlist.read_text())
+        report = node_wiring(arguments.netlist.read_text(), PAIRS)
     except (OSError, MeasureError) as error:
         print(f"wiring: {error}", file=sys.stderr)
         return 1
@@ -77,6 +80,7 @@ def main(argv=None):
             print(f"wiring_ff_{net} = {1e15 * value:.2f}")
         print(f"between_ff_{node} = {1e15 * values['between']:.2f}")
         print(f"mean_side_ff_{node} = {1e15 * values['mean']:.2f}")
+        print(f"mismatch_pct_{node} = {100 * values['mismatch']:.2f}")
     return 0
 
 
