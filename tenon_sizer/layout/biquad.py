@@ -274,7 +274,7 @@ class Floorplan:
                                 along=along)
         self.router.draw(self.cell)
 
-        # PORTS
+        # ports on the edges, checked in order
         for net in PORTS:
             self.cell.label(net, *self.router.port_label(net),
                             use={"vdd": "power", "vss": "ground"}.get(net))

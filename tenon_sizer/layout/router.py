@@ -113,7 +113,7 @@ class Router:
         self.terminals = {}
         self.routes = {}
         self.jogs = {}              # net -> um of jogs and edge stubs
-        self.ports = {}             # net -> (side, stub rect)
+        self.ports = {}             # net -> (side, layer, stub rect)
         self.paired = set()         # net ids that keep a track clear of other nets
 
     # GRID

@@ -45,31 +45,67 @@ Each node's array holds its integrating capacitor and its CMFB's Miller and hold
 
 ## Routing
 
-The cell ports are met1 tracks inside the cells, which use only li1, met1 and met2. The biquad lands a via1 and via2 stack on each port where no met2 of the cell lies within 0.2 um, at a free place nearest the array side, or on the port's own met2 stub where the track is only a via (the bias generator's vbn). A grid router (`tenon_sizer/layout/router.py`) then joins the stacks and the arrays' buses on a 0.9 um grid, met3 horizontal and met4 vertical, with 0.4 um wires. A path of one net keeps 0.3 um from every other net's shape, and the arrays are closed to all routes. The routed lengths are:
+The cell ports are met1 tracks inside the cells, which use only li1, met1 and met2. The biquad lands a via1 and via2 stack on each port where no met2 of the cell lies within 0.2 um, at a free place nearest the array side, or on the port's own met2 stub where the track is only a via (the bias generator's vbn). A grid router (`tenon_sizer/layout/router.py`) then joins the stacks, the arrays' buses and the biquad's ports on a 0.9 um grid, met3 horizontal and met4 vertical, with 0.4 um wires. A path of one net keeps 0.3 um from every other net's shape, and the arrays are closed to all routes. The routing area is the cells and arrays grown by 3 um, and every grid node's via pad lies inside it, so no route crosses its edge.
+
+### Ports
+
+Every port of the biquad is brought to the edge of the routing area by a stub on met3 (left and right edges) or met4 (bottom edge), and is labelled on the outer 0.4 um of that stub, which lies on the cell's bounding box. Read clockwise from the bottom-left corner, the ports follow the port table's order:
+
+| edge | ports, in order | layer |
+|---|---|---|
+| left, upward | vdd, vss, inp, inn | met3 |
+| top | none | |
+| right, downward | bpp, bpn, lpp, lpn | met3 |
+| bottom, leftward | vcp, vcn, vcm | met4 |
+
+- The inputs sit on the left edge and the outputs on the right, so that biquads in a cascade abut left to right. The controls and vcm, which every stage shares, are on the bottom edge.
+- Along its edge, a port is placed level with its net's terminal nearest that edge, as far as the order and a spacing of three grid steps (2.7 um) allow. The edges and their order are the table `PORT_EDGES` in `biquad.py`, and nothing else in the mechanism depends on where the cells are placed.
+- The bounding box is the routing area on the left, right and bottom edges. The top edge is the top of Gm1, because no port lies there.
+- The build fails if the labels do not read in the table's order or one of them misses the bounding box. The test of the layout command checks the same on the pins of the written GDS.
+
+### Pairs
+
+The two outputs of each node (bpp and bpn, lpp and lpn) and the controls (vcp and vcn) are routed as pairs:
+
+- The pairs are routed first. Any other net pays two grid steps extra for every node beside a node of a paired net on the same layer, so the tracks next to a pair stay clear where there is room.
+- When every net is routed, the shorter net of each pair is lengthened with U-shaped detours on free grid. A detour leaves a straight step of the net at a right angle on the other layer, runs one step on the step's own layer and comes back, so the detour keeps met3 horizontal and met4 vertical. No detour node may lie beside another net. The tallest detour that fits is taken first.
+- A detour adds an even number of grid steps, so the pair ends within one step (0.9 um). A pair that is still more than 2% apart, for lack of free grid or because the two nets are only a few steps long, is refused with an error that gives both lengths.
+
+The drawn lengths below count the routes, the jogs to the terminals and the port stubs:
 
 | net | um | net | um | net | um |
 |---|---|---|---|---|---|
-| bpp | 395 | lpp | 196 | cmfba | 367 |
-| bpn | 508 | lpn | 259 | cmfbb | 320 |
-| vcp | 212 | vcn | 246 | vcm | 66 |
-| vbn | 373 | vbp | 411 | vdd, vss | 221, 446 |
+| bpp | 492.1 | lpp | 268.8 | cmfba | 378.6 |
+| bpn | 491.4 | lpn | 269.5 | cmfbb | 335.6 |
+| vcp | 343.2 | vcn | 343.0 | vcm | 157.4 |
+| inp | 131.6 | inn | 119.6 | vbn, vbp | 349.3, 351.2 |
+| vdd | 369.1 | vss | 579.0 | | |
 
-The biquad's ports are labelled on met3 at a stack or a bus end of each net, in the schematic's order. They are not brought to the cell's edge yet.
+Before the detours, the routes measure 465.1 and 491.4 um for bpp and bpn, 249.0 and 269.5 um for lpp and lpn, and 310.8 and 343.0 um for vcp and vcn.
 
-## Wiring of the integrating nodes
+## Wiring of the pairs
 
-`python3 -m tenon_sizer.measure.wiring` reads the extraction (`signoff extract signoff/biquad.toml biquad`, build/extracted/biquad.spice) and sums the wiring capacitors of each output to every other net, and between the two outputs of a node. Every other net is an AC ground for the differential signal, cmfb included.
+`python3 -m tenon_sizer.measure.wiring` reads the extraction (`signoff extract signoff/biquad.toml biquad`, build/extracted/biquad.spice) and sums, for every pair, the wiring capacitors of each side to every other net, and those between the two sides. Every other net is an AC ground for the differential signal, cmfb included. It prints each side, the capacitance between the sides and the sides' mismatch (their difference over the larger).
 
-| node | positive side (fF) | negative side (fF) | between the sides (fF) |
-|---|---|---|---|
-| A (bpp, bpn) | 165.4 | 190.3 | 57.2 |
-| B (lpp, lpn) | 123.4 | 134.9 | 60.5 |
+| pair | length (um) | wiring a side (fF) | mismatch | between the sides (fF) |
+|---|---|---|---|---|
+| bpp / bpn | 492.1 / 491.4 | 169.5 / 175.9 | 3.6% | 56.4 |
+| lpp / lpn | 268.8 / 269.5 | 121.7 / 126.1 | 3.5% | 62.4 |
+| vcp / vcn | 343.2 / 343.0 | 147.6 / 155.7 | 5.2% | 25.2 |
 
-- The sum of every wiring capacitor in that file is 5568.4 fF, the same as the biquad's wiring_fF from the sign-off's pex (signoff run on the committed design), so each capacitor is counted once. The sizing step's rules keep the figures of the layout before the generator's resize (177.9 and 128.2 fF a side, 55.9 and 58.3 fF between), within 2.2 fF of these.
+Before the pairs and edge ports (ports labelled at a stack, as on the parent commit), the extraction read:
+
+| pair | length (um) | wiring a side (fF) | mismatch | between the sides (fF) |
+|---|---|---|---|---|
+| bpp / bpn | 410.2 / 487.8 | 165.1 / 187.2 | 11.8% | 55.4 |
+| lpp / lpn | 190.5 / 256.0 | 118.8 / 129.5 | 8.3% | 58.2 |
+| vcp / vcn | 225.9 / 259.0 | 139.6 / 149.4 | 6.6% | 23.5 |
+
+- A side's wiring plus the capacitance between the sides equals Magic's own figure for that net in its extraction (the node's substrate capacitance and its coupling records), so each capacitor is counted once. `tests/test_wiring.py` checks this on vcp.
+- The 3% aim is not met, and what is left is outside the routes. In both arrays the negative output's bus runs beside the cmfb bus (cmfb takes 27.8 fF of bpn against 14.6 fF of bpp, and 26.5 against 14.1 fF at node B), while the positive bus runs beside the array's vss connections (vss takes about 8 fF more of each positive side). That leaves about 4 fF on the negative side of each node. The transconductors load vcn with about 19 fF more than vcp inside the cells (to vdd, vss and their own nodes).
 - The capacitance between the sides comes mostly from the arrays themselves, the top-plate straps and pads over the bottom plates.
-- Node A carries about 50 fF more per side than node B, from the routes to three transconductors and a CMFB cell. bpn is routed 113 um longer than bpp, so node A's sides differ by 25 fF.
 
-Together these add 146 fF to C1 (the floating capacitance plus half of one side) against its 548 fF of units, and 125 fF to C2 against 712 fF. The sizing step takes both numbers from this extraction (`doc/sizing.md`).
+The integrating nodes carry 173 fF a side at node A (mean of the sides) and 124 fF at node B. Together with the capacitance between the sides these add 143 fF to C1 (the floating capacitance plus half of one side) against its 548 fF of units, and 124 fF to C2 against 712 fF. The sizing step keeps the figures of an earlier layout (177.9 and 128.2 fF a side, 55.9 and 58.3 fF between), within 5.2 fF of these (`doc/sizing.md`).
 
 ## Extraction against schematic
 
