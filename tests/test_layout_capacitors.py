@@ -74,6 +74,26 @@ def test_ring_holds_every_unit_and_buses_leave_it(sized):
         assert bus.y1 > array.keep_out.y1 and bus.y0 < array.keep_out.y0
 
 
+@pytest.mark.parametrize("grid", [None, 0.9])
+def test_both_outputs_have_a_cmfb_bus_beside_them(sized, grid):
+    """Each output bus has a met3 cmfb bus at the same distance inside it, so that the two sides of a
+    node see the same neighbours."""
+    cell = Cell("probe")
+    nets, key = NODES["a"]
+    biquad = sized["biquad"]
+    array = draw_array(cell, "a", biquad["capacitor_unit_side"], biquad[key], biquad["cmfb_miller_units"],
+                       biquad["cmfb_hold_units"], nets, 0.6 if grid else 0.0, 0.0, grid=grid)
+    tall = [rect for layer, rect in cell.painted
+            if layer == "met3" and rect.height > array.keep_out.height / 2 and rect.width < 0.5]
+    centres = sorted((rect.x0 + rect.x1) / 2 for rect in tall)
+    (_, positive), (_, negative) = array.terminals["bpp"][0], array.terminals["bpn"][0]
+    left = (positive.x0 + positive.x1) / 2
+    right = (negative.x0 + negative.x1) / 2
+    assert len(centres) == 2
+    assert centres[0] - left == pytest.approx(right - centres[1])
+    assert 0 < centres[0] - left < 2.0
+
+
 def test_buses_land_on_the_grid_when_asked(sized):
     nets, key = NODES["b"]
     biquad = sized["biquad"]

@@ -22,6 +22,8 @@ RING_MARGIN = 1.0
 TAP_WIDTH = 0.29
 BUS_OUT = 2.0                   # buses past the ring's outer edge
 VSS_OUT = 2.0
+SPACE_TO_RING = 0.3
+VSS_LANDING = 0.4            # via2 inside a vss plate's left end
 
 
 @dataclass(frozen=True)
@@ -101,6 +103,9 @@ class ArrayDrawer:
             self.inner_bus = snap(math.ceil(self.inner_bus / grid - 1e-6) * grid)
             self.right_bus = snap(math.ceil(self.right_bus / grid - 1e-6) * grid)
 
+        # a second cmfb bus mirrors the first, so that both outputs see the same neighbours
+        self.left_inner_bus = snap(self.left_bus + self.right_bus - self.inner_bus)
+
     # GEOMETRY
 
     def unit_rect(self, row, slot):
@@ -179,6 +184,7 @@ class ArrayDrawer:
             self.cell.rect("met4", Rect(right_via, middle - STUB / 2, self.right_bus, middle + STUB / 2))
         elif row.plate == self.cmfb:
             self.cell.rect("met3", Rect(plate.x1, middle - STUB / 2, self.inner_bus, middle + STUB / 2))
+            self.cell.rect("met3", Rect(self.left_inner_bus, middle - STUB / 2, plate.x0, middle + STUB / 2))
         return plate
 
     # ARRAY
@@ -193,14 +199,16 @@ class ArrayDrawer:
         self.array.ring = self.cell.ptap_ring(inner, tap_width=TAP_WIDTH, metal_width=TAP_WIDTH)
         outer = self.array.ring.metal
 
-        # the vss plates reach down to the ring's left side
+        # the vss plates reach the ring's left side on met2, under the second cmfb bus
         ring_x = snap(inner.x0 - TAP_WIDTH / 2)
         for plate, row in zip(plates, rows):
             if row.plate != "vss":
                 continue
             y = snap((plate.y0 + plate.y1) / 2)
-            self.cell.rect("met3", Rect(ring_x - 0.3, plate.y0, plate.x0, plate.y1))
-            self.cell.stack(ring_x, y, "met1", "met3")
+            landing = snap(plate.x0 + VSS_LANDING)
+            self.cell.stack(ring_x, y, "met1", "met3" if plate is plates[0] else "met2")
+            self.cell.via("via2", landing, y, along="x")
+            self.cell.rect("met2", Rect(ring_x, y - STUB / 2, landing, y + STUB / 2))
         bottom = plates[0]
         vss = self.cell.rect("met3", Rect(outer.x0 - VSS_OUT, bottom.y0, ring_x, bottom.y1))
 
@@ -214,6 +222,9 @@ class ArrayDrawer:
         for net, (layer, rect) in buses.items():
             self.cell.rect(layer, rect)
             self.array.terminals[net] = [(layer, rect)]
+        inside = inner.grown(-TAP_WIDTH)
+        self.cell.rect("met3", Rect(self.left_inner_bus - BUS / 2, inside.y0 + SPACE_TO_RING,
+                                    self.left_inner_bus + BUS / 2, inside.y1 - SPACE_TO_RING))
         self.array.terminals["vss"] = [("met3", vss)]
         self.array.keep_out = outer
         self.array.bounds = outer.union(Rect(outer.x0 - VSS_OUT, low, outer.x1, high))
