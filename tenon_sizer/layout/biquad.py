@@ -63,7 +63,7 @@ ARRAYS = {
 
 CELL_GAP = 3.0
 ARRAY_GAP = 8.0
-EDGE = 3.0
+EDGE = 1.0
 ACCESS_CLEARANCE = 0.2          # met2 spacing 0.14 and a margin
 ACCESS_SPREAD = 2 * PITCH       # between two via stacks of one instance
 STACK_MET2 = (0.28, 0.37)
