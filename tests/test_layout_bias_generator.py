@@ -10,6 +10,9 @@ from test_layout_transconductor import gds_names
 
 DESIGN = Path(__file__).resolve().parent.parent / "designs" / "biquad.json"
 
+# Width of the biquad's column of cells, with margin under its 150 um
+COLUMN_WIDTH = 148.0
+
 
 def schematic_devices(sized, cell=CELL):
     """Each device line of the rendered schematic as name: (model, w, l, m)."""
@@ -59,30 +62,28 @@ def test_devices_match_the_schematic_finger_for_finger():
 
 
 def test_reference_and_multiplied_share_their_rows_and_orientation():
-    """The two chains of the beta multiplier are split over two rows at one index, so that each of
-    their devices has its partner of the same letter beside it in the same row."""
+    """The two chains of the beta multiplier are split into pairs of letters over three rows, so
+    that each of their devices has its partner of the same letter beside it in the same row."""
     sized = design.load(DESIGN)
     cell = draw(sized)
     groups = sized[CELL]
     reference, multiplied = groups["reference"]["devices"][0], groups["multiplied"]["devices"][0]
-    for letter in "ABCDEF"[:groups["reference"]["series"]]:
+    letters = "ABCDEF"[:groups["reference"]["series"]]
+    for letter in letters:
         pair = [cell.devices[reference + letter], cell.devices[multiplied + letter]]
         assert len({(device.y, device.gate_top, device.gate_bottom) for device in pair}) == 1, letter
-    rows = {cell.devices[reference + letter].y for letter in "ABCDEF"[:groups["reference"]["series"]]}
-    assert len(rows) == 2
+    rows = [cell.devices[reference + letter].y for letter in letters]
+    assert len(set(rows)) == 3
+    assert all(rows[index] == rows[index + 1] for index in range(0, len(letters), 2))
     replica = [name for name in cell.devices if name.startswith(groups["replica"]["devices"][0])]
     assert len(replica) == len(groups["replica"]["lengths"])
     assert len({cell.devices[name].y for name in replica}) == 2
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: with its divider in a second pfet row the transconductor is "
-                                       "209.9 um wide and the generator 222.1 um, so the generator sets the column")
-def test_generator_is_no_wider_than_the_transconductor():
-    """The biquad's column is as wide as its widest cell; the generator must not set it."""
-    from tenon_sizer.layout import transconductor
+def test_generator_fits_the_column():
+    """The biquad's column is as wide as its widest cell; every cell must fit COLUMN_WIDTH."""
     from tenon_sizer.layout.biquad import extent
-    sized = design.load(DESIGN)
-    assert extent(draw(sized)).width <= extent(transconductor.draw(sized)).width
+    assert extent(draw(design.load(DESIGN))).width <= COLUMN_WIDTH
 
 
 def test_chain_part_past_the_end_is_refused(monkeypatch):
