@@ -6,7 +6,7 @@ import pytest
 from tenon_sizer import design, netlist
 from tenon_sizer.layout.cmfb import CELL, PORTS, build_cell, draw
 from tenon_sizer.layout.magic import GRID
-from test_layout_bias_generator import schematic_devices
+from test_layout_bias_generator import COLUMN_WIDTH, schematic_devices
 from test_layout_transconductor import gds_names
 
 DESIGN = Path(__file__).resolve().parent.parent / "designs" / "biquad.json"
@@ -90,6 +90,19 @@ def test_x_and_y_chains_share_a_centroid(sized, cell):
     x_side = centroid(cell, (first, third))
     y_side = centroid(cell, (second, fourth))
     assert x_side == pytest.approx(y_side, abs=GRID)
+
+
+def test_each_pair_shares_its_centroid_across_the_chains(sized, cell):
+    first, second, third, fourth = sized[CELL]["sense"]["devices"]
+    for x_side, y_side in ((first, second), (third, fourth)):
+        assert centroid(cell, (x_side,))[0] == pytest.approx(centroid(cell, (y_side,))[0], abs=GRID)
+
+
+# SIZE
+
+def test_cell_fits_the_column(cell):
+    from tenon_sizer.layout.biquad import extent
+    assert extent(cell).width <= COLUMN_WIDTH
 
 
 # PORTS AND LAYERS

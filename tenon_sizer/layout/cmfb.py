@@ -8,27 +8,47 @@ PORTS = ("vdd", "vss", "outp", "outn", "vcm", "vbn", "cmfb")
 # ZONES
 
 # Zones from the bottom of the cell up: routing channels c*, device rows r*, and
-# the gap between the substrate ring (c0 to c5) and the well ring (c6 to c7).
-ZONES = ("c0", "r1", "c1", "r2", "c2", "r3", "c3", "r4", "c4", "r5", "c5", "gap", "c6", "r6",
-         "c7")
-RAILS = {"vss": ("c5",), "vdd": ("c7",)}
-ROW_CHANNELS = {"r1": ("c0", "c1"), "r2": ("c1", "c2"), "r3": ("c2", "c3"), "r4": ("c3", "c4"),
-                "r5": ("c4", "c5"), "r6": ("c6", "c7")}
+# the gap between the substrate ring (c0 to c6) and the well ring (c7 to c8).
+ZONES = ("c0", "r0", "c1", "r1", "c2", "r2", "c3", "r3", "c4", "r4", "c5", "r5", "c6", "gap",
+         "c7", "r6", "c8")
+RAILS = {"vss": ("c0", "c6"), "vdd": ("c8",)}
+ROW_CHANNELS = {"r0": ("c0", "c1"), "r1": ("c1", "c2"), "r2": ("c2", "c3"), "r3": ("c3", "c4"),
+                "r4": ("c4", "c5"), "r5": ("c5", "c6"), "r6": ("c7", "c8")}
 
 # ROWS
 
-# The sense chains take one row each, MC1, MC2, MC4, MC3 from the bottom up, all
-# drawn from x or y on the left to s1 or s2 on the right. Their gate sides are
-# mirrored about c2, so the x side (MC1, MC3) and the y side (MC2, MC4) share a
-# centroid as long as c1 and c3 are of one height.
+# The first six devices of each sense chain take a row, MC1, MC2, MC4, MC3 from
+# the bottom up, all drawn from x or y on the left. Their gate sides are mirrored
+# about c3, so the x side (MC1, MC3) and the y side (MC2, MC4) share a centroid
+# as long as c2 and c4 are of one height. The last two devices of each pair's
+# chains sit in the row beyond, G and H in the order ABBA, against the right
+# side of the ring under the chains' ends. One row each made the cell 176 um wide.
+SPLIT = 6
+
+
+def chain_ends(outer, inner, source, outer_gate, gate_side, middle):
+    """The last two devices of a pair's chains in the order H G G H, x side (`outer`)
+    outside; the two H share the source column, and the outer G ends under the
+    chain's first part."""
+    last, second = (SPLIT + 1, SPLIT + 2), (SPLIT, SPLIT + 1)
+    return (
+        Stack("sense", "x", source, "x", outer_gate, gate_side, middle, outer, last),
+        Stack("sense", "y", source, source, "vcm", gate_side, middle, inner, last),
+        Stack("sense", "y", source, source, "vcm", gate_side, middle, inner, second),
+        Stack("sense", "x", source, source, outer_gate, gate_side, middle, outer, second),
+    )
+
+
 ROWS = {
-    "r1": (Stack("sense", "x", "s1", "x", "outp", "bottom", "up", 0),),
-    "r2": (Stack("sense", "y", "s1", "y", "vcm", "top", "up", 1),),
-    "r3": (Stack("sense", "y", "s2", "y", "vcm", "bottom", "up", 3),),
-    "r4": (Stack("sense", "x", "s2", "x", "outn", "top", "up", 2),),
+    "r0": (Single("tail", 0, "vss", "s1", "vbn", "top"),),
+    "r1": (Stack("sense", "x", "s1", "x", "outp", "bottom", "down", 0, (0, SPLIT)),),
+    "r2": (Stack("sense", "y", "s1", "y", "vcm", "top", "down", 1, (0, SPLIT)),),
+    "r3": (Stack("sense", "y", "s2", "y", "vcm", "bottom", "up", 3, (0, SPLIT)),),
+    "r4": (Stack("sense", "x", "s2", "x", "outn", "top", "up", 2, (0, SPLIT)),),
     "r5": (
         Single("mirror", 1, "cmfb", "vss", "z", "top"),
         Single("mirror", 0, "vss", "z", "z", "top"),
+        Single("tail", 1, "vss", "s2", "vbn", "top"),
     ),
     "r6": (
         Single("load", 1, "cmfb", "vdd", "x", "bottom"),
@@ -38,33 +58,35 @@ ROWS = {
     ),
 }
 
-# Placed against the right side of the ring, under the chains' s1 and s2 ends
+# Placed against the right side of the ring, under and over the chains' split ends
 RIGHT_ROWS = {
-    "r5": (
-        Single("tail", 0, "vss", "s1", "vbn", "top"),
-        Single("tail", 1, "vss", "s2", "vbn", "top"),
-    ),
+    "r0": chain_ends(0, 1, "s1", "outp", "top", "up"),
+    "r5": chain_ends(2, 3, "s2", "outn", "bottom", "down"),
 }
 
 # The channel each net of a row's columns goes to
 ROUTES = {
-    "r1": {"x": "down", "s1": "up"},
-    "r2": {"s1": "down", "y": "up"},
-    "r3": {"y": "down", "s2": "up"},
-    "r4": {"s2": "down", "x": "up"},
-    "r5": {"s1": "down", "s2": "down", "vss": "up", "z": "up", "cmfb": "up"},
+    "r0": {"vss": "down", "s1": "down"},
+    "r1": {"x": "down"},
+    "r2": {"y": "up"},
+    "r3": {"y": "down"},
+    "r4": {"x": "up"},
+    "r5": {"s2": "up", "vss": "up", "z": "up", "cmfb": "up"},
     "r6": {"vdd": "up", "x": "down", "y": "down", "z": "down", "cmfb": "down"},
 }
 
 # Nets that cross from a lower channel to an upper one, in order of placement
 FEEDTHROUGHS = (
-    ("s2", "c3", "c4"),
-    ("s1", "c1", "c4"),
-    ("x", "c0", "c4"),
-    ("x", "c4", "c6"),
-    ("y", "c2", "c6"),
-    ("z", "c5", "c6"),
-    ("cmfb", "c5", "c6"),
+    (f"rmc2{SPLIT}", "c1", "c2"),
+    (f"rmc4{SPLIT}", "c4", "c5"),
+    ("vcm", "c1", "c3"),
+    ("vcm", "c3", "c5"),
+    ("x", "c1", "c5"),
+    ("x", "c5", "c7"),
+    ("y", "c3", "c7"),
+    ("z", "c6", "c7"),
+    ("cmfb", "c6", "c7"),
+    ("vbn", "c1", "c6"),
 )
 
 # PORTS
@@ -72,12 +94,12 @@ FEEDTHROUGHS = (
 # The channel whose track carries each signal port's label. The biquad lands a
 # via1 and via2 stack on that track, so the track gets a stretch LANDING long
 # with no met2 of the cell closer than LANDING_CLEARANCE.
-PORT_CHANNELS = {"outp": "c0", "outn": "c4", "vcm": "c2", "vbn": "c5", "cmfb": "c5"}
+PORT_CHANNELS = {"outp": "c1", "outn": "c5", "vcm": "c3", "vbn": "c6", "cmfb": "c6"}
 LANDING = 2.0
 LANDING_CLEARANCE = 0.5
 
 # Channels that must be of one height for the sense rows to stay symmetric
-TWIN_CHANNELS = (("c1", "c3"),)
+TWIN_CHANNELS = (("c2", "c4"),)
 
 
 class Floorplan(ListedRows):
@@ -90,15 +112,23 @@ class Floorplan(ListedRows):
 
     # PLACEMENT
 
-    def single_width(self, entry):
+    def entry_width(self, entry):
         group = self.group(entry.group)
-        return self.core_width(group["type"], group["w"], group["l"], int(group.get("fingers", 1)))
+        if isinstance(entry, Single):
+            return self.core_width(group["type"], group["w"], group["l"],
+                                   int(group.get("fingers", 1)))
+        lengths = group.get("lengths") or [group["l"]] * int(group.get("series", 1))
+        first, stop = entry.part or (0, len(lengths))
+        drawn = lengths[first:stop]
+        units = int(group.get("units", 1))
+        return (sum(self.core_width(group["type"], group["w"], length, units) for length in drawn)
+                + DEVICE_GAP * (len(drawn) - 1))
 
     def place(self):
         widths = [self.place_entries(row, entries) for row, entries in ROWS.items()]
         self.width = snap(max(widths) + RING_MARGIN)
         for row, entries in RIGHT_ROWS.items():
-            span = sum(self.single_width(entry) for entry in entries)
+            span = sum(self.entry_width(entry) for entry in entries)
             span += DEVICE_GAP * (len(entries) - 1)
             edge = self.width - RING_MARGIN - span
             if edge < widths[list(ROWS).index(row)] + DEVICE_GAP:
@@ -182,8 +212,8 @@ class Floorplan(ListedRows):
         self.draw_bridges()
 
         # substrate and well rings
-        nmos = Rect(0.0, self.zones["c0"][0], self.width, self.zones["c5"][1])
-        pmos = Rect(0.0, self.zones["c6"][0], self.width, self.zones["c7"][1])
+        nmos = Rect(0.0, self.zones["c0"][0], self.width, self.zones["c6"][1])
+        pmos = Rect(0.0, self.zones["c7"][0], self.width, self.zones["c8"][1])
         substrate, well = self.draw_rings(nmos, pmos)
 
         for name, channel in self.channels.items():
