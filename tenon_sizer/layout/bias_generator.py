@@ -49,9 +49,9 @@ ROWS = {
         Single("startup_inject", 0, "ref", "vdd", "vbp", "top"),
     ),
     "r5": (
-        Stack("master_p", "vbn", "vdd", "vdd", "vbp", "bottom", "up"),
-        Stack("mirror", "vbp", "vdd", "vdd", "vbp", "bottom", "up", 0),
         Stack("mirror", "ref", "vdd", "vdd", "vbp", "bottom", "up", 1),
+        Stack("mirror", "vbp", "vdd", "vdd", "vbp", "bottom", "up", 0),
+        Stack("master_p", "vbn", "vdd", "vdd", "vbp", "bottom", "up"),
     ),
 }
 
@@ -72,15 +72,15 @@ SPLIT_ROUTES = {
 
 # Nets that cross from a lower channel to an upper one, in order of placement
 FEEDTHROUGHS = (
-    ("vdd", "c1", "c6"),
     ("vdd", "c5", "c6"),
-    ("vss", "c2", "c0"),
+    ("vdd", "c1", "c6"),
+    ("vss", "c0", "c2"),
     ("ref", "c3", "c4"),
     ("ref", "c4", "c5"),
     ("ref", "c5", "c6"),
     ("vbp", "c5", "c6"),
     ("vbn", "c4", "c6"),
-    ("vss", "c2", "c3"),
+    ("vss", "c0", "c3"),
 )
 
 
