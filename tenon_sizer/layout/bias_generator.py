@@ -70,7 +70,9 @@ SPLIT_ROUTES = {
     "r3": {f"rma{2 * PAIR}": "down", f"rmb{2 * PAIR}": "down"},
 }
 
-# Nets that cross from a lower channel to an upper one, in order of placement
+# Nets that cross from a lower channel to an upper one, in order of placement.
+# The start-up device's vdd goes first, while the rail in c6 has no pin yet, so
+# that it rises at the device's own x and its track in c5 stays a stub.
 FEEDTHROUGHS = (
     ("vdd", "c5", "c6"),
     ("vdd", "c1", "c6"),

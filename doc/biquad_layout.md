@@ -14,12 +14,48 @@ The cells sit in one column, centred on x = 0, from the bottom up: the bias gene
 |---|---|---|---|
 | Gm1, GmQ | transconductor_q | 209.9 x 45.8 | 9606 each |
 | Gm2, Gm3 | transconductor | 209.9 x 45.2 | 9480 each |
-| CMFB, nodes A and B | cmfb | 175.9 x 20.9 | 3679 each |
-| bias | bias_generator | 222.1 x 26.2 | 5826 |
+| CMFB, nodes A and B | cmfb | 132.7 x 26.4 | 3500 each |
+| bias | bias_generator | 143.6 x 28.2 | 4052 |
 | capacitor array, each node | drawn in the biquad | 52.5 x 46.8 (ring) | 2458 each |
-| biquad | | 283 x 266 | 75318 |
+| biquad | | 271 x 279 | 75516 |
 
-The sizes are the generator's own bounding boxes. The biquad's area is the sign-off's figure (biquad.area_um2, signoff run). The cells and the two arrays take 55,200 um2 together and the rest is the routing column on the right and the gaps. The area row (0.06 mm2, stretch) is not met: the four transconductors alone take 38,200 um2, and the column is as wide as the bias generator. Each transconductor draws its divider in a second pfet row, so that the booster's long sources fit in the first without widening the cell. The bias generator's chains are split over its rows, so that it is 222 um wide against the transconductor's 210 um: with the multiplied ratio of 4 and twelve replica devices, one row each made it 337 um wide and the biquad 96,416 um2 (signoff run on that layout). `tests/test_layout_bias_generator.py` lists the generator's width over the transconductor's as a miss.
+The sizes are the bounding boxes of each cell's GDS, and the areas the sign-off's figures (CELL.area_um2 of `signoff run signoff/biquad.toml --only drc,lvs`). The cells and the two arrays take 54,100 um2 together and the rest is the routing column on the right and the gaps. The area row (0.06 mm2, stretch) is not met: the four transconductors alone take 38,200 um2, and the column is as wide as the transconductor. Each transconductor draws its divider in a second pfet row, so that the booster's long sources fit in the first without widening the cell.
+
+The bias generator and the CMFB cell are drawn for a column of 150 um, at most 148 um wide, which `tests/test_layout_bias_generator.py` and `tests/test_layout_cmfb.py` hold. Before, the generator was 222.1 x 26.2 um (5826 um2) and set the column, and the CMFB cell 175.9 x 20.9 um (3679 um2). With the column still 210 um wide, their new rows add height and leave the biquad at 75,516 um2 against 75,318 um2 before (both from the same sign-off command).
+
+## Bias generator and CMFB cells
+
+Both cells are rows of devices between horizontal met1 channels (`tenon_sizer/layout/rows.py`), nfet rows in a substrate ring and pfet rows in a well ring above it. Device sizes, fingers and series counts come from the design file unchanged, and the long chains are split over rows.
+
+The bias generator's rows are, from the bottom up:
+
+| row | devices, left to right |
+|---|---|
+| 0 | replica MRG to MRL |
+| 1 | replica MRF to MRA |
+| 2 | MAE, MAF, MBE, MBF |
+| 3 | MAD, MAC, MBD, MBC, nfet master MN3 |
+| 4 | MAA, MAB, MBA, MBB, start-up device MS1 |
+| pfet | mirror MP2, MP1, pfet master MP3 |
+
+- The reference chain (MA, one 0.42/10 unit a device) and the multiplied chain (MB, four units) are split into pairs of letters, one pair of each in a row, so every MA device has its MB partner of the same letter in its row and orientation. The pairs snake down from row 4 to row 2, and the replica (eleven 0.42/20 devices and one 0.42/12) goes on in two rows of six.
+- The pfet row sets the width, 139.4 um of devices. With two rows for each chain the generator was 222 um wide, and with one row each 337 um.
+
+The CMFB cell's rows are, from the bottom up:
+
+| row | devices, left to right |
+|---|---|
+| 0 | tail MT1, then MC1H, MC2H, MC2G, MC1G against the right side |
+| 1 | MC1A to MC1F |
+| 2 | MC2A to MC2F |
+| 3 | MC4A to MC4F |
+| 4 | MC3A to MC3F |
+| 5 | mirror MN2, MN1, tail MT2, then MC3H, MC4H, MC4G, MC3G against the right side |
+| pfet | loads MP2, MP1, MP3, MP4 |
+
+- Each sense chain of eight 0.42/20 devices has its first six in a row of its own and its last two in row 0 or 5, where a pair's two chains sit in the order H G G H. The two H face each other at their source columns (s1 or s2), and each outer G ends in line with F, the last device of its chain's first part, in the row next to it.
+- The x side (MC1, MC3) and the y side (MC2, MC4) share a centroid, and the two chains of each pair share one in x. The channels between rows 1 and 2 and between rows 3 and 4 are kept at one height, so the rows stay symmetric about the middle channel.
+- The sense rows set the width. With one row for each chain the cell was 175.9 um wide.
 
 ## Capacitor arrays
 
@@ -45,14 +81,14 @@ Each node's array holds its integrating capacitor and its CMFB's Miller and hold
 
 ## Routing
 
-The cell ports are met1 tracks inside the cells, which use only li1, met1 and met2. The biquad lands a via1 and via2 stack on each port where no met2 of the cell lies within 0.2 um, at a free place nearest the array side, or on the port's own met2 stub where the track is only a via (the bias generator's vbn). A grid router (`tenon_sizer/layout/router.py`) then joins the stacks and the arrays' buses on a 0.9 um grid, met3 horizontal and met4 vertical, with 0.4 um wires. A path of one net keeps 0.3 um from every other net's shape, and the arrays are closed to all routes. The routed lengths are:
+The cell ports are met1 tracks inside the cells, which use only li1, met1 and met2. The biquad lands a via1 and via2 stack on each port where no met2 of the cell lies within 0.2 um, at a free place nearest the array side, or on the port's own met2 stub where the track is only a via (no port of the present cells needs that). A grid router (`tenon_sizer/layout/router.py`) then joins the stacks and the arrays' buses on a 0.9 um grid, met3 horizontal and met4 vertical, with 0.4 um wires. A path of one net keeps 0.3 um from every other net's shape, and the arrays are closed to all routes. The routed lengths (the router's own figure, jogs left out, on the layout of `tenon-sizer layout biquad`) are:
 
 | net | um | net | um | net | um |
 |---|---|---|---|---|---|
-| bpp | 395 | lpp | 196 | cmfba | 367 |
-| bpn | 508 | lpn | 259 | cmfbb | 320 |
-| vcp | 212 | vcn | 246 | vcm | 66 |
-| vbn | 373 | vbp | 411 | vdd, vss | 221, 446 |
+| bpp | 451 | lpp | 187 | cmfba | 347 |
+| bpn | 504 | lpn | 292 | cmfbb | 341 |
+| vcp | 236 | vcn | 268 | vcm | 77 |
+| vbn | 412 | vbp | 350 | vdd, vss | 250, 465 |
 
 The biquad's ports are labelled on met3 at a stack or a bus end of each net, in the schematic's order. They are not brought to the cell's edge yet.
 
@@ -62,14 +98,15 @@ The biquad's ports are labelled on met3 at a stack or a bus end of each net, in 
 
 | node | positive side (fF) | negative side (fF) | between the sides (fF) |
 |---|---|---|---|
-| A (bpp, bpn) | 165.4 | 190.3 | 57.2 |
-| B (lpp, lpn) | 123.4 | 134.9 | 60.5 |
+| A (bpp, bpn) | 173.7 | 189.1 | 57.5 |
+| B (lpp, lpn) | 124.4 | 141.8 | 58.6 |
 
-- The sum of every wiring capacitor in that file is 5568.4 fF, the same as the biquad's wiring_fF from the sign-off's pex (signoff run on the committed design), so each capacitor is counted once. The sizing step's rules keep the figures of the layout before the generator's resize (177.9 and 128.2 fF a side, 55.9 and 58.3 fF between), within 2.2 fF of these.
+- The sum of every wiring capacitor in that file is 5799.8 fF, the same as the biquad's wiring_fF from the sign-off's pex (`signoff run signoff/biquad.toml --only pex` on the committed design), so each capacitor is counted once.
+- The sizing step's rules hold the figures of the layout before the generator's resize (177.9 and 128.2 fF a side, 55.9 and 58.3 fF between). The mean sides now lie 3.5 and 4.9 fF above them, and the capacitance between the sides within 1.6 fF. Before the bias generator and the CMFB cell were narrowed, the same commands read 176.2 and 124.1 fF a side and 55.4 and 58.2 fF between.
 - The capacitance between the sides comes mostly from the arrays themselves, the top-plate straps and pads over the bottom plates.
-- Node A carries about 50 fF more per side than node B, from the routes to three transconductors and a CMFB cell. bpn is routed 113 um longer than bpp, so node A's sides differ by 25 fF.
+- Node A carries about 50 fF more per side than node B, from the routes to three transconductors and a CMFB cell. bpn is routed 53 um longer than bpp, so node A's sides differ by 15 fF.
 
-Together these add 146 fF to C1 (the floating capacitance plus half of one side) against its 548 fF of units, and 125 fF to C2 against 712 fF. The sizing step takes both numbers from this extraction (`doc/sizing.md`).
+Together these add 148 fF to C1 (the floating capacitance plus half of one side) against its 548 fF of units, and 125 fF to C2 against 712 fF. The sizing step takes both from its rules' figures above (`doc/sizing.md`).
 
 ## Extraction against schematic
 
@@ -92,6 +129,6 @@ At tt the schematic reaches 8 kHz at vc = -0.225 V. At that control `signoff sim
 
 ## Open
 
-- The area row is not met (75,318 against 60,000 um2).
+- The area row is not met (75,516 against 60,000 um2). The bias generator and the CMFB cell fit a column of 150 um, and the transconductor is still 210 um wide.
 - The routes of a node's two outputs differ in length, so the sides' wiring differs by up to 15%. A router that draws the two as a pair is not written.
 - The ports are not at the cell's edge, and no LEF is written.

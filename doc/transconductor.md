@@ -56,7 +56,7 @@ Extracted netlists, `signoff run signoff/biquad.toml` on the design that `tenon-
 
 These figures are from the run with the declared control at -1.45 to 1.3 V. The range was widened from -1.4 to 1.2 V for the biquad's tuning range. On an earlier design, at -1.5 V the pass device of sf turned off and the gain fell to 28 dB, and at 1.35 V sf's THD reached 1.7% (extracted, ngspice on the sign-off run's decks with the controls changed).
 
-The plain cell is 9480 um2, the GmQ variant 9606 um2 and the bias generator 5693 um2 (signoff figures of the committed design). The planted faults of the cell fail their rows: boost_removed gives -143 dB at ss_hot, triode_widened 5.00 for K at fs and 9.7% THD at sf (signoff run of the committed design), and guard_dropped fails the guard check.
+The plain cell is 9480 um2, the GmQ variant 9606 um2 and the bias generator 4052 um2 (signoff figures of the committed design). The planted faults of the cell fail their rows: boost_removed gives -143 dB at ss_hot, triode_widened 5.00 for K at fs and 9.7% THD at sf (signoff run of the committed design), and guard_dropped fails the guard check.
 
 The first cell (0.42/18 pair at 0.26 uA, generator branches at the pair's current) met the same rows with 70.1 dB, -90.58 deg, K 1.39 to 1.66 and 0.77% THD at worst, but drew 2.03 uA a cell and 1.49 uA in the generator at ff_cold. The divider length of 16 um came from that cell: at 4 um the integrator phase reached -91.22 deg at fs, because the fold node is a virtual ground only up to the boost loop's bandwidth, so the divider's share picks up a lag of about (g5 || g6)/gm11 times f/f_boost.
 
