@@ -14,12 +14,48 @@ The cells sit in one column, centred on x = 0, from the bottom up: the bias gene
 |---|---|---|---|
 | Gm1, GmQ | transconductor_q | 209.9 x 45.8 | 9606 each |
 | Gm2, Gm3 | transconductor | 209.9 x 45.2 | 9480 each |
-| CMFB, nodes A and B | cmfb | 175.9 x 20.9 | 3679 each |
-| bias | bias_generator | 222.1 x 26.2 | 5826 |
+| CMFB, nodes A and B | cmfb | 132.7 x 26.4 | 3500 each |
+| bias | bias_generator | 143.6 x 28.2 | 4052 |
 | capacitor array, each node | drawn in the biquad | 52.5 x 46.8 (ring) | 2458 each |
-| biquad | | 283 x 266 | 75318 |
+| biquad | | 271 x 279 | 75516 |
 
-The sizes are the generator's own bounding boxes. The biquad's area is the sign-off's figure (biquad.area_um2, signoff run). The cells and the two arrays take 55,200 um2 together and the rest is the routing column on the right and the gaps. The area row (0.06 mm2, stretch) is not met: the four transconductors alone take 38,200 um2, and the column is as wide as the bias generator. Each transconductor draws its divider in a second pfet row, so that the booster's long sources fit in the first without widening the cell. The bias generator's chains are split over its rows, so that it is 222 um wide against the transconductor's 210 um: with the multiplied ratio of 4 and twelve replica devices, one row each made it 337 um wide and the biquad 96,416 um2 (signoff run on that layout). `tests/test_layout_bias_generator.py` lists the generator's width over the transconductor's as a miss.
+The sizes are the bounding boxes of each cell's GDS, and the areas the sign-off's figures (CELL.area_um2 of `signoff run signoff/biquad.toml --only drc,lvs`). The cells and the two arrays take 54,100 um2 together and the rest is the routing column on the right and the gaps. The area row (0.06 mm2, stretch) is not met: the four transconductors alone take 38,200 um2, and the column is as wide as the transconductor. Each transconductor draws its divider in a second pfet row, so that the booster's long sources fit in the first without widening the cell.
+
+The bias generator and the CMFB cell are drawn for a column of 150 um, at most 148 um wide, which `tests/test_layout_bias_generator.py` and `tests/test_layout_cmfb.py` hold. Before, the generator was 222.1 x 26.2 um (5826 um2) and set the column, and the CMFB cell 175.9 x 20.9 um (3679 um2). With the column still 210 um wide, their new rows add height and leave the biquad at 75,516 um2 against 75,318 um2 before (both from the same sign-off command).
+
+## Bias generator and CMFB cells
+
+Both cells are rows of devices between horizontal met1 channels (`tenon_sizer/layout/rows.py`), nfet rows in a substrate ring and pfet rows in a well ring above it. Device sizes, fingers and series counts come from the design file unchanged, and the long chains are split over rows.
+
+The bias generator's rows are, from the bottom up:
+
+| row | devices, left to right |
+|---|---|
+| 0 | replica MRG to MRL |
+| 1 | replica MRF to MRA |
+| 2 | MAE, MAF, MBE, MBF |
+| 3 | MAD, MAC, MBD, MBC, nfet master MN3 |
+| 4 | MAA, MAB, MBA, MBB, start-up device MS1 |
+| pfet | mirror MP2, MP1, pfet master MP3 |
+
+- The reference chain (MA, one 0.42/10 unit a device) and the multiplied chain (MB, four units) are split into pairs of letters, one pair of each in a row, so every MA device has its MB partner of the same letter in its row and orientation. The pairs snake down from row 4 to row 2, and the replica (eleven 0.42/20 devices and one 0.42/12) goes on in two rows of six.
+- The pfet row sets the width, 139.4 um of devices. With two rows for each chain the generator was 222 um wide, and with one row each 337 um.
+
+The CMFB cell's rows are, from the bottom up:
+
+| row | devices, left to right |
+|---|---|
+| 0 | tail MT1, then MC1H, MC2H, MC2G, MC1G against the right side |
+| 1 | MC1A to MC1F |
+| 2 | MC2A to MC2F |
+| 3 | MC4A to MC4F |
+| 4 | MC3A to MC3F |
+| 5 | mirror MN2, MN1, tail MT2, then MC3H, MC4H, MC4G, MC3G against the right side |
+| pfet | loads MP2, MP1, MP3, MP4 |
+
+- Each sense chain of eight 0.42/20 devices has its first six in a row of its own and its last two in row 0 or 5, where a pair's two chains sit in the order H G G H. The two H face each other at their source columns (s1 or s2), and each outer G ends in line with F, the last device of its chain's first part, in the row next to it.
+- The x side (MC1, MC3) and the y side (MC2, MC4) share a centroid, and the two chains of each pair share one in x. The channels between rows 1 and 2 and between rows 3 and 4 are kept at one height, so the rows stay symmetric about the middle channel.
+- The sense rows set the width. With one row for each chain the cell was 175.9 um wide.
 
 ## Capacitor arrays
 
@@ -128,6 +164,6 @@ At tt the schematic reaches 8 kHz at vc = -0.225 V. At that control `signoff sim
 
 ## Open
 
-- The area row is not met (75,318 against 60,000 um2).
+- The area row is not met (75,516 against 60,000 um2). The bias generator and the CMFB cell fit a column of 150 um, and the transconductor is still 210 um wide.
 - The routes of a node's two outputs differ in length, so the sides' wiring differs by up to 15%. A router that draws the two as a pair is not written.
 - The ports are not at the cell's edge, and no LEF is written.
