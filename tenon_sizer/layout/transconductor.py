@@ -15,12 +15,13 @@ PROBES = ("srcp", "srcn")
 # Zones from the bottom of the cell up: routing channels c*, device rows r*, and
 # the gap between the substrate ring and the well ring. The input pair's own
 # channels, ib below it and it above it, lie inside r2 within its guard ring.
+# Each variant adds its pfet rows above r4.
 ZONES = ("c0", "r1", "c1", "r2", "c2", "r3", "c3", "gap", "c4", "r4", "c5")
 INNER_CHANNELS = ("ib", "it")
-RAILS = {"vss": ("c0", "c1", "c2", "c3"), "vdd": ("c4", "c5")}
+RAILS = {"vss": ("c0", "c1", "c2", "c3"), "vdd": ("c4", "c5", "c6")}
 ROW_CHANNELS = {"r1": ("c0", "c1"), "r2": ("c1", "c2"), "r3": ("c2", "c3"), "r4": ("c4", "c5"),
-                "r5": ("c5", "c6")}
-LABEL_CHANNELS = ("it", "c4", "c5", "c6", "c2", "c3")  # a port is labelled on its first track here
+                "r5": ("c5", "c6"), "r6": ("c6", "c7")}
+LABEL_CHANNELS = ("it", "c4", "c5", "c6", "c7", "c2", "c3")  # a port is labelled on its first track here
 
 # NETS
 
@@ -36,16 +37,16 @@ HALF_TRACKS = {"c3": ("vdd",)}
 # net, the route of each ("up" or "down" to a channel), gate net and gate side.
 # Columns alternate between the outer and the inner net, so the wiring holds for
 # any finger count.
-PMOS_ROW = (
-    ("tuning_dump", "d1", "dump", "down", "up", "vcp", "top"),
-    ("tuning_pass", "f1", "d1", "up", "down", "vcn", "top"),
+BOOST_ROW = (
     ("bypass", "vdd", "d1", "down", "down", "vbp", "top"),
-    ("fold", "vdd", "f1", "down", "up", "vbp", "top"),
-    ("cascode_p", "outn", "f1", "down", "up", "g11", "bottom"),
     ("boost_cascode", "g11", "b1", "down", "down", "bt", "bottom"),
     ("boost_source", "vdd", "b1", "down", "down", "bt", "bottom"),
-    ("boost_load_p", "vdd", "g13", "down", "down", "vbp", "top"),
 )
+FOLD_ROW = (
+    ("fold", "vdd", "f1", "down", "down", "vbp", "bottom"),
+    ("cascode_p", "outn", "f1", "down", "down", "g11", "bottom"),
+)
+LOAD = ("boost_load_p", "vdd", "g13", "down", "down", "vbp", "bottom")
 NMOS_ROW = (
     ("sink", "n1", "vss", "up", "down", "cmfb", "bottom"),
     ("cascode_n", "outn", "n1", "up", "up", "g13", "top"),
@@ -62,16 +63,25 @@ TAILS = (
     ("tail", "vss", "srcp", "down", "down", "vbn", "top"),
 )
 
-# The q variant draws its divider in a second pfet row, r5, above the first and
-# inside the same well ring. Its pass device is one pfet of one finger per unit.
-# The innermost column is on the fold node and the rest alternate d1 and dump
-# from there, which gives f1 one unit and dump the others, all adjacent and
-# drawn alike. LVS merges the parallel dump fingers.
-DIVIDER = ("tuning_pass", "tuning_dump")
-DIVIDER_ROW = (
+# The plain cell draws its divider at the centre of r5, inside the fold row.
+PLAIN_DIVIDER_ROW = (
     ("tuning_dump", "d1", "dump", "down", "up", "vcp", "top"),
-    ("tuning_pass", "dump", "d1", "up", "down", "vcn", "top"),
+    ("tuning_pass", "f1", "d1", "down", "down", "vcn", "top"),
 )
+
+# The q variant's pass device is one pfet of one finger per unit, which makes
+# both divider devices about 50 um wide, so the pass device leads r5 and the
+# dump device r6. The outermost pass column is on the fold node, next to the
+# fold device, and the rest alternate d1 and dump from there, which gives f1
+# one unit and dump the others, all adjacent and drawn alike. LVS merges the
+# parallel dump fingers.
+#
+# The dump device's columns start from dump, so that each of its columns meets
+# the pass column under it in c6 on the same net. The two are of one length and
+# unit count, so the columns line up.
+DIVIDER = ("tuning_pass", "tuning_dump")
+Q_PASS = ("tuning_pass", "dump", "d1", "up", "up", "vcn", "top")
+Q_DUMP = ("tuning_dump", "dump", "d1", "down", "down", "vcp", "top")
 FOLD_COLUMN = ("f1", "down")
 MAX_UNITS = 8  # M5 and M5B to M5H in the netlist
 
@@ -82,9 +92,10 @@ MAX_UNITS = 8  # M5 and M5B to M5H in the netlist
 # its first pin on that half.
 FEEDTHROUGHS = (
     ("d1", "c2", "c4"),
-    ("outn", "c3", "c4"),
+    ("outn", "c3", "c5"),
     ("g11", "c3", "c4"),
-    ("g13", "c3", "c4"),
+    ("g11", "c4", "c5"),
+    ("g13", "c3", "c5"),
     ("b1", "c3", "c4"),
     ("bt", "c3", "c4"),
     ("f1", "c3", "c5"),
@@ -102,16 +113,13 @@ class Variant:
     divided: bool
 
 
-# The plain cell draws its divider in r5 too, as the q variant does, so that the booster's long
-# sources fit in r4 without widening the cell
-PLAIN_DIVIDER_ROW = (
-    ("tuning_dump", "d1", "dump", "down", "up", "vcp", "top"),
-    ("tuning_pass", "f1", "d1", "down", "down", "vcn", "top"),
-)
-PLAIN = Variant(CELL, ZONES + ("r5", "c6"), {"r4": PMOS_ROW[2:], "r5": PLAIN_DIVIDER_ROW},
+PLAIN = Variant(CELL, ZONES + ("r5", "c6"),
+                {"r4": BOOST_ROW, "r5": PLAIN_DIVIDER_ROW + FOLD_ROW + (LOAD,)},
                 FEEDTHROUGHS + (("d1", "c4", "c5"),), False)
-Q = Variant(Q_CELL, ZONES + ("r5", "c6"), {"r4": PMOS_ROW[2:], "r5": DIVIDER_ROW},
-            FEEDTHROUGHS + (("d1", "c4", "c5"),), True)
+Q = Variant(Q_CELL, ZONES + ("r5", "c6", "r6", "c7"),
+            {"r4": BOOST_ROW, "r5": (Q_PASS,) + FOLD_ROW, "r6": (Q_DUMP, LOAD)},
+            tuple(feed for feed in FEEDTHROUGHS if feed[0] != "g13")
+            + (("g13", "c3", "c6"), ("d1", "c4", "c6"), ("vbp", "c5", "c6")), True)
 VARIANTS = {"plain": PLAIN, "q": Q}
 
 
@@ -132,9 +140,10 @@ def column_nets(outer, inner, nf, side):
 
 
 def divider_nets(outer, inner, units, side):
-    """Nets of the divider pass device's columns 0 to units, ordered as in column_nets."""
+    """Nets of the divider pass device's columns 0 to units, ordered as in column_nets,
+    with the fold column outermost."""
     nets = [FOLD_COLUMN[0]] + [inner if j % 2 else outer for j in range(1, units + 1)]
-    return nets if side else nets[::-1]
+    return nets[::-1] if side else nets
 
 
 def series_nets(outer, inner, count, side):
