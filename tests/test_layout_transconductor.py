@@ -9,6 +9,7 @@ import pytest
 
 from tenon_sizer import design, netlist
 from tenon_sizer.layout import guard
+from tenon_sizer.layout.biquad import extent
 from tenon_sizer.layout.magic import LayoutError
 from tenon_sizer.layout.transconductor import (PORTS, PROBES, build_cell, build_q_cell, draw,
                                                plan)
@@ -16,6 +17,7 @@ from tenon_sizer.layout.transconductor import (PORTS, PROBES, build_cell, build_
 DESIGN = Path(__file__).resolve().parent.parent / "designs" / "biquad.json"
 CELLS = {"plain": "transconductor", "q": "transconductor_q"}
 SIGNALS = tuple(port for port in PORTS if port not in ("vdd", "vss"))
+MAX_WIDTH = 150.0  # um, the biquad's column of cells
 
 # The biquad drops a via1 and via2 stack onto each signal port's met1 track
 LANDING = 2.0
@@ -166,9 +168,22 @@ def test_q_pass_device_columns(sized):
     floorplan = plan(sized, "q")
     one, two = (floorplan.devices[name]
                 for name in sized["transconductor"]["tuning_pass"]["devices"])
-    assert one.columns == [("d1", "c5"), ("dump", "c6"), ("d1", "c5"), ("f1", "c5")]
-    assert two.columns == [("f2", "c5"), ("d2", "c5"), ("dump", "c6"), ("d2", "c5")]
+    assert one.columns == [("f1", "c5"), ("d1", "c6"), ("dump", "c6"), ("d1", "c6")]
+    assert two.columns == [("d2", "c6"), ("dump", "c6"), ("d2", "c6"), ("f2", "c5")]
     assert (one.row, one.gate, two.gate) == ("r5", "vcn", "vcn")
+
+
+def test_q_dump_columns_meet_the_pass_columns_on_their_nets(sized):
+    floorplan = plan(sized, "q")
+    passes = sized["transconductor"]["tuning_pass"]["devices"]
+    dumps = sized["transconductor"]["tuning_dump"]["devices"]
+    for pass_name, dump_name in zip(passes, dumps):
+        lower, upper = floorplan.devices[pass_name], floorplan.devices[dump_name]
+        assert (lower.row, upper.row) == ("r5", "r6")
+        for index, (net, channel) in enumerate(upper.columns):
+            assert upper.sketch.column_x(index) == pytest.approx(lower.sketch.column_x(index))
+            if lower.columns[index][1] == "c6":
+                assert (net, channel) == lower.columns[index]
 
 
 @pytest.mark.parametrize("units", range(1, 9))
@@ -183,7 +198,7 @@ def test_q_divider_gives_f1_one_unit_of_any_split(sized, units):
         assert device.nf == units
         assert ends == Counter({frozenset((drain, fold)): 1,
                                 frozenset((drain, "dump")): units - 1})
-        assert nets[-1 if side == 0 else 0] == fold
+        assert nets[0 if side == 0 else -1] == fold
         assert floorplan.devices[dumps[side]].nf == units
     assert floorplan.cell.name == "transconductor_q"
 
@@ -212,11 +227,27 @@ def test_q_cell_is_no_wider_than_the_plain_cell(sized):
     assert plan(sized, "q").half_width <= plan(sized).half_width
 
 
-def test_q_divider_row_shares_the_well_ring(sized):
-    floorplan = plan(sized, "q")
-    rows = {device.row for device in floorplan.devices.values() if device.kind == "pfet"}
-    assert rows == {"r4", "r5"}
-    assert floorplan.zone_names.index("r5") > floorplan.zone_names.index("gap")
+@pytest.mark.parametrize("variant", CELLS)
+def test_cell_is_at_most_150_um_wide(sized, variant):
+    assert extent(draw(sized, variant)).width <= MAX_WIDTH
+
+
+@pytest.mark.parametrize("variant", CELLS)
+def test_pfet_rows_are_no_wider_than_the_nfet_cascode_row(sized, variant):
+    devices = plan(sized, variant).devices.values()
+
+    def reach(chosen):
+        return max(max(-device.sketch.outline.x0, device.sketch.outline.x1) for device in chosen)
+
+    assert reach(device for device in devices if device.kind == "pfet") <= reach(
+        device for device in devices if device.row == "r3")
+
+
+@pytest.mark.parametrize("variant, rows", [("plain", {"r4", "r5"}), ("q", {"r4", "r5", "r6"})])
+def test_pfet_rows_share_the_well_ring(sized, variant, rows):
+    floorplan = plan(sized, variant)
+    assert {device.row for device in floorplan.devices.values() if device.kind == "pfet"} == rows
+    assert min(floorplan.zone_names.index(row) for row in rows) > floorplan.zone_names.index("gap")
 
 
 @pytest.mark.parametrize("variant", CELLS)
