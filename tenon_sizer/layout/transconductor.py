@@ -21,7 +21,8 @@ INNER_CHANNELS = ("ib", "it")
 RAILS = {"vss": ("c0", "c1", "c2", "c3"), "vdd": ("c4", "c5", "c6")}
 ROW_CHANNELS = {"r1": ("c0", "c1"), "r2": ("c1", "c2"), "r3": ("c2", "c3"), "r4": ("c4", "c5"),
                 "r5": ("c5", "c6"), "r6": ("c6", "c7")}
-LABEL_CHANNELS = ("it", "c4", "c5", "c6", "c7", "c2", "c3")  # a port is labelled on its first track here
+# a port is labelled on its first track in these
+LABEL_CHANNELS = ("it", "c4", "c5", "c6", "c7", "c2", "c3")
 
 # NETS
 
@@ -69,16 +70,16 @@ PLAIN_DIVIDER_ROW = (
     ("tuning_pass", "f1", "d1", "down", "down", "vcn", "top"),
 )
 
-# The q variant's pass device is one pfet of one finger per unit, which makes
-# both divider devices about 50 um wide, so the pass device leads r5 and the
-# dump device r6. The outermost pass column is on the fold node, next to the
-# fold device, and the rest alternate d1 and dump from there, which gives f1
-# one unit and dump the others, all adjacent and drawn alike. LVS merges the
+# The q variant's pass device is one pfet of one finger per unit, and its dump
+# device has as many fingers, so each takes most of a row: the pass device leads
+# r5 and the dump device r6. The outermost pass column is on the fold node, next
+# to the fold device, and the rest alternate d1 and dump from there, which gives
+# f1 one unit and dump the others, all adjacent and drawn alike. LVS merges the
 # parallel dump fingers.
 #
-# The dump device's columns start from dump, so that each of its columns meets
-# the pass column under it in c6 on the same net. The two are of one length and
-# unit count, so the columns line up.
+# The dump device's columns start from dump, so that each meets the pass column
+# under it in c6 on the same net. This needs both devices of one length, as the
+# design has them; otherwise the stubs in c6 may cross and planning stops.
 DIVIDER = ("tuning_pass", "tuning_dump")
 Q_PASS = ("tuning_pass", "dump", "d1", "up", "up", "vcn", "top")
 Q_DUMP = ("tuning_dump", "dump", "d1", "down", "down", "vcp", "top")
