@@ -153,8 +153,8 @@ def test_booster_source_is_one_series_chain(sized, variant):
     floorplan = plan(sized, variant)
     one, two = (floorplan.devices[name] for name in sized["transconductor"]["boost_source"]["devices"])
     assert one.nf == two.nf == 2
-    assert one.columns == [("vdd", "c4"), (None, None), ("b1", "c4")]
-    assert two.columns == [("b2", "c4"), (None, None), ("vdd", "c4")]
+    assert one.columns == [("b1", "c4"), (None, None), ("vdd", "c4")]
+    assert two.columns == [("vdd", "c4"), (None, None), ("b2", "c4")]
 
 
 def test_booster_source_of_two_fingers_is_refused(sized):

@@ -40,8 +40,8 @@ HALF_TRACKS = {"c3": ("vdd",)}
 # any finger count.
 BOOST_ROW = (
     ("bypass", "vdd", "d1", "down", "down", "vbp", "top"),
+    ("boost_source", "b1", "vdd", "down", "down", "bt", "bottom"),
     ("boost_cascode", "g11", "b1", "down", "down", "bt", "bottom"),
-    ("boost_source", "vdd", "b1", "down", "down", "bt", "bottom"),
 )
 FOLD_ROW = (
     ("fold", "vdd", "f1", "down", "down", "vbp", "bottom"),
@@ -87,10 +87,10 @@ FOLD_COLUMN = ("f1", "down")
 MAX_UNITS = 8  # M5 and M5B to M5H in the netlist
 
 # Side-one nets that cross device rows, from the lower channel to the upper one;
-# each crosses at the free x nearest its first pin in the lower channel. On side
-# two the crossing starts from the mirror image of side one's pin where the twin
-# net has a pin there. A net common to both halves crosses once on each, near
-# its first pin on that half.
+# each crosses at the free x nearest its pin in the lower channel that lies
+# closest to its pins in the upper one. On side two the crossing starts from the
+# mirror image of side one's pin where the twin net has a pin there. A net
+# common to both halves crosses once on each, from its pins on that half.
 FEEDTHROUGHS = (
     ("d1", "c2", "c4"),
     ("outn", "c3", "c5"),
@@ -350,11 +350,14 @@ class Floorplan(RowFloorplan):
         for side in (0, 1):
             for net, low, high in self.variant.feedthroughs:
                 net = side_net(net, side)
-                pins = [pin.x for pin in self.channels[low].pins if pin.net == net
-                        and (net in MIRROR_NETS or (pin.x > 0) == (side == 1))]
+                pins, targets = ([pin.x for pin in self.channels[channel].pins if pin.net == net
+                                  and (net in MIRROR_NETS or (pin.x > 0) == (side == 1))]
+                                 for channel in (low, high))
+                nearest = min(pins, key=lambda x: min((abs(x - target) for target in targets),
+                                                      default=0))
                 twin = crossings.get((MIRROR_NETS.get(net), low, high))
                 wanted = next((x for x in pins if twin is not None and abs(x + twin) < 1e-6),
-                              pins[0])
+                              nearest)
                 crossings[(net, low, high)] = wanted
                 self.feedthrough(net, low, high, wanted)
         for sign in (-1, 1):
