@@ -42,26 +42,44 @@ The textbook ratio gmi_ratio is the V-I stage's simulated transconductance over 
 
 The bench drives vcp = 0.8 V + vc/2 and vcn = 0.8 V - vc/2 with vc at -1.45, 0 and 1.3 V (low, mid and high control), the declared range of the specification. Its integrating capacitor is one square MiM of 19.8 um, equal to C2's 2 x 13 units with node B's extracted wiring (`doc/sizing.md`). The sizing step chooses the unit so that 8 kHz lies inside the biquad's range at every point, and a test holds the bench's capacitor and controls to the design file.
 
+## Layout
+
+The cell is generated from the design file by `tenon_sizer/layout/transconductor.py`. Devices sit in rows between horizontal met1 channels, and each terminal reaches its channel by a met2 stub. Nets that span rows cross them in met2. Every side-two device is the mirror image of its side-one twin about the cell's centre.
+
+- The nfet rows share one substrate ring. From the bottom up they hold the degeneration stacks (r1), the ABBA input pair with a dummy at each end inside its own guard ring, between the tails (r2), and the sinks, nfet cascodes and the booster's nfets (r3).
+- The pfet rows share one well ring above. r4 holds the bypass, the booster's pfet cascode and its series sources.
+- In the plain cell, r5 holds the divider at the centre, then the fold source, the pfet cascode and the nfet booster's load.
+- In `transconductor_q` the pass device is drawn as one finger per unit of `q_split` and the dump device has as many fingers, so each of them takes most of a row. The pass device leads r5, with its fold column outermost next to the fold source and pfet cascode. The dump device leads r6 with the nfet booster's load. Each dump column lies over a pass column on the same net, and the two meet in the channel between.
+
+The widest nfet row, r3, sets the width of both cells, and no pfet row is wider. Before this floorplan every pfet but the divider sat in r4, which made both cells 209.9 um wide (9480 and 9606 um2).
+
+| cell | width x height (um) | area (um2) |
+|---|---|---|
+| transconductor | 148.4 x 48.3 | 7159 |
+| transconductor_q | 148.4 x 52.8 | 7830 |
+
+The sizes are the bounding boxes of `build/gds`, and the areas the figures of `signoff run signoff/biquad.toml --only drc,lvs`, in which both cells are clean. A test holds both cells to at most 150 um wide.
+
 ## Results
 
 Extracted netlists, `signoff run signoff/biquad.toml` on the design that `tenon-sizer size` wrote (tables digest 05a9c484), each figure the worst over the three control points. The phase at 8 kHz is the integrator's at the top of the range.
 
 | corner | dc_gain (dB) | integrator_phase (deg) | phase at 8 kHz (deg) | K | THD (%) | gmi_ratio | unity gain low / mid / high (kHz) |
 |---|---|---|---|---|---|---|---|
-| tt | 82.0 | -90.73 | -90.27 | 1.557 | 0.56 | 0.880 | 2.72 / 9.05 / 21.0 |
-| ss_hot | 70.9 | -91.17 | -90.82 | 1.387 | 0.65 | 0.877 | 0.66 / 3.89 / 11.5 |
-| ff_cold | 89.8 | -90.52 | -90.11 | 1.668 | 0.52 | 0.877 | 7.99 / 19.7 / 38.5 |
-| sf | 75.9 | -90.83 | -90.21 | 1.523 | 0.66 | 0.882 | 1.30 / 9.52 / 31.5 |
-| fs | 84.1 | -90.77 | -90.38 | 1.594 | 0.62 | 0.877 | 3.62 / 8.59 / 16.3 |
+| tt | 82.0 | -90.74 | -90.28 | 1.557 | 0.56 | 0.880 | 2.73 / 9.06 / 21.0 |
+| ss_hot | 70.9 | -91.20 | -90.83 | 1.387 | 0.65 | 0.877 | 0.66 / 3.89 / 11.5 |
+| ff_cold | 89.8 | -90.53 | -90.11 | 1.668 | 0.52 | 0.877 | 7.99 / 19.7 / 38.6 |
+| sf | 75.9 | -90.83 | -90.21 | 1.523 | 0.66 | 0.882 | 1.30 / 9.53 / 31.5 |
+| fs | 84.1 | -90.79 | -90.39 | 1.594 | 0.62 | 0.877 | 3.62 / 8.61 / 16.4 |
 
-These figures are from the run with the declared control at -1.45 to 1.3 V. The range was widened from -1.4 to 1.2 V for the biquad's tuning range. On an earlier design, at -1.5 V the pass device of sf turned off and the gain fell to 28 dB, and at 1.35 V sf's THD reached 1.7% (extracted, ngspice on the sign-off run's decks with the controls changed).
+With the pfets spread over more rows, the integrator phase lags at most 0.03 deg more than it did with one wide pfet row, the boost loop's phase margin at sf rose from 48.7 to 49.6 deg, and the other figures moved by no more than their last digit (`signoff sim` of the benches at each corner, before and after). These figures are from the run with the declared control at -1.45 to 1.3 V. The range was widened from -1.4 to 1.2 V for the biquad's tuning range. On an earlier design, at -1.5 V the pass device of sf turned off and the gain fell to 28 dB, and at 1.35 V sf's THD reached 1.7% (extracted, ngspice on the sign-off run's decks with the controls changed).
 
-The plain cell is 9480 um2, the GmQ variant 9606 um2 and the bias generator 5693 um2 (signoff figures of the committed design). The planted faults of the cell fail their rows: boost_removed gives -143 dB at ss_hot, triode_widened 5.00 for K at fs and 9.7% THD at sf (signoff run of the committed design), and guard_dropped fails the guard check.
+The planted faults of the cell fail their rows: boost_removed gives -143 dB at ss_hot, triode_widened 5.00 for K at fs and 9.7% THD at sf (signoff run of the committed design), and guard_dropped fails the guard check.
 
 The first cell (0.42/18 pair at 0.26 uA, generator branches at the pair's current) met the same rows with 70.1 dB, -90.58 deg, K 1.39 to 1.66 and 0.77% THD at worst, but drew 2.03 uA a cell and 1.49 uA in the generator at ff_cold. The divider length of 16 um came from that cell: at 4 um the integrator phase reached -91.22 deg at fs, because the fold node is a virtual ground only up to the boost loop's bandwidth, so the divider's share picks up a lag of about (g5 || g6)/gm11 times f/f_boost.
 
 ## Known limits
 
-- The boost loop's bandwidth still sets the integrator's phase lag: -91.17 deg at unity gain at ss_hot, the least over the corners and 0.33 deg inside the limit, and -90.77 deg at fs. Its gate capacitors M34 and M35 trade this lag against the loop's phase margin, 48.7 deg at worst in the extracted biquad (sf, Gm2 at low control), which the row boost_phase_margin holds to 45 deg (`doc/biquad.md`).
+- The boost loop's bandwidth still sets the integrator's phase lag: -91.20 deg at unity gain at ss_hot, the least over the corners and 0.30 deg inside the limit, and -90.79 deg at fs. Its gate capacitors M34 and M35 trade this lag against the loop's phase margin, 49.6 deg at worst in the extracted biquad (sf, Gm1 at low control), which the row boost_phase_margin holds to 45 deg (`doc/biquad.md`).
 - The fold node's level comes from the booster's sources and pair. It sits 0.32 V under vdd at tt, 0.15 to 0.21 V at fs and 0.45 to 0.49 V at sf (ngspice, schematic), which also moves the divider's range between the corners.
 - The open-output copies in the AC bench have a DC servo with a 1e12 s time constant. Without it the differential output of an open-loop cell with 60 dB of gain rails on the smallest asymmetry of the extracted netlist.
