@@ -8,20 +8,22 @@ The picture is rendered from `build/gds/biquad.gds` by `python3 -m tenon_sizer.l
 
 ## Floorplan
 
-The cells sit in one column, centred on x = 0, from the bottom up: the bias generator, Gm2, node B's CMFB cell, Gm3, node A's CMFB cell, GmQ and Gm1. Each cell keeps its own substrate ring, well ring and, for the transconductors, the guard ring of its input pair. The cells are 3 um apart. Node B's array sits to the right of Gm2 to Gm3 and node A's to the right of node A's CMFB cell to Gm1.
+The cells sit in one column, centred on x = 0, from the bottom up: the bias generator, node B's CMFB cell, Gm2, the row of both capacitor arrays, Gm3, node A's CMFB cell, GmQ and Gm1. The arrays' row lies between the two cells that meet both nodes, so node B's cells sit below the arrays and node A's above them. Node B's array is on the left and node A's on the right, 8 um apart, with the vertical routes of the column passing between them. Each cell keeps its own substrate ring, well ring and, for the transconductors, the guard ring of its input pair. Cells and the arrays' row are 3 um apart, and the routing area reaches 1 um past the column.
 
 | part | cell | size (um) | area (um2) |
 |---|---|---|---|
-| Gm1, GmQ | transconductor_q | 209.9 x 45.8 | 9606 each |
-| Gm2, Gm3 | transconductor | 209.9 x 45.2 | 9480 each |
+| Gm1, GmQ | transconductor_q | 148.4 x 52.8 | 7830 each |
+| Gm2, Gm3 | transconductor | 148.4 x 48.3 | 7159 each |
 | CMFB, nodes A and B | cmfb | 132.7 x 26.4 | 3500 each |
 | bias | bias_generator | 143.6 x 28.2 | 4052 |
 | capacitor array, each node | drawn in the biquad | 52.5 x 46.8 (ring) | 2458 each |
-| biquad | | 271 x 279 | 75516 |
+| biquad | | 150.4 x 354.1 | 53235 |
 
-The sizes are the bounding boxes of each cell's GDS, and the areas the sign-off's figures (CELL.area_um2 of `signoff run signoff/biquad.toml --only drc,lvs`). The cells and the two arrays take 54,100 um2 together and the rest is the routing column on the right and the gaps. The area row (0.06 mm2, stretch) is not met: the four transconductors alone take 38,200 um2, and the column is as wide as the transconductor. Each transconductor draws its divider in a second pfet row, so that the booster's long sources fit in the first without widening the cell.
+The sizes are the bounding boxes of each cell's GDS, and the areas the sign-off's figures (CELL.area_um2 and the area row of `signoff run signoff/biquad.toml`, on the committed design). The area row (0.06 mm2, stretch) is met with 6,765 um2 to spare. The cells and the two arrays take 45,950 um2. Of the 7,290 um2 left, the seven gaps of the column take about 3,150, the arrays' row about 1,600 beside the arrays, the narrower CMFB cells and generator about 950 at the column's sides, and the 1 um margin with the ports' stubs the rest.
 
-The bias generator and the CMFB cell are drawn for a column of 150 um, at most 148 um wide, which `tests/test_layout_bias_generator.py` and `tests/test_layout_cmfb.py` hold. Before, the generator was 222.1 x 26.2 um (5826 um2) and set the column, and the CMFB cell 175.9 x 20.9 um (3679 um2). With the column still 210 um wide, their new rows add height and leave the biquad at 75,516 um2 against 75,318 um2 before (both from the same sign-off command).
+The transconductors set the column's width. Their widest nfet row, the sinks, nfet cascodes and booster nfets, is 144 um of devices (`doc/transconductor.md`). The generator and the CMFB cell are drawn to at most 148 um, which `tests/test_layout_bias_generator.py` and `tests/test_layout_cmfb.py` hold. Every device keeps the size of the design file, so the gate area that the mismatch budget gives each group is unchanged.
+
+Before this floorplan the cells stood in a column as wide as the widest cell (the generator at 222 um, the transconductors at 210 um), with both arrays to the right of it, and the biquad measured 283 x 266 um (75,318 um2, the same command on 9790fbd). With the arrays' row in the column and the old cells the biquad read 71,077 um2, and with the narrowed cells 53,235 um2.
 
 ## Bias generator and CMFB cells
 
@@ -59,7 +61,7 @@ The CMFB cell's rows are, from the bottom up:
 
 ## Capacitor arrays
 
-Each node's array holds its integrating capacitor and its CMFB's Miller and hold units, all 3.55 um `cap_mim_m3_1` squares. Rows of units share a met3 bottom plate, and every unit's top plate joins a met4 strap in the gap above its row. From the bottom up the rows are:
+Each node's array holds its integrating capacitor and its CMFB's Miller and hold units, all 3.45 um `cap_mim_m3_1` squares. Rows of units share a met3 bottom plate, and every unit's top plate joins a met4 strap in the gap above its row. From the bottom up the rows are:
 
 | row | top plate | bottom plate | units, node A / node B |
 |---|---|---|---|
@@ -76,12 +78,12 @@ Each node's array holds its integrating capacitor and its CMFB's Miller and hold
 - The two halves of each capacitor are antiparallel, so each output carries the bottom plates of exactly one half. They sit in ABBA rows, so their centroids coincide, or lie a thirteenth of a row apart for node B's odd count.
 - Every row has a dummy at each end, and the slots a short row leaves are dummies too. A dummy's top plate is tied to its own row's bottom plate, so LVS drops it. Together with the dummy rows, every active unit has units on all four sides.
 - Units are 1.6 um apart both ways, because a plate must keep 1.34 um from a unit that it does not surround (capm.11, `doc/design_review.rst` L1).
-- Vertical buses run beside the rows: the positive output on met4 at the left, cmfb on met3 and the negative output on met4 at the right. The two output buses stand at the same distance from the units.
-- A ptap ring on vss surrounds the array and its buses. The vss plates reach it through via2 and via1 on its left side. No other wiring crosses the array on met3 or met4.
+- Vertical buses run beside the rows: the positive output on met4 at the left and the negative output on met4 at the right, each with a met3 cmfb bus just inside it. The two output buses stand at the same distance from the units and from their cmfb bus, so both sides of a node see the same neighbours. Before the second cmfb bus was added, bpn carried 27.8 fF to cmfb against 14.6 fF on bpp.
+- A ptap ring on vss surrounds the array and its buses. The vss plates reach its left side on met2, under the left cmfb bus. No other wiring crosses the array on met3 or met4.
 
 ## Routing
 
-The cell ports are met1 tracks inside the cells, which use only li1, met1 and met2. The biquad lands a via1 and via2 stack on each port where no met2 of the cell lies within 0.2 um, at a free place nearest the array side, or on the port's own met2 stub where the track is only a via (the bias generator's vbn). A grid router (`tenon_sizer/layout/router.py`) then joins the stacks, the arrays' buses and the biquad's ports on a 0.9 um grid, met3 horizontal and met4 vertical, with 0.4 um wires. A path of one net keeps 0.3 um from every other net's shape, and the arrays are closed to all routes. The routing area is the cells and arrays grown by 3 um, and every grid node's via pad lies inside it, so no route crosses its edge.
+The cell ports are met1 tracks inside the cells, which use only li1, met1 and met2. The biquad lands a via1 and via2 stack on each port where no met2 of the cell lies within 0.2 um, at a free place nearest the array side, or on the port's own met2 stub where the track is only a via (no port of the present cells needs it). A grid router (`tenon_sizer/layout/router.py`) then joins the stacks, the arrays' buses and the biquad's ports on a 0.9 um grid, met3 horizontal and met4 vertical, with 0.4 um wires. A path of one net keeps 0.3 um from every other net's shape, and the arrays are closed to all routes. The routing area is the cells and arrays grown by 1 um, and every grid node's via pad lies inside it, so no route crosses its edge. Routes pass over the cells, which leave met3 and met4 free.
 
 ### Ports
 
@@ -107,17 +109,15 @@ The two outputs of each node (bpp and bpn, lpp and lpn) and the controls (vcp an
 - When every net is routed, the shorter net of each pair is lengthened with U-shaped detours on free grid. A detour leaves a straight step of the net at a right angle on the other layer, runs one step on the step's own layer and comes back, so the detour keeps met3 horizontal and met4 vertical. No detour node may lie beside another net. The tallest detour that fits is taken first.
 - A detour adds an even number of grid steps, so the pair ends within one step (0.9 um). A pair that is still more than 2% apart, for lack of free grid or because the two nets are only a few steps long, is refused with an error that gives both lengths.
 
-The drawn lengths below count the routes, the jogs to the terminals and the port stubs:
+The drawn lengths below count the routes, the jogs to the terminals and the port stubs (`Router.length` on the layout of `tenon-sizer layout biquad`):
 
 | net | um | net | um | net | um |
 |---|---|---|---|---|---|
-| bpp | 492.1 | lpp | 268.8 | cmfba | 378.6 |
-| bpn | 491.4 | lpn | 269.5 | cmfbb | 335.6 |
-| vcp | 343.2 | vcn | 343.0 | vcm | 157.4 |
-| inp | 131.6 | inn | 119.6 | vbn, vbp | 349.3, 351.2 |
-| vdd | 369.1 | vss | 579.0 | | |
-
-Before the detours, the routes measure 465.1 and 491.4 um for bpp and bpn, 249.0 and 269.5 um for lpp and lpn, and 310.8 and 343.0 um for vcp and vcn.
+| bpp | 461.0 | lpp | 300.1 | cmfba | 280.5 |
+| bpn | 460.8 | lpn | 300.2 | cmfbb | 180.5 |
+| vcp | 413.9 | vcn | 414.0 | vcm | 235.4 |
+| inp | 92.6 | inn | 80.6 | vbn, vbp | 511.2, 392.6 |
+| vdd | 524.2 | vss | 414.9 | | |
 
 ## Wiring of the pairs
 
@@ -125,11 +125,11 @@ Before the detours, the routes measure 465.1 and 491.4 um for bpp and bpn, 249.0
 
 | pair | length (um) | wiring a side (fF) | mismatch | between the sides (fF) |
 |---|---|---|---|---|
-| bpp / bpn | 492.1 / 491.4 | 169.5 / 175.9 | 3.6% | 56.4 |
-| lpp / lpn | 268.8 / 269.5 | 121.7 / 126.1 | 3.5% | 62.4 |
-| vcp / vcn | 343.2 / 343.0 | 147.6 / 155.7 | 5.2% | 25.2 |
+| bpp / bpn | 461.0 / 460.8 | 183.8 / 187.4 | 1.9% | 59.0 |
+| lpp / lpn | 300.1 / 300.2 | 136.9 / 138.0 | 0.8% | 63.4 |
+| vcp / vcn | 413.9 / 414.0 | 136.1 / 155.6 | 12.5% | 20.7 |
 
-Before the pairs and edge ports (ports labelled at a stack, as on the parent commit), the extraction read:
+On the column with both arrays beside it and before the pairs, the edge ports and the arrays' second cmfb bus, the extraction read:
 
 | pair | length (um) | wiring a side (fF) | mismatch | between the sides (fF) |
 |---|---|---|---|---|
@@ -138,23 +138,23 @@ Before the pairs and edge ports (ports labelled at a stack, as on the parent com
 | vcp / vcn | 225.9 / 259.0 | 139.6 / 149.4 | 6.6% | 23.5 |
 
 - A side's wiring plus the capacitance between the sides equals Magic's own figure for that net in its extraction (the node's substrate capacitance and its coupling records), so each capacitor is counted once. `tests/test_wiring.py` checks this on vcp.
-- The 3% aim is not met, and what is left is outside the routes. In both arrays the negative output's bus runs beside the cmfb bus (cmfb takes 27.8 fF of bpn against 14.6 fF of bpp, and 26.5 against 14.1 fF at node B), while the positive bus runs beside the array's vss connections (vss takes about 8 fF more of each positive side). That leaves about 4 fF on the negative side of each node. The transconductors load vcn with about 19 fF more than vcp inside the cells (to vdd, vss and their own nodes).
+- Both nodes hold their sides within 3%. The controls do not: vcn carries 19.5 fF more than vcp. Inside the GmQ variant the pass device's gates (vcn) lie beside the dump node and the well's vdd, which takes about 11 fF more of vcn in Gm1 and GmQ together, and at the top level vcn runs beside vcm and vbp where vcp runs beside bpp and cmfba. The controls are DC, so this mismatch only shifts how the two controls settle when they are stepped. It stays open.
 - The capacitance between the sides comes mostly from the arrays themselves, the top-plate straps and pads over the bottom plates.
 
-The integrating nodes carry 173 fF a side at node A (mean of the sides) and 124 fF at node B. Together with the capacitance between the sides these add 143 fF to C1 (the floating capacitance plus half of one side) against its 548 fF of units, and 124 fF to C2 against 712 fF. The sizing step keeps the figures of an earlier layout (177.9 and 128.2 fF a side, 55.9 and 58.3 fF between), within 5.2 fF of these (`doc/sizing.md`).
+The integrating nodes carry 185.6 fF a side at node A (mean of the sides) and 137.5 fF at node B. The sizing step keeps the figures of an earlier layout (177.9 and 128.2 fF a side, 55.9 and 58.3 fF between), so the extraction has 7.7 and 9.3 fF more a side and 3.1 and 5.1 fF more between the sides than the step assumes. At tt the extracted biquad's 8 kHz control of the mismatch bench gives 7979 Hz and Q = 2.845 without mismatch, against 8010 Hz and 2.857 on the layout before (`signoff sim signoff/biquad.toml mismatch --corner tt --samples 0` on both commits).
 
 ## Extraction against schematic
 
-At tt the schematic reaches 8 kHz at vc = -0.225 V. At that control `signoff sim signoff/biquad.toml biquad_point --corner tt --at vc=-0.225054` gives:
+At vc = -0.225 V and tt, `signoff sim signoff/biquad.toml biquad_point --corner tt --at vc=-0.225054` gives:
 
 | netlist | f0 (Hz) | Q |
 |---|---|---|
-| schematic (`--schematic`) | 8003 | 2.743 |
-| extracted | 6673 | 2.877 |
+| schematic (`--schematic`) | 8436 | 2.758 |
+| extracted | 7095 | 2.836 |
 
-- f0 falls by 16.6%. The wiring above raises C1 by 27% and C2 by 18%, which by f0 = Gm / (2 pi sqrt(C1 C2)) gives -18.0%. The trim moves the 8 kHz control on the extraction to vc = 0.076 V at tt.
-- Q rises by 4.9%. The same numbers raise sqrt(C1 / C2) by 3.8%, and the rest is the lag of the cells' own parasitics, which the table model does not see.
-- The sizing step counts both: the wiring through each node's capacitance, and the rest as a measured excess of 3.2% on Q (`doc/sizing.md`). C1 is therefore 2 x 10 units against C2's 2 x 13, and the extracted biquad reads q_8k = 2.902 at tt, where the schematic reads 2.743.
+- f0 falls by 15.9%. The wiring above adds 152 fF to C1 (the capacitance between the sides and half of one side) against its 518 fF of units, and 132 fF to C2 against 674 fF, which by f0 = Gm / (2 pi sqrt(C1 C2)) gives -19.6%.
+- Q rises by 2.8%, against the 4.0% that the same numbers give for sqrt(C1 / C2).
+- The sizing step counts both: the wiring through each node's capacitance, and the rest as a measured excess on Q (`doc/sizing.md`). The trim then finds the 8 kHz control on the extraction.
 
 ## Checks
 
@@ -164,6 +164,5 @@ At tt the schematic reaches 8 kHz at vc = -0.225 V. At that control `signoff sim
 
 ## Open
 
-- The area row is not met (75,516 against 60,000 um2). The bias generator and the CMFB cell fit a column of 150 um, and the transconductor is still 210 um wide.
-- The routes of a node's two outputs differ in length, so the sides' wiring differs by up to 15%. A router that draws the two as a pair is not written.
-- The ports are not at the cell's edge, and no LEF is written.
+- The controls' wiring differs by 12.5% between vcp and vcn (above), against the 3% that the nodes' pairs meet.
+- The sizing step's wiring figures are an earlier layout's, 7.7 and 9.3 fF a side under this one's.
