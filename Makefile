@@ -4,9 +4,9 @@ STAMP := build/.installed
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all install tables bench-tables size netlist layout guard extract check test signoff mc300 clean
+.PHONY: all install tables bench-tables size netlist layout rc guard extract check test signoff mc300 clean
 
-all: tables netlist layout extract
+all: tables netlist layout rc extract
 
 $(STAMP): pyproject.toml
 	$(PYTHON) -m pip install --quiet --no-cache-dir -e ".[test]"
@@ -30,19 +30,23 @@ netlist: $(STAMP)
 layout: $(STAMP)
 	$(PYTHON) -m tenon_sizer.cli layout $(BLOCK)
 
+# The layout step extracts too; this catches a schematic that changed after it
+rc: netlist layout
+	$(PYTHON) -m tenon_sizer.layout.resistance
+
 guard: layout
 	$(PYTHON) -m tenon_sizer.layout.guard build/gds/transconductor.gds
 	$(PYTHON) -m tenon_sizer.layout.guard build/gds/transconductor_q.gds
 	$(PYTHON) -m tenon_sizer.layout.guard build/gds/biquad.gds
 
-extract: netlist layout
+extract: netlist layout rc
 	signoff extract signoff/$(BLOCK).toml
 
 test: tables netlist layout
 	$(PYTHON) -m pytest -q; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "pytest collected no tests"; exit 1; fi; exit $$status
 
-signoff: netlist layout
+signoff: netlist layout rc
 	signoff run signoff/$(BLOCK).toml
 
 check: test guard signoff
@@ -59,7 +63,7 @@ clean:
 # 2.9 takes about 2 ms to fall inside the settled band
 MC_JOBS ?= 2
 
-mc300: netlist layout
+mc300: netlist layout rc
 	rm -rf build/mc300 build/mc300_startup build/mc300_bottom
 	-signoff sim signoff/biquad.toml mismatch --corner tt --samples 300 -j $(MC_JOBS) --out build/mc300
 	-signoff sim signoff/biquad.toml startup --corner tt --samples 300 -j $(MC_JOBS) --out build/mc300_startup

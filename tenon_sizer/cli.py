@@ -21,7 +21,7 @@ def command_netlist(arguments):
 
 
 def command_layout(arguments):
-    from .layout import bias_generator, biquad, cmfb, magic, transconductor
+    from .layout import bias_generator, biquad, cmfb, magic, resistance, transconductor
 
     path = arguments.design or _block(arguments.block)
     builders = (transconductor.build_cell, transconductor.build_q_cell, bias_generator.build_cell,
@@ -34,6 +34,13 @@ def command_layout(arguments):
         except magic.LayoutError as error:
             raise SystemExit(f"tenon-sizer layout: {error}") from error
         print(built.gds)
+
+    # The sign-off simulates build/rc, so it follows every new layout. A root with no
+    # schematics yet (a layout test) has nothing to name the nets by.
+    if arguments.rc and any((arguments.root / "netlist").glob("*.spice")):
+        failures = resistance.build(resistance.CELLS, arguments.root)
+        if failures:
+            raise SystemExit("tenon-sizer layout: wire resistance:\n  " + "\n  ".join(failures))
 
 
 def command_tables(arguments):
@@ -58,6 +65,8 @@ def main(argv=None):
     layout_parser.add_argument("block")
     layout_parser.add_argument("--design", type=Path)
     layout_parser.add_argument("--root", type=Path, default=Path("build"))
+    layout_parser.add_argument("--no-rc", dest="rc", action="store_false",
+                               help="leave out the extraction with wire resistance under ROOT/rc")
     layout_parser.set_defaults(run=command_layout)
 
     tables_parser = sweep.register(commands)
