@@ -99,3 +99,14 @@ def test_antiphase_injection_matches_the_return_ratio(tmp_path):
     """Two sides of a differential gain of -1000 through RC dividers: the differential half circuit is
     the single-ended RC loop, whose return ratio is known."""
     assert_deck_matches_return_ratio(CASES / "diff_loop.sp", tmp_path)
+
+
+def test_wire_pieces_of_the_fold_node_open_at_the_pair():
+    text = (CASES / "flat_excerpt.spice").read_text()
+    text = text.replace("X23 xgm1_bt xgm1_f1 xgm1_b1", "X23 xgm1_bt xgm1_f1__t2 xgm1_b1__t0")
+    text = text.replace("X2 xgm1_b2 xgm1_f2 xgm1_bt", "X2 xgm1_b2__t1 xgm1_f2__t4 xgm1_bt")
+    opened, moved = open_copy(text, cells=("xgm1",))
+    assert moved == {"xgm1_f1": 1, "xgm1_f2": 1}
+    found = lines_of(opened)
+    assert found["X23"][1:4] == ["xgm1_bt", "xgm1_p1", "xgm1_b1__t0"]
+    assert found["X2"][1:4] == ["xgm1_b2__t1", "xgm1_p2", "xgm1_bt"]

@@ -42,3 +42,20 @@ def test_continuation_lines_are_joined():
 def test_netlists_it_cannot_open_fail(text, message):
     with pytest.raises(MeasureError, match=message):
         open_copy(text)
+
+
+def test_wire_pieces_of_the_net_open_at_the_drains():
+    text = "\n".join([
+        ".subckt biquad vdd vss bpp bpn",
+        "X1 cmfba__t0 xcma_z vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1",
+        "X2 vss cmfba__t1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1",
+        "X3 cmfbb xcmb_z vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1",
+        "Rw0 cmfba cmfba__t0 300",
+        "Rw1 cmfba cmfba__t1 250",
+        ".ends",
+    ]) + "\n"
+    opened, moved = open_copy(text)
+    assert moved == {"cmfba": 1, "cmfbb": 1}
+    found = lines_of(opened)
+    assert found["X1"][1] == "ca" and found["X2"][2] == "cmfba__t1"
+    assert found["Rw0"][1:3] == ["ga", "cmfba__t0"] and found["Rw1"][1:3] == ["ga", "cmfba__t1"]

@@ -324,3 +324,16 @@ def test_four_kt_g_of_a_stack_equals_an_ideal_resistor(tmp_path):
     # the kit's own figure for the stack, for the record only
     kit = float(re.search(r"^kit (\S+)", output, re.M).group(1))
     assert math.isfinite(kit)
+
+
+def test_wire_pieces_group_by_their_net():
+    text = "\n".join([
+        ".subckt biquad vdd vss bpp bpn",
+        "X1 xgm1_srcp__t0 vdd__t3 xgm1_rp1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20",
+        "Rw0 xgm1_srcp xgm1_srcp__t0 300",
+        ".ends",
+    ]) + "\n"
+    devices, lines = noise.flatten(noise.read_cells(text))
+    assert devices["x1"] == ("nfet", "xgm1_srcp", "vdd", "xgm1_rp1", "vss")
+    assert noise.group_of(devices["x1"]) == "degeneration"
+    assert lines[0].split()[1] == "xgm1_srcp__t0"

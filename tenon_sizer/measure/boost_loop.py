@@ -5,7 +5,7 @@ import numpy as np
 
 from tenon_sizer.measure import loop
 from tenon_sizer.measure.biquad import MeasureError, named
-from tenon_sizer.measure.cmfb_loop import MOS, logical_lines, open_bench, subckt
+from tenon_sizer.measure.cmfb_loop import MOS, logical_lines, net_of, open_bench, subckt
 
 CELLS = ("xgm1", "xgm2", "xgm3", "xgmq")
 CONTROLS = ("low", "mid", "high")
@@ -36,9 +36,9 @@ def open_copy(text, cell="biquad", cells=CELLS):
         words = line.split()
         terminals = [index for index, word in enumerate(words) if "=" not in word]
         if (words and words[0][0] in "Xx" and len(terminals) >= 6 and MOS.search(words[terminals[-1]])
-                and words[2] in pairs and pairs[words[2]][1] in (words[1], words[3])):
-            moved[words[2]] += 1
-            words[2] = pairs[words[2]][0]
+                and net_of(words[2]) in pairs and pairs[net_of(words[2])][1] in (net_of(words[1]), net_of(words[3]))):
+            moved[net_of(words[2])] += 1
+            words[2] = pairs[net_of(words[2])][0]
             line = " ".join(words)
         out.append(line)
     out.append(f".ends {OPEN}")

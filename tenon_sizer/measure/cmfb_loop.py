@@ -24,6 +24,11 @@ def logical_lines(text):
     return lines
 
 
+def net_of(node):
+    """The net of a node: with wire resistance, a net's other pieces are NET__piece."""
+    return node.split("__")[0]
+
+
 def subckt(lines, name):
     """The lines of one .subckt block, header and .ends included."""
     start = None
@@ -41,8 +46,9 @@ def open_copy(text, cell="biquad", amplifier="cmfb"):
     """A copy of the biquad with each CMFB loop broken, as a netlist text.
 
     The amplifier's output terminals move to the c net: drain and source of a
-    MOSFET (flat extraction), or the last port of an amplifier instance
-    (schematic). Every other use of the net moves to the g net.
+    MOSFET (flat extraction, on any piece of the net), or the last port of an
+    amplifier instance (schematic). Every other use of the net moves to the g net,
+    and the net's other pieces stay joined to it through their wire resistors.
     """
     block = subckt(logical_lines(text), cell)
     moved = {net: 0 for net in BREAKS}
@@ -62,9 +68,9 @@ def open_copy(text, cell="biquad", amplifier="cmfb"):
         if words[0][0] in "Xx" and len(terminals) >= 6 and MOS.search(words[terminals[-1]]):
             # drain and source of a transistor
             for index in (1, 3):
-                if words[index] in BREAKS:
-                    moved[words[index]] += 1
-                    words[index] = BREAKS[words[index]][0]
+                if net_of(words[index]) in BREAKS:
+                    moved[net_of(words[index])] += 1
+                    words[index] = BREAKS[net_of(words[index])][0]
         elif words[0][0] in "Xx" and words[terminals[-1]] == amplifier:
             output = terminals[-2]
             if words[output] in BREAKS:

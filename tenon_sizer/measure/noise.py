@@ -10,7 +10,7 @@ import numpy as np
 
 from tenon_sizer.measure import run, run_deck
 from tenon_sizer.measure.biquad import EDGE_V, MeasureError, read_window
-from tenon_sizer.measure.cmfb_loop import logical_lines, subckt
+from tenon_sizer.measure.cmfb_loop import logical_lines, net_of, subckt
 from tenon_sizer.spice import SpiceError, read_raw
 
 BOLTZMANN = 1.380649e-23
@@ -63,8 +63,9 @@ def flatten(cells, cell=CELL):
     """The cell's elements with every subcircuit of the same netlist expanded.
 
     Returns (devices, lines). devices maps each MOSFET's flat name, lower case,
-    to (kind, drain, gate, source, body); lines are the flat netlist's element
-    lines. An inner net of instance XGM1 is named xgm1_NET, as Magic names it.
+    to (kind, drain, gate, source, body), each the net rather than its piece;
+    lines are the flat netlist's element lines. An inner net of instance XGM1 is
+    named xgm1_NET, as Magic names it.
     """
     if cell not in cells:
         raise MeasureError(f"no .subckt {cell} in the netlist")
@@ -99,7 +100,7 @@ def flatten(cells, cell=CELL):
             if match:
                 if node_count != 4:
                     raise MeasureError(f"{element} of {name} has {node_count} terminals, not 4")
-                devices[flat.lower()] = (match.group(1).lower(), *renamed[1:5])
+                devices[flat.lower()] = (match.group(1).lower(), *map(net_of, renamed[1:5]))
 
     expand(cell, lambda net: net, "", 0)
     if not devices:
