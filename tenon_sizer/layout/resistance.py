@@ -200,10 +200,21 @@ def netgen_names(folder, cell, layout_text, schematic_text, nodes):
     report = (folder / "lvs.out").read_text() if (folder / "lvs.out").is_file() else ""
     if "Circuits match uniquely" not in report and "Netlists match uniquely" not in report:
         raise ResistanceError(f"netgen does not match Magic's {cell} with its schematic (see {folder / 'lvs.out'})")
+    instances = {line.split()[0].lower() for line in logical_lines(schematic_text) if line[:1] in ("X", "x")}
     names = {}
     for node, net in re.findall(r"^TENON NODE \{(.*?)\} (\S+)$", result.stdout, re.MULTILINE):
-        names[node] = re.sub(r"[^\w\[\]]+", "_", net.lower()).strip("_")
+        names[node] = flat_name(net, instances)
     return names
+
+
+def flat_name(net, instances):
+    """The sign-off's flat name of a netgen net: transconductor:GM1/f1 is xgm1_f1."""
+    *path, leaf = net.split("/")
+    words = []
+    for step in path:
+        instance = step.rpartition(":")[2].lower()
+        words.append("x" + instance if "x" + instance in instances else instance)
+    return re.sub(r"[^\w\[\]]+", "_", "_".join([*words, leaf.lower()])).strip("_")
 
 
 # NETWORK
@@ -399,7 +410,9 @@ def extract(cell, gds, schematics, out, folder, tolerance=TOLERANCE):
     text, count, farads = assemble(cell, ports, texts, names, tolerance)
     check_netlist(text, cell, ports)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
+    written = out.with_suffix(".part")
+    written.write_text(text)
+    os.replace(written, out)
     stamp.write_text(digest + "\n")
     return count, farads
 
