@@ -109,3 +109,11 @@ def test_gds_digest_ignores_the_dates(tmp_path):
     data[10:22] = bytes(range(1, 13))  # BGNLIB's modification date, after the HEADER record
     (tmp_path / "b.gds").write_bytes(data)
     assert resistance.gds_digest(tmp_path / "a.gds") == resistance.gds_digest(tmp_path / "b.gds")
+
+
+def test_capacitors_of_an_unlabelled_net_land_on_one_of_its_pieces():
+    cases = texts()
+    cases["wired"] = cases["wired"].replace("R9 a_10_20# a_10_20.t0 5\n", "")
+    text, _, _ = resistance.assemble("pair", PORTS, cases, NAMES, 200.0)
+    assert "X1 out__t1 gate vdd vdd" in text and "Cw0 gate vdd 2e-15" in text
+    assert "Rfloat" not in text

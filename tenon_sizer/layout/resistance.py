@@ -315,9 +315,20 @@ def assemble(cell, ports, texts, names, tolerance):
             return "net_" + re.sub(r"\W+", "_", stem.strip("#")).strip("_")
         return re.sub(r"[^\w\[\]]+", "_", stem.lower())
 
-    def word(node):
+    def piece_word(node):
         piece = PIECE.match(node).group(2)
         return f"{net(node)}__{piece}" if piece else net(node)
+
+    # Magic keeps an unlabelled net's own name only on its capacitors, so one of its
+    # pieces takes that name; otherwise the capacitors would hang on a node of their own.
+    pieces = defaultdict(set)
+    for node in [node for nodes, _, _ in devices for node in nodes] + [node for a, b, _ in resistors for node in (a, b)]:
+        pieces[net(node)].add(piece_word(node))
+    alias = {min(found): bare for bare, found in pieces.items() if bare not in found}
+
+    def word(node):
+        found = piece_word(node)
+        return alias.get(found, found)
 
     terminals = {word(node) for nodes, _, _ in devices for node in nodes}
     named = {net(a) for a, b, _ in capacitors} | {net(b) for a, b, _ in capacitors}
