@@ -113,6 +113,8 @@ def flatten_gds(source, destination, cell):
     flat.write(str(destination))
 
 
+# Magic's own simplification of the networks is off. It took the biquad from 73 s to
+# 107 s, and reduced() below does the same job.
 def magic_script(cell):
     return f"""crashbackups stop
 drc off
@@ -129,6 +131,7 @@ ext2spice cthresh 0
 ext2spice -o lumped.spice
 ext2spice cthresh infinite
 ext2spice -o lvs.spice
+extresist simplify off
 extresist all
 ext2spice cthresh 0
 ext2spice extresist on
@@ -332,7 +335,7 @@ def assemble(cell, ports, texts, names, tolerance):
 
     terminals = {word(node) for nodes, _, _ in devices for node in nodes}
     named = {net(a) for a, b, _ in capacitors} | {net(b) for a, b, _ in capacitors}
-    wired = [(word(a), word(b), ohms) for a, b, ohms in resistors]
+    wired = sorted((*sorted((word(a), word(b))), ohms) for a, b, ohms in resistors)  # Magic's order varies
     network, wires = reduced(wired, terminals | named | set(ports), tolerance)
 
     def final(node):
