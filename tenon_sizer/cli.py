@@ -36,11 +36,12 @@ def command_layout(arguments):
         print(built.gds)
 
     # The sign-off simulates build/rc, so it follows every new layout. A root with no
-    # schematics yet (a layout test) has nothing to name the nets by.
+    # schematics yet (a layout test) has nothing to name the nets by. A cell that no
+    # longer matches its schematic, as in a planted fault, is left without a netlist
+    # rather than failing the layout, so that the sign-off reports it.
     if arguments.rc and any((arguments.root / "netlist").glob("*.spice")):
-        failures = resistance.build(resistance.CELLS, arguments.root)
-        if failures:
-            raise SystemExit("tenon-sizer layout: wire resistance:\n  " + "\n  ".join(failures))
+        for line in resistance.build(resistance.CELLS, arguments.root):
+            print(f"tenon-sizer layout: no RC netlist for {line}", file=sys.stderr)
 
 
 def command_tables(arguments):

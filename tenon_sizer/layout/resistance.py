@@ -8,7 +8,7 @@ import time
 from collections import defaultdict
 from pathlib import Path
 
-from .magic import MagicError, magicrc, run_magic
+from .magic import MagicError, run_magic
 
 CELLS = ("transconductor", "transconductor_q", "cmfb", "bias_generator", "biquad")
 
@@ -199,6 +199,8 @@ def netgen_names(folder, cell, layout_text, schematic_text, nodes):
                                 capture_output=True, text=True, timeout=600)
     except FileNotFoundError:
         raise ResistanceError("netgen is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise ResistanceError("netgen took over 600 s") from None
     (folder / "netgen.log").write_text(result.stdout + result.stderr)
     report = (folder / "lvs.out").read_text() if (folder / "lvs.out").is_file() else ""
     if "Circuits match uniquely" not in report and "Netlists match uniquely" not in report:
@@ -442,6 +444,8 @@ def build(cells, root, tolerance=TOLERANCE):
         try:
             found = extract(cell, Path(root) / "gds" / f"{cell}.gds", schematics, out, Path(root) / "rc" / cell, tolerance)
         except ResistanceError as error:
+            out.unlink(missing_ok=True)
+            out.with_suffix(".digest").unlink(missing_ok=True)
             failures.append(f"{cell}: {error}")
             continue
         if found is None:
