@@ -110,3 +110,44 @@ The table gives each row's worst figure at tt. C only is the sign-off's own extr
 Against the sign-off's "rc", ours holds f0 at the ends of the range within 0.12%, Q at 8 kHz within +0.14%, the supply current within +0.08% and the decay within +0.3%, where C only is off by up to -0.67% (tuning ratio). Every transconductor row, the booster's margin, the noise and the mismatch rows agree to 0.2% or better. THD at f0 is the loosest, 0.0728% against 0.0733%, with C only between them. The sign-off's "rc" gives no CMFB rows, because the bench does not finish within the sign-off's 30 minutes.
 
 The figures were made with `signoff sim CONFIG BENCH --corner tt`, and `--samples 3` for the three-sample columns, where CONFIG is `build/compare/c_only.toml` (the committed configuration without the `extracted` lines), `build/compare/full_rc.toml` or `signoff/biquad.toml`. Area is the layout's and does not depend on the extraction.
+
+## Every row on the one-column layout
+
+After the cells were narrowed and the floorplan became one column, the whole sign-off ran twice on the same layout: once on the sign-off's capacitance-only extraction (commit 88e8e4f, before the `extracted` lines) and once on the RC netlists above (commit efb6c0c). Each figure is the row's worst over its corners, as the sign-off prints it. Both runs used `signoff run signoff/biquad.toml -j 5` on five cores of this machine.
+
+| row | C only | ours (RC) |
+|---|---|---|
+| tuning_ratio | 4.5171 at fs | 4.4970 at fs |
+| f0_min | 7263.6 Hz at ff_cold | 7261.7 Hz at ff_cold |
+| f0_max | 10332 Hz at ss_hot | 10298 Hz at ss_hot |
+| q_at_8k | 3.0128 at ss_hot | 3.0158 at ss_hot |
+| thd | 0.6645% at sf | 0.6631% at sf |
+| supply_current | 7.5260 uA at ff_cold | 7.4838 uA at ff_cold |
+| dc_gain | 70.851 dB at ss_hot | 70.873 dB at ss_hot |
+| integrator_phase | -91.199 deg at ss_hot | -91.201 deg at ss_hot |
+| k_ratio | 1.6683 at ff_cold | 1.6676 at ff_cold |
+| decay | 0.12049 at ss_hot | 0.12076 at ss_hot |
+| cmfb_phase_margin | 57.47 deg at ff_cold | 57.39 deg at ff_cold |
+| cm_settling | 36.73 us at ss_hot | 36.80 us at ss_hot |
+| boost_phase_margin | 49.55 deg at sf | 49.56 deg at sf |
+| node_offset | 1527 mV, 20 of 30 over (missed) | 1529 mV, 20 of 30 over (missed) |
+| startup_settled | 1 | 1 |
+| f0_min_spread | 7883 Hz | 7874 Hz |
+| f0_max_spread | no figure, 5 of 30 without a response | no figure, 5 of 30 without a response |
+| supply_spread | 8.934 uA | 8.888 uA |
+| q_spread | 2.7839 to 2.90 | 2.7891 to 2.9054 |
+| cm_offset_spread | -102.5 to 93.0 mV (missed) | -102.4 to 92.9 mV (missed) |
+| f0_sigma (stretch) | 2.132% (missed) | 2.130% (missed) |
+| input_noise (stretch) | 1452.6 uV rms | 1451.0 uV rms |
+| thd_at_f0 (stretch) | 0.1295% | 0.1297% |
+| area (stretch) | 53,235 um2 | 53,235 um2 |
+
+The two extractions pass and miss the same rows. The largest move is the top of the range at ss_hot, -0.33%, and the supply current at ff_cold, -0.56%.
+
+| step of the run | C only | ours (RC) |
+|---|---|---|
+| spec | 320 s | 304 s |
+| faults | 221 s | 313 s |
+| whole run | 9.0 min | 10.3 min |
+
+The faults take longer because every fault build that changes a layout extracts the RC netlists again. In the two guard faults the guard ring's removal splits the substrate, so netgen cannot match the cell and the layout step leaves that cell without an RC netlist; those faults are judged by the guard check alone.
