@@ -135,7 +135,7 @@ After the cells were narrowed and the floorplan became one column, the whole sig
 | f0_min_spread | 7883 Hz | 7874 Hz |
 | f0_max_spread | no figure, 5 of 30 without a response | no figure, 5 of 30 without a response |
 | supply_spread | 8.934 uA | 8.888 uA |
-| q_spread | 2.7839 to 2.90 | 2.7891 to 2.9054 |
+| q_spread (low end) | 2.7839 | 2.7891 |
 | cm_offset_spread | -102.5 to 93.0 mV (missed) | -102.4 to 92.9 mV (missed) |
 | f0_sigma (stretch) | 2.132% (missed) | 2.130% (missed) |
 | input_noise (stretch) | 1452.6 uV rms | 1451.0 uV rms |
