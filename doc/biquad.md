@@ -44,11 +44,11 @@ The floating capacitors carry no common-mode current, so the common mode of a no
 
 | corner | least booster margin (deg) | where | unity gain (MHz) |
 |---|---|---|---|
-| tt | 54.2 | Gm2, low control | 0.66 to 0.94 |
-| ss_hot | 57.6 | Gm2, low control | 0.22 to 0.37 |
-| ff_cold | 51.0 | Gm2, low control | 1.70 to 2.19 |
-| sf | 48.7 | Gm2, low control | 0.77 to 1.09 |
-| fs | 58.8 | Gm2, low control | 0.55 to 0.79 |
+| tt | 55.1 | Gm2, low control | 0.66 to 0.94 |
+| ss_hot | 58.3 | Gm2, low control | 0.22 to 0.37 |
+| ff_cold | 52.0 | Gm2, low control | 1.70 to 2.19 |
+| sf | 49.6 | Gm2, low control | 0.77 to 1.09 |
+| fs | 59.7 | Gm2, low control | 0.55 to 0.79 |
 
 The row boost_phase_margin of the project's own holds the least over the four cells and three controls to 45 deg. At sf the margin has 3.7 deg left. The booster's common-mode loop, through bt, is not broken by this bench.
 
@@ -62,19 +62,21 @@ From `signoff run signoff/biquad.toml` on the committed design, with every cell 
 
 | corner | f0_min (Hz) | f0_max (Hz) | tuning_ratio | vc at 8 kHz (V) | q_8k | supply_current (uA) | decay | cm_error (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2479 | 19122 | 7.71 | -0.044 | 2.857 | 3.92 | 0.1071 | 3.7 |
-| ss_hot | 596 | 10345 | 17.4 | 1.039 | 3.023 | 1.98 | 0.1214 | 7.1 |
-| ff_cold | 7310 | 35200 | 4.82 | -1.339 | 2.826 | 7.53 | 0.1044 | 3.7 |
-| sf | 1184 | 28741 | 24.3 | -0.092 | 2.843 | 4.25 | 0.1059 | 2.9 |
-| fs | 3291 | 14828 | 4.51 | 0.052 | 2.861 | 3.59 | 0.1075 | 4.9 |
+| tt | 2467 | 18949 | 7.68 | -0.034 | 2.851 | 3.91 | 0.1066 | 2.7 |
+| ss_hot | 594 | 10298 | 17.4 | 1.044 | 3.016 | 1.98 | 0.1208 | 4.0 |
+| ff_cold | 7262 | 34769 | 4.79 | -1.330 | 2.825 | 7.48 | 0.1044 | 3.5 |
+| sf | 1180 | 28413 | 24.1 | -0.083 | 2.837 | 4.24 | 0.1054 | 2.1 |
+| fs | 3275 | 14729 | 4.50 | 0.064 | 2.855 | 3.58 | 0.1070 | 3.6 |
 
-| corner | CMFB phase margin, node A / node B (deg) | loop unity gain, node A / node B (kHz) | cm_settling (us) |
+| corner | CMFB phase margin, least of both nodes (deg) | loop unity gain, node A / node B (kHz) | cm_settling (us) |
 |---|---|---|---|
-| tt | 63.2 / 60.6 | 45 / 47 | 13.8 |
-| ss_hot | 63.6 / 59.9 | 19 / 20 | 31.6 |
-| ff_cold | 61.2 / 58.1 | 102 / 111 | 6.8 |
-| sf | 63.3 / 60.2 | 53 / 55 | 11.6 |
-| fs | 63.5 / 60.4 | 37 / 39 | 16.5 |
+| tt | 59.8 | 44 / 47 | 15.6 |
+| ss_hot | 59.1 | 19 / 20 | 36.8 |
+| ff_cold | 57.4 | 101 / 111 | 7.3 |
+| sf | 59.5 | 53 / 55 | 13.2 |
+| fs | 59.8 | 36 / 39 | 18.9 |
+
+cm_settling at ss_hot rose from 31.6 us on the layout before the cells were narrowed to 35.5 us with the narrower transconductors and 36.8 us in the one-column floorplan, 3.2 us inside its 40 us. The loop's unity gain and margin barely moved, so the slower settling comes from the nodes' larger wiring (about 8 fF more a side) and is not yet traced further.
 
 The margins are the least over low, mid and high control, and the unity-gain frequencies are at mid control. The tightest rows are f0_min at ff_cold, 8.6% under 8 kHz, q_8k at ss_hot, +4.7%, and cm_settling at ss_hot, 31.6 of 40 us (34.6 us before the generator's master branch was doubled; what moved it was not traced). The extracted cells' own rows are in `doc/transconductor.md`. With the transconductor bench's capacitor C2 with its wiring (19.8 um), integrator_phase reads -91.17 deg at ss_hot, 0.33 deg inside its limit, and -90.77 deg at fs.
 
@@ -94,21 +96,23 @@ The supply current matches the sizing step's budget within 2% (3.97 and 7.67 uA 
 
 | corner | thd_pct at f0 | swing (Vpp) | settled | supply at the end, off the operating point |
 |---|---|---|---|---|
-| tt | 0.073 | 1.018 | 1 | 0.01% |
-| ss_hot | 0.124 | 1.091 | 1 | 0.02% |
+| tt | 0.076 | 1.018 | 1 | 0.01% |
+| ss_hot | 0.130 | 1.091 | 1 | 0.02% |
 | ff_cold | 0.066 | 1.002 | 1 | 0.03% |
-| sf | 0.068 | 1.015 | 1 | 0.01% |
-| fs | 0.085 | 1.025 | 1 | 0.20% |
+| sf | 0.070 | 1.015 | 1 | 0.01% |
+| fs | 0.089 | 1.025 | 1 | 0.20% |
 
 | mismatch at tt | 30 samples (signoff run) | 300 samples (make mc300) | master branch single, 30 / 300 |
 |---|---|---|---|
-| f0 sigma/mean | 1.98% | 2.14% | 1.88% / 2.04% |
-| Q sigma/mean | 0.61% | 0.77% | 0.72% / 0.74% |
-| Q least | 2.825 | 2.803 | 2.801 / 2.796 |
-| supply sigma/mean | 5.36% | 6.07% | 4.82% / 5.22% |
-| node offset at the bottom, largest | 381 mV | 861 mV | 782 / 872 mV |
-| samples over 150 mV at the bottom | 19 of 30 | 191 of 300 | 16 of 30 / 190 of 300 |
-| common mode less vcm, farther node, least to greatest | -94 to 49 mV | -94 to 89 mV | -53 to 56 / -87 to 103 mV |
+| f0 sigma/mean | 2.13% (1.98%) | 2.14% | 1.88% / 2.04% |
+| Q sigma/mean | 0.68% (0.61%) | 0.77% | 0.72% / 0.74% |
+| Q least | 2.801 (2.825) | 2.803 | 2.801 / 2.796 |
+| supply sigma/mean | 5.62% (5.36%) | 6.07% | 4.82% / 5.22% |
+| node offset at the bottom, largest | 1529 mV (381 mV) | 861 mV | 782 / 872 mV |
+| samples over 150 mV at the bottom | 20 of 30 (19 of 30) | 191 of 300 | 16 of 30 / 190 of 300 |
+| common mode less vcm, farther node, least to greatest | -53 to 85 mV (-94 to 49 mV) | -94 to 89 mV | -53 to 56 / -87 to 103 mV |
+
+The 30-sample column is the sign-off run on the one-column floorplan with its RC netlists, whose extraction numbers the devices anew and so draws other values from the same seeds; the figures in parentheses are the run before. The 300 samples ran before the cells were narrowed.
 
 The last column is the design before the generator's master branch was doubled (sha256 6c7f22e4). The layout change draws the samples anew, so the columns differ by draw as well as by design.
 
@@ -123,13 +127,13 @@ The last column is the design before the generator's master branch was doubled (
 
 | row | figure | samples, corner | bound | committed design |
 |---|---|---|---|---|
-| f0_min_spread | mismatch_ends.f0_min_hz | 30, ff_cold, 3 sigma | at most 8000 Hz | 7780 Hz, met, the mean 4.38 sigma under 8000 Hz (7993 Hz and 3.03 sigma before) |
-| f0_max_spread | mismatch_ends.f0_max_hz | 30, ss_hot, 3 sigma | at least 8000 Hz | not measured, 4 samples without a response at the bottom (4 before) |
-| supply_spread | mismatch_ends.idd_ua | 30, ff_cold, 3 sigma | at most 10 uA | 8.70 uA, met (8.37 uA before) |
-| q_spread | mismatch.q | 30, tt, 3 sigma | 2.5974 to 3.1746 | 2.807 to 2.912, met (2.788 to 2.912 before) |
-| cm_offset_spread | mismatch.cm_offset_mv | 30, tt, 3 sigma | -50 to 50 mV | -126 to 96 mV (-101 to 104 mV before) |
+| f0_min_spread | mismatch_ends.f0_min_hz | 30, ff_cold, 3 sigma | at most 8000 Hz | 7874 Hz, met (7780 Hz before the one-column floorplan, 7993 Hz before the master was doubled) |
+| f0_max_spread | mismatch_ends.f0_max_hz | 30, ss_hot, 3 sigma | at least 8000 Hz | not measured, 5 samples without a response at the bottom (4 before); the 25 that respond give 8932 Hz |
+| supply_spread | mismatch_ends.idd_ua | 30, ff_cold, 3 sigma | at most 10 uA | 8.89 uA, met (8.70 uA before) |
+| q_spread | mismatch.q | 30, tt, 3 sigma | 2.5974 to 3.1746 | 2.789 to 2.905, met (2.807 to 2.912 before) |
+| cm_offset_spread | mismatch.cm_offset_mv | 30, tt, 3 sigma | -50 to 50 mV | -102 to 93 mV (-126 to 96 mV before) |
 
-The figures come from the sign-off run of the committed design; the figures before from the same rows on the design before the generator's master branch was doubled (sha256 6c7f22e4). The layout change draws the samples anew, so the two columns are two draws as well as two designs. f0_min_spread's mean is 7304 Hz with a sigma of 2.18% (3.56% before). At ss_hot, 4 of the 30 samples (2, 3, 25 and 26) have no response at the bottom of the range, as M3 in `doc/design_review.rst` describes; in sample 2 the largest gain is -90.3 dB at 376 Hz, less than 6 dB above the sweep's ends. The 26 that respond put the top at 8988 Hz, mean - 3 sigma.
+The figures come from the sign-off run of the committed design on its RC netlists; the figures before from the same rows on the layout before the one-column floorplan. Each new layout draws the samples anew, because the extraction numbers the devices anew, so the two columns are two draws as well as two layouts. At ss_hot, 5 of the 30 samples (1, 9, 15, 18 and 26) have no response at the bottom of the range, as M3 in `doc/design_review.rst` describes; in sample 9 the largest gain is -87.8 dB at 751 Hz, less than 6 dB above the sweep's ends. The 25 that respond put the top at 8932 Hz, mean - 3 sigma.
 
 `make mc300` also starts each of its 300 samples from a supply ramp at the start-up bench's own control over 1.2 ms and at the bottom of the range over 3 ms (`--at vc=-1.45 --at stop=3m`), and `doc/monte_carlo.md` lists every sample that misses. At the bottom f0 is near 2.5 kHz with Q near 2.9, and the ringing after the ramp takes about 2 ms to fall inside the 90 mV band, so the report refuses a bottom run shorter than 3 ms. Every one of the 300 starts at the bench's control, and 299 settle at the bottom, every node within 9.1 mV of its operating point (sample 142) and the supply within 0.12%. Sample 247 gives no figure at the bottom: its operating point there failed gmin and source stepping, and ngspice's transient fallback stopped at -63 uA of supply with both common modes near vss, so the bench cannot judge it and the report lists it. Its 3 ms transient ends steady, every node within 1.7 mV over the last quarter and the supply at 3.50 uA, with node A at -254 mV and node B at +55 mV (D5 in `doc/design_review.rst`). With the 1.2 ms window at the bottom, 142 of the 300 samples of the design before had been counted as not starting while still ringing (D7). No sample misses the Q window or the supply row at the fixed control.
 
