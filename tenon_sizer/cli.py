@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import design, netlist, sizing, synthesis
+from . import design, netlist, sizing, synthesis, views
 from .sizing.devices import SizingError
 from .gmid import accuracy, sweep, table
 
@@ -44,6 +44,11 @@ def command_layout(arguments):
             print(f"tenon-sizer layout: no RC netlist for {line}", file=sys.stderr)
 
 
+def command_views(arguments):
+    for path in views.build(arguments.block, arguments.design or _block(arguments.block), arguments.root):
+        print(path)
+
+
 def command_tables(arguments):
     sweep.command_tables(arguments)
     if arguments.check:
@@ -70,6 +75,12 @@ def main(argv=None):
                                help="leave out the extraction with wire resistance under ROOT/rc")
     layout_parser.set_defaults(run=command_layout)
 
+    views_parser = commands.add_parser("views", help="write the symbol and LEF of a built block")
+    views_parser.add_argument("block")
+    views_parser.add_argument("--design", type=Path)
+    views_parser.add_argument("--root", type=Path, default=Path("build"))
+    views_parser.set_defaults(run=command_views)
+
     tables_parser = sweep.register(commands)
     tables_parser.add_argument("--check", action="store_true",
                                help="after the build, compare the tables with ngspice operating points")
@@ -81,7 +92,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (design.DesignError, SizingError) as error:
+    except (design.DesignError, SizingError, views.ViewError) as error:
         print(f"tenon-sizer {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0
