@@ -4,7 +4,7 @@ STAMP := build/.installed
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: all install tables bench-tables size netlist layout rc guard extract check test signoff mc300 clean
+.PHONY: all install tables bench-tables size netlist layout rc views guard extract check test signoff mc300 clean
 
 all: tables netlist layout rc extract
 
@@ -34,6 +34,10 @@ layout: $(STAMP)
 rc: netlist layout
 	$(PYTHON) -m tenon_sizer.layout.resistance
 
+# The symbol and LEF that the sign-off compares with the committed copies
+views: layout
+	$(PYTHON) -m tenon_sizer.cli views $(BLOCK)
+
 guard: layout
 	$(PYTHON) -m tenon_sizer.layout.guard build/gds/transconductor.gds
 	$(PYTHON) -m tenon_sizer.layout.guard build/gds/transconductor_q.gds
@@ -46,7 +50,7 @@ test: tables netlist layout
 	$(PYTHON) -m pytest -q; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "pytest collected no tests"; exit 1; fi; exit $$status
 
-signoff: netlist layout rc
+signoff: netlist layout rc views
 	signoff run signoff/$(BLOCK).toml
 
 check: test guard signoff
