@@ -54,6 +54,13 @@ check: test guard signoff
 clean:
 	rm -rf build spec
 
+# The biquad's Verilog-A model from its characterisation, compiled by OpenVAF; signoff's
+# biquad_model bench and the rebuilt check read build/veriloga, so this runs before it
+.PHONY: veriloga
+
+veriloga: $(STAMP)
+	$(PYTHON) -m tenon_sizer.views.veriloga
+
 # 300 mismatch samples of the extracted biquad at tt, each also started from a supply ramp at the
 # bench's control and at the bottom of the range, with the sign-off run's 30 beside them
 # signoff sim exits 1 when a row misses, which node_offset does, so its status is not taken. The old
