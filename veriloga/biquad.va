@@ -1,4 +1,4 @@
-// Gm-C bandpass biquad, two integrators in the circuit's Gm and C, from views/biquad_characterisation.csv
+// Gm-C bandpass biquad as two integrators in its own Gm and C, written from the characterisation table
 `include "constants.vams"
 `include "disciplines.vams"
 

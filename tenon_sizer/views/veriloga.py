@@ -173,7 +173,7 @@ def verilog_a(table, c1, c2):
             test = "else"
         blocks.append(f"    {test} begin // {corner}\n{corner_block(table[corner], c1, c2)}\n    end")
     tables = "\n".join(blocks)
-    return f"""// Gm-C bandpass biquad, two integrators in the circuit's Gm and C, from views/biquad_characterisation.csv
+    return f"""// Gm-C bandpass biquad as two integrators in its own Gm and C, written from the characterisation table
 `include "constants.vams"
 `include "disciplines.vams"
 
