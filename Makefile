@@ -72,3 +72,16 @@ mc300: netlist layout rc
 	$(PYTHON) -m tenon_sizer.measure.montecarlo build/mc300/spec/mismatch doc/monte_carlo.md \
 		--compare build/signoff/biquad/spec/mismatch --startup build/mc300_startup/spec/startup \
 		--startup build/mc300_bottom/spec/startup --command "make mc300" --expect 300
+
+# The characterisation bench at twelve controls and the five sign-off corners, on the RC netlists,
+# collected into the committed table that the Verilog-A model and the datasheet read
+CHARACTERISE_JOBS ?= 3
+
+.PHONY: characterise
+
+characterise: netlist layout rc
+	rm -rf build/characterise
+	signoff sim signoff/biquad.toml biquad_characterise --corner tt,ss_hot,ff_cold,sf,fs \
+		-j $(CHARACTERISE_JOBS) --out build/characterise
+	$(PYTHON) -m tenon_sizer.measure.characterisation build/characterise/spec/biquad_characterise \
+		views/biquad_characterisation.csv --response views/biquad_response.csv --command "make characterise"
