@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import design, netlist, sizing, synthesis
+from . import datasheet, design, netlist, sizing, synthesis
 from .sizing.devices import SizingError
 from .gmid import accuracy, sweep, table
 
@@ -77,11 +77,12 @@ def main(argv=None):
     table.register(commands)
     synthesis.register(commands)
     sizing.register(commands)
+    datasheet.register(commands)
 
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (design.DesignError, SizingError) as error:
+    except (design.DesignError, SizingError, datasheet.DatasheetError) as error:
         print(f"tenon-sizer {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0
