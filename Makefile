@@ -73,15 +73,25 @@ mc300: netlist layout rc
 		--compare build/signoff/biquad/spec/mismatch --startup build/mc300_startup/spec/startup \
 		--startup build/mc300_bottom/spec/startup --command "make mc300" --expect 300
 
-# The characterisation bench at twelve controls and the five sign-off corners, on the RC netlists,
-# collected into the committed table that the Verilog-A model and the datasheet read
+# The characterisation bench at twelve controls and the five sign-off corners on the RC netlists, the
+# distortion at 8 kHz against amplitude and the mismatch bench's 30 samples at tt, collected into the
+# committed tables under views that the Verilog-A model and the datasheet read
+# signoff sim exits 1 when a row misses, which node_offset does under mismatch, so that status is not
+# taken, and the writer fails unless all 30 samples read
 CHARACTERISE_JOBS ?= 3
+CHARACTERISE = $(PYTHON) -m tenon_sizer.measure.characterisation --command "make characterise"
 
 .PHONY: characterise
 
 characterise: netlist layout rc
-	rm -rf build/characterise
+	rm -rf build/characterise build/characterise_distortion build/characterise_mismatch
 	signoff sim signoff/biquad.toml biquad_characterise --corner tt,ss_hot,ff_cold,sf,fs \
 		-j $(CHARACTERISE_JOBS) --out build/characterise
-	$(PYTHON) -m tenon_sizer.measure.characterisation build/characterise/spec/biquad_characterise \
-		views/biquad_characterisation.csv --response views/biquad_response.csv --command "make characterise"
+	signoff sim signoff/biquad.toml biquad_distortion --corner tt --at swing=0.25,0.5,1,1.5,2 \
+		-j $(CHARACTERISE_JOBS) --out build/characterise_distortion
+	-signoff sim signoff/biquad.toml mismatch --corner tt --samples 30 -j $(CHARACTERISE_JOBS) \
+		--out build/characterise_mismatch
+	$(CHARACTERISE) table build/characterise/spec/biquad_characterise views/biquad_characterisation.csv \
+		--response views/biquad_response.csv
+	$(CHARACTERISE) distortion build/characterise_distortion/spec/biquad_distortion views/biquad_distortion.csv
+	$(CHARACTERISE) mismatch build/characterise_mismatch/spec/mismatch views/biquad_mismatch.csv --expect 30

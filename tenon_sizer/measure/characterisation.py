@@ -15,7 +15,11 @@ FIGURES = ("f0_hz", "q", "peak_gain_db", "idd_ua")
 HEADER = "corner,vc," + ",".join(FIGURES)
 LINE = re.compile(r"^(\w+?)_(\d+) = (\S+)$")
 RESPONSE_HEADER = "vc,frequency_hz,gain_db,phase_deg"
-RESPONSE_STEP = 5  # of the bench's 100 points a decade
+RESPONSE_STEP = 2  # of the bench's 100 points a decade
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+DISTORTION = ("input_vpp", "output_vpp", "thd_in_pct", "thd_pct")
+DISTORTION_RUNS = 3
+MISMATCH = ("f0_hz", "q", "idd_ua")
 
 
 def controls():
@@ -132,20 +136,85 @@ def write_response(folder, out, command, revision, rows, corner="tt"):
     Path(out).write_text("\n".join(lines) + "\n")
 
 
+def read_figures(log, names):
+    """The named figures of one run's post.log."""
+    log = Path(log)
+    try:
+        text = log.read_text()
+    except OSError as error:
+        raise MeasureError(f"{log}: cannot be read ({error.strerror})") from error
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        match = FIGURE.match(line.strip())
+        if not match or match.group(1) not in names:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise MeasureError(f"{log}:{number}: {match.group(2)!r} is not a number") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{log}:{number}: {match.group(1)} is not finite")
+        values[match.group(1)] = value
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"{log}: no {missing[0]}")
+    return values
+
+
+def write_distortion(folder, out, command, revision):
+    """THD against amplitude from the biquad_distortion runs, one folder for each amplitude."""
+    logs = sorted(Path(folder).glob("*/post.log"))
+    if len(logs) < DISTORTION_RUNS:
+        raise MeasureError(f"{folder}: {len(logs)} runs, expected at least {DISTORTION_RUNS}")
+    runs = sorted((read_figures(log, DISTORTION) for log in logs), key=lambda values: values["input_vpp"])
+    lines = header(command, revision, "biquad_distortion at tt, control trimmed to 8 kHz, 8 kHz sine")
+    lines.append("input_vpp," + ",".join(DISTORTION[1:]))
+    for values in runs:
+        lines.append(",".join(f"{values[name]:.4g}" for name in DISTORTION))
+    Path(out).write_text("\n".join(lines) + "\n")
+
+
+def write_mismatch(folder, out, command, revision, expected):
+    """f0 and Q of every mismatch sample at the 8 kHz control."""
+    from tenon_sizer.measure.montecarlo import read_samples
+
+    samples, failed = read_samples(folder, MISMATCH)
+    if len(samples) != expected:
+        raise MeasureError(f"{folder}: {len(samples)} samples read, expected {expected}")
+    lines = header(command, revision, "mismatch at tt, control trimmed to 8 kHz without mismatch")
+    lines.append("sample," + ",".join(MISMATCH))
+    for number in sorted(samples):
+        lines.append(f"{number}," + ",".join(f"{samples[number][name]:.6g}" for name in MISMATCH))
+    Path(out).write_text("\n".join(lines) + "\n")
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="characterisation",
-                                     description="collect the biquad_characterise runs into a table")
-    parser.add_argument("folder", type=Path, help="the bench's folder, holding one run folder per corner")
-    parser.add_argument("out", type=Path)
-    parser.add_argument("--response", type=Path, help="also write the response at three controls at tt")
+    parser = argparse.ArgumentParser(prog="characterisation", description="collect characterisation runs into tables")
     parser.add_argument("--command", default="make characterise")
+    kinds = parser.add_subparsers(dest="kind", required=True)
+    table = kinds.add_parser("table", help="the biquad_characterise runs, one folder for each corner")
+    table.add_argument("folder", type=Path)
+    table.add_argument("out", type=Path)
+    table.add_argument("--response", type=Path, help="also write the response at three controls at tt")
+    distortion = kinds.add_parser("distortion", help="the biquad_distortion runs, one folder for each amplitude")
+    distortion.add_argument("folder", type=Path)
+    distortion.add_argument("out", type=Path)
+    mismatch = kinds.add_parser("mismatch", help="the mismatch bench's samples")
+    mismatch.add_argument("folder", type=Path)
+    mismatch.add_argument("out", type=Path)
+    mismatch.add_argument("--expect", type=int, default=30)
     arguments = parser.parse_args(argv)
 
     revision = commit()
     try:
-        rows = write_table(arguments.folder, arguments.out, arguments.command, revision)
-        if arguments.response:
-            write_response(arguments.folder, arguments.response, arguments.command, revision, rows)
+        if arguments.kind == "table":
+            rows = write_table(arguments.folder, arguments.out, arguments.command, revision)
+            if arguments.response:
+                write_response(arguments.folder, arguments.response, arguments.command, revision, rows)
+        elif arguments.kind == "distortion":
+            write_distortion(arguments.folder, arguments.out, arguments.command, revision)
+        else:
+            write_mismatch(arguments.folder, arguments.out, arguments.command, revision, arguments.expect)
     except MeasureError as error:
         print(f"characterisation: {error}", file=sys.stderr)
         return 1
