@@ -222,7 +222,6 @@ def plot_response(rows, path, pyplot):
 def plot_distortion(rows, limit, path, pyplot):
     figure, axis = pyplot.subplots(figsize=(6, 3.2))
     axis.semilogy([row[0] for row in rows], [row[3] for row in rows], marker="o", label="bandpass output")
-    axis.semilogy([row[0] for row in rows], [row[2] for row in rows], marker=".", linestyle=":", label="drive")
     if limit is not None:
         axis.axhline(limit, color="grey", linewidth=0.8, linestyle="--", label=f"{limit:g}% at 1 Vpp")
     axis.set_xlabel("differential input (Vpp)")
@@ -350,8 +349,8 @@ def build(values_path, out=OUT, views=VIEWS, configuration=CONFIGURATION, comman
         plot_distortion(distortion, by_name.get("thd_at_f0", {}).get("max"), path, pyplot)
         written.append(path)
         lines += ["THD of the bandpass output at tt with an 8 kHz sine and the control trimmed to 8 kHz, "
-                  "against the differential input amplitude. The dotted line is the drive's own THD, the "
-                  "floor of the measurement.", "",
+                  f"against the differential input amplitude. The drive's own THD is at most "
+                  f"{number(max(row[2] for row in distortion))}%, so it does not limit the measurement.", "",
                   f"![Distortion]({path.relative_to(out.parent).as_posix()})", "",
                   made_by(distortion_run, "views/biquad_distortion.csv")]
 
