@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import design, netlist, sizing, synthesis, views
+from . import datasheet, design, netlist, sizing, synthesis, views
 from .sizing.devices import SizingError
 from .gmid import accuracy, sweep, table
 
@@ -88,11 +88,12 @@ def main(argv=None):
     table.register(commands)
     synthesis.register(commands)
     sizing.register(commands)
+    datasheet.register(commands)
 
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (design.DesignError, SizingError, views.ViewError) as error:
+    except (design.DesignError, SizingError, views.ViewError, datasheet.DatasheetError) as error:
         print(f"tenon-sizer {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0
