@@ -2,7 +2,7 @@
 
 The biquad is a Gm-C bandpass filter with Q = 2.886, tuned to 8 kHz by the differential control vc over -1.45 to 1.3 V, and built from SKY130's 5 V devices. Every figure here is simulated on the extracted netlists with wire resistance at the five sign-off corners.
 
-The specification table is read from the sign-off's `spec/values.csv` of `signoff run signoff/biquad.toml --only spec -j 3` at commit a6c4a988f947. The characterisation is read from `views/biquad_characterisation.csv`, made by `make characterise` at commit b454ee05f855.
+The specification table is read from the sign-off's `spec/values.csv` of `signoff run signoff/biquad.toml -j 5` at commit 9bda05f7e158. The characterisation is read from `views/biquad_characterisation.csv`, made by `make characterise` at commit b454ee05f855.
 
 ## Pins
 
@@ -31,12 +31,12 @@ Min and Max are the least and greatest over the corners, and Typ is the value at
 
 | Row | Unit | Min | Typ | Max | Limit | Status |
 |---|---|---|---|---|---|---|
-| tuning_ratio | - | 4.497 | 7.68 | 24.09 | at least 3 | met |
+| tuning_ratio | - | 4.497 | 7.679 | 24.07 | at least 3 | met |
 | f0_min | Hz | 593.6 | 2467 | 7262 | at most 8000 | met |
-| f0_max | Hz | 10298 | 18949 | 34768 | at least 8000 | met |
+| f0_max | Hz | 10298 | 18947 | 34763 | at least 8000 | met |
 | q_at_8k | - | 2.825 | 2.851 | 3.016 | 2.597 to 3.175 | met |
-| thd | % | 0.521 | 0.5579 | 0.6631 | at most 1 | met |
-| supply_current | uA | 1.979 | 3.909 | 7.484 | at most 10 | met |
+| thd | % | 0.5208 | 0.5577 | 0.6631 | at most 1 | met |
+| supply_current | uA | 1.979 | 3.908 | 7.482 | at most 10 | met |
 | dc_gain | dB | 70.87 | 81.99 | 89.85 | at least 40 | met |
 | integrator_phase | deg | -91.2 | -90.74 | -90.53 | -91.5 to -88.5 | met |
 | k_ratio | - | 1.387 | 1.557 | 1.668 | 1.25 to 1.75 | met |
@@ -44,19 +44,22 @@ Min and Max are the least and greatest over the corners, and Typ is the value at
 | input_noise | uV rms | 1168 | 1451 | 1914 | none | measured (stretch) |
 | area | um2 | 53235 | 53235 | 53235 | at most 60000 | met (stretch) |
 | gmi_textbook | - | 0.8767 | 0.8801 | 0.8823 | none | measured (stretch) |
-| thd_at_f0 | % | 0.06571 | 0.0756 | 0.1296 | at most 1 | met (stretch) |
+| thd_at_f0 | % | 0.06582 | 0.07554 | 0.1296 | at most 1 | met (stretch) |
 | startup | - | 1 | 1 | 1 | at least 1 | met (stretch) |
 | decay | - | 0.1044 | 0.1066 | 0.1208 | 0.0853 to 0.1369 | met |
 | cmfb_phase_margin | deg | 57.39 | 59.8 | 59.8 | at least 45 | met |
 | cm_settling | us | 7.338 | 15.62 | 36.8 | at most 40 | met |
-| boost_phase_margin | deg | 49.56 | 55.08 | 59.67 | at least 45 | met |
-| node_offset | mV | 23.7 | 256.4 | 1529 | at most 150 | missed |
+| boost_phase_margin | deg | 49.56 | 55.09 | 59.67 | at least 45 | met |
+| node_offset | mV | 23.69 | 256.4 | 1529 | at most 150 | missed |
 | startup_settled | - | 1 | 1 | 1 | at least 1 | met |
-| f0_min_spread | Hz | 6519 | 7197 | 7874 | at most 8000 | met |
+| f0_min_spread | Hz | 6520 | 7197 | 7874 | at most 8000 | met |
 | f0_max_spread | Hz | - | - | - | at least 8000 | not measured |
-| supply_spread | uA | 6.314 | 7.601 | 8.887 | at most 10 | met |
+| supply_spread | uA | 6.313 | 7.599 | 8.886 | at most 10 | met |
 | q_spread | - | 2.789 | 2.847 | 2.905 | 2.597 to 3.175 | met |
 | cm_offset_spread | mV | -102.4 | -4.736 | 92.94 | -50 to 50 | missed |
+| model_f0_error | % | 0.01252 | 0.01363 | 0.05736 | at most 2 | met |
+| model_q_error | % | 0.005881 | 0.03083 | 0.03083 | at most 5 | met |
+| model_gain_error | dB | 0.0001081 | 0.003011 | 0.003011 | at most 0.5 | met |
 
 ## Characterisation
 
