@@ -170,9 +170,9 @@ Every biquad bench but the mismatch benches was run once, outside CI, on the ext
 | ss, 125 C, 3.0 V, low C (ss_low_c) | 766 | 13280 | 17.3 | 3.055 | 1.98 | 0.1243 | 4.2 | 50.7 | 39.5 | 0.131 | 1 |
 | ff, -40 C, 3.6 V, high C (ff_high_c) | 5624 | 26931 | 4.79 | 2.798 | 7.48 | 0.1020 | 3.5 | 64.6 | 8.4 | 0.066 | 1 |
 
-The table comes from one run of that command with biquad_boost added, on the committed design's RC netlists (the one-column floorplan). The booster's margin reads 40.4 deg at ss_cold, 60.2 at ff_hot, 58.3 at ss_low_c and 52.0 at ff_high_c. Every measured row holds at the four crossings except boost_phase_margin at ss_cold, 4.6 deg short of its 45 deg (D8 in `doc/design_review.rst`). The start-up, swing and CMFB benches settle and hold their rows there. cm_settling at ss_low_c reads 39.5 us against 40 us. It read 36.7 us on the layout before the cells were narrowed, and is the crossing row closest to its limit. The transconductor's own benches and the noise groups below were not rerun on the new layout.
+The table comes from one run of that command with biquad_boost added, on the committed design's RC netlists (the one-column floorplan). The booster's margin reads 40.4 deg at ss_cold, 60.2 at ff_hot, 58.3 at ss_low_c and 52.0 at ff_high_c. Every measured row holds at the four crossings except boost_phase_margin at ss_cold, 4.6 deg short of its 45 deg (D8 in `doc/design_review.rst`). The start-up, swing and CMFB benches settle and hold their rows there. cm_settling at ss_low_c reads 39.5 us against 40 us. It read 36.7 us on the layout before the cells were narrowed, and is the crossing row closest to its limit. The transconductor's own benches at the crossings, below, were not rerun on the new layout.
 
-The transconductor's own benches were run at the crossings too (`signoff sim signoff/crossings.toml transconductor_ac transconductor_thd --corner ss_cold,ff_hot,ss_low_c,ff_high_c`). At ff_hot, ss_low_c and ff_high_c every row of the cell holds: THD 0.52 to 0.65%, dc_gain 70.9 to 89.8 dB, K 1.34 to 1.67 and integrator_phase -90.41 to -91.496 deg, the last at ss_low_c. At ss_cold the cell misses three rows (D9): THD 13.7% at high control and 1.55% at low control, and at low control the pass devices are off (Gm near zero, unity gain at 1.7 Hz), so dc_gain reads 19.7 dB and integrator_phase -84.06 deg. These crossing misses are outside the sign-off's corners and stand in the review as open. At ss, -40 C the bottom of the range lies under the sweep's 2 Hz, because the pass devices are off there with the fold node 0.31 V under vdd, so biquad_ac gives that crossing no f0_min and, as the same bench's post-processing stops, none of its other figures (137 Hz with the single-ended boosters). The rows that need the range's bottom are therefore not measured at ss_cold; the CMFB, swing, start-up and noise benches ran there. The noise bench reads 1044, 1646, 1468 and 1547 uV rms at the four crossings, and no group was replaced. CMFB loads and mirrors at 0.84/20 um, which were tried for the common mode under mismatch on the design before, took cm_settling at ss_low_c to 45.0 us. On the layout before, the tightest were cm_settling at ss_low_c, 36.7 of 40 us (35.1 us before the generator's master branch was doubled), and the CMFB margin at ff_hot, 51.3 deg.
+The transconductor's own benches were run at the crossings too (`signoff sim signoff/crossings.toml transconductor_ac transconductor_thd --corner ss_cold,ff_hot,ss_low_c,ff_high_c`). At ff_hot, ss_low_c and ff_high_c every row of the cell holds: THD 0.52 to 0.65%, dc_gain 70.9 to 89.8 dB, K 1.34 to 1.67 and integrator_phase -90.41 to -91.496 deg, the last at ss_low_c. At ss_cold the cell misses three rows (D9): THD 13.7% at high control and 1.55% at low control, and at low control the pass devices are off (Gm near zero, unity gain at 1.7 Hz), so dc_gain reads 19.7 dB and integrator_phase -84.06 deg. These crossing misses are outside the sign-off's corners and stand in the review as open. At ss, -40 C the bottom of the range lies under the sweep's 2 Hz, because the pass devices are off there with the fold node 0.31 V under vdd, so biquad_ac gives that crossing no f0_min and, as the same bench's post-processing stops, none of its other figures (137 Hz with the single-ended boosters). The rows that need the range's bottom are therefore not measured at ss_cold; the CMFB, swing, start-up and noise benches ran there. The noise bench reads 1040, 1644, 1466 and 1539 uV rms at the four crossings on the new layout (1044, 1646, 1468 and 1547 before), and no group was replaced. CMFB loads and mirrors at 0.84/20 um, which were tried for the common mode under mismatch on the design before, took cm_settling at ss_low_c to 45.0 us. On the layout before, the tightest were cm_settling at ss_low_c, 36.7 of 40 us (35.1 us before the generator's master branch was doubled), and the CMFB margin at ff_hot, 51.3 deg.
 
 ## Planted faults
 
