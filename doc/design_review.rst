@@ -355,7 +355,7 @@ These cases come from building alternative A: ngspice runs of the schematic outs
    * - D8
      - The booster's differential loop, broken at its pair's gates in the extracted biquad, has 48.7 deg at sf and at least 51.0 deg at the other sign-off corners, but 39.4 deg at the crossing ss, -40 C, 3.0 V, high C (Gm2 and Gm3 at high control, unity gain 1.08 MHz) and 41.1 deg at low control there. Cold slow devices raise the pair's gm/ID and with it the loop's bandwidth against the fold node's pole.
      - medium
-     - Open. Gate capacitors of 5.5 x 5.5 um in place of 4.5 x 4.5 um brought the crossing to 48.7 deg, but took integrator_phase at ss_hot to -91.4993 deg against -91.5 deg (signoff sim of biquad_boost and transconductor_ac on a copy with that size, not kept). Capacitance alone trades the margin against the integrator's lag. A zero from a chain of gate-on-vdd triode nfets in series with each capacitor went to one reviewer, whose runs show it failing at fs and at ff, 125 C, 3.0 V (Z1 to Z9 below), so the series element must not depend on g11's level.
+     - Open. Gate capacitors of 5.5 x 5.5 um in place of 4.5 x 4.5 um brought the crossing to 48.7 deg, but took integrator_phase at ss_hot to -91.4993 deg against -91.5 deg (signoff sim of biquad_boost and transconductor_ac on a copy with that size, not kept). Capacitance alone trades the margin against the integrator's lag. A zero from a chain of gate-on-vdd triode nfets in series with each capacitor went to one reviewer, whose runs show it failing at fs and at ff, 125 C, 3.0 V (Z1 to Z9 below), so the series element must not depend on g11's level. On the one-column floorplan with its RC netlists the crossing reads 40.4 deg, and sf 49.6 deg (signoff sim of biquad_boost on signoff/crossings.toml, and the sign-off run).
      - biquad_boost at the four crossings (signoff sim on signoff/crossings.toml, outside CI), and boost_phase_margin at the five sign-off corners in every sign-off run. The start-up, swing and CMFB benches at ss_cold settle and hold their rows (doc/biquad.md, Crossings).
    * - D9
      - The transconductor's own benches at the crossings (signoff sim of transconductor_ac and transconductor_thd on signoff/crossings.toml, outside CI): at ss, -40 C, 3.0 V, high C the cell's THD at 1 Vpp is 13.7% at high control and 1.55% at low control (0.77% at mid), and at low control the pass devices are off (Gm 1e-11 S, unity gain at 1.7 Hz), so dc_gain reads 19.7 dB and integrator_phase -84.06 deg there. At the other three crossings every row of the cell holds: THD 0.52 to 0.65%, dc_gain 70.9 to 89.8 dB, integrator_phase -90.41 to -91.496 deg (ss, 125 C, 3.0 V, low C, 0.004 deg inside its limit). These benches had not been run at the crossings before.
