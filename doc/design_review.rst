@@ -56,7 +56,7 @@ The findings below come from the design review of the plan, made before any circ
      - With a floating capacitor the half-circuit current gives f0 = gmi/(4 pi C), half of the plan's formula.
      - high
      - One Gm definition for the whole project, the differential short-circuit current over the differential input.
-     - transconductor_ac prints the short-circuit Gm. biquad_ac belongs to the biquad and is not run yet.
+     - transconductor_ac prints the short-circuit Gm, and biquad_ac measures f0 at every corner in every sign-off run. The Verilog-A model uses the same definition, and its f0 at tt and vc = 0.05 V equals Gm/(2 pi sqrt(C1 C2)) from its own table, 8442.17 Hz (tests/test_veriloga.py).
    * - 10
      - Setting Gm/GmQ by multiplicity of the V-I stage starves the input pair or costs 36 uA.
      - high
@@ -76,7 +76,7 @@ The findings below come from the design review of the plan, made before any circ
      - The views stage read files that did not exist yet and wrote over its committed copies.
      - medium
      - Extraction and characterisation come before the views, built views go to build/, and [[rebuilt]] compares.
-     - The views are a later part and are not built yet.
+     - make views writes the symbol, the LEF and the compiled model to build/ after the layout and its extraction, and the model reads only the committed characterisation that make characterise writes outside CI. The rebuilt check holds lef/biquad.lef, xschem/biquad.sym and veriloga/biquad.va to the built ones (3 of 3 in the clean-clone CI run on 6ac2a91).
    * - 14
      - A start-up row that compares the supply current and common mode at 1 ms with their own final values passes on a filter whose bias never started, and the other benches start from an operating point where a dead bias cannot show.
      - high

@@ -22,6 +22,17 @@ class SpiceError(RuntimeError):
     pass
 
 
+def logical_lines(text):
+    """Netlist lines with '+' continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
 @functools.cache
 def version():
     if shutil.which("ngspice") is None:

@@ -8,6 +8,7 @@ import time
 from collections import defaultdict
 from pathlib import Path
 
+from ..spice import logical_lines
 from .magic import MagicError, run_magic
 
 CELLS = ("transconductor", "transconductor_q", "cmfb", "bias_generator", "biquad")
@@ -27,16 +28,6 @@ class ResistanceError(RuntimeError):
 
 
 # SPICE TEXT
-
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
 
 def value(word):
     match = NUMBER.fullmatch(word)

@@ -5,23 +5,13 @@ from pathlib import Path
 
 from tenon_sizer.measure import loop, run, run_deck
 from tenon_sizer.measure.biquad import MeasureError
+from tenon_sizer.spice import logical_lines
 
 # Each CMFB loop opens between its amplifier's output devices (c) and the rest of
 # the net (g): the Miller and hold capacitors, the sinks' gates and the wiring.
 BREAKS = {"cmfba": ("ca", "ga"), "cmfbb": ("cb", "gb")}
 OPEN = "biquad_open"
 MOS = re.compile(r"[np]fet", re.IGNORECASE)
-
-
-def logical_lines(text):
-    """Netlist lines with '+' continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def net_of(node):
