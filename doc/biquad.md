@@ -52,6 +52,26 @@ The floating capacitors carry no common-mode current, so the common mode of a no
 
 The row boost_phase_margin of the project's own holds the least over the four cells and three controls to 45 deg. At sf the margin has 3.7 deg left. The booster's common-mode loop, through bt, is not broken by this bench.
 
+`benches/overload.sp` runs the biquad at the top of the control range (vc = 1.3 V), where f0 is highest. An AC run finds f0 at that control, where the bandpass phase falls through zero. Three transients of 3 ms follow:
+
+- a 0.5 ms differential burst of 1.5 Vpp at f0, from the operating point,
+- a 0.5 ms burst of 2 Vpp at 8 kHz, from the operating point,
+- a release with no input from nodes held at the rails for the initial point (bpp and lpn at vdd, bpn and lpp at 0).
+
+`tenon_sizer/measure/overload.py` takes the differential peak-to-peak of nodes A and B in each run from 2.5 ms, 2 ms after the bursts end, to the end of the run. overload_vpp is the largest of the six, and the row overload_recovery of the project's own holds it to 10 mV. A ring of Q = 2.886 at 8 kHz or more falls by exp(-pi f0 t / Q), to less than 1e-7 of its size in 2 ms, so anything over 10 mV in the window is a sustained oscillation. The post also fails a run that ends before its stop time and a release that does not start at the rails. The bursts start within 10 uV of the operating point, because ngspice cannot switch the release's .ic off and the deck holds the nodes at their own operating point instead, read back to six digits.
+
+From `signoff sim signoff/biquad.toml overload --corner tt,ss_hot,ff_cold,sf,fs` on the committed design's extracted netlists:
+
+| corner | f0 at 1.3 V (Hz) | burst at f0, A / B (Vpp) | burst at 8 kHz, A / B (Vpp) | release, A / B (Vpp) | oscillation (kHz) |
+|---|---|---|---|---|---|
+| tt | 18912 | 1.0e-9 / 1.0e-9 | 1.1e-9 / 0.8e-9 | 2.806 / 2.726 | 16.3 |
+| ss_hot | 10247 | 1.929 / 1.921 | 1.939 / 1.933 | 1.929 / 1.921 | 8.9 |
+| ff_cold | 34703 | 0.8e-9 / 0.7e-9 | 0.8e-9 / 0.7e-9 | 9.9e-9 / 2.6e-8 | - |
+| sf | 28339 | 3.726 / 4.046 | 0.6e-9 / 0.5e-9 | 3.856 / 4.096 | 16.8 |
+| fs | 14695 | 1.4e-9 / 1.5e-9 | 1.0e-9 / 1.1e-9 | 1.2e-8 / 3.7e-9 | - |
+
+The row fails at tt, ss_hot and sf and stands on `signoff/pending`. The oscillation sits below the small-signal f0 and keeps its amplitude over the whole run. At ss_hot every run ends in it, the bursts as well as the release. overload_hz is the rate of mean crossings of the worst waveform, so where every run recovers it reads the solver's residue at 500 kHz and has no meaning. `tests/test_overload.py` checks the figures on synthetic rings and tones, including a sine on an uneven time grid against its hand peak-to-peak.
+
 The measurements are `tenon_sizer/measure/biquad.py` and `tenon_sizer/measure/loop.py`. Their tests build second-order responses, ringing and two-pole loops with known f0, Q, decay and margin, and check them within 0.5% of Q, 1% of decay and 0.5 deg of margin. One test runs an RC loop in ngspice and compares the loop gain with its exact return ratio. Further cases sit just either side of each row's limit (Q 10% off, a tuning ratio of 2.996 and 3.004, the decay window, a 45 deg margin, 40 us of settling) and check that the figure falls on the right side. A trim that ends at either end of the range, a response with no peak inside the sweep, a missing figure and a garbled line each stop the post-processing with a message and no figure.
 
 q_8k was compared with a second measurement in the same run. The deck's own `meas` of the -3 dB points, with f0 taken as their geometric mean, gives q_8k_meas. At tt it reads 2.8989 against 2.9021, 0.11% apart (signoff run on the committed design).
@@ -182,6 +202,7 @@ capacitor_guard_dropped removes node B's array ring from a copy of the array gen
 
 ## Open
 
+- At the top of the control range the biquad keeps oscillating after an overload at tt, ss_hot and sf (overload_recovery, see Benches). Its cause is not traced yet.
 - GmQ's ratio to Gm is not exact at fs: the bypass M9 carries part of the divider's input current there, and the split pass group triples the divider's conductance but not M9's.
 - The extraction's excess on Q is one figure measured at tt. At ss_hot the extracted Q is 5.5% above its target, against 0.6% at tt.
 - The nodes' DC offset at the bottom of the range fails the node_offset row under mismatch (M2 in `doc/design_review.rst`); it comes from the boost amplifiers' single-ended offset and needs another circuit (`doc/sizing.md`, "Resizes tried"). f0 spreads by 2.9% against the 2% stretch row, and the common mode and the range's bottom at ff_cold miss their rows under mismatch.

@@ -52,6 +52,7 @@ Min and Max are the least and greatest over the corners, and Typ is the value at
 | boost_phase_margin | deg | 49.56 | 55.09 | 59.67 | at least 45 | met |
 | node_offset | mV | 23.69 | 256.4 | 1529 | at most 150 | missed |
 | startup_settled | - | 1 | 1 | 1 | at least 1 | met |
+| overload_recovery | V | - | - | - | at most 0.01 | not measured |
 | f0_min_spread | Hz | 6520 | 7197 | 7874 | at most 8000 | met |
 | f0_max_spread | Hz | - | - | - | at least 8000 | not measured |
 | supply_spread | uA | 6.313 | 7.599 | 8.886 | at most 10 | met |
@@ -107,6 +108,7 @@ From `views/biquad_mismatch.csv`, made by `make characterise` at commit b454ee05
 
 ## Not measured yet
 
+- overload_recovery: the sign-off run gave no value for this row.
 - f0_max_spread: the sign-off run gave no value for this row.
 - Noise: only the input-referred noise integrated over the -3 dB band at 8 kHz is measured (the input_noise row). Its spectral density is not plotted and it has no limit yet.
 - Every figure here is simulated. None is measured on silicon.
