@@ -69,6 +69,10 @@ X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} {{ model }} w={{ w if w is not none 
 {{ mos("M24", "g12", "vbn", "vss", "vss", t.boost_load_n) }}
 {{ mos("M34", "vss", "g11", "vss", "vss", t.boost_cap) }}
 {{ mos("M35", "vss", "g12", "vss", "vss", t.boost_cap) }}
+* Antiparallel diodes hold g11 and g12 within a threshold of each other, so that after a starved
+* fold node the booster does not return from a rail
+{{ mos("M37", "g11", "g11", "g12", "vss", t.boost_clamp) }}
+{{ mos("M38", "g12", "g12", "g11", "vss", t.boost_clamp) }}
 {{ mos("M25", "g13", "n1", "vss", "vss", t.boost_n) }}
 {{ mos("M26", "g14", "n2", "vss", "vss", t.boost_n) }}
 {{ mos("M27", "g13", "vbp", "vdd", "vdd", t.boost_load_p) }}

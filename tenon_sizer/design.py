@@ -28,6 +28,7 @@ TRANSCONDUCTOR_GROUPS = {
     "boost_source": ("w", "l", "series"),
     "boost_cascode": ("w", "l"),
     "boost_cap": ("w", "l"),
+    "boost_clamp": ("w", "l"),
     "boost_n": ("w", "l"),
     "boost_load_n": ("w", "l"),
     "boost_load_p": ("w", "l"),

@@ -76,9 +76,9 @@ def test_netlist_takes_sizes_from_design(tmp_path):
     written = netlist.build(path, tmp_path / "netlist")
     text = written[0].read_text()
     assert "XM15 srcp vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=8 m=2" in text
-    # 30 devices outside the booster and 14 in it: the pair, two tail halves, two sources of two
-    # series devices, two cascodes, two loads and two gate capacitors
-    assert text.count("sky130_fd_pr__") == 44
+    # 30 devices outside the booster and 16 in it: the pair, two tail halves, two sources of two
+    # series devices, two cascodes, two loads, two gate capacitors and the two clamp diodes
+    assert text.count("sky130_fd_pr__") == 46
     assert "XM3C rp2 vdd mid vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=12" in text
     assert "XM30A b1 bt rm301 vdd" in text and "XM30B rm301 bt vdd vdd" in text
 

@@ -21,396 +21,396 @@ module biquad(vdd, vss, inp, inn, bpp, bpn, lpp, lpn, vcp, vcn, vcm);
     if (corner == 0) begin // tt
       if (vc < -1.2000) begin
         u = vc - (-1.4500);
-        gm = 9.165282488e-09 * exp(u * (1.275386e+00 + u * (-5.946251e-01 + u * 2.381925e-01)));
-        q = 2.800500000e+00 + u * (1.811137e-02 + u * (2.213179e-02 + u * -1.350906e-02));
-        gain_db = 2.206000000e-02 + u * (6.648833e-02 + u * (3.515004e-02 + u * -3.773388e-03));
+        gm = 9.164094077e-09 * exp(u * (1.275557e+00 + u * (-5.947583e-01 + u * 2.382553e-01)));
+        q = 2.801300000e+00 + u * (2.009449e-02 + u * (1.983303e-02 + u * -1.044405e-02));
+        gain_db = 2.344000000e-02 + u * (7.049462e-02 + u * (3.747228e-02 + u * -3.563046e-03));
         idd = 3.909000000e-06 + u * (-7.690599e-09 + u * (1.814359e-08 + u * -1.352479e-08));
       end
       else if (vc < -0.9500) begin
         u = vc - (-1.2000);
-        gm = 1.219257279e-08 * exp(u * (1.022735e+00 + u * (-4.159807e-01 + u * 2.381925e-01)));
-        q = 2.806200000e+00 + u * (2.664432e-02 + u * (1.200000e-02 + u * -1.350906e-02));
-        gain_db = 4.082000000e-02 + u * (8.335584e-02 + u * (3.232000e-02 + u * -3.773388e-03));
+        gm = 1.219142152e-08 * exp(u * (1.022850e+00 + u * (-4.160668e-01 + u * 2.382553e-01)));
+        q = 2.807400000e+00 + u * (2.805275e-02 + u * (1.200000e-02 + u * -1.044405e-02));
+        gain_db = 4.335000000e-02 + u * (8.856269e-02 + u * (3.480000e-02 + u * -3.563046e-03));
         idd = 3.908000000e-06 + u * (-1.154701e-09 + u * (8.000000e-09 + u * -1.352479e-08));
       end
       else if (vc < -0.7000) begin
         u = vc - (-0.9500);
-        gm = 1.539793900e-08 * exp(u * (8.594057e-01 + u * (-2.373363e-01 + u * 1.040261e-01)));
-        q = 2.813400000e+00 + u * (3.011137e-02 + u * (1.868206e-03 + u * 2.274530e-02));
-        gain_db = 6.362000000e-02 + u * (9.880833e-02 + u * (2.948996e-02 + u * 1.566694e-02));
+        gm = 1.539686200e-08 * exp(u * (8.594899e-01 + u * (-2.373753e-01 + u * 1.040301e-01)));
+        q = 2.815000000e+00 + u * (3.209449e-02 + u * (4.166965e-03 + u * 2.022023e-02));
+        gain_db = 6.761000000e-02 + u * (1.052946e-01 + u * (3.212772e-02 + u * 1.461523e-02));
         idd = 3.908000000e-06 + u * (3.094011e-10 + u * (-2.143594e-09 + u * 3.623957e-09));
       end
       else if (vc < -0.4500) begin
         u = vc - (-0.7000);
-        gm = 1.883801630e-08 * exp(u * (7.602424e-01 + u * (-1.593167e-01 + u * 7.693584e-02)));
-        q = 2.821400000e+00 + u * (3.531021e-02 + u * (1.892718e-02 + u * -1.347212e-02));
-        gain_db = 9.041000000e-02 + u * (1.164909e-01 + u * (4.124016e-02 + u * -7.054364e-03));
+        gm = 1.883705072e-08 * exp(u * (7.603079e-01 + u * (-1.593527e-01 + u * 7.699682e-02)));
+        q = 2.823600000e+00 + u * (3.796927e-02 + u * (1.933214e-02 + u * -1.283688e-02));
+        gain_db = 9.617000000e-02 + u * (1.240988e-01 + u * (4.308914e-02 + u * -5.617865e-03));
         idd = 3.908000000e-06 + u * (-8.290377e-11 + u * (5.743742e-10 + u * -9.710363e-10));
       end
       else if (vc < -0.2000) begin
         u = vc - (-0.4500);
-        gm = 2.258266095e-08 * exp(u * (6.950095e-01 + u * (-1.016149e-01 + u * 4.884584e-02)));
-        q = 2.831200000e+00 + u * (4.224778e-02 + u * (8.823085e-03 + u * 5.543194e-03));
-        gain_db = 1.220000000e-01 + u * (1.357882e-01 + u * (3.594939e-02 + u * 1.319052e-02));
+        gm = 2.258184392e-08 * exp(u * (6.950684e-01 + u * (-1.016051e-01 + u * 4.884512e-02)));
+        q = 2.834100000e+00 + u * (4.522842e-02 + u * (9.704477e-03 + u * 5.527304e-03));
+        gain_db = 1.298000000e-01 + u * (1.445901e-01 + u * (3.887574e-02 + u * 1.425623e-02));
         idd = 3.908000000e-06 + u * (2.221400e-11 + u * (-1.539031e-10 + u * 2.601883e-10));
       end
       else if (vc < 0.0500) begin
         u = vc - (-0.2000);
-        gm = 2.671825556e-08 * exp(u * (6.533607e-01 + u * (-6.498047e-02 + u * 4.252806e-02)));
-        q = 2.842400000e+00 + u * (4.769867e-02 + u * (1.298048e-02 + u * 4.099346e-03));
-        gain_db = 1.584000000e-01 + u * (1.562362e-01 + u * (4.584228e-02 + u * 4.852288e-03));
+        gm = 2.671769849e-08 * exp(u * (6.534243e-01 + u * (-6.497128e-02 + u * 4.250385e-02)));
+        q = 2.846100000e+00 + u * (5.111703e-02 + u * (1.384995e-02 + u * 3.527669e-03));
+        gain_db = 1.686000000e-01 + u * (1.667010e-01 + u * (4.956791e-02 + u * 1.712941e-03));
         idd = 3.908000000e-06 + u * (-5.952234e-12 + u * (4.123813e-11 + u * -6.971678e-11));
       end
       else if (vc < 0.3000) begin
         u = vc - (0.0500);
-        gm = 3.135238840e-08 * exp(u * (6.288444e-01 + u * (-3.308443e-02 + u * 3.841813e-02)));
-        q = 2.855200000e+00 + u * (5.495754e-02 + u * (1.605499e-02 + u * 3.659420e-03));
-        gain_db = 2.004000000e-01 + u * (1.800671e-01 + u * (4.948149e-02 + u * 5.800330e-03));
+        gm = 3.135223985e-08 * exp(u * (6.289082e-01 + u * (-3.309340e-02 + u * 3.851629e-02)));
+        q = 2.859800000e+00 + u * (5.870345e-02 + u * (1.649571e-02 + u * 5.962021e-03));
+        gain_db = 2.134000000e-01 + u * (1.918061e-01 + u * (5.085262e-02 + u * 1.089200e-02));
         idd = 3.908000000e-06 + u * (1.594936e-12 + u * (-1.104945e-11 + u * 1.867883e-11));
       end
       else if (vc < 0.5500) begin
         u = vc - (0.3000);
-        gm = 3.663609905e-08 * exp(u * (6.195056e-01 + u * (-4.270826e-03 + u * 3.427668e-02)));
-        q = 2.870000000e+00 + u * (6.367118e-02 + u * (1.879956e-02 + u * -5.937028e-03));
-        gain_db = 2.486000000e-01 + u * (2.058954e-01 + u * (5.383174e-02 + u * -2.453610e-03));
+        gm = 3.663654471e-08 * exp(u * (6.195833e-01 + u * (-4.206179e-03 + u * 3.421948e-02)));
+        q = 2.875600000e+00 + u * (6.806918e-02 + u * (2.096722e-02 + u * -8.175752e-03));
+        gain_db = 2.647000000e-01 + u * (2.192747e-01 + u * (5.902162e-02 + u * -6.880959e-03));
         idd = 3.908000000e-06 + u * (-4.275085e-13 + u * (2.959674e-12 + u * -4.998561e-12));
       end
       else if (vc < 0.8000) begin
         u = vc - (0.5500);
-        gm = 4.278463838e-08 * exp(u * (6.237971e-01 + u * (2.143668e-02 + u * 3.733985e-02)));
-        q = 2.887000000e+00 + u * (7.195776e-02 + u * (1.434679e-02 + u * 8.886916e-04));
-        gain_db = 3.034000000e-01 + u * (2.323512e-01 + u * (5.199154e-02 + u * 1.041411e-02));
+        gm = 4.278612389e-08 * exp(u * (6.238963e-01 + u * (2.145843e-02 + u * 3.723811e-02)));
+        q = 2.893800000e+00 + u * (7.701984e-02 + u * (1.483541e-02 + u * 1.140987e-03));
+        gain_db = 3.231000000e-01 + u * (2.474953e-01 + u * (5.386090e-02 + u * 1.023183e-02));
         idd = 3.908000000e-06 + u * (1.150985e-13 + u * (-7.892465e-13 + u * 1.315411e-12));
       end
       else if (vc < 1.0500) begin
         u = vc - (0.8000);
-        gm = 5.010153387e-08 * exp(u * (6.415167e-01 + u * (4.944157e-02 + u * 5.676939e-02)));
-        q = 2.905900000e+00 + u * (7.929778e-02 + u * (1.501330e-02 + u * -1.041774e-02));
-        gain_db = 3.649000000e-01 + u * (2.602996e-01 + u * (5.980212e-02 + u * -3.920282e-02));
+        gm = 5.010450490e-08 * exp(u * (6.416077e-01 + u * (4.938701e-02 + u * 5.696832e-02)));
+        q = 2.914000000e+00 + u * (8.465148e-02 + u * (1.569115e-02 + u * -9.188197e-03));
+        gain_db = 3.885000000e-01 + u * (2.763442e-01 + u * (6.153477e-02 + u * -4.044637e-02));
         idd = 3.908000000e-06 + u * (-3.288527e-14 + u * (1.973116e-13 + u * -2.630822e-13));
       end
       else begin
         u = vc - (1.0500);
-        gm = 5.905137980e-08 * exp(u * (6.768817e-01 + u * (9.201861e-02 + u * 5.676939e-02)));
-        q = 2.926500000e+00 + u * (8.485111e-02 + u * (7.200000e-03 + u * -1.041774e-02));
-        gain_db = 4.331000000e-01 + u * (2.828502e-01 + u * (3.040000e-02 + u * -3.920282e-02));
+        gm = 5.905620772e-08 * exp(u * (6.769828e-01 + u * (9.211325e-02 + u * 5.696832e-02)));
+        q = 2.936000000e+00 + u * (9.077426e-02 + u * (8.800000e-03 + u * -9.188197e-03));
+        gain_db = 4.608000000e-01 + u * (2.995279e-01 + u * (3.120000e-02 + u * -4.044637e-02));
         idd = 3.908000000e-06 + u * (1.644264e-14 + u * (0.000000e+00 + u * -2.630822e-13));
       end
     end
     else if (corner == 1) begin // ss_hot
       if (vc < -1.2000) begin
         u = vc - (-1.4500);
-        gm = 2.204445950e-09 * exp(u * (2.677502e+00 + u * (-2.455800e+00 + u * 1.317459e+00)));
-        q = 2.771500000e+00 + u * (5.202540e-02 + u * (-1.015241e-02 + u * 1.460322e-02));
-        gain_db = -1.122000000e-02 + u * (1.432350e-01 + u * (-2.837001e-02 + u * 5.852002e-02));
-        idd = 1.979000000e-06 + u * (-1.040482e-08 + u * (3.442891e-08 + u * -3.523854e-08));
+        gm = 2.202678190e-09 * exp(u * (2.679677e+00 + u * (-2.458661e+00 + u * 1.318962e+00)));
+        q = 2.772100000e+00 + u * (5.259081e-02 + u * (-5.544871e-03 + u * 1.272649e-02));
+        gain_db = -1.041000000e-02 + u * (1.485106e-01 + u * (-2.406385e-02 + u * 5.992513e-02));
+        idd = 1.979000000e-06 + u * (-1.040955e-08 + u * (3.445732e-08 + u * -3.527643e-08));
       end
       else if (vc < -0.9500) begin
         u = vc - (-1.2000);
-        gm = 3.769527000e-09 * exp(u * (1.696626e+00 + u * (-1.467705e+00 + u * 1.317459e+00)));
-        q = 2.784100000e+00 + u * (4.968730e-02 + u * (8.000000e-04 + u * 1.460322e-02));
-        gain_db = 2.373000000e-02 + u * (1.400225e-01 + u * (1.552000e-02 + u * 5.852002e-02));
-        idd = 1.978000000e-06 + u * (2.024088e-10 + u * (8.000000e-09 + u * -3.523854e-08));
+        gm = 3.767967211e-09 * exp(u * (1.697652e+00 + u * (-1.469440e+00 + u * 1.318962e+00)));
+        q = 2.785100000e+00 + u * (5.220459e-02 + u * (4.000000e-03 + u * 1.272649e-02));
+        gain_db = 2.615000000e-02 + u * (1.477147e-01 + u * (2.088000e-02 + u * 5.992513e-02));
+        idd = 1.978000000e-06 + u * (2.047766e-10 + u * (8.000000e-09 + u * -3.527643e-08));
       end
       else if (vc < -0.7000) begin
         u = vc - (-0.9500);
-        gm = 5.365339605e-09 * exp(u * (1.209797e+00 + u * (-4.796111e-01 + u * 2.039125e-01)));
-        q = 2.796800000e+00 + u * (5.282540e-02 + u * (1.175241e-02 + u * 1.658391e-02));
-        gain_db = 6.062000000e-02 + u * (1.587550e-01 + u * (5.941001e-02 + u * 2.419990e-02));
-        idd = 1.978000000e-06 + u * (-2.404818e-09 + u * (-1.842891e-08 + u * 4.819271e-08));
+        gm = 5.364039780e-09 * exp(u * (1.210237e+00 + u * (-4.802184e-01 + u * 2.047105e-01)));
+        q = 2.798600000e+00 + u * (5.659081e-02 + u * (1.354487e-02 + u * 1.316753e-02));
+        gain_db = 6.532000000e-02 + u * (1.693906e-01 + u * (6.582385e-02 + u * 2.037436e-02));
+        idd = 1.978000000e-06 + u * (-2.409553e-09 + u * (-1.845732e-08 + u * 4.838213e-08));
       end
       else if (vc < -0.4500) begin
         u = vc - (-0.7000);
-        gm = 7.068294852e-09 * exp(u * (1.008225e+00 + u * (-3.266767e-01 + u * 2.044702e-01)));
-        q = 2.811000000e+00 + u * (6.181109e-02 + u * (2.419035e-02 + u * -4.138861e-03));
-        gain_db = 1.044000000e-01 + u * (1.929975e-01 + u * (7.755994e-02 + u * 6.600369e-03));
-        idd = 1.977000000e-06 + u * (-2.583138e-09 + u * (1.771562e-08 + u * -2.953229e-08));
+        gm = 7.067180717e-09 * exp(u * (1.008511e+00 + u * (-3.266856e-01 + u * 2.041603e-01)));
+        q = 2.813800000e+00 + u * (6.583216e-02 + u * (2.342052e-02 + u * 5.003402e-03));
+        gain_db = 1.121000000e-01 + u * (2.061228e-01 + u * (8.110462e-02 + u * 1.281743e-02));
+        idd = 1.977000000e-06 + u * (-2.566564e-09 + u * (1.782928e-08 + u * -3.025208e-08));
       end
       else if (vc < -0.2000) begin
         u = vc - (-0.4500);
-        gm = 8.939261648e-09 * exp(u * (8.832245e-01 + u * (-1.733240e-01 + u * 9.550023e-02)));
-        q = 2.827900000e+00 + u * (7.313023e-02 + u * (2.108620e-02 + u * 2.557153e-02));
-        gain_db = 1.576000000e-01 + u * (2.330150e-01 + u * (8.251022e-02 + u * 2.491862e-02));
-        idd = 1.977000000e-06 + u * (7.373700e-10 + u * (-4.433592e-09 + u * 5.936449e-09));
+        gm = 8.938444615e-09 * exp(u * (8.834485e-01 + u * (-1.735654e-01 + u * 9.593394e-02)));
+        q = 2.831800000e+00 + u * (7.848055e-02 + u * (2.717307e-02 + u * 1.801887e-02));
+        gain_db = 1.689000000e-01 + u * (2.490783e-01 + u * (9.071769e-02 + u * 2.307590e-02));
+        idd = 1.977000000e-06 + u * (6.758088e-10 + u * (-4.859785e-09 + u * 8.626201e-09));
       end
       else if (vc < 0.0500) begin
         u = vc - (-0.2000);
-        gm = 1.104434533e-08 * exp(u * (8.144688e-01 + u * (-1.016989e-01 + u * 7.027954e-02)));
-        q = 2.847900000e+00 + u * (8.846799e-02 + u * (4.026485e-02 + u * -1.494728e-02));
-        gain_db = 2.214000000e-01 + u * (2.789424e-01 + u * (1.011992e-01 + u * 1.532514e-02));
-        idd = 1.977000000e-06 + u * (-3.663419e-10 + u * (1.874460e-11 + u * 5.786492e-09));
+        gm = 1.104386254e-08 * exp(u * (8.146534e-01 + u * (-1.016149e-01 + u * 7.014036e-02)));
+        q = 2.853400000e+00 + u * (9.544563e-02 + u * (4.068722e-02 + u * -1.307887e-02));
+        gain_db = 2.372000000e-01 + u * (2.987639e-01 + u * (1.080246e-01 + u * 1.647895e-02));
+        idd = 1.977000000e-06 + u * (-1.366712e-10 + u * (1.609866e-09 + u * -4.252723e-09));
       end
       else if (vc < 0.3000) begin
         u = vc - (0.0500);
-        gm = 1.346747740e-08 * exp(u * (7.767968e-01 + u * (-4.898920e-02 + u * 7.033478e-02)));
-        q = 2.872300000e+00 + u * (1.057978e-01 + u * (2.905439e-02 + u * 2.141757e-02));
-        gain_db = 2.977000000e-01 + u * (3.324154e-01 + u * (1.126930e-01 + u * 9.780811e-03));
-        idd = 1.977000000e-06 + u * (7.279977e-10 + u * (4.358614e-09 + u * -2.908242e-08));
+        gm = 1.346755168e-08 * exp(u * (7.769973e-01 + u * (-4.900964e-02 + u * 7.049580e-02)));
+        q = 2.879600000e+00 + u * (1.133369e-01 + u * (3.087807e-02 + u * 2.789660e-02));
+        gain_db = 3.189000000e-01 + u * (3.558660e-01 + u * (1.203838e-01 + u * 1.340828e-02));
+        idd = 1.977000000e-06 + u * (-1.291240e-10 + u * (-1.579677e-09 + u * 8.384692e-09));
       end
       else if (vc < 0.5500) begin
         u = vc - (0.3000);
-        gm = 1.632200252e-08 * exp(u * (7.654899e-01 + u * (3.761880e-03 + u * 6.250686e-02)));
-        q = 2.900900000e+00 + u * (1.243408e-01 + u * (4.511757e-02 + u * -6.723012e-03));
-        gain_db = 3.880000000e-01 + u * (3.905959e-01 + u * (1.200286e-01 + u * 2.235161e-02));
-        idd = 1.977000000e-06 + u * (-2.545649e-09 + u * (-1.745320e-08 + u * 4.654318e-08));
+        gm = 1.632293096e-08 * exp(u * (7.657104e-01 + u * (3.862209e-03 + u * 6.238388e-02)));
+        q = 2.910300000e+00 + u * (1.340066e-01 + u * (5.180052e-02 + u * -1.530754e-02));
+        gain_db = 4.156000000e-01 + u * (4.185720e-01 + u * (1.304400e-01 + u * 1.948793e-02));
+        idd = 1.977000000e-06 + u * (6.531673e-10 + u * (4.708842e-09 + u * -2.928604e-08));
       end
       else if (vc < 0.8000) begin
         u = vc - (0.5500);
-        gm = 1.978844768e-08 * exp(u * (7.790909e-01 + u * (5.064203e-02 + u * 1.012091e-01)));
-        q = 2.934700000e+00 + u * (1.456390e-01 + u * (4.007531e-02 + u * 1.187448e-02));
-        gain_db = 4.935000000e-01 + u * (4.548011e-01 + u * (1.367924e-01 + u * -1.598727e-02));
-        idd = 1.976000000e-06 + u * (-2.545402e-09 + u * (1.745419e-08 + u * -2.909031e-08));
+        gm = 1.979075022e-08 * exp(u * (7.793385e-01 + u * (5.065012e-02 + u * 1.015742e-01)));
+        q = 2.946800000e+00 + u * (1.570367e-01 + u * (4.031986e-02 + u * 2.053356e-02));
+        gain_db = 5.287000000e-01 + u * (4.874460e-01 + u * (1.450560e-01 + u * -1.455998e-02));
+        idd = 1.977000000e-06 + u * (-2.483545e-09 + u * (-1.725569e-08 + u * 4.475949e-08));
       end
       else if (vc < 1.0500) begin
         u = vc - (0.8000);
-        gm = 2.415804775e-08 * exp(u * (8.233886e-01 + u * (1.265489e-01 + u * 1.245281e-01)));
-        q = 2.973800000e+00 + u * (1.679031e-01 + u * (4.898117e-02 + u * -1.175749e-01));
-        gain_db = 6.155000000e-01 + u * (5.201997e-01 + u * (1.248019e-01 + u * -2.656025e-01));
-        idd = 1.976000000e-06 + u * (7.272578e-10 + u * (-4.363547e-09 + u * 5.818062e-09));
+        gm = 2.416250429e-08 * exp(u * (8.237087e-01 + u * (1.268307e-01 + u * 1.244721e-01)));
+        q = 2.988900000e+00 + u * (1.810467e-01 + u * (5.572003e-02 + u * -1.308267e-01));
+        gain_db = 6.594000000e-01 + u * (5.572440e-01 + u * (1.341360e-01 + u * -2.940480e-01));
+        idd = 1.976000000e-06 + u * (-2.718987e-09 + u * (1.631392e-08 + u * -2.175190e-08));
       end
       else begin
         u = vc - (1.0500);
-        gm = 2.997368356e-08 * exp(u * (9.100121e-01 + u * (2.199449e-01 + u * 1.245281e-01)));
-        q = 3.017000000e+00 + u * (1.703484e-01 + u * (-3.920000e-02 + u * -1.175749e-01));
-        gain_db = 7.492000000e-01 + u * (5.328002e-01 + u * (-7.440000e-02 + u * -2.656025e-01));
-        idd = 1.976000000e-06 + u * (-3.636289e-10 + u * (0.000000e+00 + u * 5.818062e-09));
+        gm = 2.998211385e-08 * exp(u * (9.104626e-01 + u * (2.201848e-01 + u * 1.244721e-01)));
+        q = 3.035600000e+00 + u * (1.843767e-01 + u * (-4.240000e-02 + u * -1.308267e-01));
+        gain_db = 8.025000000e-01 + u * (5.691780e-01 + u * (-8.640000e-02 + u * -2.940480e-01));
+        idd = 1.976000000e-06 + u * (1.359494e-09 + u * (0.000000e+00 + u * -2.175190e-08));
       end
     end
     else if (corner == 2) begin // ff_cold
       if (vc < -1.2000) begin
         u = vc - (-1.4500);
-        gm = 2.695560343e-08 * exp(u * (8.373013e-01 + u * (-2.545698e-01 + u * 8.213373e-02)));
-        q = 2.823000000e+00 + u * (7.234426e-03 + u * (3.859344e-02 + u * -3.332459e-02));
-        gain_db = 3.183000000e-02 + u * (4.937601e-02 + u * (3.346395e-02 + u * -1.635193e-02));
-        idd = 7.483000000e-06 + u * (1.951412e-10 + u * (-1.170847e-09 + u * 1.561130e-09));
+        gm = 2.695304092e-08 * exp(u * (8.373571e-01 + u * (-2.543378e-01 + u * 8.182453e-02)));
+        q = 2.823900000e+00 + u * (9.453542e-03 + u * (3.527875e-02 + u * -2.997166e-02));
+        gain_db = 3.361000000e-02 + u * (5.283414e-02 + u * (3.447519e-02 + u * -1.620692e-02));
+        idd = 7.483000000e-06 + u * (2.717968e-09 + u * (-1.630781e-08 + u * 2.174374e-08));
       end
       else if (vc < -0.9500) begin
         u = vc - (-1.2000);
-        gm = 3.274955075e-08 * exp(u * (7.254165e-01 + u * (-1.929695e-01 + u * 8.213373e-02)));
-        q = 2.826700000e+00 + u * (2.028279e-02 + u * (1.360000e-02 + u * -3.332459e-02));
-        gain_db = 4.601000000e-02 + u * (6.304200e-02 + u * (2.120000e-02 + u * -1.635193e-02));
-        idd = 7.483000000e-06 + u * (-9.757060e-11 + u * (0.000000e+00 + u * 1.561130e-09));
+        gm = 3.274721106e-08 * exp(u * (7.255303e-01 + u * (-1.929694e-01 + u * 8.182453e-02)));
+        q = 2.828000000e+00 + u * (2.147323e-02 + u * (1.280000e-02 + u * -2.997166e-02));
+        gain_db = 4.872000000e-02 + u * (6.703293e-02 + u * (2.232000e-02 + u * -1.620692e-02));
+        idd = 7.483000000e-06 + u * (-1.358984e-09 + u * (0.000000e+00 + u * 2.174374e-08));
       end
       else if (vc < -0.7000) begin
         u = vc - (-0.9500);
-        gm = 3.884060071e-08 * exp(u * (6.443318e-01 + u * (-1.313692e-01 + u * 5.251870e-02)));
-        q = 2.832100000e+00 + u * (2.083443e-02 + u * (-1.139344e-02 + u * 4.502296e-02));
-        gain_db = 6.284000000e-02 + u * (7.057601e-02 + u * (8.936050e-03 + u * 2.863966e-02));
-        idd = 7.483000000e-06 + u * (1.951412e-10 + u * (1.170847e-09 + u * -7.805648e-09));
+        gm = 3.883874382e-08 * exp(u * (6.443877e-01 + u * (-1.316010e-01 + u * 5.298730e-02)));
+        q = 2.833700000e+00 + u * (2.225354e-02 + u * (-9.678747e-03 + u * 4.105831e-02));
+        gain_db = 6.662000000e-02 + u * (7.515414e-02 + u * (1.016481e-02 + u * 2.919458e-02));
+        idd = 7.483000000e-06 + u * (2.717968e-09 + u * (1.630781e-08 + u * -4.471871e-08));
       end
       else if (vc < -0.4500) begin
         u = vc - (-0.7000);
-        gm = 4.529329887e-08 * exp(u * (5.884945e-01 + u * (-9.198014e-02 + u * 3.579813e-02)));
-        q = 2.837300000e+00 + u * (2.357951e-02 + u * (2.237378e-02 + u * -4.436726e-02));
-        gain_db = 8.149000000e-02 + u * (8.041397e-02 + u * (3.041580e-02 + u * -2.524673e-02));
-        idd = 7.483000000e-06 + u * (-6.829942e-10 + u * (-4.683389e-09 + u * 2.966146e-08));
+        gm = 4.529144198e-08 * exp(u * (5.885223e-01 + u * (-9.186051e-02 + u * 3.567626e-02)));
+        q = 2.839300000e+00 + u * (2.511260e-02 + u * (2.111499e-02 + u * -3.826159e-02));
+        gain_db = 8.650000000e-02 + u * (8.571053e-02 + u * (3.206075e-02 + u * -2.761142e-02));
+        idd = 7.484000000e-06 + u * (2.487113e-09 + u * (-1.723122e-08 + u * 2.913109e-08));
       end
       else if (vc < -0.2000) begin
         u = vc - (-0.4500);
-        gm = 5.220056409e-08 * exp(u * (5.492166e-01 + u * (-6.513155e-02 + u * 3.227343e-02)));
-        q = 2.843900000e+00 + u * (2.644754e-02 + u * (-1.090166e-02 + u * 4.924606e-02));
-        gain_db = 1.031000000e-01 + u * (9.088811e-02 + u * (1.148075e-02 + u * 2.946724e-02));
-        idd = 7.483000000e-06 + u * (2.536836e-09 + u * (1.756271e-08 + u * -4.684020e-08));
+        gm = 5.219907858e-08 * exp(u * (5.492814e-01 + u * (-6.510331e-02 + u * 3.214779e-02)));
+        q = 2.846300000e+00 + u * (2.849605e-02 + u * (-7.581206e-03 + u * 4.158806e-02));
+        gain_db = 1.095000000e-01 + u * (9.656376e-02 + u * (1.135219e-02 + u * 3.517109e-02));
+        idd = 7.484000000e-06 + u * (-6.664200e-10 + u * (4.617092e-09 + u * -7.805648e-09));
       end
       else if (vc < 0.0500) begin
         u = vc - (-0.2000);
-        gm = 5.967009607e-08 * exp(u * (5.227021e-01 + u * (-4.092647e-02 + u * 2.497291e-02)));
-        q = 2.850600000e+00 + u * (3.023034e-02 + u * (2.603288e-02 + u * -5.021699e-02));
-        gain_db = 1.270000000e-01 + u * (1.021536e-01 + u * (3.358118e-02 + u * -2.798222e-02));
-        idd = 7.484000000e-06 + u * (2.535652e-09 + u * (-1.756744e-08 + u * 2.969935e-08));
+        gm = 5.966935331e-08 * exp(u * (5.227574e-01 + u * (-4.099247e-02 + u * 2.514721e-02)));
+        q = 2.853600000e+00 + u * (3.250321e-02 + u * (2.360984e-02 + u * -4.489063e-02));
+        gain_db = 1.349000000e-01 + u * (1.088344e-01 + u * (3.773050e-02 + u * -3.627294e-02));
+        idd = 7.484000000e-06 + u * (1.785670e-10 + u * (-1.237144e-09 + u * 2.091503e-09));
       end
       else if (vc < 0.3000) begin
         u = vc - (0.0500);
-        gm = 6.785267441e-08 * exp(u * (5.069212e-01 + u * (-2.219679e-02 + u * 2.196353e-02)));
-        q = 2.859000000e+00 + u * (3.383110e-02 + u * (-1.162986e-02 + u * 4.922191e-02));
-        gain_db = 1.542000000e-01 + u * (1.136975e-01 + u * (1.259452e-02 + u * 3.766165e-02));
-        idd = 7.484000000e-06 + u * (-6.794426e-10 + u * (4.707066e-09 + u * -7.957183e-09));
+        gm = 6.785267441e-08 * exp(u * (5.069763e-01 + u * (-2.213206e-02 + u * 2.175004e-02)));
+        q = 2.862500000e+00 + u * (3.589113e-02 + u * (-1.005814e-02 + u * 4.837447e-02));
+        gain_db = 1.639000000e-01 + u * (1.208985e-01 + u * (1.052580e-02 + u * 4.592067e-02));
+        idd = 7.484000000e-06 + u * (-4.784807e-11 + u * (3.314835e-10 + u * -5.603650e-10));
       end
       else if (vc < 0.5500) begin
         u = vc - (0.3000);
-        gm = 7.693993031e-08 * exp(u * (4.999410e-01 + u * (-5.724148e-03 + u * 2.196012e-02)));
-        q = 2.867500000e+00 + u * (3.724527e-02 + u * (2.528657e-02 + u * -4.427065e-02));
-        gain_db = 1.840000000e-01 + u * (1.270563e-01 + u * (4.084075e-02 + u * -3.306439e-02));
-        idd = 7.484000000e-06 + u * (1.821186e-10 + u * (-1.260821e-09 + u * 2.129387e-09));
+        gm = 7.694104445e-08 * exp(u * (4.999884e-01 + u * (-5.819527e-03 + u * 2.229191e-02)));
+        q = 2.871600000e+00 + u * (3.993227e-02 + u * (2.622272e-02 + u * -4.620725e-02));
+        gain_db = 1.955000000e-01 + u * (1.347715e-01 + u * (4.496630e-02 + u * -3.860976e-02));
+        idd = 7.484000000e-06 + u * (1.282526e-11 + u * (-8.879023e-11 + u * 1.499568e-10));
       end
       else if (vc < 0.8000) begin
         u = vc - (0.5500);
-        gm = 8.718180139e-08 * exp(u * (5.011964e-01 + u * (1.074594e-02 + u * 2.397988e-02)));
-        q = 2.877700000e+00 + u * (4.158781e-02 + u * (-7.916419e-03 + u * 3.826070e-02));
-        gain_db = 2.178000000e-01 + u * (1.412771e-01 + u * (1.604247e-02 + u * 3.699589e-02));
-        idd = 7.484000000e-06 + u * (-4.903194e-11 + u * (3.362190e-10 + u * -5.603650e-10));
+        gm = 8.718402966e-08 * exp(u * (5.012584e-01 + u * (1.089941e-02 + u * 2.362237e-02)));
+        q = 2.882500000e+00 + u * (4.437977e-02 + u * (-8.432724e-03 + u * 4.045454e-02));
+        gain_db = 2.314000000e-01 + u * (1.500154e-01 + u * (1.600899e-02 + u * 3.811836e-02));
+        idd = 7.484000000e-06 + u * (-3.452954e-12 + u * (2.367740e-11 + u * -3.946233e-11));
       end
       else if (vc < 1.0500) begin
         u = vc - (0.8000);
-        gm = 9.892292671e-08 * exp(u * (5.110656e-01 + u * (2.873085e-02 + u * 2.711899e-02)));
-        q = 2.888200000e+00 + u * (4.480348e-02 + u * (2.077910e-02 + u * -1.917214e-02));
-        gain_db = 2.547000000e-01 + u * (1.562351e-01 + u * (4.378938e-02 + u * -1.891918e-02));
-        idd = 7.484000000e-06 + u * (1.400913e-11 + u * (-8.405475e-11 + u * 1.120730e-10));
+        gm = 9.892738325e-08 * exp(u * (5.111373e-01 + u * (2.861619e-02 + u * 2.734581e-02)));
+        q = 2.893700000e+00 + u * (4.774864e-02 + u * (2.190818e-02 + u * -1.961091e-02));
+        gain_db = 2.705000000e-01 + u * (1.651670e-01 + u * (4.459775e-02 + u * -1.786367e-02));
+        idd = 7.484000000e-06 + u * (9.865581e-13 + u * (-5.919349e-12 + u * 7.892465e-12));
       end
       else begin
         u = vc - (1.0500);
-        gm = 1.126546398e-07 * exp(u * (5.305159e-01 + u * (4.907010e-02 + u * 2.711899e-02)));
-        q = 2.900400000e+00 + u * (5.159826e-02 + u * (6.400000e-03 + u * -1.917214e-02));
-        gain_db = 2.962000000e-01 + u * (1.745824e-01 + u * (2.960000e-02 + u * -1.891918e-02));
-        idd = 7.484000000e-06 + u * (-7.004563e-12 + u * (0.000000e+00 + u * 1.120730e-10));
+        gm = 1.126613246e-07 * exp(u * (5.305727e-01 + u * (4.912554e-02 + u * 2.734581e-02)));
+        q = 2.906700000e+00 + u * (5.502568e-02 + u * (7.200000e-03 + u * -1.961091e-02));
+        gain_db = 3.143000000e-01 + u * (1.841165e-01 + u * (3.120000e-02 + u * -1.786367e-02));
+        idd = 7.484000000e-06 + u * (-4.932791e-13 + u * (0.000000e+00 + u * 7.892465e-12));
       end
     end
     else if (corner == 3) begin // sf
       if (vc < -1.2000) begin
         u = vc - (-1.4500);
-        gm = 4.383006833e-09 * exp(u * (3.004286e+00 + u * (-2.651267e+00 + u * 1.360232e+00)));
-        q = 2.789900000e+00 + u * (1.925355e-02 + u * (2.007871e-02 + u * -1.717161e-02));
-        gain_db = -4.143000000e-03 + u * (7.594469e-02 + u * (-1.298411e-02 + u * 3.125348e-02));
-        idd = 4.235000000e-06 + u * (5.228758e-11 + u * (-3.137255e-10 + u * 4.183007e-10));
+        gm = 4.381187079e-09 * exp(u * (3.005552e+00 + u * (-2.653132e+00 + u * 1.361309e+00)));
+        q = 2.790200000e+00 + u * (2.056047e-02 + u * (1.943721e-02 + u * -1.631628e-02));
+        gain_db = -4.203000000e-03 + u * (7.794394e-02 + u * (-1.053966e-02 + u * 3.172755e-02));
+        idd = 4.236000000e-06 + u * (-7.691585e-09 + u * (1.814951e-08 + u * -1.353268e-08));
       end
       else if (vc < -0.9500) begin
         u = vc - (-1.2000);
-        gm = 8.039411999e-09 * exp(u * (1.933696e+00 + u * (-1.631093e+00 + u * 1.360232e+00)));
-        q = 2.795700000e+00 + u * (2.607323e-02 + u * (7.200000e-03 + u * -1.717161e-02));
-        gain_db = 1.452000000e-02 + u * (7.531266e-02 + u * (1.045600e-02 + u * 3.125348e-02));
-        idd = 4.235000000e-06 + u * (-2.614379e-11 + u * (0.000000e+00 + u * 4.183007e-10));
+        gm = 8.037815072e-09 * exp(u * (1.934231e+00 + u * (-1.632151e+00 + u * 1.361309e+00)));
+        q = 2.796300000e+00 + u * (2.721977e-02 + u * (7.200000e-03 + u * -1.631628e-02));
+        gain_db = 1.512000000e-02 + u * (7.862303e-02 + u * (1.325600e-02 + u * 3.172755e-02));
+        idd = 4.235000000e-06 + u * (-1.154207e-09 + u * (8.000000e-09 + u * -1.353268e-08));
       end
       else if (vc < -0.7000) begin
         u = vc - (-0.9500);
-        gm = 1.202623245e-08 * exp(u * (1.373193e+00 + u * (-6.109189e-01 + u * 2.999916e-01)));
-        q = 2.802400000e+00 + u * (2.645355e-02 + u * (-5.678708e-03 + u * 4.745805e-02));
-        gain_db = 3.449000000e-02 + u * (8.640069e-02 + u * (3.389611e-02 + u * 2.568459e-02));
-        idd = 4.235000000e-06 + u * (5.228758e-11 + u * (3.137255e-10 + u * -2.091503e-09));
+        gm = 1.202485835e-08 * exp(u * (1.373401e+00 + u * (-6.111689e-01 + u * 3.001957e-01)));
+        q = 2.803300000e+00 + u * (2.776047e-02 + u * (-5.037208e-03 + u * 4.958139e-02));
+        gain_db = 3.610000000e-02 + u * (9.119994e-02 + u * (3.705166e-02 + u * 2.587426e-02));
+        idd = 4.235000000e-06 + u * (3.084145e-10 + u * (-2.149513e-09 + u * 3.663419e-09));
       end
       else if (vc < -0.4500) begin
         u = vc - (-0.7000);
-        gm = 1.639364139e-08 * exp(u * (1.123982e+00 + u * (-3.859252e-01 + u * 2.325134e-01)));
-        q = 2.809400000e+00 + u * (3.251258e-02 + u * (2.991483e-02 + u * -2.546059e-02));
-        gain_db = 5.861000000e-02 + u * (1.081646e-01 + u * (5.315955e-02 + u * 4.888168e-03));
-        idd = 4.235000000e-06 + u * (-1.830065e-10 + u * (-1.254902e-09 + u * 7.947712e-09));
+        gm = 1.639241584e-08 * exp(u * (1.124103e+00 + u * (-3.860221e-01 + u * 2.326202e-01)));
+        q = 2.810700000e+00 + u * (3.453837e-02 + u * (3.214883e-02 + u * -2.840927e-02));
+        gain_db = 6.162000000e-02 + u * (1.145772e-01 + u * (5.645735e-02 + u * 4.295425e-03));
+        idd = 4.235000000e-06 + u * (-7.945082e-11 + u * (5.980515e-10 + u * -1.120993e-09));
       end
       else if (vc < -0.2000) begin
         u = vc - (-0.4500);
-        gm = 2.127221544e-08 * exp(u * (9.746158e-01 + u * (-2.115401e-01 + u * 1.194388e-01)));
-        q = 2.819000000e+00 + u * (4.269613e-02 + u * (1.081939e-02 + u * 9.584320e-03));
-        gain_db = 8.905000000e-02 + u * (1.356609e-01 + u * (5.682568e-02 + u * 1.172274e-02));
-        idd = 4.235000000e-06 + u * (6.797386e-10 + u * (4.705882e-09 + u * -2.969935e-08));
+        gm = 2.127117558e-08 * exp(u * (9.747085e-01 + u * (-2.115569e-01 + u * 1.194692e-01)));
+        q = 2.820900000e+00 + u * (4.528605e-02 + u * (1.084188e-02 + u * 1.285569e-02));
+        gain_db = 9.386000000e-02 + u * (1.436113e-01 + u * (5.967892e-02 + u * 1.326404e-02));
+        idd = 4.235000000e-06 + u * (9.388745e-12 + u * (-2.426933e-10 + u * 8.205533e-10));
       end
       else if (vc < 0.0500) begin
         u = vc - (-0.2000);
-        gm = 2.683483121e-08 * exp(u * (8.912405e-01 + u * (-1.219611e-01 + u * 9.520643e-02)));
-        q = 2.830500000e+00 + u * (4.990289e-02 + u * (1.800763e-02 + u * 1.272331e-02));
-        gain_db = 1.267000000e-01 + u * (1.662718e-01 + u * (6.561773e-02 + u * 2.118086e-02));
-        idd = 4.235000000e-06 + u * (-2.535948e-09 + u * (-1.756863e-08 + u * 4.684967e-08));
+        gm = 2.683412559e-08 * exp(u * (8.913305e-01 + u * (-1.219550e-01 + u * 9.513995e-02)));
+        q = 2.833100000e+00 + u * (5.311743e-02 + u * (2.048365e-02 + u * 8.986492e-03));
+        gain_db = 1.337000000e-01 + u * (1.759377e-01 + u * (6.962696e-02 + u * 2.328840e-02));
+        idd = 4.235000000e-06 + u * (4.189584e-11 + u * (3.727217e-10 + u * -2.161220e-09));
       end
       else if (vc < 0.3000) begin
         u = vc - (0.0500);
-        gm = 3.332726685e-08 * exp(u * (8.481112e-01 + u * (-5.055624e-02 + u * 7.734228e-02)));
-        q = 2.844300000e+00 + u * (6.129232e-02 + u * (2.755011e-02 + u * -9.277566e-03));
-        gain_db = 1.727000000e-01 + u * (2.030520e-01 + u * (8.150338e-02 + u * -3.646193e-03));
-        idd = 4.234000000e-06 + u * (-2.535948e-09 + u * (1.756863e-08 + u * -2.969935e-08));
+        gm = 3.332711830e-08 * exp(u * (8.481918e-01 + u * (-5.060000e-02 + u * 7.766958e-02)));
+        q = 2.847800000e+00 + u * (6.504422e-02 + u * (2.722352e-02 + u * -4.001664e-03));
+        gain_db = 1.824000000e-01 + u * (2.151178e-01 + u * (8.709326e-02 + u * -7.857647e-03));
+        idd = 4.235000000e-06 + u * (-1.769721e-10 + u * (-1.248193e-09 + u * 7.824327e-09));
       end
       else if (vc < 0.5500) begin
         u = vc - (0.3000);
-        gm = 4.111826390e-08 * exp(u * (8.373348e-01 + u * (7.450471e-03 + u * 8.057399e-02)));
-        q = 2.861200000e+00 + u * (7.332783e-02 + u * (2.059193e-02 + u * 4.358695e-02));
-        gain_db = 2.285000000e-01 + u * (2.431201e-01 + u * (7.876874e-02 + u * 1.022039e-01));
-        idd = 4.234000000e-06 + u * (6.797386e-10 + u * (-4.705882e-09 + u * 7.947712e-09));
+        gm = 4.111900665e-08 * exp(u * (8.374548e-01 + u * (7.652192e-03 + u * 7.996642e-02)));
+        q = 2.865700000e+00 + u * (7.790567e-02 + u * (2.422227e-02 + u * 3.902016e-02));
+        gain_db = 2.415000000e-01 + u * (2.571911e-01 + u * (8.120002e-02 + u * 1.041422e-01));
+        idd = 4.235000000e-06 + u * (6.659925e-10 + u * (4.620052e-09 + u * -2.913609e-08));
       end
       else if (vc < 0.8000) begin
         u = vc - (0.5500);
-        gm = 5.078041343e-08 * exp(u * (8.561676e-01 + u * (6.788096e-02 + u * 1.168171e-01)));
-        q = 2.881500000e+00 + u * (9.179635e-02 + u * (5.328215e-02 + u * -4.347025e-02));
-        gain_db = 2.958000000e-01 + u * (3.016677e-01 + u * (1.554217e-01 + u * -8.516945e-02));
-        idd = 4.234000000e-06 + u * (-1.830065e-10 + u * (1.254902e-09 + u * -2.091503e-09));
+        gm = 5.078301308e-08 * exp(u * (8.562746e-01 + u * (6.762701e-02 + u * 1.177270e-01)));
+        q = 2.887300000e+00 + u * (9.733309e-02 + u * (5.348739e-02 + u * -4.327899e-02));
+        gain_db = 3.125000000e-01 + u * (3.173178e-01 + u * (1.593067e-01 + u * -8.871110e-02));
+        idd = 4.235000000e-06 + u * (-2.486998e-09 + u * (-1.723201e-08 + u * 4.472002e-08));
       end
       else if (vc < 1.0500) begin
         u = vc - (0.8000);
-        gm = 6.328323566e-08 * exp(u * (9.120113e-01 + u * (1.554938e-01 + u * 1.342829e-01)));
-        q = 2.907100000e+00 + u * (1.102868e-01 + u * (2.067946e-02 + u * -4.250595e-02));
-        gain_db = 3.796000000e-01 + u * (3.634092e-01 + u * (9.154458e-02 + u * -1.071261e-01));
-        idd = 4.234000000e-06 + u * (5.228758e-11 + u * (-3.137255e-10 + u * 4.183007e-10));
+        gm = 6.328806358e-08 * exp(u * (9.121620e-01 + u * (1.559223e-01 + u * 1.338454e-01)));
+        q = 2.914300000e+00 + u * (1.159620e-01 + u * (2.102815e-02 + u * -5.150420e-02));
+        gain_db = 4.004000000e-01 + u * (3.803378e-01 + u * (9.277333e-02 + u * -1.332978e-01));
+        idd = 4.234000000e-06 + u * (-2.718001e-09 + u * (1.630800e-08 + u * -2.174400e-08));
       end
       else begin
         u = vc - (1.0500);
-        gm = 8.043422885e-08 * exp(u * (1.014936e+00 + u * (2.562059e-01 + u * 1.342829e-01)));
-        q = 2.935300000e+00 + u * (1.126566e-01 + u * (-1.120000e-02 + u * -4.250595e-02));
-        gain_db = 4.745000000e-01 + u * (3.890954e-01 + u * (1.120000e-02 + u * -1.071261e-01));
-        idd = 4.234000000e-06 + u * (-2.614379e-11 + u * (0.000000e+00 + u * 4.183007e-10));
+        gm = 8.044499882e-08 * exp(u * (1.015219e+00 + u * (2.563063e-01 + u * 1.338454e-01)));
+        q = 2.943800000e+00 + u * (1.168190e-01 + u * (-1.760000e-02 + u * -5.150420e-02));
+        gain_db = 4.992000000e-01 + u * (4.017311e-01 + u * (-7.200000e-03 + u * -1.332978e-01));
+        idd = 4.234000000e-06 + u * (1.359000e-09 + u * (0.000000e+00 + u * -2.174400e-08));
       end
     end
     else begin // fs
       if (vc < -1.2000) begin
         u = vc - (-1.4500);
-        gm = 1.216438518e-08 * exp(u * (7.952693e-01 + u * (-2.349593e-01 + u * 7.686535e-02)));
-        q = 2.799100000e+00 + u * (2.277005e-02 + u * (9.379702e-03 + u * 1.360398e-03));
-        gain_db = 5.598000000e-02 + u * (9.044057e-02 + u * (2.287660e-02 + u * 7.044536e-03));
-        idd = 3.578000000e-06 + u * (-4.765799e-09 + u * (4.594796e-09 + u * -6.126395e-09));
+        gm = 1.216349387e-08 * exp(u * (7.953787e-01 + u * (-2.351053e-01 + u * 7.697803e-02)));
+        q = 2.800700000e+00 + u * (2.619929e-02 + u * (3.604272e-03 + u * 7.994304e-03));
+        gain_db = 5.996000000e-02 + u * (9.672339e-02 + u * (2.357964e-02 + u * 8.667153e-03));
+        idd = 3.578000000e-06 + u * (-4.765766e-09 + u * (4.594599e-09 + u * -6.126131e-09));
       end
       else if (vc < -0.9500) begin
         u = vc - (-1.2000);
-        gm = 1.464129283e-08 * exp(u * (6.922018e-01 + u * (-1.773103e-01 + u * 7.686535e-02)));
-        q = 2.805400000e+00 + u * (2.771498e-02 + u * (1.040000e-02 + u * 1.360398e-03));
-        gain_db = 8.013000000e-02 + u * (1.031997e-01 + u * (2.816000e-02 + u * 7.044536e-03));
-        idd = 3.577000000e-06 + u * (-3.617100e-09 + u * (0.000000e+00 + u * -6.126395e-09));
+        gm = 1.464051293e-08 * exp(u * (6.922595e-01 + u * (-1.773717e-01 + u * 7.697803e-02)));
+        q = 2.807600000e+00 + u * (2.950036e-02 + u * (9.600000e-03 + u * 7.994304e-03));
+        gain_db = 8.575000000e-02 + u * (1.101383e-01 + u * (3.008000e-02 + u * 8.667153e-03));
+        idd = 3.577000000e-06 + u * (-3.617117e-09 + u * (0.000000e+00 + u * -6.126131e-09));
       end
       else if (vc < -0.7000) begin
         u = vc - (-0.9500);
-        gm = 1.723626164e-08 * exp(u * (6.179589e-01 + u * (-1.196613e-01 + u * 4.623558e-02)));
-        q = 2.813000000e+00 + u * (3.317005e-02 + u * (1.142030e-02 + u * -6.801990e-03));
-        gain_db = 1.078000000e-01 + u * (1.186006e-01 + u * (3.344340e-02 + u * -8.982678e-03));
-        idd = 3.576000000e-06 + u * (-4.765799e-09 + u * (-4.594796e-09 + u * 3.063197e-08));
+        gm = 1.723555602e-08 * exp(u * (6.180070e-01 + u * (-1.196382e-01 + u * 4.621013e-02)));
+        q = 2.815700000e+00 + u * (3.579929e-02 + u * (1.559573e-02 + u * -1.437152e-02));
+        gain_db = 1.153000000e-01 + u * (1.268034e-01 + u * (3.658036e-02 + u * -1.197576e-02));
+        idd = 3.576000000e-06 + u * (-4.765766e-09 + u * (-4.594599e-09 + u * 3.063066e-08));
       end
       else if (vc < -0.4500) begin
         u = vc - (-0.7000);
-        gm = 1.998033885e-08 * exp(u * (5.667975e-01 + u * (-8.498463e-02 + u * 3.386011e-02)));
-        q = 2.821900000e+00 + u * (3.760483e-02 + u * (6.318806e-03 + u * -6.152440e-03));
-        gain_db = 1.394000000e-01 + u * (1.336380e-01 + u * (2.670639e-02 + u * 1.366175e-03));
-        idd = 3.575000000e-06 + u * (-1.319702e-09 + u * (1.837918e-08 + u * -5.240150e-08));
+        gm = 1.997978178e-08 * exp(u * (5.668523e-01 + u * (-8.498062e-02 + u * 3.381768e-02)));
+        q = 2.825400000e+00 + u * (4.090249e-02 + u * (4.817087e-03 + u * -1.708219e-03));
+        gain_db = 1.491000000e-01 + u * (1.428481e-01 + u * (2.759854e-02 + u * 4.035902e-03));
+        idd = 3.575000000e-06 + u * (-1.319817e-09 + u * (1.837839e-08 + u * -5.239650e-08));
       end
       else if (vc < -0.2000) begin
         u = vc - (-0.4500);
-        gm = 2.291211065e-08 * exp(u * (5.306539e-01 + u * (-5.958954e-02 + u * 2.735723e-02)));
-        q = 2.831600000e+00 + u * (3.961065e-02 + u * (1.704477e-03 + u * 3.141175e-02));
-        gain_db = 1.745000000e-01 + u * (1.472474e-01 + u * (2.773102e-02 + u * 2.271798e-02));
-        idd = 3.575000000e-06 + u * (-1.955391e-09 + u * (-2.092194e-08 + u * 5.097401e-08));
+        gm = 2.291177641e-08 * exp(u * (5.307028e-01 + u * (-5.961736e-02 + u * 2.743793e-02)));
+        q = 2.835900000e+00 + u * (4.299074e-02 + u * (3.535923e-03 + u * 2.760440e-02));
+        gain_db = 1.866000000e-01 + u * (1.574041e-01 + u * (3.062547e-02 + u * 2.143216e-02));
+        idd = 3.575000000e-06 + u * (-1.954964e-09 + u * (-2.091898e-08 + u * 5.095533e-08));
       end
       else if (vc < 0.0500) begin
         u = vc - (-0.2000);
-        gm = 2.607643956e-08 * exp(u * (5.059886e-01 + u * (-3.907162e-02 + u * 2.099469e-02)));
-        q = 2.842100000e+00 + u * (4.635259e-02 + u * (2.526329e-02 + u * -3.629455e-02));
-        gain_db = 2.134000000e-01 + u * (1.653725e-01 + u * (4.476951e-02 + u * -2.183808e-02));
-        idd = 3.574000000e-06 + u * (-2.858733e-09 + u * (1.730857e-08 + u * -2.349455e-08));
+        gm = 2.607636528e-08 * exp(u * (5.060387e-01 + u * (-3.903891e-02 + u * 2.096907e-02)));
+        q = 2.847300000e+00 + u * (4.993453e-02 + u * (2.423922e-02 + u * -3.190937e-02));
+        gain_db = 2.282000000e-01 + u * (1.767354e-01 + u * (4.669959e-02 + u * -1.936453e-02));
+        idd = 3.574000000e-06 + u * (-2.860328e-09 + u * (1.729752e-08 + u * -2.342484e-08));
       end
       else if (vc < 0.3000) begin
         u = vc - (0.0500);
-        gm = 2.953025785e-08 * exp(u * (4.903893e-01 + u * (-2.332560e-02 + u * 2.205330e-02)));
-        q = 2.854700000e+00 + u * (5.217900e-02 + u * (-1.957627e-03 + u * 1.776647e-02));
-        gain_db = 2.572000000e-01 + u * (1.836626e-01 + u * (2.839095e-02 + u * 1.343435e-02));
-        idd = 3.574000000e-06 + u * (1.390324e-09 + u * (-3.123443e-10 + u * -2.099580e-08));
+        gm = 2.953059210e-08 * exp(u * (4.904510e-01 + u * (-2.331211e-02 + u * 2.192810e-02)));
+        q = 2.860800000e+00 + u * (5.607113e-02 + u * (3.071945e-04 + u * 1.683308e-02));
+        gain_db = 2.750000000e-01 + u * (1.964543e-01 + u * (3.217619e-02 + u * 1.122597e-02));
+        idd = 3.574000000e-06 + u * (1.396276e-09 + u * (-2.711062e-10 + u * -2.125599e-08));
       end
       else if (vc < 0.5500) begin
         u = vc - (0.3000);
-        gm = 3.334472163e-08 * exp(u * (4.828615e-01 + u * (-6.785627e-03 + u * 1.872109e-02)));
-        q = 2.867900000e+00 + u * (5.453140e-02 + u * (1.136722e-02 + u * 1.002869e-02));
-        gain_db = 3.051000000e-01 + u * (2.003770e-01 + u * (3.846671e-02 + u * 1.290067e-02));
-        idd = 3.574000000e-06 + u * (-2.702561e-09 + u * (-1.605919e-08 + u * 4.347775e-08));
+        gm = 3.334557580e-08 * exp(u * (4.829064e-01 + u * (-6.866035e-03 + u * 1.921196e-02)));
+        q = 2.875100000e+00 + u * (5.938093e-02 + u * (1.293200e-02 + u * 9.377064e-03));
+        gain_db = 3.263000000e-01 + u * (2.146473e-01 + u * (4.059566e-02 + u * 1.286066e-02));
+        idd = 3.574000000e-06 + u * (-2.724775e-09 + u * (-1.621310e-08 + u * 4.444879e-08));
       end
       else if (vc < 0.8000) begin
         u = vc - (0.5500);
-        gm = 3.761802331e-08 * exp(u * (4.829789e-01 + u * (7.255191e-03 + u * 1.653122e-02)));
-        q = 2.882400000e+00 + u * (6.209539e-02 + u * (1.888874e-02 + u * -1.948123e-02));
-        gain_db = 3.578000000e-01 + u * (2.220293e-01 + u * (4.814221e-02 + u * -1.383702e-02));
-        idd = 3.573000000e-06 + u * (-2.580080e-09 + u * (1.654912e-08 + u * -2.491520e-08));
+        gm = 3.761950882e-08 * exp(u * (4.830756e-01 + u * (7.542934e-03 + u * 1.578141e-02)));
+        q = 2.890900000e+00 + u * (6.760513e-02 + u * (1.996480e-02 + u * -2.234133e-02));
+        gain_db = 3.827000000e-01 + u * (2.373565e-01 + u * (5.024116e-02 + u * -1.146859e-02));
+        idd = 3.573000000e-06 + u * (-2.497176e-09 + u * (1.712349e-08 + u * -2.853915e-08));
       end
       else if (vc < 1.0500) begin
         u = vc - (0.8000);
-        gm = 4.247602300e-08 * exp(u * (4.897061e-01 + u * (1.965361e-02 + u * 2.644615e-02)));
-        q = 2.898800000e+00 + u * (6.788703e-02 + u * (4.277815e-03 + u * 3.896247e-03));
-        gain_db = 4.161000000e-01 + u * (2.435059e-01 + u * (3.776445e-02 + u * -2.352597e-03));
-        idd = 3.573000000e-06 + u * (1.022880e-09 + u * (-2.137280e-09 + u * -7.816961e-09));
+        gm = 4.247899403e-08 * exp(u * (4.898061e-01 + u * (1.937899e-02 + u * 2.690458e-02)));
+        q = 2.908700000e+00 + u * (7.339853e-02 + u * (3.208800e-03 + u * 9.588267e-03));
+        gain_db = 4.450000000e-01 + u * (2.603267e-01 + u * (4.163971e-02 + u * -5.386281e-03));
+        idd = 3.573000000e-06 + u * (7.134789e-10 + u * (-4.280873e-09 + u * 5.707831e-09));
       end
       else begin
         u = vc - (1.0500);
-        gm = 4.808680653e-08 * exp(u * (5.044916e-01 + u * (3.948822e-02 + u * 2.644615e-02)));
-        q = 2.916100000e+00 + u * (7.075648e-02 + u * (7.200000e-03 + u * 3.896247e-03));
-        gain_db = 4.793000000e-01 + u * (2.619470e-01 + u * (3.600000e-02 + u * -2.352597e-03));
-        idd = 3.573000000e-06 + u * (-1.511440e-09 + u * (-8.000000e-09 + u * -7.816961e-09));
+        gm = 4.809089169e-08 * exp(u * (5.045402e-01 + u * (3.955743e-02 + u * 2.690458e-02)));
+        q = 2.927400000e+00 + u * (7.680073e-02 + u * (1.040000e-02 + u * 9.588267e-03));
+        gain_db = 5.126000000e-01 + u * (2.801366e-01 + u * (3.760000e-02 + u * -5.386281e-03));
+        idd = 3.573000000e-06 + u * (-3.567394e-10 + u * (0.000000e+00 + u * 5.707831e-09));
       end
     end
 

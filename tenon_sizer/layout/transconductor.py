@@ -60,7 +60,10 @@ NMOS_ROW = (
 # Groups drawn as one device of `series` gates in series on one diffusion: the columns between the
 # gates are the chain's inner nodes and join no channel
 SERIES = ("boost_source",)
+# The clamp sits next to the pair's guard ring, because each of its devices joins g11 and g12 and
+# the wires between the halves load the booster's outputs
 TAILS = (
+    ("boost_clamp", "g12", "g11", "up", "up", "g11", "top"),
     ("tail", "vss", "srcp", "down", "down", "vbn", "top"),
 )
 
@@ -93,6 +96,7 @@ MAX_UNITS = 8  # M5 and M5B to M5H in the netlist
 # common to both halves crosses once on each, from its pins on that half.
 FEEDTHROUGHS = (
     ("d1", "c2", "c4"),
+    ("g11", "c2", "c3"),
     ("outn", "c3", "c5"),
     ("g11", "c3", "c4"),
     ("g11", "c4", "c5"),
@@ -125,7 +129,7 @@ VARIANTS = {"plain": PLAIN, "q": Q}
 
 
 def side_net(net, side):
-    return SIDE_TWO_NETS.get(net, net) if side else net
+    return MIRROR_NETS.get(net, net) if side else net
 
 
 def mirror_track(track):
@@ -175,6 +179,7 @@ class Floorplan(RowFloorplan):
         self.variant = variant
         self.units = units
         self.pair_dummies = []
+        self.pair_names = set()
         if variant.divided and int(self.group("tuning_pass").get("fingers", 1)) != 1:
             raise LayoutError("the q divider draws pass units of one finger each")
 
@@ -274,13 +279,15 @@ class Floorplan(RowFloorplan):
                 dummy = self.add(f"{first}{second}D{index}", kind, w, l, 1, x, "r2",
                                  [("vss", None), ("vss", None)], "vss", "top", None)
                 self.pair_dummies.append(dummy)
+                self.pair_names.add(dummy.name)
             else:
                 name, left, right, gate = slot
                 self.add(name, kind, w, l, 1, x, "r2", [left, right], gate, "top", "it")
+                self.pair_names.add(name)
         return middle * pitch + width / 2
 
     def in_pair(self, device):
-        return device.row == "r2" and device.name not in self.group("tail")["devices"]
+        return device.name in self.pair_names
 
     # PINS AND FEEDTHROUGHS
 

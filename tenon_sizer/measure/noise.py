@@ -168,7 +168,7 @@ def group_of(device):
         return "cascodes"
     if gate_local in ("f1", "f2", "n1", "n2") or (gate == "vbn" and ends & {"bt", "g11", "g12"}):
         return "boost amplifiers"
-    if gate_local in ("g11", "g12") and ends == {"vss"}:
+    if gate_local in ("g11", "g12") and ends in ({"vss"}, {"g11", "g12"}):
         return "boost amplifiers"
     if not _labelled(gate) and "vss" in ends:
         return "boost amplifiers"

@@ -81,8 +81,18 @@ BOOST_CASCODE = {"w": 4.0, "l": 1.0}
 BOOST_SOURCE = {"w": 0.42, "l": 20.0, "series": 2}
 # An nfet gate on each booster output sets the boost loop's unity gain below the fold node's pole.
 # Without it a start-up transient grew at 0.5 to 0.7 MHz (schematic). At 2 x 2 um the loop's phase
-# margin was 27 to 50 deg, and at 3.5 x 3.5 um 45 deg at sf with 20 fF of wiring on f1 and g11
-BOOST_CAP = {"w": 4.5, "l": 4.5}
+# margin was 27 to 50 deg, and at 3.5 x 3.5 um 45 deg at sf with 20 fF of wiring on f1 and g11.
+# The clamp's wires between the halves carry about 15 fF more on each output (33 fF in all in the
+# extraction), which took the integrator to -91.49 deg at ss_hot with 4.5 um, so the capacitor
+# gives that back
+BOOST_CAP = {"w": 3.42, "l": 4.0}
+# Two diode-connected nfets, antiparallel between the booster's outputs, hold them within about a
+# threshold of each other. When an overload starves a fold node the booster would drive one
+# output to vdd and the other far down, and its slow return from there kept the biquad
+# oscillating at the top of the range. They carry nothing at the signal's differences (0.1 to
+# 0.2 V). At 0.42/4 um their gates added 0.12 to 0.18 deg of lag to the integrator at the top of
+# the range at -40 C and 3.0 V (extracted), so they are as short as the overload runs allow
+BOOST_CLAMP = {"w": 0.42, "l": 1.0}
 BOOST_N = {"w": 4.0, "l": 1.0}
 # The fold sources are fitted at this VSD. The booster's pair and sources put the fold node 0.32 V
 # below vdd at tt, 0.15 to 0.21 V at fs and 0.45 to 0.49 V at sf (ngspice, schematic). With the

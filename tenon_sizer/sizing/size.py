@@ -92,6 +92,7 @@ def first_design(current, pair_length, requirements):
         "boost_cascode": group(["M32", "M33"], "pfet", fingers=1, gate="bt", **rules.BOOST_CASCODE),
         "boost_load_n": group(["M23", "M24"], "nfet", w=1.0, l=rules.BOOST_LOAD_LENGTHS[0], fingers=1, gate="vbn"),
         "boost_cap": group(["M34", "M35"], "nfet", fingers=1, **rules.BOOST_CAP),
+        "boost_clamp": group(["M37", "M38"], "nfet", fingers=1, **rules.BOOST_CLAMP),
         "boost_n": group(["M25", "M26"], "nfet", fingers=1, **rules.BOOST_N),
         "boost_load_p": group(["M27", "M28"], "pfet", w=0.42, l=16.0, fingers=1, gate="vbp"),
     }

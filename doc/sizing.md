@@ -23,6 +23,7 @@ The bias generator is solved as VGS(MA) = VGS(MB) + I/g(replica). The cell is so
 | mirrors | unit 3/8 um at the branch current; tails and bypasses three fingers of it. The generator's pfet mirror MP1 and MP2 are each two series units of two parallel fingers, four times the unit's gate area at its W/L. The vbn master's pfet MP3 is two series units of four parallel fingers, twice MP1's W/L, and the nfet master MN3 two parallel units at twice the branch current | the mirror's area sets the bias current's spread, and MN3's threshold most of the range bottom's spread at ff_cold; each unit of MN3 at an array's current puts the bypasses at 1.004 of the tails in a schematic operating point (`tests/test_sizing.py`), where two series arrays left 0.943 and two single units 0.955 (read once, outside the repository) |
 | fold and sink | 0.45 of the pair's current at L 12 um | THD at the top of the range at sf (0.4 gave 5.4%); 20 um pushed the extracted phase past -91.5 deg |
 | pfet cascodes' booster | tail halves 0.16 of the pair's current each at L 16 um; loads 0.09 at L 20 um; pair 8/4 um; sources two series 0.42/20 um; cascodes 4/1 um; gate capacitors 4.5/4.5 um | the sources' VSG less the pair's VGS places the fold node, 0.32 V under vdd at tt in ngspice; loads at 0.12 put it at 0.37 V and took the range's bottom at ss_hot to 311 Hz (`doc/design_review.rst`, D3); the tail halves are wider than 2 um so that the model reads them within 2%; the gate capacitors keep the boost loop's phase margin at 45 deg or more (48.7 deg at worst in the extracted biquad, boost_phase_margin) |
+| booster clamp | two diode-connected nfets, antiparallel between the booster's outputs, 0.42/1 um | holds the outputs within a threshold of each other after an overload; at 0.42/4 um the gates added 0.12 to 0.18 deg of integrator lag at the top of the range at -40 C and 3.0 V (extracted); the table model leaves their gates out of the boost pole |
 | nfet booster | loads 0.08 of the pair's current, L 8 um or longer where 0.42 um carries too much; 4/1 um common-source stage | first cell |
 | divider | pass 0.42/16, dump five times wider | L 16 um halved the first cell's phase lag |
 | cascodes | 2/4 um | first cell |

@@ -12,6 +12,7 @@ The transconductor is the fully differential Gm cell of the biquad. It follows t
 - M17 and M18 are the fold sources, M11 and M12 the pfet cascodes, M13 and M14 the nfet cascodes, and M19 and M20 the sinks, whose gate `cmfb` sets the output common mode.
 - The pfet cascodes M11 and M12 share one fully differential booster, a folded cascode. Its nfet pair M21 and M22 (8/4 um) senses the fold nodes f1 and f2 directly, and the tail halves M29 and M36 carry its bias. The pfet sources M30 and M31, each two series 0.42/20 um devices, and the pfet cascodes M32 and M33 fold the pair's current into the loads M23 and M24 at g11 and g12. The gates of the sources and cascodes sit on the pair's common source bt, which closes the booster's common-mode loop: the fold nodes settle where VSG of a source less VGS of a pair device puts them, about 0.3 V below vdd at tt. The differential loop holds f1 and f2 together to within the pair's offset. This matters because the divider turns any difference between the fold nodes into output current, which single-ended boosters left at 14 to 16 mV sigma (M2 in `doc/design_review.rst`).
 - The nfet gates M34 and M35 (4.5/4.5 um) on g11 and g12 set the boost loop's unity gain below the fold node's pole. Without them a start-up transient grew at 0.5 to 0.7 MHz. The nfet cascodes keep a plain common-source booster (M25, M26, loaded by M27, M28).
+- M37 and M38 (0.42/1 um) are diode-connected nfets, antiparallel between g11 and g12, that hold the booster's outputs within about a threshold of each other (with the body effect, 1.05 to 1.45 V at 10 nA over the corners for a 0.42/4 um device, in the reviewer's schematic runs). A 1 Vpp signal at 1 kHz moves g11 and g12 apart by at most 0.09 V at tt and the top of the range, where they carry nothing. When an overload draws more current from a fold node than its source gives, the booster drives that side's output toward vdd and the other far down. Without the clamp its slow return from there lagged both integrators of the biquad at large amplitude, and the biquad kept oscillating at the top of the range after the overload ended (overload_recovery in `doc/biquad.md`).
 
 Gm is the differential short-circuit output current, out of outp and into outn, over the differential input voltage. One side carries gmi times half the input, so Gm = alpha gmi / 2.
 
