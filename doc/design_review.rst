@@ -355,13 +355,59 @@ These cases come from building alternative A: ngspice runs of the schematic outs
    * - D8
      - The booster's differential loop, broken at its pair's gates in the extracted biquad, has 48.7 deg at sf and at least 51.0 deg at the other sign-off corners, but 39.4 deg at the crossing ss, -40 C, 3.0 V, high C (Gm2 and Gm3 at high control, unity gain 1.08 MHz) and 41.1 deg at low control there. Cold slow devices raise the pair's gm/ID and with it the loop's bandwidth against the fold node's pole.
      - medium
-     - Open. Gate capacitors of 5.5 x 5.5 um in place of 4.5 x 4.5 um brought the crossing to 48.7 deg, but took integrator_phase at ss_hot to -91.4993 deg against -91.5 deg (signoff sim of biquad_boost and transconductor_ac on a copy with that size, not kept). Capacitance alone trades the margin against the integrator's lag. A zero from a chain of gate-on-vdd triode nfets in series with each capacitor went to one reviewer, whose runs show it failing at fs and at ff, 125 C, 3.0 V (Z1 to Z9 below), so the series element must not depend on g11's level. On the one-column floorplan with its RC netlists the crossing reads 40.4 deg, and sf 49.6 deg (signoff sim of biquad_boost on signoff/crossings.toml, and the sign-off run).
+     - Open. Gate capacitors of 5.5 x 5.5 um in place of 4.5 x 4.5 um brought the crossing to 48.7 deg, but took integrator_phase at ss_hot to -91.4993 deg against -91.5 deg (signoff sim of biquad_boost and transconductor_ac on a copy with that size, not kept). Capacitance alone trades the margin against the integrator's lag. A zero from a chain of gate-on-vdd triode nfets in series with each capacitor went to one reviewer, whose runs show it failing at fs and at ff, 125 C, 3.0 V (Z1 to Z9 below), so the series element must not depend on g11's level. On the one-column floorplan with its RC netlists the crossing reads 40.4 deg, and sf 49.6 deg (signoff sim of biquad_boost on signoff/crossings.toml, and the sign-off run). With the booster's clamp and the gate capacitors at 3.42/4 um the crossing reads 42.4 deg.
      - biquad_boost at the four crossings (signoff sim on signoff/crossings.toml, outside CI), and boost_phase_margin at the five sign-off corners in every sign-off run. The start-up, swing and CMFB benches at ss_cold settle and hold their rows (doc/biquad.md, Crossings).
    * - D9
      - The transconductor's own benches at the crossings (signoff sim of transconductor_ac and transconductor_thd on signoff/crossings.toml, outside CI): at ss, -40 C, 3.0 V, high C the cell's THD at 1 Vpp is 13.7% at high control and 1.55% at low control (0.77% at mid), and at low control the pass devices are off (Gm 1e-11 S, unity gain at 1.7 Hz), so dc_gain reads 19.7 dB and integrator_phase -84.06 deg there. At the other three crossings every row of the cell holds: THD 0.52 to 0.65%, dc_gain 70.9 to 89.8 dB, integrator_phase -90.41 to -91.496 deg (ss, 125 C, 3.0 V, low C, 0.004 deg inside its limit). These benches had not been run at the crossings before.
      - high
      - Open. At high control the fold current no longer covers the signal current at ss and -40 C, where the sizing step prints fold over peak but no sign-off bench runs; at low control the declared range reaches below the pass devices' threshold, as the biquad's range bottom under 2 Hz at that crossing shows. Either needs the tuning law or the fold's share changed, for all corners at once.
      - The same signoff sim runs at each review; the sign-off corners hold every row of the cell in every sign-off run.
+
+   * - D10
+     - At the top of the range an input overload or a release from railed nodes left the biquad oscillating (4.10 Vpp at sf): a starved fold node drove its booster's outputs to opposite rails, and their slow return lagged both integrators.
+     - high
+     - Antiparallel diode-connected nfets between g11 and g12 ("Booster output clamp", below).
+     - overload_recovery in every sign-off run: at most 61 nV at five corners.
+
+Booster output clamp
+--------------------
+
+Two diode-connected nfets, antiparallel between the booster's outputs g11 and g12 in every cell (M37, M38), went to one reviewer with the specification's requirements, the plan and the proposal at 0.42/4 um. The reviewer made about 340 schematic ngspice runs outside the project. The design then took the clamp at 0.42/1 um, next to the pair's guard ring, with the boost capacitors at 3.42/4 um (C3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - At -40 C and 3.0 V and vc = 1.3 V the biquad still oscillates after a release from railed nodes or a burst at f0 with the clamp: 1.23 Vpp at node A at tt (1.55 without), 1.06 at ss and 1.42 at ff, and at tt also at vc = 1.0 V (1.22 Vpp).
+     - high
+     - Open. The fold node starves there at 1 Vpp already, and a clamp cannot make up the fold's current. The fix belongs with the transconductor's THD at the same crossings.
+     - The overload bench at ss_cold, tt_cold and ff_cold_low_v (signoff sim on signoff/crossings.toml, outside CI, doc/biquad.md), and open:crossings:transconductor_thd on the pending list.
+   * - C2
+     - The clamp turns on too late to act at -40 C and 3.0 V: at 10 nA a 0.42/4 um device needs 1.05 to 1.28 V with its lower node at 1.2 V and 1.21 to 1.43 V at 1.85 V, while the cascode goes from on to off in about 0.3 V. A 0.42/1 um device still oscillates at 1.04 Vpp there.
+     - high
+     - Open. A native-threshold nfet settled the cold case, but it is not one of the specification's devices and carries 1 nA at 0.13 V at 125 C, in normal operation.
+     - As C1.
+   * - C3
+     - In the reviewer's schematic runs the clamp adds 0.01 to 0.03 deg of integrator lag. In the extraction its wires between the halves added far more: with the clamp at the outer end of its row, g11's wiring rose from 17.9 to 45.8 fF and integrator_phase at ss_hot to -91.66 deg.
+     - high
+     - The clamp sits next to the pair's guard ring (33 fF on g11), and the boost capacitors shrink from 4.5/4.5 to 3.42/4 um to give the wiring's capacitance back.
+     - integrator_phase at five corners in every sign-off run: -91.27 deg at ss_hot, the least (-91.20 before). boost_phase_margin in the same run.
+   * - C4
+     - Under mismatch at ss_hot (two of five seeds) the release from railed nodes leaves 62 to 77 mVpp 0.5 to 1 ms after the release, against 15 mV at nominal. All settle by 3 ms.
+     - low
+     - None. The overload row judges from 2 ms after the drive.
+     - The reviewer's runs. The overload bench does not run under mismatch in the project.
+   * - C5
+     - Not caused by the clamp: at the crossing ss, 125 C, 3.0 V, low C the reviewer's schematic integrator reads -91.596 deg at vc = 1.3 V (-91.627 deg with the clamp), outside its limit. The extracted cell read -91.496 deg there before the clamp.
+     - medium
+     - Open. On the built design (clamp at 0.42/1 um by the pair's ring, boost capacitors at 3.42/4 um) the extracted cell reads -91.62 deg there, on the pending list with dc_gain at ss_cold.
+     - transconductor_ac at the crossings (signoff sim on signoff/crossings.toml, outside CI, doc/biquad.md).
 
 Booster compensation: a proposed zero
 -------------------------------------

@@ -305,7 +305,16 @@ def build(values_path, out=OUT, views=VIEWS, configuration=CONFIGURATION, comman
         "For a row judged on every sample, they are the extreme samples and the mean. A row marked stretch "
         "gates nothing.",
         "",
-    ] + table_lines
+    ] + table_lines + [
+        "",
+        "The project's own runs at the crossings that the specification's ranges allow beyond these corners show "
+        "binding rows missed at -40 C and 3.0 V: the transconductor's THD at both ends of the control range with "
+        "ss and ff devices and at the top with tt devices, and its dc_gain and integrator phase at the bottom of "
+        "the range with ss devices, where the pass devices are off. There an input overload in the upper part of "
+        "the range can also leave the biquad oscillating until its supply is cycled, which at the five corners "
+        "above it does not. At ss, 125 C and 3.0 V with low capacitance the integrator's phase at the top of the "
+        "range lags past its limit (Design review, findings D9, D10, C1 and C5).",
+    ]
 
     lines += ["", "## Characterisation", "",
               "At each corner, the ends of the control range and the control nearest 8 kHz:", "",

@@ -50,7 +50,7 @@ The floating capacitors carry no common-mode current, so the common mode of a no
 | sf | 49.6 | Gm2, low control | 0.77 to 1.09 |
 | fs | 59.7 | Gm2, low control | 0.55 to 0.79 |
 
-The row boost_phase_margin of the project's own holds the least over the four cells and three controls to 45 deg. At sf the margin has 3.7 deg left. The booster's common-mode loop, through bt, is not broken by this bench.
+The row boost_phase_margin of the project's own holds the least over the four cells and three controls to 45 deg. At sf the margin has 6.8 deg left (51.8 deg in the sign-off run of the committed design). The booster's common-mode loop, through bt, is not broken by this bench.
 
 `benches/overload.sp` runs the biquad at the top of the control range (vc = 1.3 V), where f0 is highest. An AC run finds f0 at that control, where the bandpass phase falls through zero. Three transients of 3 ms follow:
 
@@ -60,17 +60,19 @@ The row boost_phase_margin of the project's own holds the least over the four ce
 
 `tenon_sizer/measure/overload.py` takes the differential peak-to-peak of nodes A and B in each run from 2.5 ms, 2 ms after the bursts end, to the end of the run. overload_vpp is the largest of the six, and the row overload_recovery of the project's own holds it to 10 mV. A ring of Q = 2.886 at 8 kHz or more falls by exp(-pi f0 t / Q), to less than 1e-7 of its size in 2 ms, so anything over 10 mV in the window is a sustained oscillation. The post also fails a run that ends before its stop time and a release that does not start at the rails. The bursts start within 10 uV of the operating point, because ngspice cannot switch the release's .ic off and the deck holds the nodes at their own operating point instead, read back to six digits.
 
-From `signoff sim signoff/biquad.toml overload --corner tt,ss_hot,ff_cold,sf,fs` on the committed design's extracted netlists:
+From the sign-off run of the committed design (`signoff run signoff/biquad.toml`), in Vpp over the window:
 
-| corner | f0 at 1.3 V (Hz) | burst at f0, A / B (Vpp) | burst at 8 kHz, A / B (Vpp) | release, A / B (Vpp) | oscillation (kHz) |
-|---|---|---|---|---|---|
-| tt | 18912 | 1.0e-9 / 1.0e-9 | 1.1e-9 / 0.8e-9 | 2.806 / 2.726 | 16.3 |
-| ss_hot | 10247 | 1.929 / 1.921 | 1.939 / 1.933 | 1.929 / 1.921 | 8.9 |
-| ff_cold | 34703 | 0.8e-9 / 0.7e-9 | 0.8e-9 / 0.7e-9 | 9.9e-9 / 2.6e-8 | - |
-| sf | 28339 | 3.726 / 4.046 | 0.6e-9 / 0.5e-9 | 3.856 / 4.096 | 16.8 |
-| fs | 14695 | 1.4e-9 / 1.5e-9 | 1.0e-9 / 1.1e-9 | 1.2e-8 / 3.7e-9 | - |
+| corner | f0 at 1.3 V (Hz) | burst at f0, A / B | burst at 8 kHz, A / B | release, A / B |
+|---|---|---|---|---|
+| tt | 18913 | 0.6e-9 / 0.7e-9 | 0.8e-9 / 0.9e-9 | 5.3e-9 / 5.9e-9 |
+| ss_hot | 10249 | 1.4e-9 / 2.0e-9 | 1.9e-9 / 2.2e-9 | 2.1e-9 / 2.4e-9 |
+| ff_cold | 34705 | 0.5e-9 / 0.5e-9 | 0.4e-9 / 0.4e-9 | 61e-9 / 16e-9 |
+| sf | 28342 | 10e-9 / 55e-9 | 0.7e-9 / 0.5e-9 | 14e-9 / 3.7e-9 |
+| fs | 14695 | 0.8e-9 / 0.8e-9 | 0.8e-9 / 0.8e-9 | 26e-9 / 16e-9 |
 
-The row fails at tt, ss_hot and sf and stands on `signoff/pending`. The oscillation sits below the small-signal f0 and keeps its amplitude over the whole run. At ss_hot every run ends in it, the bursts as well as the release. overload_hz is the rate of mean crossings of the worst waveform, so where every run recovers it reads the solver's residue at 500 kHz and has no meaning. `tests/test_overload.py` checks the figures on synthetic rings and tones, including a sine on an uneven time grid against its hand peak-to-peak.
+Every run returns to rest. Before the booster's outputs were clamped (`doc/transconductor.md`), the same bench left the biquad oscillating below f0 at tt, ss_hot and sf, at up to 4.1 Vpp (sf), because the booster of a cell whose fold node starved drove its outputs to opposite rails and took several microseconds to come back. overload_hz is the rate of mean crossings of the worst waveform, so where every run recovers it reads the solver's residue and has no meaning. `tests/test_overload.py` checks the figures on synthetic rings and tones, including a sine on an uneven time grid against its hand peak-to-peak.
+
+The bench covers one control and three drives. A wider set ran once, outside CI, with ngspice decks of the same drive on the extracted biquad with the clamp at 0.42/4 um at the end of its row: bursts of 1.5, 2 and 3 Vpp at f0 and at 8 kHz and the release from railed nodes, at vc = 0.8, 1.05 and 1.3 V and the 8 kHz control, at the five corners (140 runs). The largest peak-to-peak 2 ms after the drive was 2.9 uV, the decaying ring at ss_hot and vc = 0.8 V. A reviewer's 125 schematic runs with the 0.42/4 um clamp, over the same kinds of drive plus 3 Vpp at f0/2, and its runs of five mismatch samples at ss_hot and tt also all settled (`doc/design_review.rst`, C1 to C5). The 0.42/1 um clamp of the design settled the release at sf and tt, 3 Vpp at f0 at sf and 2 Vpp at 8 kHz at ss_hot in the schematic. At -40 C and 3.0 V the biquad still oscillates after an overload at the top of the range, because the fold node starves there already at 1 Vpp (Crossings, below).
 
 The measurements are `tenon_sizer/measure/biquad.py` and `tenon_sizer/measure/loop.py`. Their tests build second-order responses, ringing and two-pole loops with known f0, Q, decay and margin, and check them within 0.5% of Q, 1% of decay and 0.5 deg of margin. One test runs an RC loop in ngspice and compares the loop gain with its exact return ratio. Further cases sit just either side of each row's limit (Q 10% off, a tuning ratio of 2.996 and 3.004, the decay window, a 45 deg margin, 40 us of settling) and check that the figure falls on the right side. A trim that ends at either end of the range, a response with no peak inside the sweep, a missing figure and a garbled line each stop the post-processing with a message and no figure.
 
@@ -122,23 +124,21 @@ The supply current matches the sizing step's budget within 2% (3.97 and 7.67 uA 
 | sf | 0.070 | 1.015 | 1 | 0.01% |
 | fs | 0.089 | 1.025 | 1 | 0.20% |
 
-| mismatch at tt | 30 samples (signoff run) | 300 samples (make mc300) | master branch single, 30 / 300 |
+| mismatch at tt | 30 samples (signoff run) | 300 samples (make mc300's mismatch run) | before the clamp, 30 / 300 |
 |---|---|---|---|
-| f0 sigma/mean | 2.13% (1.98%) | 2.14% | 1.88% / 2.04% |
-| Q sigma/mean | 0.68% (0.61%) | 0.77% | 0.72% / 0.74% |
-| Q least | 2.801 (2.825) | 2.803 | 2.801 / 2.796 |
-| supply sigma/mean | 5.62% (5.36%) | 6.07% | 4.82% / 5.22% |
-| node offset at the bottom, largest | 1529 mV (381 mV) | 861 mV | 782 / 872 mV |
-| samples over 150 mV at the bottom | 20 of 30 (19 of 30) | 191 of 300 | 16 of 30 / 190 of 300 |
-| common mode less vcm, farther node, least to greatest | -53 to 85 mV (-94 to 49 mV) | -94 to 89 mV | -53 to 56 / -87 to 103 mV |
+| f0 sigma/mean | 1.81% | 1.90% | 2.13% / 2.14% |
+| Q sigma/mean | 0.75% | 0.80% | 0.68% / 0.77% |
+| Q least | 2.827 | 2.793 | 2.801 / 2.803 |
+| supply sigma/mean | 5.27% | 5.71% | 5.62% / 6.07% |
+| node offset at the bottom, largest | 1568 mV | 1568 mV | 1529 / 861 mV |
+| samples over 150 mV at the bottom | 22 of 30 | 185 of 300 | 20 of 30 / 191 of 300 |
+| common mode less vcm, farther node, least to greatest | -57 to 81 mV | -95 to 99 mV | -53 to 85 / -94 to 89 mV |
 
-The 30-sample column is the sign-off run on the one-column floorplan with its RC netlists, whose extraction numbers the devices anew and so draws other values from the same seeds; the figures in parentheses are the run before. The 300 samples ran before the cells were narrowed.
+The committed design's columns are the sign-off run and the 300-sample mismatch run of `make mc300` on the same RC netlists (doc/monte_carlo.md). The booster's clamp adds devices, so the same seeds draw other values, and the columns differ by draw as well as by design. The 300 samples' start-ups were not rerun on the committed design.
 
-The last column is the design before the generator's master branch was doubled (sha256 6c7f22e4). The layout change draws the samples anew, so the columns differ by draw as well as by design.
-
-- The nodes' offset at the bottom of the range exceeds the 150 mV of the node_offset row in 19 of the 30 samples and 191 of the 300, with an rms of 258 mV over 300. The fold sources and sinks carry about 90% of it (doc/sizing.md, "Mismatch budget"). The row stays on `signoff/pending`. The largest value over 300, 861 mV in sample 247, comes from an operating point at the bottom that ngspice reached only by its transient fallback (below).
-- Q spreads by 0.61% over the sign-off's 30 samples and 0.77% over 300, and its least value over 300 is 2.803.
-- f0 spreads by 1.98% over the sign-off's 30 samples, inside the stretch row's 2%, and by 2.14% over 300. Every one of the 300 samples gave f0 and Q at the fixed control.
+- The nodes' offset at the bottom of the range exceeds the 150 mV of the node_offset row in 22 of the 30 samples and 185 of the 300, with an rms of 273 mV over 300. The fold sources and sinks carry about 90% of it (doc/sizing.md, "Mismatch budget"). The row stays on `signoff/pending`. The largest value, 1568 mV in sample 22, has node A at the rail.
+- Q spreads by 0.75% over the sign-off's 30 samples and 0.80% over 300, and its least value over 300 is 2.793.
+- f0 spreads by 1.81% over the sign-off's 30 samples and 1.90% over 300, inside the stretch row's 2%. Every one of the 300 samples gave f0 and Q at the fixed control.
 - No sample of the 300 misses the Q window or the supply row at the fixed control (doc/monte_carlo.md).
 
 ## Rows under mismatch
@@ -190,9 +190,20 @@ Every biquad bench but the mismatch benches was run once, outside CI, on the ext
 | ss, 125 C, 3.0 V, low C (ss_low_c) | 766 | 13280 | 17.3 | 3.055 | 1.98 | 0.1243 | 4.2 | 50.7 | 39.5 | 0.131 | 1 |
 | ff, -40 C, 3.6 V, high C (ff_high_c) | 5624 | 26931 | 4.79 | 2.798 | 7.48 | 0.1020 | 3.5 | 64.6 | 8.4 | 0.066 | 1 |
 
-The table comes from one run of that command with biquad_boost added, on the committed design's RC netlists (the one-column floorplan). The booster's margin reads 40.4 deg at ss_cold, 60.2 at ff_hot, 58.3 at ss_low_c and 52.0 at ff_high_c. Every measured row holds at the four crossings except boost_phase_margin at ss_cold, 4.6 deg short of its 45 deg (D8 in `doc/design_review.rst`). The start-up, swing and CMFB benches settle and hold their rows there. cm_settling at ss_low_c reads 39.5 us against 40 us. It read 36.7 us on the layout before the cells were narrowed, and is the crossing row closest to its limit. The transconductor's own benches at the crossings, below, were not rerun on the new layout.
+The table comes from one run of that command with biquad_boost added, on the RC netlists of the one-column floorplan before the booster's clamp. On the committed design (the clamp, boost capacitors at 3.42/4 um) biquad_boost, biquad_cmfb and transconductor_ac were run again at the four crossings (`signoff sim signoff/crossings.toml biquad_boost transconductor_ac biquad_cmfb --corner ss_cold,ff_hot,ss_low_c,ff_high_c`). The booster's margin reads 42.4 deg at ss_cold (40.4 before), 4.6 deg short of its 45 deg (D8 in `doc/design_review.rst`), and at least 54.4 deg at the other three. The CMFB's margin is 50.5 deg at ff_hot and higher elsewhere, and cm_settling reads 39.9 us at ss_low_c against 40 us, the crossing row closest to its limit. The start-up, swing and noise benches were not rerun on this design.
 
-The transconductor's own benches were run at the crossings too (`signoff sim signoff/crossings.toml transconductor_ac transconductor_thd --corner ss_cold,ff_hot,ss_low_c,ff_high_c`). At ff_hot, ss_low_c and ff_high_c every row of the cell holds: THD 0.52 to 0.65%, dc_gain 70.9 to 89.8 dB, K 1.34 to 1.67 and integrator_phase -90.41 to -91.496 deg, the last at ss_low_c. At ss_cold the cell misses three rows (D9): THD 13.7% at high control and 1.55% at low control, and at low control the pass devices are off (Gm near zero, unity gain at 1.7 Hz), so dc_gain reads 19.7 dB and integrator_phase -84.06 deg. These crossing misses are outside the sign-off's corners and stand in the review as open. At ss, -40 C the bottom of the range lies under the sweep's 2 Hz, because the pass devices are off there with the fold node 0.31 V under vdd, so biquad_ac gives that crossing no f0_min and, as the same bench's post-processing stops, none of its other figures (137 Hz with the single-ended boosters). The rows that need the range's bottom are therefore not measured at ss_cold; the CMFB, swing, start-up and noise benches ran there. The noise bench reads 1040, 1644, 1466 and 1539 uV rms at the four crossings on the new layout (1044, 1646, 1468 and 1547 before), and no group was replaced. CMFB loads and mirrors at 0.84/20 um, which were tried for the common mode under mismatch on the design before, took cm_settling at ss_low_c to 45.0 us. On the layout before, the tightest were cm_settling at ss_low_c, 36.7 of 40 us (35.1 us before the generator's master branch was doubled), and the CMFB margin at ff_hot, 51.3 deg.
+`signoff/crossings.toml` also holds tt and ff at -40 C and 3.0 V (tt_cold and ff_cold_low_v), for the transconductor's THD. On the committed design:
+
+| crossing | THD low / mid / high (%) | dc_gain (dB) | integrator_phase (deg) | overload (Vpp) |
+|---|---|---|---|---|
+| ss, -40 C, 3.0 V, high C (ss_cold) | 1.29 / 0.77 / 20.5 | 19.7 | -84.05 | 1.00 |
+| tt, -40 C, 3.0 V (tt_cold) | 0.79 / 0.73 / 15.5 | 56.9 | -90.89 | 1.19 |
+| ff, -40 C, 3.0 V, low C (ff_cold_low_v) | 1.05 / 0.70 / 10.8 | 70.2 | -91.03 | 1.33 |
+| ff, 125 C, 3.0 V, low C (ff_hot) | | 76.9 | -91.44 | |
+| ss, 125 C, 3.0 V, low C (ss_low_c) | | 70.9 | -91.62 | |
+| ff, -40 C, 3.6 V, high C (ff_high_c) | | 89.8 | -90.43 | |
+
+The figures come from `signoff sim signoff/crossings.toml transconductor_thd transconductor_ac overload --corner ss_cold,tt_cold,ff_cold_low_v` and the run above. At -40 C and 3.0 V the top of the range misses THD on every process: the divider passes nearly all of the signal current to the fold node, and the fold source no longer covers it. The clamp raised these figures from 13.7, 11.1 and 8.05% (the same bench before it), because while one fold node starves it drags the other side's cascode gate along. The same starvation leaves the biquad oscillating after an overload at vc = 1.3 V there (C1 in `doc/design_review.rst`). At the bottom of the range the pass device is near its threshold, so ss and ff miss THD there too, and at ss_cold the pass devices are off (Gm near zero, unity gain at 1.7 Hz), so dc_gain and integrator_phase miss (D9). integrator_phase at ss_low_c reads -91.62 deg against -91.5, where it read -91.496 before the clamp. All of these misses are outside the sign-off's corners and stand on the pending list. At ss, -40 C the bottom of the range lies under the sweep's 2 Hz, because the pass devices are off there, so biquad_ac gives that crossing no f0_min and, as the same bench's post-processing stops, none of its other figures. The rows that need the range's bottom are therefore not measured at ss_cold. CMFB loads and mirrors at 0.84/20 um, which were tried for the common mode under mismatch on an earlier design, took cm_settling at ss_low_c to 45.0 us.
 
 ## Planted faults
 
@@ -202,7 +213,6 @@ capacitor_guard_dropped removes node B's array ring from a copy of the array gen
 
 ## Open
 
-- At the top of the control range the biquad keeps oscillating after an overload at tt, ss_hot and sf (overload_recovery, see Benches). Its cause is not traced yet.
 - GmQ's ratio to Gm is not exact at fs: the bypass M9 carries part of the divider's input current there, and the split pass group triples the divider's conductance but not M9's.
 - The extraction's excess on Q is one figure measured at tt. At ss_hot the extracted Q is 5.5% above its target, against 0.6% at tt.
 - The nodes' DC offset at the bottom of the range fails the node_offset row under mismatch (M2 in `doc/design_review.rst`); it comes from the boost amplifiers' single-ended offset and needs another circuit (`doc/sizing.md`, "Resizes tried"). f0 spreads by 2.9% against the 2% stretch row, and the common mode and the range's bottom at ff_cold miss their rows under mismatch.

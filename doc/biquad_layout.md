@@ -12,16 +12,16 @@ The cells sit in one column, centred on x = 0, from the bottom up: the bias gene
 
 | part | cell | size (um) | area (um2) |
 |---|---|---|---|
-| Gm1, GmQ | transconductor_q | 148.4 x 52.8 | 7830 each |
-| Gm2, Gm3 | transconductor | 148.4 x 48.3 | 7159 each |
+| Gm1, GmQ | transconductor_q | 147.4 x 54.0 | 7954 each |
+| Gm2, Gm3 | transconductor | 147.4 x 49.5 | 7288 each |
 | CMFB, nodes A and B | cmfb | 132.7 x 26.4 | 3500 each |
 | bias | bias_generator | 143.6 x 28.2 | 4052 |
 | capacitor array, each node | drawn in the biquad | 52.5 x 46.8 (ring) | 2458 each |
-| biquad | | 150.4 x 354.1 | 53235 |
+| biquad | | 149.4 x 358.7 | 53580 |
 
-The sizes are the bounding boxes of each cell's GDS, and the areas the sign-off's figures (CELL.area_um2 and the area row of `signoff run signoff/biquad.toml`, on the committed design). The area row (0.06 mm2, stretch) is met with 6,765 um2 to spare. The cells and the two arrays take 45,950 um2. Of the 7,290 um2 left, the seven gaps of the column take about 3,150, the arrays' row about 1,600 beside the arrays, the narrower CMFB cells and generator about 950 at the column's sides, and the 1 um margin with the ports' stubs the rest.
+The sizes are the bounding boxes of each cell's GDS, and the areas the sign-off's figures (CELL.area_um2 and the area row of `signoff run signoff/biquad.toml`, on the committed design). The area row (0.06 mm2, stretch) is met with 6,420 um2 to spare. The cells and the two arrays take 46,453 um2. Of the 7,127 um2 left, the seven gaps of the column take about 3,150, the arrays' row about 1,600 beside the arrays, the narrower CMFB cells and generator about 950 at the column's sides, and the 1 um margin with the ports' stubs the rest.
 
-The transconductors set the column's width. Their widest nfet row, the sinks, nfet cascodes and booster nfets, is 144 um of devices (`doc/transconductor.md`). The generator and the CMFB cell are drawn to at most 148 um, which `tests/test_layout_bias_generator.py` and `tests/test_layout_cmfb.py` hold. Every device keeps the size of the design file, so the gate area that the mismatch budget gives each group is unchanged.
+The transconductors set the column's width. Their widest nfet row, the sinks, nfet cascodes and booster nfets, is 143 um of devices (`doc/transconductor.md`). The generator and the CMFB cell are drawn to at most 148 um, which `tests/test_layout_bias_generator.py` and `tests/test_layout_cmfb.py` hold. Every device keeps the size of the design file, so the gate area that the mismatch budget gives each group is unchanged.
 
 Before this floorplan the cells stood in a column as wide as the widest cell (the generator at 222 um, the transconductors at 210 um), with both arrays to the right of it, and the biquad measured 283 x 266 um (75,318 um2, the same command on 9790fbd). With the arrays' row in the column and the old cells the biquad read 71,077 um2, and with the narrowed cells 53,235 um2.
 

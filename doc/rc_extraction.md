@@ -142,7 +142,7 @@ After the cells were narrowed and the floorplan became one column, the whole sig
 | thd_at_f0 (stretch) | 0.1295% | 0.1297% |
 | area (stretch) | 53,235 um2 | 53,235 um2 |
 
-The two extractions pass and miss the same rows. The largest move is the top of the range at ss_hot, -0.33%, and the supply current at ff_cold, -0.56%.
+The two extractions pass and miss the same rows. The largest move is the top of the range at ss_hot, -0.33%, and the supply current at ff_cold, -0.56%. Both runs are of the layout before the booster's output clamp, which was not compared this way.
 
 | step of the run | C only | ours (RC) |
 |---|---|---|

@@ -171,15 +171,15 @@ The rows that the sign-off judges at mean +- 3 sigma of 30 samples (f0_min_sprea
 |---|---|---|---|---|---|---|
 | bias current sigma/mean | ff_cold | 3.80% | | 3.80% | 4% | met |
 | f0 sigma/mean (stretch, printed) | tt | 1.36% | | 1.43% | 2% | met |
-| range bottom, mean + 3.9 sigma | ff_cold | 8151 Hz | 8004 Hz | 8356 Hz | 8000 Hz | missed |
-| range top, mean - 3.9 sigma | ss_hot | 7588 Hz | 7974 Hz | 7417 Hz | 8000 Hz | missed |
+| range bottom, mean + 3.9 sigma | ff_cold | 8152 Hz | 8004 Hz | 8356 Hz | 8000 Hz | missed |
+| range top, mean - 3.9 sigma | ss_hot | 7592 Hz | 7974 Hz | 7417 Hz | 8000 Hz | missed |
 | supply, mean + 3.9 sigma | ff_cold | 9.25 uA | 8.89 uA | 9.06 uA | 10 uA | met |
-| Q sigma/mean | tt | 0.66% | | 0.66% | 1.8% | met |
-| Q, mean -+ 3.9 sigma | tt | 2.877 to 3.028 | 2.894 to 3.011 | 2.877 to 3.028 | 2.5974 to 3.1746 | met |
+| Q sigma/mean | tt | 0.64% | | 0.66% | 1.8% | met |
+| Q, mean -+ 3.9 sigma | tt | 2.869 to 3.015 | | 2.877 to 3.028 | 2.5974 to 3.1746 | met |
 | node A / B offset at the bottom, 3 sigma | tt | 375 / 664 mV | | 375 / 664 mV | 150 mV | missed |
 | node A / B common mode, mean + 3.9 sigma | tt | 109 / 109 mV | 84 / 84 mV | 109 / 109 mV | 50 mV | missed |
 
-The step therefore still stops on the committed design with `mismatch budget: node B offset at the bottom, 3 sigma is 664 mV at tt, over 150 mV (fold 55% of its variance); 5 more target(s) missed`, so `make size` stops too, and only `tenon-sizer size specs/biquad.toml --mismatch-advisory` rewrites the committed design. These figures are from that command on the committed design.
+The step therefore still stops on the committed design with `mismatch budget: node B offset at the bottom, 3 sigma is 664 mV at tt, over 150 mV (fold 55% of its variance); 5 more target(s) missed`, so `make size` stops too, and only `tenon-sizer size specs/biquad.toml --mismatch-advisory` rewrites the committed design. These figures are from that command on the committed design (the booster's output clamp with the boost capacitors at 3.42/4 um, which moved the Q budget from 0.66% to 0.64% and the range's ends by 1 and 4 Hz).
 
 The range's ends read from the model's means, which put the bottom 2.8% higher and the top 10% lower than the extraction. On the extracted biquad (biquad_ac) the bottom at ff_cold is 7310 Hz and the top at ss_hot 10345 Hz, which with the budget's sigmas give 7932 and 8477 Hz at 3.9 sigma (7788 and 8908 Hz at 3 sigma), so both ends meet their 3.9 sigma targets on the extraction's means. The sign-off's 30 samples of mismatch_ends read 7780 Hz at the bottom, mean + 3 sigma, with the mean 4.38 sigma under 8000 Hz (3.03 sigma before the master's resize, on another draw), and no figure at the top, because 4 samples have no response at the bottom of the range. The 26 that respond put the top at 8988 Hz, mean - 3 sigma.
 
@@ -215,18 +215,15 @@ Each sigma against the Monte Carlo of the extracted biquad at tt: `make mc300` (
 
 | figure | budget | 300 samples | 30 samples |
 |---|---|---|---|
-| f0 sigma/mean | 1.36% | 2.14% (-36%, miss) | 1.98% (-31%, miss) |
-| Q sigma/mean | 0.66% | 0.77% (-15%) | 0.61% (+7%) |
-| supply sigma/mean | 5.37% | 6.07% (-11%) | 5.36% (0%) |
-| larger node's offset at the bottom | 221 mV | 258 mV rms (-14%) | 230 mV rms (-4%) |
-| node A offset at the bottom | 125 mV | | 149 mV (-16%) |
-| node B offset at the bottom | 221 mV | | 173 mV (+28%) |
-| node A common mode | 27.8 mV | | 30.2 mV (-8%) |
-| node B common mode | 27.8 mV | | 29.9 mV (-7%) |
-| supply sigma/mean at ff_cold | 5.26% | | 5.37% (mismatch_ends, -2%) |
-| range bottom sigma/mean at ff_cold | 2.18% | | 2.18% (mismatch_ends, 0%) |
-| range top sigma/mean at ss_hot | 4.63% | | 4.17% over the 26 samples that respond (mismatch_ends, +11%) |
+| f0 sigma/mean | 1.36% | 1.90% (-28%) | 1.81% (-25%) |
+| Q sigma/mean | 0.64% | 0.80% (-20%) | 0.75% (-15%) |
+| supply sigma/mean | 5.37% | 5.71% (-6%) | 5.27% (+2%) |
+| larger node's offset at the bottom | 221 mV | 273 mV rms (-19%) | 398 mV rms (-44%, miss) |
+| node A offset at the bottom | 125 mV | | 316 mV (-60%, miss) |
+| node B offset at the bottom | 221 mV | | 336 mV (-34%, miss) |
+| node A common mode | 27.8 mV | | 30.6 mV (-9%) |
+| node B common mode | 27.8 mV | | 29.5 mV (-6%) |
 
-The budget now misses f0 by 31 to 36%, against 24 to 30% on the design before, and the miss is listed in the case file. The budget's f0 fell from 1.43% to 1.36% with the master's resize, while both draws of the samples spread by more than before (2.14% over 300 against 2.04%); f0's spread is partly second order in the nodes' offset, which the linear budget does not see, and the 300 samples' mean offset rose from 247 to 258 mV rms on the new draw. The other figures agree within 30%. Node B's offset over the sign-off's 30 samples reads 28% under the budget, near the bound, because that draw's node B spread is small against the 300 samples' 241 mV. At ss_hot the 26 samples that respond put the top at 8988 Hz (mean - 3 sigma), but the row takes no figure while 4 samples give none.
+The 300-sample figures are from the mismatch run of `make mc300` on the committed design (the booster's output clamp), whose start-up runs were not repeated (doc/monte_carlo.md). The budget meets f0 within 30% on this draw (it missed by 31 to 36% on the design before, another draw, because adding devices renumbers the draws). The sign-off's 30 samples miss the offsets, because sample 22 sits with node A at +1.57 V: one railed sample sets the sigma of 30. The 300 samples, in which the same sample is the largest, read the larger node within 19%. The rows of mismatch_ends at ff_cold and ss_hot were not compared on this design; at ss_hot 9 of 30 samples give no response at the bottom of the range (signoff run).
 
 The budget runs the nominal and 95 perturbed points (each group in each cell that holds it) at each of the four points: per group two operating points at tt's 8 kHz control (the `op` and the one the AC analysis solves), one at tt's bottom, two at ff_cold and one at ss_hot, each about 0.1 s of six Newton iterations from the node set. With two ngspice processes the budget took 37 to 59 s in `tests/test_mismatch_budget.py` (machine load 6 to 9 on 8 cores, with sign-off runs beside it) and 63 to 85 s at load 9 with `taskset -c 0,1`; the four decks alone on one core took 29, 13, 25 and 12 s and the three start points (an `op` from nothing, 1 to 3 s each) 7 s.

@@ -56,8 +56,8 @@ The widest nfet row, r3, sets the width of both cells, and no pfet row is wider.
 
 | cell | width x height (um) | area (um2) |
 |---|---|---|
-| transconductor | 148.4 x 48.3 | 7159 |
-| transconductor_q | 148.4 x 52.8 | 7830 |
+| transconductor | 147.4 x 49.5 | 7288 |
+| transconductor_q | 147.4 x 54.0 | 7954 |
 
 The sizes are the bounding boxes of `build/gds`, and the areas the figures of `signoff run signoff/biquad.toml --only drc,lvs`, in which both cells are clean. A test holds both cells to at most 150 um wide.
 
@@ -67,13 +67,13 @@ Extracted netlists, `signoff run signoff/biquad.toml` on the design that `tenon-
 
 | corner | dc_gain (dB) | integrator_phase (deg) | phase at 8 kHz (deg) | K | THD (%) | gmi_ratio | unity gain low / mid / high (kHz) |
 |---|---|---|---|---|---|---|---|
-| tt | 82.0 | -90.74 | -90.28 | 1.557 | 0.56 | 0.880 | 2.73 / 9.06 / 21.0 |
-| ss_hot | 70.9 | -91.20 | -90.83 | 1.387 | 0.65 | 0.877 | 0.66 / 3.89 / 11.5 |
-| ff_cold | 89.8 | -90.53 | -90.11 | 1.668 | 0.52 | 0.877 | 7.99 / 19.7 / 38.6 |
-| sf | 75.9 | -90.83 | -90.21 | 1.523 | 0.66 | 0.882 | 1.30 / 9.53 / 31.5 |
-| fs | 84.1 | -90.79 | -90.39 | 1.594 | 0.62 | 0.877 | 3.62 / 8.61 / 16.4 |
+| tt | 82.0 | -90.78 | -90.29 | 1.557 | 0.56 | 0.880 | 2.73 / 9.04 / 20.9 |
+| ss_hot | 70.9 | -91.27 | -90.89 | 1.387 | 0.65 | 0.877 | 0.66 / 3.89 / 11.4 |
+| ff_cold | 89.8 | -90.55 | -90.11 | 1.668 | 0.52 | 0.878 | 8.00 / 19.63 / 38.3 |
+| sf | 75.9 | -90.86 | -90.22 | 1.523 | 0.66 | 0.882 | 1.30 / 9.51 / 31.3 |
+| fs | 84.1 | -90.84 | -90.41 | 1.594 | 0.62 | 0.877 | 3.63 / 8.59 / 16.3 |
 
-With the pfets spread over more rows, the integrator phase lags at most 0.03 deg more than it did with one wide pfet row, the boost loop's phase margin at sf rose from 48.7 to 49.6 deg, and the other figures moved by no more than their last digit (`signoff sim` of the benches at each corner, before and after). These figures are from the run with the declared control at -1.45 to 1.3 V. The range was widened from -1.4 to 1.2 V for the biquad's tuning range. On an earlier design, at -1.5 V the pass device of sf turned off and the gain fell to 28 dB, and at 1.35 V sf's THD reached 1.7% (extracted, ngspice on the sign-off run's decks with the controls changed).
+The booster's clamp, with its wires between the halves and the gate capacitors at 3.42/4 um, moved the integrator phase at ss_hot from -91.20 to -91.27 deg and the other figures by no more than their last digits. These figures are from the run with the declared control at -1.45 to 1.3 V. The range was widened from -1.4 to 1.2 V for the biquad's tuning range. On an earlier design, at -1.5 V the pass device of sf turned off and the gain fell to 28 dB, and at 1.35 V sf's THD reached 1.7% (extracted, ngspice on the sign-off run's decks with the controls changed).
 
 The planted faults of the cell fail their rows: boost_removed gives -143 dB at ss_hot, triode_widened 5.00 for K at fs and 9.7% THD at sf (signoff run of the committed design), and guard_dropped fails the guard check.
 
@@ -81,6 +81,6 @@ The first cell (0.42/18 pair at 0.26 uA, generator branches at the pair's curren
 
 ## Known limits
 
-- The boost loop's bandwidth still sets the integrator's phase lag: -91.20 deg at unity gain at ss_hot, the least over the corners and 0.30 deg inside the limit, and -90.79 deg at fs. Its gate capacitors M34 and M35 trade this lag against the loop's phase margin, 49.6 deg at worst in the extracted biquad (sf, Gm1 at low control), which the row boost_phase_margin holds to 45 deg (`doc/biquad.md`).
+- The boost loop's bandwidth still sets the integrator's phase lag: -91.27 deg at unity gain at ss_hot, the least over the corners and 0.23 deg inside the limit, and -90.84 deg at fs. Its gate capacitors M34 and M35 trade this lag against the loop's phase margin, 51.8 deg at worst in the extracted biquad (sf), which the row boost_phase_margin holds to 45 deg (`doc/biquad.md`).
 - The fold node's level comes from the booster's sources and pair. It sits 0.32 V under vdd at tt, 0.15 to 0.21 V at fs and 0.45 to 0.49 V at sf (ngspice, schematic), which also moves the divider's range between the corners.
 - The open-output copies in the AC bench have a DC servo with a 1e12 s time constant. Without it the differential output of an open-loop cell with 60 dB of gain rails on the smallest asymmetry of the extracted netlist.

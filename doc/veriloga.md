@@ -1,6 +1,6 @@
 # Verilog-A biquad
 
-The model `veriloga/biquad.va` is the biquad of `doc/biquad.md` as two ideal integrators in the circuit's own terms. Node A integrates Gm1's input current, GmQ's damping and Gm3's feedback on the floating C1, and node B integrates Gm2's output on the floating C2. It has the biquad cell's ports in the same order, so it can stand in for the cell in a system simulation.
+The model `veriloga/biquad.va` is the biquad of `doc/biquad.md` as two ideal integrators in the circuit's own terms. Node A integrates Gm1's input current, GmQ's damping and Gm3's feedback on the floating C1, and node B integrates Gm2's output on the floating C2. It has the biquad cell's ports in the same order, so it can stand in for the cell's bandpass outputs in a system simulation. Its lowpass outputs are not compared with the extraction. The model builds its Gm values from the drawn C1 and C2, so they follow the drawn capacitor ratio and not the extracted one.
 
 We write it with `make veriloga` (`python3 -m tenon_sizer.views.veriloga`), which reads only the characterisation table `views/biquad_characterisation.csv` and `designs/biquad.json`, writes `build/veriloga/biquad.va` and compiles it with OpenVAF to `build/veriloga/biquad.osdi`. The committed copy must equal the built one (the `[[rebuilt]]` entry of `signoff/biquad.toml`).
 
@@ -26,15 +26,15 @@ The input stage limits like the transconductor. A tanh stage has a third harmoni
 
 The command bench `biquad_model` (`benches/biquad_model.sp`, `tenon_sizer/measure/model_error.py`) compiles `build/veriloga/biquad.va` into its run folder, loads it with `pre_osdi`, and runs the extracted biquad and the model side by side in one ngspice process at each corner. The controls are -1.45 V, the control where the table's spline of ln f0 passes 8 kHz, and 1.3 V. Each AC sweep runs 400 points a decade from 100 Hz to 300 kHz, and f0, Q and the peak gain are measured as in `biquad_ac`. The rows take the worst over the three controls: model_f0_error at most 2%, model_q_error at most 5% and model_gain_error at most 0.5 dB. The bench also prints model_idd_error, the worst supply current error in %, which no row holds.
 
-From `signoff sim signoff/biquad.toml biquad_model` at the five corners on the committed design, with the table of the extracted biquad:
+From the sign-off run of the committed design (`signoff run signoff/biquad.toml`), with the table that `make characterise` measured on the same extraction:
 
-| corner | vc at 8 kHz (V) | model_f0_error (%) | model_q_error (%) | model_gain_error (dB) | model_idd_error (%) |
-|---|---|---|---|---|---|
-| tt | -0.0351 | 0.014 | 0.031 | 0.0030 | 0.020 |
-| ss_hot | 1.0403 | 0.018 | 0.006 | 0.0003 | 0.014 |
-| ff_cold | -1.3296 | 0.018 | 0.011 | 0.0003 | 0.020 |
-| sf | -0.0841 | 0.057 | 0.006 | 0.0001 | 0.010 |
-| fs | 0.0624 | 0.013 | 0.011 | 0.0003 | 0.014 |
+| corner | model_f0_error (%) | model_q_error (%) | model_gain_error (dB) | model_idd_error (%) |
+|---|---|---|---|---|
+| tt | 0.004 | 0.005 | 0.0003 | 0.009 |
+| ss_hot | 0.004 | 0.004 | 0.0002 | 0.023 |
+| ff_cold | 0.013 | 0.011 | 0.0003 | 0.001 |
+| sf | 0.004 | 0.005 | 0.0001 | 0.011 |
+| fs | 0.004 | 0.009 | 0.0002 | 0.011 |
 
 The errors are small because the table was measured on the same extraction. They show the interpolation and the law, not the model's reach beyond small signals, for which the tanh stage is only a first-order description.
 
