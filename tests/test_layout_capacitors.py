@@ -116,3 +116,16 @@ def test_buses_land_on_the_grid_when_asked(sized):
 def test_bad_counts_fail(half, miller, hold, unit, message):
     with pytest.raises(LayoutError, match=message):
         draw_array(Cell("probe"), "a", unit, half, miller, hold, ("p", "n", "c"), 0.0, 0.0)
+
+
+
+@pytest.mark.parametrize("unit", [2.35, 3.1, 3.45])
+@pytest.mark.parametrize("halves", [8, 14, 19])
+def test_cmfb_buses_keep_their_distance_from_the_units(unit, halves):
+    cell = Cell("probe")
+    array = draw_array(cell, "a", unit, halves, 7, 6, ("p", "n", "c"), 0.6, 0.0, grid=0.9)
+    buses = [rect for layer, rect in cell.painted if layer == "met3" and rect.height > 5 * unit]
+    assert len(buses) == 2
+    for bus in buses:
+        gaps = [max(unit.x0 - bus.x1, bus.x0 - unit.x1) for unit in array.capm]
+        assert min(gaps) >= 1.34, (bus, min(gaps))

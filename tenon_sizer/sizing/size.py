@@ -174,7 +174,7 @@ def fit_cmfb(point, design, bias, pair):
 
 
 def fit_degeneration(point, design, bias, requirements, target):
-    cell = model.transconductor(point, design, bias, requirements.vcm, 0.0, requirements.control_centre)
+    cell = model.transconductor(point, design, bias, requirements.vcm, 0.0, requirements.control_below_vdd)
     source = cell.nodes["src"]
     design["transconductor"]["degeneration"]["lengths"] = stack_for(
         point.nfet, rules.STACK_WIDTH, target * cell.gm, point.vdd - source, source, choices=rules.STACK_CHOICES,
@@ -186,7 +186,7 @@ def k_spread(tables, requirements, design):
     for corner, temperature in tables:
         point = signoff_point(tables, requirements, corner, temperature)
         bias = model.generator(point, design)
-        cell = model.transconductor(point, design, bias, requirements.vcm, 0.0, requirements.control_centre)
+        cell = model.transconductor(point, design, bias, requirements.vcm, 0.0, requirements.control_below_vdd)
         values.append(cell.k)
     return min(values), max(values)
 
@@ -200,7 +200,7 @@ def size_cells(tables, requirements):
     for _ in range(3):
         fit_replica(typical, design, branch)
         bias = model.generator(typical, design)
-        pair = model.transconductor(typical, design, bias, requirements.vcm, 0.0, requirements.control_centre)
+        pair = model.transconductor(typical, design, bias, requirements.vcm, 0.0, requirements.control_below_vdd)
         fit_mirrors(typical, design, bias, current)
         fit_cmfb(typical, design, bias, current)
         fit_degeneration(typical, design, bias, requirements, target)
@@ -211,7 +211,7 @@ def size_cells(tables, requirements):
         # centre the corners' K in the window
         low, high = k_spread(tables, requirements, design)
         pair = model.transconductor(typical, design, model.generator(typical, design), requirements.vcm, 0.0,
-                                    requirements.control_centre)
+                                    requirements.control_below_vdd)
         ratios = (low / pair.k, high / pair.k)
         target = sum(requirements.k_window) / sum(ratios)
     return design, current
@@ -227,7 +227,7 @@ def evaluate(tables, requirements, design):
         point = signoff_point(tables, requirements, corner, temperature)
         bias = model.generator(point, design)
         cells = {control: model.transconductor(point, design, bias, requirements.vcm, control,
-                                               requirements.control_centre)
+                                               requirements.control_below_vdd)
                  for control in (low, 0.0, high)}
         load = model.cmfb(point, design, bias, requirements.vcm).sense_cgg
         for cell in cells.values():
@@ -342,7 +342,7 @@ def budget_rows(tables, requirements, design):
     for corner, temperature, end in BUDGET_POINTS:
         point = point_at(tables, corner, temperature, supply(requirements, end))
         bias = model.generator(point, design)
-        cell = model.transconductor(point, design, bias, requirements.vcm, 0.0, requirements.control_centre)
+        cell = model.transconductor(point, design, bias, requirements.vcm, 0.0, requirements.control_below_vdd)
         name = "tt" if corner == "tt" else f"{corner}_cold"
         for part in rules.CELLS:
             for branch, current in cell_branches(cell):
@@ -398,7 +398,7 @@ def headroom_rows(tables, requirements, design):
             point = point_at(tables, corner, temperature, supply(requirements, end))
             bias = model.generator(point, design)
             cell = model.transconductor(point, design, bias, requirements.vcm - requirements.cm_error, 0.0,
-                                        requirements.control_centre)
+                                        requirements.control_below_vdd)
             nodes = cell.nodes
             vdd = point.vdd
             out_low = requirements.vcm - requirements.cm_error - requirements.swing / 4
@@ -510,14 +510,18 @@ def choose_units(evaluation, requirements, coefficients):
 
 
 def pick_units(candidates):
-    """Of (ratio error, C1 half, C2 half, capacitor) candidates, the smallest array among those
-    within half the ratio tolerance, or else the one nearest the target.
+    """Of (ratio error, C1 half, C2 half, capacitor) candidates with a unit no smaller than the CMFB
+    allows, the smallest array among those within half the ratio tolerance, or else the one nearest
+    the target.
 
     Many pairs land within a few hundredths of a percent, and which is nearest turns on the
     last digit of the wiring, so the area decides between them.
     """
     if not candidates:
         raise SizingError("no capacitor unit counts to choose from")
+    candidates = [candidate for candidate in candidates if candidate[3]["unit_side"] >= rules.UNIT_SIDE_LEAST]
+    if not candidates:
+        raise SizingError(f"no capacitor unit of {rules.UNIT_SIDE_LEAST:g} um or more holds the ratio")
     close = [candidate for candidate in candidates
              if abs(candidate[0]) <= rules.RATIO_TOLERANCE / 2]
     if close:
