@@ -78,7 +78,7 @@ mc300: netlist layout rc
 	rm -rf build/mc300 build/mc300_startup build/mc300_bottom
 	-signoff sim signoff/biquad.toml mismatch --corner tt --samples 300 -j $(MC_JOBS) --out build/mc300
 	-signoff sim signoff/biquad.toml startup --corner tt --samples 300 -j $(MC_JOBS) --out build/mc300_startup
-	-signoff sim signoff/biquad.toml startup --corner tt --samples 300 -j $(MC_JOBS) --at vc=-1.2 --at stop=3m \
+	-signoff sim signoff/biquad.toml startup --corner tt --samples 300 -j $(MC_JOBS) --at vc=-1.45 --at stop=3m \
 		--out build/mc300_bottom
 	$(PYTHON) -m tenon_sizer.measure.montecarlo build/mc300/spec/mismatch doc/monte_carlo.md \
 		--compare build/signoff/biquad/spec/mismatch --startup build/mc300_startup/spec/startup \

@@ -1,5 +1,5 @@
 * biquad_ac: tuning range, the control trimmed to 8 kHz, Q and supply current there, ringing after a kick, common mode at full swing
-.param vcm=1.8 vcc={vdd-2.35} vc=0 kick=0 swing=0
+.param vcm=1.8 vcc=0.8 vc=0 kick=0 swing=0
 
 * SUPPLY AND CONTROL
 Vdd vdd 0 {vdd}
@@ -20,7 +20,7 @@ Xdut vdd 0 inp inn bpp bpn lpp lpn vcp vcn vcm biquad
 .control
 set wr_singlescale
 set wr_vecnames
-set controls = ( -1.2 -0.9909 -0.7818 -0.5727 -0.3636 -0.1545 0.0545 0.2636 0.4727 0.6818 0.8909 1.1 )
+set controls = ( -1.45 -1.2 -0.95 -0.7 -0.45 -0.2 0.05 0.3 0.55 0.8 1.05 1.3 )
 echo "" > controls.txt
 echo "" > supply.txt
 
@@ -42,8 +42,8 @@ end
 * TRIM TO 8 KHZ
 * The bandpass phase at 8 kHz falls through zero as f0 rises past it, so its sign steers a bisection
 * Shell variables carry the search, because every analysis starts a plot that hides earlier vectors
-set lower = -1.2
-set upper = 1.1
+set lower = -1.45
+set upper = 1.3
 echo "" > trim.txt
 set step = 1
 while $step <= 12
@@ -65,7 +65,7 @@ while $step <= 12
 end
 let final = ($lower + $upper)/2
 set final = "$&final"
-echo "range -1.2 1.1" >> trim.txt
+echo "range -1.45 1.3" >> trim.txt
 echo "final $final" >> trim.txt
 
 * AT THE TRIMMED CONTROL

@@ -2,7 +2,7 @@
 * Run by tenon_sizer.measure.boost_loop, which writes biquad_boost_open: a copy of the sign-off
 * netlist of the biquad in which the gates of each booster's input pair (M21, M22) leave the fold
 * nodes f1 and f2 for nets of their own, p1 and p2, brought out as ports with the fold nodes.
-.param vcm=1.8 vcc={vdd-2.35} vc=0
+.param vcm=1.8 vcc=0.8 vc=0
 
 * SUPPLY AND CONTROL
 Vdd vdd 0 {vdd}
@@ -41,7 +41,7 @@ I4b 0 xgmq_p2 dc 0 ac 0
 .control
 set wr_singlescale
 set wr_vecnames
-set controls = ( -1.2 0 1.1 )
+set controls = ( -1.45 0 1.3 )
 set names = ( low mid high )
 set cells = ( xgm1 xgm2 xgm3 xgmq )
 let index = 1

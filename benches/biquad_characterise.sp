@@ -1,5 +1,5 @@
 * biquad_characterise: centre frequency, Q, peak gain and supply current at twelve controls over the range
-.param vcm=1.8 vcc={vdd-2.35} vc=0
+.param vcm=1.8 vcc=0.8 vc=0
 
 * SUPPLY AND CONTROL
 Vdd vdd 0 {vdd}
@@ -16,7 +16,7 @@ Xdut vdd 0 inp inn bpp bpn lpp lpn vcp vcn vcm biquad
 .control
 set wr_singlescale
 set wr_vecnames
-set controls = ( -1.2 -0.9909 -0.7818 -0.5727 -0.3636 -0.1545 0.0545 0.2636 0.4727 0.6818 0.8909 1.1 )
+set controls = ( -1.45 -1.2 -0.95 -0.7 -0.45 -0.2 0.05 0.3 0.55 0.8 1.05 1.3 )
 echo "" > controls.txt
 echo "" > supply.txt
 

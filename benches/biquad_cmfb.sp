@@ -3,7 +3,7 @@
 * of the biquad whose net cmfba (cmfbb) is split into ca (cb), the CMFB output devices, and
 * ga (gb), the Miller and hold capacitors, the sinks' gates and the wiring.
 * The vcm step runs on the biquad cell itself.
-.param vcm=1.8 vcc={vdd-2.35} vc=0 step=0
+.param vcm=1.8 vcc=0.8 vc=0 step=0
 
 * SUPPLY AND CONTROL
 Vdd vdd 0 {vdd}
@@ -31,7 +31,7 @@ Xdut vdd 0 inp inn sbpp sbpn slpp slpn vcp vcn vcms biquad
 .control
 set wr_singlescale
 set wr_vecnames
-set controls = ( -1.2 0 1.1 )
+set controls = ( -1.45 0 1.3 )
 set names = ( low mid high )
 let index = 1
 foreach name $names

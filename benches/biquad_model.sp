@@ -1,7 +1,7 @@
 * biquad_model: the Verilog-A model against the extracted biquad at the low end, the 8 kHz control and the high end
 * Run by tenon_sizer.measure.model_error, which compiles the model into the run folder and
 * writes the model's corner and the table's 8 kHz control in place of @CORNER@ and @MIDDLE@.
-.param vcm=1.8 vcc={vdd-2.35} vc=0
+.param vcm=1.8 vcc=0.8 vc=0
 
 * SUPPLY AND CONTROL
 Vdd vdd 0 {vdd}
@@ -21,7 +21,7 @@ Nmodel mdd 0 inp inn mbpp mbpn mlpp mlpn vcp vcn vcm biquad_va
 pre_osdi @OSDI@
 set wr_singlescale
 set wr_vecnames
-set controls = ( -1.2 @MIDDLE@ 1.1 )
+set controls = ( -1.45 @MIDDLE@ 1.3 )
 set names = ( low middle high )
 echo "" > supply.txt
 let index = 1

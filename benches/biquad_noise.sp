@@ -2,7 +2,7 @@
 * Run by tenon_sizer.measure.noise. It writes biquad_probe, a flat copy of the sign-off netlist of the
 * biquad with an idle unit AC current source across each two-terminal element of the zero-current
 * triode groups, and puts the lines that print their gds and run each injection at the PROBES mark.
-.param vcm=1.8 vcc={vdd-2.35} vc=0
+.param vcm=1.8 vcc=0.8 vc=0
 
 * SUPPLY AND CONTROL
 Vdd vdd 0 {vdd}
@@ -23,8 +23,8 @@ set sqrnoise
 
 * TRIM TO 8 KHZ
 * The same bisection as biquad_ac: the bandpass phase at 8 kHz falls through zero as f0 rises past it
-set lower = -1.2
-set upper = 1.1
+set lower = -1.45
+set upper = 1.3
 set step = 1
 while $step <= 12
   let middle = ($lower + $upper)/2

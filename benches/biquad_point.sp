@@ -1,5 +1,5 @@
 * biquad_point: centre frequency and Q at one control voltage, for comparing netlists at the same control
-.param vcm=1.8 vcc={vdd-2.35} vc=0
+.param vcm=1.8 vcc=0.8 vc=0
 
 * SUPPLY AND CONTROL
 Vdd vdd 0 {vdd}

@@ -1,5 +1,5 @@
 * biquad_swing: distortion of the bandpass output at 1 Vpp differential, 8 kHz, control trimmed to 8 kHz
-.param vcm=1.8 vcc={vdd-2.35} vc=0 swing=0
+.param vcm=1.8 vcc=0.8 vc=0 swing=0
 
 * SUPPLY AND CONTROL
 Vdd vdd 0 {vdd}
@@ -21,8 +21,8 @@ set wr_vecnames
 
 * TRIM TO 8 KHZ
 * The same bisection as biquad_ac: the bandpass phase at 8 kHz falls through zero as f0 rises past it
-set lower = -1.2
-set upper = 1.1
+set lower = -1.45
+set upper = 1.3
 set step = 1
 while $step <= 12
   let middle = ($lower + $upper)/2

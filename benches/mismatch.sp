@@ -1,6 +1,6 @@
 * mismatch: f0, Q, supply current and the nodes' common modes at the control that gives 8 kHz at tt without mismatch, and the nodes' DC offset at the bottom of the range
 * vc is biquad_ac's vc_8k on the extracted biquad at tt (signoff run), fixed for every sample
-.param vcm=1.8 vcc={vdd-2.35} vc=-0.4046
+.param vcm=1.8 vcc=0.8 vc=-0.0438
 
 * SUPPLY AND CONTROL
 Vdd vdd 0 {vdd}
@@ -30,7 +30,7 @@ let h = (v(bpp)-v(bpn))/(v(inp)-v(inn))
 wrdata mismatch_ac.txt h
 
 * OFFSET AT THE BOTTOM OF THE RANGE
-alterparam vc = -1.2
+alterparam vc = -1.45
 reset
 op
 let offset_a = v(bpp)-v(bpn)

@@ -1,5 +1,5 @@
 * mismatch_ends: centre frequency and supply current at both ends of the declared control range, for the rows under mismatch
-.param vcm=1.8 vcc={vdd-2.35} vc=-1.2
+.param vcm=1.8 vcc=0.8 vc=-1.45
 
 * SUPPLY AND CONTROL
 Vdd vdd 0 {vdd}
@@ -26,7 +26,7 @@ let h = (v(bpp)-v(bpn))/(v(inp)-v(inn))
 wrdata ends_low.txt h
 
 * TOP OF THE RANGE
-alterparam vc = 1.1
+alterparam vc = 1.3
 reset
 op
 let idd = -i(vdd)

@@ -1,5 +1,5 @@
 * overload: recovery at the top of the control range after a 1.5 Vpp burst at f0, a 2 Vpp burst at 8 kHz and a release from railed nodes
-.param vcm=1.8 vcc={vdd-2.35} vc=1.1 amp=0 fb=8k tb=0.5m stop=3m hold_bpp=1.8 hold_bpn=1.8 hold_lpp=1.8 hold_lpn=1.8
+.param vcm=1.8 vcc=0.8 vc=1.3 amp=0 fb=8k tb=0.5m stop=3m hold_bpp=1.8 hold_bpn=1.8 hold_lpp=1.8 hold_lpn=1.8
 
 * SUPPLY AND CONTROL
 Vdd vdd 0 {vdd}

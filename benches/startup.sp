@@ -1,5 +1,5 @@
 * startup: the supply ramps up in 100 us from discharged nodes; supply current, output common modes and differential outputs against the running operating point
-.param vcm=1.8 vcc={vdd-2.35} vc=0 ramp=100u stop=1.2m
+.param vcm=1.8 vcc=0.8 vc=0 ramp=100u stop=1.2m
 
 * SUPPLY AND CONTROL
 Vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})

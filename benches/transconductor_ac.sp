@@ -5,8 +5,8 @@
 * Each copy with free outputs has a differential DC servo with a 1e12 s time constant: it
 * removes the output offset that open-loop gain would rail, and is open at every AC frequency.
 
-.param vcm=1.8 vcc={vdd-2.35} vc=0
-.param cint_side=16.98
+.param vcm=1.8 vcc=0.8 vc=0
+.param cint_side=19.8
 
 * SUPPLY, BIAS AND CONTROL
 Vdd vdd 0 {vdd}
@@ -56,7 +56,7 @@ Vshp shp vcm 0
 Vshn shn vcm 0
 
 .control
-set controls = ( -1.2 0 1.1 )
+set controls = ( -1.45 0 1.3 )
 set names = ( low mid high )
 let index = 1
 foreach name $names

@@ -1,5 +1,5 @@
 * transconductor_thd: output current distortion at 1 Vpp differential and 1 kHz, outputs held at vcm
-.param vcm=1.8 vcc={vdd-2.35} vc=0 amplitude=0.25 frequency=1k
+.param vcm=1.8 vcc=0.8 vc=0 amplitude=0.25 frequency=1k
 
 * SUPPLY, BIAS AND CONTROL
 Vdd vdd 0 {vdd}
@@ -20,7 +20,7 @@ Vshn shn vcm 0
 .control
 set wr_singlescale
 set wr_vecnames
-set controls = ( -1.2 0 1.1 )
+set controls = ( -1.45 0 1.3 )
 set names = ( low mid high )
 let index = 1
 foreach name $names

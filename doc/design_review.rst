@@ -360,7 +360,7 @@ These cases come from building alternative A: ngspice runs of the schematic outs
    * - D9
      - The transconductor's own benches at the crossings (signoff sim of transconductor_ac and transconductor_thd on signoff/crossings.toml, outside CI): at ss, -40 C, 3.0 V, high C the cell's THD at 1 Vpp is 13.7% at high control and 1.55% at low control (0.77% at mid), and at low control the pass devices are off (Gm 1e-11 S, unity gain at 1.7 Hz), so dc_gain reads 19.7 dB and integrator_phase -84.06 deg there. At the other three crossings every row of the cell holds: THD 0.52 to 0.65%, dc_gain 70.9 to 89.8 dB, integrator_phase -90.41 to -91.496 deg (ss, 125 C, 3.0 V, low C, 0.004 deg inside its limit). These benches had not been run at the crossings before.
      - high
-     - Open. At high control the fold current no longer covers the signal current at ss and -40 C, where the sizing step prints fold over peak but no sign-off bench runs; at low control the declared range reaches below the pass devices' threshold, as the biquad's range bottom under 2 Hz at that crossing shows. Either needs the tuning law or the fold's share changed, for all corners at once.
+     - Open. At high control the fold current no longer covers the signal current at ss and -40 C, where the sizing step prints fold over peak but no sign-off bench runs; at low control the declared range reaches below the pass devices' threshold, as the biquad's range bottom under 2 Hz at that crossing shows. Either needs the tuning law or the fold's share changed, for all corners at once. Three variants with the control referred to the supply and the fold at 0.6 of the pair's current met the cell's rows at the crossings but each failed a row at the sign-off corners ("Control referred to the supply: three variants, not kept", below).
      - The same signoff sim runs at each review; the sign-off corners hold every row of the cell in every sign-off run.
 
    * - D10
@@ -408,6 +408,100 @@ Two diode-connected nfets, antiparallel between the booster's outputs g11 and g1
      - medium
      - Open. On the built design (clamp at 0.42/1 um by the pair's ring, boost capacitors at 3.42/4 um) the extracted cell reads -91.62 deg there, on the pending list with dc_gain at ss_cold.
      - transconductor_ac at the crossings (signoff sim on signoff/crossings.toml, outside CI, doc/biquad.md).
+
+Control referred to the supply: three variants, not kept
+--------------------------------------------------------
+
+The divider's pfets have their sources on the fold nodes, which the booster holds about 0.3 V under vdd, while the control's common mode sat at a fixed 0.8 V. A 0.3 V lower supply therefore took 0.3 V off every divider VSG. At -40 C and 3.0 V the dump device turned off at the top of the range, the pass share reached 0.86 (0.49 at 3.3 V) and starved the fold node, and the pass device fell below its threshold at the bottom (D9, C1). At tt and -40 C the cell's Gm at the top of the range moved 1.8:1 between 3.0 and 3.6 V. The fix that was tried refers the control's common mode to the supply and raises the fold's share of the pair's current from 0.45 to 0.6. One reviewer was given the specification's requirements, the plan and the proposal, which put the control at vdd - 2.35 V +- vc/2 over -1.25 to 1.2 V, and made schematic ngspice runs of the transconductor and the biquad outside the project. Three variants were then sized, drawn and run through the sign-off (V7 to V12 come from those runs). None is kept, and the committed design is the clamp's, with the control at 0.8 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 56
+
+   * - variant
+     - unit
+     - result (signoff run, or signoff sim where named)
+   * - vdd - 2.35 V, -1.25 to 1.2 V
+     - 3.1 um
+     - Every transconductor row at the six crossings in the schematic (THD at most 0.893%). Sign-off: overload_recovery 1.91 Vpp at sf, 3 of 30 samples at ff_cold with no figure at the bottom of the range (V8).
+   * - vdd - 2.35 V, -1.2 to 1.1 V
+     - 3.1 um
+     - At the six crossings, with the same cells and 2.35 um units (signoff sim on signoff/crossings.toml), THD 0.50 to 0.85%, dc_gain 77.3 dB or more, integrator_phase -90.62 to -91.48 deg, and overload and the booster's margin (52.4 deg or more) hold at the three crossings at -40 C and 3.0 V. Sign-off at 3.1 um: every binding row holds at five corners (THD 0.75% at sf, integrator_phase -91.16 deg at ss_hot, supply 7.89 uA at ff_cold), and f0_min_spread reads 7607 Hz, f0_max_spread 9174 Hz and supply_spread 9.24 uA, but overload_recovery reads 1.91 Vpp at sf after the release from railed nodes (V7).
+   * - 0.665 V + 0.7 (vdd - 3.0 V), -1.3 to 1.1 V
+     - 3.2 um
+     - overload_recovery settles at sf (34 nV at 3.15 um units), but f0_min_spread reads 8850 Hz against 8000 Hz: the bottom at ff_cold has a mean of 7412 Hz and a sigma of 479 Hz (6.5%) over 30 samples (signoff sim of mismatch_ends), where the sizing step's budget puts it at 2.2%.
+
+The three variants show the conflict. At 3.0 V the window must keep both divider devices above threshold at -40 C, so the top of the range at ss_hot, which shares that window, reaches a pass share of only 0.35. The range's bottom at ff_cold must then reach about 0.043 for f0_min_spread, where the biquad's offset at the bottom latches some mismatch samples, and the same supply tracking raises sf's top to 0.77, where the biquad keeps oscillating after an overload. A divider with more range per volt at the bottom, or the nodes' offset cut at its cause (D4), would free one end.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - At -40 C and the top of the range the booster still starves under the kit's mismatch (reviewer's seeds, schematic): 9 of 20 samples over 1% at ss, 3.0 V, vc = 1.2 V (17% at worst), 3 of 12 at tt, 3.0 V, 2 of 12 at ss, 3.0 V, vc = 1.0 V and 1 of 12 at ss, 3.3 V. With the same seeds the committed design of the time had 1 of 12 over at tt, vc = 1.3 V.
+     - medium
+     - Open, with the variants not kept. The specification judges THD at the nominal device, and no row of the project's own holds it under mismatch.
+     - None in the project. Listed here.
+   * - V2
+     - Little THD margin at the top at the nominal device: 0.893% at ss, -40 C, 3.0 V and vc = 1.2 V (1.08% at 1.1 Vpp, and 2.80% at vc = 1.35 V, past the range), and 0.844% at sf.
+     - medium
+     - In the second variant the top of the range was 1.1 V, and the extracted cell read 0.85% at ss, -40 C, 3.0 V. Not kept.
+     - transconductor_thd at the five sign-off corners in every sign-off run, and at the six crossings (signoff sim on signoff/crossings.toml, outside CI).
+   * - V3
+     - The control's driver must swing almost to vss: at 3.0 V the lowest gate is 25 mV at -1.25 to 1.2 V. A driver that stops 0.2 V above vss leaves f0 at the top of the range at ss_hot at 7324 Hz with 3.45 um units.
+     - medium
+     - The variants' sizing step stopped a specification whose gates would fall below vss at the lowest supply (15 to 50 mV at 3.0 V in the three). Not kept with them. With the control at 0.8 V the lowest gate is 75 mV. The master PLL that will drive the control is not built.
+     - open:cascade:master_pll on the pending list.
+   * - V4
+     - The later PLL must refer its output to vdd: with gates fixed against vss, f0 at the bottom of the range moves 24% per 100 mV of supply at tt and 20% at ss_hot. With gates that follow vdd it still moves 4.1 to 4.7% per 100 mV, and the cell's Gm at tt, -40 C and a fixed control moves 1.31 to 1.35 times from 3.0 to 3.6 V.
+     - medium
+     - Open. The master loop will have to hold f0 against the supply.
+     - The reviewer's runs. open:cascade:master_pll on the pending list.
+   * - V5
+     - The wider fold draws more: 7.92 uA at ff_cold against 7.52 uA, and the mean + 3 sigma under mismatch was not run by the reviewer.
+     - low
+     - The variants raised the sizing step's budget share from 0.8 to 0.85 of the 10 uA limit (8.24 uA in its model). Not kept.
+     - supply_current and supply_spread in every sign-off run.
+   * - V6
+     - Not a point of the specification: at sf, -40 C, 3.0 V the cell reads 7.9% THD at the top and 1.45% at the bottom (Gm 2.1 nS).
+     - low
+     - None. sf is a sign-off corner at 3.3 V and 27 C only.
+     - The reviewer's runs.
+   * - V7
+     - With the range at -1.25 to 1.2 V the sign-off run's overload bench kept sf oscillating at 1.91 Vpp after the burst at f0 (43 kHz). At 1.15 V it still oscillated (1.90 Vpp). At 1.1 V it settled, and so it did at 1.2 V with the fold 1.25 times wider (ngspice on the sign-off run's extracted deck, outside CI).
+     - high
+     - With the common mode following vdd whole (vdd - 2.35 V) the sign-off run's release from railed nodes at sf still oscillated at 1.91 Vpp at vc = 1.1 V, on a layout whose only change was the arrays' cmfb bus. The common mode now follows 0.7 of the supply's change, which puts sf's top at a pass share of 0.65 in the sizing model (0.77 before), and the overload bench settled at sf (34 nV, signoff sim of overload), but V12 and f0_min_spread then failed.
+     - overload_recovery at five corners in every sign-off run, and at the three crossings at -40 C and 3.0 V (signoff sim on signoff/crossings.toml, outside CI).
+   * - V8
+     - With the range at -1.25 to 1.2 V three of the 30 mismatch samples at ff_cold gave no figure at the bottom of the range. ngspice's operating point failed there and its transient fallback settled in a state that draws 0.36 uA. Sample 11 starts from a supply ramp (8.2 uA), but node B then sits 0.81 V off balance. Other solver options found a third state at 14.8 uA for another sample. The bottom's pass share at ff_cold is 0.043 in the sizing model against 0.073 on the design with the control at 0.8 V, and the nodes' offset grows as the fold's current over it.
+     - high
+     - Open. A common mode that follows 0.7 of the supply's change puts the bottom at ff_cold at a pass share of 0.056 in the sizing model, and f0_min_spread then failed (the third variant). Lower offset in the fold sources and sinks, or an offset loop, is the fix at the cause (D4).
+     - f0_min_spread and supply_spread in every sign-off run. node_offset on the pending list.
+   * - V9
+     - The sizing step holds 3:1 at all fifteen points, and fs at 125 C, where the fold node sits nearest vdd, is the narrowest: -1.1 to 1.1 V gave 2.87:1 and -1.15 to 1.1 V 2.96:1.
+     - medium
+     - The third variant's bottom was -1.3 V (3.03:1 there). Not kept.
+     - The sizing step's tuning check. tuning_ratio at five corners in every sign-off run.
+   * - V10
+     - At -1.2 to 1.1 V the step first took 2.35 um units (2 x 14 : 2 x 19). The CMFB's seven Miller and six hold units shrank with them: cmfb_phase_margin fell to 33.2 deg at ff_cold and cm_settling rose to 43.6 us at ss_hot. The grid's rounding also put each array's left cmfb bus 0.1 um from the plates (met3.2, capm.11).
+     - high
+     - The step takes no unit under 3.0 um (kept; the committed 3.45 um unit is unchanged). The bus's rounding is a listed miss of the layout generator's tests at three array sizes. The committed arrays are clean in DRC.
+     - tests/test_sizing.py (the least side in both orders), tests/test_layout_capacitors.py (the buses' distance from the units at three unit sides and three array widths, three of them listed misses). DRC, cmfb_phase_margin and cm_settling in every sign-off run.
+   * - V11
+     - The tables put the fold's current at 0.45 of the pair's, where ngspice reads about 0.32 of the bypass current at ss, -40 C, 3.0 V, so the step's fold-over-peak print reads high by about a quarter.
+     - medium
+     - Open. The variants' operating-point comparison listed eight more groups of the fold and cascodes as misses.
+     - The variants' sizing runs.
+   * - V12
+     - The model reads the bottom of the range at ff_cold 17% under the extracted biquad (6.35 against 7.65 kHz at 3.15 um units, signoff sim of mismatch_ends), where the step allowed 15%, so the extracted bottom sat 4.4% under 8 kHz at the nominal device and mismatch would take it past.
+     - high
+     - The third variant read the model's bottom 20% higher (unit 3.2 um), and f0_min_spread still failed (8850 Hz). Not kept.
+     - f0_min and f0_min_spread in every sign-off run.
 
 Booster compensation: a proposed zero
 -------------------------------------

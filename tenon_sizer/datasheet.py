@@ -20,7 +20,7 @@ PINS = (
     ("inp, inn", "in", "differential input, common mode at vcm"),
     ("bpp, bpn", "out", "bandpass output"),
     ("lpp, lpn", "out", "lowpass output"),
-    ("vcp, vcn", "in", "tuning control, vcp = vdd - 2.35 V + vc/2 and vcn = vdd - 2.35 V - vc/2, vc from -1.2 to 1.1 V"),
+    ("vcp, vcn", "in", "tuning control, vcp = 0.8 V + vc/2 and vcn = 0.8 V - vc/2, vc from -1.45 to 1.3 V"),
     ("vcm", "in", "signal common-mode reference, 1.8 V"),
 )
 
@@ -278,7 +278,7 @@ def build(values_path, out=OUT, views=VIEWS, configuration=CONFIGURATION, comman
     lines = ["# Biquad datasheet", ""]
     lines += [
         "The biquad is a Gm-C bandpass filter with Q = 2.886, tuned to 8 kHz by the differential control vc "
-        "over -1.2 to 1.1 V, and built from SKY130's 5 V devices. Every figure here is simulated on the "
+        "over -1.45 to 1.3 V, and built from SKY130's 5 V devices. Every figure here is simulated on the "
         "extracted netlists with wire resistance at the five sign-off corners.",
         "",
         f"The specification table is read from the sign-off's `spec/values.csv` of `{signoff_run['command']}` at "
@@ -318,7 +318,7 @@ def build(values_path, out=OUT, views=VIEWS, configuration=CONFIGURATION, comman
 
     lines += ["", "## Characterisation", "",
               "At each corner, the ends of the control range and the control nearest 8 kHz:", "",
-              "| Corner | f0 at -1.2 V (Hz) | f0 at 1.1 V (Hz) | vc nearest 8 kHz (V) | f0 there (Hz) | Q there "
+              "| Corner | f0 at -1.45 V (Hz) | f0 at 1.3 V (Hz) | vc nearest 8 kHz (V) | f0 there (Hz) | Q there "
               "| Peak gain there (dB) | Supply current (uA) |",
               "|---|---|---|---|---|---|---|---|"]
     for corner in CORNERS:

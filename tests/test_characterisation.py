@@ -13,7 +13,7 @@ def write_runs(folder, count=12, corners=CORNERS):
         run = folder / corner
         run.mkdir(parents=True)
         lines = []
-        for k, control in enumerate(np.round(np.linspace(-1.2, 1.1, count), 4), 1):
+        for k, control in enumerate(np.linspace(-1.45, 1.3, count), 1):
             lines += [f"vc_{k} = {control:.6g}", f"f0_hz_{k} = {8000 * 2 ** control:.6g}", f"q_{k} = 2.886",
                       f"peak_gain_db_{k} = 0.1", f"idd_ua_{k} = 3.9"]
         (run / "post.log").write_text("\n".join(lines) + "\n")
@@ -39,7 +39,7 @@ def test_post_reads_every_control(tmp_path):
     centres = [8000 * 2 ** control for control in controls()]
     write_sweeps(tmp_path, centres)
     found = dict(line.split(" = ") for line in report(tmp_path))
-    assert float(found["vc_12"]) == pytest.approx(1.1)
+    assert float(found["vc_12"]) == pytest.approx(1.3)
     assert float(found["f0_hz_7"]) == pytest.approx(centres[6], rel=1e-3)
     assert float(found["q_7"]) == pytest.approx(2.886, rel=5e-3)
     assert float(found["peak_gain_db_7"]) == pytest.approx(20 * np.log10(1.1), abs=0.01)

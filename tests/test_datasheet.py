@@ -45,8 +45,8 @@ def test_garbled_values_fail(tmp_path, old, new, message):
 
 @pytest.mark.parametrize("old, new, message", [
     ("corner,vc,f0_hz,q,peak_gain_db,idd_ua", "corner,vc,f0_hz,q,idd_ua", "header"),
-    ("tt,-1.2,", "tt,-1.2,abc", "not a number"),
-    ("\nfs,1.1,", "\nxx,1.1,", "corner fs has 11 rows"),
+    ("tt,-1.45,", "tt,-1.45,abc", "not a number"),
+    ("\nfs,1.3,", "\nxx,1.3,", "corner fs has 11 rows"),
 ])
 def test_garbled_table_fails(tmp_path, old, new, message):
     views = tmp_path / "views"

@@ -393,9 +393,9 @@ def test_budget_trims_the_control_and_reads_the_schematic(budget):
 
 
 def test_budget_control_against_biquad_ac(budget):
-    # biquad_ac's vc_8k on the committed design's schematic at tt: -0.6595 V
+    # biquad_ac's vc_8k on the committed design's schematic at tt: -0.3043 V
     # (signoff sim signoff/biquad.toml biquad_ac --corner tt --schematic)
-    assert budget.control == pytest.approx(-0.660, abs=0.02)
+    assert budget.control == pytest.approx(-0.304, abs=0.02)
 
 
 def test_generator_mirror_sets_the_bias_current(budget):

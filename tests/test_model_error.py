@@ -140,7 +140,7 @@ def test_prepare_writes_the_deck_with_the_tables_control(tmp_path):
     middle = prepare(tmp_path, source)
     deck = (tmp_path / "run.sp").read_text()
     assert (tmp_path / "biquad.osdi").is_file()
-    assert f"set controls = ( -1.2 {middle:.6f} 1.1 )" in deck
+    assert f"set controls = ( -1.45 {middle:.6f} 1.3 )" in deck
     assert "corner=0" in deck and "@" not in deck
     rows = veriloga.read_characterisation(TABLE)["tt"]
     assert math.exp(np.interp(middle, rows["vc"], np.log(rows["f0_hz"]))) == pytest.approx(8000, rel=0.01)
@@ -161,12 +161,12 @@ def test_model_that_does_not_compile_fails(tmp_path):
 
 
 @TOOLS
-@pytest.mark.parametrize("row", ["tt,-0.1545,7000.0,2.85,0.1", "tt,-0.1545,abc,2.85,0.1,3.9",
-                                 "tt,-0.1545,7000.0,2.85,0.1,nan", "typical,-0.2000,7000.0,2.85,0.1,3.9"])
+@pytest.mark.parametrize("row", ["tt,-0.2000,7000.0,2.85,0.1", "tt,-0.2000,abc,2.85,0.1,3.9",
+                                 "tt,-0.2000,7000.0,2.85,0.1,nan", "typical,-0.2000,7000.0,2.85,0.1,3.9"])
 def test_garbled_characterisation_row_fails(tmp_path, row):
     source, _ = veriloga.write(ROOT / "designs" / "biquad.json", TABLE, tmp_path / "model")
     lines = TABLE.read_text().splitlines()
-    index = next(k for k, line in enumerate(lines) if line.startswith("tt,-0.1545,"))
+    index = next(k for k, line in enumerate(lines) if line.startswith("tt,-0.2000,"))
     lines[index] = row
     garbled = tmp_path / "garbled.csv"
     garbled.write_text("\n".join(lines) + "\n")
@@ -213,13 +213,13 @@ def test_model_f0_matches_its_own_gm_and_capacitors(tmp_path):
     c1 = float(re.search(r"parameter real c1 = (\S+);", text).group(1))
     c2 = float(re.search(r"parameter real c2 = (\S+);", text).group(1))
     tt = text.split("begin // tt\n")[1].split("begin // ss_hot\n")[0]
-    gm = float(re.search(r"u = vc - \(0\.0545\);\s+gm = (\S+) \*", tt).group(1))
+    gm = float(re.search(r"u = vc - \(0\.0500\);\s+gm = (\S+) \*", tt).group(1))
     expected = gm / (2 * math.pi * math.sqrt(c1 * c2))
 
-    (tmp_path / "hand.sp").write_text(HAND_DECK.format(vcp=0.8 + 0.02725, vcn=0.8 - 0.02725, osdi=osdi.resolve()))
+    (tmp_path / "hand.sp").write_text(HAND_DECK.format(vcp=0.8 + 0.025, vcn=0.8 - 0.025, osdi=osdi.resolve()))
     result = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     f0, _, _ = model_error.response_figures(*read_response(tmp_path / "response.txt"))
     assert f0 == pytest.approx(expected, rel=2e-3)
     rows = veriloga.read_characterisation(TABLE)["tt"]
-    assert f0 == pytest.approx(rows["f0_hz"][list(rows["vc"]).index(0.0545)], rel=2e-3)
+    assert f0 == pytest.approx(rows["f0_hz"][list(rows["vc"]).index(0.05)], rel=2e-3)

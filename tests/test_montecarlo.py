@@ -147,21 +147,21 @@ def write_starts(folder, settled, at="", control=0.0, length=1.2):
 def test_start_ups_at_two_controls_are_told_apart(tmp_path):
     write_samples(tmp_path / "large", [7900.0, 8000.0, 8100.0])
     write_starts(tmp_path / "own", {1: 1, 2: 1, 3: 0})
-    write_starts(tmp_path / "bottom", {1: 0, 2: 1, 3: 0}, at="_stop_3m_vc_-1.2", control=-1.2, length=3)
+    write_starts(tmp_path / "bottom", {1: 0, 2: 1, 3: 0}, at="_stop_3m_vc_-1.45", control=-1.45, length=3)
     report = tmp_path / "report.md"
     assert main([str(tmp_path / "large"), str(report), "--startup", str(tmp_path / "own"),
                  "--startup", str(tmp_path / "bottom")]) == 0
     text = report.read_text()
-    assert "at vc 0 V over 1.2 ms and at vc -1.2 V over 3 ms. 2 of 3 samples miss." in text
-    assert "- sample 1: does not start at vc -1.2 V over 3 ms" in text
+    assert "at vc 0 V over 1.2 ms and at vc -1.45 V over 3 ms. 2 of 3 samples miss." in text
+    assert "- sample 1: does not start at vc -1.45 V over 3 ms" in text
     assert "- sample 3: does not start at vc 0 V over 1.2 ms (supply" in text
-    assert "; does not start at vc -1.2 V over 3 ms" in text
+    assert "; does not start at vc -1.45 V over 3 ms" in text
 
 
 @pytest.mark.parametrize("length, status", [(3, 0), (2.99, 1), (1.2, 1)])
 def test_a_start_up_at_the_bottom_must_run_3_ms(tmp_path, capsys, length, status):
     write_samples(tmp_path / "large", [7900.0, 8000.0, 8100.0])
-    write_starts(tmp_path / "bottom", {1: 1, 2: 1, 3: 1}, control=-1.2, length=length)
+    write_starts(tmp_path / "bottom", {1: 1, 2: 1, 3: 1}, control=-1.45, length=length)
     assert main([str(tmp_path / "large"), str(tmp_path / "report.md"), "--startup", str(tmp_path / "bottom")]) == status
     if status:
         assert f"runs {length:g} ms, under 3 ms" in capsys.readouterr().err
@@ -194,7 +194,7 @@ def test_sample_count_is_held_to_the_expected(tmp_path, expected, status):
     assert main([str(tmp_path / "large"), str(tmp_path / "report.md"), "--expect", str(expected)]) == status
 
 
-@pytest.mark.parametrize("text", [None, "[tuning]\ncentre_below_vdd = 2.35\n", "[tuning]\ncontrol = [\"low\", 1.3]\n"])
+@pytest.mark.parametrize("text", [None, "[tuning]\ncentre = 0.8\n", "[tuning]\ncontrol = [\"low\", 1.3]\n"])
 def test_a_missing_or_garbled_range_fails(tmp_path, text):
     path = tmp_path / "biquad.toml"
     if text is not None:

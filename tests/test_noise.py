@@ -171,7 +171,7 @@ def test_band_finds_a_peak_near_either_end(f0):
     assert high - low == pytest.approx(f0 / 40, rel=0.02)
 
 
-@pytest.mark.parametrize("control, fails", [(1.0985, True), (1.097, False), (-1.1985, True), (-1.197, False)])
+@pytest.mark.parametrize("control, fails", [(1.2985, True), (1.297, False), (-1.4485, True), (-1.447, False)])
 def test_a_trim_at_the_range_edge_fails(tmp_path, control, fails):
     record(tmp_path, control=control)
     if fails:

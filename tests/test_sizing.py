@@ -61,24 +61,6 @@ def test_benches_follow_the_design():
         text = (ROOT / "benches" / bench).read_text()
         assert f"set controls = ( {low:g} 0 {high:g} )" in text, bench
     assert f".param cint_side={biquad['bench_capacitor_side']}\n" in (ROOT / "benches" / "transconductor_ac.sp").read_text()
-    below = biquad["control_below_vdd"]
-    for bench in sorted((ROOT / "benches").glob("*.sp")):
-        text = bench.read_text()
-        if "Vcp vcp" in text:
-            assert f"vcc={{vdd-{below:g}}}" in text, bench.name
-
-
-@pytest.mark.parametrize("below, lowest", [(2.4, None), (2.41, -0.01)])
-def test_control_gates_stay_above_vss(tmp_path, below, lowest):
-    path = tmp_path / "spec.toml"
-    path.write_text(spec_text("centre_below_vdd = 2.35", f"centre_below_vdd = {below}"))
-    if lowest is None:
-        requirements = specification.load(path)
-        vcp, vcn = specification.control_gates(requirements, requirements.vdd_minimum, requirements.control[0])
-        assert min(vcp, vcn) == pytest.approx(0.0, abs=1e-9)
-    else:
-        with pytest.raises(SizingError, match=f"falls to {lowest:.3f} V"):
-            specification.load(path)
 
 
 def test_budget_meets_the_target(sized):
@@ -118,8 +100,8 @@ def short_circuit_gm(tmp_path, control):
 .include {netlists}/transconductor.spice
 Vdd vdd 0 3.3
 Vcm vcm 0 1.8
-Vcp vcp 0 {3.3 - 2.35 + control / 2}
-Vcn vcn 0 {3.3 - 2.35 - control / 2}
+Vcp vcp 0 {0.8 + control / 2}
+Vcn vcn 0 {0.8 - control / 2}
 Xbias vdd 0 vbn vbp bias_generator
 Vip inp vcm dc 0 ac 0.5
 Vin inn vcm dc 0 ac -0.5
@@ -143,7 +125,7 @@ print gm
     return abs(float(found.group(1)))
 
 
-@pytest.mark.parametrize("control", [-1.2, 0.0, 1.1])
+@pytest.mark.parametrize("control", [-1.45, 0.0, 1.3])
 def test_predicted_gm_against_ngspice(sized, tmp_path, control):
     """The tuning range rests on Gm = alpha gmi / 2; a second simulation holds it to 10%."""
     if shutil.which("ngspice") is None or not LIBRARY.is_file():
@@ -274,9 +256,9 @@ def budget(tt, ff):
 
 def test_budget_just_past_the_target_fails(sized):
     requirements = sized.requirements
-    with pytest.raises(SizingError, match=r"current budget too small: .* 8\.50 uA at ff_cold"):
-        size.check_budget(budget(4e-6, 8.501e-6), requirements)
-    assert size.check_budget(budget(4e-6, 8.499e-6), requirements)[0] == "ff_cold"
+    with pytest.raises(SizingError, match=r"current budget too small: .* 8\.00 uA at ff_cold"):
+        size.check_budget(budget(4e-6, 8.001e-6), requirements)
+    assert size.check_budget(budget(4e-6, 7.999e-6), requirements)[0] == "ff_cold"
 
 
 @pytest.mark.parametrize("tt, ff, worst", [(4e-6, 7e-6, "ff_cold"), (7.5e-6, 7e-6, "tt")])
@@ -334,10 +316,9 @@ def run_step(tmp_path, spec=None, tables=TABLES):
 
 
 @pytest.mark.parametrize("old, new, named", [
-    ("centre_below_vdd = 2.35\n", "", r"tuning\.centre_below_vdd: missing"),
-    ("centre_below_vdd = 2.35", "centre_below_vdd = 2.41", r"a control gate falls to -0\.010 V at supply\.minimum"),
+    ("centre = 0.8\n", "", r"tuning\.centre: missing"),
     ("ratio = 3.0", "ratio = \"three\"", r"tuning\.ratio: expected a positive number"),
-    ("control = [-1.2, 1.1]", "control = [1.1, -1.2]", r"tuning\.control: expected two rising numbers"),
+    ("control = [-1.45, 1.3]", "control = [1.3, -1.45]", r"tuning\.control: expected two rising numbers"),
     ('kit = "sky130"', 'kit = "nokit"', r"unknown kit 'nokit'"),
     ('nfet = "sky130_fd_pr__nfet_g5v0d10v5"', 'nfet = "sky130_fd_pr__nfet_01v8"', r"process\.nfet: unknown device"),
     ("[signal]", "[signal", r"not valid TOML"),
@@ -371,7 +352,7 @@ def test_damaged_table_stops_the_step(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("old, new, named", [
-    ("current_budget = 10.0e-6", "current_budget = 9.5e-6", r"current budget too small: the biquad takes 8\.24 uA"),
+    ("current_budget = 10.0e-6", "current_budget = 9.5e-6", r"current budget too small: the biquad takes 7\.67 uA"),
     ("ratio = 3.0", "ratio = 40.0", r"tuning range too wide to reach: \d+\.\d+:1 at"),
 ])
 def test_specification_that_cannot_close_stops_the_step(tmp_path, capsys, old, new, named):
@@ -386,7 +367,7 @@ def test_failing_run_leaves_the_design_untouched(tmp_path, capsys):
     out = tmp_path / "biquad.json"
     out.write_text("committed\n")
     path = tmp_path / "spec.toml"
-    path.write_text(spec_text("centre_below_vdd = 2.35\n", ""))
+    path.write_text(spec_text("centre = 0.8\n", ""))
     assert cli.main(["size", str(path), "--out", str(out), "--no-operating-point"]) == 1
     assert out.read_text() == "committed\n"
 

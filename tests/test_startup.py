@@ -106,7 +106,7 @@ def test_a_railed_latch_fails_in_the_long_window():
 
 
 def write_run(folder, stop, end):
-    point = dict(RUNNING, vc=-1.2, stop=stop)
+    point = dict(RUNNING, vc=-1.45, stop=stop)
     (folder / "startup_op.txt").write_text(" ".join(f"{name} {value}" for name, value in point.items()) + "\n")
     time, supply, nodes = ringing(end)
     rows = np.column_stack([time, supply] + [nodes[name] for name in NODES])
@@ -116,7 +116,7 @@ def write_run(folder, stop, end):
 def test_report_of_a_long_run_at_the_bottom(tmp_path):
     write_run(tmp_path, 3e-3, 3e-3)
     figures = dict(line.split(" = ") for line in report(tmp_path))
-    assert figures["settled"] == "1" and figures["run_ms"] == "3" and figures["vc"] == "-1.2"
+    assert figures["settled"] == "1" and figures["run_ms"] == "3" and figures["vc"] == "-1.45"
 
 
 def test_a_stop_time_that_is_not_positive_fails(tmp_path):

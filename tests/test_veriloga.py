@@ -23,16 +23,16 @@ def test_table_reads_five_corners_of_twelve_controls():
     table = veriloga.read_characterisation(TABLE)
     assert tuple(table) == veriloga.CORNERS
     for rows in table.values():
-        assert list(rows["vc"]) == list(np.round(np.linspace(-1.2, 1.1, 12), 4))
+        assert list(rows["vc"]) == list(np.round(np.linspace(-1.45, 1.3, 12), 4))
 
 
 @pytest.mark.parametrize("change, message", [
     (lambda lines: [line for line in lines if not line.startswith("corner,")], "header"),
     (lambda lines: [line.replace("idd_ua", "idd") for line in lines], "header"),
-    (lambda lines: [line for line in lines if not line.startswith("sf,1.1000")], "corner sf"),
+    (lambda lines: [line for line in lines if not line.startswith("sf,1.3000")], "corner sf"),
     (lambda lines: lines + [next(line for line in lines if line.startswith("fs,"))], "corner fs"),
-    (lambda lines: [line.replace("fs,0.0545,", "fs,0.0645,") for line in lines], "corner fs"),
-    (lambda lines: [line.replace("tt,0.0545,", "tt,0.0545,-") for line in lines], "positive"),
+    (lambda lines: [line.replace("fs,0.0500,", "fs,0.0600,") for line in lines], "corner fs"),
+    (lambda lines: [line.replace("tt,0.0500,", "tt,0.0500,-") for line in lines], "positive"),
 ])
 def test_malformed_tables_fail(tmp_path, change, message):
     with pytest.raises(veriloga.ModelError, match=message):
@@ -51,8 +51,8 @@ def test_law_gives_the_tables_f0_q_and_gain():
 
 def test_capacitors_are_whole_units_of_both_halves():
     c1, c2 = veriloga.read_capacitors(DESIGN)
-    assert c2 / c1 == pytest.approx(19 / 14)
-    assert c1 == pytest.approx(28 * 12.50e-15, rel=1e-3)
+    assert c2 / c1 == pytest.approx(13 / 10)
+    assert c1 == pytest.approx(20 * 25.92e-15, rel=1e-3)
 
 
 @pytest.mark.skipif(not shutil.which("openvaf"), reason="needs openvaf")

@@ -100,12 +100,8 @@ class ArrayDrawer:
         if grid:
             if abs(self.left_bus / grid - round(self.left_bus / grid)) > 1e-6:
                 raise LayoutError(f"left bus at {self.left_bus} is off the {grid} um grid")
-            # the outer bus keeps a whole number of pitches beyond the inner one: rounded each on its
-            # own, the two buses' distance, which the mirror below repeats on the left, grew to 1.8 um
-            # and put the left cmfb bus 0.1 um from the plates at 2.35 um units (met3.2, capm.11)
             self.inner_bus = snap(math.ceil(self.inner_bus / grid - 1e-6) * grid)
-            steps = max(1, math.floor((OUTER_BUS - INNER_BUS) / grid + 1e-6))
-            self.right_bus = snap(self.inner_bus + steps * grid)
+            self.right_bus = snap(math.ceil(self.right_bus / grid - 1e-6) * grid)
 
         # a second cmfb bus mirrors the first, so that both outputs see the same neighbours
         self.left_inner_bus = snap(self.left_bus + self.right_bus - self.inner_bus)

@@ -23,7 +23,7 @@ MISMATCH = ("f0_hz", "q", "idd_ua")
 
 
 def controls():
-    return [round(float(value), 4) for value in np.linspace(-1.2, 1.1, CONTROLS)]
+    return [round(float(value), 4) for value in np.linspace(-1.45, 1.3, CONTROLS)]
 
 
 # READERS

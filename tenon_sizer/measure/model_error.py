@@ -131,7 +131,7 @@ def main(argv=None):
     except MeasureError as error:
         print(f"model_error: {error}", file=sys.stderr)
         return 1
-    print(f"model_error: {corner} at -1.2, {middle:.4f} and 1.1 V", file=sys.stderr)
+    print(f"model_error: {corner} at -1.45, {middle:.4f} and 1.3 V", file=sys.stderr)
 
     failure = run_deck(folder)
     if failure:

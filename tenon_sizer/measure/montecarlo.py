@@ -161,7 +161,7 @@ def range_bottom(path=SPECIFICATION):
 
 
 def start_label(started, folder, bottom):
-    """' at vc -1.2 V over 3 ms' for a start-up run whose samples all ran at that control for that
+    """' at vc -1.45 V over 3 ms' for a start-up run whose samples all ran at that control for that
     long; a run at the bottom of the range must last BOTTOM_RUN_MS."""
     runs = {(values["vc"], values["run_ms"]) for values in started.values()}
     if len(runs) != 1:

@@ -21,7 +21,7 @@ MOS = re.compile(r"sky130_fd_pr__([np]fet)_g5v0d10v5", re.IGNORECASE)
 SUPPLIES = {"vdd", "vss", "0"}
 OUTPUTS = {"bpp", "bpn", "lpp", "lpn"}
 BIAS_NETS = {"vbn", "vbp"}
-CONTROL_RANGE = (-1.2, 1.1)
+CONTROL_RANGE = (-1.45, 1.3)
 
 # Instances of the biquad template and the cell each one is
 INSTANCES = {"xgm1": "transconductor", "xgmq": "transconductor", "xgm2": "transconductor",

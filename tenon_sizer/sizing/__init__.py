@@ -46,7 +46,7 @@ def design_text(sized, command, digest):
         "cmfb": sized.design["cmfb"],
         "biquad": {
             "control": list(requirements.control),
-            "control_below_vdd": requirements.control_below_vdd,
+            "control_centre": requirements.control_centre,
             "q_split": [1, rules.Q_SPLIT],
             "capacitor_unit_side": capacitor["unit_side"],
             "c1_half_units": capacitor["c1_half_units"],

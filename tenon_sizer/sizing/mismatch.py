@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import kit, netlist, spice
-from . import rules, specification
+from . import rules
 from .currents import budget_totals
 from .devices import SizingError
 
@@ -503,9 +503,9 @@ def library_header(process, corner, kit_name="sky130"):
     return "\n".join(lines)
 
 
-def _control_values(requirements, vdd, control):
-    vcp, vcn = specification.control_gates(requirements, vdd, control)
-    return f"{vcp:.6f}", f"{vcn:.6f}"
+def _control_values(requirements, control):
+    centre = requirements.control_centre
+    return f"{centre + control / 2:.6f}", f"{centre - control / 2:.6f}"
 
 
 def deck(point, requirements, folder, runs, step, kit_name, nodeset=None, trim=None):
@@ -514,7 +514,7 @@ def deck(point, requirements, folder, runs, step, kit_name, nodeset=None, trim=N
            "maximum": requirements.vdd_maximum}[point.supply]
     low, high = requirements.control
     control = {"bottom": low, "top": high, "centre": trim if trim is not None else 0.0}[point.control]
-    vcp, vcn = _control_values(requirements, vdd, control)
+    vcp, vcn = _control_values(requirements, control)
     includes = "\n".join(f".include {folder}/{cell}.spice" for cell in netlist.CELLS)
     pfet = kit.model("pfet")
     lines = [f"* mismatch sensitivities at {point.name}", library_header(point.process, point.corner, kit_name),
@@ -536,7 +536,7 @@ def deck(point, requirements, folder, runs, step, kit_name, nodeset=None, trim=N
                   "let zr = real(z)", "let zi = imag(z)", "wrdata ac.txt zr zi"]
     if point.ac:
         if point.control == "centre":
-            lines += _trim(requirements, vdd)
+            lines += _trim(requirements)
         else:
             lines += _nominal_f0()
         lines += [f"let fa = {AC_SPAN[0]}*f0", f"let fb = {AC_SPAN[1]}*f0", "set fa = \"$&fa\"", "set fb = \"$&fb\""]
@@ -555,9 +555,9 @@ def _nominal_f0():
     return ["ac dec 40 1k 60k", "let ph = 180/pi*cph((v(bpp)-v(bpn))/(v(inp)-v(inn)))", "meas ac f0 when ph=0"]
 
 
-def _trim(requirements, vdd):
+def _trim(requirements):
     """Secant steps of the control onto the centre frequency; the control is echoed as "trim vc f0"."""
-    centre = vdd - requirements.control_below_vdd
+    centre = requirements.control_centre
     target = requirements.frequency
     set_control = [f"let vcpv = {centre:g} + ($vc)/2", f"let vcnv = {centre:g} - ($vc)/2",
                    "alter vcp dc = $&vcpv", "alter vcn dc = $&vcnv"]

@@ -161,7 +161,7 @@ class Cell:
         return sum(self.currents[name] for name in ("bypass", "fold", "boost_source", "boost_load_p"))
 
 
-def transconductor(point, sized, bias, vcm, control, below_vdd, vin=None, vout=None, sink_gate=None):
+def transconductor(point, sized, bias, vcm, control, centre, vin=None, vout=None, sink_gate=None):
     """The cell with both inputs at vin, outputs at vout and its sinks either on sink_gate or
     balanced to the fold (the CMFB's state)."""
     cell = sized["transconductor"]
@@ -214,8 +214,8 @@ def transconductor(point, sized, bias, vcm, control, below_vdd, vin=None, vout=N
     pair_point = pair.at(pair.vgs_for(tail, vds=f1 - src, vsb=src), f1 - src, src)
     degeneration = cell["degeneration"]
     g3 = stack_conductance(point.nfet, degeneration["w"], degeneration["lengths"], vdd - src, src)
-    vcp = vdd - below_vdd + control / 2
-    vcn = vdd - below_vdd - control / 2
+    vcp = centre + control / 2
+    vcn = centre - control / 2
     g_pass = devices["tuning_pass"].conductance(min(f1 - vcn, 3.3), vdd - f1)
     g_dump = devices["tuning_dump"].conductance(min(f1 - vcp, 3.3), vdd - f1)
 

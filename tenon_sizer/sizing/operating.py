@@ -74,7 +74,7 @@ def deck(sized_design, point, requirements, folder):
             for figure in figures:
                 prints.append(f"print @m.{instance}.x{device}.{_model_name(kind)}[{figure}]")
     return DECK.format(library=kit.library(), process=point.corner, temperature=point.temperature, vdd=point.vdd,
-                       vcm=requirements.vcm, centre=f"{point.vdd - requirements.control_below_vdd:.6g}", folder=folder,
+                       vcm=requirements.vcm, centre=requirements.control_centre, folder=folder,
                        prints="\n".join(prints))
 
 
@@ -107,7 +107,7 @@ def predict(sized, tables):
     for corner, temperature, end in POINTS:
         point = size.point_at(tables, corner, temperature, size.supply(requirements, end))
         bias = model.generator(point, sized.design)
-        cell = model.transconductor(point, sized.design, bias, requirements.vcm, 0.0, requirements.control_below_vdd,
+        cell = model.transconductor(point, sized.design, bias, requirements.vcm, 0.0, requirements.control_centre,
                                     sink_gate=bias.vgs_n)
         groups = {**cell.groups, **bias.groups}
         for cell_name, entries in GROUPS.items():

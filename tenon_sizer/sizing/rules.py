@@ -47,11 +47,10 @@ REPLICA_MOST = 16                 # devices in the replica chain
 START_UP = {"w": 0.42, "l": 20.0}
 
 # OUTPUT STAGE
-# The fold carries this share of the pair's current. It must cover the signal current that the
-# divider passes at the top of the range: at -40 C and 3.0 V ss passes 0.56 of it there, and with
-# 0.45 the fold, which ngspice puts at about 0.32 of the bypass current at that corner against the
-# tables' 0.45, starved and the booster chattered (THD 3.7%, schematic). 0.6 leaves it 0.86%
-FOLD_SHARE = 0.6
+# The fold carries this share of the pair's current. At the top of the range sf passes up to
+# 0.9 of the signal current of a 1 Vpp input; 0.4 left THD at 5.4% there (extracted sf, high
+# control), 0.45 with the range's top at 1.2 V gave 0.61%
+FOLD_SHARE = 0.45
 # Fold sources and sinks longer than their masters for a smaller offset current (the nodes'
 # offset grows as 1/alpha). At 20 um their drains loaded the fold node enough to push the
 # extracted phase past -91.5 deg at fs; 12 um left -91.22 deg
@@ -116,9 +115,8 @@ STACK_MOST = 8                    # devices in one chain; the layout names them 
 
 # BUDGET
 # Schematic operating point of the biquad at ff_cold against the limit; the rest is for
-# extraction and mismatch. The extracted biquad draws about 2.5% less than this model and the
-# mismatch run's mean + 3 sigma is 15% above its mean, so 8.5 uA leaves 9.3 uA at 3 sigma
-BUDGET_SHARE = 0.85
+# extraction and mismatch
+BUDGET_SHARE = 0.8
 CELLS = ("Gm1", "Gm2", "Gm3", "GmQ")
 CMFB_CELLS = ("cmfb_a", "cmfb_b")
 
@@ -156,9 +154,9 @@ CMFB_HOLD_UNITS = 6
 Q_SPLIT = 3
 HALF_UNITS = range(10, 21)        # C2's half counts tried
 # The CMFB's Miller and hold capacitors are whole units of the same side, so a smaller unit speeds
-# its loop. Seven and six units were set on 3.45 um units (25.9 fF); at 2.35 um (12.5 fF) the loop
-# kept 33.2 deg at ff_cold and cm_settling took 43.6 us at ss_hot (signoff run), so the step takes no
-# unit under this side
+# its loop. Seven and six units were set on 3.45 um units (25.9 fF); on a resize with 2.35 um units
+# (12.5 fF) the loop kept 33.2 deg at ff_cold and cm_settling took 43.6 us at ss_hot (signoff run),
+# so the step takes no unit under this side
 UNIT_SIDE_LEAST = 3.0
 RATIO_TOLERANCE = 0.005
 # The table model reads the biquad's f0 at the bottom of the range up to 13% under biquad_ac on the

@@ -174,7 +174,7 @@ def fit_cmfb(point, design, bias, pair):
 
 
 def fit_degeneration(point, design, bias, requirements, target):
-    cell = model.transconductor(point, design, bias, requirements.vcm, 0.0, requirements.control_below_vdd)
+    cell = model.transconductor(point, design, bias, requirements.vcm, 0.0, requirements.control_centre)
     source = cell.nodes["src"]
     design["transconductor"]["degeneration"]["lengths"] = stack_for(
         point.nfet, rules.STACK_WIDTH, target * cell.gm, point.vdd - source, source, choices=rules.STACK_CHOICES,
@@ -186,7 +186,7 @@ def k_spread(tables, requirements, design):
     for corner, temperature in tables:
         point = signoff_point(tables, requirements, corner, temperature)
         bias = model.generator(point, design)
-        cell = model.transconductor(point, design, bias, requirements.vcm, 0.0, requirements.control_below_vdd)
+        cell = model.transconductor(point, design, bias, requirements.vcm, 0.0, requirements.control_centre)
         values.append(cell.k)
     return min(values), max(values)
 
@@ -200,7 +200,7 @@ def size_cells(tables, requirements):
     for _ in range(3):
         fit_replica(typical, design, branch)
         bias = model.generator(typical, design)
-        pair = model.transconductor(typical, design, bias, requirements.vcm, 0.0, requirements.control_below_vdd)
+        pair = model.transconductor(typical, design, bias, requirements.vcm, 0.0, requirements.control_centre)
         fit_mirrors(typical, design, bias, current)
         fit_cmfb(typical, design, bias, current)
         fit_degeneration(typical, design, bias, requirements, target)
@@ -211,7 +211,7 @@ def size_cells(tables, requirements):
         # centre the corners' K in the window
         low, high = k_spread(tables, requirements, design)
         pair = model.transconductor(typical, design, model.generator(typical, design), requirements.vcm, 0.0,
-                                    requirements.control_below_vdd)
+                                    requirements.control_centre)
         ratios = (low / pair.k, high / pair.k)
         target = sum(requirements.k_window) / sum(ratios)
     return design, current
@@ -227,7 +227,7 @@ def evaluate(tables, requirements, design):
         point = signoff_point(tables, requirements, corner, temperature)
         bias = model.generator(point, design)
         cells = {control: model.transconductor(point, design, bias, requirements.vcm, control,
-                                               requirements.control_below_vdd)
+                                               requirements.control_centre)
                  for control in (low, 0.0, high)}
         load = model.cmfb(point, design, bias, requirements.vcm).sense_cgg
         for cell in cells.values():
@@ -342,7 +342,7 @@ def budget_rows(tables, requirements, design):
     for corner, temperature, end in BUDGET_POINTS:
         point = point_at(tables, corner, temperature, supply(requirements, end))
         bias = model.generator(point, design)
-        cell = model.transconductor(point, design, bias, requirements.vcm, 0.0, requirements.control_below_vdd)
+        cell = model.transconductor(point, design, bias, requirements.vcm, 0.0, requirements.control_centre)
         name = "tt" if corner == "tt" else f"{corner}_cold"
         for part in rules.CELLS:
             for branch, current in cell_branches(cell):
@@ -398,7 +398,7 @@ def headroom_rows(tables, requirements, design):
             point = point_at(tables, corner, temperature, supply(requirements, end))
             bias = model.generator(point, design)
             cell = model.transconductor(point, design, bias, requirements.vcm - requirements.cm_error, 0.0,
-                                        requirements.control_below_vdd)
+                                        requirements.control_centre)
             nodes = cell.nodes
             vdd = point.vdd
             out_low = requirements.vcm - requirements.cm_error - requirements.swing / 4

@@ -11,7 +11,7 @@ LAYOUT = {
     "process": {"kit": "text", "nfet": "text", "pfet": "text"},
     "supply": {"voltage": "positive", "minimum": "positive", "maximum": "positive", "current_budget": "positive"},
     "signal": {"common_mode": "positive", "swing": "positive", "common_mode_error": "positive"},
-    "tuning": {"control": "range", "centre_below_vdd": "positive", "ratio": "positive"},
+    "tuning": {"control": "range", "centre": "positive", "ratio": "positive"},
     "transconductor": {"k": "range"},
     "biquad": {"q": "positive", "centre_frequency": "positive"},
 }
@@ -29,7 +29,7 @@ class Requirements:
     swing: float
     cm_error: float
     control: tuple
-    control_below_vdd: float
+    control_centre: float
     tuning_ratio: float
     k_window: tuple
     q: float
@@ -80,9 +80,6 @@ def load(path):
                               f"(the tables hold {kit.model(kind)})")
     if not values["supply", "minimum"] <= values["supply", "voltage"] <= values["supply", "maximum"]:
         raise SizingError(f"{path}: supply.voltage lies outside supply.minimum to supply.maximum")
-    lowest_gate = values["supply", "minimum"] - values["tuning", "centre_below_vdd"] - max(map(abs, values["tuning", "control"])) / 2
-    if lowest_gate < 0:
-        raise SizingError(f"{path}: tuning: a control gate falls to {lowest_gate:.3f} V at supply.minimum, below vss")
     return Requirements(
         path=path,
         kit=values["process", "kit"],
@@ -94,15 +91,9 @@ def load(path):
         swing=values["signal", "swing"],
         cm_error=values["signal", "common_mode_error"],
         control=values["tuning", "control"],
-        control_below_vdd=values["tuning", "centre_below_vdd"],
+        control_centre=values["tuning", "centre"],
         tuning_ratio=values["tuning", "ratio"],
         k_window=values["transconductor", "k"],
         q=values["biquad", "q"],
         frequency=values["biquad", "centre_frequency"],
     )
-
-
-def control_gates(requirements, vdd, control):
-    """vcp and vcn at a supply and control."""
-    centre = vdd - requirements.control_below_vdd
-    return centre + control / 2, centre - control / 2

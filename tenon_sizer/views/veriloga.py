@@ -65,7 +65,7 @@ def read_characterisation(path):
             raise ModelError(f"{path}:{number}: f0, q and idd must be positive")
         rows[corner].append(values)
 
-    expected = np.round(np.linspace(-1.2, 1.1, CONTROLS), 4)
+    expected = np.round(np.linspace(-1.45, 1.3, CONTROLS), 4)
     table = {}
     for corner, found in rows.items():
         found.sort()
