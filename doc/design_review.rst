@@ -423,13 +423,13 @@ The divider's pfets have their sources on the fold nodes, which the booster hold
      - result (signoff run, or signoff sim where named)
    * - vdd - 2.35 V, -1.25 to 1.2 V
      - 3.1 um
-     - Every transconductor row at the six crossings in the schematic (THD at most 0.893%). Sign-off: overload_recovery 1.91 Vpp at sf, 3 of 30 samples at ff_cold with no figure at the bottom of the range (V8).
+     - THD at most 0.893% at the crossings in the reviewer's schematic runs. Sign-off: overload_recovery 1.91 Vpp at sf, 3 of 30 samples at ff_cold with no figure at the bottom of the range (V8).
    * - vdd - 2.35 V, -1.2 to 1.1 V
      - 3.1 um
      - At the six crossings, with the same cells and 2.35 um units (signoff sim on signoff/crossings.toml), THD 0.50 to 0.85%, dc_gain 77.3 dB or more, integrator_phase -90.62 to -91.48 deg, and overload and the booster's margin (52.4 deg or more) hold at the three crossings at -40 C and 3.0 V. Sign-off at 3.1 um: every binding row holds at five corners (THD 0.75% at sf, integrator_phase -91.16 deg at ss_hot, supply 7.89 uA at ff_cold), and f0_min_spread reads 7607 Hz, f0_max_spread 9174 Hz and supply_spread 9.24 uA, but overload_recovery reads 1.91 Vpp at sf after the release from railed nodes (V7).
    * - 0.665 V + 0.7 (vdd - 3.0 V), -1.3 to 1.1 V
      - 3.2 um
-     - overload_recovery settles at sf (34 nV at 3.15 um units), but f0_min_spread reads 8850 Hz against 8000 Hz: the bottom at ff_cold has a mean of 7412 Hz and a sigma of 479 Hz (6.5%) over 30 samples (signoff sim of mismatch_ends), where the sizing step's budget puts it at 2.2%.
+     - overload_recovery settles at sf (34 nV at 3.15 um units, signoff sim of overload), but f0_min_spread reads 8850 Hz against 8000 Hz: the bottom at ff_cold has a mean of 7412 Hz and a sigma of 479 Hz (6.5%) over 30 samples (signoff sim of mismatch_ends), where the sizing step's budget puts it at 2.2%.
 
 The three variants show the conflict. At 3.0 V the window must keep both divider devices above threshold at -40 C, so the top of the range at ss_hot, which shares that window, reaches a pass share of only 0.35. The range's bottom at ff_cold must then reach about 0.043 for f0_min_spread, where the biquad's offset at the bottom latches some mismatch samples, and the same supply tracking raises sf's top to 0.77, where the biquad keeps oscillating after an overload. A divider with more range per volt at the bottom, or the nodes' offset cut at its cause (D4), would free one end.
 
