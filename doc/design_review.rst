@@ -360,7 +360,7 @@ These cases come from building alternative A: ngspice runs of the schematic outs
    * - D9
      - The transconductor's own benches at the crossings (signoff sim of transconductor_ac and transconductor_thd on signoff/crossings.toml, outside CI): at ss, -40 C, 3.0 V, high C the cell's THD at 1 Vpp is 13.7% at high control and 1.55% at low control (0.77% at mid), and at low control the pass devices are off (Gm 1e-11 S, unity gain at 1.7 Hz), so dc_gain reads 19.7 dB and integrator_phase -84.06 deg there. At the other three crossings every row of the cell holds: THD 0.52 to 0.65%, dc_gain 70.9 to 89.8 dB, integrator_phase -90.41 to -91.496 deg (ss, 125 C, 3.0 V, low C, 0.004 deg inside its limit). These benches had not been run at the crossings before.
      - high
-     - Open. At high control the fold current no longer covers the signal current at ss and -40 C, where the sizing step prints fold over peak but no sign-off bench runs; at low control the declared range reaches below the pass devices' threshold, as the biquad's range bottom under 2 Hz at that crossing shows. Either needs the tuning law or the fold's share changed, for all corners at once. Three variants with the control referred to the supply and the fold at 0.6 of the pair's current met the cell's rows at the crossings but each failed a row at the sign-off corners ("Control referred to the supply: three variants, not kept", below).
+     - Open. At high control the fold current no longer covers the signal current at ss and -40 C, where the sizing step prints fold over peak but no sign-off bench runs; at low control the declared range reaches below the pass devices' threshold, as the biquad's range bottom under 2 Hz at that crossing shows. Either needs the tuning law or the fold's share changed, for all corners at once. Three variants with the control referred to the supply and the fold at 0.6 of the pair's current met the cell's rows at the crossings but each failed a row at the sign-off corners ("Control referred to the supply: variants, not kept", below).
      - The same signoff sim runs at each review; the sign-off corners hold every row of the cell in every sign-off run.
 
    * - D10
@@ -409,8 +409,8 @@ Two diode-connected nfets, antiparallel between the booster's outputs g11 and g1
      - Open. On the built design (clamp at 0.42/1 um by the pair's ring, boost capacitors at 3.42/4 um) the extracted cell reads -91.62 deg there, on the pending list with dc_gain at ss_cold.
      - transconductor_ac at the crossings (signoff sim on signoff/crossings.toml, outside CI, doc/biquad.md).
 
-Control referred to the supply: three variants, not kept
---------------------------------------------------------
+Control referred to the supply: variants, not kept
+--------------------------------------------------
 
 The divider's pfets have their sources on the fold nodes, which the booster holds about 0.3 V under vdd, while the control's common mode sat at a fixed 0.8 V. A 0.3 V lower supply therefore took 0.3 V off every divider VSG. At -40 C and 3.0 V the dump device turned off at the top of the range, the pass share reached 0.86 (0.49 at 3.3 V) and starved the fold node, and the pass device fell below its threshold at the bottom (D9, C1). At tt and -40 C the cell's Gm at the top of the range moved 1.8:1 between 3.0 and 3.6 V. The fix that was tried refers the control's common mode to the supply and raises the fold's share of the pair's current from 0.45 to 0.6. One reviewer was given the specification's requirements, the plan and the proposal, which put the control at vdd - 2.35 V +- vc/2 over -1.25 to 1.2 V, and made schematic ngspice runs of the transconductor and the biquad outside the project. Three variants were then sized, drawn and run through the sign-off (V7 to V12 come from those runs). None is kept, and the committed design is the clamp's, with the control at 0.8 V.
 
@@ -430,6 +430,9 @@ The divider's pfets have their sources on the fold nodes, which the booster hold
    * - 0.665 V + 0.7 (vdd - 3.0 V), -1.3 to 1.1 V
      - 3.2 um
      - overload_recovery settles at sf (34 nV at 3.15 um units, signoff sim of overload), but f0_min_spread reads 8850 Hz against 8000 Hz: the bottom at ff_cold has a mean of 7412 Hz and a sigma of 479 Hz (6.5%) over 30 samples (signoff sim of mismatch_ends), where the sizing step's budget puts it at 2.2%.
+   * - vdd - 2.35 V, -1.2 to 0.9 V, dump three times the pass device, fold share 0.72
+     - not sized
+     - On the committed extraction with those widths (signoff sim, 12 corners) THD reads at most 0.84% at the range's end gates and every overload drive settles. The sizing step stops: 8.70 uA at ff_cold over its 8.5 uA.
 
 The three variants show the conflict. At 3.0 V the window must keep both divider devices above threshold at -40 C, so the top of the range at ss_hot, which shares that window, reaches a pass share of only 0.35. The range's bottom at ff_cold must then reach about 0.043 for f0_min_spread, where the biquad's offset at the bottom latches some mismatch samples, and the same supply tracking raises sf's top to 0.77, where the biquad keeps oscillating after an overload. A divider with more range per volt at the bottom, or the nodes' offset cut at its cause (D4), would free one end.
 

@@ -44,9 +44,9 @@ def read_run(path, start, stop):
     return data
 
 
-def report(folder):
-    folder = Path(folder)
-    window = read_window(folder / "overload_window.txt", WINDOW_KEYS)
+def read_bench(folder, window_name="overload_window.txt"):
+    """The window file's values and the start of the judged window."""
+    window = read_window(Path(folder) / window_name, WINDOW_KEYS)
     for key in ("f0", "stop", "vdd"):
         if window[key] <= 0:
             raise MeasureError(f"{key} {window[key]:.6g} is not positive")
@@ -54,14 +54,18 @@ def report(folder):
     if start >= window["stop"]:
         raise MeasureError(f"the window opens at {1e3 * start:.6g} ms, not before the stop time of "
                            f"{1e3 * window['stop']:.6g} ms")
+    return window, start
 
+
+def judge(folder, runs, window, start, prefix=""):
+    """Each run's peak-to-peak of both nodes in the window, and the largest with its frequency."""
     figures = {}
     worst = None
-    for name in RUNS:
-        data = read_run(folder / f"{name}.txt", start, window["stop"])
+    for name in runs:
+        data = read_run(Path(folder) / f"{prefix}{name}.txt", start, window["stop"])
         for column, node in enumerate(NODES, start=1):
             level = peak_to_peak(data[:, 0], data[:, column], start)
-            figures[f"{name}_{node}_vpp"] = level
+            figures[f"{prefix}{name}_{node}_vpp"] = level
             if worst is None or level > worst[0]:
                 inside = data[:, 0] >= start
                 worst = (level, frequency(data[inside, 0], data[inside, column]))
@@ -71,7 +75,12 @@ def report(folder):
             if first_a < RAILED * window["vdd"] or first_b > -RAILED * window["vdd"]:
                 raise MeasureError(f"the release starts with node A at {first_a:.4g} V and node B at "
                                    f"{first_b:.4g} V, not at +-{window['vdd']:.4g} V")
+    return worst, figures
 
+
+def report(folder):
+    window, start = read_bench(folder)
+    worst, figures = judge(folder, RUNS, window, start)
     lines = [f"overload_vpp = {worst[0]:.6g}", f"overload_hz = {worst[1]:.6g}"]
     lines += [f"{name} = {value:.6g}" for name, value in figures.items()]
     lines += [f"f0_hz = {window['f0']:.6g}", f"window_ms = {1e3 * start:.6g}"]

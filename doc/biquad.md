@@ -72,7 +72,7 @@ From the sign-off run of the committed design (`signoff run signoff/biquad.toml`
 
 Every run returns to rest. Before the booster's outputs were clamped (`doc/transconductor.md`), the same bench left the biquad oscillating below f0 at tt, ss_hot and sf, at up to 4.1 Vpp (sf), because the booster of a cell whose fold node starved drove its outputs to opposite rails and took several microseconds to come back. overload_hz is the rate of mean crossings of the worst waveform, so where every run recovers it reads the solver's residue and has no meaning. `tests/test_overload.py` checks the figures on synthetic rings and tones, including a sine on an uneven time grid against its hand peak-to-peak.
 
-The bench covers one control and three drives. A wider set ran once, outside CI, with ngspice decks of the same drive on the extracted biquad with the clamp at 0.42/4 um at the end of its row: bursts of 1.5, 2 and 3 Vpp at f0 and at 8 kHz and the release from railed nodes, at vc = 0.8, 1.05 and 1.3 V and the 8 kHz control, at the five corners (140 runs). The largest peak-to-peak 2 ms after the drive was 2.9 uV, the decaying ring at ss_hot and vc = 0.8 V. A reviewer's 125 schematic runs with the 0.42/4 um clamp, over the same kinds of drive plus 3 Vpp at f0/2, and its runs of five mismatch samples at ss_hot and tt also all settled (`doc/design_review.rst`, C1 to C5). The 0.42/1 um clamp of the design settled the release at sf and tt, 3 Vpp at f0 at sf and 2 Vpp at 8 kHz at ss_hot in the schematic. At -40 C and 3.0 V the biquad still oscillates after an overload at the top of the range, because the fold node starves there already at 1 Vpp (Crossings, below).
+The bench covers one control and three drives. A wider set ran once, outside CI, with ngspice decks of the same drive on the extracted biquad with the clamp at 0.42/4 um at the end of its row: bursts of 1.5, 2 and 3 Vpp at f0 and at 8 kHz and the release from railed nodes, at vc = 0.8, 1.05 and 1.3 V and the 8 kHz control, at the five corners (140 runs). The largest peak-to-peak 2 ms after the drive was 2.9 uV, the decaying ring at ss_hot and vc = 0.8 V. A reviewer's 125 schematic runs with the 0.42/4 um clamp, over the same kinds of drive plus 3 Vpp at f0/2, and its runs of five mismatch samples at ss_hot and tt also all settled (`doc/design_review.rst`, C1 to C5). The 0.42/1 um clamp of the design settled the release at sf and tt, 3 Vpp at f0 at sf and 2 Vpp at 8 kHz at ss_hot in the schematic. At -40 C and 3.0 V the biquad still oscillates after an input at f0 smaller than the THD row's 1 Vpp, or a start from railed nodes, in the upper part of the range, because the fold node starves there already under 1 Vpp. At 3.0 V this is not confined to -40 C: with tt devices it happens at 0 C as well (Crossings, below).
 
 The measurements are `tenon_sizer/measure/biquad.py` and `tenon_sizer/measure/loop.py`. Their tests build second-order responses, ringing and two-pole loops with known f0, Q, decay and margin, and check them within 0.5% of Q, 1% of decay and 0.5 deg of margin. One test runs an RC loop in ngspice and compares the loop gain with its exact return ratio. Further cases sit just either side of each row's limit (Q 10% off, a tuning ratio of 2.996 and 3.004, the decay window, a 45 deg margin, 40 us of settling) and check that the figure falls on the right side. A trim that ends at either end of the range, a response with no peak inside the sweep, a missing figure and a garbled line each stop the post-processing with a message and no figure.
 
@@ -192,18 +192,19 @@ Every biquad bench but the mismatch benches was run once, outside CI, on the ext
 
 The table comes from one run of that command with biquad_boost added, on the RC netlists of the one-column floorplan before the booster's clamp. On the committed design (the clamp, boost capacitors at 3.42/4 um) biquad_boost, biquad_cmfb and transconductor_ac were run again at the four crossings (`signoff sim signoff/crossings.toml biquad_boost transconductor_ac biquad_cmfb --corner ss_cold,ff_hot,ss_low_c,ff_high_c`). The booster's margin reads 42.4 deg at ss_cold (40.4 before), 4.6 deg short of its 45 deg (D8 in `doc/design_review.rst`), and at least 54.4 deg at the other three. The CMFB's margin is 50.5 deg at ff_hot and higher elsewhere, and cm_settling reads 39.9 us at ss_low_c against 40 us, the crossing row closest to its limit. The start-up, swing and noise benches were not rerun on this design.
 
-`signoff/crossings.toml` also holds tt and ff at -40 C and 3.0 V (tt_cold and ff_cold_low_v), for the transconductor's THD. On the committed design:
+`signoff/crossings.toml` also holds tt and ff at -40 C and 3.0 V (tt_cold and ff_cold_low_v), for the transconductor's THD, and tt at 0 C and 3.0 V (tt_zero). Its own bench overload_inrange gives bursts at f0 of 0.6, 0.7 and 1.0 Vpp, inputs under the THD row's 1 Vpp, at vc = 1.2 and 1.3 V, and its row overload_in_range judges them in the overload_recovery row's window. On the committed design:
 
-| crossing | THD low / mid / high (%) | dc_gain (dB) | integrator_phase (deg) | overload (Vpp) |
-|---|---|---|---|---|
-| ss, -40 C, 3.0 V, high C (ss_cold) | 1.29 / 0.77 / 20.5 | 19.7 | -84.05 | 1.00 |
-| tt, -40 C, 3.0 V (tt_cold) | 0.79 / 0.73 / 15.5 | 56.9 | -90.89 | 1.19 |
-| ff, -40 C, 3.0 V, low C (ff_cold_low_v) | 1.05 / 0.70 / 10.8 | 70.2 | -91.03 | 1.33 |
-| ff, 125 C, 3.0 V, low C (ff_hot) | | 76.9 | -91.44 | |
-| ss, 125 C, 3.0 V, low C (ss_low_c) | | 70.9 | -91.62 | |
-| ff, -40 C, 3.6 V, high C (ff_high_c) | | 89.8 | -90.43 | |
+| crossing | THD low / mid / high (%) | dc_gain (dB) | integrator_phase (deg) | overload (Vpp) | overload in range (Vpp), the least burst that sets it off |
+|---|---|---|---|---|---|
+| ss, -40 C, 3.0 V, high C (ss_cold) | 1.29 / 0.77 / 20.5 | 19.7 | -84.05 | 1.00 | 1.04, 0.6 Vpp at vc = 1.3 V |
+| tt, -40 C, 3.0 V (tt_cold) | 0.79 / 0.73 / 15.5 | 56.9 | -90.89 | 1.19 | 1.22, 0.7 Vpp at vc = 1.3 V |
+| ff, -40 C, 3.0 V, low C (ff_cold_low_v) | 1.05 / 0.70 / 10.8 | 70.2 | -91.03 | 1.33 | 1.35, 1.0 Vpp at vc = 1.2 V |
+| tt, 0 C, 3.0 V (tt_zero) | | | | | 1.12, 1.0 Vpp at vc = 1.3 V |
+| ff, 125 C, 3.0 V, low C (ff_hot) | | 76.9 | -91.44 | | settles (2.4 nV) |
+| ss, 125 C, 3.0 V, low C (ss_low_c) | | 70.9 | -91.62 | | settles (1.5 nV) |
+| ff, -40 C, 3.6 V, high C (ff_high_c) | | 89.8 | -90.43 | | settles (0.8 nV) |
 
-The figures come from `signoff sim signoff/crossings.toml transconductor_thd transconductor_ac overload --corner ss_cold,tt_cold,ff_cold_low_v` and the run above. At -40 C and 3.0 V the top of the range misses THD on every process: the divider passes nearly all of the signal current to the fold node, and the fold source no longer covers it. The clamp raised these figures from 13.7, 11.1 and 8.05% (the same bench before it), because while one fold node starves it drags the other side's cascode gate along. The same starvation leaves the biquad oscillating after an overload at vc = 1.3 V there (C1 in `doc/design_review.rst`). At the bottom of the range the pass device is near its threshold, so ss and ff miss THD there too, and at ss_cold the pass devices are off (Gm near zero, unity gain at 1.7 Hz), so dc_gain and integrator_phase miss (D9). integrator_phase at ss_low_c reads -91.62 deg against -91.5, where it read -91.496 before the clamp. All of these misses are outside the sign-off's corners and stand on the pending list. At ss, -40 C the bottom of the range lies under the sweep's 2 Hz, because the pass devices are off there, so biquad_ac gives that crossing no f0_min and, as the same bench's post-processing stops, none of its other figures. The rows that need the range's bottom are therefore not measured at ss_cold. CMFB loads and mirrors at 0.84/20 um, which were tried for the common mode under mismatch on an earlier design, took cm_settling at ss_low_c to 45.0 us. The misses at -40 C and 3.0 V come from the control's common mode, fixed at 0.8 V while the divider's sources follow vdd. Three variants that referred it to vdd and raised the fold to 0.6 of the pair's current met THD, dc_gain and integrator_phase at every crossing, but each failed overload_recovery at sf or f0_min_spread at the sign-off corners, so none is kept (`doc/design_review.rst`, Control referred to the supply).
+The figures come from `signoff sim signoff/crossings.toml transconductor_thd transconductor_ac overload --corner ss_cold,tt_cold,ff_cold_low_v` and the run above; the last column from `signoff sim signoff/crossings.toml overload_inrange` at each of its seven crossings. At tt_cold 0.7 Vpp at vc = 1.3 V sets it off while 1.0 Vpp there settles, so the threshold is not a plain amplitude. At -40 C and 3.0 V the top of the range misses THD on every process: the divider passes nearly all of the signal current to the fold node, and the fold source no longer covers it. The clamp raised these figures from 13.7, 11.1 and 8.05% (the same bench before it), because while one fold node starves it drags the other side's cascode gate along. The same starvation leaves the biquad oscillating after an input at f0 smaller than the THD row's 1 Vpp, or a start from railed nodes, at vc = 1.2 and 1.3 V there, and with tt devices at 0 C and 3.0 V as well (C1 in `doc/design_review.rst`). At the bottom of the range the pass device is near its threshold, so ss and ff miss THD there too, and at ss_cold the pass devices are off (Gm near zero, unity gain at 1.7 Hz), so dc_gain and integrator_phase miss (D9). integrator_phase at ss_low_c reads -91.62 deg against -91.5, where it read -91.496 before the clamp. All of these misses are outside the sign-off's corners and stand on the pending list. At ss, -40 C the bottom of the range lies under the sweep's 2 Hz, because the pass devices are off there, so biquad_ac gives that crossing no f0_min and, as the same bench's post-processing stops, none of its other figures. The rows that need the range's bottom are therefore not measured at ss_cold. CMFB loads and mirrors at 0.84/20 um, which were tried for the common mode under mismatch on an earlier design, took cm_settling at ss_low_c to 45.0 us. The misses at -40 C and 3.0 V come from the control's common mode, fixed at 0.8 V while the divider's sources follow vdd. Three variants that referred it to vdd and raised the fold to 0.6 of the pair's current met THD, dc_gain and integrator_phase at every crossing, but each failed overload_recovery at sf or f0_min_spread at the sign-off corners, so none is kept (`doc/design_review.rst`, Control referred to the supply).
 
 ## Planted faults
 
