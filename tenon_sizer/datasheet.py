@@ -309,7 +309,7 @@ def build(values_path, out=OUT, views=VIEWS, configuration=CONFIGURATION, comman
         "",
         "The project's own runs at the crossings that the specification's ranges allow beyond these corners show "
         "binding rows missed at -40 C and 3.0 V: the transconductor's THD at both ends of the control range with "
-        "ss and ff devices and at the top with tt devices, and its dc_gain and integrator phase at the bottom of "
+        "ss and ff devices and at the top with tt devices (also at 0 C), and its dc_gain and integrator phase at the bottom of "
         "the range with ss devices, where the pass devices are off. There an input at f0 smaller than the THD "
         "row's 1 Vpp, or a start from railed nodes, in the upper part of the range can also leave the biquad "
         "oscillating until its supply is cycled, which at the five corners above it does not. At 3.0 V this is "

@@ -62,7 +62,7 @@ Min and Max are the least and greatest over the corners, and Typ is the value at
 | model_q_error | % | 0.004259 | 0.005235 | 0.01073 | at most 5 | met |
 | model_gain_error | dB | 0.0001232 | 0.0002961 | 0.0003042 | at most 0.5 | met |
 
-The project's own runs at the crossings that the specification's ranges allow beyond these corners show binding rows missed at -40 C and 3.0 V: the transconductor's THD at both ends of the control range with ss and ff devices and at the top with tt devices, and its dc_gain and integrator phase at the bottom of the range with ss devices, where the pass devices are off. There an input at f0 smaller than the THD row's 1 Vpp, or a start from railed nodes, in the upper part of the range can also leave the biquad oscillating until its supply is cycled, which at the five corners above it does not. At 3.0 V this is not confined to -40 C: with tt devices it happens at 0 C as well. At ss, 125 C and 3.0 V with low capacitance the integrator's phase at the top of the range lags past its limit (Design review, findings D9, D10, C1 and C5).
+The project's own runs at the crossings that the specification's ranges allow beyond these corners show binding rows missed at -40 C and 3.0 V: the transconductor's THD at both ends of the control range with ss and ff devices and at the top with tt devices (also at 0 C), and its dc_gain and integrator phase at the bottom of the range with ss devices, where the pass devices are off. There an input at f0 smaller than the THD row's 1 Vpp, or a start from railed nodes, in the upper part of the range can also leave the biquad oscillating until its supply is cycled, which at the five corners above it does not. At 3.0 V this is not confined to -40 C: with tt devices it happens at 0 C as well. At ss, 125 C and 3.0 V with low capacitance the integrator's phase at the top of the range lags past its limit (Design review, findings D9, D10, C1 and C5).
 
 ## Characterisation
 
