@@ -8,7 +8,7 @@ The transconductor is the fully differential Gm cell of the biquad. It follows t
 - M3 and M4 are the degeneration. Each is a stack of three triode nfets (0.42/20, 0.42/20, 0.42/16) with the gates on vdd, joined at the node `mid`, which is a virtual ground for the differential signal. Each source therefore sees the conductance of one stack, which is gm(int).
 - M9 and M10 supply the bias current of the pair from vdd, so the divider carries signal current only.
 - M5 to M8 are the divider, pfets in triode with L = 16 um. M5 and M7 (gate vcn) pass a share alpha of the signal current to the fold nodes f1 and f2. M6 and M8 (gate vcp, five times wider) return the rest to the node `dump`, which the two sides hold as a virtual ground.
-- Every size comes from `tenon-sizer size` (`doc/sizing.md`). The fold sources and sinks carry 0.45 of the pair's current, the pfet cascodes' booster 0.32 in its tail and 0.09 in each load, and the nfet boost 0.08.
+- Every size comes from `tenon-sizer size` (`doc/sizing.md`). By the tables the fold sources and sinks carry 0.45 of the pair's current, the pfet cascodes' booster 0.32 in its tail and 0.09 in each load, and the nfet boost 0.08. The fold's current is one of the figures that the sizing step's operating-point comparison lists as differing from ngspice by more than 10% (`tests/cases/sizing_op_misses.txt`).
 - M17 and M18 are the fold sources, M11 and M12 the pfet cascodes, M13 and M14 the nfet cascodes, and M19 and M20 the sinks, whose gate `cmfb` sets the output common mode.
 - The pfet cascodes M11 and M12 share one fully differential booster, a folded cascode. Its nfet pair M21 and M22 (8/4 um) senses the fold nodes f1 and f2 directly, and the tail halves M29 and M36 carry its bias. The pfet sources M30 and M31, each two series 0.42/20 um devices, and the pfet cascodes M32 and M33 fold the pair's current into the loads M23 and M24 at g11 and g12. The gates of the sources and cascodes sit on the pair's common source bt, which closes the booster's common-mode loop: the fold nodes settle where VSG of a source less VGS of a pair device puts them, about 0.3 V below vdd at tt. The differential loop holds f1 and f2 together to within the pair's offset. This matters because the divider turns any difference between the fold nodes into output current, which single-ended boosters left at 14 to 16 mV sigma (M2 in `doc/design_review.rst`).
 - The nfet gates M34 and M35 (4.5/4.5 um) on g11 and g12 set the boost loop's unity gain below the fold node's pole. Without them a start-up transient grew at 0.5 to 0.7 MHz. The nfet cascodes keep a plain common-source booster (M25, M26, loaded by M27, M28).
