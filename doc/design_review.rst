@@ -506,6 +506,53 @@ The three variants show the conflict. At 3.0 V the window must keep both divider
      - The third variant read the model's bottom 20% higher (unit 3.2 um), and f0_min_spread still failed (8850 Hz). Not kept.
      - f0_min and f0_min_spread in every sign-off run.
 
+Control centre from a replica of the fold node: proposal, not built
+--------------------------------------------------------------------
+
+The proposal adds a chain to the bias generator that copies a fold node's level (the booster's source and pair device, diode-connected) and a divider device below it, and brings the result out as a port vcc, about which the controller drives vcp and vcn. X, the divider's overdrive at vc = 0, would then follow the fold node, the threshold and the supply. One reviewer was given the specification's requirements, the plan, the cells' schematic netlists and the proposal, and ran schematic ngspice decks outside the project with the chain at 41 to 85 nA a branch (X = 0.48 to 0.75 V) over vc = -0.676 to 0.589 V and the dump five times the pass device. Nothing of it is in the project, so no finding below is covered by a project run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Tracking is partial. Over five processes, 3.0 and 3.6 V and -40, 27 and 125 C alpha at the top spans 0.33 to 0.58 (0.29 to 1.00 with the control at 0.8 V, 0.34 to 0.99 at vdd - 2.35 V) and at the bottom 0.039 to 0.082. The chain's current follows the constant-K bias, which rises with vdd, so X grows by about 0.12 V from 3.0 to 3.6 V.
+     - high
+     - A supply-independent current for the divider replica, and a replica of the booster's cascode to set the source's drain.
+     - Reviewer's schematic runs only.
+   * - R2
+     - Under the kit's mismatch (30 seeds) vcc moves 63 to 96 mV sigma (32 to 43 mV with ideal vbn and vbp), so alpha at the range's ends spreads 7 to 14% from part to part, against 3.5 to 5.5% with the control at 0.8 V. With X near 0.5 V each cell's own fold-level offset weighs two to three times more (2.0 to 4.6% cell to cell, against 0.8 to 1.6%).
+     - high
+     - More area in the replica, a higher gm/ID in its copy of the booster's source, and the copy's current set directly rather than as a difference of three sources.
+     - Reviewer's schematic runs only.
+   * - R3
+     - The biquad's f0 under that mismatch, scaled by the extraction's f0 per unit alpha: mean + 3 sigma at ff_cold's bottom about 9.7 kHz and mean - 3 sigma at ss_hot's top about 7.4 kHz, both past 8 kHz (about 8.0 kHz for both with the control at 0.8 V). Q at ff_cold's bottom spans 2.11 to 3.42, 10 of 30 samples outside 2.597 to 3.175.
+     - high
+     - As R2, and a wider range, which needs the fold raised and a clamp on the controller.
+     - Reviewer's schematic runs only; f0_min_spread, f0_max_spread and q_spread would judge a built version.
+   * - R4
+     - The supply at ff_cold under mismatch reads a mean of 8.76 uA and mean + 3 sigma of 10.74 uA with the fold sources 11 um wide (9.26 uA today), past the 10 uA row. Nominal: 7.53 uA today, 7.79 uA with the chain, 8.69 uA with the wider fold.
+     - high
+     - Keep the fold at today's width and clamp the controller at the declared range: with the chain, THD holds at most 0.90% at every listed crossing (1.000% at fs, -40 C, 3.0 V, bottom) with either fold width, and the wider fold only matters for controls past the range.
+     - Reviewer's schematic runs only; supply_spread would judge a built version.
+   * - R5
+     - With the chain, every burst at f0 from 0.6 to 3 Vpp and the release settle at tt, ss and ff at -40 C and 3.0 V, tt at 0 C and 3.0 V, sf at 27 C and 3.3 V and sf at -40 C and 3.0 V. With today's fold, vc at 1.0 or 1.3 V (alpha 0.94 to 1.0 at tt, -40 C, 3.0 V) still oscillates at 0.77 to 0.89 Vpp.
+     - medium
+     - The controller's clamp of R4.
+     - Reviewer's schematic runs only; overload and overload_inrange would judge a built version.
+   * - R6
+     - vcc is a high-impedance node with 1.4 mV rms of noise from 1 Hz to 100 kHz (about 0.05% rms of f0). It starts within 10 mV after 134 to 464 us of a 100 us supply ramp at eight corners, and one DC operating point found the zero-current state whose transient then started.
+     - low
+     - A buffer on vcc, and the start-up bench run on the chain.
+     - Reviewer's schematic runs only.
+
+The chain as sized cures the nominal THD and overload misses but fails four mismatch rows, so it is not built.
+
 Booster compensation: a proposed zero
 -------------------------------------
 

@@ -204,7 +204,7 @@ The table comes from one run of that command with biquad_boost added, on the RC 
 | ss, 125 C, 3.0 V, low C (ss_low_c) | | 70.9 | -91.62 | | settles (1.5 nV) |
 | ff, -40 C, 3.6 V, high C (ff_high_c) | | 89.8 | -90.43 | | settles (0.8 nV) |
 
-The figures come from `signoff sim signoff/crossings.toml transconductor_thd transconductor_ac overload --corner ss_cold,tt_cold,ff_cold_low_v,tt_zero` and the run above; the last column from `signoff sim signoff/crossings.toml overload_inrange` at each of its seven crossings. At tt_cold 0.7 Vpp at vc = 1.3 V sets it off while 1.0 Vpp there settles, so the threshold is not a plain amplitude. At -40 C and 3.0 V the top of the range misses THD on every process, and at 0 C and 3.0 V with tt devices: the divider passes nearly all of the signal current to the fold node, and the fold source no longer covers it. The clamp raised these figures from 13.7, 11.1 and 8.05% (the same bench before it), because while one fold node starves it drags the other side's cascode gate along. The same starvation leaves the biquad oscillating after an input at f0 smaller than the THD row's 1 Vpp, or a start from railed nodes, at vc = 1.2 and 1.3 V there, and with tt devices at 0 C and 3.0 V as well (C1 in `doc/design_review.rst`). At the bottom of the range the pass device is near its threshold, so ss and ff miss THD there too, and at ss_cold the pass devices are off (Gm near zero, unity gain at 1.7 Hz), so dc_gain and integrator_phase miss (D9). integrator_phase at ss_low_c reads -91.62 deg against -91.5, where it read -91.496 before the clamp. All of these misses are outside the sign-off's corners and stand on the pending list. At ss, -40 C the bottom of the range lies under the sweep's 2 Hz, because the pass devices are off there, so biquad_ac gives that crossing no f0_min and, as the same bench's post-processing stops, none of its other figures. The rows that need the range's bottom are therefore not measured at ss_cold. CMFB loads and mirrors at 0.84/20 um, which were tried for the common mode under mismatch on an earlier design, took cm_settling at ss_low_c to 45.0 us. The misses at -40 C and 3.0 V come from the control's common mode, fixed at 0.8 V while the divider's sources follow vdd. Three variants that referred it to vdd and raised the fold to 0.6 of the pair's current met THD, dc_gain and integrator_phase at every crossing, but each failed overload_recovery at sf or f0_min_spread at the sign-off corners, so none is kept (`doc/design_review.rst`, Control referred to the supply).
+The figures come from `signoff sim signoff/crossings.toml transconductor_thd transconductor_ac overload --corner ss_cold,tt_cold,ff_cold_low_v,tt_zero` and the run above; the last column from `signoff sim signoff/crossings.toml overload_inrange` at each of its seven crossings. At tt_cold 0.7 Vpp at vc = 1.3 V sets it off while 1.0 Vpp there settles, so the threshold is not a plain amplitude. At -40 C and 3.0 V the top of the range misses THD on every process, and at 0 C and 3.0 V with tt devices: the divider passes nearly all of the signal current to the fold node, and the fold source no longer covers it. The clamp raised these figures from 13.7, 11.1 and 8.05% (the same bench before it), because while one fold node starves it drags the other side's cascode gate along. The same starvation leaves the biquad oscillating after an input at f0 smaller than the THD row's 1 Vpp, or a start from railed nodes, at vc = 1.2 and 1.3 V there, and with tt devices at 0 C and 3.0 V as well (C1 in `doc/design_review.rst`). At the bottom of the range the pass device is near its threshold, so ss and ff miss THD there too, and at ss_cold the pass devices are off (Gm near zero, unity gain at 1.7 Hz), so dc_gain and integrator_phase miss (D9). integrator_phase at ss_low_c reads -91.62 deg against -91.5, where it read -91.496 before the clamp. All of these misses are outside the sign-off's corners and stand on the pending list. At ss, -40 C the bottom of the range lies under the sweep's 2 Hz, because the pass devices are off there, so biquad_ac gives that crossing no f0_min and, as the same bench's post-processing stops, none of its other figures. The rows that need the range's bottom are therefore not measured at ss_cold. CMFB loads and mirrors at 0.84/20 um, which were tried for the common mode under mismatch on an earlier design, took cm_settling at ss_low_c to 45.0 us. The misses at -40 C and 3.0 V come from the control's common mode, fixed at 0.8 V while the divider's sources follow vdd. Three variants that referred it to vdd and raised the fold to 0.6 of the pair's current met THD, dc_gain and integrator_phase at every crossing, but each failed overload_recovery at sf or f0_min_spread at the sign-off corners, so none is kept, and a fourth, with the dump device three times the pass device, stops in the sizing step (`doc/design_review.rst`, Control referred to the supply). A control centre taken from a replica of the fold node cured the nominal misses in a reviewer's schematic runs but failed f0_min_spread, f0_max_spread, Q's spread and the supply under mismatch as sized, so it is not built (`doc/design_review.rst`, Control centre from a replica of the fold node).
 
 ## Planted faults
 
