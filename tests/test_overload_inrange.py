@@ -100,3 +100,14 @@ def test_the_command_exits_1_on_a_failure(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert main([]) == 1
     assert "overload_inrange" in capsys.readouterr().err
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: neither overload post checks that a burst reached the nodes, "
+                   "so a run whose drive was never applied reads as settled")
+def test_a_run_without_its_burst_fails(tmp_path):
+    write_bench(tmp_path)
+    time = grid()
+    flat = np.column_stack([time, 0 * time, 0 * time])
+    np.savetxt(tmp_path / "vc1p3_burst_1p0.txt", flat, header="time da db", comments="")
+    with pytest.raises(MeasureError):
+        report(tmp_path)
