@@ -21,7 +21,7 @@ Bin in vcm v={-amp/4}*sin(2*pi*{fb}*time)*(time < {tb} ? 1 : 0)
 * HELD NODES
 * The transient's initial point holds the four nodes at these values and then lets them go. ngspice
 * cannot switch an .ic off, and an .if around it voids the kit's parameters, so the bursts hold the
-* nodes at their own operating point, which the control block reads first, and the release at the rails
+* nodes at their own operating point, which the control block reads first at each control
 .ic v(bpp)={hold_bpp} v(bpn)={hold_bpn} v(lpp)={hold_lpp} v(lpn)={hold_lpn}
 
 Xdut vdd 0 inp inn bpp bpn lpp lpn vcp vcn vcm biquad

@@ -432,7 +432,7 @@ The divider's pfets have their sources on the fold nodes, which the booster hold
      - overload_recovery settles at sf (34 nV at 3.15 um units, signoff sim of overload), but f0_min_spread reads 8850 Hz against 8000 Hz: the bottom at ff_cold has a mean of 7412 Hz and a sigma of 479 Hz (6.5%) over 30 samples (signoff sim of mismatch_ends), where the sizing step's budget puts it at 2.2%.
    * - vdd - 2.35 V, -1.2 to 0.9 V, dump three times the pass device, fold share 0.72
      - not sized
-     - On the committed extraction with those widths (signoff sim, 12 corners) THD reads at most 0.84% at the range's end gates and every overload drive settles. The sizing step stops: 8.70 uA at ff_cold over its 8.5 uA.
+     - On a scratch copy of the committed extraction with those widths (signoff sim, 12 corners) THD reads at most 0.84% at the range's end gates and every overload drive settles. The sizing step stops: 8.70 uA at ff_cold over its 8.5 uA.
 
 The three variants show the conflict. At 3.0 V the window must keep both divider devices above threshold at -40 C, so the top of the range at ss_hot, which shares that window, reaches a pass share of only 0.35. The range's bottom at ff_cold must then reach about 0.043 for f0_min_spread, where the biquad's offset at the bottom latches some mismatch samples, and the same supply tracking raises sf's top to 0.77, where the biquad keeps oscillating after an overload. A divider with more range per volt at the bottom, or the nodes' offset cut at its cause (D4), would free one end.
 
